@@ -1,0 +1,86 @@
+* loop_lock.sp : transistor loop run started in lock
+* ======================================================================
+* Every block is transistors.  The run starts with the control voltage
+* at the lock point of the calibrated band and every state node set.
+* The run control places the reference edges against the first fb edge
+* of a run with the reference held (pass 1), early or late (pass 2).
+* ======================================================================
+
+.include ../spice/bias_mirror.sp
+.include ../spice/pfd.sp
+.include ../spice/charge_pump.sp
+.include ../spice/loop_filter.sp
+.include ../spice/ring_vco.sp
+.include ../spice/output_buffer.sp
+.include ../spice/tspc_div2.sp
+.include ../spice/quadrature_div2.sp
+.include ../spice/phase_mux.sp
+.include ../spice/modulus_control.sp
+.include ../spice/s_counter.sp
+.include ../spice/p_counter.sp
+.include ../spice/prescaler.sp
+.include ../spice/divider.sp
+.include ../spice/synth_core.sp
+.include clock_driver.sp
+.include lock_state.sp
+
+.param vdd=0.70 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
+.param fref=250e6 tstop=52n tref=100n vlock=0.35
+.param band0=1 band1=1 band2=1
+.param icp0=0 icp1=1 icp2=1 icp3=0
+.param p0=1 p1=1 p2=1 s0=0 s1=0
+
+* ----------------------------------------------------------------------
+* Supply, reference current and codes
+* ----------------------------------------------------------------------
+Vsupply  vdd   0  {vdd}
+Iref     vdd   iref  10u
+Vband0   band0 0  {vdd*band0}
+Vband1   band1 0  {vdd*band1}
+Vband2   band2 0  {vdd*band2}
+Vicp0    icp0  0  {vdd*icp0}
+Vicp1    icp1  0  {vdd*icp1}
+Vicp2    icp2  0  {vdd*icp2}
+Vicp3    icp3  0  {vdd*icp3}
+Vp0      p0    0  {vdd*p0}
+Vp1      p1    0  {vdd*p1}
+Vp2      p2    0  {vdd*p2}
+Vs0      s0    0  {vdd*s0}
+Vs1      s1    0  {vdd*s1}
+Venable  enable  0  {vdd}
+Vhold    hold    0  0
+Vpre0    preset0 0  0
+Vpre1    preset1 0  0
+
+* ----------------------------------------------------------------------
+* Reference, and a copy of its driver that times the driver alone
+* ----------------------------------------------------------------------
+Vdriver  vdrv    0  {vdd}
+Vref     ref_src 0  PULSE(0 {vdd} {tref} 20p 20p {0.5/fref-20p} {1/fref})
+Rref     ref_src ref_in 500
+xrefdrv  vdrv 0 ref_in refd  clock_driver
+Vprobe   probe_src 0 PULSE(0 {vdd} 1n 20p 20p 1n 4n)
+Rprobe   probe_src probe_in 500
+xprobe   vdrv 0 probe_in probed  clock_driver
+Cw_ref_in   ref_in   0 {1f*wire_scale}
+Cw_refd     refd     0 {1f*wire_scale}
+Cw_probe_in probe_in 0 {1f*wire_scale}
+Cw_probed   probed   0 {1f*wire_scale}
+
+* ----------------------------------------------------------------------
+* Synthesizer and sampler load
+* ----------------------------------------------------------------------
+xcore  vdd 0 iref refd band0 band1 band2 icp0 icp1 icp2 icp3
++      p0 p1 p2 s0 s1 preset0 preset1 enable hold vctrl clkout fb  synth_core
+Csampler clkout 0 20f
+
+.ic v(vctrl)={vlock} v(xcore.xlf.zero)={vlock}
+.tran 2p {tstop} 0 2p
+
+.control
+run
+wrdata lock_wave.txt v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) i(vsupply)
+wrdata probe_wave.txt v(fb) v(probe_src) v(probed)
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* loop_settle.sp : settling run, phase-domain oscillator and divider
+* ======================================================================
+* The bias, PFD, pump and filter are transistors.  The oscillator and
+* divider are one phase-domain block fitted to the oscillator bench of
+* the same corner, which emits only the divided edges.  The run control
+* sets the fitted parameters in place of the defaults below.
+* ======================================================================
+
+.include ../spice/bias_mirror.sp
+.include ../spice/pfd.sp
+.include ../spice/charge_pump.sp
+.include ../spice/loop_filter.sp
+.include clock_driver.sp
+
+.param vdd=0.70 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
+.param fref=250e6 n=28 tstop=4u
+.param a0=0 a1=0 a2=0 a3=0
+.param vstart=0.35 phase0=0
+.param band0=0 band1=0 band2=0
+.param icp0=0 icp1=1 icp2=1 icp3=0
+
+* ----------------------------------------------------------------------
+* Supply, reference current and codes
+* ----------------------------------------------------------------------
+Vsupply  vdd   0  {vdd}
+Iref     vdd   iref  10u
+Vicp0    icp0  0  {vdd*icp0}
+Vicp1    icp1  0  {vdd*icp1}
+Vicp2    icp2  0  {vdd*icp2}
+Vicp3    icp3  0  {vdd*icp3}
+Venable  enable  0  {vdd}
+Vhold    hold    0  0
+Vpre0    preset0 0  0
+Vpre1    preset1 0  0
+
+* ----------------------------------------------------------------------
+* Clock driver
+* ----------------------------------------------------------------------
+
+Vdriver vdrv  0  {vdd}
+Vref    ref_src 0 PULSE(0 {vdd} {1/fref} 20p 20p {0.5/fref-20p} {1/fref})
+Rref    ref_src ref_in 500
+xrefdrv vdrv 0 ref_in refd clock_driver
+
+* ----------------------------------------------------------------------
+* Phase-domain oscillator and divider
+* ----------------------------------------------------------------------
+* v(phase) is the divided phase in cycles, less that of an ideal clock
+* at fref, so it stays small and keeps its precision over the run.
+Cphase  phase 0 1n
+Bphase  0 phase I={1e-9/n}*({a0}+{a1}*v(vctrl)+{a2}*v(vctrl)^2+{a3}*v(vctrl)^3)-{1e-9*fref}
+Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time))))
+Rfb     fb_src fb_in 500
+xfbdrv  vdrv 0 fb_in fbd clock_driver
+Cw_vco  vctrl 0 {0.5f*wire_scale}
+
+* ----------------------------------------------------------------------
+* Transistor blocks
+* ----------------------------------------------------------------------
+xbias  vdd 0 iref preset0 preset1 nbias pbias vpreset  bias_mirror
+xpfd   vdd 0 refd fbd up upb dn dnb  pfd
+xpump  vdd 0 up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
++      vpreset vctrl  charge_pump
+xlf    vdd 0 vctrl  loop_filter
+
+Cw_refd    refd    0 {1f*wire_scale}
+Cw_fbd     fbd     0 {1f*wire_scale}
+Cw_ref_in  ref_in  0 {1f*wire_scale}
+Cw_fb_in   fb_in   0 {1f*wire_scale}
+Cw_up      up      0 {1f*wire_scale}
+Cw_upb     upb     0 {1f*wire_scale}
+Cw_dn      dn      0 {1f*wire_scale}
+Cw_dnb     dnb     0 {1f*wire_scale}
+Cw_nbias   nbias   0 {1f*wire_scale}
+Cw_pbias   pbias   0 {1f*wire_scale}
+Cw_vpreset vpreset 0 {1f*wire_scale}
+Cw_vctrl   vctrl   0 {1f*wire_scale}
+
+.ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(phase)={phase0}
+.tran 2p {tstop} 0 20p
+
+.control
+run
+wrdata settle_wave.txt v(refd) v(fbd) v(vctrl)
+.endc
+
+.end

@@ -1,0 +1,94 @@
+.. ======================================================================
+.. design_review.rst : plan review findings and their coverage
+.. ======================================================================
+
+Design review of the plan
+=========================
+
+1. Findings
+-----------
+
+The plan was reviewed against the specification and the locked limits
+before design work started, by working concrete cases through it by hand.
+Nothing was simulated in the review. Each finding below changed the plan,
+and no limit was eased. The last column names the bench or run that now
+covers the case, or says that the part that covers it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 3.2 to 8.8 GHz band plan at tt tops out near 6.3 GHz at ss and
+       bottoms near 4.4 GHz at ff, and a binary bank leaves a gap between
+       its top bands at cap_scale 1.2.
+     - blocks band_low, band_high, band_overlap
+     - Bands set from the oscillator bench at ss and ff with 5% margin at
+       each end of 4.0 to 7.0 GHz.
+     - osc bench at tt, ss and ff, with wire_scale 1 and 2.
+   * - 2
+     - The divider sized for 7.7 GHz alone misses divider_headroom, which
+       asks for 1.05 times the top band at vctrl = vdd (about 8.3 GHz at
+       ss, far more at ff).
+     - blocks divider_headroom
+     - Prescaler and counters sized for the top frequency at every corner.
+     - pll bench (div_top_ok) at tt, ss and ff, with wire_scale 1 and 2.
+   * - 3
+     - A binary phase pointer changes two bits on the q to ib step, and
+       10 ps of skew decodes a low phase, so pout glitches for 9 of the 13
+       moduli.
+     - blocks divide_7g7
+     - Gray-coded pointer, make-before-break select, pointer routed to
+       modulus_control, swallow retimed on the phase after the selected
+       one.
+     - div bench, every fb period checked and the narrowest pout low
+       pulse printed. The 20-seed prescaler mismatch run is not built yet.
+   * - 4
+     - The resistor and capacitor spread leaves a 1.7:1 window for
+       Icp x Kvco / N, and a low Kvco with a low pump gives 2.9 MHz and
+       52.9 deg.
+     - blocks loop_bandwidth, phase_margin
+     - Pump current calibrated from two monitor windows, 4-bit code.
+     - Not covered yet: the model rows and the controller's calibration
+       are not built. The loop bench replays the code choice on the
+       oscillator bench.
+   * - 5
+     - A whole-transistor settling run and thirteen divider runs overrun
+       CI.
+     - serious
+     - Two loop runs in CI, all moduli in one divider transient, the
+       whole-transistor lock as a make target.
+     - loop bench and div bench run times, recorded in doc/runtimes.rst.
+   * - 6
+     - A run started exactly in lock shows neither the count nor the sign
+       of the correction.
+     - blocks loop_count, loop_correction
+     - Every state node set, reference 150 ps early or late, at least
+       twelve reference cycles.
+     - loop bench at tt, ss and ff.
+   * - 7
+     - At N = 28 the prescaler never swallows, so a stuck modulus control
+       passes every loop row.
+     - serious
+     - Transistor runs at N = 27 as well.
+     - loop bench, count_ok and sign_ok printed for N = 28 and 27.
+   * - 8
+     - A monitor request before clk_div runs hangs the controller.
+     - blocks calibration
+     - Window timed on clk_ref, no_clock after a missing handshake.
+     - Not covered yet: the controller is not built.
+   * - 9
+     - A slow slip of 0.07% reads within one count in every window.
+     - serious
+     - Running sum of (count - target), loss of lock at 2.
+     - Not covered yet: the controller is not built.
+   * - 10
+     - Four 1,024-cycle search windows make cold start about 26 us.
+     - minor
+     - 256-cycle search and lock windows.
+     - Not covered yet: the controller and model are not built.

@@ -1,0 +1,166 @@
+# ======================================================================
+# loopcheck.py : figures of the settling and transistor loop runs
+# ======================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from model import measure
+from model.measure import WaveformError
+from model.oscillator import F_REF, calibrate, read_curves
+
+# Settled: every phase error of the last 100 reference cycles within
+# 50 ps, and their spread within 10 ps.
+SETTLED_CYCLES = 100
+SETTLED_BOUND = 50e-12
+SETTLED_SPREAD = 10e-12
+CORRECTION_CYCLES = 10
+
+
+def levels(vdd):
+    return 0.5 * vdd
+
+
+# ----------------------------------------------------------------------
+# Calibration replay on the oscillator bench
+# ----------------------------------------------------------------------
+
+def fit(arguments):
+    with open(arguments.log, errors="replace") as file:
+        bands = read_curves(file.read())
+    lines = []
+    for n in arguments.n:
+        point = calibrate(bands, n, arguments.vdd)
+        polynomial = bands[point["band"]].polynomial()
+        coefficients = list(polynomial.coef) + [0.0] * (4 - len(polynomial.coef))
+        lines += [f"band_{n} {point['band']}", f"vlock_{n} {point['vlock']:.6f}",
+                  f"icp_code_{n} {point['icp_code']}", f"gain_{n} {point['gain_hz_per_v']:.6e}",
+                  f"f_mid_{n} {point['f_mid_hz']:.6e}", f"vmid {point['vmid']:.6f}"]
+        lines += [f"a{index}_{n} {value:.9e}" for index, value in enumerate(coefficients)]
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------
+
+def settle(arguments):
+    time, vectors = measure.read_wrdata(arguments.wave, arguments.vectors)
+    if arguments.vectors == 3:
+        reference, feedback, vctrl = vectors
+    else:
+        reference, feedback, _, vctrl, _, _ = vectors
+    level = levels(arguments.vdd)
+    reference_edges = measure.crossings(time, reference, level, "rise")
+    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    if len(reference_edges) < SETTLED_CYCLES + 10:
+        raise WaveformError(f"only {len(reference_edges)} reference edges")
+    errors = measure.phase_errors(reference_edges[1:-1], feedback_edges)
+    last = errors[-SETTLED_CYCLES:]
+    locked = measure.settled(last, SETTLED_BOUND, SETTLED_SPREAD)
+    settling = measure.settling_time(reference_edges[1:-1], errors, SETTLED_BOUND)
+    return [f"locked {int(locked)}",
+            f"lock_time_us {settling * 1e6:.4f}" if locked else "lock_time_us nan",
+            f"phase_error_first_ps {errors[0] * 1e12:.2f}",
+            f"phase_error_final_ps {np.mean(last) * 1e12:.3f}",
+            f"phase_error_spread_ps {np.ptp(last) * 1e12:.3f}",
+            f"vctrl_final_v {vctrl[-1]:.5f}"]
+
+
+# ----------------------------------------------------------------------
+# Transistor runs started in lock
+# ----------------------------------------------------------------------
+
+def first_edge(arguments):
+    """First fb rising edge of a run with the reference held, and the
+    delay of the reference driver, from its dummy copy."""
+    time, (feedback, source, driven) = measure.read_wrdata(arguments.wave, 3)
+    level = levels(arguments.vdd)
+    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    source_edges = measure.crossings(time, source, level, "rise")
+    driven_edges = measure.crossings(time, driven, level, "rise")
+    if len(feedback_edges) == 0 or len(source_edges) == 0 or len(driven_edges) == 0:
+        raise WaveformError("no fb edge, or no edge through the reference driver")
+    return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}"]
+
+
+def lock_run(arguments):
+    time, (reference, feedback, clock, vctrl, filter_node, supply) = measure.read_wrdata(arguments.wave, 6)
+    level = levels(arguments.vdd)
+    reference_edges = measure.crossings(time, reference, level, "rise")
+    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    clock_edges = measure.crossings(time, clock, level, "rise")
+    if len(reference_edges) < CORRECTION_CYCLES + 1 or len(feedback_edges) < CORRECTION_CYCLES + 1:
+        raise WaveformError(f"{len(reference_edges)} reference and {len(feedback_edges)} fb edges, "
+                            f"fewer than {CORRECTION_CYCLES + 1}")
+
+    counts = measure.counts_per_period(clock_edges, feedback_edges)
+    count_ok = bool(np.all(counts == arguments.n))
+
+    period = 1 / F_REF
+    edges = reference_edges[:CORRECTION_CYCLES]
+    boundaries = np.append(edges - period / 2, edges[-1] + period / 2)
+    charge = arguments.c1 * filter_node + arguments.c2 * vctrl
+    charges = measure.window_charges(time, charge, boundaries)
+    errors = measure.phase_errors(edges, feedback_edges)
+    sign_ok = measure.correction_opposes(charges, errors)
+    if np.any(np.sign(errors) != np.sign(arguments.imposed)):
+        sign_ok = False
+
+    start = np.searchsorted(time, reference_edges[0])
+    power = measure.average_power(time[start:], supply[start:], arguments.vdd)
+    return [f"count_ok {int(count_ok)}", f"sign_ok {int(sign_ok)}", f"power_mw {power * 1e3:.4f}",
+            f"counts {','.join(map(str, counts))}",
+            f"errors_ps {','.join(f'{error * 1e12:.1f}' for error in errors)}",
+            f"charges_fc {','.join(f'{charge * 1e15:.2f}' for charge in charges)}"]
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.loopcheck")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("fit")
+    command.add_argument("--log", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--n", type=int, nargs="+", required=True)
+    command.set_defaults(function=fit)
+
+    command = commands.add_parser("settle")
+    command.add_argument("--wave", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--vectors", type=int, choices=(3, 6), default=3,
+                         help="3 for the settling run, 6 for a transistor run's wave")
+    command.set_defaults(function=settle)
+
+    command = commands.add_parser("first-edge")
+    command.add_argument("--wave", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.set_defaults(function=first_edge)
+
+    command = commands.add_parser("lock")
+    command.add_argument("--wave", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--n", type=int, required=True)
+    command.add_argument("--c1", type=float, required=True)
+    command.add_argument("--c2", type=float, required=True)
+    command.add_argument("--imposed", type=float, required=True)
+    command.set_defaults(function=lock_run)
+
+    arguments = parser.parse_args(argv)
+    try:
+        lines = arguments.function(arguments)
+    except (OSError, WaveformError) as error:
+        print(f"loopcheck {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

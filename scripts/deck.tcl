@@ -1,0 +1,201 @@
+# ======================================================================
+# deck.tcl : deck assembly and ngspice run control
+# ======================================================================
+
+namespace eval deck {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable levels {spice/prescaler.sp spice/divider.sp spice/synth_core.sp}
+}
+
+# ----------------------------------------------------------------------
+# Corner from the sign-off environment
+# ----------------------------------------------------------------------
+
+proc deck::corner {} {
+    set corner [dict create]
+    foreach {key variable} {
+        name SIGNOFF_CORNER  dir SIGNOFF_DIR  header SIGNOFF_HEADER
+        netlist SIGNOFF_NETLIST  vdd SIGNOFF_VDD  temp SIGNOFF_TEMP
+        res_scale SIGNOFF_RES_SCALE  cap_scale SIGNOFF_CAP_SCALE
+        wire_scale SIGNOFF_WIRE_SCALE
+    } {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            error "$variable is not set: run this bench through signoff"
+        }
+        dict set corner $key $::env($variable)
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $corner $key]]} {
+            error "cannot read [dict get $corner $key]"
+        }
+    }
+    return $corner
+}
+
+# ----------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------
+
+# A bench deck without its title, its own copies of the leaf cells and
+# the levels, which compose adds once from the project.  Other includes
+# keep their files, by absolute path.
+proc deck::body {path} {
+    variable root
+    set file [open [file join $root $path]]
+    set lines [split [read $file] \n]
+    close $file
+    set folder [file dirname [file join $root $path]]
+    set kept {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)} $line -> name]} {
+            set name [file normalize [file join $folder $name]]
+            if {[file tail [file dirname $name]] ne "spice"} {
+                lappend kept ".include \"$name\""
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+proc deck::compose {corner title body {params {}}} {
+    variable root
+    variable levels
+    set text "$title\n"
+    append text ".include \"[dict get $corner header]\"\n"
+    append text ".include \"[dict get $corner netlist]\"\n"
+    foreach level $levels {
+        if {[file exists [file join $root $level]]} {
+            append text ".include \"[file join $root $level]\"\n"
+        }
+    }
+    dict for {name value} $params {
+        append text ".param $name=$value\n"
+    }
+
+    # A param is set once, in the header or here, because ngspice can lose
+    # one that a deck defines twice.
+    set owned [concat {vdd res_scale cap_scale wire_scale} [dict keys $params]]
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            set words {}
+            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {![regexp {^(\w+)=} $word -> name] || $name ni $owned} {
+                    lappend words $word
+                }
+            }
+            if {[llength $words]} {
+                append text ".param [join $words]\n"
+            }
+        } else {
+            append text "$line\n"
+        }
+    }
+    append text ".end\n"
+    return $text
+}
+
+proc deck::write {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# Each deck runs in a folder of its own, so that its waveform files are
+# its own.
+proc deck::prepare {dir name text} {
+    file mkdir [file join $dir $name]
+    write [file join $dir $name $name.sp] $text
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        write [file join $dir $name .spiceinit] \
+            "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+    }
+    return [file join $dir $name]
+}
+
+# ----------------------------------------------------------------------
+# Running ngspice
+# ----------------------------------------------------------------------
+
+# ngspice can abort with exit code 0, so the log decides as well.
+proc deck::check_log {log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\M[^=]*$}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {(?i)no such vector}
+        {(?i)meas\w*\s+\w+\s+\S+.*failed}
+        {Unable to open input file}
+    } {
+        if {[regexp -- $pattern $text line]} {
+            error "ngspice failed in $log: [string trim $line]"
+        }
+    }
+    if {![regexp {No. of Data Rows} $text]} {
+        error "ngspice ran no analysis in $log"
+    }
+    return $text
+}
+
+# Runs every prepared deck at once, one ngspice thread each, and returns
+# their logs' text in order.
+proc deck::run {dir names} {
+    set here [pwd]
+    set pipes {}
+    foreach name $names {
+        cd [file join $dir $name]
+        lappend pipes [open [list | ngspice -b -o $name.log $name.sp 2>@1] r]
+    }
+    cd $here
+    set failures {}
+    foreach name $names pipe $pipes {
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    set texts {}
+    foreach name $names {
+        lappend texts [check_log [file join $dir $name $name.log]]
+    }
+    return $texts
+}
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+proc deck::python {args} {
+    variable root
+    set here [pwd]
+    cd $root
+    set failed [catch {exec python3 -m {*}$args 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "python3 -m [lindex $args 0] failed:\n$output"
+    }
+    return $output
+}
+
+# Key-value lines 'name value' of a results file.
+proc deck::read_values {path} {
+    set file [open $path]
+    set values [dict create]
+    foreach line [split [read $file] \n] {
+        if {[llength $line] == 2} {
+            dict set values {*}$line
+        }
+    }
+    close $file
+    return $values
+}

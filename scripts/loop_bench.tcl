@@ -1,0 +1,109 @@
+# ======================================================================
+# loop_bench.tcl : closed-loop runs at one corner
+# ======================================================================
+
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] loop_common.tcl]
+
+set corner  [deck::corner]
+set dir     [dict get $corner dir]
+set vdd     [dict get $corner vdd]
+set cap     [dict get $corner cap_scale]
+set name    [dict get $corner name]
+set fref    250e6
+set imposed 150e-12
+
+# Loop filter capacitors, as loop_filter's defaults
+set c1 [expr {88e-12 * $cap}]
+set c2 [expr {2.9e-12 * $cap}]
+
+set fit [oscillator_fit $corner]
+
+# ----------------------------------------------------------------------
+# Settling run and pass 1 of the transistor runs
+# ----------------------------------------------------------------------
+# The settling run starts at the mid-window preset with the fb edge
+# 200 ps late.
+set params [set_bits {} band [dict get $fit band_28] 3]
+set params [set_bits $params icp [dict get $fit icp_code_28] 4]
+dict set params n      28
+dict set params tstop  4u
+dict set params vstart [dict get $fit vmid]
+dict set params phase0 [expr {-200e-12 * $fref}]
+foreach index {0 1 2 3} {
+    dict set params a$index [dict get $fit a${index}_28]
+}
+deck::prepare $dir settle [deck::compose $corner "* settling run" [deck::body bench/loop_settle.sp] $params]
+
+foreach {n p s} {28 7 0 27 6 3} {
+    set lock_params($n) [lock_params $fit $n $p $s]
+    set params $lock_params($n)
+    dict set params tstop 6n
+    dict set params tref  1
+    deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [deck::body bench/loop_lock.sp] $params]
+}
+
+set started [clock seconds]
+deck::run $dir {settle pass1_28 pass1_27}
+say "settling run and pass 1 took [elapsed $started]"
+
+foreach n {28 27} {
+    set edge [deck::python model.loopcheck first-edge --wave $dir/pass1_$n/probe_wave.txt --vdd $vdd]
+    deck::write $dir/pass1_$n/first.txt "$edge\n"
+    set first($n) [deck::read_values $dir/pass1_$n/first.txt]
+}
+
+# ----------------------------------------------------------------------
+# Pass 2: reference 150 ps early and late, N = 28 and 27
+# ----------------------------------------------------------------------
+# The source's edge crosses mid-supply 10 ps after its start, and the
+# driver's own delay is taken off, so the imposed error is at the PFD.
+set runs {}
+foreach n {28 27} {
+    foreach {side sign} {early 1 late -1} {
+        set params $lock_params($n)
+        set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
+                        - [dict get $first($n) driver_delay] - 10e-12}]
+        dict set params tref  $tref
+        dict set params tstop [expr {$tref + 12.5 / $fref}]
+        deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [deck::body bench/loop_lock.sp] $params]
+        lappend runs lock_${n}_$side
+    }
+}
+set started [clock seconds]
+deck::run $dir $runs
+say "four transistor runs took [elapsed $started]"
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+set lines [deck::python model.loopcheck settle --wave $dir/settle/settle_wave.txt --vdd $vdd]
+deck::write $dir/settle/result.txt "$lines\n"
+set settle [deck::read_values $dir/settle/result.txt]
+say "settling run ($name): PFD, pump, filter and bias in transistors, phase-domain\
+oscillator and divider fitted to the oscillator bench at this corner, N = 28,\
+from the mid-window preset with the fb edge 200 ps late"
+foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_spread_ps vctrl_final_v} {
+    say "  $key [dict get $settle $key]"
+}
+puts "locked = [dict get $settle locked]"
+
+foreach run $runs {
+    regexp {lock_(\d+)_(\w+)} $run -> n side
+    set sign [expr {$side eq "early" ? 1 : -1}]
+    set lines [deck::python model.loopcheck lock --wave $dir/$run/lock_wave.txt --vdd $vdd\
+                   --n $n --c1 $c1 --c2 $c2 --imposed [expr {$sign * $imposed}]]
+    deck::write $dir/$run/result.txt "$lines\n"
+    set result [deck::read_values $dir/$run/result.txt]
+    say "transistor run ($name), every block in transistors, N = $n, reference 150 ps $side:"
+    foreach key {counts errors_ps charges_fc} {
+        say "  $key [dict get $result $key]"
+    }
+    puts "count_ok = [dict get $result count_ok]"
+    puts "sign_ok = [dict get $result sign_ok]"
+    if {$n == 28} {
+        puts "power_mw = [dict get $result power_mw]"
+    } else {
+        say "  power_mw at N = 27 [dict get $result power_mw]"
+    }
+}

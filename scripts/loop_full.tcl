@@ -1,0 +1,38 @@
+# ======================================================================
+# loop_full.tcl : whole-transistor settling run at one corner
+# ======================================================================
+# Too long for CI (one to two hours), so it runs by make loop-full and
+# its result is recorded in doc/loop_full.rst.
+
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] loop_common.tcl]
+
+set corner [deck::corner]
+set dir    [dict get $corner dir]
+set vdd    [dict get $corner vdd]
+set name   [dict get $corner name]
+
+set fit [oscillator_fit $corner]
+
+# ----------------------------------------------------------------------
+# One run from the mid-window preset, fb 200 ps late at the start
+# ----------------------------------------------------------------------
+set params [lock_params $fit 28 7 0]
+dict set params vlock [dict get $fit vmid]
+dict set params tref  [expr {4e-9 - 200e-12}]
+dict set params tstop 3u
+deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [deck::body bench/loop_lock.sp] $params]
+
+set started [clock seconds]
+deck::run $dir full
+set seconds [expr {[clock seconds] - $started}]
+
+set lines [deck::python model.loopcheck settle --wave $dir/full/lock_wave.txt --vdd $vdd --vectors 6]
+deck::write $dir/full/result.txt "$lines\n"
+set result [deck::read_values $dir/full/result.txt]
+say "whole-transistor settling run ($name), N = 28, every block in transistors, took $seconds s"
+foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_spread_ps vctrl_final_v} {
+    say "  $key [dict get $result $key]"
+}
+puts "locked = [dict get $result locked]"
+puts "run_seconds = $seconds"

@@ -1,0 +1,40 @@
+* ======================================================================
+* synth_core.sp : analog core of the clock synthesizer
+* ======================================================================
+
+.subckt synth_core vdd vss iref ref band0 band1 band2 icp0 icp1 icp2 icp3
++ p0 p1 p2 s0 s1 preset0 preset1 enable hold vctrl clkout fb
+
+* ----------------------------------------------------------------------
+* Bias, detector, pump and filter
+* ----------------------------------------------------------------------
+xbias  vdd vss iref preset0 preset1 nbias pbias vpreset  bias_mirror
+xpfd   vdd vss ref fb up upb dn dnb  pfd
+xpump  vdd vss up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
++      vpreset vctrl  charge_pump
+xlf    vdd vss vctrl  loop_filter
+
+* ----------------------------------------------------------------------
+* Oscillator, buffer and divider
+* ----------------------------------------------------------------------
+xvco   vdd vss vctrl band0 band1 band2 enable ring  ring_vco
+xbuf   vdd vss ring clkout clkdiv  output_buffer
+xdiv   vdd vss clkdiv p0 p1 p2 s0 s1 fb  divider
+
+* ----------------------------------------------------------------------
+* Wire loads between blocks
+* ----------------------------------------------------------------------
+* fb carries its own in the divider level.
+Cw_up       up       vss  {1f*wire_scale}
+Cw_upb      upb      vss  {1f*wire_scale}
+Cw_dn       dn       vss  {1f*wire_scale}
+Cw_dnb      dnb      vss  {1f*wire_scale}
+Cw_nbias    nbias    vss  {1f*wire_scale}
+Cw_pbias    pbias    vss  {1f*wire_scale}
+Cw_vpreset  vpreset  vss  {1f*wire_scale}
+Cw_vctrl    vctrl    vss  {1f*wire_scale}
+Cw_ring     ring     vss  {1f*wire_scale}
+Cw_clkout   clkout   vss  {1f*wire_scale}
+Cw_clkdiv   clkdiv   vss  {1f*wire_scale}
+
+.ends synth_core

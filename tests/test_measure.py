@@ -1,0 +1,193 @@
+# ======================================================================
+# test_measure.py : known-answer tests of the measurement code
+# ======================================================================
+
+import numpy as np
+import pytest
+
+from model import measure
+
+
+def square(frequency, stop, step=1e-12, duty=0.5, delay=0.0, vdd=0.7):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where((time >= delay) & (phase < duty), vdd, 0.0)
+
+
+# ----------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------
+
+def test_reads_column_pairs(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 0.1 0 0.2\n 1e-12 0.3 1e-12 0.4\n")
+    time, (first, second) = measure.read_wrdata(path, 2)
+    assert time.tolist() == [0, 1e-12]
+    assert first.tolist() == [0.1, 0.3]
+    assert second.tolist() == [0.2, 0.4]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.WaveformError):
+        measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.1\n1e-12 nonsense\n",
+    "0 0.1 0\n1e-12 0.2 1e-12\n",
+    "0 0.1\n",
+    "1e-12 0.1\n0 0.2\n",
+    "0 0.1\n1e-12 nan\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.WaveformError):
+        measure.read_wrdata(path, 1)
+
+
+def test_disagreeing_time_columns_fail(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.3 2e-12 0.4\n")
+    with pytest.raises(measure.WaveformError):
+        measure.read_wrdata(path, 2)
+
+
+# ----------------------------------------------------------------------
+# Edges and counts
+# ----------------------------------------------------------------------
+
+def test_rising_edges_of_a_known_clock():
+    time, value = square(1e9, 10.5e-9, delay=0.25e-9)
+    edges = measure.crossings(time, value, 0.35, "rise")
+    assert len(edges) == 11
+    assert np.allclose(measure.periods(edges), 1e-9, atol=2e-12)
+    assert edges[0] == pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_falling_edges_are_not_rising_ones():
+    time, value = square(1e9, 10.5e-9, duty=0.3, delay=0.25e-9)
+    rises = measure.crossings(time, value, 0.35, "rise")
+    falls = measure.crossings(time, value, 0.35, "fall")
+    assert np.allclose(falls[:5] - rises[:5], 0.3e-9, atol=2e-12)
+
+
+def test_counts_per_period_catch_a_swallowed_cycle():
+    clock = np.arange(100) * 1e-10
+    frames = np.array([0.0, 28, 55, 83]) * 1e-10 - 0.5e-10
+    assert measure.counts_per_period(clock, frames).tolist() == [28, 27, 28]
+
+
+def test_counts_per_period_scale_with_the_clock():
+    clock = np.arange(200) * 0.5e-10
+    frames = np.array([0.0, 28]) * 1e-10 - 0.25e-10
+    assert measure.counts_per_period(clock, frames).tolist() == [56]
+
+
+def test_counts_need_a_whole_period():
+    with pytest.raises(measure.WaveformError):
+        measure.counts_per_period(np.arange(10.0), [3.0])
+
+
+def test_narrowest_low_pulse_in_either_order():
+    time = np.arange(0, 10e-9, 1e-12)
+    wide_first = np.where((time > 2e-9) & (time < 2.3e-9) | (time > 6e-9) & (time < 6.1e-9), 0.0, 0.7)
+    narrow_first = np.where((time > 2e-9) & (time < 2.1e-9) | (time > 6e-9) & (time < 6.3e-9), 0.0, 0.7)
+    assert measure.narrowest_pulse(time, wide_first, 0.35) == pytest.approx(0.1e-9, abs=3e-12)
+    assert measure.narrowest_pulse(time, narrow_first, 0.35) == pytest.approx(0.1e-9, abs=3e-12)
+
+
+def test_no_pulse_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(measure.WaveformError):
+        measure.narrowest_pulse(time, np.full(len(time), 0.7), 0.35)
+
+
+# ----------------------------------------------------------------------
+# Phase error, charge, settling and power
+# ----------------------------------------------------------------------
+
+def test_phase_error_sign_follows_the_reference():
+    reference = np.arange(5) * 4e-9
+    early = measure.phase_errors(reference, reference + 150e-12)
+    late = measure.phase_errors(reference, reference - 150e-12)
+    assert np.allclose(early, 150e-12)
+    assert np.allclose(late, -150e-12)
+
+
+def test_window_charges_of_a_known_ramp():
+    time = np.linspace(0, 8e-9, 801)
+    charge = np.where(time < 4e-9, 2e-15 * time / 1e-9, 8e-15 - 1e-15 * (time - 4e-9) / 1e-9)
+    charges = measure.window_charges(time, charge, [0.0, 4e-9, 8e-9])
+    assert charges == pytest.approx([8e-15, -4e-15], rel=1e-6)
+
+
+def test_window_outside_the_waveform_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.window_charges([0, 1e-9], [0, 1e-15], [0, 2e-9])
+
+
+def test_correction_opposes_the_error():
+    assert measure.correction_opposes([1e-15, 2e-15], [150e-12, 140e-12])
+    assert not measure.correction_opposes([1e-15, -2e-15], [150e-12, 140e-12])
+    assert not measure.correction_opposes([-1e-15, -2e-15], [150e-12, 140e-12])
+    assert measure.correction_opposes([-1e-15, -2e-15], [-150e-12, -140e-12])
+
+
+def test_correction_needs_matching_lengths():
+    with pytest.raises(measure.WaveformError):
+        measure.correction_opposes([1e-15], [1e-12, 2e-12])
+
+
+def test_settled_bound_and_spread():
+    assert measure.settled([5e-12, 6e-12, 4e-12], 20e-12, 5e-12)
+    assert not measure.settled([5e-12, 25e-12], 20e-12, 50e-12)
+    assert not measure.settled([-15e-12, 15e-12], 20e-12, 5e-12)
+
+
+def test_settling_time():
+    times = np.arange(6.0)
+    assert measure.settling_time(times, [9, 5, 3, 1, 0.5, 0.2], 2) == 3.0
+    assert np.isnan(measure.settling_time(times, [0, 0, 0, 0, 0, 3], 2))
+
+
+def test_average_power_of_a_known_draw():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 0.5e-6, -2e-3, -4e-3)
+    assert measure.average_power(time, current, 0.7) == pytest.approx(0.7 * 3e-3, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Divider schedule
+# ----------------------------------------------------------------------
+
+from model import divcheck
+
+
+def test_schedule_lines_are_read_in_time_order():
+    text = "schedule n=17 from=5e-9 to=9e-9\nnoise\nschedule n=16 from=0 to=4e-9\n"
+    assert divcheck.read_schedule(text) == [(16, 0.0, 4e-9), (17, 5e-9, 9e-9)]
+
+
+@pytest.mark.parametrize("text", ["", "schedule n=x from=0 to=1\n", "schedule n=16 from=2e-9 to=1e-9\n"])
+def test_bad_schedule_fails(text):
+    with pytest.raises(measure.WaveformError):
+        divcheck.read_schedule(text)
+
+
+def test_moduli_ok_finds_the_wrong_modulus():
+    clock = np.arange(200) * 1.0
+    feedback = np.array([0, 16, 32, 49, 66, 84, 102]) - 0.5
+    schedule = [(16, -1, 32), (17, 31, 66), (18, 65, 103)]
+    verdicts, checked = divcheck.moduli_ok(clock, feedback, schedule)
+    assert verdicts == {16: True, 17: True, 18: True}
+    assert checked == {16: 2, 17: 2, 18: 2}
+    feedback[3] += 1
+    verdicts, _ = divcheck.moduli_ok(clock, feedback, schedule)
+    assert verdicts == {16: True, 17: False, 18: True}
+
+
+def test_a_modulus_with_no_period_is_not_ok():
+    clock = np.arange(100) * 1.0
+    verdicts, checked = divcheck.moduli_ok(clock, np.array([0, 16, 32]) - 0.5, [(16, -1, 32), (17, 40, 60)])
+    assert verdicts[17] is False and checked[17] == 0
