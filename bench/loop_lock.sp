@@ -1,7 +1,11 @@
 * loop_lock.sp : transistor loop run started in lock
 * ======================================================================
 * Every block is transistors.  The run starts with the control voltage
-* at the lock point of the calibrated band and every state node set.
+* at the lock point of the calibrated band and every state node set:
+* the divider from the divider bench's start state, and the ring from
+* its parked state (ring0 and ring1 high, ring2 low), which is not a
+* state of the running ring, so it starts at once.  The pump and bias
+* start from their operating point with enable high.
 * The run control places the reference edges against the first fb edge
 * of a run with the reference held (pass 1), early or late (pass 2).
 * ======================================================================
@@ -22,7 +26,6 @@
 .include ../spice/divider.sp
 .include ../spice/synth_core.sp
 .include clock_driver.sp
-.include lock_state.sp
 
 .param vdd=0.70 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .param fref=250e6 tstop=52n tref=100n vlock=0.35
@@ -75,7 +78,18 @@ xcore  vdd 0 iref refd band0 band1 band2 icp0 icp1 icp2 icp3
 Csampler clkout 0 20f
 
 .ic v(vctrl)={vlock} v(xcore.xlf.zero)={vlock}
-.tran 2p {tstop} 0 2p
+.ic v(xcore.xvco.ring0)={vdd} v(xcore.xvco.ring1)={vdd} v(xcore.xvco.ring2)=0
+
+* PFD in its reset state.  Each input latch starts low, which holds
+* whether its input starts high (fb in the divider start state) or low.
+.ic v(xcore.xpfd.up_x)=0 v(xcore.xpfd.up_xb)={vdd} v(xcore.xpfd.up_y)={vdd}
++   v(xcore.xpfd.up_on)=0 v(xcore.xpfd.up_t)={vdd} v(xcore.up)=0 v(xcore.upb)={vdd}
+.ic v(xcore.xpfd.dn_x)=0 v(xcore.xpfd.dn_xb)={vdd} v(xcore.xpfd.dn_y)={vdd}
++   v(xcore.xpfd.dn_on)=0 v(xcore.xpfd.dn_t)={vdd} v(xcore.dn)=0 v(xcore.dnb)={vdd}
+.ic v(xcore.xpfd.reset_b)={vdd} v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)={vdd}
++   v(xcore.xpfd.reset)=0
+.options rshunt=1e10
+.tran 1p {tstop} 0 2p
 
 .control
 run

@@ -38,7 +38,7 @@ Vpre1    preset1 0  0
 * ----------------------------------------------------------------------
 
 Vdriver vdrv  0  {vdd}
-Vref    ref_src 0 PULSE(0 {vdd} {1/fref} 20p 20p {0.5/fref-20p} {1/fref})
+Vref    ref_src 0 PULSE(0 {vdd} 0 20p 20p {0.5/fref-20p} {1/fref})
 Rref    ref_src ref_in 500
 xrefdrv vdrv 0 ref_in refd clock_driver
 
@@ -77,7 +77,19 @@ Cw_vpreset vpreset 0 {1f*wire_scale}
 Cw_vctrl   vctrl   0 {1f*wire_scale}
 
 .ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(phase)={phase0}
-.tran 2p {tstop} 0 20p
+
+* PFD in its reset state.  Each input latch starts low, which holds
+* whether its input starts high or low.
+.ic v(xpfd.up_x)=0 v(xpfd.up_xb)={vdd} v(xpfd.up_y)={vdd}
++   v(xpfd.up_on)=0 v(xpfd.up_t)={vdd} v(up)=0 v(upb)={vdd}
+.ic v(xpfd.dn_x)=0 v(xpfd.dn_xb)={vdd} v(xpfd.dn_y)={vdd}
++   v(xpfd.dn_on)=0 v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
+.ic v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd}
++   v(xpfd.reset)=0
+* The step is held at 5 ps or less, because longer steps abort on the
+* kit's models at the pump's switching edges.
+.options rshunt=1e10
+.tran 2p {tstop} 0 5p
 
 .control
 run

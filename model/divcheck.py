@@ -55,6 +55,8 @@ def main():
             raise WaveformError(f"{log}: no log")
         schedule = read_schedule(log.read_text(errors="replace"))
         time, (clock, pout, feedback) = measure.read_wrdata(folder / "div_wave.txt", 3)
+        if time[-1] < schedule[-1][2]:
+            raise WaveformError(f"the waveform ends at {time[-1]:.4g} s, before the last window")
         level = 0.5 * vdd
         clock_edges = measure.crossings(time, clock, level, "rise")
         feedback_edges = measure.crossings(time, feedback, level, "rise")

@@ -118,6 +118,36 @@ def lock_run(arguments):
 
 
 # ----------------------------------------------------------------------
+# Divider headroom
+# ----------------------------------------------------------------------
+
+HEADROOM_SKIP = 5
+HEADROOM_PERIODS = 5
+
+
+def frequency(arguments):
+    """Mean frequency of the rising edges after the first few."""
+    time, (clock,) = measure.read_wrdata(arguments.wave, 1)
+    edges = measure.crossings(time, clock, levels(arguments.vdd), "rise")[HEADROOM_SKIP:]
+    if len(edges) < 4:
+        raise WaveformError(f"only {len(edges)} rising edges after the first {HEADROOM_SKIP}")
+    return [f"frequency_hz {(len(edges) - 1) / (edges[-1] - edges[0]):.6e}"]
+
+
+def headroom(arguments):
+    """The divider counts n in every whole fb period after the first."""
+    time, (clock, feedback) = measure.read_wrdata(arguments.wave, 2)
+    level = levels(arguments.vdd)
+    clock_edges = measure.crossings(time, clock, level, "rise")
+    feedback_edges = measure.crossings(time, feedback, level, "rise")[1:]
+    if len(feedback_edges) < HEADROOM_PERIODS + 1:
+        return ["div_top_ok 0", f"counts none_of_{len(feedback_edges)}_fb_edges"]
+    counts = measure.counts_per_period(clock_edges, feedback_edges)
+    return [f"div_top_ok {int(bool(np.all(counts == arguments.n)))}",
+            f"counts {','.join(map(str, counts))}"]
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -151,6 +181,17 @@ def main(argv=None):
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
     command.set_defaults(function=lock_run)
+
+    command = commands.add_parser("frequency")
+    command.add_argument("--wave", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.set_defaults(function=frequency)
+
+    command = commands.add_parser("headroom")
+    command.add_argument("--wave", required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--n", type=int, required=True)
+    command.set_defaults(function=headroom)
 
     arguments = parser.parse_args(argv)
     try:

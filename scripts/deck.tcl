@@ -62,6 +62,39 @@ proc deck::body {path} {
     return [join $kept \n]
 }
 
+# A bench deck's circuit alone, for a run with a control block of its own
+proc deck::circuit {path} {
+    set body [body $path]
+    set start [string first "\n.control" "\n$body"]
+    if {$start < 0} {
+        return $body
+    }
+    set stop [string first "\n.endc" "\n$body"]
+    if {$stop < $start} {
+        error "$path opens a .control block that it never closes"
+    }
+    return "[string range $body 0 [expr {$start - 1}]][string range $body [expr {$stop + 5}] end]"
+}
+
+# The .ic lines of a bench deck, with continuations joined, for an
+# instance path other than the bench's own.
+proc deck::ic_lines {path from to} {
+    variable root
+    set file [open [file join $root $path]]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.ic\s} $line]} {
+            lappend lines [string map [list "v($from." "v($to."] $line]
+        }
+    }
+    if {![llength $lines]} {
+        error "$path holds no .ic line"
+    }
+    return [join $lines \n]
+}
+
 proc deck::compose {corner title body {params {}}} {
     variable root
     variable levels

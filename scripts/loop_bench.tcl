@@ -8,14 +8,11 @@ source [file join [file dirname [info script]] loop_common.tcl]
 set corner  [deck::corner]
 set dir     [dict get $corner dir]
 set vdd     [dict get $corner vdd]
-set cap     [dict get $corner cap_scale]
 set name    [dict get $corner name]
 set fref    250e6
 set imposed 150e-12
 
-# Loop filter capacitors, as loop_filter's defaults
-set c1 [expr {88e-12 * $cap}]
-set c2 [expr {2.9e-12 * $cap}]
+lassign [filter_capacitors $corner] c1 c2
 
 set fit [oscillator_fit $corner]
 
@@ -27,7 +24,7 @@ set fit [oscillator_fit $corner]
 set params [set_bits {} band [dict get $fit band_28] 3]
 set params [set_bits $params icp [dict get $fit icp_code_28] 4]
 dict set params n      28
-dict set params tstop  4u
+dict set params tstop  3u
 dict set params vstart [dict get $fit vmid]
 dict set params phase0 [expr {-200e-12 * $fref}]
 foreach index {0 1 2 3} {
@@ -40,7 +37,7 @@ foreach {n p s} {28 7 0 27 6 3} {
     set params $lock_params($n)
     dict set params tstop 6n
     dict set params tref  1
-    deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [deck::body bench/loop_lock.sp] $params]
+    deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
 
 set started [clock seconds]
@@ -66,7 +63,7 @@ foreach n {28 27} {
                         - [dict get $first($n) driver_delay] - 10e-12}]
         dict set params tref  $tref
         dict set params tstop [expr {$tref + 12.5 / $fref}]
-        deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [deck::body bench/loop_lock.sp] $params]
+        deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
         lappend runs lock_${n}_$side
     }
 }
@@ -92,7 +89,7 @@ foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side
     set sign [expr {$side eq "early" ? 1 : -1}]
     set lines [deck::python model.loopcheck lock --wave $dir/$run/lock_wave.txt --vdd $vdd\
-                   --n $n --c1 $c1 --c2 $c2 --imposed [expr {$sign * $imposed}]]
+                   --n $n --c1 $c1 --c2 $c2 --imposed=[expr {$sign * $imposed}]]
     deck::write $dir/$run/result.txt "$lines\n"
     set result [deck::read_values $dir/$run/result.txt]
     say "transistor run ($name), every block in transistors, N = $n, reference 150 ps $side:"

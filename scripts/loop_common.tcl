@@ -55,3 +55,36 @@ proc lock_params {fit n p s} {
     dict set params vlock [dict get $fit vlock_$n]
     return $params
 }
+
+# The transistor run's deck, with the divider's start state from the
+# divider bench
+proc lock_body {} {
+    return "[deck::body bench/loop_lock.sp]\n[deck::ic_lines bench/div.sp xdiv xcore.xdiv]"
+}
+
+# Loop filter capacitors at this corner, from loop_filter's defaults
+proc filter_capacitors {corner} {
+    set file [open [file join $deck::root spice/loop_filter.sp]]
+    set text [read $file]
+    close $file
+    set found {}
+    foreach name {c1val c2val} {
+        if {![regexp "\\m$name=(\\S+)" $text -> value]} {
+            error "spice/loop_filter.sp gives no default for $name"
+        }
+        lappend found [expr {[spice_number $value] * [dict get $corner cap_scale]}]
+    }
+    return $found
+}
+
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkg])?$} $text -> number suffix]} {
+        error "not a SPICE number: $text"
+    }
+    set factor 1.0
+    if {$suffix ne ""} {
+        set factor [dict get $scale [string tolower $suffix]]
+    }
+    return [expr {$number * $factor}]
+}

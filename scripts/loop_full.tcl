@@ -21,7 +21,7 @@ set params [lock_params $fit 28 7 0]
 dict set params vlock [dict get $fit vmid]
 dict set params tref  [expr {4e-9 - 200e-12}]
 dict set params tstop 3u
-deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [deck::body bench/loop_lock.sp] $params]
+deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [lock_body] $params]
 
 set started [clock seconds]
 deck::run $dir full

@@ -191,3 +191,42 @@ def test_a_modulus_with_no_period_is_not_ok():
     clock = np.arange(100) * 1.0
     verdicts, checked = divcheck.moduli_ok(clock, np.array([0, 16, 32]) - 0.5, [(16, -1, 32), (17, 40, 60)])
     assert verdicts[17] is False and checked[17] == 0
+
+
+def divider_run(folder, stop, vdd=0.7):
+    """A divide-by-4 waveform: clock at 1 GHz, fb at 250 MHz."""
+    time = np.arange(0, stop, 5e-12)
+    clock = np.where((time * 1e9) % 1.0 < 0.5, vdd, 0.0)
+    feedback = np.where((time * 0.25e9) % 1.0 < 0.5, vdd, 0.0)
+    rows = np.column_stack([time, clock, time, clock, time, feedback])
+    np.savetxt(folder / "div_wave.txt", rows)
+    (folder / "run.log").write_text("schedule n=4 from=1e-9 to=30e-9\n")
+
+
+def run_divcheck(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    code = divcheck.main()
+    return code, capsys.readouterr().out
+
+
+def test_divcheck_counts_a_known_divider(tmp_path, monkeypatch, capsys):
+    divider_run(tmp_path, 32e-9)
+    code, output = run_divcheck(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert "n_ok = 1" in output
+    width = float(output.split("pout_low_min_ps = ")[1].split()[0])
+    assert width == pytest.approx(500, abs=10)
+
+
+def test_divcheck_refuses_a_short_run(tmp_path, monkeypatch, capsys):
+    divider_run(tmp_path, 20e-9)
+    code, output = run_divcheck(tmp_path, monkeypatch, capsys)
+    assert code == 1 and "n_ok" not in output
+
+
+def test_divcheck_refuses_a_missing_waveform(tmp_path, monkeypatch, capsys):
+    divider_run(tmp_path, 32e-9)
+    (tmp_path / "div_wave.txt").unlink()
+    code, output = run_divcheck(tmp_path, monkeypatch, capsys)
+    assert code == 1 and "n_ok" not in output

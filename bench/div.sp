@@ -1,0 +1,183 @@
+divider testbench, moduli 16 to 28 in one transient
+* ======================================================================
+* div.sp : divider counts every modulus at 7.7 GHz
+* ======================================================================
+
+.param vdd=0.70 wire_scale=1.0 res_scale=1.0 cap_scale=1.0
+.param fin=7.7e9
+* time of the first pout rising edge after the start state
+.param first_load={1.8/fin}
+.param tstop={first_load + 892/fin}
+
+.include ../spice/tspc_div2.sp
+.include ../spice/quadrature_div2.sp
+.include ../spice/phase_mux.sp
+.include ../spice/modulus_control.sp
+.include ../spice/prescaler.sp
+.include ../spice/s_counter.sp
+.include ../spice/p_counter.sp
+.include ../spice/divider.sp
+
+Vsupply  vdd  0  {vdd}
+
+* ----------------------------------------------------------------------
+* Input clock
+* ----------------------------------------------------------------------
+Vclock   clock_source  0            pulse(0 {vdd} 0 20p 20p {0.5/fin-20p} {1/fin})
+Rsource  clock_source  clock_drive  {300*res_scale}
+Nclk1_p  clock_mid     clock_drive  vdd  vdd  pmos_rvt  nfin=2  l=20n $ as the output buffer input stage
+Nclk1_n  clock_mid     clock_drive  0    0    nmos_rvt  nfin=2  l=20n $ as the output buffer input stage
+Nclk2_p  clkin         clock_mid    vdd  vdd  pmos_rvt  nfin=4  l=20n $ as the clkdiv driver
+Nclk2_n  clkin         clock_mid    0    0    nmos_rvt  nfin=4  l=20n $ as the clkdiv driver
+Cw_clock_drive  clock_drive  0  {1f*wire_scale}
+Cw_clock_mid    clock_mid    0  {1f*wire_scale}
+Cw_clkin        clkin        0  {1f*wire_scale}
+
+* ----------------------------------------------------------------------
+* Code schedule
+* ----------------------------------------------------------------------
+* Each code steps six input cycles after a load edge and is taken at the
+* next one, so every modulus holds for three fb periods. The sources carry
+* inverted levels because an inverter buffers each code pin.
+.param change1  = {first_load + 54/fin}
+.param change2  = {first_load + 104/fin}
+.param change3  = {first_load + 157/fin}
+.param change4  = {first_load + 213/fin}
+.param change5  = {first_load + 272/fin}
+.param change6  = {first_load + 334/fin}
+.param change7  = {first_load + 399/fin}
+.param change8  = {first_load + 467/fin}
+.param change9  = {first_load + 538/fin}
+.param change10 = {first_load + 612/fin}
+.param change11 = {first_load + 689/fin}
+.param change12 = {first_load + 769/fin}
+
+Vp0_source  p0_source  0  pwl(
++ 0 {vdd}  {change4} {vdd} {change4+20p} 0  {change8} 0 {change8+20p} {vdd}
++ {change12} {vdd} {change12+20p} 0
++ )
+Vp1_source  p1_source  0  pwl(
++ 0 {vdd}  {change8} {vdd} {change8+20p} 0
++ )
+Vs0_source  s0_source  0  pwl(
++ 0 {vdd}  {change1} {vdd} {change1+20p} 0  {change2} 0 {change2+20p} {vdd}
++ {change3} {vdd} {change3+20p} 0  {change4} 0 {change4+20p} {vdd}  {change5} {vdd} {change5+20p} 0
++ {change6} 0 {change6+20p} {vdd}  {change7} {vdd} {change7+20p} 0  {change8} 0 {change8+20p} {vdd}
++ {change9} {vdd} {change9+20p} 0  {change10} 0 {change10+20p} {vdd}  {change11} {vdd} {change11+20p} 0
++ {change12} 0 {change12+20p} {vdd}
++ )
+Vs1_source  s1_source  0  pwl(
++ 0 {vdd}  {change2} {vdd} {change2+20p} 0  {change4} 0 {change4+20p} {vdd}
++ {change6} {vdd} {change6+20p} 0  {change8} 0 {change8+20p} {vdd}  {change10} {vdd} {change10+20p} 0
++ {change12} 0 {change12+20p} {vdd}
++ )
+* p2 is 1 for every P from 4 to 7
+Vp2_source  p2_source  0  0
+
+Np0_p  p0  p0_source  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static code
+Np0_n  p0  p0_source  0    0    nmos_rvt  nfin=1  l=20n $ static code
+Np1_p  p1  p1_source  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static code
+Np1_n  p1  p1_source  0    0    nmos_rvt  nfin=1  l=20n $ static code
+Np2_p  p2  p2_source  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static code
+Np2_n  p2  p2_source  0    0    nmos_rvt  nfin=1  l=20n $ static code
+Ns0_p  s0  s0_source  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static code
+Ns0_n  s0  s0_source  0    0    nmos_rvt  nfin=1  l=20n $ static code
+Ns1_p  s1  s1_source  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static code
+Ns1_n  s1  s1_source  0    0    nmos_rvt  nfin=1  l=20n $ static code
+Cw_p0  p0  0  {1f*wire_scale}
+Cw_p1  p1  0  {1f*wire_scale}
+Cw_p2  p2  0  {1f*wire_scale}
+Cw_s0  s0  0  {1f*wire_scale}
+Cw_s1  s1  0  {1f*wire_scale}
+
+* ----------------------------------------------------------------------
+* Divider and fb load
+* ----------------------------------------------------------------------
+xdiv  vdd  0  clkin  p0  p1  p2  s0  s1  fb  divider
+Nfb_p  fb_load  fb  vdd  vdd  pmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
+Nfb_n  fb_load  fb  0    0    nmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
+Cw_fb_load  fb_load  0  {1f*wire_scale}
+
+* ----------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------
+* Every flip-flop is set so that no run starts at a metastable point. The
+* counters sit in a load period with P = 4 and S = 0 on the codes, so the
+* first pout rising edge is the first load edge. The prescaler values come
+* from a free-running tt transient at the start of an input cycle, with pout
+* low and the pointer at i.
+.ic v(xdiv.xp_counter.count0_master)={vdd}  v(xdiv.xp_counter.count0_master_b)=0  v(xdiv.xp_counter.count0_master_fb)={vdd}  v(xdiv.xp_counter.count0_slave)={vdd}  v(xdiv.xp_counter.count0_slave_fb)={vdd}
+.ic v(xdiv.xp_counter.count1_master)={vdd}  v(xdiv.xp_counter.count1_master_b)=0  v(xdiv.xp_counter.count1_master_fb)={vdd}  v(xdiv.xp_counter.count1_slave)=0  v(xdiv.xp_counter.count1_slave_fb)=0
+.ic v(xdiv.xp_counter.count2_master)=0  v(xdiv.xp_counter.count2_master_b)={vdd}  v(xdiv.xp_counter.count2_master_fb)=0  v(xdiv.xp_counter.count2_slave)=0  v(xdiv.xp_counter.count2_slave_fb)=0
+.ic v(xdiv.xp_counter.reload_master)={vdd}  v(xdiv.xp_counter.reload_master_b)=0  v(xdiv.xp_counter.reload_master_fb)={vdd}  v(xdiv.xp_counter.reload_slave)={vdd}  v(xdiv.xp_counter.reload_slave_fb)={vdd}
+.ic v(xdiv.xp_counter.retime_master)=0  v(xdiv.xp_counter.retime_master_b)={vdd}  v(xdiv.xp_counter.retime_master_fb)=0  v(xdiv.xp_counter.retime_slave)={vdd}  v(xdiv.xp_counter.retime_slave_fb)={vdd}
+.ic v(xdiv.xs_counter.stage0_master)={vdd}  v(xdiv.xs_counter.stage0_master_b)=0  v(xdiv.xs_counter.stage0_master_fb)={vdd}  v(xdiv.xs_counter.stage0_slave)=0  v(xdiv.xs_counter.stage0_slave_fb)=0
+.ic v(xdiv.xs_counter.stage1_master)={vdd}  v(xdiv.xs_counter.stage1_master_b)=0  v(xdiv.xs_counter.stage1_master_fb)={vdd}  v(xdiv.xs_counter.stage1_slave)=0  v(xdiv.xs_counter.stage1_slave_fb)=0
+.ic v(xdiv.xs_counter.stage2_master)={vdd}  v(xdiv.xs_counter.stage2_master_b)=0  v(xdiv.xs_counter.stage2_master_fb)={vdd}  v(xdiv.xs_counter.stage2_slave)=0  v(xdiv.xs_counter.stage2_slave_fb)=0
+.ic v(xdiv.xpre.advance)=0  v(xdiv.xpre.half)=0  v(xdiv.xpre.i)=0  v(xdiv.xpre.ib)={vdd}
++   v(xdiv.xpre.q)={vdd}  v(xdiv.xpre.qb)=0  v(xdiv.xpre.sel0)=0  v(xdiv.xpre.sel1)=0
+.ic v(xdiv.xpre.xdiv.fb)={vdd}  v(xdiv.xpre.xdiv.n1)={0.29*vdd}  v(xdiv.xpre.xdiv.n2)=0  v(xdiv.xpre.xdiv.n3)=0
++   v(xdiv.xpre.xdiv.x)=0  v(xdiv.xpre.xdiv.y)={vdd}
+.ic v(xdiv.xpre.xquad.m)=0  v(xdiv.xpre.xquad.mb)={vdd}  v(xdiv.xpre.xquad.mbx)=0  v(xdiv.xpre.xquad.mh)={vdd}
++   v(xdiv.xpre.xquad.mx)={vdd}  v(xdiv.xpre.xquad.s)={vdd}  v(xdiv.xpre.xquad.sb)=0  v(xdiv.xpre.xquad.st)={0.76*vdd}
+.ic v(xdiv.xpre.xmux.d0)=0  v(xdiv.xpre.xmux.d0b)={vdd}  v(xdiv.xpre.xmux.d1)=0  v(xdiv.xpre.xmux.d1b)={vdd}
++   v(xdiv.xpre.xmux.e0)={vdd}  v(xdiv.xpre.xmux.e1)={vdd}  v(xdiv.xpre.xmux.na1)={0.74*vdd}  v(xdiv.xpre.xmux.na3)=0
++   v(xdiv.xpre.xmux.nb1)=0  v(xdiv.xpre.xmux.nb3)=0  v(xdiv.xpre.xmux.nc1)=0  v(xdiv.xpre.xmux.nia)=0
++   v(xdiv.xpre.xmux.nja)=0  v(xdiv.xpre.xmux.nka)=0  v(xdiv.xpre.xmux.nqa)=0  v(xdiv.xpre.xmux.ora)={vdd}
++   v(xdiv.xpre.xmux.orb)={vdd}  v(xdiv.xpre.xmux.orbf)={vdd}  v(xdiv.xpre.xmux.orx)=0  v(xdiv.xpre.xmux.pa1)={vdd}
++   v(xdiv.xpre.xmux.pb1)={vdd}  v(xdiv.xpre.xmux.pia)={vdd}  v(xdiv.xpre.xmux.pic)={vdd}  v(xdiv.xpre.xmux.pja)={vdd}
++   v(xdiv.xpre.xmux.pjc)={vdd}  v(xdiv.xpre.xmux.pka)=0  v(xdiv.xpre.xmux.pkc)=0  v(xdiv.xpre.xmux.pqa)={vdd}
++   v(xdiv.xpre.xmux.pqc)={vdd}  v(xdiv.xpre.xmux.seli)={vdd}  v(xdiv.xpre.xmux.selib)=0  v(xdiv.xpre.xmux.selq)=0
++   v(xdiv.xpre.xmux.selqb)=0  v(xdiv.xpre.xmux.x0)=0  v(xdiv.xpre.xmux.x0a)=0  v(xdiv.xpre.xmux.x1)={vdd}
++   v(xdiv.xpre.xmux.x1a)={vdd}  v(xdiv.xpre.xmux.y0)={vdd}  v(xdiv.xpre.xmux.y0a)=0  v(xdiv.xpre.xmux.y1)={vdd}
++   v(xdiv.xpre.xmux.y1a)={vdd}  v(xdiv.xpre.xmux.z0)={vdd}  v(xdiv.xpre.xmux.z0a)=0  v(xdiv.xpre.xmux.z1)={vdd}
++   v(xdiv.xpre.xmux.z1a)=0
+.ic v(xdiv.xpre.xmod.advb)={vdd}  v(xdiv.xpre.xmod.armed)=0  v(xdiv.xpre.xmod.block)=0  v(xdiv.xpre.xmod.blockb)={vdd}
++   v(xdiv.xpre.xmod.ck)={vdd}  v(xdiv.xpre.xmod.ckn)=0  v(xdiv.xpre.xmod.da)=0  v(xdiv.xpre.xmod.fresh)={vdd}
++   v(xdiv.xpre.xmod.mxa)=0  v(xdiv.xpre.xmod.mxb)={vdd}  v(xdiv.xpre.xmod.na1)=0  v(xdiv.xpre.xmod.na3)=0
++   v(xdiv.xpre.xmod.nb1)=0  v(xdiv.xpre.xmod.nb3)=0  v(xdiv.xpre.xmod.nc1)=0  v(xdiv.xpre.xmod.ne1)=0
++   v(xdiv.xpre.xmod.ne3)={vdd}  v(xdiv.xpre.xmod.ne5)=0  v(xdiv.xpre.xmod.ne7)={vdd}  v(xdiv.xpre.xmod.nk1)=0
++   v(xdiv.xpre.xmod.nk2)=0  v(xdiv.xpre.xmod.nk3)=0  v(xdiv.xpre.xmod.nxi)={vdd}  v(xdiv.xpre.xmod.nxib)=0
++   v(xdiv.xpre.xmod.nxq)=0  v(xdiv.xpre.xmod.nxqb)=0  v(xdiv.xpre.xmod.pa1)={0.23*vdd}  v(xdiv.xpre.xmod.pb1)={vdd}
++   v(xdiv.xpre.xmod.pc1)={vdd}  v(xdiv.xpre.xmod.pe1)={vdd}  v(xdiv.xpre.xmod.pe5)={vdd}  v(xdiv.xpre.xmod.pg1)=0
++   v(xdiv.xpre.xmod.pl0)=0  v(xdiv.xpre.xmod.pl0b)={vdd}  v(xdiv.xpre.xmod.pl0f)=0  v(xdiv.xpre.xmod.pl1)=0
++   v(xdiv.xpre.xmod.pl1b)={vdd}  v(xdiv.xpre.xmod.pl1f)=0  v(xdiv.xpre.xmod.pna)={vdd}  v(xdiv.xpre.xmod.pnc)={vdd}
++   v(xdiv.xpre.xmod.pne)={vdd}  v(xdiv.xpre.xmod.png)=0  v(xdiv.xpre.xmod.s0b)={vdd}  v(xdiv.xpre.xmod.s1b)={vdd}
++   v(xdiv.xpre.xmod.same0)={vdd}  v(xdiv.xpre.xmod.same1)={vdd}  v(xdiv.xpre.xmod.t1)={vdd}  v(xdiv.xpre.xmod.t2)=0
++   v(xdiv.xpre.xmod.t3)={vdd}  v(xdiv.xpre.xmod.t4)=0  v(xdiv.xpre.xmod.wm)=0  v(xdiv.xpre.xmod.wmb)={vdd}
++   v(xdiv.xpre.xmod.wmf)=0  v(xdiv.xpre.xmod.ws)={vdd}  v(xdiv.xpre.xmod.wsf)={vdd}  v(xdiv.xpre.xmod.xa)={0.77*vdd}
++   v(xdiv.xpre.xmod.xa1)={vdd}  v(xdiv.xpre.xmod.ya)=0  v(xdiv.xpre.xmod.ya1)=0  v(xdiv.xpre.xmod.za)={vdd}
++   v(xdiv.xpre.xmod.za1)={0.81*vdd}
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+* A 10 GOhm shunt on every node lets the operating point converge at the
+* fast corner, where Newton otherwise ends in NaN on the latch loops. It
+* carries at most 74 pA.
+.options method=trap rshunt=1e10
+.tran 1p {tstop} 0 {1/(64*fin)}
+.csparam clock_rate={fin}
+.csparam supply={vdd}
+.csparam first_load_time={first_load}
+.csparam stop_time={tstop}
+
+.control
+run
+wrdata div_wave.txt v(clkin) v(xdiv.pout) v(fb)
+
+* Check windows in input cycles from the first load edge, for the
+* post-processor that counts input edges in every fb period
+compose moduli  values  16  17  18  19  20  21  22  23  24  25  26  27  28
+compose start   values  24  72 124 178 236 296 360 426 496 568 644 722 804
+compose stop    values  72 124 178 236 296 360 426 496 568 644 722 804 888
+let i = 0
+while i < length(moduli)
+  let n = moduli[i]
+  let t_from = first_load_time + start[i]/clock_rate
+  let t_to = first_load_time + stop[i]/clock_rate
+  echo schedule n=$&n from=$&t_from to=$&t_to
+  let i = i + 1
+end
+.endc
+.end
