@@ -114,15 +114,18 @@ proc deck::compose {corner title body {params {}}} {
     # one that a deck defines twice.
     set owned [concat {vdd res_scale cap_scale wire_scale} [dict keys $params]]
     foreach line [split $body \n] {
-        if {[regexp -nocase {^\s*\.param\s} $line]} {
-            set words {}
-            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-                if {![regexp {^(\w+)=} $word -> name] || $name ni $owned} {
-                    lappend words $word
+        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {
+            set kept {}
+            while {[regexp {^\s*(\w+)\s*=\s*(\{[^\}]*\}|'[^']*'|[^\s\{']+)(.*)$} $rest -> name value rest]} {
+                if {$name ni $owned} {
+                    lappend kept "$name=$value"
                 }
             }
-            if {[llength $words]} {
-                append text ".param [join $words]\n"
+            if {[string trim $rest] ne ""} {
+                error "cannot read the .param line '[string trim $line]'"
+            }
+            if {[llength $kept]} {
+                append text ".param [join $kept]\n"
             }
         } else {
             append text "$line\n"

@@ -42,7 +42,7 @@ say "oscillator run ($name, transistors): band 7 at vctrl = vdd runs at\
 # modulus (P = 4, S = 0) holds throughout.
 set params [dict create fin $fin tstop [format %.6e [expr {(1.8 + 16 * 9) / $fin}]]]
 for {set change 1} {$change <= 12} {incr change} {
-    dict set params change$change 1
+    dict set params change$change [expr {1.0 + 0.1 * $change}]
 }
 set circuit [deck::circuit bench/div.sp]
 append circuit {
