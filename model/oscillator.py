@@ -2,6 +2,7 @@
 # oscillator.py : band curves, calibration replay and lock point
 # ======================================================================
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -16,9 +17,12 @@ CODE_UNIT = 10e-6
 CODE_OFFSET = 4
 CODES = 16
 
-# Loop gain Icp * Kvco / N that the filter is designed for (100 uA,
-# 4.5 GHz/V, N = 28).  The pump calibration returns the loop to it.
-LOOP_GAIN_TARGET = 100e-6 * 4.5e9 / 28
+# Loop gain Icp * Kvco / N for a 4.5 MHz unity-gain frequency with the
+# loop filter's 2.0 kOhm.  The pump calibration returns the loop to it.
+# It sits below the middle of the 3 to 8 MHz window, because the local
+# gain at the lock point runs up to 30% above the gain that calibration
+# measures across the mid-window preset.
+LOOP_GAIN_TARGET = 2 * math.pi * 4.5e6 / 2.0e3
 
 CURVE = re.compile(r"^\s*curve\s+band=(\d+)\s+vctrl=(\S+)\s+f_ghz=(\S+)\s*$", re.M)
 

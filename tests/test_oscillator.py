@@ -51,8 +51,8 @@ def test_gain_and_lock_point():
 
 
 def test_pump_code_follows_the_gain():
-    nominal = oscillator.pump_code(4.5e9, 28)
+    nominal = oscillator.pump_code(4.0e9, 28)
     assert 10e-6 * (nominal + 4) == pytest.approx(100e-6)
     assert oscillator.pump_code(9.0e9, 28) < nominal
     assert oscillator.pump_code(3.0e9, 28) > nominal
-    assert oscillator.pump_code(4.5e9, 14) < nominal
+    assert oscillator.pump_code(4.0e9, 14) < nominal
