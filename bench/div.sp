@@ -131,7 +131,7 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 +   v(xdiv.xpre.xmux.selqb)=0  v(xdiv.xpre.xmux.x0)=0  v(xdiv.xpre.xmux.x0a)=0  v(xdiv.xpre.xmux.x1)={vdd}
 +   v(xdiv.xpre.xmux.x1a)={vdd}  v(xdiv.xpre.xmux.y0)={vdd}  v(xdiv.xpre.xmux.y0a)=0  v(xdiv.xpre.xmux.y1)={vdd}
 +   v(xdiv.xpre.xmux.y1a)={vdd}  v(xdiv.xpre.xmux.z0)={vdd}  v(xdiv.xpre.xmux.z0a)=0  v(xdiv.xpre.xmux.z1)={vdd}
-+   v(xdiv.xpre.xmux.z1a)=0
++   v(xdiv.xpre.xmux.z1a)=0  v(xdiv.xpre.xmux.pa2)={vdd}  v(xdiv.xpre.xmux.pb2)={vdd}  v(xdiv.xpre.xmux.nc2)=0
 .ic v(xdiv.xpre.xmod.advb)={vdd}  v(xdiv.xpre.xmod.armed)=0  v(xdiv.xpre.xmod.block)=0  v(xdiv.xpre.xmod.blockb)={vdd}
 +   v(xdiv.xpre.xmod.ck)={vdd}  v(xdiv.xpre.xmod.ckn)=0  v(xdiv.xpre.xmod.da)=0  v(xdiv.xpre.xmod.fresh)={vdd}
 +   v(xdiv.xpre.xmod.mxa)=0  v(xdiv.xpre.xmod.mxb)={vdd}  v(xdiv.xpre.xmod.na1)=0  v(xdiv.xpre.xmod.na3)=0

@@ -92,3 +92,34 @@ covers the case, or says that the part that covers it is not built yet.
      - minor
      - 256-cycle search and lock windows.
      - Not covered yet: the controller and model are not built.
+
+2. Second review
+----------------
+
+A second reading of the plan and the specification raised the case below.
+It was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A preset made as 10 uA into 35 kOhm must charge C1 (88 pF) through
+       a time constant of about 3.4 us, but the controller waits 64
+       reference cycles (256 ns) after each preset change. GAIN then sees
+       about a third of the real gain and picks a pump code near 190 uA.
+     - blocks loop_bandwidth
+     - vpreset comes from a 14-step ladder (mid tap exactly vdd/2), and
+       hold drives vctrl through a two-stage follower in charge_pump,
+       biased only while hold is high. The pump bench settles vctrl to
+       2 mV of vpreset from either rail in 32 ns at tt, 180 ns at ss and
+       13 ns at ff. After a 50 mV preset step up, the follower's 1.2 to
+       1.6 mV offset keeps vctrl out of 1 mV at tt and ss.
+     - bench/pump.sp, hand runs at tt, ss and ff. Still open: the hold
+       steps are not yet simulated in the pll bench or fed to the model's
+       calibration replay, and the step-up offset is not fixed.

@@ -34,7 +34,7 @@ def read_schedule(text):
 def moduli_ok(clock_edges, feedback_edges, schedule):
     """{N: every fb period inside its window held N clock edges}, and the
     number of periods checked for each N."""
-    counts = measure.counts_per_period(clock_edges, feedback_edges)
+    counts = measure.cycles_per_period(clock_edges, feedback_edges)
     verdicts, checked = {}, {}
     for n, start, stop in schedule:
         inside = [count for count, begin, end in zip(counts, feedback_edges[:-1], feedback_edges[1:])

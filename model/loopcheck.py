@@ -73,17 +73,33 @@ def settle(arguments):
 # Transistor runs started in lock
 # ----------------------------------------------------------------------
 
+# The ring slows by about 2% over its first 20 cycles from the parked
+# state, so its frequency is taken from the last ten periods ahead of
+# the first fb edge.  An even count spans the quadrature divider's
+# alternate loading of the clock.
+FREQUENCY_PERIODS = 10
+
+
 def first_edge(arguments):
-    """First fb rising edge of a run with the reference held, and the
-    delay of the reference driver, from its dummy copy."""
-    time, (feedback, source, driven) = measure.read_wrdata(arguments.wave, 3)
+    """First fb rising edge of a run with the reference held, the delay of
+    the reference driver (from its dummy copy), and the oscillator's
+    frequency over the last periods ahead of that fb edge."""
+    time, (feedback, source, driven) = measure.read_wrdata(arguments.probe, 3)
     level = levels(arguments.vdd)
     feedback_edges = measure.crossings(time, feedback, level, "rise")
     source_edges = measure.crossings(time, source, level, "rise")
     driven_edges = measure.crossings(time, driven, level, "rise")
     if len(feedback_edges) == 0 or len(source_edges) == 0 or len(driven_edges) == 0:
         raise WaveformError("no fb edge, or no edge through the reference driver")
-    return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}"]
+    time, vectors = measure.read_wrdata(arguments.wave, 6)
+    clock_edges = measure.crossings(time, vectors[2], level, "rise")
+    clock_edges = clock_edges[clock_edges < feedback_edges[0]]
+    if len(clock_edges) < 2 * FREQUENCY_PERIODS:
+        raise WaveformError(f"only {len(clock_edges)} oscillator edges ahead of the first fb edge")
+    clock_edges = clock_edges[-FREQUENCY_PERIODS - 1:]
+    frequency = FREQUENCY_PERIODS / (clock_edges[-1] - clock_edges[0])
+    return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}",
+            f"frequency_hz {frequency:.6e}"]
 
 
 def lock_run(arguments):
@@ -96,7 +112,7 @@ def lock_run(arguments):
         raise WaveformError(f"{len(reference_edges)} reference and {len(feedback_edges)} fb edges, "
                             f"fewer than {CORRECTION_CYCLES + 1}")
 
-    counts = measure.counts_per_period(clock_edges, feedback_edges)
+    counts = measure.cycles_per_period(clock_edges, feedback_edges)
     count_ok = bool(np.all(counts == arguments.n))
 
     period = 1 / F_REF
@@ -142,7 +158,7 @@ def headroom(arguments):
     feedback_edges = measure.crossings(time, feedback, level, "rise")[1:]
     if len(feedback_edges) < HEADROOM_PERIODS + 1:
         return ["div_top_ok 0", f"counts none_of_{len(feedback_edges)}_fb_edges"]
-    counts = measure.counts_per_period(clock_edges, feedback_edges)
+    counts = measure.cycles_per_period(clock_edges, feedback_edges)
     return [f"div_top_ok {int(bool(np.all(counts == arguments.n)))}",
             f"counts {','.join(map(str, counts))}"]
 
@@ -169,6 +185,7 @@ def main(argv=None):
     command.set_defaults(function=settle)
 
     command = commands.add_parser("first-edge")
+    command.add_argument("--probe", required=True)
     command.add_argument("--wave", required=True)
     command.add_argument("--vdd", type=float, required=True)
     command.set_defaults(function=first_edge)

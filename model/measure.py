@@ -73,13 +73,28 @@ def periods(edges):
     return np.diff(np.asarray(edges, float))
 
 
-def counts_per_period(clock_edges, frame_edges):
-    """Clock edges in each frame [frame_k, frame_k+1), one entry a frame."""
+def cycles_per_period(clock_edges, frame_edges, tolerance=0.25):
+    """Clock cycles in each frame [frame_k, frame_k+1): the frame's length
+    over the mean clock period inside it, rounded.
+
+    A divided clock lands about one clock period after the edge that made
+    it, so its edges sit on clock edges and an edge count flips by one
+    with a few ps of skew.  The length ratio does not.  A frame that is
+    not within tolerance of a whole number of periods reads as 0.
+    """
     clock_edges = np.asarray(clock_edges, float)
     frame_edges = np.asarray(frame_edges, float)
     if len(frame_edges) < 2:
         raise WaveformError("fewer than two frame edges, so no whole period")
-    return np.diff(np.searchsorted(clock_edges, frame_edges, side="left"))
+    counts = []
+    for begin, end in zip(frame_edges[:-1], frame_edges[1:]):
+        inside = clock_edges[(clock_edges >= begin) & (clock_edges < end)]
+        if len(inside) < 2:
+            raise WaveformError(f"fewer than two clock edges in the frame from {begin:.4g} s")
+        cycles = (end - begin) / np.mean(np.diff(inside))
+        whole = round(cycles)
+        counts.append(whole if abs(cycles - whole) <= tolerance else 0)
+    return np.array(counts)
 
 
 def narrowest_pulse(time, value, level, polarity="low"):

@@ -180,9 +180,9 @@ proc deck::check_log {log} {
     return $text
 }
 
-# Runs every prepared deck at once, one ngspice thread each, and returns
-# their logs' text in order.
-proc deck::run {dir names} {
+# Starts every prepared deck at once, one ngspice thread each, and
+# returns their pipes for finish.
+proc deck::start {dir names} {
     set here [pwd]
     set pipes {}
     foreach name $names {
@@ -190,6 +190,11 @@ proc deck::run {dir names} {
         lappend pipes [open [list | ngspice -b -o $name.log $name.sp 2>@1] r]
     }
     cd $here
+    return $pipes
+}
+
+# Waits for started decks and returns their logs' text in order.
+proc deck::finish {dir names pipes} {
     set failures {}
     foreach name $names pipe $pipes {
         read $pipe
@@ -205,6 +210,10 @@ proc deck::run {dir names} {
         lappend texts [check_log [file join $dir $name $name.log]]
     }
     return $texts
+}
+
+proc deck::run {dir names} {
+    return [finish $dir $names [start $dir $names]]
 }
 
 # ----------------------------------------------------------------------

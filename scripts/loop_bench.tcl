@@ -5,10 +5,7 @@
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] loop_common.tcl]
 
-set corner  [deck::corner]
-set dir     [dict get $corner dir]
-set vdd     [dict get $corner vdd]
-set name    [dict get $corner name]
+bench_setup
 set fref    250e6
 set imposed 150e-12
 
@@ -17,7 +14,7 @@ lassign [filter_capacitors $corner] c1 c2
 set fit [oscillator_fit $corner]
 
 # ----------------------------------------------------------------------
-# Settling run and pass 1 of the transistor runs
+# Settling run
 # ----------------------------------------------------------------------
 # The settling run starts at the mid-window preset with the fb edge
 # 200 ps late.
@@ -34,21 +31,49 @@ deck::prepare $dir settle [deck::compose $corner "* settling run" [deck::body be
 
 foreach {n p s} {28 7 0 27 6 3} {
     set lock_params($n) [lock_params $fit $n $p $s]
-    set params $lock_params($n)
-    dict set params tstop 6n
-    dict set params tref  1
-    deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
 
+# ----------------------------------------------------------------------
+# Pass 1: reference held, lock point refined on the transistor core
+# ----------------------------------------------------------------------
+# The band curves are five points across the window, so the lock point
+# read from them can miss by a percent.  Each pass 1 measures the core's
+# own frequency ahead of the first fb edge, and the lock point takes a
+# Newton step on the band's gain until it is within 0.05%.
 set started [clock seconds]
-deck::run $dir {settle pass1_28 pass1_27}
-say "settling run and pass 1 took [elapsed $started]"
-
-foreach n {28 27} {
-    set edge [deck::python model.loopcheck first-edge --wave $dir/pass1_$n/probe_wave.txt --vdd $vdd]
-    deck::write $dir/pass1_$n/first.txt "$edge\n"
-    set first($n) [deck::read_values $dir/pass1_$n/first.txt]
+set settle_pipe [deck::start $dir settle]
+set pending {28 27}
+for {set pass 1} {$pass <= 4 && [llength $pending]} {incr pass} {
+    foreach n $pending {
+        set params $lock_params($n)
+        dict set params tstop 6n
+        dict set params tref  1
+        deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
+    }
+    deck::run $dir [lmap n $pending {string cat pass1_$n}]
+    set next {}
+    foreach n $pending {
+        set edge [deck::python model.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
+                      --wave $dir/pass1_$n/lock_wave.txt --vdd $vdd]
+        deck::write $dir/pass1_$n/first.txt "$edge\n"
+        set first($n) [deck::read_values $dir/pass1_$n/first.txt]
+        set target [expr {$n * $fref}]
+        set error [expr {[dict get $first($n) frequency_hz] / $target - 1}]
+        say "pass 1 ($name), N = $n, vctrl = [dict get $lock_params($n) vlock] V:\
+core at [format %.5f [expr {[dict get $first($n) frequency_hz] / 1e9}]] GHz ([format %+.3f [expr {100 * $error}]]%)"
+        if {abs($error) > 5e-4} {
+            if {$pass == 4} {
+                error "the core at N = $n is still [format %+.3f [expr {100 * $error}]]% off after $pass passes"
+            }
+            set vlock [expr {[dict get $lock_params($n) vlock] - $error * $target / [dict get $fit gain_$n]}]
+            dict set lock_params($n) vlock [format %.6f $vlock]
+            lappend next $n
+        }
+    }
+    set pending $next
 }
+deck::finish $dir settle $settle_pipe
+say "settling run and pass 1 took [elapsed $started]"
 
 # ----------------------------------------------------------------------
 # Pass 2: reference 150 ps early and late, N = 28 and 27

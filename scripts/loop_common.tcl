@@ -2,6 +2,15 @@
 # loop_common.tcl : oscillator fit and loop run parameters
 # ======================================================================
 
+# Corner, run folder, supply and corner name into the caller's variables
+proc bench_setup {} {
+    upvar corner corner dir dir vdd vdd name name
+    set corner [deck::corner]
+    set dir    [dict get $corner dir]
+    set vdd    [dict get $corner vdd]
+    set name   [dict get $corner name]
+}
+
 proc say {text} {
     puts "# $text"
     flush stdout

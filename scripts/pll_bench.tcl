@@ -5,10 +5,7 @@
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] loop_common.tcl]
 
-set corner [deck::corner]
-set dir    [dict get $corner dir]
-set vdd    [dict get $corner vdd]
-set name   [dict get $corner name]
+bench_setup
 
 # ----------------------------------------------------------------------
 # Top of the oscillator: band 7 with vctrl at the supply

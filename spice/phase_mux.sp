@@ -108,26 +108,41 @@ Nnkd nka   d0      vss vss nmos_lvt nfin=1 l=20n  $ release path
 * -----------------------------------------------------------------------------
 * AND-OR selector and output driver
 * -----------------------------------------------------------------------------
-Npa1 pa1   seli    vdd vdd pmos_lvt nfin=3 l=20n  $ pull-up pair, sets the falling edge of pout
-Npa2 pa1   i       vdd vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
-Npa3 ora   selq    pa1 vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
-Npa4 ora   q       pa1 vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
+* The AOI pull-ups and the combining NAND stack are each built twice, with the
+* series order swapped. In a single stack an edge on the input at the far end
+* also moves the middle node, which made pout from i and ib about 8 ps later
+* than from q and qb at ss. The pointer carries that skew into fb, and with an
+* odd S it moved fb across a VCO edge in every other period.
+Npa1 pa1   seli    vdd vdd pmos_lvt nfin=2 l=20n  $ half pull-up, sets the falling edge of pout
+Npa2 pa1   i       vdd vdd pmos_lvt nfin=2 l=20n  $ half pull-up, sets the falling edge of pout
+Npa3 ora   selq    pa1 vdd pmos_lvt nfin=2 l=20n  $ half pull-up
+Npa4 ora   q       pa1 vdd pmos_lvt nfin=2 l=20n  $ half pull-up
+Npa5 pa2   selq    vdd vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npa6 pa2   q       vdd vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npa7 ora   seli    pa2 vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npa8 ora   i       pa2 vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
 Nna1 ora   seli    na1 vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nna2 na1   i       vss vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nna3 ora   selq    na3 vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nna4 na3   q       vss vss nmos_lvt nfin=2 l=20n  $ stack of two
-Npb1 pb1   selib   vdd vdd pmos_lvt nfin=3 l=20n  $ pull-up pair, sets the falling edge of pout
-Npb2 pb1   ib      vdd vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
-Npb3 orb   selqb   pb1 vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
-Npb4 orb   qb      pb1 vdd pmos_lvt nfin=3 l=20n  $ pull-up pair
+Npb1 pb1   selib   vdd vdd pmos_lvt nfin=2 l=20n  $ half pull-up, sets the falling edge of pout
+Npb2 pb1   ib      vdd vdd pmos_lvt nfin=2 l=20n  $ half pull-up, sets the falling edge of pout
+Npb3 orb   selqb   pb1 vdd pmos_lvt nfin=2 l=20n  $ half pull-up
+Npb4 orb   qb      pb1 vdd pmos_lvt nfin=2 l=20n  $ half pull-up
+Npb5 pb2   selqb   vdd vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npb6 pb2   qb      vdd vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npb7 orb   selib   pb2 vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
+Npb8 orb   ib      pb2 vdd pmos_lvt nfin=2 l=20n  $ mirrored half pull-up
 Nnb1 orb   selib   nb1 vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nnb2 nb1   ib      vss vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nnb3 orb   selqb   nb3 vss nmos_lvt nfin=2 l=20n  $ stack of two
 Nnb4 nb3   qb      vss vss nmos_lvt nfin=2 l=20n  $ stack of two
 Npc1 orx   ora     vdd vdd pmos_lvt nfin=2 l=20n  $ combining NAND
 Npc2 orx   orb     vdd vdd pmos_lvt nfin=2 l=20n  $ combining NAND
-Nnc1 orx   ora     nc1 vss nmos_lvt nfin=3 l=20n  $ combining NAND, stack of two
-Nnc2 nc1   orb     vss vss nmos_lvt nfin=3 l=20n  $ combining NAND, stack of two
+Nnc1 orx   ora     nc1 vss nmos_lvt nfin=2 l=20n  $ combining NAND, half stack
+Nnc2 nc1   orb     vss vss nmos_lvt nfin=2 l=20n  $ combining NAND, half stack
+Nnc3 orx   orb     nc2 vss nmos_lvt nfin=2 l=20n  $ combining NAND, mirrored half stack
+Nnc4 nc2   ora     vss vss nmos_lvt nfin=2 l=20n  $ combining NAND, mirrored half stack
 Npd1 orbf  orx     vdd vdd pmos_lvt nfin=2 l=20n  $ buffer
 Nnd1 orbf  orx     vss vss nmos_lvt nfin=2 l=20n  $ buffer
 Npd2 out   orbf    vdd vdd pmos_lvt nfin=5 l=20n  $ drives the counters' clocks and wire
@@ -171,14 +186,17 @@ Cw_pkc   pkc   vss {0.15f*wire_scale}
 Cw_nka   nka   vss {0.15f*wire_scale}
 Cw_selqb selqb vss {0.15f*wire_scale}
 Cw_pa1   pa1   vss {0.15f*wire_scale}
+Cw_pa2   pa2   vss {0.15f*wire_scale}
 Cw_na1   na1   vss {0.15f*wire_scale}
 Cw_na3   na3   vss {0.15f*wire_scale}
 Cw_ora   ora   vss {0.15f*wire_scale}
 Cw_pb1   pb1   vss {0.15f*wire_scale}
+Cw_pb2   pb2   vss {0.15f*wire_scale}
 Cw_nb1   nb1   vss {0.15f*wire_scale}
 Cw_nb3   nb3   vss {0.15f*wire_scale}
 Cw_orb   orb   vss {0.15f*wire_scale}
 Cw_nc1   nc1   vss {0.15f*wire_scale}
+Cw_nc2   nc2   vss {0.15f*wire_scale}
 Cw_orx   orx   vss {0.15f*wire_scale}
 Cw_orbf  orbf  vss {0.15f*wire_scale}
 

@@ -72,21 +72,21 @@ def test_falling_edges_are_not_rising_ones():
     assert np.allclose(falls[:5] - rises[:5], 0.3e-9, atol=2e-12)
 
 
-def test_counts_per_period_catch_a_swallowed_cycle():
+def test_cycles_per_period_catch_a_swallowed_cycle():
     clock = np.arange(100) * 1e-10
-    frames = np.array([0.0, 28, 55, 83]) * 1e-10 - 0.5e-10
-    assert measure.counts_per_period(clock, frames).tolist() == [28, 27, 28]
+    frames = np.array([1.0, 28, 55, 83]) * 1e-10 - 0.5e-10
+    assert measure.cycles_per_period(clock, frames).tolist() == [27, 27, 28]
 
 
-def test_counts_per_period_scale_with_the_clock():
+def test_cycles_per_period_scale_with_the_clock():
     clock = np.arange(200) * 0.5e-10
-    frames = np.array([0.0, 28]) * 1e-10 - 0.25e-10
-    assert measure.counts_per_period(clock, frames).tolist() == [56]
+    frames = np.array([1.0, 29]) * 1e-10 - 0.25e-10
+    assert measure.cycles_per_period(clock, frames).tolist() == [56]
 
 
-def test_counts_need_a_whole_period():
+def test_cycles_need_a_whole_period():
     with pytest.raises(measure.WaveformError):
-        measure.counts_per_period(np.arange(10.0), [3.0])
+        measure.cycles_per_period(np.arange(10.0), [3.0])
 
 
 def test_narrowest_low_pulse_in_either_order():
@@ -230,3 +230,23 @@ def test_divcheck_refuses_a_missing_waveform(tmp_path, monkeypatch, capsys):
     (tmp_path / "div_wave.txt").unlink()
     code, output = run_divcheck(tmp_path, monkeypatch, capsys)
     assert code == 1 and "n_ok" not in output
+
+
+def test_cycles_per_period_ride_through_edge_skew():
+    clock = np.arange(400) * 100e-12
+    frames = np.arange(1, 14) * 27 * 100e-12
+    frames[1::2] += 3e-12
+    frames[0::2] -= 1e-12
+    assert set(measure.cycles_per_period(clock, frames).tolist()) == {27}
+
+
+def test_cycles_per_period_catch_an_extra_cycle():
+    clock = np.arange(400) * 100e-12
+    frames = np.array([1, 28, 56, 83]) * 100e-12 + 50e-12
+    assert measure.cycles_per_period(clock, frames).tolist() == [27, 28, 27]
+
+
+def test_cycles_per_period_refuse_a_fraction():
+    clock = np.arange(400) * 100e-12
+    frames = np.array([0.5, 27.5, 55.0]) * 100e-12
+    assert measure.cycles_per_period(clock, frames).tolist() == [27, 0]

@@ -1,0 +1,113 @@
+# ======================================================================
+# test_loopcheck.py : loop run figures on waveforms with known answers
+# ======================================================================
+
+import argparse
+
+import numpy as np
+import pytest
+
+from model import loopcheck
+
+VDD = 0.7
+PERIOD = 4e-9
+STEP = 2e-12
+
+
+def pulses(time, edges, width):
+    high = np.zeros(len(time), bool)
+    for edge in edges:
+        high |= (time >= edge) & (time < edge + width)
+    return np.where(high, VDD, 0.0)
+
+
+def write(path, time, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def lock_wave(path, n, errors, charges, supply=-1e-3):
+    """Reference edges every 4 ns, fb edges offset by errors, n clock
+    edges per fb period, and filter charge stepping by charges."""
+    cycles = len(errors)
+    time = np.arange(0, (cycles + 1.5) * PERIOD, STEP)
+    reference_edges = (np.arange(cycles) + 1) * PERIOD
+    feedback_edges = reference_edges + np.asarray(errors)
+    clock_edges = np.concatenate([np.linspace(start, start + PERIOD, n, endpoint=False)
+                                  for start in np.append(feedback_edges[0] - PERIOD, feedback_edges) - PERIOD / n / 2])
+    charge = np.zeros(len(time))
+    for edge, step in zip(reference_edges, charges):
+        charge += np.where(time > edge + 0.2e-9, step, 0.0)
+    c1, c2 = 88e-12, 2.9e-12
+    filter_node = 0.35 + charge / (c1 + c2)
+    vectors = [pulses(time, reference_edges, PERIOD / 2), pulses(time, feedback_edges, PERIOD / 2),
+               pulses(time, clock_edges, PERIOD / n / 2), filter_node, filter_node, np.full(len(time), supply)]
+    write(path, time, vectors)
+    return c1, c2
+
+
+def run_lock(path, n, c1, c2, imposed):
+    arguments = argparse.Namespace(
+        wave=str(path), vdd=VDD, n=n, c1=c1, c2=c2, imposed=imposed)
+    return dict(line.split(" ", 1) for line in loopcheck.lock_run(arguments))
+
+
+def test_early_reference_with_opposing_charge(tmp_path):
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6)
+    result = run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+    assert result["count_ok"] == "1"
+    assert result["sign_ok"] == "1"
+    assert float(result["power_mw"]) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_charge_of_the_wrong_sign_fails(tmp_path):
+    errors = np.linspace(-150e-12, -60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, -errors * 65e-6)
+    assert run_lock(tmp_path / "wave.txt", 28, c1, c2, -150e-12)["sign_ok"] == "0"
+
+
+def test_error_crossing_zero_fails_the_imposed_sign(tmp_path):
+    errors = np.linspace(-150e-12, 30e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6)
+    assert run_lock(tmp_path / "wave.txt", 28, c1, c2, -150e-12)["sign_ok"] == "0"
+
+
+def test_wrong_count_fails(tmp_path):
+    errors = np.full(11, 150e-12)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 27, errors, errors * 65e-6)
+    result = run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+    assert result["count_ok"] == "0"
+    assert set(result["counts"].split(",")) == {"27"}
+
+
+def test_settled_run_reads_locked(tmp_path):
+    cycles = 200
+    time = np.arange(0, (cycles + 1) * PERIOD, 5e-12)
+    reference_edges = (np.arange(cycles) + 1) * PERIOD
+    errors = 300e-12 * np.exp(-np.arange(cycles) / 10.0)
+    write(tmp_path / "settle.txt", time, [pulses(time, reference_edges, PERIOD / 2),
+                                          pulses(time, reference_edges + errors, PERIOD / 2),
+                                          np.full(len(time), 0.35)])
+    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3)
+    result = dict(line.split(" ", 1) for line in loopcheck.settle(arguments))
+    assert result["locked"] == "1"
+    assert float(result["lock_time_us"]) == pytest.approx(0.076, abs=0.01)
+
+
+def test_drifting_run_is_not_locked(tmp_path):
+    cycles = 200
+    time = np.arange(0, (cycles + 1) * PERIOD, 5e-12)
+    reference_edges = (np.arange(cycles) + 1) * PERIOD
+    errors = np.linspace(0, 40e-12, cycles)
+    write(tmp_path / "settle.txt", time, [pulses(time, reference_edges, PERIOD / 2),
+                                          pulses(time, reference_edges + errors, PERIOD / 2),
+                                          np.full(len(time), 0.35)])
+    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3)
+    assert dict(line.split(" ", 1) for line in loopcheck.settle(arguments))["locked"] == "0"
+
+
+def test_missing_wave_exits_non_zero(tmp_path):
+    assert loopcheck.main(["settle", "--wave", str(tmp_path / "absent.txt"), "--vdd", "0.7"]) == 1

@@ -1,0 +1,21 @@
+# loop_correction: attempts
+
+The row asks that the pump's net charge opposes the imposed phase error in each of the first ten reference cycles of the four transistor runs (N = 28 and 27, reference 150 ps early and late). model/loopcheck.py reads it strictly: every cycle's net charge must have the sign of its measured error, and every measured error must keep the imposed sign. A loop that corrects past zero within ten cycles fails, as does a pump whose charge lags its error.
+
+## Attempt 1: calibration at 5 MHz, enable released at 100 ps
+
+Loop bench at tt, schematic (signoff sim of the loop bench). The ring was started by enable at 100 ps, which also released the pump. Early runs delivered 23 fC for a 149 ps error (about 150 uA against 90 uA nominal), late runs 9 fC, and charge of the wrong sign followed from cycle 5. sign_ok was 0 in all four runs.
+
+Cause: the pump's replica amplifier and its 1 pF bias decoupling had not settled from enable when the first reference edge came. Fix: enable is high from the start, the pump and bias start from their operating point, and the ring starts from its parked state set by .ic. The same run then gave 14.6 fC for 149 ps early and -13.7 fC late, symmetric, and sign_ok = 1 early and 0 late (N = 28), where the error crossed zero at cycle 8 (-10.5, +2.1 ps).
+
+## Attempt 2: calibration at 4.5 MHz
+
+The pump calibration target was lowered from 5 MHz to 4.5 MHz (code 1, 50 uA, at tt). Full sign-off run, schematic: tt passes three of four runs (N = 27 late crosses zero at cycle 8: -21.1, +1.3 ps). At ss and ff the errors drift by about -40 ps a cycle in both directions, so the early runs cross zero by cycle 5.
+
+Cause: the lock point was read by linear interpolation from the oscillator bench's five points across the window. In the transistor core at that control voltage the ring ran 1.37% fast at ss (N = 28) and 0.73% fast at ff, so the runs did not start in lock.
+
+## Attempt 3: lock point refined on the transistor core
+
+Each pass 1 run (reference held) now measures the core's own frequency ahead of its first fb edge, and the lock point takes a Newton step on the band's gain until the core is within 0.05% of N x 250 MHz (two or three passes). At ss the core then ran at 7.0014 GHz (N = 28) and 6.7508 GHz (N = 27).
+
+Results are in the closing run recorded in README.md. Where the row still misses, it stands in signoff/pending with its best figure.
