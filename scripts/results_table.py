@@ -23,6 +23,7 @@ RUNS = {
     "loop.sign_ok": "loop bench, the same four transistor runs, first ten reference cycles",
     "loop.power_mw": "loop bench, transistor runs at N = 28",
     "pll": "phase-domain model, not built yet",
+    "pump_mc": "pump mismatch bench, not built yet",
     "loop": "model against the settling run, not built yet",
     "logic": "logic bench, not built yet",
     "flow": "OpenROAD flow of the controller, not built yet",
@@ -46,8 +47,7 @@ def table(values_csv, limits_toml):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source | Run |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
-        if row.get("stretch"):
-            continue
+        suffix = "".join(f" {key}={float(value)}" for key, value in row.get("at", {}).items())
         limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
         prefix = "at least " if "min" in row and "max" not in row else "at most " if "max" in row and "min" not in row else ""
         cells, sources = [], set()
@@ -55,7 +55,7 @@ def table(values_csv, limits_toml):
             if row.get("corners") and corner not in row["corners"]:
                 cells.append("")
                 continue
-            measured = found.get((row["name"], corner))
+            measured = found.get((row["name"], corner + suffix))
             if not measured:
                 cells.append("not measured")
                 continue
@@ -63,8 +63,9 @@ def table(values_csv, limits_toml):
             sources |= {source for _, source in measured}
             cells.append(f"{value:.4g}")
         source = ", ".join(sorted(sources)) or "none yet"
-        lines.append(f"| {row['name']} | {prefix}{limit} {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {source} | {run_of(row['figure'])} |")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {prefix}{limit} {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {source} | {run_of(row['figure'])}{', with' + suffix.replace('=', ' ') if suffix else ''} |")
     return "\n".join(lines)
 
 

@@ -18,4 +18,10 @@ Cause: the lock point was read by linear interpolation from the oscillator bench
 
 Each pass 1 run (reference held) now measures the core's own frequency ahead of its first fb edge, and the lock point takes a Newton step on the band's gain until the core is within 0.05% of N x 250 MHz (two or three passes). At ss the core then ran at 7.0014 GHz (N = 28) and 6.7508 GHz (N = 27).
 
-Results are in the closing run recorded in README.md. Where the row still misses, it stands in signoff/pending with its best figure.
+In the same run phase_mux was balanced (doc/notes/divider-wire2-alternating.md). Full sign-off run, schematic: all four runs pass at tt and at ff, and all four at tt with wire_scale = 2. At ss the two early runs pass and the two late runs cross zero, at cycle 8 for N = 28 (-19.1, +0.3 ps) and cycle 7 for N = 27 (-3.9, +19.3 ps). The early runs at ss decay slowly (148.9 to 93.4 ps over ten cycles at N = 28), so both directions see a common drift of about +12 ps a cycle, which is the core running about 0.3% slow against the pass 1 estimate.
+
+Cause, as far as read: at 125 C the ring is still slowing when pass 1 measures it (its last ten periods ahead of the first fb edge), so the Newton step stops about 0.3% fast. The drift at tt and ff is within 2 ps a cycle.
+
+## Status
+
+The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early runs at ss. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
