@@ -42,7 +42,7 @@ lock:
 # ----------------------------------------------------------------------
 run: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	@cat build/signoff/pll/spec/table.md 2>/dev/null || true
+	cat build/signoff/pll.sim.loop/spec/table.md
 
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt

@@ -17,7 +17,7 @@ set fit [oscillator_fit $corner]
 set params [lock_params $fit 28 7 0]
 dict set params vlock [dict get $fit vmid]
 dict set params tref  [expr {4e-9 - 200e-12}]
-dict set params tstop 3u
+dict set params tstop [expr {[info exists ::env(LOOP_FULL_STOP)] ? $::env(LOOP_FULL_STOP) : "3u"}]
 deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [lock_body] $params]
 
 set started [clock seconds]
@@ -33,3 +33,15 @@ foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_
 }
 puts "locked = [dict get $result locked]"
 puts "run_seconds = $seconds"
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+set text ".. Written by scripts/loop_full.tcl (make loop-full); do not edit.\n\n"
+append text "Whole-transistor settling run\n=============================\n\n"
+append text "Every block in transistors at $name, N = 28, from the mid-window preset,\n"
+append text "[dict get $params tstop]s of simulated time, run in $seconds s on one ngspice thread.\n\n::\n\n"
+foreach key {locked lock_time_us phase_error_first_ps phase_error_final_ps phase_error_spread_ps vctrl_final_v} {
+    append text [format "    %-24s %s\n" $key [dict get $result $key]]
+}
+deck::write [file join $deck::root doc loop_full.rst] $text
