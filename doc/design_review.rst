@@ -120,6 +120,6 @@ It was checked against the design as built.
        2 mV of vpreset from either rail in 32 ns at tt, 180 ns at ss and
        13 ns at ff. After a 50 mV preset step up, the follower's 1.2 to
        1.6 mV offset keeps vctrl out of 1 mV at tt and ss.
-     - bench/pump.sp, hand runs at tt, ss and ff. Still open: the hold
+     - bench/pump.sp, hand runs at tt, ss and ff, schematic. Still open: the hold
        steps are not yet simulated in the pll bench or fed to the model's
        calibration replay, and the step-up offset is not fixed.
