@@ -81,7 +81,9 @@ of the same sign-off run.
 
 The spec check took 1990 s in all, and the band bank fault reruns the
 osc bench at three corners in about 6 minutes, so a whole sign-off run
-takes about 40 minutes on 8 cores. The loop bench at ss is the longest
+takes about 40 minutes on 8 cores. The whole of .ci/run on a fresh
+clone of commit 7bcfacd (pip install, pytest, signoff run) took 34.5
+minutes on the same machine and ended SIGNOFF OPEN. The loop bench at ss is the longest
 run, because its four transistor runs shared the machine with the other
 benches. The whole-transistor settling run (make loop-full) has not been
 run yet. At 11 ms a step and the 1.9 ps mean step of the transistor
