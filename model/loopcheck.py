@@ -96,8 +96,7 @@ def first_edge(arguments):
     clock_edges = clock_edges[clock_edges < feedback_edges[0]]
     if len(clock_edges) < 2 * FREQUENCY_PERIODS:
         raise WaveformError(f"only {len(clock_edges)} oscillator edges ahead of the first fb edge")
-    clock_edges = clock_edges[-FREQUENCY_PERIODS - 1:]
-    frequency = FREQUENCY_PERIODS / (clock_edges[-1] - clock_edges[0])
+    frequency = measure.mean_frequency(clock_edges[-FREQUENCY_PERIODS - 1:])
     return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}",
             f"frequency_hz {frequency:.6e}"]
 
@@ -147,7 +146,7 @@ def frequency(arguments):
     edges = measure.crossings(time, clock, levels(arguments.vdd), "rise")[HEADROOM_SKIP:]
     if len(edges) < 4:
         raise WaveformError(f"only {len(edges)} rising edges after the first {HEADROOM_SKIP}")
-    return [f"frequency_hz {(len(edges) - 1) / (edges[-1] - edges[0]):.6e}"]
+    return [f"frequency_hz {measure.mean_frequency(edges):.6e}"]
 
 
 def headroom(arguments):
@@ -177,36 +176,30 @@ def main(argv=None):
     command.add_argument("--n", type=int, nargs="+", required=True)
     command.set_defaults(function=fit)
 
-    command = commands.add_parser("settle")
-    command.add_argument("--wave", required=True)
-    command.add_argument("--vdd", type=float, required=True)
+    waveform = argparse.ArgumentParser(add_help=False)
+    waveform.add_argument("--wave", required=True)
+    waveform.add_argument("--vdd", type=float, required=True)
+
+    command = commands.add_parser("settle", parents=[waveform])
     command.add_argument("--vectors", type=int, choices=(3, 6), default=3,
                          help="3 for the settling run, 6 for a transistor run's wave")
     command.set_defaults(function=settle)
 
-    command = commands.add_parser("first-edge")
+    command = commands.add_parser("first-edge", parents=[waveform])
     command.add_argument("--probe", required=True)
-    command.add_argument("--wave", required=True)
-    command.add_argument("--vdd", type=float, required=True)
     command.set_defaults(function=first_edge)
 
-    command = commands.add_parser("lock")
-    command.add_argument("--wave", required=True)
-    command.add_argument("--vdd", type=float, required=True)
+    command = commands.add_parser("lock", parents=[waveform])
     command.add_argument("--n", type=int, required=True)
     command.add_argument("--c1", type=float, required=True)
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
     command.set_defaults(function=lock_run)
 
-    command = commands.add_parser("frequency")
-    command.add_argument("--wave", required=True)
-    command.add_argument("--vdd", type=float, required=True)
+    command = commands.add_parser("frequency", parents=[waveform])
     command.set_defaults(function=frequency)
 
-    command = commands.add_parser("headroom")
-    command.add_argument("--wave", required=True)
-    command.add_argument("--vdd", type=float, required=True)
+    command = commands.add_parser("headroom", parents=[waveform])
     command.add_argument("--n", type=int, required=True)
     command.set_defaults(function=headroom)
 

@@ -73,6 +73,14 @@ def periods(edges):
     return np.diff(np.asarray(edges, float))
 
 
+def mean_frequency(edges):
+    """Whole periods between the first and last edge over their span."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2:
+        raise WaveformError("fewer than two edges, so no period")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def cycles_per_period(clock_edges, frame_edges, tolerance=0.25):
     """Clock cycles in each frame [frame_k, frame_k+1): the frame's length
     over the mean clock period inside it, rounded.

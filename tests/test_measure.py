@@ -250,3 +250,10 @@ def test_cycles_per_period_refuse_a_fraction():
     clock = np.arange(400) * 100e-12
     frames = np.array([0.5, 27.5, 55.0]) * 100e-12
     assert measure.cycles_per_period(clock, frames).tolist() == [27, 0]
+
+
+def test_mean_frequency_of_a_known_clock():
+    time, value = square(2e9, 10.2e-9, delay=0.1e-9)
+    assert measure.mean_frequency(measure.crossings(time, value, 0.35)) == pytest.approx(2e9, rel=1e-3)
+    with pytest.raises(measure.WaveformError):
+        measure.mean_frequency([1e-9])
