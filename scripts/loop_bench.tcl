@@ -17,11 +17,13 @@ set fit [oscillator_fit $corner]
 # Settling run
 # ----------------------------------------------------------------------
 # The settling run starts at the mid-window preset with the fb edge
-# 200 ps late.
+# 200 ps late.  It runs 1.6 us (400 reference cycles): the settled test
+# reads the last 100 of them, and the run of the loop bench at tt on
+# commit b4b8042 met it from 1.0 us on (doc/notes/ci-time-outs.md).
 set params [set_bits {} band [dict get $fit band_28] 3]
 set params [set_bits $params icp [dict get $fit icp_code_28] 4]
 dict set params n      28
-dict set params tstop  3u
+dict set params tstop  1.6u
 dict set params vstart [dict get $fit vmid]
 dict set params phase0 [expr {-200e-12 * $fref}]
 foreach index {0 1 2 3} {
