@@ -212,8 +212,25 @@ proc deck::finish {dir names pipes} {
     return $texts
 }
 
+# How many ngspice runs a command bench starts at once.  signoff gives a
+# command bench one core but runs several benches side by side, so a
+# bench takes one run for each two cores of the machine, at most four,
+# and runs one at a time on a machine of two or three cores.
+proc deck::width {} {
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        error "nproc did not give the machine's core count: $cores"
+    }
+    return [expr {max(1, min(4, $cores / 2))}]
+}
+
 proc deck::run {dir names} {
-    return [finish $dir $names [start $dir $names]]
+    set texts {}
+    set width [width]
+    for {set first 0} {$first < [llength $names]} {incr first $width} {
+        set batch [lrange $names $first [expr {$first + $width - 1}]]
+        lappend texts {*}[finish $dir $batch [start $dir $batch]]
+    }
+    return $texts
 }
 
 # ----------------------------------------------------------------------

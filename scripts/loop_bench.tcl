@@ -42,8 +42,14 @@ foreach {n p s} {28 7 0 27 6 3} {
 # read from them can miss by a percent.  Each pass 1 measures the core's
 # own frequency ahead of the first fb edge, and the lock point takes a
 # Newton step on the band's gain until it is within 0.05%.
+# The settling run goes beside pass 1 where the machine has room for
+# two runs, and ahead of it where it has not.
 set started [clock seconds]
-set settle_pipe [deck::start $dir settle]
+if {[deck::width] > 1} {
+    set settle_pipe [deck::start $dir settle]
+} else {
+    deck::run $dir settle
+}
 set pending {28 27}
 for {set pass 1} {$pass <= 4 && [llength $pending]} {incr pass} {
     foreach n $pending {
@@ -74,7 +80,9 @@ core at [format %.5f [expr {[dict get $first($n) frequency_hz] / 1e9}]] GHz ([fo
     }
     set pending $next
 }
-deck::finish $dir settle $settle_pipe
+if {[info exists settle_pipe]} {
+    deck::finish $dir settle $settle_pipe
+}
 say "settling run and pass 1 took [elapsed $started]"
 
 # ----------------------------------------------------------------------
