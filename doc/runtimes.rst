@@ -8,11 +8,107 @@ Run times
 1. Simulator speed
 ------------------
 
-The figures below come from the full sign-off run of commit c96a637 plus
-the pending list, on 8 cores with every bench running at once, one
-ngspice thread a run. The kit's models limit the step to 1 to 2 ps in
-transistor decks and 5 ps in the settling run (doc/notes/kit-step-limit.md),
-so the step count, not the analysis, sets the time.
+The kit's models limit the step to 1 to 2 ps in transistor decks and
+5 ps in the settling run (doc/notes/kit-step-limit.md), so the step
+count, not the analysis, sets the time.  The machine of this section is
+slower per core than the one of section 3: the same osc run at tt took
+385 s alone on one core here against 171 s there.  The figures below
+come from the .ci/run of commit 8778d1f on a fresh clone, held to two
+cores (taskset -c 0,1), so that signoff ran two runs at a time and each
+command bench ran its ngspice runs one after another: each figure is
+one run alone on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - osc bench, 42 transients (ring, buffer, prescaler)
+     - 387 s
+     - 591 s
+     - 277 s
+   * - div bench, one transient (divider and driver)
+     - 745 s
+     - 728 s
+     - 719 s
+   * - pll bench (top band, then divider at N = 16)
+     - 135 s
+     - 133 s
+     - 133 s
+   * - loop bench: oscillator fit (the osc bench again)
+     - 385 s
+     - 583 s
+     - 274 s
+   * - loop bench: settling run, 1.6 us, and pass 1
+     - 922 s
+     - 1051 s
+     - 1014 s
+   * - loop bench: four transistor runs, 51 to 54 ns each
+     - 1950 s
+     - 1814 s
+     - 2335 s
+
+The loop bench took 3259, 3450 and 3627 s at tt, ss and ff and 3719 s at tt
+with doubled wire loads, inside its 150-minute time-out.  With doubled
+wire loads the osc runs took 320 to 613 s, the div runs 690 to 868 s
+and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
+bank fault 813 s.  The whole .ci/run took 228 minutes and ended
+SIGNOFF OPEN, with the same figures as the run of section 2.
+
+2. Sign-off run on 6 to 8 cores
+-------------------------------
+
+The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
+ran on 8 cores for its first 10 minutes and on 6 after, beside the
+two-core run above.  Each bench ran once a corner, the doubled-wire
+stretch rows added a point at wire_scale 2, and the command benches
+started up to four ngspice runs at once.  The table gives the wall time
+of each run folder, so a run that shared the machine with more runs
+than cores took longer than it would alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - wire_scale 2 (tt, ss, ff)
+   * - osc
+     - 380 s
+     - 660 s
+     - 268 s
+     - 643, 1017, 516 s
+   * - div
+     - 859 s
+     - 807 s
+     - 868 s
+     - 1186, 1104, 1287 s
+   * - pll
+     - 127 s
+     - 124 s
+     - 134 s
+     - 210, 190, 267 s
+   * - loop
+     - 2824 s
+     - 2957 s
+     - 2702 s
+     - 2324 s (tt only)
+
+The spec check took 4049 s and the band bank fault 741 s.  The whole of
+.ci/run took 80 minutes of wall time and 397 minutes of processor time,
+ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
+locked, with lock times of 0.29, 0.66 and 0.33 us and 0.54 us at tt
+with doubled wire loads, inside the 1.6 us run.
+
+3. Earlier machine
+------------------
+
+The figures below come from the full sign-off run of commit c96a637
+plus the pending list, on another machine with 8 cores, every bench
+running at once, one ngspice thread a run, and a settling run of 3 us.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +138,6 @@ so the step count, not the analysis, sets the time.
      - 27,172
      - 298 s
      - 11 ms
-
-2. Sign-off run
----------------
 
 Each bench runs once a corner, and the doubled-wire stretch rows add a
 point at wire_scale 2. The table gives the wall time of each run folder
