@@ -16,7 +16,8 @@ slower per core than the one of section 3: the same osc run at tt took
 come from the .ci/run of commit 8778d1f on a fresh clone, held to two
 cores (taskset -c 0,1), so that signoff ran two runs at a time and each
 command bench ran its ngspice runs one after another: each figure is
-one run alone on one core.
+one run on a core of its own.  Until 01:40 UTC the run of section 2
+used the other six cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +101,8 @@ than cores took longer than it would alone.
 The spec check took 4049 s and the band bank fault 741 s.  The whole of
 .ci/run took 80 minutes of wall time and 397 minutes of processor time,
 ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
-locked, with lock times of 0.29, 0.66 and 0.33 us and 0.54 us at tt
-with doubled wire loads, inside the 1.6 us run.
+locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
+0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
 3. Earlier machine
 ------------------
