@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.measure import WaveformError
+from measure.waveform import WaveformError
 
 F_REF = 250e6
 WINDOW_EDGE = 0.15

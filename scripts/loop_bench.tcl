@@ -61,7 +61,7 @@ for {set pass 1} {$pass <= 4 && [llength $pending]} {incr pass} {
     deck::run $dir [lmap n $pending {string cat pass1_$n}]
     set next {}
     foreach n $pending {
-        set edge [deck::python model.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
+        set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
                       --wave $dir/pass1_$n/lock_wave.txt --vdd $vdd]
         deck::write $dir/pass1_$n/first.txt "$edge\n"
         set first($n) [deck::read_values $dir/pass1_$n/first.txt]
@@ -109,7 +109,7 @@ say "four transistor runs took [elapsed $started]"
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
-set lines [deck::python model.loopcheck settle --wave $dir/settle/settle_wave.txt --vdd $vdd]
+set lines [deck::python measure.loopcheck settle --wave $dir/settle/settle_wave.txt --vdd $vdd]
 deck::write $dir/settle/result.txt "$lines\n"
 set settle [deck::read_values $dir/settle/result.txt]
 say "settling run ($name): PFD, pump, filter and bias in transistors, phase-domain\
@@ -123,7 +123,7 @@ puts "locked = [dict get $settle locked]"
 foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side
     set sign [expr {$side eq "early" ? 1 : -1}]
-    set lines [deck::python model.loopcheck lock --wave $dir/$run/lock_wave.txt --vdd $vdd\
+    set lines [deck::python measure.loopcheck lock --wave $dir/$run/lock_wave.txt --vdd $vdd\
                    --n $n --c1 $c1 --c2 $c2 --imposed=[expr {$sign * $imposed}]]
     deck::write $dir/$run/result.txt "$lines\n"
     set result [deck::read_values $dir/$run/result.txt]

@@ -43,7 +43,7 @@ proc oscillator_fit {corner} {
     set started [clock seconds]
     deck::prepare $dir osc [deck::compose $corner "* oscillator bench for the loop fit" [deck::body bench/osc.sp]]
     deck::run $dir osc
-    set lines [deck::python model.loopcheck fit --log $dir/osc/osc.log --vdd [dict get $corner vdd] --n 28 27]
+    set lines [deck::python measure.loopcheck fit --log $dir/osc/osc.log --vdd [dict get $corner vdd] --n 28 27]
     deck::write $dir/fit.txt "$lines\n"
     set fit [deck::read_values $dir/fit.txt]
     say "oscillator bench ([dict get $corner name], transistors) took [elapsed $started]"

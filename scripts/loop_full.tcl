@@ -24,7 +24,7 @@ set started [clock seconds]
 deck::run $dir full
 set seconds [expr {[clock seconds] - $started}]
 
-set lines [deck::python model.loopcheck settle --wave $dir/full/lock_wave.txt --vdd $vdd --vectors 6]
+set lines [deck::python measure.loopcheck settle --wave $dir/full/lock_wave.txt --vdd $vdd --vectors 6]
 deck::write $dir/full/result.txt "$lines\n"
 set result [deck::read_values $dir/full/result.txt]
 say "whole-transistor settling run ($name), N = 28, every block in transistors, took $seconds s"

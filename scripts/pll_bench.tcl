@@ -25,7 +25,7 @@ wrdata top_wave.txt v(clkout)
 deck::prepare $dir top [deck::compose $corner "* oscillator top, band 7 at vctrl = vdd" $circuit]
 set started [clock seconds]
 deck::run $dir top
-set lines [deck::python model.loopcheck frequency --wave $dir/top/top_wave.txt --vdd $vdd]
+set lines [deck::python measure.loopcheck frequency --wave $dir/top/top_wave.txt --vdd $vdd]
 deck::write $dir/top/result.txt "$lines\n"
 set fvdd [dict get [deck::read_values $dir/top/result.txt] frequency_hz]
 set fin [expr {1.05 * $fvdd}]
@@ -51,7 +51,7 @@ wrdata div_top_wave.txt v(clkin) v(fb)
 deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
 set started [clock seconds]
 deck::run $dir div_top
-set lines [deck::python model.loopcheck headroom --wave $dir/div_top/div_top_wave.txt --vdd $vdd --n 16]
+set lines [deck::python measure.loopcheck headroom --wave $dir/div_top/div_top_wave.txt --vdd $vdd --n 16]
 deck::write $dir/div_top/result.txt "$lines\n"
 set result [deck::read_values $dir/div_top/result.txt]
 say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, N = 16,\

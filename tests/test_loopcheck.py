@@ -7,7 +7,7 @@ import argparse
 import numpy as np
 import pytest
 
-from model import loopcheck
+from measure import loopcheck
 
 VDD = 0.7
 PERIOD = 4e-9

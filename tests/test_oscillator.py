@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import oscillator
-from model.measure import WaveformError
+from measure.waveform import WaveformError
 
 
 def curve_text(order=range(8), start=3.0e9, step=0.6e9, gain=4.5e9, vdd=0.7):

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.measure import WaveformError
+from measure import waveform
+from measure.waveform import WaveformError
 
 SCHEDULE = re.compile(r"^\s*schedule\s+n=(\S+)\s+from=(\S+)\s+to=(\S+)\s*$", re.M)
 
@@ -34,7 +34,7 @@ def read_schedule(text):
 def moduli_ok(clock_edges, feedback_edges, schedule):
     """{N: every fb period inside its window held N clock edges}, and the
     number of periods checked for each N."""
-    counts = measure.cycles_per_period(clock_edges, feedback_edges)
+    counts = waveform.cycles_per_period(clock_edges, feedback_edges)
     verdicts, checked = {}, {}
     for n, start, stop in schedule:
         inside = [count for count, begin, end in zip(counts, feedback_edges[:-1], feedback_edges[1:])
@@ -54,14 +54,14 @@ def main():
         if not log.is_file():
             raise WaveformError(f"{log}: no log")
         schedule = read_schedule(log.read_text(errors="replace"))
-        time, (clock, pout, feedback) = measure.read_wrdata(folder / "div_wave.txt", 3)
+        time, (clock, pout, feedback) = waveform.read_wrdata(folder / "div_wave.txt", 3)
         if time[-1] < schedule[-1][2]:
             raise WaveformError(f"the waveform ends at {time[-1]:.4g} s, before the last window")
         level = 0.5 * vdd
-        clock_edges = measure.crossings(time, clock, level, "rise")
-        feedback_edges = measure.crossings(time, feedback, level, "rise")
+        clock_edges = waveform.crossings(time, clock, level, "rise")
+        feedback_edges = waveform.crossings(time, feedback, level, "rise")
         verdicts, checked = moduli_ok(clock_edges, feedback_edges, schedule)
-        narrowest = measure.narrowest_pulse(time, pout, level, "low")
+        narrowest = waveform.narrowest_pulse(time, pout, level, "low")
     except (OSError, WaveformError) as error:
         print(f"divcheck: {error}", file=sys.stderr)
         return 1

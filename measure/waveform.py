@@ -1,5 +1,5 @@
 # ======================================================================
-# measure.py : edge, count, charge and power measurements
+# waveform.py : edge, count, charge and power measurements
 # ======================================================================
 
 import math

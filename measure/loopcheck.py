@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from model import measure
-from model.measure import WaveformError
+from measure import waveform
+from measure.waveform import WaveformError
 from model.oscillator import F_REF, calibrate, read_curves
 
 # Settled: every phase error of the last 100 reference cycles within
@@ -47,20 +47,20 @@ def fit(arguments):
 # ----------------------------------------------------------------------
 
 def settle(arguments):
-    time, vectors = measure.read_wrdata(arguments.wave, arguments.vectors)
+    time, vectors = waveform.read_wrdata(arguments.wave, arguments.vectors)
     if arguments.vectors == 3:
         reference, feedback, vctrl = vectors
     else:
         reference, feedback, _, vctrl, _, _ = vectors
     level = levels(arguments.vdd)
-    reference_edges = measure.crossings(time, reference, level, "rise")
-    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    reference_edges = waveform.crossings(time, reference, level, "rise")
+    feedback_edges = waveform.crossings(time, feedback, level, "rise")
     if len(reference_edges) < SETTLED_CYCLES + 10:
         raise WaveformError(f"only {len(reference_edges)} reference edges")
-    errors = measure.phase_errors(reference_edges[1:-1], feedback_edges)
+    errors = waveform.phase_errors(reference_edges[1:-1], feedback_edges)
     last = errors[-SETTLED_CYCLES:]
-    locked = measure.settled(last, SETTLED_BOUND, SETTLED_SPREAD)
-    settling = measure.settling_time(reference_edges[1:-1], errors, SETTLED_BOUND)
+    locked = waveform.settled(last, SETTLED_BOUND, SETTLED_SPREAD)
+    settling = waveform.settling_time(reference_edges[1:-1], errors, SETTLED_BOUND)
     return [f"locked {int(locked)}",
             f"lock_time_us {settling * 1e6:.4f}" if locked else "lock_time_us nan",
             f"phase_error_first_ps {errors[0] * 1e12:.2f}",
@@ -84,48 +84,48 @@ def first_edge(arguments):
     """First fb rising edge of a run with the reference held, the delay of
     the reference driver (from its dummy copy), and the oscillator's
     frequency over the last periods ahead of that fb edge."""
-    time, (feedback, source, driven) = measure.read_wrdata(arguments.probe, 3)
+    time, (feedback, source, driven) = waveform.read_wrdata(arguments.probe, 3)
     level = levels(arguments.vdd)
-    feedback_edges = measure.crossings(time, feedback, level, "rise")
-    source_edges = measure.crossings(time, source, level, "rise")
-    driven_edges = measure.crossings(time, driven, level, "rise")
+    feedback_edges = waveform.crossings(time, feedback, level, "rise")
+    source_edges = waveform.crossings(time, source, level, "rise")
+    driven_edges = waveform.crossings(time, driven, level, "rise")
     if len(feedback_edges) == 0 or len(source_edges) == 0 or len(driven_edges) == 0:
         raise WaveformError("no fb edge, or no edge through the reference driver")
-    time, vectors = measure.read_wrdata(arguments.wave, 6)
-    clock_edges = measure.crossings(time, vectors[2], level, "rise")
+    time, vectors = waveform.read_wrdata(arguments.wave, 6)
+    clock_edges = waveform.crossings(time, vectors[2], level, "rise")
     clock_edges = clock_edges[clock_edges < feedback_edges[0]]
     if len(clock_edges) < 2 * FREQUENCY_PERIODS:
         raise WaveformError(f"only {len(clock_edges)} oscillator edges ahead of the first fb edge")
-    frequency = measure.mean_frequency(clock_edges[-FREQUENCY_PERIODS - 1:])
+    frequency = waveform.mean_frequency(clock_edges[-FREQUENCY_PERIODS - 1:])
     return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}",
             f"frequency_hz {frequency:.6e}"]
 
 
 def lock_run(arguments):
-    time, (reference, feedback, clock, vctrl, filter_node, supply) = measure.read_wrdata(arguments.wave, 6)
+    time, (reference, feedback, clock, vctrl, filter_node, supply) = waveform.read_wrdata(arguments.wave, 6)
     level = levels(arguments.vdd)
-    reference_edges = measure.crossings(time, reference, level, "rise")
-    feedback_edges = measure.crossings(time, feedback, level, "rise")
-    clock_edges = measure.crossings(time, clock, level, "rise")
+    reference_edges = waveform.crossings(time, reference, level, "rise")
+    feedback_edges = waveform.crossings(time, feedback, level, "rise")
+    clock_edges = waveform.crossings(time, clock, level, "rise")
     if len(reference_edges) < CORRECTION_CYCLES + 1 or len(feedback_edges) < CORRECTION_CYCLES + 1:
         raise WaveformError(f"{len(reference_edges)} reference and {len(feedback_edges)} fb edges, "
                             f"fewer than {CORRECTION_CYCLES + 1}")
 
-    counts = measure.cycles_per_period(clock_edges, feedback_edges)
+    counts = waveform.cycles_per_period(clock_edges, feedback_edges)
     count_ok = bool(np.all(counts == arguments.n))
 
     period = 1 / F_REF
     edges = reference_edges[:CORRECTION_CYCLES]
     boundaries = np.append(edges - period / 2, edges[-1] + period / 2)
     charge = arguments.c1 * filter_node + arguments.c2 * vctrl
-    charges = measure.window_charges(time, charge, boundaries)
-    errors = measure.phase_errors(edges, feedback_edges)
-    sign_ok = measure.correction_opposes(charges, errors)
+    charges = waveform.window_charges(time, charge, boundaries)
+    errors = waveform.phase_errors(edges, feedback_edges)
+    sign_ok = waveform.correction_opposes(charges, errors)
     if np.any(np.sign(errors) != np.sign(arguments.imposed)):
         sign_ok = False
 
     start = np.searchsorted(time, reference_edges[0])
-    power = measure.average_power(time[start:], supply[start:], arguments.vdd)
+    power = waveform.average_power(time[start:], supply[start:], arguments.vdd)
     return [f"count_ok {int(count_ok)}", f"sign_ok {int(sign_ok)}", f"power_mw {power * 1e3:.4f}",
             f"counts {','.join(map(str, counts))}",
             f"errors_ps {','.join(f'{error * 1e12:.1f}' for error in errors)}",
@@ -142,22 +142,22 @@ HEADROOM_PERIODS = 5
 
 def frequency(arguments):
     """Mean frequency of the rising edges after the first few."""
-    time, (clock,) = measure.read_wrdata(arguments.wave, 1)
-    edges = measure.crossings(time, clock, levels(arguments.vdd), "rise")[HEADROOM_SKIP:]
+    time, (clock,) = waveform.read_wrdata(arguments.wave, 1)
+    edges = waveform.crossings(time, clock, levels(arguments.vdd), "rise")[HEADROOM_SKIP:]
     if len(edges) < 4:
         raise WaveformError(f"only {len(edges)} rising edges after the first {HEADROOM_SKIP}")
-    return [f"frequency_hz {measure.mean_frequency(edges):.6e}"]
+    return [f"frequency_hz {waveform.mean_frequency(edges):.6e}"]
 
 
 def headroom(arguments):
     """The divider counts n in every whole fb period after the first."""
-    time, (clock, feedback) = measure.read_wrdata(arguments.wave, 2)
+    time, (clock, feedback) = waveform.read_wrdata(arguments.wave, 2)
     level = levels(arguments.vdd)
-    clock_edges = measure.crossings(time, clock, level, "rise")
-    feedback_edges = measure.crossings(time, feedback, level, "rise")[1:]
+    clock_edges = waveform.crossings(time, clock, level, "rise")
+    feedback_edges = waveform.crossings(time, feedback, level, "rise")[1:]
     if len(feedback_edges) < HEADROOM_PERIODS + 1:
         return ["div_top_ok 0", f"counts none_of_{len(feedback_edges)}_fb_edges"]
-    counts = measure.cycles_per_period(clock_edges, feedback_edges)
+    counts = waveform.cycles_per_period(clock_edges, feedback_edges)
     return [f"div_top_ok {int(bool(np.all(counts == arguments.n)))}",
             f"counts {','.join(map(str, counts))}"]
 
@@ -167,7 +167,7 @@ def headroom(arguments):
 # ----------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.loopcheck")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.loopcheck")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("fit")
