@@ -214,3 +214,40 @@ class Curve:
             raise ValueError(f"band {band} spans {table[0] / 1e9:.4f} to {table[-1] / 1e9:.4f} GHz "
                              f"over its points, not {frequency / 1e9:.4f} GHz")
         return float(brentq(lambda v: self.shapes[band](v) - frequency, vctrl[0], vctrl[-1], xtol=1e-9))
+
+    def table(self, band, step=0.005):
+        """Points of the band's curve every step volts over its points,
+        and straight on at the end slopes to 0 V and to the supply."""
+        low, high = self.span(band)
+        grid = np.unique(np.append(np.arange(low, high, step), high))
+        frequency = [self.frequency(band, v) for v in grid]
+        pairs = list(zip(grid, frequency))
+        if low > 0:
+            pairs.insert(0, (0.0, frequency[0] - self.gain(band, low) * low))
+        if high < self.vdd:
+            pairs.append((self.vdd, frequency[-1] + self.gain(band, high) * (self.vdd - high)))
+        return [(float(v), max(float(f), 1e8)) for v, f in pairs]
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python3 -m model.oscillator")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("table", help="pwl pairs of one band for the settling run")
+    command.add_argument("--curve", required=True)
+    command.add_argument("--band", type=int, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        curve = Curve.read(arguments.curve)
+        pairs = curve.table(arguments.band)
+    except (FitError, ValueError) as error:
+        print(f"oscillator table: {error}", file=sys.stderr)
+        return 1
+    print(", ".join(f"{v:.5f},{f:.6e}" for v, f in pairs))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,93 @@
+# ======================================================================
+# fits.py : fit files for the bench scripts
+# ======================================================================
+
+import argparse
+import json
+import sys
+
+from model.oscillator import Curve
+from model import FitError
+
+
+def read(path):
+    try:
+        with open(path) as file:
+            return json.load(file)
+    except FileNotFoundError:
+        raise FitError(f"{path}: no such fit file") from None
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: not JSON ({error})") from None
+
+
+def get(arguments):
+    data = read(arguments.file)
+    lines = []
+    for key in arguments.keys:
+        value = data
+        for part in key.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise FitError(f"{arguments.file}: no {key}")
+            value = value[part]
+        if isinstance(value, bool):
+            value = int(value)
+        lines.append(f"{key} {value}")
+    return lines
+
+
+def merge(arguments):
+    points, vdd, corner = [], None, ""
+    for path in arguments.curves:
+        curve = Curve.read(path)
+        if vdd is not None and abs(curve.vdd - vdd) > 1e-9:
+            raise FitError(f"{path}: supply {curve.vdd} V, not {vdd} V")
+        vdd, corner = curve.vdd, curve.corner
+        points += read(path)["points"]
+    Curve(points, vdd, corner).write(arguments.out)
+    return [f"points {len(points)}"]
+
+
+def bands(arguments):
+    """Bands whose frequency at the mid-window tap is the nearest to some
+    N x fref of the range, which the band search will end on."""
+    curve = Curve.read(arguments.curve)
+    middle = curve.vdd * 7 / 14
+    nearest = set()
+    for n in range(arguments.n[0], arguments.n[1] + 1):
+        target = n * arguments.fref
+        nearest.add(min(curve.bands(), key=lambda band: abs(curve.frequency(band, middle) - target)))
+    return [f"bands {','.join(map(str, sorted(nearest)))}"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.fits")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("get")
+    command.add_argument("file")
+    command.add_argument("keys", nargs="+")
+    command.set_defaults(function=get)
+
+    command = commands.add_parser("merge")
+    command.add_argument("--out", required=True)
+    command.add_argument("curves", nargs="+")
+    command.set_defaults(function=merge)
+
+    command = commands.add_parser("bands")
+    command.add_argument("--curve", required=True)
+    command.add_argument("--n", type=int, nargs=2, default=(16, 28))
+    command.add_argument("--fref", type=float, default=250e6)
+    command.set_defaults(function=bands)
+
+    arguments = parser.parse_args(argv)
+    try:
+        lines = arguments.function(arguments)
+    except (FitError, ValueError) as error:
+        print(f"fits {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
