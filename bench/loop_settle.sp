@@ -1,9 +1,10 @@
 * loop_settle.sp : settling run, phase-domain oscillator and divider
 * ======================================================================
 * The bias, PFD, pump and filter are transistors.  The oscillator and
-* divider are one phase-domain block fitted to the oscillator bench of
-* the same corner, which emits only the divided edges.  The run control
-* sets the fitted parameters in place of the defaults below.
+* divider are one phase-domain block, which emits only the divided
+* edges.  Its frequency is a piecewise-linear table of the band's
+* monotone curve from the oscillator sweep of the same corner; the loop
+* bench writes that table in place of the default below.
 * ======================================================================
 
 .include ../spice/bias_mirror.sp
@@ -14,10 +15,11 @@
 
 .param vdd=0.70 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .param fref=250e6 n=28 tstop=4u
-.param a0=0 a1=0 a2=0 a3=0
 .param vstart=0.35 phase0=0
+.param tstep=1 pstep=0
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=1 icp2=1 icp3=0
+.param preset0=1 preset1=1 preset2=0
 
 * ----------------------------------------------------------------------
 * Supply, reference current and codes
@@ -30,15 +32,18 @@ Vicp2    icp2  0  {vdd*icp2}
 Vicp3    icp3  0  {vdd*icp3}
 Venable  enable  0  {vdd}
 Vhold    hold    0  0
-Vpre0    preset0 0  0
-Vpre1    preset1 0  0
+Vpre0    preset0 0  {vdd*preset0}
+Vpre1    preset1 0  {vdd*preset1}
+Vpre2    preset2 0  {vdd*preset2}
 
 * ----------------------------------------------------------------------
 * Clock driver
 * ----------------------------------------------------------------------
 
 Vdriver vdrv  0  {vdd}
-Vref    ref_src 0 PULSE(0 {vdd} 0 20p 20p {0.5/fref-20p} {1/fref})
+* The reference is drawn like the fb edges, so that its phase can step
+* by pstep cycles, over 20 ps at tstep, once the loop has settled.
+Bref    ref_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*({fref}*time+{pstep}*min(max((time-{tstep})/20p,0),1)))))
 Rref    ref_src ref_in 500
 xrefdrv vdrv 0 ref_in refd clock_driver
 
@@ -48,7 +53,7 @@ xrefdrv vdrv 0 ref_in refd clock_driver
 * v(phase) is the divided phase in cycles, less that of an ideal clock
 * at fref, so it stays small and keeps its precision over the run.
 Cphase  phase 0 1n
-Bphase  0 phase I={1e-9/n}*({a0}+{a1}*v(vctrl)+{a2}*v(vctrl)^2+{a3}*v(vctrl)^3)-{1e-9*fref}
+Bphase  0 phase I={1e-9/n}*pwl(v(vctrl), 0,4e9, 0.7,8e9)-{1e-9*fref}
 Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time))))
 Rfb     fb_src fb_in 500
 xfbdrv  vdrv 0 fb_in fbd clock_driver
@@ -57,7 +62,7 @@ Cw_vco  vctrl 0 {0.5f*wire_scale}
 * ----------------------------------------------------------------------
 * Transistor blocks
 * ----------------------------------------------------------------------
-xbias  vdd 0 iref preset0 preset1 nbias pbias vpreset  bias_mirror
+xbias  vdd 0 iref preset0 preset1 preset2 nbias pbias vpreset  bias_mirror
 xpfd   vdd 0 refd fbd up upb dn dnb  pfd
 xpump  vdd 0 up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
 +      vpreset vctrl  charge_pump

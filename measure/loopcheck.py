@@ -9,7 +9,8 @@ import numpy as np
 
 from measure import waveform
 from measure.waveform import WaveformError
-from model.oscillator import F_REF, calibrate, read_curves
+
+F_REF = 250e6
 
 # Settled: every phase error of the last 100 reference cycles within
 # 50 ps, and their spread within 10 ps.
@@ -21,25 +22,6 @@ CORRECTION_CYCLES = 10
 
 def levels(vdd):
     return 0.5 * vdd
-
-
-# ----------------------------------------------------------------------
-# Calibration replay on the oscillator bench
-# ----------------------------------------------------------------------
-
-def fit(arguments):
-    with open(arguments.log, errors="replace") as file:
-        bands = read_curves(file.read())
-    lines = []
-    for n in arguments.n:
-        point = calibrate(bands, n, arguments.vdd)
-        polynomial = bands[point["band"]].polynomial()
-        coefficients = list(polynomial.coef) + [0.0] * (4 - len(polynomial.coef))
-        lines += [f"band_{n} {point['band']}", f"vlock_{n} {point['vlock']:.6f}",
-                  f"icp_code_{n} {point['icp_code']}", f"gain_{n} {point['gain_hz_per_v']:.6e}",
-                  f"f_mid_{n} {point['f_mid_hz']:.6e}", f"vmid {point['vmid']:.6f}"]
-        lines += [f"a{index}_{n} {value:.9e}" for index, value in enumerate(coefficients)]
-    return lines
 
 
 # ----------------------------------------------------------------------
@@ -55,6 +37,8 @@ def settle(arguments):
     level = levels(arguments.vdd)
     reference_edges = waveform.crossings(time, reference, level, "rise")
     feedback_edges = waveform.crossings(time, feedback, level, "rise")
+    if arguments.until is not None:
+        reference_edges = reference_edges[reference_edges < arguments.until]
     if len(reference_edges) < SETTLED_CYCLES + 10:
         raise WaveformError(f"only {len(reference_edges)} reference edges")
     errors = waveform.phase_errors(reference_edges[1:-1], feedback_edges)
@@ -66,7 +50,7 @@ def settle(arguments):
             f"phase_error_first_ps {errors[0] * 1e12:.2f}",
             f"phase_error_final_ps {np.mean(last) * 1e12:.3f}",
             f"phase_error_spread_ps {np.ptp(last) * 1e12:.3f}",
-            f"vctrl_final_v {vctrl[-1]:.5f}"]
+            f"vctrl_final_v {vctrl[np.searchsorted(time, reference_edges[-1]) - 1]:.5f}"]
 
 
 # ----------------------------------------------------------------------
@@ -170,12 +154,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loopcheck")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("fit")
-    command.add_argument("--log", required=True)
-    command.add_argument("--vdd", type=float, required=True)
-    command.add_argument("--n", type=int, nargs="+", required=True)
-    command.set_defaults(function=fit)
-
     waveform = argparse.ArgumentParser(add_help=False)
     waveform.add_argument("--wave", required=True)
     waveform.add_argument("--vdd", type=float, required=True)
@@ -183,6 +161,7 @@ def main(argv=None):
     command = commands.add_parser("settle", parents=[waveform])
     command.add_argument("--vectors", type=int, choices=(3, 6), default=3,
                          help="3 for the settling run, 6 for a transistor run's wave")
+    command.add_argument("--until", type=float, help="read the reference edges ahead of this time only")
     command.set_defaults(function=settle)
 
     command = commands.add_parser("first-edge", parents=[waveform])

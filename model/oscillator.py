@@ -1,127 +1,15 @@
 # ======================================================================
-# oscillator.py : band curves, calibration replay and lock point
+# oscillator.py : monotone band curves of the ring oscillator
 # ======================================================================
 
 import json
 import math
-import re
-from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from model import FitError
-
-from measure.waveform import WaveformError
-
-F_REF = 250e6
-WINDOW_EDGE = 0.15
-PRESET_STEP = 0.05
-CODE_UNIT = 10e-6
-CODE_OFFSET = 4
-CODES = 16
-
-# Loop gain Icp * Kvco / N for a 4.5 MHz unity-gain frequency with the
-# loop filter's 2.0 kOhm.  The pump calibration returns the loop to it.
-# It sits below the middle of the 3 to 8 MHz window, because the local
-# gain at the lock point runs up to 30% above the gain that calibration
-# measures across the mid-window preset.
-LOOP_GAIN_TARGET = 2 * math.pi * 4.5e6 / 2.0e3
-
-CURVE = re.compile(r"^\s*curve\s+band=(\d+)\s+vctrl=(\S+)\s+f_ghz=(\S+)\s*$", re.M)
-
-
-# ----------------------------------------------------------------------
-# Band curves from the oscillator bench
-# ----------------------------------------------------------------------
-
-@dataclass
-class Band:
-    code: int
-    vctrl: np.ndarray
-    frequency: np.ndarray
-
-    def __call__(self, vctrl):
-        return float(np.interp(vctrl, self.vctrl, self.frequency))
-
-    def polynomial(self, degree=3):
-        """Least-squares fit of frequency in Hz against vctrl in V."""
-        return np.polynomial.Polynomial.fit(self.vctrl, self.frequency, min(degree, len(self.vctrl) - 1)).convert()
-
-    def gain(self, vctrl, step=PRESET_STEP):
-        return (self(vctrl + step) - self(vctrl - step)) / (2 * step)
-
-
-def read_curves(text):
-    """Bands from the oscillator bench's 'curve band= vctrl= f_ghz=' lines."""
-    points = {}
-    for band, vctrl, frequency in CURVE.findall(text):
-        try:
-            points.setdefault(int(band), []).append((float(vctrl), float(frequency) * 1e9))
-        except ValueError:
-            raise WaveformError(f"garbled curve line for band {band}") from None
-    if sorted(points) != list(range(8)):
-        raise WaveformError(f"curves for bands {sorted(points)}, expected 0 to 7")
-    bands = []
-    for code in range(8):
-        table = np.array(sorted(points[code]))
-        if len(table) < 3 or not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
-            raise WaveformError(f"band {code} has too few or bad points")
-        if np.any(np.diff(table[:, 0]) <= 0):
-            raise WaveformError(f"band {code} repeats a control voltage")
-        bands.append(Band(code, table[:, 0], table[:, 1]))
-    return bands
-
-
-# ----------------------------------------------------------------------
-# Calibration replay
-# ----------------------------------------------------------------------
-
-def search_band(bands, target, vmid):
-    """Binary search from band 4 at the mid-window preset, then the
-    neighbour whose frequency is nearest the target."""
-    band, step = 4, 2
-    while step:
-        band += step if bands[band](vmid) < target else -step
-        step //= 2
-    band = min(max(band, 0), 7)
-    near = [code for code in (band - 1, band, band + 1) if 0 <= code <= 7]
-    return min(near, key=lambda code: abs(bands[code](vmid) - target))
-
-
-def pump_code(gain_hz_per_v, n):
-    """Code whose current times the measured gain is nearest the target."""
-    currents = CODE_UNIT * (np.arange(CODES) + CODE_OFFSET)
-    return int(np.argmin(np.abs(currents * gain_hz_per_v / n - LOOP_GAIN_TARGET)))
-
-
-def lock_point(band, target, vdd):
-    """Control voltage at which the band runs at target, inside the window."""
-    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
-    grid = np.linspace(low, high, 401)
-    frequency = np.array([band(v) for v in grid])
-    if not (frequency.min() <= target <= frequency.max()):
-        raise WaveformError(f"band {band.code} spans {frequency.min() / 1e9:.3f} to "
-                            f"{frequency.max() / 1e9:.3f} GHz over the window, not {target / 1e9:.3f} GHz")
-    return float(np.interp(target, frequency, grid))
-
-
-def calibrate(bands, n, vdd):
-    target = n * F_REF
-    vmid = vdd / 2
-    code = search_band(bands, target, vmid)
-    band = bands[code]
-    gain = band.gain(vmid)
-    return {
-        "band": code,
-        "vmid": vmid,
-        "vlock": lock_point(band, target, vdd),
-        "gain_hz_per_v": gain,
-        "icp_code": pump_code(gain, n),
-        "f_mid_hz": band(vmid),
-    }
-
 
 # ----------------------------------------------------------------------
 # Monotone oscillator curve
@@ -238,14 +126,20 @@ def main(argv=None):
     command = commands.add_parser("table", help="pwl pairs of one band for the settling run")
     command.add_argument("--curve", required=True)
     command.add_argument("--band", type=int, required=True)
+    command = commands.add_parser("frequency", help="frequency of one band at one vctrl")
+    command.add_argument("--curve", required=True)
+    command.add_argument("--band", type=int, required=True)
+    command.add_argument("--vctrl", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
         curve = Curve.read(arguments.curve)
-        pairs = curve.table(arguments.band)
+        if arguments.command == "table":
+            print(", ".join(f"{v:.5f},{f:.6e}" for v, f in curve.table(arguments.band)))
+        else:
+            print(f"frequency_hz {curve.frequency(arguments.band, arguments.vctrl):.6e}")
     except (FitError, ValueError) as error:
-        print(f"oscillator table: {error}", file=sys.stderr)
+        print(f"oscillator {arguments.command}: {error}", file=sys.stderr)
         return 1
-    print(", ".join(f"{v:.5f},{f:.6e}" for v, f in pairs))
     return 0
 
 

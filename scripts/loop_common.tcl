@@ -1,5 +1,5 @@
 # ======================================================================
-# loop_common.tcl : oscillator fit and loop run parameters
+# loop_common.tcl : oscillator curve and loop run parameters
 # ======================================================================
 
 # Corner, run folder, supply and corner name into the caller's variables
@@ -36,33 +36,105 @@ proc set_bits {params prefix value count} {
 }
 
 # ----------------------------------------------------------------------
-# Oscillator bench and calibration replay
+# Fit files
 # ----------------------------------------------------------------------
-proc oscillator_fit {corner} {
-    set dir [dict get $corner dir]
-    set started [clock seconds]
-    deck::prepare $dir osc [deck::compose $corner "* oscillator bench for the loop fit" [deck::body bench/osc.sp]]
-    deck::run $dir osc
-    set lines [deck::python measure.loopcheck fit --log $dir/osc/osc.log --vdd [dict get $corner vdd] --n 28 27]
-    deck::write $dir/fit.txt "$lines\n"
-    set fit [deck::read_values $dir/fit.txt]
-    say "oscillator bench ([dict get $corner name], transistors) took [elapsed $started]"
-    foreach n {28 27} {
-        say "calibration replay, N = $n: band [dict get $fit band_$n], pump code\
-[dict get $fit icp_code_$n], lock at vctrl = [dict get $fit vlock_$n] V,\
-gain at mid window [format %.3g [dict get $fit gain_$n]] Hz/V"
+
+proc fit_values {path args} {
+    set values [dict create]
+    foreach line [split [deck::python measure.fits get $path {*}$args] \n] {
+        dict set values {*}$line
     }
-    return $fit
+    return $values
 }
 
-# Codes of a transistor run at N = 4P + S, from the calibration replay
-proc lock_params {fit n p s} {
-    set params [set_bits {} band [dict get $fit band_$n] 3]
-    set params [set_bits $params icp [dict get $fit icp_code_$n] 4]
-    set params [set_bits $params p $p 3]
-    set params [set_bits $params s $s 2]
-    dict set params vlock [dict get $fit vlock_$n]
-    return $params
+# ----------------------------------------------------------------------
+# Oscillator curve and calibration replay
+# ----------------------------------------------------------------------
+# The band search reads every band at the mid-window tap, and the gain
+# step reads taps 4 to 11 of the band it ends on, so the sweep takes the
+# mid-window tap of every band first and then the other taps of the
+# bands nearest to N x fref for the given N.  Extra points are added
+# about lock voltages by lock_points.
+proc oscillator_curve {corner dir first last {extra {}}} {
+    set vdd [dict get $corner vdd]
+    set middle [expr {$vdd * 7 / 14}]
+    set started [clock seconds]
+    set points $extra
+    for {set band 0} {$band < 8} {incr band} {
+        lappend points $band $middle
+    }
+    set search [osc_sweep::run $corner $dir search $points]
+    set bands [lindex [deck::python measure.fits bands --curve $search --n $first $last] 1]
+    set points {}
+    foreach band [split $bands ,] {
+        foreach tap {4 5 6 8 9 10 11} {
+            lappend points $band [expr {$vdd * $tap / 14}]
+        }
+    }
+    set taps [osc_sweep::run $corner $dir taps $points]
+    set curve [file join $dir fits osc_curve.json]
+    deck::python measure.fits merge --out $curve $search $taps
+    say "oscillator sweep ([dict get $corner name], transistors): every band at\
+[format %.4f $middle] V and taps 4 to 11 of bands $bands, [elapsed $started]"
+    return $curve
+}
+
+proc replay {dir curve hold first last} {
+    set output [file join $dir fits replay.json]
+    set options [list --curve $curve --n $first $last --out $output]
+    if {$hold ne ""} {
+        lappend options --hold $hold
+    }
+    set text [deck::python model.calibration {*}$options]
+    foreach line [split $text \n] {
+        say "  $line"
+    }
+    return $output
+}
+
+# Points 10 mV either side of each lock voltage, merged into the curve
+proc lock_points {corner dir curve replay ns} {
+    set points {}
+    foreach n $ns {
+        set values [fit_values $replay n.$n.band n.$n.vlock]
+        set band [dict get $values n.$n.band]
+        set vlock [dict get $values n.$n.vlock]
+        lappend points $band [expr {$vlock - 0.01}] $band [expr {$vlock + 0.01}]
+    }
+    set extra [osc_sweep::run $corner $dir lock $points]
+    deck::python measure.fits merge --out $curve $curve $extra
+    return $curve
+}
+
+# Codes and lock point of one N from the replay
+proc calibration {replay n} {
+    set keys {}
+    foreach key {band preset pump_code vlock gain_hz_v vpreset failed} {
+        lappend keys n.$n.$key
+    }
+    set values [fit_values $replay {*}$keys]
+    set result [dict create]
+    dict for {key value} $values {
+        dict set result [lindex [split $key .] end] $value
+    }
+    if {[dict get $result failed]} {
+        error "the calibration replay fails at N = $n"
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Settling deck
+# ----------------------------------------------------------------------
+# The phase-domain oscillator takes the band's curve as a pwl table.
+proc settle_deck {corner title curve band params} {
+    set table [deck::python model.oscillator table --curve $curve --band $band]
+    set body [deck::body bench/loop_settle.sp]
+    set line "Bphase  0 phase I=\{1e-9/n\}*pwl(v(vctrl), $table)-\{1e-9*fref\}"
+    if {![regsub -line {^Bphase\s.*$} $body [string map {\\ \\\\ & \\&} $line] body]} {
+        error "bench/loop_settle.sp has no Bphase line"
+    }
+    return [deck::compose $corner $title $body $params]
 }
 
 # The transistor run's deck, with the divider's start state from the
@@ -71,19 +143,60 @@ proc lock_body {} {
     return "[deck::body bench/loop_lock.sp]\n[deck::ic_lines bench/div.sp xdiv xcore.xdiv]"
 }
 
-# Loop filter capacitors at this corner, from loop_filter's defaults
-proc filter_capacitors {corner} {
+# Loop filter values at this corner, read from loop_filter's elements:
+# the resistor runs from vctrl to the zero node, C1 sits on the zero
+# node and C2 on vctrl.  Reading the elements, not only the defaults,
+# lets the model see the filter as it is wired.  Wire loads (Cw_) are
+# left out.
+proc filter_values {corner} {
     set file [open [file join $deck::root spice/loop_filter.sp]]
     set text [read $file]
     close $file
-    set found {}
-    foreach name {c1val c2val} {
-        if {![regexp "\\m$name=(\\S+)" $text -> value]} {
-            error "spice/loop_filter.sp gives no default for $name"
-        }
-        lappend found [expr {[spice_number $value] * [dict get $corner cap_scale]}]
+    if {![regexp -line {^\.subckt\s+loop_filter\s+(.*)$} $text -> header]} {
+        error "spice/loop_filter.sp has no loop_filter subcircuit"
     }
-    return $found
+    set defaults [dict create res_scale [dict get $corner res_scale] cap_scale [dict get $corner cap_scale]\
+                      wire_scale [dict get $corner wire_scale]]
+    foreach {-> name value} [regexp -all -inline {(\w+)=(\S+)} $header] {
+        dict set defaults $name [spice_number $value]
+    }
+    set names {}
+    dict for {name number} $defaults {
+        lappend names [list $name $number]
+    }
+    set map [concat {*}[lsort -decreasing -command {apply {{a b} {
+        expr {[string length [lindex $a 0]] - [string length [lindex $b 0]]}}}} $names]]
+    set elements {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*([rc]\w*)\s+(\S+)\s+(\S+)\s+\{([^\}]*)\}} $line -> element a b expression]
+            && ![string match -nocase cw_* $element]} {
+            set value [string map $map $expression]
+            lappend elements [string index [string tolower $element] 0] $a $b [expr $value]
+        }
+    }
+    set zero ""
+    foreach {kind a b value} $elements {
+        if {$kind eq "r" && "vctrl" in [list $a $b]} {
+            set zero [expr {$a eq "vctrl" ? $b : $a}]
+            set r $value
+        }
+    }
+    foreach {kind a b value} $elements {
+        if {$kind ne "c" || "vss" ni [list $a $b]} {
+            continue
+        }
+        if {$zero ne "" && $zero in [list $a $b]} {
+            set c1 $value
+        } elseif {"vctrl" in [list $a $b]} {
+            set c2 $value
+        }
+    }
+    foreach name {r c1 c2} {
+        if {![info exists $name]} {
+            error "spice/loop_filter.sp: cannot find the filter's $name"
+        }
+    }
+    return [list $r $c1 $c2]
 }
 
 proc spice_number {text} {

@@ -1,42 +1,87 @@
 # ======================================================================
-# pll_bench.tcl : divider headroom at one corner
+# pll_bench.tcl : loop model and divider headroom at one corner
 # ======================================================================
 
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] loop_common.tcl]
+source [file join [file dirname [info script]] osc_sweep.tcl]
+source [file join [file dirname [info script]] pump_fit.tcl]
+source [file join [file dirname [info script]] ring_noise.tcl]
 
 bench_setup
+set fref 250e6
+set spur_cycles 25
+set spur_read 8
+set fits [file join $dir fits]
+file mkdir $fits
+lassign [filter_values $corner] r c1 c2
 
 # ----------------------------------------------------------------------
-# Top of the oscillator: band 7 with vctrl at the supply
+# Oscillator curve, hold steps and calibration replay
 # ----------------------------------------------------------------------
-set circuit [deck::circuit bench/osc.sp]
-foreach source {Vtune Vband0 Vband1 Vband2} {
-    if {![regsub -line "^($source\\s+\\S+\\s+0\\s+)\\S+\\s*$" $circuit "\\1{vdd}" circuit]} {
-        error "bench/osc.sp has no source $source to set"
-    }
-}
-append circuit {
-.control
-tran 1p 3n 0 1p uic
-wrdata top_wave.txt v(clkout)
-.endc
-}
-deck::prepare $dir top [deck::compose $corner "* oscillator top, band 7 at vctrl = vdd" $circuit]
+set curve [oscillator_curve $corner $dir 16 28 [list 7 $vdd]]
+
 set started [clock seconds]
-deck::run $dir top
-set lines [deck::python measure.loopcheck frequency --wave $dir/top/top_wave.txt --vdd $vdd]
-deck::write $dir/top/result.txt "$lines\n"
-set fvdd [dict get [deck::read_values $dir/top/result.txt] frequency_hz]
-set fin [expr {1.05 * $fvdd}]
-say "oscillator run ($name, transistors): band 7 at vctrl = vdd runs at\
-[format %.4f [expr {$fvdd / 1e9}]] GHz, [elapsed $started]"
+set hold [pump_fit::hold_steps $corner $dir]
+say "hold steps ($name, transistors: bias mirror, pump and filter), [elapsed $started]"
+
+say "calibration replay on the oscillator curve and the reached presets:"
+set replay [replay $dir $curve $hold 16 28]
+set curve [lock_points $corner $dir $curve $replay 28]
+set replay [replay $dir $curve $hold 16 28]
+set point [calibration $replay 28]
+set band [dict get $point band]
+set vlock [dict get $point vlock]
+set kvco [dict get $point gain_hz_v]
 
 # ----------------------------------------------------------------------
-# Divider at 1.05 times that, N = 16
+# Pump and ring fits at the lock point of N = 28
 # ----------------------------------------------------------------------
-# The divider bench's code steps are moved past the run, so its first
+set started [clock seconds]
+pump_fit::currents $corner $dir [dict get $point pump_code] $vlock
+say "pump fit ($name, transistors) at code [dict get $point pump_code],\
+vctrl = [format %.4f $vlock] V, [elapsed $started]"
+
+set started [clock seconds]
+ring_noise::run $corner $dir $band $vlock
+say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V, [elapsed $started]"
+
+# ----------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------
+# The settling deck starts in lock at the lock point, and the ripple's
+# fundamental is read over the last cycles, once the start has died
+# down.
+set params [set_bits {} icp [dict get $point pump_code] 4]
+dict set params n      28
+dict set params tstop  [expr {$spur_cycles / $fref}]
+dict set params vstart $vlock
+dict set params phase0 0
+deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 28" $curve $band $params]
+set started [clock seconds]
+deck::run $dir spur
+set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --vdd $vdd --fref $fref\
+              --kvco $kvco --cycles $spur_read]
+say "spur run ($name): PFD, pump, filter and bias in transistors, oscillator from the curve,\
+N = 28 in lock, [elapsed $started]"
+puts $spur
+
+# ----------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------
+say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
+C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
+puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd]
+
+# ----------------------------------------------------------------------
+# Divider at 1.05 times the oscillator's top, N = 16
+# ----------------------------------------------------------------------
+# The top is band 7 with vctrl at the supply, from the sweep.  The
+# divider bench's code steps are moved past the run, so its first
 # modulus (P = 4, S = 0) holds throughout.
+set fvdd [lindex [deck::python model.oscillator frequency --curve $curve --band 7 --vctrl $vdd] end]
+set fin [expr {1.05 * $fvdd}]
+say "oscillator top ($name, transistors): band 7 at vctrl = vdd runs at [format %.4f [expr {$fvdd / 1e9}]] GHz"
 set params [dict create fin $fin tstop [format %.6e [expr {(1.8 + 16 * 9) / $fin}]]]
 for {set change 1} {$change <= 12} {incr change} {
     dict set params change$change [expr {1.0 + 0.1 * $change}]

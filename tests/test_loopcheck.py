@@ -91,7 +91,7 @@ def test_settled_run_reads_locked(tmp_path):
     write(tmp_path / "settle.txt", time, [pulses(time, reference_edges, PERIOD / 2),
                                           pulses(time, reference_edges + errors, PERIOD / 2),
                                           np.full(len(time), 0.35)])
-    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3)
+    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3, until=None)
     result = dict(line.split(" ", 1) for line in loopcheck.settle(arguments))
     assert result["locked"] == "1"
     assert float(result["lock_time_us"]) == pytest.approx(0.076, abs=0.01)
@@ -105,8 +105,23 @@ def test_drifting_run_is_not_locked(tmp_path):
     write(tmp_path / "settle.txt", time, [pulses(time, reference_edges, PERIOD / 2),
                                           pulses(time, reference_edges + errors, PERIOD / 2),
                                           np.full(len(time), 0.35)])
-    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3)
+    arguments = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3, until=None)
     assert dict(line.split(" ", 1) for line in loopcheck.settle(arguments))["locked"] == "0"
+
+
+def test_settled_test_stops_at_the_step(tmp_path):
+    cycles = 300
+    time = np.arange(0, (cycles + 1) * PERIOD, 5e-12)
+    reference_edges = (np.arange(cycles) + 1) * PERIOD
+    errors = 300e-12 * np.exp(-np.arange(cycles) / 10.0)
+    errors[200:] += 100e-12
+    write(tmp_path / "settle.txt", time, [pulses(time, reference_edges, PERIOD / 2),
+                                          pulses(time, reference_edges + errors, PERIOD / 2),
+                                          np.full(len(time), 0.35)])
+    whole = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3, until=None)
+    before = argparse.Namespace(wave=str(tmp_path / "settle.txt"), vdd=VDD, vectors=3, until=200.5 * PERIOD)
+    assert dict(line.split(" ", 1) for line in loopcheck.settle(whole))["locked"] == "0"
+    assert dict(line.split(" ", 1) for line in loopcheck.settle(before))["locked"] == "1"
 
 
 def test_missing_wave_exits_non_zero(tmp_path):
