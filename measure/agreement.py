@@ -15,33 +15,62 @@ from model.loop import F_REF, Loop
 # The error is judged over the first 40 reference edges after the step,
 # where a 4.5 MHz loop does most of its settling, and against the mean
 # error of the 20 edges before it, which takes out the static offset.
-CYCLES   = 40
-BASELINE = 20
+CYCLES    = 40
+BASELINE  = 20
+NEAR      = 3
+TOLERANCE = 0.1
 
 
 # ----------------------------------------------------------------------
 # Step error
 # ----------------------------------------------------------------------
 
-def response(reference_edges, feedback_edges, tstep, cycles=CYCLES, baseline=BASELINE):
-    """fb-minus-ref error of the first cycles reference edges at or after
-    tstep, less the mean error of the baseline edges before it, and the
-    spread of those baseline errors."""
+def step_edge(reference_edges, tstep, step):
+    """Index of the first reference edge that the step moved.
+
+    The edge is found from the one reference period within NEAR periods of
+    tstep that is short by the step, because an edge at tstep itself may
+    or may not have moved, depending on the source and driver delay.  The
+    step read from the edges must match the one given.
+    """
+    edges = np.asarray(reference_edges, float)
+    if len(edges) < 3:
+        raise WaveformError(f"only {len(edges)} reference edges")
+    periods = np.diff(edges)
+    period = float(np.median(periods))
+    near = np.nonzero(np.abs(edges[1:] - tstep) <= NEAR * period)[0]
+    if len(near) == 0:
+        raise WaveformError(f"no reference edge within {NEAR} periods of the step at {tstep:.4g} s")
+    deviation = period - periods[near]
+    largest = int(np.argmax(np.abs(deviation)))
+    moved = float(deviation[largest])
+    rest = np.delete(deviation, largest)
+    if np.any(np.abs(rest) > TOLERANCE * abs(step)):
+        raise WaveformError("the step is spread over more than one reference period near"
+                            f" {tstep:.4g} s, so it must be placed between edges")
+    if abs(moved - step) > TOLERANCE * abs(step):
+        raise WaveformError(f"the reference moved by {moved * 1e12:+.1f} ps near {tstep:.4g} s,"
+                            f" not the {step * 1e12:+.1f} ps given")
+    return int(near[largest]) + 1
+
+
+def response(reference_edges, feedback_edges, first, cycles=CYCLES, baseline=BASELINE):
+    """fb-minus-ref error of cycles reference edges from the edge first on,
+    less the mean error of the baseline edges before it, and the spread of
+    those baseline errors."""
     reference_edges = np.asarray(reference_edges, float)
+    if first < baseline:
+        raise WaveformError(f"{first} reference edges before the step, fewer than {baseline}")
+    if len(reference_edges) - first < cycles:
+        raise WaveformError(f"{len(reference_edges) - first} reference edges after the step, fewer than {cycles}")
     errors = waveform.phase_errors(reference_edges, feedback_edges)
-    before = np.nonzero(reference_edges < tstep)[0]
-    after = np.nonzero(reference_edges >= tstep)[0]
-    if len(before) < baseline:
-        raise WaveformError(f"{len(before)} reference edges before the step at {tstep:.4g} s, fewer than {baseline}")
-    if len(after) < cycles:
-        raise WaveformError(f"{len(after)} reference edges after the step at {tstep:.4g} s, fewer than {cycles}")
-    settled = errors[before[-baseline:]]
-    return errors[after[:cycles]] - np.mean(settled), float(np.ptp(settled))
+    settled = errors[first - baseline:first]
+    return errors[first:first + cycles] - np.mean(settled), float(np.ptp(settled))
 
 
 def predicted(loop, step, cycles=CYCLES):
-    """Model error at each edge after the reference edges move later by step."""
-    return -step * loop.step_response(cycles)
+    """Model error at each edge after the reference advances by step."""
+    return step * loop.step_response(cycles)
 
 
 def step_error(measured, model):
@@ -64,8 +93,8 @@ def main(argv=None):
     parser.add_argument("--wave", required=True, help="wrdata of v(refd) v(fbd) [v(vctrl)]")
     parser.add_argument("--vectors", type=int, choices=(2, 3), default=3)
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--tstep", type=float, required=True, help="s, at least |step| clear of any reference edge")
-    parser.add_argument("--step-ps", type=float, required=True, help="ps by which the reference edges move later")
+    parser.add_argument("--tstep", type=float, required=True, help="s, time of the reference step")
+    parser.add_argument("--step-ps", type=float, required=True, help="ps by which the reference edges come earlier")
     parser.add_argument("--icp", type=float, required=True, help="A, mean of up and down")
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V at the lock point")
     parser.add_argument("--n", type=int, required=True)
@@ -87,7 +116,8 @@ def main(argv=None):
         level = arguments.vdd / 2
         reference_edges = waveform.crossings(time, vectors[0], level, "rise")
         feedback_edges = waveform.crossings(time, vectors[1], level, "rise")
-        measured, spread = response(reference_edges, feedback_edges, arguments.tstep)
+        first = step_edge(reference_edges, arguments.tstep, step)
+        measured, spread = response(reference_edges, feedback_edges, first)
         loop = Loop(arguments.icp, arguments.kvco, arguments.n, arguments.r, arguments.c1, arguments.c2, arguments.fref)
         model = predicted(loop, step)
         error = step_error(measured, model)
@@ -95,7 +125,7 @@ def main(argv=None):
         print(f"measure.agreement: {error}", file=sys.stderr)
         return 1
 
-    print(f"# reference step {arguments.step_ps:+.1f} ps at {arguments.tstep * 1e9:.3f} ns,"
+    print(f"# reference advanced {arguments.step_ps:+.1f} ps at the edge of {reference_edges[first] * 1e9:.3f} ns,"
           f" {CYCLES} edges against the model, baseline spread {spread * 1e12:.2f} ps")
     print(f"# {'edge':>4} {'settling_ps':>11} {'model_ps':>9}")
     for index in range(0, CYCLES, 4):

@@ -26,7 +26,7 @@ REFERENCE_FLOOR  = 10 ** (-150 / 10)
 def reference_noise(frequency):
     """Single-sideband L(f) of the reference, linear, 1/Hz."""
     frequency = np.asarray(frequency, float)
-    return REFERENCE_AT_10K * (10e3 / frequency) ** 2 + REFERENCE_FLOOR
+    return (REFERENCE_AT_10K - REFERENCE_FLOOR) * (10e3 / frequency) ** 2 + REFERENCE_FLOOR
 
 
 @dataclass(frozen=True)

@@ -68,6 +68,7 @@ def test_sampled_form_agrees_at_low_frequency():
     for frequency in (1e4, 1e5):
         assert loop.sampled_open_loop(frequency) == pytest.approx(loop.open_loop(frequency, delay=False), rel=2e-3)
     assert loop.phase_margin() < loop.sampled_phase_margin() < loop.phase_margin(delay=False)
+    assert loop.sampled_phase_margin() == pytest.approx(69.1, abs=0.1)
 
 
 # ----------------------------------------------------------------------

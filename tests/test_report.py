@@ -1,0 +1,201 @@
+# ======================================================================
+# test_report.py : pll bench figures from fit files
+# ======================================================================
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from model import report
+from model.loop import Loop
+
+CASES = Path(__file__).parent / "cases"
+FITS = ("replay", "pump", "ring_noise", "osc_curve")
+R, C1, C2 = 2.0e3, 88e-12, 2.9e-12
+NAMES = ["bw_mhz", "bw_mhz", "pm_deg", "bw_all_mhz", "bw_all_mhz", "jitter_ps", "lock_time_us"]
+
+
+def fits(folder, replay=None):
+    for name in FITS:
+        shutil.copy(CASES / f"model_{name}.json", folder / f"{name}.json")
+    if replay is not None:
+        (folder / "replay.json").write_text(json.dumps(replay))
+    return folder
+
+
+def replay_data():
+    return json.loads((CASES / "model_replay.json").read_text())
+
+
+def run(capsys, folder, *extra, r=R, c1=C1, c2=C2):
+    status = report.main(["--fits", str(folder), "--r", str(r), "--c1", str(c1), "--c2", str(c2),
+                          "--temp", "25", *extra])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures(output):
+    pairs = []
+    for line in output.splitlines():
+        if line.startswith("# "):
+            continue
+        name, value = line.split(" = ")
+        pairs.append((name, float(value)))
+    return pairs
+
+
+def calibrated(n, entry, r=R, c1=C1, c2=C2):
+    icp = (6.0e-5 + 6.1e-5) / 2 * (entry["pump_code"] + 8) / (4 + 8)
+    return Loop(icp, entry["gain_hz_v"], n, r, c1, c2)
+
+
+# ----------------------------------------------------------------------
+# Figures on the nominal case
+# ----------------------------------------------------------------------
+
+def test_figures_and_their_order(tmp_path, capsys):
+    status, output, error = run(capsys, fits(tmp_path))
+    assert status == 0, error
+    result = figures(output)
+    assert [name for name, _ in result] == NAMES
+    values = [value for _, value in result]
+
+    entries = replay_data()["n"]
+    top = calibrated(28, entries["28"])
+    box = [Loop(top.icp, top.kvco, 28, R * x, C1 * y, C2 * y).unity_gain_frequency() / 1e6
+           for x in report.BOX for y in report.BOX]
+    assert values[0] == pytest.approx(min(box), abs=1e-4)
+    assert values[1] == pytest.approx(max(box), abs=1e-4)
+    assert values[0] < values[1]
+
+    margins = [Loop(loop.icp, loop.kvco, loop.n, R * x, C1 * y, C2 * y).phase_margin()
+               for loop in (calibrated(int(n), entry) for n, entry in entries.items())
+               for x in report.BOX for y in report.BOX]
+    assert values[2] == pytest.approx(min(margins), abs=1e-4)
+
+    bandwidths = [calibrated(int(n), entry).unity_gain_frequency() / 1e6 for n, entry in entries.items()]
+    assert values[3] == pytest.approx(min(bandwidths), abs=1e-4)
+    assert values[4] == pytest.approx(max(bandwidths), abs=1e-4)
+
+    assert 0.5 < values[5] < 4
+    assert values[6] == pytest.approx((4200 + 768.5) / 250, abs=1e-4)
+    assert "# jitter estimate" in output
+
+
+def test_log_gives_gain_against_target(tmp_path, capsys):
+    status, output, _ = run(capsys, fits(tmp_path))
+    assert status == 0
+    target = 5e-6 * 579 * 250e6 * 14 / (1024 * 0.70)
+    assert f"gain target {target:.4g} A Hz/V" in output
+    row = next(line for line in output.splitlines() if line.startswith("#  28 "))
+    gain = 65.54e-6 * 6.3e9 / 28
+    assert f"{100 * (gain / target - 1):+.1f}" in row
+
+
+def test_supply_moves_the_target(tmp_path, capsys):
+    _, nominal, _ = run(capsys, fits(tmp_path))
+    _, low, _ = run(capsys, fits(tmp_path), "--vdd", "0.665")
+    assert "vdd = 0.665 V" in low and "vdd = 0.700 V" in nominal
+
+
+@pytest.mark.parametrize("fast", [16, 28])
+def test_worst_is_found_whichever_end_it_sits(tmp_path, capsys, fast):
+    # One N with twice the gain sets the highest bandwidth over N and the
+    # lowest margin, placed at either end of the range
+    replay = replay_data()
+    replay["n"][str(fast)]["gain_hz_v"] = 12.6e9
+    status, output, error = run(capsys, fits(tmp_path, replay))
+    assert status == 0, error
+    values = dict(zip(range(7), (value for _, value in figures(output))))
+    expected = calibrated(fast, replay["n"][str(fast)]).unity_gain_frequency() / 1e6
+    assert values[4] == pytest.approx(expected, abs=1e-4)
+    assert f"at N = {fast}," in output
+
+
+def test_exchanged_filter_capacitors_fail_the_margin(tmp_path, capsys):
+    status, output, _ = run(capsys, fits(tmp_path), c1=C2, c2=C1)
+    assert status == 0
+    assert dict(figures(output))["pm_deg"] < 55
+    status, output, _ = run(capsys, fits(tmp_path))
+    assert dict(figures(output))["pm_deg"] > 55
+
+
+def test_weak_pump_that_never_locks_prints_nan(tmp_path, capsys):
+    replay = replay_data()
+    replay["n"]["20"]["vpreset"] = 0.05
+    for entry in replay["n"].values():
+        entry["pump_code"] = 0
+    pump = json.loads((CASES / "model_pump.json").read_text())
+    pump.update(i_up_a=2e-6, i_dn_a=2e-6, code=15)
+    folder = fits(tmp_path, replay)
+    (folder / "pump.json").write_text(json.dumps(pump))
+    status, output, _ = run(capsys, folder)
+    assert status == 0
+    assert math.isnan(dict(figures(output))["lock_time_us"])
+    assert "N = 20: no lock within the detector's 8 windows" in output
+
+
+# ----------------------------------------------------------------------
+# Missing and garbled fit files
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", FITS)
+def test_missing_file_fails(tmp_path, capsys, name):
+    (fits(tmp_path) / f"{name}.json").unlink()
+    status, output, error = run(capsys, tmp_path)
+    assert status == 1 and output == ""
+    assert f"{name}.json" in error
+
+
+@pytest.mark.parametrize("name", FITS)
+def test_garbled_file_fails(tmp_path, capsys, name):
+    path = fits(tmp_path) / f"{name}.json"
+    path.write_text(path.read_text()[:-20])
+    status, _, error = run(capsys, tmp_path)
+    assert status == 1
+    assert f"{name}.json" in error
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["n"].pop("22"), "no calibration for N = 22"),
+    (lambda data: data["n"]["17"].update(failed=True), "calibration failed"),
+    (lambda data: data["n"]["18"].pop("gain_hz_v"), "no 'gain_hz_v'"),
+    (lambda data: data["n"]["19"].update(vlock="0.33"), "not a number"),
+    (lambda data: data["n"]["20"].update(pump_code=16), "outside"),
+    (lambda data: data["n"]["21"].update(band=2.5), "not a whole number"),
+    (lambda data: data.pop("target"), "no 'target'"),
+])
+def test_bad_replay_fails(tmp_path, capsys, change, message):
+    replay = replay_data()
+    change(replay)
+    status, _, error = run(capsys, fits(tmp_path, replay))
+    assert status == 1
+    assert message in error
+
+
+@pytest.mark.parametrize("key, value", [("i_up_a", -6e-5), ("on_time_s", None), ("noise_a2_hz", "x")])
+def test_bad_pump_fails(tmp_path, capsys, key, value):
+    folder = fits(tmp_path)
+    pump = json.loads((folder / "pump.json").read_text())
+    pump[key] = value
+    (folder / "pump.json").write_text(json.dumps(pump))
+    status, _, error = run(capsys, folder)
+    assert status == 1
+    assert "pump.json" in error and key in error
+
+
+def test_band_missing_from_the_curve_fails(tmp_path, capsys):
+    replay = replay_data()
+    replay["n"]["16"]["band"] = 0
+    status, _, error = run(capsys, fits(tmp_path, replay))
+    assert status == 1
+    assert "no band 0" in error
+
+
+def test_bad_filter_value_fails(tmp_path, capsys):
+    status, _, error = run(capsys, fits(tmp_path), r=0)
+    assert status == 1
+    assert "--r" in error
