@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from model import FitError
-from model.acquisition import Filter, Oscillator, Pump, lock_cycles
+from model.acquisition import GIVE_UP, START_PHASES, WINDOW, Filter, Oscillator, Pump, lock_cycles
 from model.jitter import Pump as PumpNoise, Ring, budget
 from model.loop import Loop
 from model.oscillator import Curve
@@ -89,7 +89,7 @@ def read_pump(path):
         "i_dn_a":            number(data, "i_dn_a", path, 1e-7, 1e-2),
         "noise_a2_hz":       number(data, "noise_a2_hz", path, 0, 1e-15),
         "flicker_corner_hz": number(data, "flicker_corner_hz", path, 0, 1e10),
-        "on_time_s":         number(data, "on_time_s", path, 1e-13, 1e-8),
+        "on_time_s":         number(data, "on_time_s", path, 1e-13, 2e-9),
     }
 
 
@@ -191,7 +191,7 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None):
     lock_times = {}
     loop_filter = Filter(r, c1, c2)
     log.append("lock time from cold start: cycles to CLOSE from the replay, then the phase-domain"
-               " acquisition to two exact 256-cycle windows, worst of 8 fb phases")
+               f" acquisition to two exact {WINDOW}-cycle windows, worst of {START_PHASES} fb phases")
     for n, entry in replay["n"].items():
         oscillator = Oscillator.from_curve(curve, entry["band"])
         icp = nominal[n].icp
@@ -200,7 +200,7 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None):
         cycles, counts = lock_cycles(oscillator, n, currents, loop_filter, entry["vpreset"], fref)
         if cycles is None:
             lock_times[n] = math.nan
-            log.append(f"  N = {n}: no lock within the detector's 8 windows, counts {counts}")
+            log.append(f"  N = {n}: no lock within the detector's {GIVE_UP} windows, counts {counts}")
         else:
             lock_times[n] = (entry["cycles"] + cycles) / fref * 1e6
             log.append(f"  N = {n}: {entry['cycles']} cycles to CLOSE, {cycles:.1f} to lock,"

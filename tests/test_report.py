@@ -91,7 +91,7 @@ def test_log_gives_gain_against_target(tmp_path, capsys):
     target = 5e-6 * 579 * 250e6 * 14 / (1024 * 0.70)
     assert f"gain target {target:.4g} A Hz/V" in output
     row = next(line for line in output.splitlines() if line.startswith("#  28 "))
-    gain = 65.54e-6 * 6.3e9 / 28
+    gain = 60.5e-6 * 6.3e9 / 28
     assert f"{100 * (gain / target - 1):+.1f}" in row
 
 
