@@ -188,11 +188,13 @@ def test_bad_pump_fails(tmp_path, capsys, key, value):
 
 
 def test_band_missing_from_the_curve_fails(tmp_path, capsys):
-    replay = replay_data()
-    replay["n"]["16"]["band"] = 0
-    status, _, error = run(capsys, fits(tmp_path, replay))
+    folder = fits(tmp_path)
+    curve = json.loads((folder / "osc_curve.json").read_text())
+    curve["points"] = [point for point in curve["points"] if point["band"] != 2]
+    (folder / "osc_curve.json").write_text(json.dumps(curve))
+    status, _, error = run(capsys, folder)
     assert status == 1
-    assert "no band 0" in error
+    assert "no band 2" in error
 
 
 def test_bad_filter_value_fails(tmp_path, capsys):
