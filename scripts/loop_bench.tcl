@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] pump_fit.tcl]
 bench_setup
 set fref     250e6
 set imposed  150e-12
-set tstep    0.8e-6
-set after    80
+set tstep    [expr {150.5 / 250e6}]
+set after    60
 set step_ps  100
 set fits [file join $dir fits]
 file mkdir $fits
@@ -118,7 +118,7 @@ foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_
 }
 puts "locked = [dict get $settle locked]"
 
-say "model against the settling run on a $step_ps ps reference step at [expr {$tstep * 1e6}] us:"
+say "model against the settling run on a $step_ps ps reference step at [format %.4f [expr {$tstep * 1e6}]] us:"
 puts [deck::python measure.agreement --wave $dir/settle/settle_wave.txt --vdd $vdd --tstep $tstep\
           --step-ps $step_ps --icp $icp --kvco [dict get $point(28) gain_hz_v] --n 28\
           --r $r --c1 $c1 --c2 $c2]
