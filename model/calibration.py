@@ -1,0 +1,234 @@
+# ======================================================================
+# calibration.py : replay of the controller's calibration sequence
+# ======================================================================
+
+import argparse
+import json
+import math
+import sys
+
+from model import FitError
+from model.oscillator import Curve
+
+# ----------------------------------------------------------------------
+# Controller constants
+# ----------------------------------------------------------------------
+
+FREF         = 250e6
+TAPS         = 14
+TAP_OFFSET   = 4
+MIDDLE       = 3
+START_BAND   = 4
+SHORT        = 256
+LONG         = 1024
+PULL         = 32
+GAIN_TARGET  = 579
+CODE_OFFSET  = 8
+CODES        = 16
+COUNT_FULL   = 4095
+
+BIAS_CYCLES  = 250
+HOLD_CYCLES  = 64
+SETTLE       = 64
+ACK_WAIT     = 16
+SCAN_CYCLES  = 16
+
+# A curve point may stand a few millivolts from a reached preset, so the
+# end slope carries a band that far past its points.
+REACH = 0.01
+
+# Cycles from a block's start pulse to the edge that takes its first
+# window's count, and from a decision to the next window's count.  The
+# extra cycles are the registered hand-offs between sequencer, block and
+# monitor.
+def first_window(length):
+    return 3 + length + ACK_WAIT
+
+
+def next_window(length):
+    return SETTLE + 2 + length + ACK_WAIT
+
+
+# ----------------------------------------------------------------------
+# Oscillator and monitor
+# ----------------------------------------------------------------------
+
+def preset_voltage(code, vdd, reached=None):
+    if reached is not None and code in reached:
+        return reached[code]
+    return vdd * (code + TAP_OFFSET) / TAPS
+
+
+def frequency(curve, band, vctrl):
+    vctrl_points, table = curve.band_points(band)
+    low, high = float(vctrl_points[0]), float(vctrl_points[-1])
+    if low - 1e-9 <= vctrl <= high + 1e-9 and len(vctrl_points) > 1:
+        return curve.frequency(band, vctrl)
+    if len(vctrl_points) == 1:
+        if abs(vctrl - low) <= REACH:
+            return float(table[0])
+    elif low - REACH <= vctrl < low:
+        return curve.frequency(band, low) + curve.gain(band, low) * (vctrl - low)
+    elif high < vctrl <= high + REACH:
+        return curve.frequency(band, high) + curve.gain(band, high) * (vctrl - high)
+    raise FitError(f"the oscillator curve has no point of band {band} near vctrl = {vctrl:.4f} V")
+
+
+def count(curve, band, vctrl, n, length, fref=FREF):
+    """Divider edges in a window of length reference cycles, rounded down
+    and held at the counter's top."""
+    edges = math.floor(length * frequency(curve, band, vctrl) / (n * fref))
+    return min(edges, COUNT_FULL)
+
+
+# ----------------------------------------------------------------------
+# Sequence
+# ----------------------------------------------------------------------
+
+def pump_code(delta):
+    distances = [abs((code + CODE_OFFSET) * delta - GAIN_TARGET) for code in range(CODES)]
+    return distances.index(min(distances))
+
+
+def replay(curve, n, vdd, fref=FREF, reached=None):
+    counts = []
+    result = {"band": None, "preset": MIDDLE, "pump_code": None, "vlock": None, "gain_hz_v": None,
+              "delta_count": None, "failed": True, "counts": counts, "cycles": None}
+
+    def measure(state, band, preset, length):
+        value = count(curve, band, preset_voltage(preset, vdd, reached), n, length, fref)
+        counts.append((state, band, preset, length, value))
+        return value
+
+    def beyond(band, value):
+        return (band == 7 and value < SHORT - PULL) or (band == 0 and value > SHORT + PULL)
+
+    # band search
+    cycles = BIAS_CYCLES + HOLD_CYCLES + first_window(SHORT)
+    band = START_BAND
+    value = measure("SEARCH", band, MIDDLE, SHORT)
+    for step in (2, 1):
+        band += step if value < SHORT else -step
+        cycles += next_window(SHORT)
+        value = measure("SEARCH", band, MIDDLE, SHORT)
+        if beyond(band, value):
+            result["band"] = band
+            return result
+
+    best, best_error = band, abs(value - SHORT)
+    for neighbour in (band - 1, band + 1):
+        if neighbour > 7:
+            continue
+        cycles += next_window(SHORT)
+        value = measure("SEARCH", neighbour, MIDDLE, SHORT)
+        if beyond(neighbour, value):
+            result["band"] = neighbour
+            return result
+        if abs(value - SHORT) < best_error:
+            best, best_error = neighbour, abs(value - SHORT)
+    if best != (band + 1 if band < 7 else band - 1):
+        cycles += SETTLE
+    band = best
+    result["band"] = band
+
+    # gain step between two taps that bracket the target
+    cycles += 1 + first_window(LONG)
+    preset = MIDDLE
+    value = measure("GAIN", band, preset, LONG)
+    upward = value < LONG
+    while True:
+        if (upward and preset == 7) or (not upward and preset == 0):
+            result["preset"] = preset
+            return result
+        last_preset, last_value = preset, value
+        preset += 1 if upward else -1
+        cycles += next_window(LONG)
+        value = measure("GAIN", band, preset, LONG)
+        if (value >= LONG) if upward else (value < LONG):
+            break
+
+    low_preset, low_value = (last_preset, last_value) if upward else (preset, value)
+    high_preset, high_value = (preset, value) if upward else (last_preset, last_value)
+    delta = abs(value - last_value)
+    chosen = high_preset if high_value - LONG <= LONG - low_value else low_preset
+    cycles += SCAN_CYCLES + SETTLE + 1
+
+    target = n * fref
+    try:
+        vlock = curve.voltage(band, target)
+    except ValueError as error:
+        raise FitError(f"N = {n}: calibration ends in band {band}, but {error}") from None
+    result.update(preset=chosen, pump_code=pump_code(delta), delta_count=delta, failed=False,
+                  vlock=vlock, gain_hz_v=curve.gain(band, vlock), cycles=cycles)
+    return result
+
+
+# ----------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------
+
+def read_hold(path):
+    try:
+        with open(path) as file:
+            data = json.load(file)
+    except FileNotFoundError:
+        raise FitError(f"{path}: no hold file") from None
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("reached"), dict):
+        raise FitError(f"{path}: needs 'reached'")
+    reached = {}
+    for key, value in data["reached"].items():
+        try:
+            code = int(key)
+            voltage = float(value)
+        except (TypeError, ValueError):
+            raise FitError(f"{path}: garbled reached entry {key!r}: {value!r}") from None
+        if not 0 <= code <= 7 or not math.isfinite(voltage):
+            raise FitError(f"{path}: reached entry {key!r}: {value!r} is out of range")
+        reached[code] = voltage
+    return reached
+
+
+def run(curve, ns, fref=FREF, reached=None):
+    table = {}
+    for n in ns:
+        entry = replay(curve, n, curve.vdd, fref, reached)
+        entry["vpreset"] = preset_voltage(entry["preset"], curve.vdd, reached)
+        entry.pop("counts")
+        table[str(n)] = entry
+    return {"fref": fref, "vdd": curve.vdd, "target": GAIN_TARGET, "n": table}
+
+
+def describe(n, entry):
+    if entry["failed"]:
+        return f"N = {n}: calibration fails (band {entry['band']}, preset {entry['preset']})"
+    return (f"N = {n}: band {entry['band']}, preset {entry['preset']}, pump code {entry['pump_code']}, "
+            f"lock at {entry['vlock']:.4f} V, gain {entry['gain_hz_v'] / 1e9:.3f} GHz/V, "
+            f"count step {entry['delta_count']}, {entry['cycles']} cycles to CLOSE")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.calibration")
+    parser.add_argument("--curve", required=True)
+    parser.add_argument("--hold")
+    parser.add_argument("--n", type=int, nargs=2, required=True, metavar=("FIRST", "LAST"))
+    parser.add_argument("--fref", type=float, default=FREF)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        curve = Curve.read(arguments.curve)
+        reached = read_hold(arguments.hold) if arguments.hold else None
+        data = run(curve, range(arguments.n[0], arguments.n[1] + 1), arguments.fref, reached)
+    except (FitError, ValueError) as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as file:
+        json.dump(data, file, indent=1)
+    for n, entry in data["n"].items():
+        print(describe(n, entry))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
