@@ -35,6 +35,7 @@ module frequency_monitor (
     logic       active;
     logic       pending;
     logic       long_active;
+    logic       opened;
     logic [9:0] remaining;
     logic [3:0] ack_wait;
 
@@ -49,6 +50,7 @@ module frequency_monitor (
             active      <= 1'b0;
             pending     <= 1'b0;
             long_active <= 1'b0;
+            opened      <= 1'b0;
             remaining   <= '0;
             ack_wait    <= '0;
             result      <= 1'b0;
@@ -72,6 +74,7 @@ module frequency_monitor (
                 end else if (active) begin
                     if (remaining == '0) begin
                         request  <= ~request;
+                        opened   <= (ack_ref == request);
                         pending  <= 1'b1;
                         ack_wait <= ACK_LAST;
                         if (continuous) begin
@@ -84,14 +87,14 @@ module frequency_monitor (
                     end
                 end
 
-                // handshake deadline
+                // handshake deadline, for the boundaries at both ends
                 if (pending) begin
                     if (ack_wait == '0) begin
                         pending     <= 1'b0;
                         result      <= 1'b1;
                         result_long <= long_active;
-                        missing     <= (ack_ref != request);
-                        count       <= (ack_ref == request) ? capture : '0;
+                        missing     <= !(opened && ack_ref == request);
+                        count       <= (opened && ack_ref == request) ? capture : '0;
                     end else begin
                         ack_wait <= ack_wait - 4'd1;
                     end

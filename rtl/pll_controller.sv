@@ -97,6 +97,8 @@ module pll_controller (
     logic        no_clock;
     logic        monitor_update;
     logic [11:0] monitor_count;
+    logic        user_turn;
+    logic        user_start;
 
     register_block registers (
         .clk                (clk_ref),
@@ -128,6 +130,7 @@ module pll_controller (
         .no_clock           (no_clock),
         .busy               (busy),
         .state              (state),
+        .monitor_taken      (user_start),
         .monitor_update     (monitor_update),
         .monitor_count      (monitor_count)
     );
@@ -210,9 +213,6 @@ module pll_controller (
     // ------------------------------------------------------------------
     // Frequency monitor
     // ------------------------------------------------------------------
-
-    logic user_turn;
-    logic user_start;
 
     // Software measurements take the monitor only while the sequencer
     // leaves it free.

@@ -35,6 +35,7 @@ module register_block (
     input  logic        no_clock,
     input  logic        busy,
     input  logic [2:0]  state,
+    input  logic        monitor_taken,
     input  logic        monitor_update,
     input  logic [11:0] monitor_count
 );
@@ -99,10 +100,12 @@ module register_block (
             if (lock_lost) begin
                 loss_of_lock <= 1'b1;
             end
-            if (monitor_update) begin
-                monitor_value  <= monitor_count;
-                monitor_valid  <= 1'b1;
+            if (monitor_taken) begin
                 monitor_single <= 1'b0;
+            end
+            if (monitor_update) begin
+                monitor_value <= monitor_count;
+                monitor_valid <= 1'b1;
             end
 
             if (writing && !bad_address) begin
