@@ -17,7 +17,9 @@ deps:
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH"; exit 1; }
+	@command -v verilator >/dev/null || { echo "verilator is not on PATH"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

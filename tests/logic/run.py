@@ -64,8 +64,18 @@ def cocotb_cases(curve, folder):
 
 
 # ----------------------------------------------------------------------
-# Reset test
+# Lint and reset test
 # ----------------------------------------------------------------------
+
+def lint(folder):
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, SOURCES)],
+                         capture_output=True, text=True)
+    (folder / "lint.log").write_text(run.stdout + run.stderr)
+    warnings = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith("%")]
+    if run.returncode and not warnings:
+        raise RunError(f"verilator did not run: see {folder / 'lint.log'}")
+    return "; ".join(warnings[:3]) if run.returncode or warnings else None
+
 
 def reset_test(folder):
     image = folder / "reset_test.vvp"
@@ -119,6 +129,7 @@ def main(argv=None):
 
     try:
         cases, data = cocotb_cases(curve, folder)
+        cases.append(("lint", lint(folder)))
         unknown = reset_test(folder)
         reached = data.get("reached", {})
         if sorted(map(int, reached)) == list(range(16, 29)):
