@@ -45,7 +45,7 @@ def cocotb_cases(curve, folder):
 
     # The runner hands its own module path to the simulator.
     sys.path[:0] = [str(HERE), str(ROOT)]
-    runner.test(test_module="test_controller", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+    runner.test(test_module="controller_cases", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
                 extra_env=environment, results_xml=str(report), log_file=folder / "cases.log", seed=1)
     if not report.exists():
         raise RunError(f"cocotb wrote no {report}: see {folder / 'cases.log'}")

@@ -1,5 +1,5 @@
 # ======================================================================
-# test_controller.py : controller cases in Icarus with the loop model
+# controller_cases.py : controller cases in Icarus with the loop model
 # ======================================================================
 
 import cocotb

@@ -1,0 +1,443 @@
+.. ======================================================================
+.. controller.rst : synthesizer controller datasheet section
+.. ======================================================================
+
+Controller
+==========
+
+1. Design
+---------
+
+The controller is synthesisable SystemVerilog in rtl/, one module a
+file, with pll_controller as its top. It powers the synthesizer up,
+picks the oscillator band and the pump current from its own frequency
+monitor, closes the loop, detects lock and watches for loss of lock.
+Everything runs on clk_ref (250 MHz) except the monitor's edge counter,
+which runs on clk_div, the divider output. reset_n is asserted
+asynchronously and released through a two-flop synchroniser in each
+clock domain, so the clk_div side stays in reset until the divider
+toggles.
+
+The modules are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - pll_controller
+     - top level, output multiplexers, monitor sharing
+   * - register_block
+     - bus registers
+   * - sequencer
+     - power-up, calibration and lock state machine
+   * - band_search
+     - band search on 256-cycle windows
+   * - pump_calibration
+     - preset bracketing on 1,024-cycle windows and pump code
+   * - lock_detector
+     - lock and loss of lock on back-to-back 256-cycle windows
+   * - frequency_monitor
+     - window timer, toggle handshake and clk_div edge counter
+   * - reset_synchronizer, bit_synchronizer
+     - reset release and level synchronisers
+
+2. Ports
+--------
+
+The ports of pll_controller are given in the table below. The bus is
+APB-style with no wait states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk_ref
+     - in
+     - 1
+     - reference clock, 250 MHz
+   * - clk_div
+     - in
+     - 1
+     - divider output, up to 1.05 GHz
+   * - reset_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - bus_select, bus_enable, bus_write
+     - in
+     - 1 each
+     - transfer control
+   * - bus_address
+     - in
+     - 3
+     - register address
+   * - bus_write_data
+     - in
+     - 16
+     - write data
+   * - bus_read_data
+     - out
+     - 16
+     - read data, valid in the access phase
+   * - bus_ready
+     - out
+     - 1
+     - held at 1
+   * - bus_error
+     - out
+     - 1
+     - refused transfer, valid in the access phase
+   * - band
+     - out
+     - 3
+     - oscillator band code
+   * - icp
+     - out
+     - 4
+     - pump code, Icp = 5 uA x (code + 8)
+   * - p, s
+     - out
+     - 3, 2
+     - divider moduli, N = 4P + S
+   * - preset
+     - out
+     - 3
+     - preset code, ladder tap p + 4 of 14
+   * - enable
+     - out
+     - 1
+     - synthesizer enable
+   * - hold
+     - out
+     - 1
+     - ties vctrl to the preset and turns the pump off
+
+3. Registers
+------------
+
+The register map is given in the table below. Every register is 16
+bits wide and unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Reset
+   * - 0x0
+     - CONTROL
+     - read, write
+     - 0x0006
+   * - 0x1
+     - DIVIDE
+     - read, write
+     - 28
+   * - 0x2
+     - BAND
+     - write override, read band in use
+     - override 4
+   * - 0x3
+     - PUMP
+     - write override, read code in use
+     - override 8
+   * - 0x4
+     - STATUS
+     - read, write 1 to clear bit 1
+     - 0x0000
+   * - 0x5
+     - MONITOR
+     - read
+     - 0x0000
+   * - 0x6
+     - MONITOR_CONTROL
+     - read, write
+     - 0x0000
+
+The fields are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Field
+     - Description
+   * - CONTROL
+     - 0
+     - enable
+     - starts the sequence from OFF, and returns to OFF when cleared
+   * - CONTROL
+     - 1
+     - auto_calibrate
+     - runs SEARCH and GAIN after HOLD, otherwise the sequencer waits in HOLD
+   * - CONTROL
+     - 2
+     - relock
+     - repeats the calibration after a loss of lock
+   * - CONTROL
+     - 3
+     - band_override
+     - drives band from BAND and skips SEARCH
+   * - CONTROL
+     - 4
+     - pump_override
+     - drives icp from PUMP and skips GAIN
+   * - CONTROL
+     - 5
+     - restart
+     - write 1 to restart the calibration from HOLD, reads 0
+   * - DIVIDE
+     - 4:0
+     - N
+     - 16 to 28
+   * - BAND
+     - 2:0
+     - band
+     - override on write, band in use on read
+   * - PUMP
+     - 3:0
+     - code
+     - override on write, code in use on read
+   * - STATUS
+     - 0
+     - locked
+     - two exact windows seen and none lost since
+   * - STATUS
+     - 1
+     - loss_of_lock
+     - sticky, write 1 to clear
+   * - STATUS
+     - 2
+     - calibration_failed
+     - cleared when a calibration starts
+   * - STATUS
+     - 3
+     - no_clock
+     - the last window had no handshake
+   * - STATUS
+     - 4
+     - busy
+     - calibration or lock acquisition in progress
+   * - STATUS
+     - 10:8
+     - state
+     - sequencer state code of section 4
+   * - MONITOR
+     - 11:0
+     - count
+     - last 1,024-cycle count, saturating at 4,095
+   * - MONITOR
+     - 15
+     - valid
+     - cleared by a single request, set by the next count
+   * - MONITOR_CONTROL
+     - 0
+     - single
+     - write 1 for one measurement, reads 1 until it starts
+   * - MONITOR_CONTROL
+     - 1
+     - continuous
+     - back-to-back measurements
+
+A DIVIDE write outside 16 to 28 returns bus_error and keeps the old
+value. An accepted DIVIDE write restarts the calibration from HOLD
+unless the sequencer is in OFF or BIAS. Address 0x7 returns bus_error
+on read and write.
+
+Software measurements run while the sequencer leaves the monitor free,
+that is in OFF and while it waits in HOLD. In LOCKED the MONITOR
+register is loaded with the sum of every four lock windows, and the
+1,024-cycle GAIN windows load it as well.
+
+4. Sequence
+-----------
+
+Setting enable starts the sequence below. Each state holds the outputs
+of its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Length
+     - hold
+     - Action
+   * - 0
+     - OFF
+     - while enable is 0
+     - 1
+     - enable output low
+   * - 1
+     - BIAS
+     - 250 cycles
+     - 1
+     - bias settles
+   * - 2
+     - HOLD
+     - 64 cycles
+     - 1
+     - band 4, preset 3, pump off
+   * - 3
+     - SEARCH
+     - 4 or 5 windows
+     - 1
+     - band search at preset 3
+   * - 4
+     - GAIN
+     - 2 or more windows
+     - 1
+     - preset bracketing, pump code
+   * - 5
+     - CLOSE
+     - 1 cycle
+     - 0
+     - hold released, pump on
+   * - 6
+     - WAIT_LOCK
+     - up to 8 windows
+     - 0
+     - lock acquisition
+   * - 7
+     - LOCKED
+     - until loss of lock
+     - 0
+     - lock tracking
+
+Every change of band or preset is followed by a 64-cycle wait before
+the next window. A window's count is taken 16 cycles after it ends.
+The number of reference cycles from entering BIAS to CLOSE is
+
+  cycles = 1,714 + 338 (w - 1) + 1,106 (g - 1) + 64 m
+
+where w is the number of SEARCH windows (5, or 4 when the binary steps
+end in band 7), g the number of GAIN windows and m is 1 when the search
+ends by moving back to its nearest band. model/calibration.py computes
+the same figure.
+
+5. Calibration arithmetic
+-------------------------
+
+5.1 Band search
+~~~~~~~~~~~~~~~
+
+SEARCH counts clk_div edges over 256-cycle windows against a target of
+256. It starts in band 4, steps 2 bands and then 1 band (up when the
+count is below 256, down otherwise), and then measures the two
+neighbours of the band reached. Of the three, the band whose count is
+nearest 256 is kept, and ties keep the earlier measurement in the order
+reached band, lower neighbour, upper neighbour. Calibration fails when
+band 7 counts below 224 or band 0 above 288 (a pull range of 32).
+
+5.2 Pump code
+~~~~~~~~~~~~~
+
+GAIN counts over 1,024-cycle windows against 1,024. It starts at preset
+3, steps one preset code towards the target, and stops when two
+adjacent codes bracket 1,024 (one count below and one at or above). It
+fails when it reaches code 0 or 7 without a bracket. With the
+difference dC of the two bracketing counts, the pump code is the first
+code of 0 to 15 that minimises
+
+  \| (code + 8) x dC - 579 \|
+
+The preset is the bracketing code whose count is nearer 1,024, the
+code at or above 1,024 on a tie. After a 64-cycle wait the loop
+closes.
+
+5.3 Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From CLOSE the monitor runs back-to-back 256-cycle windows. Lock is
+declared after two consecutive windows that count exactly 256, and
+WAIT_LOCK gives up with calibration_failed after 8 windows. In LOCKED
+the running sum of (count - 256) is kept over the windows, and
+loss_of_lock is set when it reaches 1 in magnitude. With relock set the
+sequencer returns to HOLD and calibrates again, otherwise it returns to
+WAIT_LOCK with the windows still running.
+
+6. Frequency monitor
+--------------------
+
+Each window boundary toggles a request flop that is launched on the
+falling edge of clk_ref. In lock the divider edges fall near the rising
+edges of clk_ref, so a boundary reaches the clk_div synchroniser about
+2 ns from any divider edge and the count is exact. The clk_div side
+captures its 12-bit saturating counter at each boundary it sees and
+echoes the request level back through a synchroniser. The window timer
+checks, 16 cycles after a window ends, that both of its boundaries
+were echoed. If either was not, the count is 0 and no_clock is set, so
+SEARCH and GAIN fail, LOCKED reports loss of lock and WAIT_LOCK gives
+up after 8 windows. The request and echo paths are asynchronous and
+need false-path constraints in the flow.
+
+7. Verification
+---------------
+
+The logic bench (signoff bench logic, rows at tt) runs the RTL in
+Icarus under cocotb. A Python model drives clk_div from the oscillator
+curve of the bench's own oscillator sweep at tt (schematic): at the
+preset tap while hold is asserted, and from a phase-domain loop of
+pump, loop filter and oscillator after CLOSE. The open-loop model
+oscillator is set back at every window boundary so that each count is
+the floor of the expected count, which is what the replay in
+model/calibration.py assumes. The bench also lints rtl/ with Verilator,
+runs an Icarus reset test with clk_div idle, and runs the pytest test
+that holds the replay to the band, preset, pump code, window counts and
+cycles that the controller reached at every N.
+
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Pass condition
+   * - lock_every_n, N = 16 to 28
+     - LOCKED, no loss of lock over four more windows, every window of its state's length
+   * - unreachable, oscillator x 0.5 at N = 28 and x 2.5 at N = 16
+     - calibration_failed, loop never closed
+   * - no_clock, divider stopped in SEARCH, WAIT_LOCK or LOCKED
+     - calibration_failed and no_clock, with loss_of_lock when stopped in LOCKED
+   * - single_slip
+     - relock within two windows of one slipped cycle, and lock again
+   * - slow_slip, oscillator 0.07% slow
+     - loss of lock within 12 windows
+   * - bad_writes
+     - refused DIVIDE values and address 0x7 flagged, overrides reach the outputs
+   * - divide_during_calibration
+     - a DIVIDE write in GAIN restarts the search and locks with the replay's codes
+   * - monitor_every_band
+     - a valid reading in every band at N = 16, repeatable in continuous mode
+   * - lint, replay_agreement
+     - no Verilator warning, replay equal to the controller
+
+The figures of the run of commit 0a5cf68 (signoff sim at tt, oscillator
+curve from the schematic) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - monitor_err_pct
+     - 0.0897
+     - at most 0.5
+   * - failures
+     - 0
+     - 0
+   * - unreachable_flagged
+     - 1
+     - 1
+   * - reset_unknown
+     - 0
+     - 0
+
+The run took 114 s of processor time on one core, of which 73 s was the
+oscillator sweep and 41 s the controller runs.
