@@ -417,7 +417,7 @@ The cases are listed in the table below.
    * - lint, replay_agreement
      - no Verilator warning, replay equal to the controller
 
-The figures of the run of commit 0a5cf68 (signoff sim at tt, oscillator
+The figures of the run of commit 685b624 (signoff sim at tt, oscillator
 curve from the schematic) are given in the table below.
 
 .. list-table::
@@ -439,5 +439,5 @@ curve from the schematic) are given in the table below.
      - 0
      - 0
 
-The run took 114 s of processor time on one core, of which 73 s was the
-oscillator sweep and 41 s the controller runs.
+The run took 143 s of processor time on one core, of which 102 s was
+the oscillator sweep and 41 s the controller runs.
