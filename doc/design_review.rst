@@ -54,9 +54,9 @@ covers the case, or says that the part that covers it is not built yet.
        52.9 deg.
      - blocks loop_bandwidth, phase_margin
      - Pump current calibrated from two monitor windows, 4-bit code.
-     - Not covered yet: the model rows and the controller's calibration
-       are not built. The loop bench replays the code choice on the
-       oscillator bench.
+     - pll bench (model rows loop_bandwidth and phase_margin at the code
+       that the replay of the controller picks, every N and every corner
+       of the resistor and capacitor box) at tt, ss and ff.
    * - 5
      - A whole-transistor settling run and thirteen divider runs overrun
        CI.
@@ -81,17 +81,19 @@ covers the case, or says that the part that covers it is not built yet.
      - A monitor request before clk_div runs hangs the controller.
      - blocks calibration
      - Window timed on clk_ref, no_clock after a missing handshake.
-     - Not covered yet: the controller is not built.
+     - logic bench, case no_clock (a divider that never toggles).
    * - 9
      - A slow slip of 0.07% reads within one count in every window.
      - serious
-     - Running sum of (count - target), loss of lock at 2.
-     - Not covered yet: the controller is not built.
+     - Running sum of (count - target), loss of lock at 2, amended to 1
+       by case 15.
+     - logic bench, case slow_slip (a 0.07% slow slip).
    * - 10
      - Four 1,024-cycle search windows make cold start about 26 us.
      - minor
      - 256-cycle search and lock windows.
-     - Not covered yet: the controller and model are not built.
+     - pll bench, lock_time_us (model, cold start through the
+       controller's sequence), stretch row lock_time.
 
 2. Second review
 ----------------
