@@ -60,7 +60,7 @@ dict set params phase0 0
 deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 28" $curve $band $params]
 set started [clock seconds]
 deck::run $dir spur
-set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --vdd $vdd --fref $fref\
+set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --column 3 --fref $fref\
               --kvco $kvco --cycles $spur_read]
 say "spur run ($name): PFD, pump, filter and bias in transistors, oscillator from the curve,\
 N = 28 in lock, [elapsed $started]"
