@@ -123,6 +123,16 @@ proc calibration {replay n} {
     return $result
 }
 
+# Codes of a transistor run at N = 4P + S, from the calibration replay
+proc lock_params {point n} {
+    set params [set_bits {} band [dict get $point band] 3]
+    set params [set_bits $params icp [dict get $point pump_code] 4]
+    set params [set_bits $params p [expr {$n / 4}] 3]
+    set params [set_bits $params s [expr {$n % 4}] 2]
+    dict set params vlock [dict get $point vlock]
+    return $params
+}
+
 # ----------------------------------------------------------------------
 # Settling deck
 # ----------------------------------------------------------------------
