@@ -54,6 +54,7 @@ Venable  enable  0  {vdd}
 Vhold    hold    0  0
 Vpre0    preset0 0  0
 Vpre1    preset1 0  0
+Vpre2    preset2 0  0
 
 * ----------------------------------------------------------------------
 * Reference, and a copy of its driver that times the driver alone
@@ -74,7 +75,7 @@ Cw_probed   probed   0 {1f*wire_scale}
 * Synthesizer and sampler load
 * ----------------------------------------------------------------------
 xcore  vdd 0 iref refd band0 band1 band2 icp0 icp1 icp2 icp3
-+      p0 p1 p2 s0 s1 preset0 preset1 enable hold vctrl clkout fb  synth_core
++      p0 p1 p2 s0 s1 preset0 preset1 preset2 enable hold vctrl clkout fb  synth_core
 Csampler clkout 0 20f
 
 .ic v(vctrl)={vlock} v(xcore.xlf.zero)={vlock}

@@ -56,7 +56,7 @@ Nfb_p      fb         fb_in   vdd_level  vdd_level  pmos_rvt  nfin=4  l=20n
 * ---------------------------------------------------------------------
 
 Iref       vdd_bias   iref  10u
-Xbias      vdd_bias   0  iref  low  low  nbias  pbias  vpreset  bias_mirror
+Xbias      vdd_bias   0  iref  high  high  low  nbias  pbias  vpreset  bias_mirror
 Xpfd       vdd_pfd    0  ref  fb  up  upb  dn  dnb  pfd
 Xpump      vdd_pump   0  up  upb  dn  dnb  nbias  pbias  low  high  high  low
 +          high  low  vpreset  vctrl  charge_pump
@@ -96,19 +96,21 @@ Vctrl_test vctrl_test 0  {vdd/2}
 * ---------------------------------------------------------------------
 * Hold pumps, one started from each rail
 * ---------------------------------------------------------------------
-* hold rises at 5 ns. The preset then steps 50 mV at 210 ns, down for
-* the pump started at vss and up for the one started at vdd.
+* hold rises at 5 ns with preset code 3. The code then steps at 210 ns,
+* to 2 for the pump started at vss and to 4 for the one started at vdd.
 
 Vhold_on   hold_on    0  pwl(0 0 5n 0 5.02n {vdd})
-Vstep_down preset_down 0 pwl(0 0 210n 0 210.02n {vdd})
-Vstep_up   preset_up  0  pwl(0 0 210n 0 210.02n {vdd})
+Vstep_fall preset_fall 0 pwl(0 {vdd} 210n {vdd} 210.02n 0)
+Vstep_rise preset_rise 0 pwl(0 0 210n 0 210.02n {vdd})
 Iref_a     vdd_bias   iref_a  10u
 Iref_b     vdd_bias   iref_b  10u
 Ciref      iref       0  {1f*wire_scale}
 Ciref_a    iref_a     0  {1f*wire_scale}
 Ciref_b    iref_b     0  {1f*wire_scale}
-Xbias_a    vdd_bias   0  iref_a  preset_down  low  nbias_a  pbias_a  vpreset_a  bias_mirror
-Xbias_b    vdd_bias   0  iref_b  low  preset_up    nbias_b  pbias_b  vpreset_b  bias_mirror
+Xbias_a    vdd_bias   0  iref_a  preset_fall  high         low          nbias_a  pbias_a
++          vpreset_a  bias_mirror
+Xbias_b    vdd_bias   0  iref_b  preset_fall  preset_fall  preset_rise  nbias_b  pbias_b
++          vpreset_b  bias_mirror
 Xhold_a    vdd_hold   0  low  high  low  high  nbias_a  pbias_a  low  high  high  low
 +          high  hold_on  vpreset_a  vctrl_a  charge_pump
 Xhold_b    vdd_hold   0  low  high  low  high  nbias_b  pbias_b  low  high  high  low
@@ -141,10 +143,13 @@ let step_now = (top_now - 0.15) / 40
 set supply = "$&supply_now"
 set top = "$&top_now"
 set step = "$&step_now"
-foreach code 0 6 15
-  if $code = 0
-    alter vcode1 dc = 0
-    alter vcode2 dc = 0
+foreach code 0 1 6 15
+  alter vcode0 dc = 0
+  alter vcode1 dc = 0
+  alter vcode2 dc = 0
+  alter vcode3 dc = 0
+  if $code = 1
+    alter vcode0 dc = $supply
   end
   if $code = 6
     alter vcode1 dc = $supply
@@ -152,10 +157,12 @@ foreach code 0 6 15
   end
   if $code = 15
     alter vcode0 dc = $supply
+    alter vcode1 dc = $supply
+    alter vcode2 dc = $supply
     alter vcode3 dc = $supply
   end
   dc vctrl_test 0.15 $top $step
-  let nominal = 10u * ($code + 4)
+  let nominal = 5u * ($code + 8)
   let up_current = -i(vup_sense)
   let dn_current = i(vdn_sense)
   let up_error = 100 * vecmax(abs(up_current - nominal)) / nominal
@@ -167,6 +174,16 @@ foreach code 0 6 15
   let mismatch = 100 * vecmax(abs(up_current - dn_current)) / nominal
   echo "code{$code}_error_pct = $&worst"
   echo "code{$code}_mismatch_pct = $&mismatch"
+  if $code = 0
+    let base_up = up_current
+    let base_dn = dn_current
+  end
+  if $code = 1
+    let up_step = 100 * vecmax((up_current - dc1.base_up) / dc1.base_up)
+    let dn_step = 100 * vecmax((dn_current - dc1.base_dn) / dc1.base_dn)
+    echo "step_up_max_pct = $&up_step"
+    echo "step_dn_max_pct = $&dn_step"
+  end
   if $code = 6
     let last = length(up_current) - 1
     let up_low = up_current[0] * 1e6
@@ -194,7 +211,7 @@ let middle = $supply / 2
 let window = (time ge 9n) * (time le 13n)
 let charge_fc = 1e15 * integ(i(vsense) * window)
 let net_fc = charge_fc[length(charge_fc) - 1]
-let static_error_ps = net_fc / 100e-3
+let static_error_ps = net_fc / 70e-3
 let pump_power_uw = -1e6 * $supply * (integ(i(vpump) * window))[length(time) - 1] / 4n
 let pfd_power_uw = -1e6 * $supply * (integ(i(vpfd) * window))[length(time) - 1] / 4n
 let bias_power_uw = -1e6 * $supply * (integ(i(vbias) * window))[length(time) - 1] / 4n / 3

@@ -2,7 +2,7 @@
 * bias_mirror.sp : pump bias mirrors and vctrl preset ladder
 * =====================================================================
 
-.subckt bias_mirror vdd vss iref preset0 preset1 nbias pbias vpreset
+.subckt bias_mirror vdd vss iref preset0 preset1 preset2 nbias pbias vpreset
 
 * ---------------------------------------------------------------------
 * Current mirrors
@@ -28,9 +28,10 @@ Cpbias  pbias  vss  {1p*cap_scale}
 * ---------------------------------------------------------------------
 * Preset ladder
 * ---------------------------------------------------------------------
-* Fourteen equal steps of vdd/14 (50 mV at 0.70 V). The taps track
-* vdd/2 exactly and put the side taps within 3 mV of +-50 mV over the
-* supply range.
+* Fourteen equal steps of vdd/14 (50 mV at 0.70 V). Preset code p
+* selects tap p + 4, so taps 4 to 11 (0.20 to 0.55 V at 0.70 V) cover
+* every lock point with a tap on each side, and code 3 is tap 7, which
+* is exactly vdd/2.
 
 Rladder1   vdd    tap13  {5k*res_scale}
 Rladder2   tap13  tap12  {5k*res_scale}
@@ -50,36 +51,49 @@ Rladder14  tap1   vss    {5k*res_scale}
 * ---------------------------------------------------------------------
 * Tap select
 * ---------------------------------------------------------------------
-* preset1 wins when both bits are set.
+* A binary tree of transmission gates, one level a code bit. vpreset
+* drives only gates, so three gates in series cost no accuracy.
 
-Np0_inv   preset0_b  preset0  vss  vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Npp0_inv  preset0_b  preset0  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
-Np1_inv   preset1_b  preset1  vss  vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Npp1_inv  preset1_b  preset1  vdd  vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
+Np0_inv    preset0_b preset0    vss      vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
+Npp0_inv   preset0_b preset0    vdd      vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
+Np1_inv    preset1_b preset1    vss      vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
+Npp1_inv   preset1_b preset1    vdd      vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
+Np2_inv    preset2_b preset2    vss      vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
+Npp2_inv   preset2_b preset2    vdd      vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
 
-* mid = nor(preset0, preset1)
-Nmid_nor1   mid        preset0  vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nmid_nor2   mid        preset1  vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Npmid_nor1  mid_stack  preset0  vdd        vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
-Npmid_nor2  mid        preset1  mid_stack  vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nmid_inv    mid_b      mid      vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Npmid_inv   mid_b      mid      vdd        vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
+* bit 0
+Nsel4      mux4_5    preset0_b  tap4     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel4     mux4_5    preset0    tap4     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel5      mux4_5    preset0    tap5     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel5     mux4_5    preset0_b  tap5     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel6      mux6_7    preset0_b  tap6     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel6     mux6_7    preset0    tap6     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel7      mux6_7    preset0    tap7     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel7     mux6_7    preset0_b  tap7     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel8      mux8_9    preset0_b  tap8     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel8     mux8_9    preset0    tap8     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel9      mux8_9    preset0    tap9     vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel9     mux8_9    preset0_b  tap9     vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel10     mux10_11  preset0_b  tap10    vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel10    mux10_11  preset0    tap10    vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel11     mux10_11  preset0    tap11    vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel11    mux10_11  preset0_b  tap11    vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
 
-* low = nor(preset0_b, preset1)
-Nlow_nor1   low        preset0_b  vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nlow_nor2   low        preset1    vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nplow_nor1  low_stack  preset0_b  vdd        vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nplow_nor2  low        preset1    low_stack  vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nlow_inv    low_b      low        vss        vss  nmos_rvt  nfin=1  l=20n $ static logic, minimum
-Nplow_inv   low_b      low        vdd        vdd  pmos_rvt  nfin=1  l=20n $ static logic, minimum
+* bit 1
+Nsel4_5    mux4_7    preset1_b  mux4_5   vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel4_5   mux4_7    preset1    mux4_5   vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel6_7    mux4_7    preset1    mux6_7   vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel6_7   mux4_7    preset1_b  mux6_7   vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel8_9    mux8_11   preset1_b  mux8_9   vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel8_9   mux8_11   preset1    mux8_9   vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel10_11  mux8_11   preset1    mux10_11 vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel10_11 mux8_11   preset1_b  mux10_11 vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
 
-* transmission gates, loaded only by gates
-Nsel_mid    vpreset  mid        tap7  vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
-Npsel_mid   vpreset  mid_b      tap7  vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
-Nsel_low    vpreset  low        tap6  vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
-Npsel_low   vpreset  low_b      tap6  vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
-Nsel_high   vpreset  preset1    tap8  vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
-Npsel_high  vpreset  preset1_b  tap8  vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+* bit 2
+Nsel4_7    vpreset   preset2_b  mux4_7   vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel4_7   vpreset   preset2    mux4_7   vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Nsel8_11   vpreset   preset2    mux8_11  vss  nmos_rvt  nfin=2  l=20n $ DC path, size not critical
+Npsel8_11  vpreset   preset2_b  mux8_11  vdd  pmos_rvt  nfin=2  l=20n $ DC path, size not critical
 
 * ---------------------------------------------------------------------
 * Wire loads
@@ -101,11 +115,12 @@ Cw_tap12      tap12      vss  {0.15f*wire_scale}
 Cw_tap13      tap13      vss  {0.15f*wire_scale}
 Cw_preset0_b  preset0_b  vss  {0.15f*wire_scale}
 Cw_preset1_b  preset1_b  vss  {0.15f*wire_scale}
-Cw_mid        mid        vss  {0.15f*wire_scale}
-Cw_mid_stack  mid_stack  vss  {0.15f*wire_scale}
-Cw_mid_b      mid_b      vss  {0.15f*wire_scale}
-Cw_low        low        vss  {0.15f*wire_scale}
-Cw_low_stack  low_stack  vss  {0.15f*wire_scale}
-Cw_low_b      low_b      vss  {0.15f*wire_scale}
+Cw_preset2_b  preset2_b  vss  {0.15f*wire_scale}
+Cw_mux4_5     mux4_5     vss  {0.15f*wire_scale}
+Cw_mux6_7     mux6_7     vss  {0.15f*wire_scale}
+Cw_mux8_9     mux8_9     vss  {0.15f*wire_scale}
+Cw_mux10_11   mux10_11   vss  {0.15f*wire_scale}
+Cw_mux4_7     mux4_7     vss  {0.15f*wire_scale}
+Cw_mux8_11    mux8_11    vss  {0.15f*wire_scale}
 
 .ends bias_mirror

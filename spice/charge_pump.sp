@@ -65,7 +65,7 @@ Npb_pass   pgate_base  run    pset   vss  nmos_rvt  nfin=1  l=20n $ gate line on
 Nppb_pass  pgate_base  run_b  pset   vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nppb_off   pgate_base  run    vdd    vdd  pmos_rvt  nfin=1  l=20n $ clamp, no DC current
 
-* bit 0, one unit
+* bit 0, half a unit
 Nn0_pass   ngate0  on0    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npn0_pass  ngate0  on0_b  nbias  vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nn0_off    ngate0  on0_b  vss    vss  nmos_rvt  nfin=1  l=20n $ clamp, no DC current
@@ -73,7 +73,7 @@ Np0_pass   pgate0  on0    pset   vss  nmos_rvt  nfin=1  l=20n $ gate line only, 
 Npp0_pass  pgate0  on0_b  pset   vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npp0_off   pgate0  on0    vdd    vdd  pmos_rvt  nfin=1  l=20n $ clamp, no DC current
 
-* bit 1, two units
+* bit 1, one unit
 Nn1_pass   ngate1  on1    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npn1_pass  ngate1  on1_b  nbias  vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nn1_off    ngate1  on1_b  vss    vss  nmos_rvt  nfin=1  l=20n $ clamp, no DC current
@@ -81,7 +81,7 @@ Np1_pass   pgate1  on1    pset   vss  nmos_rvt  nfin=1  l=20n $ gate line only, 
 Npp1_pass  pgate1  on1_b  pset   vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npp1_off   pgate1  on1    vdd    vdd  pmos_rvt  nfin=1  l=20n $ clamp, no DC current
 
-* bit 2, four units
+* bit 2, two units
 Nn2_pass   ngate2  on2    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npn2_pass  ngate2  on2_b  nbias  vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nn2_off    ngate2  on2_b  vss    vss  nmos_rvt  nfin=1  l=20n $ clamp, no DC current
@@ -89,7 +89,7 @@ Np2_pass   pgate2  on2    pset   vss  nmos_rvt  nfin=1  l=20n $ gate line only, 
 Npp2_pass  pgate2  on2_b  pset   vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npp2_off   pgate2  on2    vdd    vdd  pmos_rvt  nfin=1  l=20n $ clamp, no DC current
 
-* bit 3, eight units
+* bit 3, four units
 Nn3_pass   ngate3  on3    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npn3_pass  ngate3  on3_b  nbias  vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nn3_off    ngate3  on3_b  vss    vss  nmos_rvt  nfin=1  l=20n $ clamp, no DC current
@@ -142,15 +142,15 @@ Cmiller    miller  replica  {0.3p*cap_scale}
 * l = 40n, which keeps them in saturation down to about 0.12 V.
 
 Nsrc_base   sink    ngate_base  vss  vss  nmos_lvt  nfin=24  l=40n $ 4 units of 6 fins, 40 uA
-Nsrc0       sink    ngate0      vss  vss  nmos_lvt  nfin=6   l=40n $ 1 unit, 10 uA
-Nsrc1       sink    ngate1      vss  vss  nmos_lvt  nfin=12  l=40n $ 2 units, 20 uA
-Nsrc2       sink    ngate2      vss  vss  nmos_lvt  nfin=24  l=40n $ 4 units, 40 uA
-Nsrc3       sink    ngate3      vss  vss  nmos_lvt  nfin=48  l=40n $ 8 units, 80 uA
+Nsrc0       sink    ngate0      vss  vss  nmos_lvt  nfin=3   l=40n $ half unit, 5 uA, keeps the step within 12.5% at code 0
+Nsrc1       sink    ngate1      vss  vss  nmos_lvt  nfin=6   l=40n $ 1 unit, 10 uA
+Nsrc2       sink    ngate2      vss  vss  nmos_lvt  nfin=12  l=40n $ 2 units, 20 uA
+Nsrc3       sink    ngate3      vss  vss  nmos_lvt  nfin=24  l=40n $ 4 units, 40 uA
 Npsrc_base  source  pgate_base  vdd  vdd  pmos_lvt  nfin=32  l=40n $ 4 units of 8 fins, 40 uA
-Npsrc0      source  pgate0      vdd  vdd  pmos_lvt  nfin=8   l=40n $ 1 unit, 10 uA
-Npsrc1      source  pgate1      vdd  vdd  pmos_lvt  nfin=16  l=40n $ 2 units, 20 uA
-Npsrc2      source  pgate2      vdd  vdd  pmos_lvt  nfin=32  l=40n $ 4 units, 40 uA
-Npsrc3      source  pgate3      vdd  vdd  pmos_lvt  nfin=64  l=40n $ 8 units, 80 uA
+Npsrc0      source  pgate0      vdd  vdd  pmos_lvt  nfin=4   l=40n $ half unit, 5 uA, keeps the step within 12.5% at code 0
+Npsrc1      source  pgate1      vdd  vdd  pmos_lvt  nfin=8   l=40n $ 1 unit, 10 uA
+Npsrc2      source  pgate2      vdd  vdd  pmos_lvt  nfin=16  l=40n $ 2 units, 20 uA
+Npsrc3      source  pgate3      vdd  vdd  pmos_lvt  nfin=32  l=40n $ 4 units, 40 uA
 
 * ---------------------------------------------------------------------
 * Steering switches
@@ -171,11 +171,11 @@ Cdump      dump   vss  {1p*cap_scale}
 * Hold buffer
 * ---------------------------------------------------------------------
 * Two-stage follower from vpreset to vctrl, biased only while hold is
-* high. The first-stage loads and the output device run at the same
-* current density, so the follower has no systematic offset. Both sit
-* on headers of equal density, and the output header stacks with the
-* large output device so that its leakage at 125 C does not reach vctrl
-* in lock.
+* high. The first-stage loads and the output device are slvt and run
+* at low current density, because at tap 11 the input pair's tail sits
+* near 0.3 V and stage1 must stay above it. Both sit on headers, and
+* the output header stacks with the large output device so that its
+* leakage at 125 C does not reach vctrl in lock.
 
 * bias switches
 Nht_pass   tail_gate  hold    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
@@ -189,18 +189,18 @@ Nphp_off   load_gate  hold    vdd    vdd  pmos_rvt  nfin=1  l=20n $ clamp, no DC
 Ntail         tail         tail_gate  vss          vss  nmos_lvt   nfin=18  l=40n  $ 3 units, 30 uA, sets the follower bandwidth
 Nin_minus     mirror       vctrl      tail         vss  nmos_slvt  nfin=32  l=160n $ low Vgs for a 0.28 V input at ss, long for gain
 Nin_plus      stage1       vpreset    tail         vss  nmos_slvt  nfin=32  l=160n $ low Vgs for a 0.28 V input at ss, long for gain
-Nphead_load   load_supply  hold_b     vdd          vdd  pmos_rvt   nfin=12  l=20n  $ same current density as Nphead
-Npload_diode  mirror       mirror     load_supply  vdd  pmos_lvt   nfin=6   l=80n  $ 1/40 of Npout, zero systematic offset
-Npload        stage1       mirror     load_supply  vdd  pmos_lvt   nfin=6   l=80n  $ matches Npload_diode
+Nphead_load   load_supply  hold_b     vdd          vdd  pmos_rvt   nfin=12  l=20n  $ header, a few mV drop at 30 uA
+Npload_diode  mirror       mirror     load_supply  vdd  pmos_slvt  nfin=24  l=80n  $ low Vsg keeps stage1 above the tail at tap 11
+Npload        stage1       mirror     load_supply  vdd  pmos_slvt  nfin=24  l=80n  $ matches Npload_diode
 Npstage1_off  stage1       hold       vdd          vdd  pmos_rvt   nfin=1   l=20n  $ holds the output device off
 
 * output stage
 Npsink_ref   sink_gate   load_gate  vdd         vdd  pmos_lvt  nfin=8    l=40n $ 1 unit, 10 uA
 Nsink_diode  sink_gate   sink_gate  vss         vss  nmos_rvt  nfin=1    l=80n $ sink reference
 Nsink_off    sink_gate   hold_b     vss         vss  nmos_rvt  nfin=1    l=20n $ clamp, no DC current
-Nsink        vctrl       sink_gate  vss         vss  nmos_rvt  nfin=70   l=80n $ about 600 uA, sets the follower output gm
+Nsink        vctrl       sink_gate  vss         vss  nmos_rvt  nfin=24   l=80n $ about 240 uA, least offset over taps 4 to 11
 Nphead       out_supply  hold_b     vdd         vdd  pmos_rvt  nfin=240  l=20n $ header, stacks with Npout to cut its leakage in lock
-Npout        vctrl       stage1     out_supply  vdd  pmos_lvt  nfin=240  l=80n $ 600 uA at the Vsg of Npload, long for gain
+Npout        vctrl       stage1     out_supply  vdd  pmos_slvt nfin=240  l=80n $ near the Vsg of Npload at 240 uA, long for gain
 
 * compensation, opened and shorted outside hold so that vctrl does not
 * see Ccomp and comp_top never floats

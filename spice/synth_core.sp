@@ -3,12 +3,12 @@
 * ======================================================================
 
 .subckt synth_core vdd vss iref ref band0 band1 band2 icp0 icp1 icp2 icp3
-+ p0 p1 p2 s0 s1 preset0 preset1 enable hold vctrl clkout fb
++ p0 p1 p2 s0 s1 preset0 preset1 preset2 enable hold vctrl clkout fb
 
 * ----------------------------------------------------------------------
 * Bias, detector, pump and filter
 * ----------------------------------------------------------------------
-xbias  vdd vss iref preset0 preset1 nbias pbias vpreset  bias_mirror
+xbias  vdd vss iref preset0 preset1 preset2 nbias pbias vpreset  bias_mirror
 xpfd   vdd vss ref fb up upb dn dnb  pfd
 xpump  vdd vss up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
 +      vpreset vctrl  charge_pump
