@@ -1,0 +1,250 @@
+# ======================================================================
+# pumpfit.py : pump and hold fits from the pump fit and hold step runs
+# ======================================================================
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import WaveformError, crossings, read_wrdata
+
+F_REF = 250e6
+WAIT_CYCLES = 64
+CODES = range(8)
+
+# The hold run's vectors: vctrl, vpreset, preset0, preset1, preset2, hold
+HOLD_VECTORS = 6
+
+# The reached value is read this long before the end of each wait, so
+# that the next code edge never reaches it.
+SAMPLE_LEAD = 1e-9
+
+FIGURE = re.compile(r"^\s*(fit_\w+)\s*=\s*(\S+)\s*$", re.M)
+LOG_FIGURES = ("fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a", "fit_up_on_s", "fit_dn_on_s")
+
+
+class PumpFitError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Pump currents and on-time from the run log
+# ----------------------------------------------------------------------
+
+def read_figures(text):
+    """The 'fit_NAME = number' lines of a pump fit log, each exactly once."""
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        if name in figures:
+            raise PumpFitError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise PumpFitError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise PumpFitError(f"{name} is not finite: {value!r}")
+        figures[name] = number
+    missing = [name for name in LOG_FIGURES if name not in figures]
+    if missing:
+        raise PumpFitError(f"the log lacks {', '.join(missing)}")
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Output noise
+# ----------------------------------------------------------------------
+
+def fit_noise(frequency, density):
+    """White level and flicker corner of a current noise spectrum.
+
+    density is in A/sqrt(Hz).  The power S = density**2 is fitted as
+    W * (1 + fc / f) by least squares of the relative error, and W
+    (A^2/Hz, one-sided) and fc are returned.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 4:
+        raise PumpFitError(f"{len(frequency)} noise points, too few to fit")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise PumpFitError("noise frequencies must be positive and rising")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise PumpFitError("a noise density is zero, negative or not finite")
+    power = density ** 2
+    basis = np.column_stack([1 / power, 1 / (power * frequency)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+    if not white > 0:
+        raise PumpFitError(f"the fitted white level is not positive ({white:.3g})")
+    flicker = max(flicker, 0.0)
+    model = white + flicker / frequency
+    worst = float(np.max(np.abs(model / power - 1)))
+    return float(white), float(flicker / white), worst
+
+
+def read_noise(path, low=None, high=None):
+    frequency, (density,) = read_wrdata(path, 1)
+    keep = np.ones(len(frequency), bool)
+    if low is not None:
+        keep &= frequency >= low
+    if high is not None:
+        keep &= frequency <= high
+    return frequency[keep], np.abs(density[keep])
+
+
+# ----------------------------------------------------------------------
+# Hold steps
+# ----------------------------------------------------------------------
+
+def code_changes(time, bits, level):
+    """Start time and code of every segment of a 3-bit code waveform."""
+    edges = np.sort(np.concatenate(
+        [crossings(time, bit, level, edge) for bit in bits for edge in ("rise", "fall")]))
+    # The bits of one register edge cross within a few ps of each other.
+    groups = []
+    for edge in edges:
+        if groups and edge - groups[-1][-1] < 0.5e-9:
+            groups[-1].append(float(edge))
+        else:
+            groups.append([float(edge)])
+    settled = [float(time[0])] + [group[-1] for group in groups]
+    leaving = [group[0] for group in groups] + [float(time[-1])]
+    segments = []
+    for index, (start, stop) in enumerate(zip(settled, leaving)):
+        middle = 0.5 * (start + stop)
+        code = sum(int(np.interp(middle, time, bit) > level) << bit_index for bit_index, bit in enumerate(bits))
+        segments.append((float(time[0]) if index == 0 else groups[index - 1][0], code))
+    return segments
+
+
+def hold_steps(time, vectors, vdd, fref=F_REF, cycles=WAIT_CYCLES):
+    """Every step of the hold run: code, previous code and vctrl reached.
+
+    The first segment is the cold start, with no previous code.  A wait
+    shorter than cycles reference periods is refused.
+    """
+    vctrl, vpreset, *bits, hold = vectors
+    if np.min(hold) < 0.5 * vdd:
+        raise PumpFitError("hold is not high throughout the run")
+    wait = cycles / fref
+    segments = code_changes(time, bits, 0.5 * vdd)
+    steps = []
+    for index, (start, code) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else float(time[-1])
+        if end - start < wait - SAMPLE_LEAD:
+            raise PumpFitError(f"code {code} is held {(end - start) * 1e9:.1f} ns, "
+                               f"less than {cycles} reference cycles")
+        sample = start + wait - SAMPLE_LEAD
+        steps.append({"code": code,
+                      "from": segments[index - 1][1] if index else None,
+                      "time_s": round(sample, 12),
+                      "vctrl": float(np.interp(sample, time, vctrl)),
+                      "vpreset": float(np.interp(sample, time, vpreset))})
+    return steps
+
+
+def reached(steps):
+    """vctrl reached at each code, stepping from a neighbour code.
+
+    The cold start stands for its own code.  The first such step of a
+    code counts, and every code must have one.
+    """
+    values = {}
+    for step in steps:
+        neighbour = step["from"] is None or abs(step["from"] - step["code"]) == 1
+        if neighbour and step["code"] not in values:
+            values[step["code"]] = step["vctrl"]
+    missing = [code for code in CODES if code not in values]
+    if missing:
+        raise PumpFitError(f"no step to code {', '.join(map(str, missing))} from a neighbour")
+    return {str(code): round(values[code], 6) for code in CODES}
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n")
+
+
+def currents(arguments):
+    path = Path(arguments.log)
+    if not path.is_file():
+        raise PumpFitError(f"{path}: no such log")
+    figures = read_figures(path.read_text(errors="replace"))
+    frequency, density = read_noise(arguments.noise, arguments.low, arguments.high)
+    white, corner, worst = fit_noise(frequency, density)
+    data = {"code": arguments.code,
+            "vctrl": round(figures["fit_vctrl_v"], 6),
+            "i_up_a": figures["fit_i_up_a"],
+            "i_dn_a": figures["fit_i_dn_a"],
+            "noise_a2_hz": white,
+            "flicker_corner_hz": corner,
+            "on_time_s": 0.5 * (figures["fit_up_on_s"] + figures["fit_dn_on_s"])}
+    if not data["i_up_a"] > 0 or not data["i_dn_a"] > 0:
+        raise PumpFitError(f"a pump current is not positive: up {data['i_up_a']}, dn {data['i_dn_a']}")
+    if not data["on_time_s"] > 0:
+        raise PumpFitError("the PFD gave no on-time in lock")
+    write_json(arguments.out, data)
+    return [f"pump_i_up_ua = {data['i_up_a'] * 1e6:.4f}",
+            f"pump_i_dn_ua = {data['i_dn_a'] * 1e6:.4f}",
+            f"pump_noise_a2_hz = {white:.4e}",
+            f"pump_flicker_corner_hz = {corner:.4e}",
+            f"pfd_on_time_ps = {data['on_time_s'] * 1e12:.2f}",
+            f"# noise fit within {100 * worst:.1f}% of the simulated spectrum"]
+
+
+def hold(arguments):
+    time, vectors = read_wrdata(arguments.wave, HOLD_VECTORS)
+    steps = hold_steps(time, vectors, arguments.vdd, arguments.fref, arguments.cycles)
+    data = {"corner": arguments.corner, "vdd": arguments.vdd, "reached": reached(steps),
+            "steps": [{key: step[key] for key in ("code", "from", "vctrl", "vpreset")} for step in steps]}
+    write_json(arguments.out, data)
+    lines = []
+    for step in steps:
+        ideal = arguments.vdd * (step["code"] + 4) / 14
+        lines.append(f"# hold step {step['from'] if step['from'] is not None else 'cold'} -> {step['code']}: "
+                     f"vctrl {step['vctrl'] * 1e3:.2f} mV, {(step['vctrl'] - ideal) * 1e3:+.2f} mV "
+                     f"from vdd x {step['code'] + 4}/14")
+    worst = max(abs(float(value) - arguments.vdd * (int(code) + 4) / 14) for code, value in data["reached"].items())
+    lines.append(f"hold_error_mv = {worst * 1e3:.3f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.pumpfit")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    pump = commands.add_parser("currents", help="pump.json from the pump fit run")
+    pump.add_argument("--log", required=True)
+    pump.add_argument("--noise", required=True)
+    pump.add_argument("--code", type=int, required=True)
+    pump.add_argument("--low", type=float, default=None, help="lowest noise frequency fitted, Hz")
+    pump.add_argument("--high", type=float, default=None, help="highest noise frequency fitted, Hz")
+    pump.add_argument("--out", required=True)
+
+    steps = commands.add_parser("hold", help="hold.json from the hold step run")
+    steps.add_argument("--wave", required=True)
+    steps.add_argument("--vdd", type=float, required=True)
+    steps.add_argument("--corner", required=True)
+    steps.add_argument("--fref", type=float, default=F_REF)
+    steps.add_argument("--cycles", type=int, default=WAIT_CYCLES)
+    steps.add_argument("--out", required=True)
+
+    arguments = parser.parse_args(argv)
+    try:
+        lines = currents(arguments) if arguments.command == "currents" else hold(arguments)
+    except (PumpFitError, WaveformError) as error:
+        print(f"pumpfit: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+# ======================================================================
+# test_pumpfit.py : pump and hold fit parsing on known inputs
+# ======================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from measure import pumpfit
+
+VDD = 0.70
+WAIT = 256e-9
+SEQUENCE = [3, 4, 5, 6, 7, 3, 2, 1, 0]
+
+LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+fit_vctrl_v = 0.35
+fit_i_up_a = 6.012e-05
+fit_i_dn_a = 5.987e-05
+fit_up_on_s = 6.2e-11
+fit_dn_on_s = 5.8e-11
+"""
+
+
+# ----------------------------------------------------------------------
+# Run log
+# ----------------------------------------------------------------------
+
+def test_reads_figures():
+    figures = pumpfit.read_figures(LOG)
+    assert figures["fit_i_up_a"] == 6.012e-05
+    assert figures["fit_dn_on_s"] == 5.8e-11
+
+
+@pytest.mark.parametrize("text", [
+    LOG.replace("fit_i_dn_a = 5.987e-05\n", ""),
+    LOG.replace("5.987e-05", "nonsense"),
+    LOG.replace("5.987e-05", "nan"),
+    LOG + "fit_i_up_a = 6.0e-05\n",
+    "",
+])
+def test_bad_log_is_refused(text):
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.read_figures(text)
+
+
+# ----------------------------------------------------------------------
+# Noise fit
+# ----------------------------------------------------------------------
+
+def test_noise_fit_known_answer():
+    frequency = np.logspace(3, 9, 61)
+    density = np.sqrt(1.5e-23 * (1 + 2e6 / frequency))
+    white, corner, worst = pumpfit.fit_noise(frequency, density)
+    assert white == pytest.approx(1.5e-23, rel=1e-6)
+    assert corner == pytest.approx(2e6, rel=1e-6)
+    assert worst < 1e-6
+
+
+def test_white_noise_has_no_corner():
+    frequency = np.logspace(3, 9, 61)
+    white, corner, _ = pumpfit.fit_noise(frequency, np.full(61, 4e-12))
+    assert white == pytest.approx(1.6e-23, rel=1e-9)
+    assert corner == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("density", [np.zeros(10), -np.ones(10), np.full(10, np.nan)])
+def test_bad_noise_is_refused(density):
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.fit_noise(np.logspace(3, 9, 10), density)
+
+
+# ----------------------------------------------------------------------
+# Hold steps
+# ----------------------------------------------------------------------
+
+def hold_wave(sequence=SEQUENCE, wait=WAIT, offset=lambda code: -0.5e-3 * code, hold=VDD):
+    time = np.arange(0, len(sequence) * wait + 0.25e-9, 0.5e-9)
+    segment = np.minimum((time // wait).astype(int), len(sequence) - 1)
+    codes = np.array(sequence)[segment]
+    vpreset = VDD * (codes + 4) / 14
+    start = segment * wait
+    previous = np.array([sequence[max(index - 1, 0)] for index in segment])
+    settling = np.exp(-(time - start) / 20e-9)
+    vctrl = vpreset + np.array([offset(code) for code in codes]) \
+        + (VDD * (previous + 4) / 14 - vpreset) * settling
+    bits = [((codes >> bit) & 1) * VDD for bit in range(3)]
+    return time, [vctrl, vpreset, *bits, np.full_like(time, hold)]
+
+
+def test_hold_steps_known_answer():
+    steps = pumpfit.hold_steps(*hold_wave(), VDD)
+    assert [step["code"] for step in steps] == SEQUENCE
+    assert [step["from"] for step in steps] == [None] + SEQUENCE[:-1]
+    for step in steps:
+        assert step["vctrl"] == pytest.approx(VDD * (step["code"] + 4) / 14 - 0.5e-3 * step["code"], abs=2e-6)
+
+
+def test_reached_takes_neighbour_steps():
+    values = pumpfit.reached(pumpfit.hold_steps(*hold_wave(offset=lambda code: 0.0), VDD))
+    assert sorted(values) == [str(code) for code in range(8)]
+    for code, value in values.items():
+        assert value == pytest.approx(VDD * (int(code) + 4) / 14, abs=2e-6)
+
+
+def test_jump_back_does_not_replace_the_cold_start():
+    time, vectors = hold_wave()
+    vectors[0] = vectors[0] + np.where((time >= 5 * WAIT) & (time < 6 * WAIT), 5e-3, 0)
+    values = pumpfit.reached(pumpfit.hold_steps(time, vectors, VDD))
+    assert values["3"] == pytest.approx(VDD * 7 / 14 - 1.5e-3, abs=2e-6)
+
+
+def test_short_wait_is_refused():
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.hold_steps(*hold_wave(wait=200e-9), VDD)
+
+
+def test_missing_code_is_refused():
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.reached(pumpfit.hold_steps(*hold_wave(sequence=[3, 4, 5, 6, 7]), VDD))
+
+
+def test_hold_low_is_refused():
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.hold_steps(*hold_wave(hold=0.0), VDD)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def write_wave(path, time, vectors):
+    rows = [" ".join(f"{time[i]:.6e} {vector[i]:.9e}" for vector in vectors) for i in range(len(time))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_pump_json(tmp_path):
+    (tmp_path / "pump_fit.log").write_text(LOG)
+    frequency = np.logspace(3, 10, 71)
+    density = np.sqrt(1.2e-23 * (1 + 3e6 / frequency))
+    write_wave(tmp_path / "pump_noise.txt", frequency, [density])
+    out = tmp_path / "fits" / "pump.json"
+    assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
+                         "--noise", str(tmp_path / "pump_noise.txt"), "--code", "4",
+                         "--out", str(out)]) == 0
+    data = json.loads(out.read_text())
+    assert set(data) == {"code", "vctrl", "i_up_a", "i_dn_a", "noise_a2_hz",
+                         "flicker_corner_hz", "on_time_s"}
+    assert data["code"] == 4
+    assert data["noise_a2_hz"] == pytest.approx(1.2e-23, rel=1e-4)
+    assert data["flicker_corner_hz"] == pytest.approx(3e6, rel=1e-3)
+    assert data["on_time_s"] == pytest.approx(6.0e-11)
+
+
+def test_hold_json(tmp_path):
+    time, vectors = hold_wave()
+    write_wave(tmp_path / "hold_wave.txt", time, vectors)
+    out = tmp_path / "fits" / "hold.json"
+    assert pumpfit.main(["hold", "--wave", str(tmp_path / "hold_wave.txt"), "--vdd", str(VDD),
+                         "--corner", "tt", "--out", str(out)]) == 0
+    data = json.loads(out.read_text())
+    assert data["vdd"] == VDD
+    assert data["reached"]["4"] == pytest.approx(0.4 - 2e-3, abs=5e-6)
+
+
+def test_missing_inputs_fail(tmp_path, capsys):
+    assert pumpfit.main(["currents", "--log", str(tmp_path / "absent.log"),
+                         "--noise", str(tmp_path / "absent.txt"), "--code", "4",
+                         "--out", str(tmp_path / "pump.json")]) == 1
+    assert pumpfit.main(["hold", "--wave", str(tmp_path / "absent.txt"), "--vdd", "0.7",
+                         "--corner", "tt", "--out", str(tmp_path / "hold.json")]) == 1
+    assert not (tmp_path / "pump.json").exists()
+    assert not (tmp_path / "hold.json").exists()
