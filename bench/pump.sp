@@ -96,10 +96,11 @@ Vctrl_test vctrl_test 0  {vdd/2}
 * ---------------------------------------------------------------------
 * Hold pumps, one started from each rail
 * ---------------------------------------------------------------------
-* hold rises at 5 ns with preset code 3. The code then steps at 210 ns,
-* to 2 for the pump started at vss and to 4 for the one started at vdd.
+* hold is high from the start, with preset code 3 and vctrl at a rail.
+* The code then steps at 210 ns, to 2 for the pump started at vss and to
+* 4 for the one started at vdd.
 
-Vhold_on   hold_on    0  pwl(0 0 5n 0 5.02n {vdd})
+Vhold_on   hold_on    0  {vdd}
 Vstep_fall preset_fall 0 pwl(0 {vdd} 210n {vdd} 210.02n 0)
 Vstep_rise preset_rise 0 pwl(0 0 210n 0 210.02n {vdd})
 Iref_a     vdd_bias   iref_a  10u
@@ -231,20 +232,21 @@ echo "bias_power_uw = $&bias_power_uw"
 * Hold settling
 * ---------------------------------------------------------------------
 * Settling time is the last time the error exceeds its limit, so a
-* run that never settles reports the whole window. The 10 ps step is
-* needed through the hold edge, where larger steps stall the solver.
+* run that never settles reports the whole window. hold is high from
+* the operating point and the code edges are sharp, because a hold edge
+* or a slow code edge stalls the solver at node iref with a long step.
 
 alter vpfd dc = 0
 alter vpump dc = 0
 alter @vref_src[pulse] = [ 0 0 1n 20p 20p 1.98n 4n ]
 alter @vfb_src[pulse] = [ 0 0 1n 20p 20p 1.98n 4n ]
-tran 10p 420n 0 10p
+tran 0.5n 420n 0 500p
 let error_a = abs(v(vctrl_a) - v(vpreset_a))
 let error_b = abs(v(vctrl_b) - v(vpreset_b))
-let rail = (time gt 5n) * (time lt 209n)
+let rail = time lt 209n
 let step = (time gt 210n)
-let from_vss_ns = 1e9 * vecmax((error_a gt 2m) * rail * (time - 5n))
-let from_vdd_ns = 1e9 * vecmax((error_b gt 2m) * rail * (time - 5n))
+let from_vss_ns = 1e9 * vecmax((error_a gt 2m) * rail * time)
+let from_vdd_ns = 1e9 * vecmax((error_b gt 2m) * rail * time)
 let step_down_ns = 1e9 * vecmax((error_a gt 1m) * step * (time - 210n))
 let step_up_ns = 1e9 * vecmax((error_b gt 1m) * step * (time - 210n))
 let hold_window = (time ge 160n) * (time le 209n)

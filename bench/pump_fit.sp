@@ -24,7 +24,7 @@ Vicp0    icp0   0  {vdd*icp0}
 Vicp1    icp1   0  {vdd*icp1}
 Vicp2    icp2   0  {vdd*icp2}
 Vicp3    icp3   0  {vdd*icp3}
-Vlock    lock   0  {vlock}
+Vlock    lock   0  {vlock}  ac 1
 
 Xbias    vdd  0  iref  high  high  low  nbias  pbias  vpreset  bias_mirror
 
@@ -32,7 +32,9 @@ Xbias    vdd  0  iref  high  high  low  nbias  pbias  vpreset  bias_mirror
 * Static pump, switches set by the run control
 * ---------------------------------------------------------------------
 * The output noise is read as a voltage across a noiseless 1 ohm
-* transresistance, so no resistor adds its own noise.
+* transresistance, so no resistor adds its own noise. Vlock carries an
+* AC value only because the noise analysis's operating point fails
+* to converge here when its input source has none.
 
 Vup      up_s   0  0
 Vupb     upb_s  0  {vdd}
@@ -47,7 +49,8 @@ Hnoise   noise_out  0  Vsense  1
 * PFD and pump in lock, ref and fb aligned
 * ---------------------------------------------------------------------
 * 250 MHz, 20 ps edges, 300 ohm source, one inverter of kit devices,
-* as in bench/pump.sp. ref and fb rise at about 2 ns and 6 ns.
+* as in bench/pump.sp. ref and fb rise together at about 2 ns and 6 ns,
+* and the pulses after 6 ns give the on-time.
 
 Vref_src  ref_src  0  pulse(0 {vdd} 0 20p 20p 1.98n 4n)
 Vfb_src   fb_src   0  pulse(0 {vdd} 0 20p 20p 1.98n 4n)
@@ -93,6 +96,7 @@ option numdgt=6
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
+echo "fit_vdd_v = $&supply_now"
 let lock_now = v(lock)
 echo "fit_vctrl_v = $&lock_now"
 
@@ -117,24 +121,15 @@ echo "fit_i_dn_a = $&dn_current"
 alter vup dc = $supply
 alter vupb dc = 0
 noise v(noise_out) vlock dec 10 1k 10g
-setplot noise1
+setplot previous
 wrdata pump_noise.txt onoise_spectrum
 
 * ---------------------------------------------------------------------
-* PFD on-time in lock
+* PFD in lock
 * ---------------------------------------------------------------------
-* ref and fb rise together at about 6 ns. Each output's time above
-* half the supply in that cycle is its on-time.
 
 tran 2p 7.5n 0 2p
-let middle = $supply / 2
-let window = (time ge 5n) * (time le 7.5n)
-let up_high = (v(up) gt middle) * window
-let dn_high = (v(dn) gt middle) * window
-let up_on = (integ(up_high))[length(time) - 1]
-let dn_on = (integ(dn_high))[length(time) - 1]
-echo "fit_up_on_s = $&up_on"
-echo "fit_dn_on_s = $&dn_on"
+wrdata pfd_wave.txt v(up) v(dn)
 .endc
 
 .end

@@ -25,7 +25,15 @@ HOLD_VECTORS = 6
 SAMPLE_LEAD = 1e-9
 
 FIGURE = re.compile(r"^\s*(fit_\w+)\s*=\s*(\S+)\s*$", re.M)
-LOG_FIGURES = ("fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a", "fit_up_on_s", "fit_dn_on_s")
+LOG_FIGURES = ("fit_vdd_v", "fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a")
+
+# The PFD run's reference and fb edges rise together at about 6 ns.
+LOCK_EDGE = 5e-9
+
+# The noise spectrum rises above about 10 MHz, where the loop filter
+# removes it, so the white and flicker fit stops there.
+NOISE_TOP = 1e7
+NOISE_MISFIT = 0.5
 
 
 class PumpFitError(ValueError):
@@ -53,6 +61,19 @@ def read_figures(text):
     if missing:
         raise PumpFitError(f"the log lacks {', '.join(missing)}")
     return figures
+
+
+def on_time(time, up, dn, vdd, after=LOCK_EDGE):
+    """Mean width of the first up and dn pulses after a time, at half vdd."""
+    widths = []
+    for name, value in (("up", up), ("dn", dn)):
+        rises = crossings(time, value, 0.5 * vdd, "rise")
+        falls = crossings(time, value, 0.5 * vdd, "fall")
+        rises = rises[rises > after]
+        if len(rises) == 0 or not np.any(falls > rises[0]):
+            raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
+        widths.append(falls[falls > rises[0]][0] - rises[0])
+    return float(np.mean(widths))
 
 
 # ----------------------------------------------------------------------
@@ -179,13 +200,16 @@ def currents(arguments):
     figures = read_figures(path.read_text(errors="replace"))
     frequency, density = read_noise(arguments.noise, arguments.low, arguments.high)
     white, corner, worst = fit_noise(frequency, density)
+    if worst > NOISE_MISFIT:
+        raise PumpFitError(f"the noise fit is {100 * worst:.0f}% off the spectrum at worst")
+    time, (up, dn) = read_wrdata(arguments.pfd, 2)
     data = {"code": arguments.code,
             "vctrl": round(figures["fit_vctrl_v"], 6),
             "i_up_a": figures["fit_i_up_a"],
             "i_dn_a": figures["fit_i_dn_a"],
             "noise_a2_hz": white,
             "flicker_corner_hz": corner,
-            "on_time_s": 0.5 * (figures["fit_up_on_s"] + figures["fit_dn_on_s"])}
+            "on_time_s": on_time(time, up, dn, figures["fit_vdd_v"])}
     if not data["i_up_a"] > 0 or not data["i_dn_a"] > 0:
         raise PumpFitError(f"a pump current is not positive: up {data['i_up_a']}, dn {data['i_dn_a']}")
     if not data["on_time_s"] > 0:
@@ -223,9 +247,10 @@ def main(argv=None):
     pump = commands.add_parser("currents", help="pump.json from the pump fit run")
     pump.add_argument("--log", required=True)
     pump.add_argument("--noise", required=True)
+    pump.add_argument("--pfd", required=True, help="wrdata file of up and dn in lock")
     pump.add_argument("--code", type=int, required=True)
     pump.add_argument("--low", type=float, default=None, help="lowest noise frequency fitted, Hz")
-    pump.add_argument("--high", type=float, default=None, help="highest noise frequency fitted, Hz")
+    pump.add_argument("--high", type=float, default=NOISE_TOP, help="highest noise frequency fitted, Hz")
     pump.add_argument("--out", required=True)
 
     steps = commands.add_parser("hold", help="hold.json from the hold step run")

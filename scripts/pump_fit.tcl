@@ -43,7 +43,8 @@ proc pump_fit::currents {corner dir code vctrl} {
 
     set out [file join $dir fits pump.json]
     report [deck::python measure.pumpfit currents --log $dir/pump_fit/pump_fit.log \
-        --noise $dir/pump_fit/pump_noise.txt --code $code --out $out]
+        --noise $dir/pump_fit/pump_noise.txt --pfd $dir/pump_fit/pfd_wave.txt \
+        --code $code --out $out]
     return $out
 }
 

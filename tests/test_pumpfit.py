@@ -14,11 +14,10 @@ WAIT = 256e-9
 SEQUENCE = [3, 4, 5, 6, 7, 3, 2, 1, 0]
 
 LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+fit_vdd_v = 0.7
 fit_vctrl_v = 0.35
 fit_i_up_a = 6.012e-05
 fit_i_dn_a = 5.987e-05
-fit_up_on_s = 6.2e-11
-fit_dn_on_s = 5.8e-11
 """
 
 
@@ -29,7 +28,7 @@ fit_dn_on_s = 5.8e-11
 def test_reads_figures():
     figures = pumpfit.read_figures(LOG)
     assert figures["fit_i_up_a"] == 6.012e-05
-    assert figures["fit_dn_on_s"] == 5.8e-11
+    assert figures["fit_vctrl_v"] == 0.35
 
 
 @pytest.mark.parametrize("text", [
@@ -42,6 +41,27 @@ def test_reads_figures():
 def test_bad_log_is_refused(text):
     with pytest.raises(pumpfit.PumpFitError):
         pumpfit.read_figures(text)
+
+
+def pulses(widths, start=6e-9, step=1e-12, stop=7.5e-9):
+    time = np.arange(0, stop, step)
+    vectors = []
+    for width in widths:
+        ramp = np.clip((time - start) / 10e-12, 0, 1) - np.clip((time - start - width) / 10e-12, 0, 1)
+        early = np.clip((time - 2e-9) / 10e-12, 0, 1) - np.clip((time - 2.2e-9) / 10e-12, 0, 1)
+        vectors.append(VDD * (ramp + early))
+    return time, vectors
+
+
+def test_on_time_known_answer():
+    time, (up, dn) = pulses([62e-12, 58e-12])
+    assert pumpfit.on_time(time, up, dn, VDD) == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_missing_pulse_is_refused():
+    time, (up, _) = pulses([62e-12, 58e-12])
+    with pytest.raises(pumpfit.PumpFitError):
+        pumpfit.on_time(time, up, np.zeros_like(time), VDD)
 
 
 # ----------------------------------------------------------------------
@@ -139,9 +159,12 @@ def test_pump_json(tmp_path):
     frequency = np.logspace(3, 10, 71)
     density = np.sqrt(1.2e-23 * (1 + 3e6 / frequency))
     write_wave(tmp_path / "pump_noise.txt", frequency, [density])
+    time, vectors = pulses([62e-12, 58e-12])
+    write_wave(tmp_path / "pfd_wave.txt", time, vectors)
     out = tmp_path / "fits" / "pump.json"
     assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
-                         "--noise", str(tmp_path / "pump_noise.txt"), "--code", "4",
+                         "--noise", str(tmp_path / "pump_noise.txt"),
+                         "--pfd", str(tmp_path / "pfd_wave.txt"), "--code", "4",
                          "--out", str(out)]) == 0
     data = json.loads(out.read_text())
     assert set(data) == {"code", "vctrl", "i_up_a", "i_dn_a", "noise_a2_hz",
@@ -149,7 +172,7 @@ def test_pump_json(tmp_path):
     assert data["code"] == 4
     assert data["noise_a2_hz"] == pytest.approx(1.2e-23, rel=1e-4)
     assert data["flicker_corner_hz"] == pytest.approx(3e6, rel=1e-3)
-    assert data["on_time_s"] == pytest.approx(6.0e-11)
+    assert data["on_time_s"] == pytest.approx(6.0e-11, abs=0.1e-12)
 
 
 def test_hold_json(tmp_path):
@@ -165,7 +188,8 @@ def test_hold_json(tmp_path):
 
 def test_missing_inputs_fail(tmp_path, capsys):
     assert pumpfit.main(["currents", "--log", str(tmp_path / "absent.log"),
-                         "--noise", str(tmp_path / "absent.txt"), "--code", "4",
+                         "--noise", str(tmp_path / "absent.txt"),
+                         "--pfd", str(tmp_path / "absent.txt"), "--code", "4",
                          "--out", str(tmp_path / "pump.json")]) == 1
     assert pumpfit.main(["hold", "--wave", str(tmp_path / "absent.txt"), "--vdd", "0.7",
                          "--corner", "tt", "--out", str(tmp_path / "hold.json")]) == 1
