@@ -1,22 +1,21 @@
-oscillator bench: band edges, tuning curves and gain
+oscillator bench: band edges and ring power
 * ======================================================================
-* osc.sp : band coverage and tuning of ring_vco
+* osc.sp : band coverage and ring power of ring_vco
 * ======================================================================
 
 .param vdd=0.70 wire_scale=1.0 cap_scale=1.0 res_scale=1.0
 
 .include ../spice/ring_vco.sp
 .include ../spice/output_buffer.sp
-.include ../spice/prescaler.sp
 .include ../spice/tspc_div2.sp
-.include ../spice/quadrature_div2.sp
-.include ../spice/phase_mux.sp
-.include ../spice/modulus_control.sp
 
 * ----------------------------------------------------------------------
-* Supply, control voltage and band code
+* Supplies, control voltage and band code
 * ----------------------------------------------------------------------
+* The ring has a supply of its own, so that its current is read apart
+* from the buffer's and the divider's.
 Vsupply  vdd    0  {vdd}
+Vring    vring  0  {vdd}
 Vtune    vctrl  0  0.35
 Vband0   band0  0  0
 Vband1   band1  0  0
@@ -27,32 +26,36 @@ Vband2   band2  0  0
 * ----------------------------------------------------------------------
 * The ring starts from its stopped state when enable rises, so every run
 * begins from the same phase instead of the metastable operating point.
-* Enable is a static code, so its inverter is driven straight from the
-* source.
 Vstart   start   0  pwl(0 {vdd} 100p {vdd} 115p 0)
 Nen_p    enable  start  vdd  vdd  pmos_rvt  nfin=2  l=20n  $ controller output stage
 Nen_n    enable  start  0    0    nmos_rvt  nfin=2  l=20n  $ controller output stage
 
 * ----------------------------------------------------------------------
-* Oscillator, buffer and loads
+* Oscillator and loads
 * ----------------------------------------------------------------------
-xvco     vdd  0  vctrl  band0  band1  band2  enable  out  ring_vco
-xbuf     vdd  0  out    clkout clkdiv  output_buffer
+* Only the prescaler's first divide-by-2 is kept, because it alone is
+* clocked by clkdiv. Cquad stands for the clock input of quadrature_div2
+* (eleven fins of lvt gate), at the 0.62 fF that its input drew
+* on a 0 to vdd ramp at tt.
+xvco     vring  0  vctrl  band0  band1  band2  enable  out  ring_vco
+xbuf     vdd    0  out    clkout clkdiv  output_buffer
+xdiv2    vdd    0  clkdiv half   tspc_div2
 
 Cclk     clkout  0  {20f*cap_scale}
-
-xpre     vdd  0  clkdiv  0  pout  prescaler
+Cquad    half    0  0.62f
 
 Cw_vctrl   vctrl    0  {1f*wire_scale}
 Cw_enable  enable   0  {1f*wire_scale}
 Cw_out     out      0  {1f*wire_scale}
 Cw_clkout  clkout   0  {1f*wire_scale}
 Cw_clkdiv  clkdiv   0  {1f*wire_scale}
+Cw_half    half     0  {1f*wire_scale}
 
 .options method=trap
 
 .control
 set noaskquit
+set num_threads=1
 
 * ----------------------------------------------------------------------
 * Control window
@@ -69,10 +72,10 @@ let vhigh = vsup - 0.15
 set vhalf = "$&vhalf"
 
 * Every run starts from zero volts (uic), because the operating point of
-* the whole deck failed to converge at some codes. Runs are cut to six
-* cycles of the lowest frequency seen so far, because frequency
-* rises with both vctrl and the band code. The step is held at 1 ps or
-* less, because longer steps abort on the kit's models.
+* the whole deck failed to converge at some codes. Each run lasts six
+* cycles of a frequency known to lie below its own, so it never ends
+* short. The step is held at 1 ps or less, because longer steps abort
+* on the kit's models.
 set skip   = 2
 set last   = 5
 let cycles = $last - $skip
@@ -83,16 +86,16 @@ let failed = 0
 * ----------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------
-* Points 0 to 39 are five control voltages in each band. Point 40 is the
+* Points 0 to 15 are the two window ends of each band. Point 16 is the
 * top band with vctrl at the supply, for the divider headroom.
-let fcurve = vector(41)
-let vcurve = vector(41)
+let fcurve = vector(17)
+let icurve = vector(17)
 let index  = 0
-while index < 41
-  let band = floor(index/5)
-  let step = index - 5*band
-  let vnow = vlow + step*(vhigh - vlow)/4
-  if index = 40
+while index < 17
+  let band = floor(index/2)
+  let side = index - 2*band
+  let vnow = vlow + side*(vhigh - vlow)
+  if index = 16
     let band = 7
     let vnow = vsup
   end
@@ -121,13 +124,20 @@ while index < 41
   meas tran tfirst when v(clkout)=$vhalf rise=$skip
   meas tran tlast  when v(clkout)=$vhalf rise=$last
   let fnow = 0
+  let inow = 0
   if tlast > tfirst
     let fnow = cycles/(tlast - tfirst)
+    set tfirst = "$&tfirst"
+    set tlast  = "$&tlast"
+    meas tran iring avg i(vring) from=$tfirst to=$tlast
+    let inow = -iring
   end
   set fnow = "$&fnow"
+  set inow = "$&inow"
   setplot const
   destroy all
   let fnow = $fnow
+  let inow = $inow
 
   if fnow <= 0
     let failed = 1
@@ -138,19 +148,21 @@ while index < 41
       echo "osc: fewer than 50 steps a cycle at band $&band, vctrl $&vnow"
     end
     let fcurve[index] = fnow/1e9
-    let vcurve[index] = vnow
+    let icurve[index] = inow
     let fghz = fnow/1e9
-    if index < 40
+    let iua  = inow*1e6
+    if index < 16
       echo "curve band=$&band vctrl=$&vnow f_ghz=$&fghz"
     end
+    echo "# osc: band $&band, vctrl $&vnow V, $&fghz GHz, ring $&iua uA"
     let fguess = fnow
-    if step = 0
+    if side = 0
       let fband = fnow
     end
-  end
-  if step = 4
-    if index < 39
-      let fguess = fband
+    if side = 1
+      if index < 15
+        let fguess = fband
+      end
     end
   end
   let index = index + 1
@@ -164,8 +176,8 @@ let fhigh = vector(8)
 let worst = 1e9
 let k = 0
 while k < 8
-  let flow[k]  = fcurve[5*k]
-  let fhigh[k] = fcurve[5*k + 4]
+  let flow[k]  = fcurve[2*k]
+  let fhigh[k] = fcurve[2*k + 1]
   let k = k + 1
 end
 let k = 0
@@ -183,43 +195,44 @@ while k < 7
 end
 
 * ----------------------------------------------------------------------
-* Gain near 7.0 GHz
+* Ring power at 7.0 GHz
 * ----------------------------------------------------------------------
-* Taken in the band whose mid-window frequency is nearest 7.0 GHz, which
-* is the band that calibration picks, across the pair of points around it.
-let chosen = 0
+* Taken in the band whose window holds 7.0 GHz nearest its middle, with
+* the current interpolated between the window ends. When no band holds
+* 7.0 GHz the nearest end stands in, and the log says so.
+let chosen  = -1
 let nearest = 1e9
 let k = 0
 while k < 8
-  let distance = abs(fcurve[5*k + 2] - 7.0)
-  if distance < nearest
-    let nearest = distance
-    let chosen  = k
+  if flow[k] <= 7.0
+    if fhigh[k] >= 7.0
+      let distance = abs(7.0 - (flow[k] + fhigh[k])/2)
+      if distance < nearest
+        let nearest = distance
+        let chosen  = k
+      end
+    end
   end
   let k = k + 1
 end
-let kvco = 0
-let i = 0
-while i < 4
-  let point = 5*chosen + i
-  if fcurve[point] <= 7.0
-    if fcurve[point + 1] >= 7.0
-      let kvco = (fcurve[point + 1] - fcurve[point])/(vcurve[point + 1] - vcurve[point])
+if chosen >= 0
+  let share = (7.0 - flow[chosen])/(fhigh[chosen] - flow[chosen])
+  let iseven = icurve[2*chosen] + share*(icurve[2*chosen + 1] - icurve[2*chosen])
+  echo "# osc: ring power read in band $&chosen at 7.0 GHz"
+else
+  let point = 0
+  let k = 0
+  while k < 16
+    if abs(fcurve[k] - 7.0) < abs(fcurve[point] - 7.0)
+      let point = k
     end
+    let k = k + 1
   end
-  let i = i + 1
+  let iseven = icurve[point]
+  let fnear = fcurve[point]
+  echo "# osc: no band holds 7.0 GHz, ring power read at $&fnear GHz"
 end
-
-* When no band reaches 7.0 GHz the slope at the nearer end stands in, so
-* the coverage figures still print and fail on their own rows.
-if kvco = 0
-  let point = 5*chosen
-  if fcurve[point + 4] < 7.0
-    let point = point + 3
-  end
-  let kvco = (fcurve[point + 1] - fcurve[point])/(vcurve[point + 1] - vcurve[point])
-  echo "osc: 7.0 GHz lies outside band $&chosen, gain taken at its nearer end"
-end
+let ring_power = iseven*vsup*1e3
 
 * ----------------------------------------------------------------------
 * Figures
@@ -227,12 +240,12 @@ end
 if failed = 0
   let fmin = flow[0]
   let fmax = fhigh[7]
-  let fvdd = fcurve[40]
+  let fvdd = fcurve[16]
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_pct = $&worst"
   echo "fvdd_ghz = $&fvdd"
-  echo "kvco_ghz_per_v = $&kvco"
+  echo "ring_power_mw = $&ring_power"
   let k = 0
   while k < 8
     set band = "$&k"
