@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------
 * The replica carries the same tuned and fixed currents as one stage,
 * and its diode mirrors the sum into the pull-up sources.
-Nrep_p    pbias       pbias  vdd         vdd pmos_rvt  nfin=140 l=40n  $ diode, long for low flicker
-Nrep_t    pbias       vctrl  vss         vss nmos_slvt nfin=56  l=40n  $ copy of the tuned source
-Nrep_f    pbias       vdd    vss         vss nmos_rvt  nfin=56  l=56n  $ copy of the fixed source
+Nrep_p    pbias       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ diode, long for low flicker
+Nrep_t    pbias       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ copy of the tuned source
+Nrep_f    pbias       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ copy of the fixed source
 
 * ----------------------------------------------------------------------
 * Ring stages
@@ -21,108 +21,118 @@ Nrep_f    pbias       vdd    vss         vss nmos_rvt  nfin=56  l=56n  $ copy of
 * NAND with enable, which parks the ring with ring1 high, ring2 low and
 * ring0 high.
 *
-* Every ring device, tap, bank capacitor and switch is 14 times the
+* Every ring device, tap, bank capacitor and switch is 13 times the
 * first cut. The jitter budget sets the ring's current, not its speed,
-* and the factor brings it to about 1.3 mW at 7.0 GHz (tt). The band
+* and the factor brings it to about 1.45 mW at 7.0 GHz (tt). The band
 * decoder drives static levels and keeps single fins.
 
 * stage 1
-Nsrc1_p   pull1       pbias  vdd         vdd pmos_rvt  nfin=140 l=40n  $ pull-up source, long for low flicker
-Nsw1_p    ring1       ring0  pull1       vdd pmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Nsw1_n    ring1       ring0  gate1       vss nmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Nen_n     gate1       enable sink1       vss nmos_rvt  nfin=168 l=20n  $ wide to hide its drop
-Nen_p     ring1       enable vdd         vdd pmos_rvt  nfin=14  l=20n  $ holds ring1 high when stopped
-Ntune1    sink1       vctrl  vss         vss nmos_slvt nfin=56  l=40n  $ tuned source, low threshold for the window
-Nfix1     sink1       vdd    vss         vss nmos_rvt  nfin=56  l=56n  $ fixed source, sets the light starving
+Nsrc1_p   pull1       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
+Nsw1_p    ring1       ring0  pull1       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nsw1_n    ring1       ring0  gate1       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nen_n     gate1       enable sink1       vss nmos_rvt  nfin=156 l=20n  $ wide to hide its drop
+Nen_p     ring1       enable vdd         vdd pmos_rvt  nfin=13  l=20n  $ holds ring1 high when stopped
+Ntune1    sink1       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
+Nfix1     sink1       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
 
 * stage 2
-Nsrc2_p   pull2       pbias  vdd         vdd pmos_rvt  nfin=140 l=40n  $ pull-up source, long for low flicker
-Nsw2_p    ring2       ring1  pull2       vdd pmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Nsw2_n    ring2       ring1  sink2       vss nmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Ntune2    sink2       vctrl  vss         vss nmos_slvt nfin=56  l=40n  $ tuned source, low threshold for the window
-Nfix2     sink2       vdd    vss         vss nmos_rvt  nfin=56  l=56n  $ fixed source, sets the light starving
+Nsrc2_p   pull2       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
+Nsw2_p    ring2       ring1  pull2       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nsw2_n    ring2       ring1  sink2       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Ntune2    sink2       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
+Nfix2     sink2       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
 
 * stage 3
-Nsrc3_p   pull3       pbias  vdd         vdd pmos_rvt  nfin=140 l=40n  $ pull-up source, long for low flicker
-Nsw3_p    ring0       ring2  pull3       vdd pmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Nsw3_n    ring0       ring2  sink3       vss nmos_rvt  nfin=112 l=20n  $ wider than the source it serves
-Ntune3    sink3       vctrl  vss         vss nmos_slvt nfin=56  l=40n  $ tuned source, low threshold for the window
-Nfix3     sink3       vdd    vss         vss nmos_rvt  nfin=56  l=56n  $ fixed source, sets the light starving
+Nsrc3_p   pull3       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
+Nsw3_p    ring0       ring2  pull3       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nsw3_n    ring0       ring2  sink3       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Ntune3    sink3       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
+Nfix3     sink3       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
 
 * ----------------------------------------------------------------------
 * Taps
 * ----------------------------------------------------------------------
 * ring0 reaches out through its own inverter, which keeps the 1 fF wire
 * and the buffer off the ring. The dummy taps load ring1 and ring2 alike.
-Ntap0_p   out         ring0  vdd         vdd pmos_rvt  nfin=28  l=20n  $ drives the buffer and 1 fF of wire
-Ntap0_n   out         ring0  vss         vss nmos_rvt  nfin=28  l=20n  $ drives the buffer and 1 fF of wire
-Ntap1_p   tap1        ring1  vdd         vdd pmos_rvt  nfin=28  l=20n  $ dummy load, keeps the stages matched
-Ntap1_n   tap1        ring1  vss         vss nmos_rvt  nfin=28  l=20n  $ dummy load, keeps the stages matched
-Ntap2_p   tap2        ring2  vdd         vdd pmos_rvt  nfin=28  l=20n  $ dummy load, keeps the stages matched
-Ntap2_n   tap2        ring2  vss         vss nmos_rvt  nfin=28  l=20n  $ dummy load, keeps the stages matched
+Ntap0_p   out         ring0  vdd         vdd pmos_rvt  nfin=26  l=20n  $ drives the buffer and 1 fF of wire
+Ntap0_n   out         ring0  vss         vss nmos_rvt  nfin=26  l=20n  $ drives the buffer and 1 fF of wire
+Ntap1_p   tap1        ring1  vdd         vdd pmos_rvt  nfin=26  l=20n  $ dummy load, keeps the stages matched
+Ntap1_n   tap1        ring1  vss         vss nmos_rvt  nfin=26  l=20n  $ dummy load, keeps the stages matched
+Ntap2_p   tap2        ring2  vdd         vdd pmos_rvt  nfin=26  l=20n  $ dummy load, keeps the stages matched
+Ntap2_n   tap2        ring2  vss         vss nmos_rvt  nfin=26  l=20n  $ dummy load, keeps the stages matched
 
 * ----------------------------------------------------------------------
 * Band bank
 * ----------------------------------------------------------------------
 * Code k switches in capacitors k to 6 of each node, so the frequency
 * rises with the code in steps of about 25%. Switch widths follow the
-* capacitors, so every branch has about the same time constant.
-*
-* Cfix trims the top band down, because the divider must count 5% above
-* its highest frequency. It also takes the place of the wire loads,
-* which stay the same while the ring grows, and it holds band 7 at vdd
-* near 16.3 GHz at ff.
+* capacitors, so every branch has about the same time constant. Cfix
+* trims the top band down, because the divider must count 5% above its
+* highest frequency.
+
+* The trim gates take the place of the wire loads, which did not grow
+* with the ring, and hold band 7 at vdd near 14 GHz at ff. They are gate
+* capacitance rather than capacitors, because a capacitor follows
+* cap_scale, and at ss (cap_scale 1.2) the top band then fell to 6.5 GHz.
+
+* trim
+Ntrim0_n  vss         ring0  vss         vss nmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
+Ntrim0_p  vdd         ring0  vdd         vdd pmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
+Ntrim1_n  vss         ring1  vss         vss nmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
+Ntrim1_p  vdd         ring1  vdd         vdd pmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
+Ntrim2_n  vss         ring2  vss         vss nmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
+Ntrim2_p  vdd         ring2  vdd         vdd pmos_rvt  nfin=104 l=40n  $ gate load, 6.5 fF
 
 * on ring0
-Cfix1        ring0     vss      {15.8f*cap_scale}
-Cbank1_0     ring0     plate1_0 {33.6f*cap_scale}
-Cbank1_1     ring0     plate1_1 {26.04f*cap_scale}
-Cbank1_2     ring0     plate1_2 {20.3f*cap_scale}
-Cbank1_3     ring0     plate1_3 {15.96f*cap_scale}
-Cbank1_4     ring0     plate1_4 {12.6f*cap_scale}
-Cbank1_5     ring0     plate1_5 {10.08f*cap_scale}
-Cbank1_6     ring0     plate1_6 {7.98f*cap_scale}
-Nbank1_0  plate1_0    sel0   vss         vss nmos_rvt  nfin=98  l=20n  $ on resistance for 33.6 fF
-Nbank1_1  plate1_1    sel1   vss         vss nmos_rvt  nfin=84  l=20n  $ on resistance for 26.04 fF
-Nbank1_2  plate1_2    sel2   vss         vss nmos_rvt  nfin=70  l=20n  $ on resistance for 20.3 fF
-Nbank1_3  plate1_3    sel3   vss         vss nmos_rvt  nfin=56  l=20n  $ on resistance for 15.96 fF
-Nbank1_4  plate1_4    sel4   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 12.6 fF
-Nbank1_5  plate1_5    sel5   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 10.08 fF
-Nbank1_6  plate1_6    sel6   vss         vss nmos_rvt  nfin=28  l=20n  $ on resistance for 7.98 fF
+Cfix1        ring0     vss      {0.65f*cap_scale}
+Cbank1_0     ring0     plate1_0 {31.2f*cap_scale}
+Cbank1_1     ring0     plate1_1 {24.18f*cap_scale}
+Cbank1_2     ring0     plate1_2 {18.85f*cap_scale}
+Cbank1_3     ring0     plate1_3 {14.82f*cap_scale}
+Cbank1_4     ring0     plate1_4 {11.7f*cap_scale}
+Cbank1_5     ring0     plate1_5 {9.36f*cap_scale}
+Cbank1_6     ring0     plate1_6 {7.41f*cap_scale}
+Nbank1_0  plate1_0    sel0   vss         vss nmos_rvt  nfin=91  l=20n  $ on resistance for 31.2 fF
+Nbank1_1  plate1_1    sel1   vss         vss nmos_rvt  nfin=78  l=20n  $ on resistance for 24.18 fF
+Nbank1_2  plate1_2    sel2   vss         vss nmos_rvt  nfin=65  l=20n  $ on resistance for 18.85 fF
+Nbank1_3  plate1_3    sel3   vss         vss nmos_rvt  nfin=52  l=20n  $ on resistance for 14.82 fF
+Nbank1_4  plate1_4    sel4   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 11.7 fF
+Nbank1_5  plate1_5    sel5   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 9.36 fF
+Nbank1_6  plate1_6    sel6   vss         vss nmos_rvt  nfin=26  l=20n  $ on resistance for 7.41 fF
 
 * on ring1
-Cfix2        ring1     vss      {15.8f*cap_scale}
-Cbank2_0     ring1     plate2_0 {33.6f*cap_scale}
-Cbank2_1     ring1     plate2_1 {26.04f*cap_scale}
-Cbank2_2     ring1     plate2_2 {20.3f*cap_scale}
-Cbank2_3     ring1     plate2_3 {15.96f*cap_scale}
-Cbank2_4     ring1     plate2_4 {12.6f*cap_scale}
-Cbank2_5     ring1     plate2_5 {10.08f*cap_scale}
-Cbank2_6     ring1     plate2_6 {7.98f*cap_scale}
-Nbank2_0  plate2_0    sel0   vss         vss nmos_rvt  nfin=98  l=20n  $ on resistance for 33.6 fF
-Nbank2_1  plate2_1    sel1   vss         vss nmos_rvt  nfin=84  l=20n  $ on resistance for 26.04 fF
-Nbank2_2  plate2_2    sel2   vss         vss nmos_rvt  nfin=70  l=20n  $ on resistance for 20.3 fF
-Nbank2_3  plate2_3    sel3   vss         vss nmos_rvt  nfin=56  l=20n  $ on resistance for 15.96 fF
-Nbank2_4  plate2_4    sel4   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 12.6 fF
-Nbank2_5  plate2_5    sel5   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 10.08 fF
-Nbank2_6  plate2_6    sel6   vss         vss nmos_rvt  nfin=28  l=20n  $ on resistance for 7.98 fF
+Cfix2        ring1     vss      {0.65f*cap_scale}
+Cbank2_0     ring1     plate2_0 {31.2f*cap_scale}
+Cbank2_1     ring1     plate2_1 {24.18f*cap_scale}
+Cbank2_2     ring1     plate2_2 {18.85f*cap_scale}
+Cbank2_3     ring1     plate2_3 {14.82f*cap_scale}
+Cbank2_4     ring1     plate2_4 {11.7f*cap_scale}
+Cbank2_5     ring1     plate2_5 {9.36f*cap_scale}
+Cbank2_6     ring1     plate2_6 {7.41f*cap_scale}
+Nbank2_0  plate2_0    sel0   vss         vss nmos_rvt  nfin=91  l=20n  $ on resistance for 31.2 fF
+Nbank2_1  plate2_1    sel1   vss         vss nmos_rvt  nfin=78  l=20n  $ on resistance for 24.18 fF
+Nbank2_2  plate2_2    sel2   vss         vss nmos_rvt  nfin=65  l=20n  $ on resistance for 18.85 fF
+Nbank2_3  plate2_3    sel3   vss         vss nmos_rvt  nfin=52  l=20n  $ on resistance for 14.82 fF
+Nbank2_4  plate2_4    sel4   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 11.7 fF
+Nbank2_5  plate2_5    sel5   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 9.36 fF
+Nbank2_6  plate2_6    sel6   vss         vss nmos_rvt  nfin=26  l=20n  $ on resistance for 7.41 fF
 
 * on ring2
-Cfix3        ring2     vss      {15.8f*cap_scale}
-Cbank3_0     ring2     plate3_0 {33.6f*cap_scale}
-Cbank3_1     ring2     plate3_1 {26.04f*cap_scale}
-Cbank3_2     ring2     plate3_2 {20.3f*cap_scale}
-Cbank3_3     ring2     plate3_3 {15.96f*cap_scale}
-Cbank3_4     ring2     plate3_4 {12.6f*cap_scale}
-Cbank3_5     ring2     plate3_5 {10.08f*cap_scale}
-Cbank3_6     ring2     plate3_6 {7.98f*cap_scale}
-Nbank3_0  plate3_0    sel0   vss         vss nmos_rvt  nfin=98  l=20n  $ on resistance for 33.6 fF
-Nbank3_1  plate3_1    sel1   vss         vss nmos_rvt  nfin=84  l=20n  $ on resistance for 26.04 fF
-Nbank3_2  plate3_2    sel2   vss         vss nmos_rvt  nfin=70  l=20n  $ on resistance for 20.3 fF
-Nbank3_3  plate3_3    sel3   vss         vss nmos_rvt  nfin=56  l=20n  $ on resistance for 15.96 fF
-Nbank3_4  plate3_4    sel4   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 12.6 fF
-Nbank3_5  plate3_5    sel5   vss         vss nmos_rvt  nfin=42  l=20n  $ on resistance for 10.08 fF
-Nbank3_6  plate3_6    sel6   vss         vss nmos_rvt  nfin=28  l=20n  $ on resistance for 7.98 fF
+Cfix3        ring2     vss      {0.65f*cap_scale}
+Cbank3_0     ring2     plate3_0 {31.2f*cap_scale}
+Cbank3_1     ring2     plate3_1 {24.18f*cap_scale}
+Cbank3_2     ring2     plate3_2 {18.85f*cap_scale}
+Cbank3_3     ring2     plate3_3 {14.82f*cap_scale}
+Cbank3_4     ring2     plate3_4 {11.7f*cap_scale}
+Cbank3_5     ring2     plate3_5 {9.36f*cap_scale}
+Cbank3_6     ring2     plate3_6 {7.41f*cap_scale}
+Nbank3_0  plate3_0    sel0   vss         vss nmos_rvt  nfin=91  l=20n  $ on resistance for 31.2 fF
+Nbank3_1  plate3_1    sel1   vss         vss nmos_rvt  nfin=78  l=20n  $ on resistance for 24.18 fF
+Nbank3_2  plate3_2    sel2   vss         vss nmos_rvt  nfin=65  l=20n  $ on resistance for 18.85 fF
+Nbank3_3  plate3_3    sel3   vss         vss nmos_rvt  nfin=52  l=20n  $ on resistance for 14.82 fF
+Nbank3_4  plate3_4    sel4   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 11.7 fF
+Nbank3_5  plate3_5    sel5   vss         vss nmos_rvt  nfin=39  l=20n  $ on resistance for 9.36 fF
+Nbank3_6  plate3_6    sel6   vss         vss nmos_rvt  nfin=26  l=20n  $ on resistance for 7.41 fF
 
 * ----------------------------------------------------------------------
 * Band decoder
