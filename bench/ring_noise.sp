@@ -107,7 +107,11 @@ echo "noise period=$period points=24"
 * ----------------------------------------------------------------------
 * Noise at each phase
 * ----------------------------------------------------------------------
-* The default sparse solver is kept, because KLU breaks .noise.
+* The default sparse solver is kept, because KLU breaks .noise. The
+* shunts let the operating point converge at every phase (at ff the
+* trim gates' own nodes left the matrix singular at one phase without
+* them), and their 1e-29 A^2/Hz is far below the devices' noise.
+option rshunt=1e10
 alter rhold0 = 1
 alter rhold1 = 1
 alter rhold2 = 1
