@@ -72,12 +72,16 @@ let vhigh = vsup - 0.15
 set vhalf = "$&vhalf"
 
 * Every run starts from zero volts (uic), because the operating point of
-* the whole deck failed to converge at some codes. Each run lasts six
-* cycles of a frequency known to lie below its own, so it never ends
-* short. The step is held at 1 ps or less, because longer steps abort
-* on the kit's models.
+* the whole deck failed to converge at some codes. Edges are counted
+* from 200 ps on, after enable has risen, because clkout crosses mid
+* supply once or twice while the deck powers up, and a window that began
+* on such a crossing read up to 13% off. The first period after enable
+* is skipped as well. Each run lasts seven cycles of a frequency known to
+* lie below its own, so it never ends short. The step is held at 1 ps or
+* less, because longer steps abort on the kit's models.
 set skip   = 2
 set last   = 5
+set after  = 200p
 let cycles = $last - $skip
 let fguess = 1.0e9
 let fband  = fguess
@@ -110,7 +114,7 @@ while index < 17
   alter vband2 dc = level2
   alter vtune  dc = vnow
 
-  let tstop = 100e-12 + ($last + 1)/fguess
+  let tstop = 200e-12 + ($last + 2)/fguess
   let tmax  = 1/(70*fguess)
   if tmax > 1e-12
     let tmax = 1e-12
@@ -121,8 +125,8 @@ while index < 17
 
   let tfirst = 0
   let tlast  = 0
-  meas tran tfirst when v(clkout)=$vhalf rise=$skip
-  meas tran tlast  when v(clkout)=$vhalf rise=$last
+  meas tran tfirst when v(clkout)=$vhalf rise=$skip td=$after
+  meas tran tlast  when v(clkout)=$vhalf rise=$last td=$after
   let fnow = 0
   let inow = 0
   if tlast > tfirst
