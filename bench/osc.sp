@@ -75,8 +75,8 @@ set vhalf = "$&vhalf"
 * the whole deck failed to converge at some codes. Edges are counted
 * from 200 ps on, after enable has risen, because clkout crosses mid
 * supply once or twice while the deck powers up, and a window that began
-* on such a crossing read up to 13% off. The first period after enable
-* is skipped as well. Each run lasts seven cycles of a frequency known to
+* on such a crossing read up to 13% off. The window starts on the second
+* edge after 200 ps. Each run lasts seven cycles of a frequency known to
 * lie below its own, so it never ends short. The step is held at 1 ps or
 * less, because longer steps abort on the kit's models.
 set skip   = 2
