@@ -24,6 +24,8 @@ The same runs meet every oscillator row with both wire scales. The table below g
 | band_high | at least 7.0 GHz | 10.63 | 7.885 | 13.93 | 10.32 | 7.628 | 13.60 |
 | band_overlap | at least 15% | 38.12 | 28.47 | 46.62 | 38.54 | 28.89 | 47.04 |
 
+The pll bench at ff of commit 4273513 ran band 7 at vdd at 14.29 GHz, and the divider counted 16 at 1.05 times that (div_top_ok = 1, also with wire_scale 2).
+
 The ring's current hardly depends on the band (1442 to 1457 uA over bands 0 to 7 at vctrl = 0.15 V, tt), because most of it flows through the sources while both switches of a stage conduct. It is set by vctrl, so the power at 7.0 GHz depends on where 7.0 GHz falls in the chosen band.
 
 ## 3. Phase-noise fit
@@ -35,7 +37,7 @@ The fit follows the impulse sensitivity theory of Hajimiri and Lee. bench/ring_i
 
 and gives L(df) = a/df^2 + b/df^3 for the three nodes together. Densities are read at 1 MHz.
 
-The table below gives the fits from the ringnoise runs of commit 39d4e97 (a local command bench calling `ring_noise::run` at each corner, transistors and model) at the 7.0 GHz point of the osc runs.
+The table below gives the fits from the ringnoise runs of commit 39d4e97 (a local command bench calling `ring_noise::run` at each corner, transistors and model) at the 7.0 GHz point of the osc runs of commit 4f81538.
 
 | Corner | Band | vctrl | f_osc | Power | a (1/Hz x Hz^2) | b (1/Hz x Hz^3) | L(100 kHz) | L(1 MHz) | L(10 MHz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -51,7 +53,7 @@ The white part corresponds to a figure of merit of 160.6 dB (ss) to 162.1 dB (ff
 
 ## 4. Hand jitter estimate
 
-The free-running noise was passed through a loop high-pass |1 - H|^2 = (f/fc)^4 / (1 + (f/fc)^4) with fc = 4 MHz and integrated from 10 kHz to 125 MHz (both sidebands). This is a hand estimate of the ring's share alone, from the model; the reference, pump and divider are not in it.
+The free-running noise was passed through a loop high-pass |1 - H|^2 = (f/fc)^4 / (1 + (f/fc)^4) with fc = 4 MHz and integrated from 10 kHz to 125 MHz (both sidebands). This is a hand estimate of the ring's share alone, from the model. The reference, pump and divider are not in it. The table below gives it at each corner.
 
 | Corner | Ring jitter |
 |---|---|
