@@ -12,37 +12,94 @@ import numpy as np
 from measure import waveform
 from measure.waveform import WaveformError
 
-SCHEDULE = re.compile(r"^\s*schedule\s+n=(\S+)\s+from=(\S+)\s+to=(\S+)\s*$", re.M)
+STEP = re.compile(r"^schedule\s+n=(\S+)\s+from=(\S+)$")
+STOP = re.compile(r"^schedule\s+stop=(\S+)$")
 
+
+# ----------------------------------------------------------------------
+# Code schedule from the run log
+# ----------------------------------------------------------------------
 
 def read_schedule(text):
-    """(N, from, to) of each 'schedule n= from= to=' line, in time order."""
-    schedule = []
-    for n, start, stop in SCHEDULE.findall(text):
+    """Code steps [(N, time)] in time order and the stop time, from the
+    'schedule n= from=' and 'schedule stop=' lines of the log."""
+    steps, stops = [], []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("schedule"):
+            continue
+        step, stop = STEP.match(line), STOP.match(line)
         try:
-            entry = (int(n), float(start), float(stop))
+            if step:
+                steps.append((int(step.group(1)), float(step.group(2))))
+            elif stop:
+                stops.append(float(stop.group(1)))
+            else:
+                raise ValueError
         except ValueError:
-            raise WaveformError(f"garbled schedule line n={n} from={start} to={stop}") from None
-        if entry[2] <= entry[1]:
-            raise WaveformError(f"schedule for N = {n} ends before it starts")
-        schedule.append(entry)
-    if not schedule:
+            raise WaveformError(f"garbled schedule line '{line[:80]}'") from None
+    if not steps:
         raise WaveformError("no schedule line in the log")
-    return sorted(schedule, key=lambda entry: entry[1])
+    if len(stops) != 1:
+        raise WaveformError(f"{len(stops)} schedule stop lines in the log, expected one")
+    times = [time for _, time in steps]
+    if not all(np.isfinite(times)) or not np.isfinite(stops[0]):
+        raise WaveformError("a schedule time is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise WaveformError("the schedule's code steps are not in time order")
+    moduli = [n for n, _ in steps]
+    if len(set(moduli)) != len(moduli):
+        raise WaveformError("a modulus appears twice in the schedule")
+    if stops[0] <= times[-1]:
+        raise WaveformError("the schedule stops before its last code step")
+    return steps, stops[0]
 
 
-def moduli_ok(clock_edges, feedback_edges, schedule):
-    """{N: every fb period inside its window held N clock edges}, and the
-    number of periods checked for each N."""
-    counts = waveform.cycles_per_period(clock_edges, feedback_edges)
-    verdicts, checked = {}, {}
-    for n, start, stop in schedule:
-        inside = [count for count, begin, end in zip(counts, feedback_edges[:-1], feedback_edges[1:])
-                  if begin >= start and end <= stop]
-        checked[n] = checked.get(n, 0) + len(inside)
-        verdicts[n] = verdicts.get(n, True) and bool(inside) and all(count == n for count in inside)
-    return verdicts, checked
+# ----------------------------------------------------------------------
+# Judging every fb period
+# ----------------------------------------------------------------------
 
+def allowed_moduli(begin, end, steps):
+    """The N in force when a period began and every N whose code arrived
+    before it ended."""
+    if begin < steps[0][1]:
+        raise WaveformError(f"an fb period begins at {begin:.4g} s, before the first code")
+    allowed = [n for n, time in steps if time <= begin][-1:]
+    allowed += [n for n, time in steps if begin < time < end]
+    return allowed
+
+
+def judge(counts, feedback_edges, steps):
+    """Verdict of every fb period and of every modulus.
+
+    A period must count an N in allowed_moduli.  A modulus is good when
+    every period that allows it reads an allowed N and at least one
+    period that began after its code arrived counts it exactly.
+    """
+    if len(counts) != len(feedback_edges) - 1:
+        raise WaveformError(f"{len(counts)} counts for {len(feedback_edges) - 1} fb periods")
+    periods = []
+    for count, begin, end in zip(counts, feedback_edges[:-1], feedback_edges[1:]):
+        allowed = allowed_moduli(begin, end, steps)
+        periods.append(dict(begin=begin, end=end, count=int(count), allowed=allowed,
+                            ok=int(count) in allowed))
+    verdicts = {}
+    for n, time in steps:
+        involved = [period for period in periods if n in period["allowed"]]
+        exact = [period for period in involved if period["begin"] >= time and period["count"] == n]
+        verdicts[n] = bool(exact) and all(period["ok"] for period in involved)
+    return periods, verdicts
+
+
+def describe(period):
+    allowed = " or ".join(str(n) for n in period["allowed"])
+    return (f"# fb period from {period['begin'] * 1e9:.3f} ns to {period['end'] * 1e9:.3f} ns"
+            f" counts {period['count']}, expected {allowed}")
+
+
+# ----------------------------------------------------------------------
+# Post-processor of the div bench
+# ----------------------------------------------------------------------
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -53,20 +110,27 @@ def main():
         log = folder / "run.log"
         if not log.is_file():
             raise WaveformError(f"{log}: no log")
-        schedule = read_schedule(log.read_text(errors="replace"))
+        steps, stop = read_schedule(log.read_text(errors="replace"))
         time, (clock, pout, feedback) = waveform.read_wrdata(folder / "div_wave.txt", 3)
-        if time[-1] < schedule[-1][2]:
-            raise WaveformError(f"the waveform ends at {time[-1]:.4g} s, before the last window")
+        if time[-1] < stop * (1 - 1e-9):
+            raise WaveformError(f"the waveform ends at {time[-1]:.4g} s, before the run's stop at {stop:.4g} s")
         level = 0.5 * vdd
         clock_edges = waveform.crossings(time, clock, level, "rise")
         feedback_edges = waveform.crossings(time, feedback, level, "rise")
-        verdicts, checked = moduli_ok(clock_edges, feedback_edges, schedule)
+        counts = waveform.cycles_per_period(clock_edges, feedback_edges)
+        periods, verdicts = judge(counts, feedback_edges, steps)
         narrowest = waveform.narrowest_pulse(time, pout, level, "low")
     except (OSError, WaveformError) as error:
         print(f"divcheck: {error}", file=sys.stderr)
         return 1
-    for n in sorted(verdicts):
-        print(f"modulus {n}: {'ok' if verdicts[n] else 'WRONG'} over {checked[n]} periods")
+
+    print(f"# fb periods in input cycles: {' '.join(str(period['count']) for period in periods)}")
+    for period in periods:
+        if not period["ok"]:
+            print(describe(period))
+    for n, _ in steps:
+        seen = sum(1 for period in periods if period["count"] == n)
+        print(f"# modulus {n}: {'ok' if verdicts[n] else 'WRONG'}, counted in {seen} periods")
     print(f"n_ok = {sum(verdicts.values())}")
     print(f"pout_low_min_ps = {narrowest * 1e12:.2f}")
     return 0

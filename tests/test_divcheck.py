@@ -1,0 +1,242 @@
+# ======================================================================
+# test_divcheck.py : divider bench check on known period lists
+# ======================================================================
+
+import numpy as np
+import pytest
+
+from measure import divcheck
+from measure.waveform import WaveformError
+
+FIN = 7.7e9
+CYCLE = 1 / FIN
+VDD = 0.7
+
+# Code steps of bench/div.sp in input cycles from the first load edge
+CHANGES = [38, 71, 106, 143, 182, 223, 266, 311, 358, 407, 458, 511]
+STOP = 589
+GOOD = [n for n in range(16, 29) for _ in range(2)]
+
+
+def schedule_text(changes=CHANGES, stop=STOP):
+    lines = ["schedule n=16 from=0"]
+    lines += [f"schedule n={16 + index} from={cycles * CYCLE:.6e}" for index, cycles in enumerate(changes, 1)]
+    lines.append(f"schedule stop={stop * CYCLE:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def edges_from(counts, first=16):
+    """fb edge times of successive periods of the given lengths in cycles."""
+    return (first + np.concatenate([[0], np.cumsum(counts)])) * CYCLE
+
+
+def verdicts_of(counts, first=16):
+    steps, _ = divcheck.read_schedule(schedule_text())
+    return divcheck.judge(np.array(counts), edges_from(counts, first), steps)
+
+
+# ----------------------------------------------------------------------
+# Schedule
+# ----------------------------------------------------------------------
+
+def test_schedule_known_answer():
+    steps, stop = divcheck.read_schedule("ngspice says hello\n" + schedule_text())
+    assert [n for n, _ in steps] == list(range(16, 29))
+    assert steps[3][1] == pytest.approx(106 * CYCLE)
+    assert stop == pytest.approx(STOP * CYCLE)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "no schedule here\n",
+    schedule_text().replace("n=17", "n=seventeen"),
+    schedule_text().replace("from=0", "from=zero"),
+    schedule_text().replace("schedule n=18", "schedule m=18"),
+    schedule_text().replace("schedule stop", "schedule halt"),
+    schedule_text().replace("from=0", "from=nan"),
+])
+def test_garbled_schedule_fails(text):
+    with pytest.raises(WaveformError):
+        divcheck.read_schedule(text)
+
+
+def test_schedule_without_stop_fails():
+    text = "".join(line + "\n" for line in schedule_text().splitlines() if "stop" not in line)
+    with pytest.raises(WaveformError, match="stop"):
+        divcheck.read_schedule(text)
+
+
+def test_schedule_out_of_order_fails():
+    with pytest.raises(WaveformError, match="order"):
+        divcheck.read_schedule(schedule_text(changes=[38, 71, 60] + CHANGES[3:]))
+
+
+def test_schedule_stopping_before_last_step_fails():
+    with pytest.raises(WaveformError, match="stops"):
+        divcheck.read_schedule(schedule_text(stop=500))
+
+
+def test_repeated_modulus_fails():
+    with pytest.raises(WaveformError, match="twice"):
+        divcheck.read_schedule(schedule_text().replace("n=18", "n=17"))
+
+
+# ----------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------
+
+def test_every_modulus_counted():
+    periods, verdicts = verdicts_of(GOOD)
+    assert all(period["ok"] for period in periods)
+    assert verdicts == {n: True for n in range(16, 29)}
+
+
+def test_period_spanning_a_change_allows_old_and_new():
+    steps, _ = divcheck.read_schedule(schedule_text())
+    assert divcheck.allowed_moduli(33 * CYCLE, 48 * CYCLE, steps) == [16, 17]
+    assert divcheck.allowed_moduli(48 * CYCLE, 65 * CYCLE, steps) == [17]
+
+
+def test_new_modulus_in_the_spanning_period_passes():
+    # the second period of 16 already counting 17 is still old or new
+    periods, verdicts = verdicts_of([16, 17] + GOOD[2:])
+    assert verdicts[16] and verdicts[17]
+
+
+def test_21_after_19_to_20_fails():
+    counts = list(GOOD)
+    counts[GOOD.index(20)] = 21
+    periods, verdicts = verdicts_of(counts)
+    wrong = [period for period in periods if not period["ok"]]
+    assert [period["count"] for period in wrong] == [21]
+    assert wrong[0]["allowed"] == [20]
+    assert not verdicts[20]
+    assert sum(verdicts.values()) == 12
+
+
+def test_old_counters_fail():
+    # fb launched at the start of the load period, as the counters were,
+    # from a cycle model of the counters run on this schedule
+    old = [16, 16, 17, 17, 18, 18, 18, 19, 21, 20, 21, 21, 22, 22, 23, 23,
+           24, 24, 25, 25, 26, 26, 27, 27, 28, 28]
+    periods, verdicts = verdicts_of(old, first=12)
+    wrong = [(period["count"], period["allowed"]) for period in periods if not period["ok"]]
+    assert wrong == [(18, [19]), (21, [20])]
+    assert sum(verdicts.values()) == 11
+
+
+def test_one_load_late_fails():
+    counts = list(GOOD)
+    counts[GOOD.index(19)] = 18
+    periods, verdicts = verdicts_of(counts)
+    assert not verdicts[19]
+    assert verdicts[18]
+
+
+def test_modulus_never_counted_fails():
+    # two steps inside one period, so 17 is never counted though every
+    # period reads an allowed N
+    steps = [(16, 0.0), (17, 38 * CYCLE), (18, 45 * CYCLE)]
+    periods, verdicts = divcheck.judge(np.array([16, 16, 18, 18]), edges_from([16, 16, 18, 18]), steps)
+    assert all(period["ok"] for period in periods)
+    assert verdicts == {16: True, 17: False, 18: True}
+
+
+def test_period_before_first_code_fails():
+    steps = [(16, 10 * CYCLE), (17, 40 * CYCLE)]
+    with pytest.raises(WaveformError, match="before the first code"):
+        divcheck.judge(np.array([16]), np.array([0, 16]) * CYCLE, steps)
+
+
+def test_count_list_length_mismatch_fails():
+    steps, _ = divcheck.read_schedule(schedule_text())
+    with pytest.raises(WaveformError):
+        divcheck.judge(np.array([16, 16]), edges_from([16]), steps)
+
+
+# ----------------------------------------------------------------------
+# Post-processor on files
+# ----------------------------------------------------------------------
+
+def pulses(time, rises, width, ramp=20e-12):
+    points, values = [time[0]], [0.0]
+    for rise in rises:
+        points += [rise, rise + ramp, rise + width, rise + width + ramp]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points, values)
+
+
+def write_run(folder, counts, stop=STOP, log=None):
+    step = 5e-12
+    time = np.arange(0, stop * CYCLE + step / 2, step)
+    clock = pulses(time, np.arange(1, stop + 1) * CYCLE, CYCLE / 2)
+    pout = pulses(time, np.arange(1, stop + 1, 4) * CYCLE, 2 * CYCLE)
+    feedback = pulses(time, edges_from(counts) + 0.3 * CYCLE, 4 * CYCLE)
+    columns = np.column_stack([time, clock, time, pout, time, feedback])
+    np.savetxt(folder / "div_wave.txt", columns, fmt="%.6e")
+    (folder / "run.log").write_text(schedule_text() if log is None else log)
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def test_main_counts_every_modulus(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    assert divcheck.main() == 0
+    out = capsys.readouterr().out
+    assert "n_ok = 13" in out
+    assert "# fb periods in input cycles: " + " ".join(map(str, GOOD)) in out
+
+
+def test_main_flags_wrong_period(run_folder, capsys):
+    counts = list(GOOD)
+    counts[GOOD.index(20)] = 21
+    write_run(run_folder, counts)
+    assert divcheck.main() == 0
+    out = capsys.readouterr().out
+    assert "n_ok = 12" in out
+    assert "counts 21, expected 20" in out
+
+
+def test_main_without_log_fails(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    (run_folder / "run.log").unlink()
+    assert divcheck.main() == 1
+    assert "n_ok" not in capsys.readouterr().out
+
+
+def test_main_without_waveform_fails(run_folder, capsys):
+    (run_folder / "run.log").write_text(schedule_text())
+    assert divcheck.main() == 1
+    assert "n_ok" not in capsys.readouterr().out
+
+
+def test_main_without_vdd_fails(run_folder, monkeypatch, capsys):
+    write_run(run_folder, GOOD)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert divcheck.main() == 1
+
+
+def test_main_short_waveform_fails(run_folder, capsys):
+    write_run(run_folder, GOOD[:20], stop=400, log=schedule_text())
+    assert divcheck.main() == 1
+    assert "before the run's stop" in capsys.readouterr().err
+
+
+def test_main_garbled_waveform_fails(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    path = run_folder / "div_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert divcheck.main() == 1
+    assert "n_ok" not in capsys.readouterr().out
+
+
+def test_main_without_fb_edges_fails(run_folder, capsys):
+    write_run(run_folder, [])
+    assert divcheck.main() == 1

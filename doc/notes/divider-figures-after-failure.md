@@ -4,4 +4,4 @@ An early div bench printed `n_ok = 0` after its transient had stopped short, bec
 
 Cause: the bench computed its figures in the deck's control block, where a measure outside the waveform silently kept a stale value.
 
-Fix: the deck now only writes its waveform and the check windows. The counting is done by model/divcheck.py, which refuses a missing, short or garbled waveform and exits non-zero, so a failed run prints no figure.
+Fix: the deck now only writes its waveform and its code schedule. The counting is done by measure/divcheck.py, which refuses a missing, short or garbled waveform and exits non-zero, so a failed run prints no figure.
