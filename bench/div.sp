@@ -7,7 +7,9 @@ divider testbench, moduli 16 to 28 in one transient
 .param fin=7.7e9
 * time of the first pout rising edge after the start state
 .param first_load={1.8/fin}
-.param tstop={first_load + 892/fin}
+* The last fb edge lags its load edge (588 cycles) by about 94 ps at tt
+* with doubled wire loads, so the run ends three cycles after that edge.
+.param tstop={first_load + 591/fin}
 
 .include ../spice/tspc_div2.sp
 .include ../spice/quadrature_div2.sp
@@ -36,21 +38,24 @@ Cw_clkin        clkin        0  {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Code schedule
 * ----------------------------------------------------------------------
-* Each code steps six input cycles after a load edge and is taken at the
-* next one, so every modulus holds for three fb periods. The sources carry
-* inverted levels because an inverter buffers each code pin.
-.param change1  = {first_load + 54/fin}
-.param change2  = {first_load + 104/fin}
-.param change3  = {first_load + 157/fin}
-.param change4  = {first_load + 213/fin}
-.param change5  = {first_load + 272/fin}
-.param change6  = {first_load + 334/fin}
-.param change7  = {first_load + 399/fin}
-.param change8  = {first_load + 467/fin}
-.param change9  = {first_load + 538/fin}
-.param change10 = {first_load + 612/fin}
-.param change11 = {first_load + 689/fin}
-.param change12 = {first_load + 769/fin}
+* Each modulus holds for two fb periods. Its successor's code steps six
+* input cycles into the second one, so that period spans the change and
+* must count the old N, and the code is taken at the load edge that ends
+* it. fb starts high, so the first period (N = 16) shows no edge and is
+* not counted. The sources carry inverted levels because an inverter
+* buffers each code pin.
+.param change1  = {first_load + 38/fin}
+.param change2  = {first_load + 71/fin}
+.param change3  = {first_load + 106/fin}
+.param change4  = {first_load + 143/fin}
+.param change5  = {first_load + 182/fin}
+.param change6  = {first_load + 223/fin}
+.param change7  = {first_load + 266/fin}
+.param change8  = {first_load + 311/fin}
+.param change9  = {first_load + 358/fin}
+.param change10 = {first_load + 407/fin}
+.param change11 = {first_load + 458/fin}
+.param change12 = {first_load + 511/fin}
 
 Vp0_source  p0_source  0  pwl(
 + 0 {vdd}  {change4} {vdd} {change4+20p} 0  {change8} 0 {change8+20p} {vdd}
@@ -161,23 +166,38 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 .csparam supply={vdd}
 .csparam first_load_time={first_load}
 .csparam stop_time={tstop}
+.csparam change1={change1}
+.csparam change2={change2}
+.csparam change3={change3}
+.csparam change4={change4}
+.csparam change5={change5}
+.csparam change6={change6}
+.csparam change7={change7}
+.csparam change8={change8}
+.csparam change9={change9}
+.csparam change10={change10}
+.csparam change11={change11}
+.csparam change12={change12}
 
 .control
 run
 wrdata div_wave.txt v(clkin) v(xdiv.pout) v(fb)
 
-* Check windows in input cycles from the first load edge, for the
-* post-processor that counts input edges in every fb period
-compose moduli  values  16  17  18  19  20  21  22  23  24  25  26  27  28
-compose start   values  24  72 124 178 236 296 360 426 496 568 644 722 804
-compose stop    values  72 124 178 236 296 360 426 496 568 644 722 804 888
-let i = 0
-while i < length(moduli)
-  let n = moduli[i]
-  let t_from = first_load_time + start[i]/clock_rate
-  let t_to = first_load_time + stop[i]/clock_rate
-  echo schedule n=$&n from=$&t_from to=$&t_to
-  let i = i + 1
-end
+* Code steps for the post-processor, which checks every fb period
+* against the codes present while it ran
+echo schedule n=16 from=0
+echo schedule n=17 from=$&change1
+echo schedule n=18 from=$&change2
+echo schedule n=19 from=$&change3
+echo schedule n=20 from=$&change4
+echo schedule n=21 from=$&change5
+echo schedule n=22 from=$&change6
+echo schedule n=23 from=$&change7
+echo schedule n=24 from=$&change8
+echo schedule n=25 from=$&change9
+echo schedule n=26 from=$&change10
+echo schedule n=27 from=$&change11
+echo schedule n=28 from=$&change12
+echo schedule stop=$&stop_time
 .endc
 .end

@@ -112,7 +112,8 @@ def main():
             raise WaveformError(f"{log}: no log")
         steps, stop = read_schedule(log.read_text(errors="replace"))
         time, (clock, pout, feedback) = waveform.read_wrdata(folder / "div_wave.txt", 3)
-        if time[-1] < stop * (1 - 1e-9):
+        # ngspice echoes six significant digits, so the stop may read high
+        if time[-1] < stop * (1 - 1e-5):
             raise WaveformError(f"the waveform ends at {time[-1]:.4g} s, before the run's stop at {stop:.4g} s")
         level = 0.5 * vdd
         clock_edges = waveform.crossings(time, clock, level, "rise")
@@ -130,7 +131,7 @@ def main():
             print(describe(period))
     for n, _ in steps:
         seen = sum(1 for period in periods if period["count"] == n)
-        print(f"# modulus {n}: {'ok' if verdicts[n] else 'WRONG'}, counted in {seen} periods")
+        print(f"# modulus {n}: {'ok' if verdicts[n] else 'WRONG'}, periods counting it {seen}")
     print(f"n_ok = {sum(verdicts.values())}")
     print(f"pout_low_min_ps = {narrowest * 1e12:.2f}")
     return 0

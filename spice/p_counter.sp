@@ -155,8 +155,8 @@ Nreload_hold_n    reload_master        ck              reload_master_fb     vss 
 Nreload_hold_p    reload_master        ckb             reload_master_fb     vdd pmos_rvt nfin=1 l=20n  $ minimum, keeper
 Nreload_pass_n    reload_slave         ck              reload_master_b      vss nmos_rvt nfin=1 l=20n  $ minimum pass gate
 Nreload_pass_p    reload_slave         ckb             reload_master_b      vdd pmos_rvt nfin=1 l=20n  $ minimum pass gate
-Nreload_inv3_p    load_b               reload_slave    vdd                  vdd pmos_rvt nfin=2 l=20n  $ drives the next-state gates
-Nreload_inv3_n    load_b               reload_slave    vss                  vss nmos_rvt nfin=2 l=20n  $ drives the next-state gates
+Nreload_inv3_p    load_b               reload_slave    vdd                  vdd pmos_rvt nfin=2 l=20n  $ drives the next-state gates and fb flip-flop
+Nreload_inv3_n    load_b               reload_slave    vss                  vss nmos_rvt nfin=2 l=20n  $ drives the next-state gates and fb flip-flop
 Nreload_inv4_p    reload_slave_fb      load_b          vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, keeper
 Nreload_inv4_n    reload_slave_fb      load_b          vss                  vss nmos_rvt nfin=1 l=20n  $ minimum, keeper
 Nreload_keep_n    reload_slave         ckb             reload_slave_fb      vss nmos_rvt nfin=1 l=20n  $ minimum, keeper
@@ -167,19 +167,13 @@ Nload_inv_n       load                 load_b          vss                  vss 
 * ----------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------
-* fb rises with load and stays high for one more pout period.
-Nfb_aoi_pa1       fb_aoi_pstack        count2_b        vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_pa2       fb_aoi_pstack        count1          vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_pa3       fb_aoi_pstack        count0_b        vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_pb        fb_next_b            load            fb_aoi_pstack        vdd pmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_na1       fb_next_b            count2_b        fb_aoi_nstack1       vss nmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_na2       fb_aoi_nstack1       count1          fb_aoi_nstack2       vss nmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_na3       fb_aoi_nstack2       count0_b        vss                  vss nmos_rvt nfin=1 l=20n  $ minimum, ample slack
-Nfb_aoi_nb        fb_next_b            load            vss                  vss nmos_rvt nfin=1 l=20n  $ minimum, ample slack
+* fb is load delayed by one pout period, so it rises on the load edge that
+* takes P and S. An fb edge at the start of the load period would put that
+* period, and at N = 19 its advance, into the next fb period.
 
 * retime flip-flop
-Nretime_in_n      retime_master        ckb             fb_next_b            vss nmos_rvt nfin=1 l=20n  $ minimum pass gate
-Nretime_in_p      retime_master        ck              fb_next_b            vdd pmos_rvt nfin=1 l=20n  $ minimum pass gate
+Nretime_in_n      retime_master        ckb             load_b               vss nmos_rvt nfin=1 l=20n  $ minimum pass gate
+Nretime_in_p      retime_master        ck              load_b               vdd pmos_rvt nfin=1 l=20n  $ minimum pass gate
 Nretime_inv1_p    retime_master_b      retime_master   vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, ample slack
 Nretime_inv1_n    retime_master_b      retime_master   vss                  vss nmos_rvt nfin=1 l=20n  $ minimum, ample slack
 Nretime_inv2_p    retime_master_fb     retime_master_b vdd                  vdd pmos_rvt nfin=1 l=20n  $ minimum, keeper
@@ -256,10 +250,6 @@ Cw_reload_master_b      reload_master_b      vss {0.15f*wire_scale}
 Cw_reload_master_fb     reload_master_fb     vss {0.15f*wire_scale}
 Cw_reload_slave         reload_slave         vss {0.15f*wire_scale}
 Cw_reload_slave_fb      reload_slave_fb      vss {0.15f*wire_scale}
-Cw_fb_aoi_pstack        fb_aoi_pstack        vss {0.15f*wire_scale}
-Cw_fb_next_b            fb_next_b            vss {0.15f*wire_scale}
-Cw_fb_aoi_nstack1       fb_aoi_nstack1       vss {0.15f*wire_scale}
-Cw_fb_aoi_nstack2       fb_aoi_nstack2       vss {0.15f*wire_scale}
 Cw_retime_master        retime_master        vss {0.15f*wire_scale}
 Cw_retime_master_b      retime_master_b      vss {0.15f*wire_scale}
 Cw_retime_master_fb     retime_master_fb     vss {0.15f*wire_scale}
