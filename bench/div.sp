@@ -7,9 +7,9 @@ divider testbench, moduli 16 to 28 in one transient
 .param fin=7.7e9
 * time of the first pout rising edge after the start state
 .param first_load={1.8/fin}
-* The last fb edge lags its load edge (588 cycles) by about 94 ps at tt
-* with doubled wire loads, so the run ends three cycles after that edge.
-.param tstop={first_load + 591/fin}
+* The last fb edge lags its load edge at 588 cycles by up to 163 ps (ss,
+* doubled wire loads), so the run ends two cycles after that load edge.
+.param tstop={first_load + 590/fin}
 
 .include ../spice/tspc_div2.sp
 .include ../spice/quadrature_div2.sp
