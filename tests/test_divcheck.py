@@ -190,6 +190,8 @@ def test_main_counts_every_modulus(run_folder, capsys):
     out = capsys.readouterr().out
     assert "n_ok = 13" in out
     assert "# fb periods in input cycles: " + " ".join(map(str, GOOD)) in out
+    width = float(out.split("pout_low_min_ps = ")[1].split()[0])
+    assert width == pytest.approx(2 * CYCLE * 1e12, abs=1)
 
 
 def test_main_flags_wrong_period(run_folder, capsys):
