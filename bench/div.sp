@@ -41,9 +41,9 @@ Cw_clkin        clkin        0  {1f*wire_scale}
 * Each modulus holds for two fb periods. Its successor's code steps six
 * input cycles into the second one, so that period spans the change and
 * must count the old N, and the code is taken at the load edge that ends
-* it. fb starts high, so the first period (N = 16) shows no edge and is
-* not counted. The sources carry inverted levels because an inverter
-* buffers each code pin.
+* it. fb starts high and first rises at the second load edge, so N = 16
+* runs one count ahead of its two fb periods. The sources carry inverted
+* levels because an inverter buffers each code pin.
 .param change1  = {first_load + 38/fin}
 .param change2  = {first_load + 71/fin}
 .param change3  = {first_load + 106/fin}
@@ -162,9 +162,6 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 * carries at most 74 pA.
 .options method=trap rshunt=1e10
 .tran 1p {tstop} 0 {1/(64*fin)}
-.csparam clock_rate={fin}
-.csparam supply={vdd}
-.csparam first_load_time={first_load}
 .csparam stop_time={tstop}
 .csparam change1={change1}
 .csparam change2={change2}
