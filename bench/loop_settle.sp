@@ -42,8 +42,11 @@ Vpre2    preset2 0  {vdd*preset2}
 
 Vdriver vdrv  0  {vdd}
 * The reference is drawn like the fb edges, so that its phase can step
-* by pstep cycles, over 20 ps at tstep, once the loop has settled.
-Bref    ref_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*({fref}*time+{pstep}*min(max((time-{tstep})/20p,0),1)))))
+* by pstep cycles, over 20 ps at tstep, once the loop has settled.  Both
+* start half a cycle before their first rising edge, because an edge at
+* the very start is lost to the PFD and the pump would then run a whole
+* cycle one way.
+Bref    ref_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*({fref}*time-0.5+{pstep}*min(max((time-{tstep})/20p,0),1)))))
 Rref    ref_src ref_in 500
 xrefdrv vdrv 0 ref_in refd clock_driver
 
@@ -54,7 +57,7 @@ xrefdrv vdrv 0 ref_in refd clock_driver
 * at fref, so it stays small and keeps its precision over the run.
 Cphase  phase 0 1n
 Bphase  0 phase I={1e-9/n}*pwl(v(vctrl), 0,4e9, 0.7,8e9)-{1e-9*fref}
-Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time))))
+Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time-0.5))))
 Rfb     fb_src fb_in 500
 xfbdrv  vdrv 0 fb_in fbd clock_driver
 Cw_vco  vctrl 0 {0.5f*wire_scale}

@@ -82,7 +82,7 @@ puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [di
 set fvdd [lindex [deck::python model.oscillator frequency --curve $curve --band 7 --vctrl $vdd] end]
 set fin [expr {1.05 * $fvdd}]
 say "oscillator top ($name, transistors): band 7 at vctrl = vdd runs at [format %.4f [expr {$fvdd / 1e9}]] GHz"
-set params [dict create fin $fin tstop [format %.6e [expr {(1.8 + 16 * 7) / $fin}]]]
+set params [dict create fin $fin tstop [format %.6e [expr {(1.8 + 16 * 8) / $fin}]]]
 for {set change 1} {$change <= 12} {incr change} {
     dict set params change$change [expr {1.0 + 0.1 * $change}]
 }
