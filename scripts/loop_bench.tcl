@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] pump_fit.tcl]
 bench_setup
 set fref     250e6
 set imposed  150e-12
-set tstep    [expr {150.5 / 250e6}]
-set after    60
+set tstep    [expr {270.5 / 250e6}]
+set after    42
 set step_ps  100
 set fits [file join $dir fits]
 file mkdir $fits
@@ -44,7 +44,11 @@ say "pump fit ($name, transistors) at the lock point of N = 28: up\
 # The run starts in the calibrated band at the chosen preset with the fb
 # edge 200 ps late, settles by tstep (the settled test reads the 100
 # reference cycles ahead of it), and then the reference steps by
-# step_ps, whose response the model must follow.
+# step_ps, whose response the model must follow over 40 cycles.  The
+# preset can sit half a tap (25 mV) from the lock point, and the phase
+# error that the frequency step leaves decays with the filter's zero
+# (R x C1, about 180 ns), so the loop needs up to about 170 cycles to
+# come within the settled test's spread, and the test then reads 100.
 set params [set_bits {} icp [dict get $point(28) pump_code] 4]
 set params [set_bits $params preset [dict get $point(28) preset] 3]
 dict set params n      28

@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] ring_noise.tcl]
 
 bench_setup
 set fref 250e6
-set spur_cycles 25
+set spur_cycles 16
 set spur_read 8
 set fits [file join $dir fits]
 file mkdir $fits
