@@ -25,6 +25,10 @@ CODES        = 16
 TAPS         = 14
 GAIN_WINDOW  = 1024
 
+# Design loop gain Icp Kvco / N: 4.5 MHz unity gain with the nominal
+# 2.0 kOhm.  The spread over N and corners is read against it.
+LOOP_GAIN_TARGET = 2 * math.pi * 4.5e6 / 2.0e3
+
 
 # ----------------------------------------------------------------------
 # Fit files
@@ -110,8 +114,9 @@ def pump_current(pump, code):
     return mean * (code + CODE_OFFSET) / (pump["code"] + CODE_OFFSET)
 
 
-def gain_target(target, fref, vdd):
-    """Icp Kvco / N that the GAIN step aims at, in A Hz/V."""
+def gain_aim(target, fref, vdd):
+    """Icp Kvco / N that the GAIN step aims at with the nominal code
+    unit and the taps at this supply, in A Hz/V."""
     return CODE_UNIT * target * fref * TAPS / (GAIN_WINDOW * vdd)
 
 
@@ -131,7 +136,7 @@ def scaled(loop, resistor, capacitor):
 # Figures
 # ----------------------------------------------------------------------
 
-def evaluate(fits, r, c1, c2, temperature, vdd=None):
+def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
     folder = Path(fits)
     replay = read_replay(folder / "replay.json")
     pump = read_pump(folder / "pump.json")
@@ -139,13 +144,15 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None):
     curve = Curve.read(folder / "osc_curve.json")
     vdd = replay["vdd"] if vdd is None else vdd
     fref = replay["fref"]
-    target = gain_target(replay["target"], fref, vdd)
+    target = LOOP_GAIN_TARGET
+    aim = gain_aim(replay["target"], fref, vdd)
     nominal = loops(replay, pump, r, c1, c2)
     log = []
 
     # Calibrated point and margins at each N
     log.append(f"calibrated loop, nominal R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F;"
-               f" gain target {target:.4g} A Hz/V (T = {replay['target']}, vdd = {vdd:.3f} V)")
+               f" gain target {target:.4g} A Hz/V, which T = {replay['target']} aims at as"
+               f" {aim:.4g} A Hz/V with a 5 uA unit and vdd = {vdd:.3f} V")
     log.append(f"{'N':>3} {'band':>4} {'code':>4} {'vlock_v':>8} {'kvco_ghz_v':>10} {'icp_ua':>7}"
                f" {'gain_a_hz_v':>11} {'spread_pct':>10} {'bw_mhz':>7} {'pm_deg':>7}")
     spreads, bandwidths, margins = {}, {}, {}
@@ -158,20 +165,23 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None):
                    f" {spreads[n]:>+10.1f} {bandwidths[n]:>7.3f} {loop.phase_margin():>7.2f}")
     log.append(f"gain spread over N = 16 to 28: {min(spreads.values()):+.1f} to {max(spreads.values()):+.1f}%")
 
+    # The box is +-20% about the nominal passives, and the corner's own
+    # res_scale and cap_scale are one of its points, so each point is
+    # taken relative to the corner's values.
     for n, loop in nominal.items():
         for resistor in BOX:
             for capacitor in BOX:
-                margins[(n, resistor, capacitor)] = scaled(loop, resistor, capacitor).phase_margin()
+                margins[(n, resistor, capacitor)] = scaled(loop, resistor / r_scale, capacitor / c_scale).phase_margin()
     worst = min(margins, key=margins.get)
     log.append(f"worst phase margin {margins[worst]:.2f} deg at N = {worst[0]},"
-               f" R x {worst[1]}, C x {worst[2]}")
+               f" R x {worst[1]}, C x {worst[2]} of nominal")
 
     box = {}
     for resistor in BOX:
         for capacitor in BOX:
-            loop = scaled(nominal[N_BANDWIDTH], resistor, capacitor)
+            loop = scaled(nominal[N_BANDWIDTH], resistor / r_scale, capacitor / c_scale)
             box[(resistor, capacitor)] = loop.unity_gain_frequency() / 1e6
-            log.append(f"N = {N_BANDWIDTH}, R x {resistor}, C x {capacitor}:"
+            log.append(f"N = {N_BANDWIDTH}, R x {resistor}, C x {capacitor} of nominal:"
                        f" bw {box[(resistor, capacitor)]:.3f} MHz, pm {margins[(N_BANDWIDTH, resistor, capacitor)]:.2f} deg")
 
     # Jitter at 7.0 GHz
@@ -230,15 +240,17 @@ def main(argv=None):
     parser.add_argument("--c2", type=float, required=True, help="ripple capacitor at the corner, F")
     parser.add_argument("--temp", type=float, required=True, help="temperature, C")
     parser.add_argument("--vdd", type=float, help="supply for the gain target, V (default: the replay's)")
+    parser.add_argument("--r-scale", type=float, default=1.0, help="the corner's resistor scale against nominal")
+    parser.add_argument("--c-scale", type=float, default=1.0, help="the corner's capacitor scale against nominal")
     arguments = parser.parse_args(argv)
 
     try:
-        for name in ("r", "c1", "c2"):
+        for name in ("r", "c1", "c2", "r_scale", "c_scale"):
             value = getattr(arguments, name)
             if not (math.isfinite(value) and value > 0):
                 raise FitError(f"--{name} must be a positive number, not {value}")
         figures, log = evaluate(arguments.fits, arguments.r, arguments.c1, arguments.c2,
-                                arguments.temp, arguments.vdd)
+                                arguments.temp, arguments.vdd, arguments.r_scale, arguments.c_scale)
     except (FitError, ValueError) as error:
         print(f"model.report: {error}", file=sys.stderr)
         return 1

@@ -88,17 +88,19 @@ def test_figures_and_their_order(tmp_path, capsys):
 def test_log_gives_gain_against_target(tmp_path, capsys):
     status, output, _ = run(capsys, fits(tmp_path))
     assert status == 0
-    target = 5e-6 * 579 * 250e6 * 14 / (1024 * 0.70)
+    target = 2 * math.pi * 4.5e6 / 2.0e3
     assert f"gain target {target:.4g} A Hz/V" in output
     row = next(line for line in output.splitlines() if line.startswith("#  28 "))
     gain = 60.5e-6 * 6.3e9 / 28
     assert f"{100 * (gain / target - 1):+.1f}" in row
 
 
-def test_supply_moves_the_target(tmp_path, capsys):
+def test_supply_moves_the_aim_not_the_target(tmp_path, capsys):
     _, nominal, _ = run(capsys, fits(tmp_path))
     _, low, _ = run(capsys, fits(tmp_path), "--vdd", "0.665")
     assert "vdd = 0.665 V" in low and "vdd = 0.700 V" in nominal
+    target = 2 * math.pi * 4.5e6 / 2.0e3
+    assert f"gain target {target:.4g} A Hz/V" in low
 
 
 @pytest.mark.parametrize("fast", [16, 28])
@@ -201,3 +203,13 @@ def test_bad_filter_value_fails(tmp_path, capsys):
     status, _, error = run(capsys, fits(tmp_path), r=0)
     assert status == 1
     assert "--r" in error
+
+
+def test_box_is_about_the_nominal_passives(tmp_path, capsys):
+    # A corner whose passives sit at 0.8 of nominal is one point of the
+    # box, so it reads the same box as the nominal corner
+    _, nominal, _ = run(capsys, fits(tmp_path))
+    _, low, _ = run(capsys, fits(tmp_path), "--r-scale", "0.8", "--c-scale", "0.8",
+                    r=0.8 * R, c1=0.8 * C1, c2=0.8 * C2)
+    figures = lambda text: [line for line in text.splitlines() if line.startswith(("bw_mhz", "pm_deg"))]
+    assert figures(low) == figures(nominal)
