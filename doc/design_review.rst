@@ -98,8 +98,9 @@ covers the case, or says that the part that covers it is not built yet.
 2. Second review
 ----------------
 
-A second reading of the plan and the specification raised the case below.
-It was checked against the design as built.
+A second round read the plan against the built loop and reran CI on a
+fresh clone. It raised cases 11 to 17, each checked against the design as
+built. The last column names the run or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +117,64 @@ It was checked against the design as built.
        reference cycles (256 ns) after each preset change. GAIN then sees
        about a third of the real gain and picks a pump code near 190 uA.
      - blocks loop_bandwidth
-     - vpreset comes from a 14-step ladder (mid tap exactly vdd/2), and
-       hold drives vctrl through a two-stage follower in charge_pump,
-       biased only while hold is high. The pump bench settles vctrl to
-       2 mV of vpreset from either rail in 32 ns at tt, 180 ns at ss and
-       13 ns at ff. After a 50 mV preset step up, the follower's 1.2 to
-       1.6 mV offset keeps vctrl out of 1 mV at tt and ss.
-     - bench/pump.sp, hand runs at tt, ss and ff, schematic. Still open: the hold
-       steps are not yet simulated in the pll bench or fed to the model's
-       calibration replay, and the step-up offset is not fixed.
+     - vpreset comes from a 14-step ladder (tap p + 4 for preset code p,
+       mid tap exactly vdd/2), and hold drives vctrl through a two-stage
+       follower in charge_pump, biased only while hold is high. The
+       follower now reaches taps 4 to 11 (doc/notes/pump-hold-headroom.md).
+     - pll bench, hold steps on transistors (bias mirror, pump and filter)
+       at every corner, cold start to code 3 and then one code at a time
+       with 64-cycle waits. The reached vctrl goes to the calibration
+       replay (model/calibration.py, hold.json).
+   * - 12
+     - The ring drew a tenth of its 1.5 mW budget, so the jitter row could
+       not hold.
+     - blocks random_jitter
+     - Ring devices, taps, bank capacitors and switches scaled by 13, with
+       trim gates in place of the fixed capacitor
+       (doc/notes/ring-power.md).
+     - pll bench, jitter_ps (model estimate from the ring's impulse
+       sensitivity and .noise fits, pump, resistor and reference) at tt,
+       ss and ff, and ring_power_mw in the osc bench.
+   * - 13
+     - Calibrating at mid-window does not hold the loop gain, and the
+       pump's code step was 20 to 25%.
+     - blocks loop_bandwidth or phase_margin at ff
+     - GAIN walks one tap at a time from the mid tap until two taps
+       bracket the target count, and the pump is 5 uA x (code + 8), a step
+       of at most 12.5%.
+     - pll bench, the log's table of Icp x Kvco / N against the design
+       target for every N, with its spread; model rows loop_bandwidth,
+       phase_margin and bandwidth_every_n.
+   * - 14
+     - The settling run used a least-squares cubic of the whole band and
+       compared nothing on a phase step.
+     - blocks model_agreement
+     - One monotone curve (model/oscillator.py, PCHIP through the sweep's
+       points and points 10 mV about each lock voltage) serves the
+       settling run's pwl block, the model and the replay. The reference
+       steps by 100 ps once the run has settled.
+     - loop bench, step_err_pct at every corner; tests/test_agreement.py
+       holds that a loop gain of twice or half the model's fails it.
+   * - 15
+     - A running sum of 2 never catches a single slip.
+     - blocks loss-of-lock detection
+     - Window boundaries on the falling edge of clk_ref, lock at two exact
+       windows, loss of lock at a running sum of 1 (rtl/lock_detector.sv).
+     - logic bench, cases single_slip and slow_slip.
+   * - 16
+     - The model's replay was not the controller.
+     - false pass on phase_margin
+     - model/calibration.py replays the controller's windows, real tap
+       voltages and integer arithmetic.
+     - tests/test_calibration.py holds the replay to the band, preset,
+       pump code and window counts that the logic bench reaches for
+       every N.
+   * - 17
+     - CI took 397 processor-minutes and overran a two-core machine.
+     - serious
+     - Short osc bench (17 points, light load), oscillator sweeps of the
+       bands each bench needs in place of whole osc reruns, one lock-point
+       pass, two transistor runs, a settling run that ends 42 cycles
+       after its phase step, two fb periods a modulus in the div bench.
+     - doc/runtimes.rst, processor-minutes and wall time of the
+       clean-clone .ci/run.
