@@ -14,19 +14,29 @@ END = "<!-- end of results table -->"
 CORNERS = ["tt", "ss", "ff"]
 
 RUNS = {
-    "osc": "osc bench: ring, buffer and prescaler load, every band at five control voltages",
-    "div": "div bench: thirteen moduli in one transient at 7.7 GHz",
-    "pll.div_top_ok": "pll bench: top band at vctrl = vdd, then the divider at 1.05 times that, N = 16",
+    "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
+    "div": "div bench: thirteen moduli, two fb periods each, in one transient at 7.7 GHz",
+    "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16",
+    "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, with the local gain",
+    "pll": "pll bench: phase-domain model on its own oscillator sweep, hold, pump and ring noise fits, "
+           "at the codes that the replay of the controller picks",
     "loop.locked": "loop bench, settling run: transistor PFD, pump, filter and bias, "
-                   "phase-domain oscillator and divider fitted at the corner",
-    "loop.count_ok": "loop bench, four transistor runs started in lock, N = 28 and 27, reference 150 ps early and late",
-    "loop.sign_ok": "loop bench, the same four transistor runs, first ten reference cycles",
-    "loop.power_mw": "loop bench, transistor runs at N = 28",
-    "pll": "phase-domain model, not built yet",
+                   "phase-domain oscillator on the band's monotone curve",
+    "loop.count_ok": "loop bench, two transistor runs started in lock, N = 28 reference 150 ps early, N = 27 late",
+    "loop.sign_ok": "loop bench, the same two transistor runs, first ten reference cycles",
+    "loop.power_mw": "loop bench, transistor run at N = 28",
+    "loop.step_err_pct": "loop bench: model against the settling run on a 100 ps reference step",
     "pump_mc": "pump mismatch bench, not built yet",
-    "loop": "model against the settling run, not built yet",
-    "logic": "logic bench, not built yet",
+    "logic": "logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep",
     "flow": "OpenROAD flow of the controller, not built yet",
+}
+
+# Figures that come from the model or the RTL rather than a transistor run
+SOURCES = {
+    "pll.bw_mhz": "model", "pll.pm_deg": "model", "pll.jitter_ps": "model (estimate)",
+    "pll.bw_all_mhz": "model", "pll.lock_time_us": "model", "loop.step_err_pct": "model and schematic",
+    "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
+    "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
 }
 
 
@@ -63,6 +73,8 @@ def table(values_csv, limits_toml):
             sources |= {source for _, source in measured}
             cells.append(f"{value:.4g}")
         source = ", ".join(sorted(sources)) or "none yet"
+        if sources and row["figure"] in SOURCES:
+            source = SOURCES[row["figure"]]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {prefix}{limit} {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} | {run_of(row['figure'])}{', with' + suffix.replace('=', ' ') if suffix else ''} |")
