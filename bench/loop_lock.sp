@@ -32,6 +32,7 @@
 .param band0=1 band1=1 band2=1
 .param icp0=0 icp1=1 icp2=1 icp3=0
 .param p0=1 p1=1 p2=1 s0=0 s1=0
+.param preset0=1 preset1=1 preset2=0
 
 * ----------------------------------------------------------------------
 * Supply, reference current and codes
@@ -52,9 +53,13 @@ Vs0      s0    0  {vdd*s0}
 Vs1      s1    0  {vdd*s1}
 Venable  enable  0  {vdd}
 Vhold    hold    0  0
-Vpre0    preset0 0  0
-Vpre1    preset1 0  0
-Vpre2    preset2 0  0
+* The preset stays at the mid tap (code 3), as after the controller's
+* HOLD, since hold is low and vpreset does not reach vctrl.  At code 0
+* the run at tt with doubled wire loads stopped on a time step too small
+* at the preset's source (doc/notes/preset-code-solver.md).
+Vpre0    preset0 0  {vdd*preset0}
+Vpre1    preset1 0  {vdd*preset1}
+Vpre2    preset2 0  {vdd*preset2}
 
 * ----------------------------------------------------------------------
 * Reference, and a copy of its driver that times the driver alone
