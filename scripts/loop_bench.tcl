@@ -10,7 +10,6 @@ source [file join [file dirname [info script]] pump_fit.tcl]
 bench_setup
 set fref     250e6
 set imposed  150e-12
-set tstep    [expr {270.5 / 250e6}]
 set after    42
 set step_ps  100
 set fits [file join $dir fits]
@@ -47,8 +46,12 @@ say "pump fit ($name, transistors) at the lock point of N = 28: up\
 # step_ps, whose response the model must follow over 40 cycles.  The
 # preset can sit half a tap (25 mV) from the lock point, and the phase
 # error that the frequency step leaves decays with the filter's zero
-# (R x C1, about 180 ns), so the loop needs up to about 170 cycles to
-# come within the settled test's spread, and the test then reads 100.
+# (R x C1, about 180 ns at tt), so the loop needs up to about 170 cycles
+# at tt to come within the settled test's spread, scaled with R x C1 at
+# the corner, and the test then reads 100 more.  The clean-clone run of
+# commit ed90bda settled from cycle 159 at tt and 84 at ff and missed
+# at ss with the step at cycle 270 (doc/notes/settle-first-edge.md).
+set tstep [expr {(round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + 0.5) / $fref}]
 set params [set_bits {} icp [dict get $point(28) pump_code] 4]
 set params [set_bits $params preset [dict get $point(28) preset] 3]
 dict set params n      28
