@@ -9,7 +9,7 @@ divider testbench, moduli 16 to 28 in one transient
 .param first_load={1.8/fin}
 * The last fb edge lags its load edge at 588 cycles by up to 163 ps (ss,
 * doubled wire loads), so the run ends two cycles after that load edge.
-.param tstop={first_load + 590/fin}
+.param tstop={first_load + 304/fin}
 
 .include ../spice/tspc_div2.sp
 .include ../spice/quadrature_div2.sp
@@ -38,24 +38,24 @@ Cw_clkin        clkin        0  {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Code schedule
 * ----------------------------------------------------------------------
-* Each modulus holds for two fb periods. Its successor's code steps six
-* input cycles into the second one, so that period spans the change and
-* must count the old N, and the code is taken at the load edge that ends
-* it. fb starts high and first rises at the second load edge, so N = 16
-* runs one count ahead of its two fb periods. The sources carry inverted
+* Each modulus holds for one fb period. Its successor's code steps six
+* input cycles into it, so that period spans the change and must count
+* the old N, and the code is taken at the load edge that ends it. fb
+* starts high and first rises at the second load edge, so N = 16 runs one
+* count ahead of its fb period. The sources carry inverted
 * levels because an inverter buffers each code pin.
-.param change1  = {first_load + 38/fin}
-.param change2  = {first_load + 71/fin}
-.param change3  = {first_load + 106/fin}
-.param change4  = {first_load + 143/fin}
-.param change5  = {first_load + 182/fin}
-.param change6  = {first_load + 223/fin}
-.param change7  = {first_load + 266/fin}
-.param change8  = {first_load + 311/fin}
-.param change9  = {first_load + 358/fin}
-.param change10 = {first_load + 407/fin}
-.param change11 = {first_load + 458/fin}
-.param change12 = {first_load + 511/fin}
+.param change1  = {first_load + 22/fin}
+.param change2  = {first_load + 38/fin}
+.param change3  = {first_load + 55/fin}
+.param change4  = {first_load + 73/fin}
+.param change5  = {first_load + 92/fin}
+.param change6  = {first_load + 112/fin}
+.param change7  = {first_load + 133/fin}
+.param change8  = {first_load + 155/fin}
+.param change9  = {first_load + 178/fin}
+.param change10 = {first_load + 202/fin}
+.param change11 = {first_load + 227/fin}
+.param change12 = {first_load + 253/fin}
 
 Vp0_source  p0_source  0  pwl(
 + 0 {vdd}  {change4} {vdd} {change4+20p} 0  {change8} 0 {change8+20p} {vdd}

@@ -2,7 +2,7 @@
 
 The pll bench logs Icp x Kvco / N for every N against the design target of 2 pi x 4.5 MHz / 2.0 kOhm (14.1e3 A Hz/V). The aim is a spread within +-15%, which keeps loop_bandwidth and phase_margin inside their limits over the passive box.
 
-The pll bench runs of commit 016f5ad (signoff sim, tt, ss and ff, schematic fits, model) gave -6.3 to +17.9% at tt, +1.2 to +16.0% at ss and -17.0 to +9.2% at ff, read against the fixed target. The ss and ff figures are the logged spreads moved from the supply-dependent aim of the controller to the fixed target.
+The pll bench runs of the clean-clone sign-off run of commit ed90bda (schematic fits, model) gave -6.3 to +17.9% at tt, +1.2 to +16.0% at ss and -17.0 to +9.2% at ff, read against the fixed target. With doubled wire loads they gave -13.1 to +18.5% (tt), +11.4 to +26.1% (ss) and -13.4 to +12.5% (ff).
 
 Causes, as read from the table of each run:
 

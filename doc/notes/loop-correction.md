@@ -22,6 +22,10 @@ In the same run phase_mux was balanced (doc/notes/divider-wire2-alternating.md).
 
 Cause, as far as read: at 125 C the ring is still slowing when pass 1 measures it (its last ten periods ahead of the first fb edge), so the Newton step stops about 0.3% fast. The drift at tt and ff is within 2 ps a cycle.
 
+## Rerun on the new lock point (after the three attempts)
+
+The loop bench now runs two transistor runs (N = 28 early, N = 27 late) and one lock-point pass, whose Newton step is taken once from a lock point read off the monotone curve with points 10 mV either side of it. In the clean-clone sign-off run of commit ed90bda (schematic) the ss pass found the core 0.62% fast at N = 28 and 0.57% fast at N = 27 before its step. The early run at N = 28 passed (175.4 to 73.8 ps over ten cycles). The late run at N = 27 crossed zero at cycle 8 (-16.1, +3.3 ps) and kept drifting (+28.4 ps at cycle 10), so sign_ok = 0. Both runs pass at tt and ff.
+
 ## Status
 
-The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early runs at ss. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
+The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early run at ss; the late run at ss crosses zero at cycle 8. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
