@@ -5,7 +5,76 @@
 Run times
 =========
 
-1. Simulator speed
+1. Clean-clone run of commit 783e563
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
+the shared folder, with an empty HOME, on this machine's 8 cores
+(/usr/bin/time -v bash .ci/run). It took 47 min 17 s of wall time and
+197.3 processor-minutes (11770.7 s user and 69.2 s system time), against 200, and ended
+SIGNOFF OPEN with only the rows of signoff/pending failing. The spec
+check took 2294 s of wall time and the three faults 517 s after it. The wall time misses the 40 minutes
+aimed at on 8 cores.
+
+Each bench runs once a corner, and the doubled-wire stretch rows add a
+run at wire_scale 2 (the loop bench at tt only). Every command bench runs
+its ngspice runs one after another, one thread each, so the table gives
+each run folder's wall time, which is also its processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - wire_scale 2 (tt, ss, ff)
+   * - osc (17 points, ring, buffer and first divider)
+     - 65 s
+     - 89 s
+     - 55 s
+     - 77, 106, 55 s
+   * - div (13 moduli, one fb period each, 39.7 ns)
+     - 238 s
+     - 199 s
+     - 238 s
+     - 231, 201, 223 s
+   * - pll (sweep, hold, pump, ring noise, spur, model, headroom)
+     - 303 s
+     - 293 s
+     - 318 s
+     - 286, 294, 289 s
+   * - loop (sweep, pump, settling run, lock-point runs, two transistor runs)
+     - 1798 s
+     - 1840 s
+     - 1697 s
+     - 1734 s (tt only)
+   * - logic (sweep, controller in Icarus)
+     - 125 s
+     -
+     -
+     -
+
+The loop bench's settling run (290, 365 and 229 cycles to the phase
+step at tt, ss and ff, and 42 after it, at a 5 ps step) and its two
+lock-point runs took 789, 900 and 676 s at tt, ss and ff, and its two
+transistor runs (N = 28 and 27, 12.5 reference cycles after the
+reference edge, 2 ps step) 926, 850 and 934 s. The faults reran the osc
+bench at three corners (band_bank_order), the pll bench (filter_swap) and
+the logic bench (search_direction).
+
+The loop bench runs are the longest, and signoff starts the deck benches
+first, so the loop bench at tt with doubled wire loads began about 9
+minutes into the spec check and set its end. On a machine of two cores
+the same processor time gives about 99 minutes of wall time, inside the
+120 minutes that CI allows; that figure is an estimate, and no two-core
+run of this commit was made.
+
+The sections below record the earlier design, with a 41-point osc bench,
+three fb periods a modulus, a 1.6 us settling run and four transistor
+runs.
+
+2. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
@@ -58,7 +127,7 @@ and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
 SIGNOFF OPEN, with the same figures as the run of section 2.
 
-2. Sign-off run on 6 to 8 cores
+3. Sign-off run on 6 to 8 cores
 -------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -104,7 +173,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-3. Earlier machine
+4. Earlier machine
 ------------------
 
 The figures below come from the full sign-off run of commit c96a637

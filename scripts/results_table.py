@@ -15,7 +15,7 @@ CORNERS = ["tt", "ss", "ff"]
 
 RUNS = {
     "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
-    "div": "div bench: thirteen moduli, two fb periods each, in one transient at 7.7 GHz",
+    "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
     "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, with the local gain",
     "pll": "pll bench: phase-domain model on its own oscillator sweep, hold, pump and ring noise fits, "
