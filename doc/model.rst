@@ -62,7 +62,9 @@ loop gain::
     G* = 5 uA . T . fref . 14 / (1024 vdd)
 
 with T = 579 counts from the replay, which is 14.1e3 A Hz/V at 0.70 V
-(4.5 MHz with R = 2.0 kOhm). The nominal point for the tests is
+(4.5 MHz with R = 2.0 kOhm). The log's spread is read against the fixed
+design value 2 pi x 4.5 MHz / 2.0 kOhm, so the supply's effect on the tap
+spacing and the pump's own error show in it. The nominal point for the tests is
 Icp = 60 uA, Kvco = 6.3 GHz/V, N = 28, R = 2.0 kOhm, C1 = 88 pF and
 C2 = 2.9 pF, which gives 4.21 MHz and 66.4 deg. The pump current is
 taken at the pump bench's control voltage for every N.
@@ -108,7 +110,9 @@ the log lines, which start with "# ".
      - Taken over
    * - bw_mhz
      - twice, lowest then highest
-     - N = 28, R and C (C1 and C2 together) each times 0.8, 1.0 and 1.2
+     - N = 28, R and C (C1 and C2 together) each at 0.8, 1.0 and 1.2 of
+       nominal; the corner's res_scale and cap_scale (--r-scale,
+       --c-scale) place its own passives on one point of this box
    * - pm_deg
      - once, the worst
      - N = 16 to 28 and the same R and C box
@@ -123,7 +127,7 @@ the log lines, which start with "# ".
      - N = 16 to 28, cold start to lock
 
 The log gives for each N the band, pump code, vlock, Kvco, Icp, loop gain
-and its spread against G* in percent, bandwidth and phase margin, then
+and its spread against the design value in percent, bandwidth and phase margin, then
 the box at N = 28, each jitter source and each lock time.
 
 4. Jitter estimate
