@@ -3,21 +3,11 @@
 # ======================================================================
 
 import argparse
-import json
 import sys
 
-from model.oscillator import Curve
 from model import FitError
-
-
-def read(path):
-    try:
-        with open(path) as file:
-            return json.load(file)
-    except FileNotFoundError:
-        raise FitError(f"{path}: no such fit file") from None
-    except json.JSONDecodeError as error:
-        raise FitError(f"{path}: not JSON ({error})") from None
+from model.oscillator import Curve
+from model.report import read_json as read
 
 
 def get(arguments):
