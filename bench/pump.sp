@@ -129,6 +129,15 @@ Cpbias_b   pbias_b    0  {1f*wire_scale}
 
 .ic v(vctrl_a)=0 v(xfilter_a.zero)=0 v(vctrl_b)={vdd} v(xfilter_b.zero)={vdd}
 
+* PFD in its reset state for the operating point, which takes no .ic.
+* Without it the operating point at tt ended in NaN on every node with
+* some base fin counts (doc/notes/gain-spread.md).
+.nodeset v(xpfd.up_x)=0 v(xpfd.up_xb)={vdd} v(xpfd.up_y)={vdd} v(xpfd.up_on)=0
++        v(xpfd.up_t)={vdd} v(up)=0 v(upb)={vdd}
+.nodeset v(xpfd.dn_x)=0 v(xpfd.dn_xb)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.dn_on)=0
++        v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
+.nodeset v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd} v(xpfd.reset)=0
+
 .control
 set noaskquit
 option numdgt=6
@@ -163,7 +172,7 @@ foreach code 0 1 6 15
     alter vcode3 dc = $supply
   end
   dc vctrl_test 0.15 $top $step
-  let nominal = 5u * ($code + 8)
+  let nominal = 5u / 3 * (3 * $code + 25)
   let up_current = -i(vup_sense)
   let dn_current = i(vdn_sense)
   let up_error = 100 * vecmax(abs(up_current - nominal)) / nominal

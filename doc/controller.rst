@@ -98,7 +98,7 @@ APB-style with no wait states.
    * - icp
      - out
      - 4
-     - pump code, Icp = 5 uA x (code + 8)
+     - pump code, Icp = 5 uA x (3 x code + 25) / 3
    * - p, s
      - out
      - 3, 2
@@ -313,10 +313,10 @@ Every change of band or preset is followed by a 64-cycle wait before
 the next window. A window's count is taken 16 cycles after it ends.
 The number of reference cycles from entering BIAS to CLOSE is
 
-  cycles = 1,714 + 338 (w - 1) + 1,106 (g - 1) + 64 m
+  cycles = 1,715 + 338 (w - 1) + 1,106 (g - 1) + 64 m
 
 where w is the number of SEARCH windows (5, or 4 when the binary steps
-end in band 7), g the number of GAIN windows and m is 1 when the search
+end in band 7), g the number of GAIN windows (3 or more) and m is 1 when the search
 ends by moving back to its nearest band. model/calibration.py computes
 the same figure.
 
@@ -340,11 +340,32 @@ band 7 counts below 224 or band 0 above 288 (a pull range of 32).
 GAIN counts over 1,024-cycle windows against 1,024. It starts at preset
 3, steps one preset code towards the target, and stops when two
 adjacent codes bracket 1,024 (one count below and one at or above). It
-fails when it reaches code 0 or 7 without a bracket. With the
-difference dC of the two bracketing counts, the pump code is the first
-code of 0 to 15 that minimises
+fails when it reaches code 0 or 7 without a bracket. It then takes a
+third code next to the pair: the one before the pair when the walk
+measured it, otherwise one more window at the next code on (1 or 5,
+since a walk from 3 that brackets at once ends at 2 or 4). So GAIN
+takes three windows, or more when the walk is longer.
 
-  \| (code + 8) x dC - 579 \|
+With the counts a, b and c of the three codes in rising order, the
+difference dC of the two bracketing counts and
+
+  local = (c - a) x dC + 2 x (c - 2b + a) x (1,024 - b)
+
+which is 2 x dC times the slope of the parabola through the three
+counts at the point where it crosses 1,024 (that point lies
+(1,024 - b) / dC codes from b), the pump code is the first code of 0
+to 15 that minimises
+
+  \| (3 x code + 25) x local - 6 x 551 x dC \|
+
+Where local comes out at zero or less, 2 x dC x dC (the chord of the
+pair) stands in. The pump's current is (3 x code + 25) / 3 code steps
+of 5 uA (25 fins always on and 3 fins a code step), so this is
+(code + 25/3) x slope against 551. The target 551 is 579 x 5.0 / 5.25:
+579 is the design loop gain (14.1e3 A Hz/V at 0.70 V) in counts with a
+5 uA step, and the pump delivers 5 to 6% more than its nominal current
+in the upper part of the control window where the loop locks (pump
+bench, doc/notes/gain-spread.md). The slope takes one cycle.
 
 The preset is the bracketing code whose count is nearer 1,024, the
 code at or above 1,024 on a tie. After a 64-cycle wait the loop

@@ -140,8 +140,11 @@ built. The last column names the run or test that now covers the case.
        pump's code step was 20 to 25%.
      - blocks loop_bandwidth or phase_margin at ff
      - GAIN walks one tap at a time from the mid tap until two taps
-       bracket the target count, and the pump is 5 uA x (code + 8), a step
-       of at most 12.5%.
+       bracket the target count, takes a third tap next to them, and
+       sets the pump code from the slope of the parabola through the
+       three counts where it crosses the target. The pump is 25 fins and
+       3 fins (5 uA) a code step, a step of at most 12.0% by design
+       (doc/notes/gain-spread.md).
      - pll bench, the log's table of Icp x Kvco / N against the design
        target for every N, with its spread; model rows loop_bandwidth,
        phase_margin and bandwidth_every_n.
@@ -174,7 +177,10 @@ built. The last column names the run or test that now covers the case.
      - serious
      - Short osc bench (17 points, light load), oscillator sweeps of the
        bands each bench needs in place of whole osc reruns, one lock-point
-       pass, two transistor runs, a settling run that ends 42 cycles
-       after its phase step, two fb periods a modulus in the div bench.
+       pass, two transistor runs of 11 reference cycles, a settling run
+       that ends 42 cycles after its phase step, one fb period a modulus
+       in the div bench. Command benches run their decks in a pool of one
+       run for each two cores, at most four, and the loop bench runs its
+       settling run beside its other runs (doc/notes/bench-width.md).
      - doc/runtimes.rst, processor-minutes and wall time of the
        clean-clone .ci/run.

@@ -56,13 +56,17 @@ after a unit step of the error is E(z) = 1 / ((1 - 1/z)(1 + L(z))).
 Every figure is taken at the band, lock point, local gain and pump code
 that the calibration replay picks for each N from 16 to 28. The pump
 current of code c is scaled from the pump bench's own code c0 as
-Icp = (Iup + Idn) / 2 . (c + 8) / (c0 + 8). The GAIN step aims at the
-loop gain::
+Icp = (Iup + Idn) / 2 . (3c + 25) / (3c0 + 25), since the pump's n
+source is a base of 25 fins and 3 fins a code step. The GAIN step aims
+at the loop gain::
 
-    G* = 5 uA . T . fref . 14 / (1024 vdd)
+    G* = Iu . T . fref . 14 / (1024 vdd)
 
-with T = 579 counts from the replay, which is 14.1e3 A Hz/V at 0.70 V
-(4.5 MHz with R = 2.0 kOhm). The log's spread is read against the fixed
+with T = 551 counts from the replay and Iu the current a code step
+takes where the loop locks, 5 uA by design and about 5.25 uA in the
+pump bench, so that G* is 13.5e3 A Hz/V with 5 uA and 14.1e3 A Hz/V with
+5.25 uA at 0.70 V (4.5 MHz with R = 2.0 kOhm). The log's aim line gives
+the 5 uA figure. The log's spread is read against the fixed
 design value 2 pi x 4.5 MHz / 2.0 kOhm, so the supply's effect on the tap
 spacing and the pump's own error show in it. The nominal point for the tests is
 Icp = 60 uA, Kvco = 6.3 GHz/V, N = 28, R = 2.0 kOhm, C1 = 88 pF and

@@ -22,9 +22,13 @@ START_BAND   = 4
 SHORT        = 256
 LONG         = 1024
 PULL         = 32
-GAIN_TARGET  = 579
-CODE_OFFSET  = 8
+GAIN_TARGET  = 551
 CODES        = 16
+
+# Pump DAC in fins of the n source: a base of 25 fins and 3 fins a code
+# step, so the current is (3 x code + 25) / 3 code steps.
+BASE_FINS    = 25
+CODE_FINS    = 3
 COUNT_FULL   = 4095
 
 BIAS_CYCLES  = 250
@@ -85,8 +89,12 @@ def count(curve, band, vctrl, n, length, fref=FREF):
 # Sequence
 # ----------------------------------------------------------------------
 
-def pump_code(delta):
-    distances = [abs((code + CODE_OFFSET) * delta - GAIN_TARGET) for code in range(CODES)]
+def pump_code(delta, local):
+    """First code whose current in code steps, (3 x code + 25) / 3, times
+    the local count step lies nearest the target, with both sides times
+    6 x delta, as the controller compares them."""
+    distances = [abs((CODE_FINS * code + BASE_FINS) * local - 2 * CODE_FINS * GAIN_TARGET * delta)
+                 for code in range(CODES)]
     return distances.index(min(distances))
 
 
@@ -151,14 +159,36 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     high_preset, high_value = (preset, value) if upward else (last_preset, last_value)
     delta = abs(value - last_value)
     chosen = high_preset if high_value - LONG <= LONG - low_value else low_preset
-    cycles += SCAN_CYCLES + SETTLE + 1
 
+    # Third tap: the one before the bracketing pair if the walk measured
+    # it, else the next one on.  A walk from the middle tap that brackets
+    # at once ends on tap 2 or 4, so the next one on is 1 or 5.
+    walk = [entry[4] for entry in counts if entry[0] == "GAIN"]
+    if len(walk) >= 3:
+        prior = walk[-3]
+    else:
+        cycles += next_window(LONG)
+        prior = None
+        extra = measure("GAIN", band, preset + (1 if upward else -1), LONG)
+    if prior is not None:
+        a, b, c = (prior, last_value, value) if upward else (value, last_value, prior)
+    else:
+        a, b, c = (last_value, value, extra) if upward else (extra, value, last_value)
+
+    # The lock point lies error / delta taps from the middle tap, where a
+    # parabola through the three counts has the slope span / 2 + bend x
+    # error / delta; local is twice delta times that slope.
+    span, bend, error = c - a, c - 2 * b + a, LONG - b
+    local = span * delta + 2 * bend * error
+    if local <= 0:
+        local = 2 * delta * delta
+    cycles += 1 + SCAN_CYCLES + SETTLE + 1
     target = n * fref
     try:
         vlock = curve.voltage(band, target)
     except ValueError as error:
         raise FitError(f"N = {n}: calibration ends in band {band}, but {error}") from None
-    result.update(preset=chosen, pump_code=pump_code(delta), delta_count=delta, failed=False,
+    result.update(preset=chosen, pump_code=pump_code(delta, local), delta_count=delta, failed=False,
                   vlock=vlock, gain_hz_v=curve.gain(band, vlock), cycles=cycles)
     return result
 

@@ -18,9 +18,11 @@ N_RANGE     = range(16, 29)
 N_BANDWIDTH = 28
 BOX         = (0.8, 1.0, 1.2)
 
-# Pump DAC and the GAIN step's arithmetic
+# Pump DAC and the GAIN step's arithmetic: a base of 25 fins of the n
+# source and 3 fins (5 uA) a code step
 CODE_UNIT    = 5e-6
-CODE_OFFSET  = 8
+BASE_FINS    = 25
+CODE_FINS    = 3
 CODES        = 16
 TAPS         = 14
 GAIN_WINDOW  = 1024
@@ -111,7 +113,7 @@ def read_ring(path):
 def pump_current(pump, code):
     """Mean of up and down at code, scaled from the code the pump bench ran."""
     mean = (pump["i_up_a"] + pump["i_dn_a"]) / 2
-    return mean * (code + CODE_OFFSET) / (pump["code"] + CODE_OFFSET)
+    return mean * (CODE_FINS * code + BASE_FINS) / (CODE_FINS * pump["code"] + BASE_FINS)
 
 
 def gain_aim(target, fref, vdd):

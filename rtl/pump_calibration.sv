@@ -1,5 +1,5 @@
 // ======================================================================
-// pump_calibration.sv : pump code from two bracketing preset windows
+// pump_calibration.sv : pump code from the local gain at the lock point
 // ======================================================================
 
 module pump_calibration (
@@ -20,7 +20,9 @@ module pump_calibration (
 );
 
     localparam logic [11:0] TARGET      = 12'd1024;
-    localparam logic [16:0] GAIN_TARGET = 17'd579;
+    localparam logic [16:0] GAIN_TARGET = 17'd551;
+    localparam logic [5:0]  BASE_FINS   = 6'd25;   // pump base, fins of the n source
+    localparam logic [5:0]  CODE_FINS   = 6'd3;    // fins a code step
     localparam logic [6:0]  WAIT_LAST   = 7'd63;
     localparam logic [2:0]  MIDDLE      = 3'd3;
     localparam logic [3:0]  CODE_RESET  = 4'd8;
@@ -30,6 +32,7 @@ module pump_calibration (
     localparam logic [2:0] MEASURE = 3'd2;
     localparam logic [2:0] SCAN    = 3'd3;
     localparam logic [2:0] FINISH  = 3'd4;
+    localparam logic [2:0] SLOPE   = 3'd5;
 
     logic [2:0]  phase;
     logic [6:0]  settle;
@@ -37,13 +40,29 @@ module pump_calibration (
     logic        upward;
     logic [2:0]  last_preset;
     logic [11:0] last_count;
+    logic [11:0] prior_count;      // the count before last_count
+    logic        walked;           // two windows came before this one
+    logic        extra;            // this window is the third tap's
+
+    // counts of three neighbouring taps, lowest tap first
+    logic [11:0] count_a;
+    logic [11:0] count_b;
+    logic [11:0] count_c;
 
     logic [11:0] delta;
     logic [3:0]  code;
-    logic [16:0] product;
-    logic [16:0] distance;
-    logic [16:0] best_distance;
     logic [2:0]  chosen;
+
+    // 2 x delta x the local count step: span x delta + 2 x bend x error
+    logic signed [31:0] span;
+    logic signed [31:0] bend;
+    logic signed [31:0] error;
+    logic signed [31:0] local_step;
+    logic signed [31:0] slope;
+    logic [37:0] product;
+    logic [37:0] aim;
+    logic [37:0] distance;
+    logic [37:0] best_distance;
 
     logic        below;
     logic        bracketed;
@@ -61,9 +80,21 @@ module pump_calibration (
     assign low_error  = below ? TARGET - count : TARGET - last_count;
     assign high_error = below ? last_count - TARGET : count - TARGET;
 
-    // (code + 8) x delta against the target
-    assign product  = (17'(code) + 17'd8) * 17'(delta);
-    assign distance = (product > GAIN_TARGET) ? product - GAIN_TARGET : GAIN_TARGET - product;
+    // The lock point lies between the bracketing taps at x = error / delta
+    // taps from the middle tap b.  A parabola through the three counts has
+    // the slope span / 2 + bend x x there, so 2 x delta x slope is
+    // span x delta + 2 x bend x error.  Where the bend makes that zero or
+    // less, the chord of the bracketing pair stands in (2 x delta x delta).
+    assign span       = 32'(count_c) - 32'(count_a);
+    assign bend       = 32'(count_c) - 2 * 32'(count_b) + 32'(count_a);
+    assign error      = 32'(TARGET) - 32'(count_b);
+    assign local_step = span * 32'(delta) + 2 * bend * error;
+
+    // The current is (3 x code + 25) / 3 code steps, so (3 x code + 25) x
+    // slope stands against 6 x delta x the target.
+    assign product  = (38'(CODE_FINS) * 38'(code) + 38'(BASE_FINS)) * 38'(slope);
+    assign aim      = 2 * 38'(CODE_FINS) * 38'(GAIN_TARGET) * 38'(delta);
+    assign distance = (product > aim) ? product - aim : aim - product;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -73,6 +104,13 @@ module pump_calibration (
             upward        <= 1'b0;
             last_preset   <= MIDDLE;
             last_count    <= '0;
+            prior_count   <= '0;
+            walked        <= 1'b0;
+            extra         <= 1'b0;
+            count_a       <= '0;
+            count_b       <= '0;
+            count_c       <= '0;
+            slope         <= '0;
             delta         <= '0;
             code          <= '0;
             best_distance <= '0;
@@ -97,6 +135,8 @@ module pump_calibration (
                         if (start) begin
                             preset       <= MIDDLE;
                             first        <= 1'b1;
+                            walked       <= 1'b0;
+                            extra        <= 1'b0;
                             phase        <= MEASURE;
                             window_start <= 1'b1;
                         end
@@ -111,25 +151,48 @@ module pump_calibration (
                         end
                     end
 
-                    // step one tap at a time until two taps bracket 1024
+                    // Step one tap at a time until two taps bracket 1024,
+                    // then take a third: the one before the pair if the walk
+                    // measured it, else the next one on (tap 1 or 5, since
+                    // a walk from 3 that brackets at once ends at 2 or 4).
                     MEASURE: begin
                         if (result) begin
                             last_preset <= preset;
                             last_count  <= count;
+                            prior_count <= last_count;
+                            walked      <= !first;
                             first       <= 1'b0;
                             if (missing) begin
                                 phase  <= IDLE;
                                 failed <= 1'b1;
+                            end else if (extra) begin
+                                if (upward) begin
+                                    count_c <= count;
+                                end else begin
+                                    count_a <= count;
+                                end
+                                phase <= SLOPE;
                             end else if (!first && bracketed) begin
-                                delta         <= step_count;
+                                delta <= step_count;
                                 if (high_error <= low_error) begin
                                     chosen <= below ? last_preset : preset;
                                 end else begin
                                     chosen <= below ? preset : last_preset;
                                 end
-                                code          <= 4'd0;
-                                best_distance <= '1;
-                                phase         <= SCAN;
+                                if (walked) begin
+                                    count_a <= upward ? prior_count : count;
+                                    count_b <= last_count;
+                                    count_c <= upward ? count : prior_count;
+                                    phase   <= SLOPE;
+                                end else begin
+                                    count_a <= upward ? last_count : count_a;
+                                    count_b <= count;
+                                    count_c <= upward ? count_c : last_count;
+                                    extra   <= 1'b1;
+                                    preset  <= upward ? preset + 3'd1 : preset - 3'd1;
+                                    settle  <= WAIT_LAST;
+                                    phase   <= SETTLE;
+                                end
                             end else if (!first && edge_reached) begin
                                 phase  <= IDLE;
                                 failed <= 1'b1;
@@ -142,6 +205,13 @@ module pump_calibration (
                                 phase  <= SETTLE;
                             end
                         end
+                    end
+
+                    SLOPE: begin
+                        slope         <= (local_step > 0) ? local_step : 2 * 32'(delta) * 32'(delta);
+                        code          <= 4'd0;
+                        best_distance <= '1;
+                        phase         <= SCAN;
                     end
 
                     // first code of least distance

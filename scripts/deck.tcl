@@ -5,6 +5,8 @@
 namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable levels {spice/prescaler.sp spice/divider.sp spice/synth_core.sp}
+    # runs of the pool that have ended, name and error message
+    variable ended {}
 }
 
 # ----------------------------------------------------------------------
@@ -193,6 +195,14 @@ proc deck::start {dir names} {
     return $pipes
 }
 
+# Ends started decks that are no longer wanted, after a failure.
+proc deck::stop {pipes} {
+    foreach pipe $pipes {
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+    }
+}
+
 # Waits for started decks and returns their logs' text in order.
 proc deck::finish {dir names pipes} {
     set failures {}
@@ -215,22 +225,72 @@ proc deck::finish {dir names pipes} {
 # How many ngspice runs a command bench starts at once.  signoff gives a
 # command bench one core but runs several benches side by side, so a
 # bench takes one run for each two cores of the machine, at most four,
-# and runs one at a time on a machine of two or three cores.
+# and runs one at a time on a machine of two or three cores.  signoff
+# sets OMP_NUM_THREADS to 1 for its benches, and nproc reports that
+# instead of the cores, so the count is taken with it unset; nproc still
+# honours the process's affinity mask (doc/notes/bench-width.md).
 proc deck::width {} {
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} cores] || ![string is integer -strict $cores]} {
         error "nproc did not give the machine's core count: $cores"
     }
     return [expr {max(1, min(4, $cores / 2))}]
 }
 
+# Runs the decks in a pool of width runs: a run starts as soon as one
+# ends, in the order given, so the longest should come first.  A failed
+# run stops the others, and the logs' text returns in the order given.
 proc deck::run {dir names} {
-    set texts {}
+    variable ended
     set width [width]
-    for {set first 0} {$first < [llength $names]} {incr first $width} {
-        set batch [lrange $names $first [expr {$first + $width - 1}]]
-        lappend texts {*}[finish $dir $batch [start $dir $batch]]
+    set queue $names
+    set active [dict create]
+    set failures {}
+    set ended {}
+    while {[llength $queue] || [dict size $active]} {
+        while {![llength $failures] && [llength $queue] && [dict size $active] < $width} {
+            set name [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set pipe [lindex [start $dir [list $name]] 0]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list deck::drain $pipe $name]
+            dict set active $name $pipe
+        }
+        if {[llength $failures]} {
+            deck::stop [dict values $active]
+            break
+        }
+        vwait deck::ended
+        foreach {name message} $ended {
+            dict unset active $name
+            if {$message ne ""} {
+                lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+            }
+        }
+        set ended {}
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    set texts {}
+    foreach name $names {
+        lappend texts [check_log [file join $dir $name $name.log]]
     }
     return $texts
+}
+
+# Reads a pool run's pipe and, at its end, records the run as ended.
+proc deck::drain {pipe name} {
+    variable ended
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend ended $name $message
+    } else {
+        lappend ended $name ""
+    }
 }
 
 # ----------------------------------------------------------------------

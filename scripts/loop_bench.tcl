@@ -29,13 +29,7 @@ foreach n {28 27} {
     set lock_params($n) [lock_params $point($n) $n]
 }
 
-set started [clock seconds]
-pump_fit::currents $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]
-set pump [fit_values $fits/pump.json i_up_a i_dn_a]
-set icp [expr {([dict get $pump i_up_a] + [dict get $pump i_dn_a]) / 2}]
-say "pump fit ($name, transistors) at the lock point of N = 28: up\
-[format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
-[format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA, [elapsed $started]"
+set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]]
 
 # ----------------------------------------------------------------------
 # Settling run and reference phase step
@@ -75,41 +69,69 @@ foreach n {28 27} {
     dict set params tref  1
     deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
+# The settling run is the longest, and nothing but the figures waits for
+# it, so where the bench may start three runs at once it runs beside the
+# lock-point runs and the transistor runs that follow them.
 set started [clock seconds]
-deck::run $dir {settle pass1_28 pass1_27}
-say "settling run and lock-point runs took [elapsed $started]"
-foreach n {28 27} {
-    set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
-                  --wave $dir/pass1_$n/lock_wave.txt --vdd $vdd]
-    deck::write $dir/pass1_$n/first.txt "$edge\n"
-    set first($n) [deck::read_values $dir/pass1_$n/first.txt]
-    set target [expr {$n * $fref}]
-    set error [expr {[dict get $first($n) frequency_hz] / $target - 1}]
-    set vlock [expr {[dict get $lock_params($n) vlock] - $error * $target / [dict get $point($n) gain_hz_v]}]
-    say "lock-point run ($name), N = $n, vctrl = [dict get $lock_params($n) vlock] V:\
-core at [format %.5f [expr {[dict get $first($n) frequency_hz] / 1e9}]] GHz\
-([format %+.3f [expr {100 * $error}]]%), moved to [format %.6f $vlock] V"
-    dict set lock_params($n) vlock [format %.6f $vlock]
+if {[deck::width] >= 3} {
+    set beside [deck::start $dir settle]
+    set after_locks {}
+} else {
+    set beside {}
+    set after_locks settle
 }
+# A failure before the settling run's end stops that run as well.
+try {
+    deck::run $dir [list pass1_28 pass1_27 $pump_run]
+    say "lock-point runs and pump fit took [elapsed $started]"
+    pump_fit::read_currents $dir [dict get $point(28) pump_code]
+    set pump [fit_values $fits/pump.json i_up_a i_dn_a]
+    set icp [expr {([dict get $pump i_up_a] + [dict get $pump i_dn_a]) / 2}]
+    say "pump fit ($name, transistors) at the lock point of N = 28: up\
+    [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
+    [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
+    foreach n {28 27} {
+        set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
+                      --wave $dir/pass1_$n/lock_wave.txt --vdd $vdd]
+        deck::write $dir/pass1_$n/first.txt "$edge\n"
+        set first($n) [deck::read_values $dir/pass1_$n/first.txt]
+        set target [expr {$n * $fref}]
+        set error [expr {[dict get $first($n) frequency_hz] / $target - 1}]
+        set vlock [expr {[dict get $lock_params($n) vlock] - $error * $target / [dict get $point($n) gain_hz_v]}]
+        say "lock-point run ($name), N = $n, vctrl = [dict get $lock_params($n) vlock] V:\
+    core at [format %.5f [expr {[dict get $first($n) frequency_hz] / 1e9}]] GHz\
+    ([format %+.3f [expr {100 * $error}]]%), moved to [format %.6f $vlock] V"
+        dict set lock_params($n) vlock [format %.6f $vlock]
+    }
 
-# ----------------------------------------------------------------------
-# Transistor runs: N = 28 with the reference early, N = 27 late
-# ----------------------------------------------------------------------
-# The source's edge crosses mid-supply 10 ps after its start, and the
-# driver's own delay is taken off, so the imposed error is at the PFD.
-set runs {}
-foreach {n side sign} {28 early 1 27 late -1} {
-    set params $lock_params($n)
-    set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
-                    - [dict get $first($n) driver_delay] - 10e-12}]
-    dict set params tref  $tref
-    dict set params tstop [expr {$tref + 12.5 / $fref}]
-    deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
-    lappend runs lock_${n}_$side
+    # ----------------------------------------------------------------------
+    # Transistor runs: N = 28 with the reference early, N = 27 late
+    # ----------------------------------------------------------------------
+    # The source's edge crosses mid-supply 10 ps after its start, and the
+    # driver's own delay is taken off, so the imposed error is at the PFD.
+    # The check reads ten reference cycles and eleven edges of each input;
+    # the eleventh fb edge comes at most 150 ps after the eleventh
+    # reference edge, 10 cycles after the first, so 11 cycles hold both.
+    set runs {}
+    foreach {n side sign} {28 early 1 27 late -1} {
+        set params $lock_params($n)
+        set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
+                        - [dict get $first($n) driver_delay] - 10e-12}]
+        dict set params tref  $tref
+        dict set params tstop [expr {$tref + 11 / $fref}]
+        deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
+        lappend runs lock_${n}_$side
+    }
+    set started [clock seconds]
+    deck::run $dir [concat $runs $after_locks]
+} on error {message options} {
+    deck::stop $beside
+    return -options $options $message
 }
-set started [clock seconds]
-deck::run $dir $runs
-say "two transistor runs took [elapsed $started]"
+if {[llength $beside]} {
+    deck::finish $dir settle $beside
+}
+say "two transistor runs[expr {[llength $beside] ? ", then the end of the settling run," : " and the settling run"}] took [elapsed $started]"
 
 # ----------------------------------------------------------------------
 # Figures

@@ -35,51 +35,26 @@ set vlock [dict get $point vlock]
 set kvco [dict get $point gain_hz_v]
 
 # ----------------------------------------------------------------------
-# Pump and ring fits at the lock point of N = 28
+# Decks at the lock point of N = 28, and the divider at the top
 # ----------------------------------------------------------------------
-set started [clock seconds]
-pump_fit::currents $corner $dir [dict get $point pump_code] $vlock
-say "pump fit ($name, transistors) at code [dict get $point pump_code],\
-vctrl = [format %.4f $vlock] V, [elapsed $started]"
+# The pump fit, the ring noise fit, the spur run and the divider run
+# need nothing from each other, so they run as one pool, the longest
+# first.
 
-set started [clock seconds]
-ring_noise::run $corner $dir $band $vlock
-say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V, [elapsed $started]"
-
-# ----------------------------------------------------------------------
-# Reference spur
-# ----------------------------------------------------------------------
-# The settling deck starts in lock at the lock point, and the ripple's
-# fundamental is read over the last cycles, once the start has died
-# down.
+# Reference spur: the settling deck starts in lock at the lock point, and
+# the ripple's fundamental is read over the last cycles, once the start
+# has died down.
 set params [set_bits {} icp [dict get $point pump_code] 4]
 dict set params n      28
 dict set params tstop  [expr {$spur_cycles / $fref}]
 dict set params vstart $vlock
 dict set params phase0 0
 deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 28" $curve $band $params]
-set started [clock seconds]
-deck::run $dir spur
-set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --column 3 --fref $fref\
-              --kvco $kvco --cycles $spur_read]
-say "spur run ($name): PFD, pump, filter and bias in transistors, oscillator from the curve,\
-N = 28 in lock, [elapsed $started]"
-puts $spur
 
-# ----------------------------------------------------------------------
-# Loop model
-# ----------------------------------------------------------------------
-say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
-C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
-puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd\
-          --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
-
-# ----------------------------------------------------------------------
-# Divider at 1.05 times the oscillator's top, N = 16
-# ----------------------------------------------------------------------
-# The top is band 7 with vctrl at the supply, from the sweep.  The
-# divider bench's code steps are moved past the run, so its first
-# modulus (P = 4, S = 0) holds throughout.
+# Divider at 1.05 times the oscillator's top, N = 16.  The top is band 7
+# with vctrl at the supply, from the sweep.  The divider bench's code
+# steps are moved past the run, so its first modulus (P = 4, S = 0)
+# holds throughout.
 set fvdd [lindex [deck::python model.oscillator frequency --curve $curve --band 7 --vctrl $vdd] end]
 set fin [expr {1.05 * $fvdd}]
 say "oscillator top ($name, transistors): band 7 at vctrl = vdd runs at [format %.4f [expr {$fvdd / 1e9}]] GHz"
@@ -95,11 +70,43 @@ wrdata div_top_wave.txt v(clkin) v(fb)
 .endc
 }
 deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
+
+set runs [list div_top {*}[ring_noise::prepare $corner $dir $band $vlock] spur \
+              [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock]]
 set started [clock seconds]
-deck::run $dir div_top
+deck::run $dir $runs
+say "divider, ring noise, spur and pump fit runs ($name, transistors), [elapsed $started]"
+
+# ----------------------------------------------------------------------
+# Pump and ring fits at the lock point of N = 28
+# ----------------------------------------------------------------------
+pump_fit::read_currents $dir [dict get $point pump_code]
+say "pump fit ($name, transistors) at code [dict get $point pump_code], vctrl = [format %.4f $vlock] V"
+ring_noise::fit $dir $band $vlock
+say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V"
+
+# ----------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------
+set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --column 3 --fref $fref\
+              --kvco $kvco --cycles $spur_read]
+say "spur run ($name): PFD, pump, filter and bias in transistors, oscillator from the curve, N = 28 in lock"
+puts $spur
+
+# ----------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------
+say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
+C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
+puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd\
+          --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
+
+# ----------------------------------------------------------------------
+# Divider headroom
+# ----------------------------------------------------------------------
 set lines [deck::python measure.loopcheck headroom --wave $dir/div_top/div_top_wave.txt --vdd $vdd --n 16]
 deck::write $dir/div_top/result.txt "$lines\n"
 set result [deck::read_values $dir/div_top/result.txt]
 say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, N = 16,\
-counts per fb period [dict get $result counts], [elapsed $started]"
+counts per fb period [dict get $result counts]"
 puts "div_top_ok = [dict get $result div_top_ok]"

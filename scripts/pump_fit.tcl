@@ -27,6 +27,13 @@ proc pump_fit::report {lines} {
 # ----------------------------------------------------------------------
 
 proc pump_fit::currents {corner dir code vctrl} {
+    deck::run $dir [prepare_currents $corner $dir $code $vctrl]
+    return [read_currents $dir $code]
+}
+
+# The fit's deck alone, for a bench that runs it beside others; returns
+# the run's name.
+proc pump_fit::prepare_currents {corner dir code vctrl} {
     if {![string is integer -strict $code] || $code < 0 || $code > 15} {
         error "pump code must be 0 to 15, not '$code'"
     }
@@ -39,8 +46,10 @@ proc pump_fit::currents {corner dir code vctrl} {
     }
     set title "* pump fit at code $code, vctrl = $vctrl V"
     deck::prepare $dir pump_fit [deck::compose $corner $title [deck::body bench/pump_fit.sp] $params]
-    deck::run $dir pump_fit
+    return pump_fit
+}
 
+proc pump_fit::read_currents {dir code} {
     set out [file join $dir fits pump.json]
     report [deck::python measure.pumpfit currents --log $dir/pump_fit/pump_fit.log \
         --noise $dir/pump_fit/pump_noise.txt --pfd $dir/pump_fit/pfd_wave.txt \

@@ -18,6 +18,13 @@ proc ring_noise::codes {band} {
 # Runs the kick bench and the noise bench side by side, where the
 # machine has room for two, and writes DIR/fits/ring_noise.json.
 proc ring_noise::run {corner dir band vctrl} {
+    deck::run $dir [prepare $corner $dir $band $vctrl]
+    return [fit $dir $band $vctrl]
+}
+
+# The two decks alone, for a bench that runs them beside others;
+# returns the runs' names.
+proc ring_noise::prepare {corner dir band vctrl} {
     variable charge
     if {![string is double -strict $vctrl]} {
         error "vctrl must be a number, not '$vctrl'"
@@ -31,8 +38,11 @@ proc ring_noise::run {corner dir band vctrl} {
         [deck::body bench/ring_isf.sp] $isf_params]
     deck::prepare $dir ring_noise [deck::compose $corner "* ring noise across the cycle, band $band, vctrl $vctrl" \
         [deck::body bench/ring_noise.sp] $params]
-    deck::run $dir {ring_isf ring_noise}
+    return {ring_isf ring_noise}
+}
 
+proc ring_noise::fit {dir band vctrl} {
+    variable charge
     file mkdir [file join $dir fits]
     set out [file join $dir fits ring_noise.json]
     set lines [deck::python model.ring_noise \

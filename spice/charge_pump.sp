@@ -57,7 +57,7 @@ Npon3_inv    on3      on3_b  vdd      vdd  pmos_rvt  nfin=1  l=20n $ static logi
 * A disabled group has its gate tied to the rail rather than its drain
 * opened, so the steering switches keep their full headroom.
 
-* base, four units
+* base, 25/3 code steps (about four units)
 Nnb_pass   ngate_base  run    nbias  vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npnb_pass  ngate_base  run_b  nbias  vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Nnb_off    ngate_base  run_b  vss    vss  nmos_rvt  nfin=1  l=20n $ clamp, no DC current
@@ -141,12 +141,12 @@ Cmiller    miller  replica  {0.3p*cap_scale}
 * Units match the bias_mirror diodes. They run in weak inversion at
 * l = 40n, which keeps them in saturation down to about 0.12 V.
 
-Nsrc_base   sink    ngate_base  vss  vss  nmos_lvt  nfin=24  l=40n $ 4 units of 6 fins, 40 uA
+Nsrc_base   sink    ngate_base  vss  vss  nmos_lvt  nfin=25  l=40n $ 25 fins, 41.7 uA: 25/3 of bit 0, so the step from code 0 is 12.0%
 Nsrc0       sink    ngate0      vss  vss  nmos_lvt  nfin=3   l=40n $ half unit, 5 uA, keeps the step within 12.5% at code 0
 Nsrc1       sink    ngate1      vss  vss  nmos_lvt  nfin=6   l=40n $ 1 unit, 10 uA
 Nsrc2       sink    ngate2      vss  vss  nmos_lvt  nfin=12  l=40n $ 2 units, 20 uA
 Nsrc3       sink    ngate3      vss  vss  nmos_lvt  nfin=24  l=40n $ 4 units, 40 uA
-Npsrc_base  source  pgate_base  vdd  vdd  pmos_lvt  nfin=32  l=40n $ 4 units of 8 fins, 40 uA
+Npsrc_base  source  pgate_base  vdd  vdd  pmos_lvt  nfin=33  l=40n $ 8.25 code steps of 4 fins, nearest 25/3: up 1% under dn at code 0
 Npsrc0      source  pgate0      vdd  vdd  pmos_lvt  nfin=4   l=40n $ half unit, 5 uA, keeps the step within 12.5% at code 0
 Npsrc1      source  pgate1      vdd  vdd  pmos_lvt  nfin=8   l=40n $ 1 unit, 10 uA
 Npsrc2      source  pgate2      vdd  vdd  pmos_lvt  nfin=16  l=40n $ 2 units, 20 uA

@@ -40,13 +40,60 @@ def test_counts_are_rounded_down_and_held_at_the_top():
     assert calibration.count(linear_curve(start=5e9), 7, 0.55, 16, 1024) == 4095
 
 
-def test_pump_code_is_the_first_nearest():
-    assert calibration.pump_code(579 / 17) == 9
-    assert calibration.pump_code(50) == 4
-    assert calibration.pump_code(400) == 0
-    assert calibration.pump_code(10) == 15
-    # 24 x 23 = 552 and 25 x 23 = 575 against 579: code 15 is nearest
-    assert calibration.pump_code(25) == 15
+def chord(delta):
+    """The local step argument that a straight curve gives: 2 x delta x delta."""
+    return 2 * delta * delta
+
+
+def test_pump_code_is_the_nearest():
+    # (code + 25/3) x delta against 551
+    assert calibration.pump_code(34, chord(34)) == 8      # 16.33 x 34 = 555.3
+    assert calibration.pump_code(50, chord(50)) == 3      # 11.33 x 50 = 566.7
+    assert calibration.pump_code(400, chord(400)) == 0
+    assert calibration.pump_code(10, chord(10)) == 15
+    assert calibration.pump_code(25, chord(25)) == 14     # 22.33 x 25 = 558.3
+
+
+def test_pump_code_takes_the_first_of_equal_distances():
+    # 6 x 551 x 20 = 66120 lies midway between 46 x 1392 = 64032 and
+    # 49 x 1392 = 68208, codes 7 and 8: the first is kept
+    assert calibration.pump_code(20, 1392) == 7
+
+
+def test_pump_code_follows_the_local_step_not_the_chord():
+    # a chord of 50 counts a tap where the local step is 40 (local =
+    # 2 x 50 x 40): 3 x 551 / 40 = 41.3 fins, so code 5, not the chord's 3
+    assert calibration.pump_code(50, 2 * 50 * 40) == 5
+    assert calibration.pump_code(50, chord(50)) == 3
+
+
+def bent_curve(n=21, centre=0.40, gain=6e9, bend=-30e9):
+    """One band whose frequency is a parabola in vctrl about N x fref at
+    centre, so the local gain at the lock point is gain exactly."""
+    points = []
+    for band in range(8):
+        for tap in range(4, 12):
+            vctrl = VDD * tap / 14
+            offset = vctrl - centre
+            f_hz = n * 250e6 * 1.22 ** (band - 4) + gain * offset + bend * offset ** 2 / 2
+            points.append({"band": band, "vctrl": vctrl, "f_hz": f_hz})
+    return Curve(points, VDD, "tt")
+
+
+def test_third_tap_reads_the_local_gain_where_the_chord_does_not():
+    # The lock point at 0.40 V lies 10 mV below tap 8 (0.40 V is tap 8
+    # exactly, so move it): at 0.39 V the chord of taps 7 and 8 is
+    # steeper than the local gain by the bend.
+    curve = bent_curve(centre=0.39)
+    result = calibration.replay(curve, 21, VDD)
+    gain = [entry for entry in result["counts"] if entry[0] == "GAIN"]
+    assert len(gain) == 3
+    window = 1024 / (21 * 250e6)
+    local_step = 6e9 * VDD / 14 * window
+    exact = min(range(16), key=lambda code: abs((code + 25 / 3) * local_step - calibration.GAIN_TARGET))
+    assert abs(result["pump_code"] - exact) <= 1
+    chord_code = calibration.pump_code(result["delta_count"], chord(result["delta_count"]))
+    assert result["pump_code"] != chord_code
 
 
 def test_search_and_gain_at_n_21():
@@ -55,15 +102,17 @@ def test_search_and_gain_at_n_21():
     gain = [entry for entry in result["counts"] if entry[0] == "GAIN"]
     assert [entry[1] for entry in search] == [4, 2, 3, 2, 4]
     assert [entry[4] for entry in search] == [259, 174, 212, 174, 259]
-    assert [entry[2] for entry in gain] == [3, 2]
-    assert [entry[4] for entry in gain] == [1037, 990]
+    # taps 3 and 2 bracket 1024 at once, so tap 1 is the third
+    assert [entry[2] for entry in gain] == [3, 2, 1]
+    assert [entry[4] for entry in gain] == [1037, 990, 943]
     assert result["band"] == 4
     assert result["preset"] == 3
     assert result["delta_count"] == 47
-    assert result["pump_code"] == 4
+    assert result["pump_code"] == 3
     assert not result["failed"]
-    # band 4 is measured last, so no settling wait before GAIN
-    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 1 + 1043 + 1106 + 81
+    # band 4 is measured last, so no settling wait before GAIN; the
+    # third tap's window and the slope's cycle follow the pair's
+    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 1 + 1043 + 1106 + 1106 + 1 + 81
 
 
 def test_lock_point_and_gain_come_from_the_curve():
@@ -145,7 +194,7 @@ def test_command_line_writes_every_n(tmp_path):
     assert code == 0
     data = json.loads((tmp_path / "replay.json").read_text())
     assert sorted(map(int, data["n"])) == list(range(16, 29))
-    assert data["target"] == 579
+    assert data["target"] == 551
     assert data["n"]["21"]["vpreset"] == pytest.approx(0.3495)
     for entry in data["n"].values():
         assert set(entry) >= {"band", "preset", "pump_code", "vlock", "gain_hz_v", "delta_count",

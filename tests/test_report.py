@@ -48,7 +48,8 @@ def figures(output):
 
 
 def calibrated(n, entry, r=R, c1=C1, c2=C2):
-    icp = (6.0e-5 + 6.1e-5) / 2 * (entry["pump_code"] + 8) / (4 + 8)
+    # the pump case ran at code 4; the DAC is 25 fins and 3 fins a code
+    icp = (6.0e-5 + 6.1e-5) / 2 * (3 * entry["pump_code"] + 25) / (3 * 4 + 25)
     return Loop(icp, entry["gain_hz_v"], n, r, c1, c2)
 
 

@@ -46,8 +46,9 @@ STATES = ["OFF", "BIAS", "HOLD", "SEARCH", "GAIN", "CLOSE", "WAIT_LOCK", "LOCKED
 
 FREF  = 250e6
 TREF  = 4_000_000          # fs
-PUMP_UNIT   = 5e-6
-PUMP_OFFSET = 8
+PUMP_FIN    = 5e-6 / 3     # A a fin of the pump's n source
+PUMP_BASE   = 25           # fins always on
+PUMP_STEP   = 3            # fins a code step
 
 # The open-loop oscillator is set back at every window boundary so that
 # its edge falls this long before the boundary, which makes the count
@@ -215,7 +216,7 @@ class Oscillator:
             self.pair -= 1
             error += TREF
         seconds = error * 1e-15
-        current = PUMP_UNIT * (int(self.dut.icp.value) + PUMP_OFFSET)
+        current = PUMP_FIN * (PUMP_BASE + PUMP_STEP * int(self.dut.icp.value))
         low, high = self.curve.span(int(self.dut.band.value))
         self.v1 = min(max(self.v1 + current * seconds / (self.c1 + self.c2), 0.0), self.curve.vdd)
         self.vctrl = min(max(self.v1 + self.resistance * current * seconds * FREF, low), high)

@@ -13,4 +13,13 @@ Causes, as read from the table of each run:
 
 Attempt 1 (analysis only): moving the target T from 579 down by 3 to 5% centres tt and ss but pushes ff to -20% at N = 21 (band 1, vctrl 0.47 V, 3.1 GHz/V), so T was left at 579. The next step is a GAIN step that reads three taps and takes the gain at the expected lock voltage, or keeps the overlapping band whose lock point is nearer mid-window.
 
+Attempt 2 (replay on stored fits, then the pll bench): the GAIN step reads a third tap and takes the slope of the parabola through the three counts at the point where it crosses 1,024, and the target allows for the pump's real current where the loop locks.
+
+- Third tap. The replay of model/calibration.py, run on the fit files of each corner of the clean-clone run of commit 783e563 (pll bench folders, pump fits as measured), narrowed the spread to +0.2 to +11.1% (tt), +2.4 to +21.3% (ss) and -5.6 to +9.2% (ff). The chord error at the bends was gone; what stayed was an offset of about +5% at every corner from the pump and +5% at ss from the supply.
+- Pump offset. The pump bench at tt (a hand run of bench/pump.sp with the tt header) reads code 6 at 72.9 uA at mid-window against 70 uA, and the pll bench's pump fits read 5.2 to 5.6% over nominal at the lock points of tt, ss and ff. The current is centred over the whole window (about -5% at 0.15 V), so the loop's lock points, in its upper part, see about 5.25 uA a code step. The target becomes 579 x 5.0 / 5.25 = 551.
+- Pump step (signoff/pending pump_step). With a base of 24 fins and 3 fins a code step, the step from code 0 was 12.5% by design and read 12.56% at ss. The base is now 25 fins (n) and 33 (p), so the step is 3/25 = 12.0%, and the controller's arithmetic takes the current as (3 x code + 25) / 3 code steps. The base rose from 40 to 41.7 uA, which raises the floor that the high-gain lock points (8 to 9.4 GHz/V) sit on at code 0.
+- The pump bench's operating point at tt ended in NaN on every node with a base of 25 and 33 fins (and with 31 or 34 p fins), and converged with 32, 35 or 36; it converged with every count once the PFD's latches were given their reset state by .nodeset. bench/pump.sp now sets it.
+
+Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, ss and ff on the working tree of this attempt): -7.4 to +11.4% (tt), -5.5 to +12.9% (ss), -9.4 to +13.3% (ff); with doubled wire loads -1.9 to +9.3% (tt), +2.9 to +11.7% (ss) and -8.6 to +13.4% (ff). Every corner is within +-15%. The highest figures are lock points held at code 0 (ff, N = 22, band 2, 8.1 GHz/V), where a lower current would need a finer step than the 12.5% rule allows on a 5 uA step. The controller's GAIN step takes three 1,024-cycle windows or more, against the two of the plan; the cold-start lock time grows by one cycle at its worst (5,343 cycles to CLOSE).
+
 loop_bandwidth and phase_margin are judged by the model at the codes that calibration picks, so the spread shows in those rows directly.

@@ -29,3 +29,5 @@ The loop bench now runs two transistor runs (N = 28 early, N = 27 late) and one 
 ## Status
 
 The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early run at ss; the late run at ss crosses zero at cycle 8. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
+
+Rerun with the 25-fin pump base and the three-tap GAIN step (`signoff sim signoff/pll.toml loop --corner ss` on the working tree of the commit that brought them, 11-cycle transistor runs): the lock-point run read the core 0.571% fast at N = 27 and moved vctrl from 0.3113 to 0.3065 V. The late run at N = 27 read phase errors from -126.9 ps to +28.3 ps over its ten cycles, crossing zero at cycle 8 as before, so sign_ok is 0 there; the early run at N = 28 held sign_ok = 1 (175.4 ps falling to 83.7 ps). The best figure stays as it was.
