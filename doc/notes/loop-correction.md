@@ -26,8 +26,8 @@ Cause, as far as read: at 125 C the ring is still slowing when pass 1 measures i
 
 The loop bench now runs two transistor runs (N = 28 early, N = 27 late) and one lock-point pass, whose Newton step is taken once from a lock point read off the monotone curve with points 10 mV either side of it. In the clean-clone sign-off run of commit ed90bda (schematic) the ss pass found the core 0.62% fast at N = 28 and 0.57% fast at N = 27 before its step. The early run at N = 28 passed (175.4 to 73.8 ps over ten cycles). The late run at N = 27 crossed zero at cycle 8 (-16.1, +3.3 ps) and kept drifting (+28.4 ps at cycle 10), so sign_ok = 0. Both runs pass at tt and ff.
 
+Rerun with the 25-fin pump base and the three-tap GAIN step (`signoff sim signoff/pll.toml loop --corner ss` on the working tree of the commit that brought them, 11-cycle transistor runs): the lock-point run read the core 0.571% fast at N = 27 and moved vctrl from 0.3113 to 0.3065 V. The late run at N = 27 read phase errors from -126.9 ps to +28.3 ps over its ten cycles, crossing zero at cycle 8 as before, so sign_ok is 0 there; the early run at N = 28 held sign_ok = 1 (175.4 ps falling to 83.7 ps). The best figure stays as it was.
+
 ## Status
 
 The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early run at ss; the late run at ss crosses zero at cycle 8. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
-
-Rerun with the 25-fin pump base and the three-tap GAIN step (`signoff sim signoff/pll.toml loop --corner ss` on the working tree of the commit that brought them, 11-cycle transistor runs): the lock-point run read the core 0.571% fast at N = 27 and moved vctrl from 0.3113 to 0.3065 V. The late run at N = 27 read phase errors from -126.9 ps to +28.3 ps over its ten cycles, crossing zero at cycle 8 as before, so sign_ok is 0 there; the early run at N = 28 held sign_ok = 1 (175.4 ps falling to 83.7 ps). The best figure stays as it was.
