@@ -18,7 +18,7 @@ Attempt 2 (replay on stored fits, then the pll bench): the GAIN step reads a thi
 - Third tap. The replay of model/calibration.py, run on the fit files of each corner of the clean-clone run of commit 783e563 (pll bench folders, pump fits as measured), narrowed the spread to +0.2 to +11.1% (tt), +2.4 to +21.3% (ss) and -5.6 to +9.2% (ff). The chord error at the bends was gone; what stayed was an offset of about +5% at every corner from the pump and +5% at ss from the supply.
 - Pump offset. The pump bench at tt (a hand run of bench/pump.sp with the tt header) reads code 6 at 72.9 uA at mid-window against 70 uA, and the pll bench's pump fits read 5.2 to 5.6% over nominal at the lock points of tt, ss and ff. The current is centred over the whole window (about -5% at 0.15 V), so the loop's lock points, in its upper part, see about 5.25 uA a code step. The target becomes 579 x 5.0 / 5.25 = 551.
 - Pump step (signoff/pending pump_step). With a base of 24 fins and 3 fins a code step, the step from code 0 was 12.5% by design and read 12.56% at ss. The base is now 25 fins (n) and 33 (p), so the step is 3/25 = 12.0%, and the controller's arithmetic takes the current as (3 x code + 25) / 3 code steps. The base rose from 40 to 41.7 uA, which raises the floor that the high-gain lock points (8 to 9.4 GHz/V) sit on at code 0.
-- The pump bench's operating point at tt ended in NaN on every node with a base of 25 and 33 fins (and with 31 or 34 p fins), and converged with 32, 35 or 36; it converged with every count once the PFD's latches were given their reset state by .nodeset. bench/pump.sp now sets it.
+- The pump bench's operating point at tt ended in NaN on every node with a base of 25 and 33 fins (and with 31 or 34 p fins), and converged with 32, 35 or 36; it converged with every count once the PFD's latches were given their reset state by .nodeset. bench/pump.sp now sets it. With it, the pump bench (hand runs of bench/pump.sp with the tt, ss and ff headers on the commit's cells) reads the step from code 0 at 12.06 / 11.97% (up / down, tt), 11.93 / 12.05% (ss) and 12.09 / 11.98% (ff), every current within 7.4% of its nominal value over the control window (worst ss, code 15) and up against down within 5.5% (ss, code 15). So pump_step leaves signoff/pending. A smaller Rref in the bias mirror (5.5 to 7.5 kOhm in place of 8.5 kOhm, which raises the reference device's drain voltage; hand runs at ss and ff with a 34-fin p base) moved the mid-window currents by under 2% and was not taken.
 
 Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, ss and ff on the working tree of this attempt): -7.4 to +11.4% (tt), -5.5 to +12.9% (ss), -9.4 to +13.3% (ff); with doubled wire loads -1.9 to +9.3% (tt), +2.9 to +11.7% (ss) and -8.6 to +13.4% (ff). Every corner is within +-15%. The highest figures are lock points held at code 0 (ff, N = 22, band 2, 8.1 GHz/V), where a lower current would need a finer step than the 12.5% rule allows on a 5 uA step. The controller's GAIN step takes three 1,024-cycle windows or more, against the two of the plan; the cold-start lock time grows by one cycle at its worst (5,343 cycles to CLOSE).
 
