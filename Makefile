@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full lock clean
+.PHONY: all deps test pytest signoff pending run loop-full plots lock-plot lock clean
 
 all: test
 
@@ -48,6 +48,25 @@ run: deps
 
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+
+# Tuning curves of every band at tt, ss and ff, wire scale 1 and 2
+PLOTS := build/plots
+plots: deps
+	mkdir -p $(PLOTS)
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner || exit 1; \
+	  cp build/signoff/pll.sim.tuning/spec/tuning/$$corner/tuning.json $(PLOTS)/tuning_$${corner}_1.json || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --at wire_scale=2.0 || exit 1; \
+	  cp build/signoff/pll.sim.tuning/spec/tuning/$${corner}_wire_scale_2.0/tuning.json $(PLOTS)/tuning_$${corner}_2.json || exit 1; \
+	done
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_curves.png "make plots of commit $$(git rev-parse --short HEAD)" \
+	  $(foreach c,tt ss ff,$(c):1 $(PLOTS)/tuning_$(c)_1.json $(c):2 $(PLOTS)/tuning_$(c)_2.json)
+
+# Settling run of the last sign-off run at tt; RUN names that run
+lock-plot:
+	@test -n "$(RUN)" || { echo "name the sign-off run: make lock-plot RUN='...'"; exit 1; }
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/loop/tt/settle/settle_wave.txt 0.70 \
+	  doc/plots/lock_transient.png "$(RUN)"
 
 clean:
 	rm -rf build

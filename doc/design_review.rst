@@ -177,7 +177,7 @@ built. The last column names the run or test that now covers the case.
      - serious
      - Short osc bench (17 points, light load), oscillator sweeps of the
        bands each bench needs in place of whole osc reruns, one lock-point
-       pass, two transistor runs of 11 reference cycles, a settling run
+       pass, two transistor runs of 10.5 reference cycles, a settling run
        that ends 42 cycles after its phase step, one fb period a modulus
        in the div bench. Command benches run their decks in a pool of one
        run for each two cores, at most four, and the loop bench runs its

@@ -223,9 +223,11 @@ proc deck::finish {dir names pipes} {
 }
 
 # How many ngspice runs a command bench starts at once.  signoff gives a
-# command bench one core but runs several benches side by side, so a
-# bench takes one run for each two cores of the machine, at most four,
-# and runs one at a time on a machine of two or three cores.  signoff
+# command bench one core but runs as many benches side by side as there
+# are cores, so a bench takes one run for each four cores of the machine,
+# at most four, and runs one at a time on a machine of up to seven cores.
+# More runs than that crowd the machine and cost processor time
+# (doc/notes/bench-width.md).  signoff
 # sets OMP_NUM_THREADS to 1 for its benches, and nproc reports that
 # instead of the cores, so the count is taken with it unset; nproc still
 # honours the process's affinity mask (doc/notes/bench-width.md).
@@ -233,7 +235,7 @@ proc deck::width {} {
     if {[catch {exec env -u OMP_NUM_THREADS nproc} cores] || ![string is integer -strict $cores]} {
         error "nproc did not give the machine's core count: $cores"
     }
-    return [expr {max(1, min(4, $cores / 2))}]
+    return [expr {max(1, min(4, $cores / 4))}]
 }
 
 # Runs the decks in a pool of width runs: a run starts as soon as one

@@ -65,15 +65,15 @@ deck::prepare $dir settle [settle_deck $corner "* settling run and phase step" $
 # the local gain.
 foreach n {28 27} {
     set params $lock_params($n)
-    dict set params tstop 6n
+    dict set params tstop 5n
     dict set params tref  1
     deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
 # The settling run is the longest, and nothing but the figures waits for
-# it, so where the bench may start three runs at once it runs beside the
-# lock-point runs and the transistor runs that follow them.
+# it, so where the bench may start two runs at once it runs beside them,
+# beside the lock-point runs and the transistor runs that follow them.
 set started [clock seconds]
-if {[deck::width] >= 3} {
+if {[deck::width] >= 2} {
     set beside [deck::start $dir settle]
     set after_locks {}
 } else {
@@ -110,15 +110,15 @@ try {
     # The source's edge crosses mid-supply 10 ps after its start, and the
     # driver's own delay is taken off, so the imposed error is at the PFD.
     # The check reads ten reference cycles and eleven edges of each input;
-    # the eleventh fb edge comes at most 150 ps after the eleventh
-    # reference edge, 10 cycles after the first, so 11 cycles hold both.
+    # the eleventh fb edge comes about 150 ps after the eleventh reference
+    # edge, 10 cycles after the first, so 10.5 cycles hold both.
     set runs {}
     foreach {n side sign} {28 early 1 27 late -1} {
         set params $lock_params($n)
         set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
                         - [dict get $first($n) driver_delay] - 10e-12}]
         dict set params tref  $tref
-        dict set params tstop [expr {$tref + 11 / $fref}]
+        dict set params tstop [expr {$tref + 10.5 / $fref}]
         deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
         lappend runs lock_${n}_$side
     }

@@ -11,8 +11,15 @@ namespace eval osc_sweep {}
 # cycles of the last frequency seen in the band (or the first of the
 # band before).  The step is held at 1 ps or 1/70 cycle, whichever is
 # shorter, because longer steps abort on the kit's models.
+# Each point's run lasts six cycles of a guessed frequency, so the guess
+# must not exceed the ring's.  Along a band the last point's frequency
+# serves, since the points rise in vctrl.  Onto a higher band at the same
+# or a higher vctrl, the last frequency times 1.1 a band serves (the bands
+# are 1.18 to 1.28 apart).  Otherwise the band's floor, 0.9 GHz times
+# 1.25 a band, below every band at 0.15 V at ss with doubled wire loads.
 proc osc_sweep::control {vdd points} {
-    set text ".control\nset noaskquit\nlet fguess = 1.2e9\nlet fband = 1.2e9\nlet last = -1\n"
+    set text ".control\nset noaskquit\nlet fnow = 0\n"
+    set last {}
     foreach {band vctrl} $points {
         append text "\n* band $band, vctrl $vctrl\n"
         foreach bit {0 1 2} {
@@ -20,7 +27,14 @@ proc osc_sweep::control {vdd points} {
             append text "alter vband$bit dc = $level\n"
         }
         append text "alter vtune dc = $vctrl\n"
-        append text "if last = $band\n  let fguess = fnow\nelse\n  let fguess = fband\nend\n"
+        if {[llength $last] && [lindex $last 0] == $band} {
+            append text "let fguess = fnow\n"
+        } elseif {[llength $last] && [lindex $last 0] < $band && [lindex $last 1] <= $vctrl} {
+            append text "let fguess = fnow * [format %.6g [expr {1.1 ** ($band - [lindex $last 0])}]]\n"
+        } else {
+            append text "let fguess = [format %.6g [expr {0.9e9 * 1.25 ** $band}]]\n"
+        }
+        set last [list $band $vctrl]
         append text {let tstop = 100e-12 + 6/fguess
 let tmax = 1/(70*fguess)
 if tmax > 1e-12
@@ -43,7 +57,6 @@ setplot const
 destroy all
 let fnow = $fnow
 }
-        append text "if last < $band\n  let fband = fnow\nend\nlet last = $band\n"
         append text "echo \"point band=$band vctrl=$vctrl f_hz=\$&fnow ring_ua=\$ring_ua\"\n"
     }
     append text "quit\n.endc\n"
@@ -53,8 +66,10 @@ let fnow = $fnow
 # ----------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------
-# The points are dealt round the runs that the machine can hold at once,
-# and measure.sweep gathers every run's lines into one curve file.
+# The points, in band and vctrl order, are cut into one run of
+# neighbours for each run the machine can hold at once, so that each run
+# changes band as seldom as it can, and measure.sweep gathers every run's
+# lines into one curve file.
 proc osc_sweep::run {corner dir name points} {
     set vdd [dict get $corner vdd]
     set pairs {}
@@ -66,9 +81,10 @@ proc osc_sweep::run {corner dir name points} {
     for {set index 0} {$index < $count} {incr index} {
         set share($index) {}
     }
+    set total [llength $pairs]
     set index 0
     foreach pair $pairs {
-        lappend share([expr {$index % $count}]) {*}$pair
+        lappend share([expr {$index * $count / $total}]) {*}$pair
         incr index
     }
 

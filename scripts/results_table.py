@@ -48,12 +48,18 @@ def worst(values, row):
     return min(values) if "min" in row else max(values)
 
 
-def table(values_csv, limits_toml):
-    rows = tomllib.loads(limits_toml.read_text())["spec"]
+def read_values(values_csv):
+    """Figures of a run by (row, where), each with its netlist."""
     found = {}
     with open(values_csv, newline="") as file:
         for entry in csv.DictReader(file):
             found.setdefault((entry["row"], entry["where"]), []).append((float(entry["value"]), entry["netlist"]))
+    return found
+
+
+def table(values_csv, limits_toml):
+    rows = tomllib.loads(limits_toml.read_text())["spec"]
+    found = read_values(values_csv)
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source | Run |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
