@@ -5,7 +5,68 @@
 Run times
 =========
 
-1. Clean-clone run of commit 783e563
+1. Clean-clone run of commit edd97d1
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
+an empty HOME, on this machine's 8 cores. It took 33 min 20 s of wall
+time and 213.8 processor-minutes (12758.6 s user and 72.1 s system
+time), and ended SIGNOFF OPEN with exit 0. The spec check took 1673 s
+and the three faults 296 s after it. The wall time meets the 40 minutes
+aimed at on 8 cores, and the processor time misses the 200-minute limit.
+
+In this commit the command benches ran their decks in a pool of up to
+four runs each, beside the eight benches that signoff runs at once, so
+the machine ran up to about 30 ngspice runs on its 8 cores and each run
+took more processor time than it does alone (doc/notes/bench-width.md).
+The oscillator sweeps, cut into four runs dealt round the points, also
+simulated about 85 ns in the pll bench at tt where one run would have
+simulated 55 ns (summed from each point's stop time, with the frequency
+guesses of the runs' decks and the frequencies of their fit files),
+because every run started with a low frequency guess. The next commit
+cuts each sweep into runs of neighbouring points with a guess that
+never exceeds the ring's frequency, sizes the pool at one run for each
+eight cores with the loop bench's settling run beside it, and shortens the lock-point runs from 6 to 5 ns and the
+transistor runs from 11 to 10.5 reference cycles.
+
+The table gives each run folder's wall time in this run, with the
+machine full, so it is longer than the folder's processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - wire_scale 2 (tt, ss, ff)
+   * - osc
+     - 108 s
+     - 160 s
+     - 89 s
+     - 119, 168, 85 s
+   * - div
+     - 443 s
+     - 407 s
+     - 458 s
+     - 469, 384, 473 s
+   * - pll
+     - 292 s
+     - 305 s
+     - 341 s
+     - 304, 318, 321 s
+   * - loop
+     - 1209 s
+     - 1345 s
+     - 1061 s
+     - 829 s (tt only)
+   * - logic
+     - 152 s
+     -
+     -
+     -
+
+2. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -70,11 +131,11 @@ the same processor time gives about 99 minutes of wall time, inside the
 120 minutes that CI allows; that figure is an estimate, and no two-core
 run of this commit was made.
 
-The sections below record the earlier design, with a 41-point osc bench,
+The sections below this one record the earlier design, with a 41-point osc bench,
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-2. Simulator speed
+3. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
@@ -127,7 +188,7 @@ and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
 SIGNOFF OPEN, with the same figures as the run of section 2.
 
-3. Sign-off run on 6 to 8 cores
+4. Sign-off run on 6 to 8 cores
 -------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -173,7 +234,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-4. Earlier machine
+5. Earlier machine
 ------------------
 
 The figures below come from the full sign-off run of commit c96a637

@@ -222,20 +222,23 @@ proc deck::finish {dir names pipes} {
     return $texts
 }
 
-# How many ngspice runs a command bench starts at once.  signoff gives a
-# command bench one core but runs as many benches side by side as there
-# are cores, so a bench takes one run for each four cores of the machine,
-# at most four, and runs one at a time on a machine of up to seven cores.
-# More runs than that crowd the machine and cost processor time
-# (doc/notes/bench-width.md).  signoff
-# sets OMP_NUM_THREADS to 1 for its benches, and nproc reports that
-# instead of the cores, so the count is taken with it unset; nproc still
-# honours the process's affinity mask (doc/notes/bench-width.md).
-proc deck::width {} {
+# Cores of the machine, or of the affinity mask this process runs
+# under.  signoff sets OMP_NUM_THREADS to 1 for its benches, and nproc
+# reports that instead of the cores, so it is counted with that unset
+# (doc/notes/bench-width.md).
+proc deck::cores {} {
     if {[catch {exec env -u OMP_NUM_THREADS nproc} cores] || ![string is integer -strict $cores]} {
         error "nproc did not give the machine's core count: $cores"
     }
-    return [expr {max(1, min(4, $cores / 4))}]
+    return $cores
+}
+
+# How many ngspice runs a command bench starts at once.  signoff already
+# runs as many benches side by side as there are cores, and more runs
+# than cores cost processor time, so a bench takes one run for each
+# eight cores, at most four.
+proc deck::width {} {
+    return [expr {max(1, min(4, [cores] / 8))}]
 }
 
 # Runs the decks in a pool of width runs: a run starts as soon as one

@@ -70,10 +70,11 @@ foreach n {28 27} {
     deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
 # The settling run is the longest, and nothing but the figures waits for
-# it, so where the bench may start two runs at once it runs beside them,
-# beside the lock-point runs and the transistor runs that follow them.
+# it, so on a machine of four cores or more it runs beside the lock-point
+# runs and the transistor runs that follow them.  The loop benches start
+# last, when most other benches have ended.
 set started [clock seconds]
-if {[deck::width] >= 2} {
+if {[deck::cores] >= 4} {
     set beside [deck::start $dir settle]
     set after_locks {}
 } else {

@@ -40,13 +40,12 @@ def figure_text(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def pending_rows(path):
-    rows = set()
-    for line in path.read_text().splitlines():
-        key = line.split()[0] if line.split() else ""
-        if key.startswith("pll:spec:"):
-            rows.add(key.split(":")[2])
-    return rows
+def pending_rows(path, rows):
+    """Rows that signoff/pending holds open: by name, or through their
+    bench's key (a bench not built yet)."""
+    keys = {line.split()[0] for line in path.read_text().splitlines() if line.split()}
+    return {row["name"] for row in rows
+            if f"pll:spec:{row['name']}" in keys or row["figure"].split(".")[0] in keys}
 
 
 # ----------------------------------------------------------------------
@@ -120,7 +119,7 @@ def main(argv):
         return 1
     rows = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())["spec"]
     try:
-        table = entries(read_values(values_csv), rows, pending_rows(ROOT / "signoff/pending"))
+        table = entries(read_values(values_csv), rows, pending_rows(ROOT / "signoff/pending", rows))
     except MarginError as error:
         print(f"margins.py: {error}", file=sys.stderr)
         return 1
