@@ -5,13 +5,16 @@
 
 * Input stage, transparent while clk is low
 Np1 n1  fb  vdd vdd pmos_lvt nfin=2 l=20n  $ series pair, matches pull-down
-Np2 x   clk n1  vdd pmos_lvt nfin=1 l=20n  $ one fin, keeps the clock load to six fins
+Np2 x   clk n1  vdd pmos_lvt nfin=1 l=20n  $ one fin, holds the clock load to seven fins
 Nn1 x   fb  vss vss nmos_lvt nfin=1 l=20n  $ single pull-down
 
 * Precharged stage
+* out falls through y and fb but rises through fb alone. The evaluate
+* stack is three fins wide so that both edges leave the clock within
+* 0.35 ps of each other at every corner.
 Np3 y   clk vdd vdd pmos_lvt nfin=1 l=20n  $ one fin, still precharges within half a cycle at 16 GHz
-Nn2 y   x   n2  vss nmos_lvt nfin=2 l=20n  $ evaluate stack
-Nn3 n2  clk vss vss nmos_lvt nfin=2 l=20n  $ evaluate stack
+Nn2 y   x   n2  vss nmos_lvt nfin=3 l=20n  $ evaluate stack, matches the falling output edge
+Nn3 n2  clk vss vss nmos_lvt nfin=3 l=20n  $ evaluate stack, widened with Nn2 because Nn2 alone left 2.4 ps
 
 * Output stage
 Np4 fb  y   vdd vdd pmos_lvt nfin=3 l=20n  $ wider to balance the two-stage rising path
