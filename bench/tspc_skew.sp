@@ -33,11 +33,11 @@ Cw_clkin        clkin        0  {1f*wire_scale}
 * there, at the 0.62 fF drawn by eleven fins in the osc bench.
 xdiv   vdd  0  clkin  half  tspc_div2
 xquad  vdd  0  half   i  q  ib  qb  quadrature_div2
-Cw_half    half  0  {1f*wire_scale}
-Cload_i  i   0  {1f*wire_scale + 0.7f}
-Cload_q  q   0  {1f*wire_scale + 0.7f}
-Cload_ib ib  0  {1f*wire_scale + 0.7f}
-Cload_qb qb  0  {1f*wire_scale + 0.7f}
+Cw_half   half  0  {1f*wire_scale}
+Cload_i   i     0  {1f*wire_scale + 0.7f}
+Cload_q   q     0  {1f*wire_scale + 0.7f}
+Cload_ib  ib    0  {1f*wire_scale + 0.7f}
+Cload_qb  qb    0  {1f*wire_scale + 0.7f}
 
 * ----------------------------------------------------------------------
 * Analysis
