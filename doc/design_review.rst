@@ -179,8 +179,52 @@ built. The last column names the run or test that now covers the case.
        bands each bench needs in place of whole osc reruns, one lock-point
        pass, two transistor runs of 10.5 reference cycles, a settling run
        that ends 42 cycles after its phase step, one fb period a modulus
-       in the div bench. Command benches run their decks in a pool of one
-       run for each two cores, at most four, and the loop bench runs its
-       settling run beside its other runs (doc/notes/bench-width.md).
+       in the div bench. Command benches run their decks one at a time on
+       up to 15 cores, and the loop bench runs its settling run beside
+       its other runs on four cores or more (doc/notes/bench-width.md).
      - doc/runtimes.rst, processor-minutes and wall time of the
        clean-clone .ci/run.
+
+3. Cases found while building
+-----------------------------
+
+These cases were found in the project's own runs, not in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - nproc reads OMP_NUM_THREADS, which signoff sets to 1, so the
+       command benches ran one deck at a time on every machine.
+     - CI wall time
+     - deck::cores counts with the variable unset; the pool and the loop
+       bench's settling run follow the real core count.
+     - doc/notes/bench-width.md; doc/runtimes.rst, sections 1 and 2.
+   * - 19
+     - A GAIN step that reads the chord of two taps misjudges the gain
+       where the curve bends, by up to 13%.
+     - loop gain spread +-15% missed
+     - A third tap and the slope of the parabola at the lock point; a
+       target that allows for the pump's current where the loop locks.
+     - pll bench, the log's spread table; tests/test_calibration.py.
+   * - 20
+     - The pump bench's operating point ends in NaN with some base fin
+       counts, because the PFD latches have no start state for the
+       operating point.
+     - pump bench does not run
+     - .nodeset of the PFD's reset state in bench/pump.sp.
+     - pump bench hand runs at tt, ss and ff (doc/notes/gain-spread.md).
+   * - 21
+     - The loop bench at ff with doubled wire loads (outside CI) did not
+       meet the settled test by its phase step (spread 18.0 ps at cycle
+       229).
+     - cross-corner lock
+     - Open; listed under cross_corners in signoff/pending.
+     - a run of signoff sim signoff/pll.toml loop --corner ff on the
+       working tree that became commit 58de829.
