@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full plots lock-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc plots lock-plot lock clean
 
 all: test
 
@@ -48,6 +48,12 @@ run: deps
 
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+
+# Divider at 7.7 GHz with 20 mismatch seeds at ss; JOBS sets the runs at
+# a time, by default every core of the process
+JOBS ?=
+prescaler-mc: deps
+	tclsh scripts/prescaler_mc.tcl ss 20 $(JOBS)
 
 # Tuning curves of every band at tt, ss and ff, wire scale 1 and 2
 PLOTS := build/plots
