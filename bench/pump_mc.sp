@@ -25,7 +25,7 @@ Vlow       low        0  0
 * which leaves dn on to the end of the run.
 
 .param phase_offset=0
-.param edge_time=100p rearm_time=500p lone_time=700p stop_time=1.1n
+.param edge_time=60p rearm_time=350p lone_time=420p stop_time=0.8n
 
 Vref_src   ref_src    0  pwl(0 {vdd} {edge_time} {vdd} {edge_time+20p} 0)
 Vfb_src    fb_src     0  pwl(0 {vdd} {edge_time+phase_offset} {vdd} {edge_time+phase_offset+20p} 0
@@ -65,12 +65,15 @@ Cpbias     pbias      0  {1f*wire_scale}
 Cvpreset   vpreset    0  {1f*wire_scale}
 Cvctrl     vctrl      0  {1f*wire_scale}
 
-* PFD in its reset state for the operating point (doc/notes/gain-spread.md)
-.nodeset v(xpfd.up_x)=0 v(xpfd.up_xb)={vdd} v(xpfd.up_y)={vdd} v(xpfd.up_on)=0
-+        v(xpfd.up_t)={vdd} v(up)=0 v(upb)={vdd}
-.nodeset v(xpfd.dn_x)=0 v(xpfd.dn_xb)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.dn_on)=0
-+        v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
-.nodeset v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd} v(xpfd.reset)=0
+* PFD held in its reset state for the operating point. A .nodeset was
+* not enough here: the operating point settled with up, dn and both
+* latches near mid-rail, and the PFD fell into reset only after the run
+* had started.
+.ic v(xpfd.up_x)=0 v(xpfd.up_xb)={vdd} v(xpfd.up_y)={vdd} v(xpfd.up_on)=0
++   v(xpfd.up_t)={vdd} v(up)=0 v(upb)={vdd}
+.ic v(xpfd.dn_x)=0 v(xpfd.dn_xb)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.dn_on)=0
++   v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
+.ic v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd} v(xpfd.reset)=0
 
 .tran 2p {stop_time} 0 2p
 .csparam edge_time={edge_time}
@@ -82,14 +85,14 @@ Cvctrl     vctrl      0  {1f*wire_scale}
 * Run and windows for measure.pump_mc
 * ---------------------------------------------------------------------
 * The edge pair's charge is summed from just before its edges to the
-* rearm edge, and the dn current is read over the last 200 ps.
+* rearm edge, and the dn current is read over the last 150 ps.
 
 .control
 set noaskquit
 run
 wrdata pump_mc_wave.txt i(vsense)
 let charge_from = edge_time - 50p
-let dn_from = stop_time - 200p
+let dn_from = stop_time - 150p
 echo "window charge from=$&charge_from to=$&rearm_time"
 echo "window dn from=$&dn_from to=$&stop_time"
 .endc

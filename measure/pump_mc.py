@@ -17,7 +17,10 @@ NAMES = ("charge", "dn")
 
 # The pump must be idle at the end of the charge window and dn steady
 # over its window, or the figures would hang on where the windows sit.
+# Both are read as means, because trapezoidal integration leaves the
+# sense current ringing from one step to the next by about 1.5 uA.
 IDLE_SHARE   = 0.02        # of the dn current
+IDLE_SPAN    = 20e-12
 STEADY_SHARE = 0.02
 
 
@@ -78,11 +81,12 @@ def dn_current(time, current, start, stop):
     if not mean < 0:
         raise WaveformError(f"the sense current over the dn window is {mean:.4g} A,"
                             " not negative: dn is off or the sense is swapped")
-    inner = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
-    spread = np.ptp(np.asarray(current)[inner]) if np.any(inner) else 0.0
-    if spread > STEADY_SHARE * abs(mean):
-        raise WaveformError(f"dn current not steady over its window: it moves by"
-                            f" {spread:.3g} A on {abs(mean):.4g} A")
+    middle = 0.5 * (start + stop)
+    first = integral(time, current, start, middle) / (middle - start)
+    second = integral(time, current, middle, stop) / (stop - middle)
+    if abs(second - first) > STEADY_SHARE * abs(mean):
+        raise WaveformError(f"dn current not steady over its window: its halves read"
+                            f" {-first:.4g} and {-second:.4g} A")
     return -mean
 
 
@@ -95,7 +99,7 @@ def seed_figures(time, current, windows):
     icp = dn_current(time, current, *windows["dn"])
     start, stop = windows["charge"]
     charge = integral(time, current, start, stop)
-    end = float(np.interp(stop, time, current))
+    end = integral(time, current, stop - IDLE_SPAN, stop) / IDLE_SPAN
     if abs(end) > IDLE_SHARE * icp:
         raise WaveformError(f"the pump still drives {end:.3g} A at the end of the charge window")
     return charge, icp, -charge / icp

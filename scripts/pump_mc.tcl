@@ -29,17 +29,15 @@ set name [dict get $corner name]
 # ----------------------------------------------------------------------
 
 set circuit [deck::body bench/pump_mc.sp]
+if {[catch {deck::python measure.seeds --netlist [dict get $corner netlist] --cells {*}$mismatched\
+                --seeds $seeds --sigma-mv $sigma_mv --out-dir $dir} message]} {
+    fail $message
+}
+puts $message
 set names {}
 for {set seed 0} {$seed < $seeds} {incr seed} {
     set run [format seed%02d $seed]
-    file mkdir [file join $dir $run]
-    set netlist [file join $dir $run cells.spice]
-    if {[catch {deck::python measure.mismatch --netlist [dict get $corner netlist] --cells {*}$mismatched\
-                    --seed $seed --sigma-mv $sigma_mv --out $netlist} message]} {
-        fail $message
-    }
-    puts $message
-    set seeded [dict replace $corner netlist $netlist]
+    set seeded [dict replace $corner netlist [file join $dir $run cells.spice]]
     deck::prepare $dir $run [deck::compose $seeded "* pump_mc, seed $seed" $circuit]
     lappend names $run
 }
