@@ -120,6 +120,10 @@ foreach name $names {
     set reason ""
     if {[dict exists $failed $name]} {
         set reason [dict get $failed $name]
+        if {[file exists [file join $folder $name.log]]
+            && [catch {deck::check_log [file join $folder $name.log]} message]} {
+            set reason $message
+        }
     } elseif {[catch {deck::check_log [file join $folder $name.log]} message]} {
         set reason $message
     } else {

@@ -46,8 +46,15 @@ for {set seed 0} {$seed < $seeds} {incr seed} {
 # Runs and figures
 # ----------------------------------------------------------------------
 
+# An aborted seed fails the bench with the reason from its own log.
 set started [clock seconds]
 if {[catch {deck::run $dir $names} message]} {
+    foreach run $names {
+        set log [file join $dir $run $run.log]
+        if {[file exists $log] && [catch {deck::check_log $log} reason]} {
+            append message "\n$reason"
+        }
+    }
     fail $message
 }
 say "$seeds runs ($name, transistors: PFD, pump at code 0, bias mirror), [expr {[clock seconds] - $started}] s"
