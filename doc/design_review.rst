@@ -47,7 +47,8 @@ covers the case, or says that the part that covers it is not built yet.
        modulus_control, swallow retimed on the phase after the selected
        one.
      - div bench, every fb period checked and the narrowest pout low
-       pulse printed. The 20-seed prescaler mismatch run is not built yet.
+       pulse printed; make prescaler-mc, 20 seeds at ss, each counting
+       every modulus at 7.7 GHz (doc/prescaler_mc.rst).
    * - 4
      - The resistor and capacitor spread leaves a 1.7:1 window for
        Icp x Kvco / N, and a low Kvco with a low pump gives 2.9 MHz and
