@@ -20,7 +20,7 @@ STYLE = {1.0: "-", 2.0: "--"}
 
 
 def main(argv):
-    if len(argv) < 4 or len(argv) % 2:
+    if len(argv) < 5 or (len(argv) - 3) % 2:
         print("usage: plot_tuning.py OUT_PNG RUN_NAME CORNER:WIRE_SCALE CURVE_JSON ...", file=sys.stderr)
         return 2
     out, run_name, pairs = Path(argv[1]), argv[2], argv[3:]
