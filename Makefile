@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full plots lock-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full sweep plots lock-plot lock clean
 
 all: test
 
@@ -48,6 +48,11 @@ run: deps
 
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+
+# Shortest benches and the settling run at the cross corners, outside CI
+sweep: deps
+	tclsh scripts/sweep.tcl
+	$(PYTHON) scripts/sweep.py --run "make sweep of commit $$(git rev-parse --short HEAD)"
 
 # Tuning curves of every band at tt, ss and ff, wire scale 1 and 2
 PLOTS := build/plots
