@@ -1,8 +1,6 @@
 # ======================================================================
 # sweep.tcl : shortest benches at the cross corners
 # ======================================================================
-# tclsh scripts/sweep.tcl ?-corners a,b? ?-benches osc,div,pump,settle?
-# tclsh scripts/sweep.tcl -settle, from the SIGNOFF_ variables
 
 source [file join [file dirname [info script]] deck.tcl]
 
@@ -21,6 +19,8 @@ set corners {
 }
 set benches {osc div pump settle}
 
+# -corners and -benches take lists with commas.  -settle runs one
+# settling run alone, from the SIGNOFF_ variables.
 foreach {option value} $argv {
     switch -- $option {
         -corners { set chosen_corners [split $value ,] }
@@ -36,7 +36,7 @@ foreach bench $benches {
 }
 
 # ----------------------------------------------------------------------
-# Header and cells for the decks that signoff does not run
+# Corner header and cells
 # ----------------------------------------------------------------------
 proc library_cells {} {
     set file [open [file join $deck::root signoff/pll.toml]]
@@ -106,7 +106,8 @@ proc figures {paths} {
     return $found
 }
 
-# The last error line of a log, for a failed run's reason
+# A failed run's reason: the Tcl error that ended a command run, or
+# else the last line of a log that reads as an error
 proc reason {paths fallback} {
     set found ""
     foreach path $paths {
@@ -114,12 +115,25 @@ proc reason {paths fallback} {
             continue
         }
         set file [open $path]
-        foreach line [split [read $file] \n] {
-            if {[regexp -nocase {error|abort|too small|failed|withheld|not measured|no line} $line]} {
+        set text [read $file]
+        close $file
+        set stop [string first "\n    while executing" $text]
+        if {$stop > 0} {
+            set kept {}
+            foreach line [lreverse [split [string range $text 0 [expr {$stop - 1}]] \n]] {
+                if {[string match "# *" $line] || [regexp {^\w+ = \S+$} $line]} {
+                    break
+                }
+                set kept [linsert $kept 0 [string trim $line]]
+            }
+            set found [join $kept " "]
+            continue
+        }
+        foreach line [split $text \n] {
+            if {[regexp -nocase {error|abort|too small|failed|withheld} $line]} {
                 set found [string trim $line]
             }
         }
-        close $file
     }
     if {$found eq ""} {
         set found $fallback
@@ -157,7 +171,7 @@ proc run_deck {folder header netlist name bench vdd res cap temp} {
     deck::prepare $dir run $text
     set log [file join $dir run run.log]
     if {[catch {deck::run $dir run} message]} {
-        return [list failed [reason [list $log] $message] [figures [list $log]]]
+        return [list failed [string range [string map {\n " "} $message] 0 300] [figures [list $log]]]
     }
 
     # div's figures come from its waveform, as signoff's post step reads it
