@@ -26,6 +26,10 @@ BENCHES = [
                        "phase-domain oscillator on the corner's own curve, N = 28"),
 ]
 
+# The settling run answers only these of the loop bench's rows.  The
+# others come from its transistor runs, which the sweep leaves out.
+ANSWERS = {"settle": {"locked", "step_err_pct"}}
+
 CORNER_KEYS = ["process", "temp", "vdd", "res_scale", "cap_scale", "wire_scale"]
 
 
@@ -100,8 +104,8 @@ def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
-        return f">= {row['min']:g}"
-    return f"<= {row['max']:g}"
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
 
 
 def meets(row, value):
@@ -130,6 +134,8 @@ def judge(bench, signoff_name, result, rows):
     for figure, judged in rows.items():
         bench_name, _, name = figure.partition(".")
         if bench_name != signoff_name or name in seen:
+            continue
+        if bench in ANSWERS and name not in ANSWERS[bench]:
             continue
         for row in judged:
             lines.append((name, "not printed", row.get("unit", ""), f"{limit_text(row)} ({row['name']})", "miss"))
@@ -171,7 +177,7 @@ def table(header, body):
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
     for line in body:
-        text.append("  ".join((str(cell) or "..").ljust(width) for cell, width in zip(line, widths)).rstrip())
+        text.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
     text.append(rule)
     return "\n".join(text)
 
@@ -241,7 +247,8 @@ def document(corners, run):
     total = sum(bench["result"]["seconds"] or 0 for entry in corners for bench in entry["benches"])
     out += [f"The runs took {total} s of wall time in all.", ""]
 
-    out += ["The benches are these.", ""]
+    out += ["The benches are these. The pump bench's figures have no row in the specification, so they",
+            "are listed without a limit.", ""]
     out += [table(["Bench", "Run"], [[bench, about] for bench, _, about in BENCHES]), ""]
 
     failures = [(entry, bench) for entry in corners for bench in entry["benches"]

@@ -21,6 +21,7 @@ LIMITS = {
         {"name": "lock_typical", "figure": "loop.locked", "min": 1, "corners": ["tt"]},
         {"name": "lock_every_corner", "figure": "loop.locked", "min": 1},
         {"name": "model_agreement", "figure": "loop.step_err_pct", "max": 20},
+        {"name": "loop_count", "figure": "loop.count_ok", "min": 1},
     ]
 }
 
@@ -69,6 +70,13 @@ def test_misses_come_first_and_unprinted_row_misses(tmp_path):
     assert osc["lines"][0][1] == "not printed"
     settle = lines_of(corners[0], "settle")
     assert [(line[0], line[4]) for line in settle["lines"]] == [("step_err_pct", "miss"), ("locked", "pass")]
+
+
+def test_settling_run_leaves_transistor_run_rows_out(tmp_path):
+    write_results(tmp_path, {"ss_cold": {"settle": "status ran\nseconds 700\nfigure locked 1\nfigure step_err_pct 5\n"}})
+    settle = lines_of(sweep.collect(tmp_path, LIMITS)[0], "settle")
+    assert "count_ok" not in [line[0] for line in settle["lines"]]
+    assert settle["misses"] == 0
 
 
 def test_lock_flag_zero_misses(tmp_path):
