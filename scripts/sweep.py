@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -199,11 +200,11 @@ def document(corners, run):
         "",
         heading("Cross corners", "="),
         "",
-        "The specification's ranges allow four crossings that the sign-off corners do not",
-        "reach. Each block's shortest bench and the loop bench's settling run were run once",
-        f"at each of them, outside CI, by {run}. Every figure comes from the schematic",
-        "(transistors), and the settling run's oscillator and divider are the phase-domain",
-        "block on the curve of the same corner.",
+        textwrap.fill("The specification's ranges allow four crossings that the sign-off corners do not "
+                      "reach. Each block's shortest bench and the loop bench's settling run were run once "
+                      f"at each of them, outside CI, by {run}. Every figure comes from the schematic "
+                      "(transistors), and the settling run's oscillator and divider are the phase-domain "
+                      "block on the curve of the same corner.", 88, break_on_hyphens=False),
         "",
         heading("1. Corners", "-"),
         "",
@@ -241,8 +242,14 @@ def document(corners, run):
     for entry in corners:
         for bench in entry["benches"]:
             result = bench["result"]
-            status = "failed" if result["status"] == "failed" else (
-                f"{bench['misses']} miss" + ("es" if bench["misses"] != 1 else "") if bench["misses"] else "pass")
+            if result["status"] == "failed":
+                status = "failed"
+            elif bench["misses"]:
+                status = f"{bench['misses']} miss" + ("es" if bench["misses"] != 1 else "")
+            elif any(line[4] for line in bench["lines"]):
+                status = "pass"
+            else:
+                status = "ran, no row"
             body.append([entry["name"], bench["bench"], status, seconds_text(result["seconds"])])
     out += [table(["Corner", "Bench", "Result", "Wall time"], body), ""]
     total = sum(bench["result"]["seconds"] or 0 for entry in corners for bench in entry["benches"])
@@ -279,8 +286,11 @@ def document(corners, run):
                         ""]
                 continue
             out += [f"The {bench['bench']} run took {result['seconds']} s and printed these figures.", ""]
-            out += [table(["Figure", "Value", "Unit", "Limit (row)", "Result"], [list(line) for line in bench["lines"]]),
-                    ""]
+            if any(line[4] for line in bench["lines"]):
+                out += [table(["Figure", "Value", "Unit", "Limit (row)", "Result"],
+                              [list(line) for line in bench["lines"]]), ""]
+            else:
+                out += [table(["Figure", "Value"], [list(line[:2]) for line in bench["lines"]]), ""]
     return "\n".join(out).rstrip() + "\n"
 
 

@@ -139,3 +139,9 @@ def test_main_writes_document_and_fails_on_failed_run(tmp_path):
                        "--out", str(out)])
     assert code == 1
     assert "a test run" in out.read_text()
+
+
+def test_bench_without_rows_is_not_called_a_pass(tmp_path):
+    write_results(tmp_path, {"ss_cold": {"pump": "status ran\nseconds 100\nfigure step_up_max_pct 12.0\n"}})
+    text = sweep.document(sweep.collect(tmp_path, LIMITS), "a test run")
+    assert "ss_cold        pump    ran, no row" in text
