@@ -226,6 +226,6 @@ These cases were found in the project's own runs, not in the plan.
        meet the settled test by its phase step (spread 18.0 ps at cycle
        229).
      - cross-corner lock
-     - Open; listed under cross_corners in signoff/pending.
+     - Open; listed as settle_ff_wire2 in signoff/pending.
      - a run of signoff sim signoff/pll.toml loop --corner ff on the
        working tree that became commit 58de829.
