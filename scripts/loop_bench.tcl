@@ -19,11 +19,7 @@ lassign [filter_values $corner] r c1 c2
 # ----------------------------------------------------------------------
 # Oscillator curve and calibration replay, N = 28 and 27
 # ----------------------------------------------------------------------
-set curve [oscillator_curve $corner $dir 27 28]
-say "calibration replay on the oscillator curve (nominal taps):"
-set replay [replay $dir $curve "" 27 28]
-set curve [lock_points $corner $dir $curve $replay {27 28}]
-set replay [replay $dir $curve "" 27 28]
+lassign [calibrated_curve $corner $dir {27 28}] curve replay
 foreach n {28 27} {
     set point($n) [calibration $replay $n]
     set lock_params($n) [lock_params $point($n) $n]
@@ -34,27 +30,7 @@ set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point(28) pump_
 # ----------------------------------------------------------------------
 # Settling run and reference phase step
 # ----------------------------------------------------------------------
-# The run starts in the calibrated band at the chosen preset with the fb
-# edge 200 ps late, settles by tstep (the settled test reads the 100
-# reference cycles ahead of it), and then the reference steps by
-# step_ps, whose response the model must follow over 40 cycles.  The
-# preset can sit half a tap (25 mV) from the lock point, and the phase
-# error that the frequency step leaves decays with the filter's zero
-# (R x C1, about 180 ns at tt), so the loop needs up to about 170 cycles
-# at tt to come within the settled test's spread, scaled with R x C1 at
-# the corner, and the test then reads 100 more.  The clean-clone run of
-# commit ed90bda settled from cycle 159 at tt and 84 at ff and missed
-# at ss with the step at cycle 270 (doc/notes/settle-first-edge.md).
-set tstep [expr {(round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + 0.5) / $fref}]
-set params [set_bits {} icp [dict get $point(28) pump_code] 4]
-set params [set_bits $params preset [dict get $point(28) preset] 3]
-dict set params n      28
-dict set params tstop  [expr {$tstep + $after / $fref}]
-dict set params vstart [dict get $point(28) vpreset]
-dict set params phase0 [expr {-200e-12 * $fref}]
-dict set params tstep  $tstep
-dict set params pstep  [expr {$step_ps * 1e-12 * $fref}]
-deck::prepare $dir settle [settle_deck $corner "* settling run and phase step" $curve [dict get $point(28) band] $params]
+set tstep [prepare_settle $corner $dir $curve $point(28) $fref $after $step_ps]
 
 # ----------------------------------------------------------------------
 # Lock point on the transistor core, reference held

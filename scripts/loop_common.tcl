@@ -106,6 +106,17 @@ proc lock_points {corner dir curve replay ns} {
     return $curve
 }
 
+# Sweep, replay, lock points and replay again, for the given N; returns
+# the curve and the replay
+proc calibrated_curve {corner dir ns} {
+    set curve [oscillator_curve $corner $dir [lindex $ns 0] [lindex $ns end]]
+    say "calibration replay on the oscillator curve (nominal taps):"
+    set replay [replay $dir $curve "" [lindex $ns 0] [lindex $ns end]]
+    set curve [lock_points $corner $dir $curve $replay $ns]
+    set replay [replay $dir $curve "" [lindex $ns 0] [lindex $ns end]]
+    return [list $curve $replay]
+}
+
 # Codes and lock point of one N from the replay
 proc calibration {replay n} {
     set keys {}
@@ -145,6 +156,33 @@ proc settle_deck {corner title curve band params} {
         error "bench/loop_settle.sp has no Bphase line"
     }
     return [deck::compose $corner $title $body $params]
+}
+
+# Settling run at N = 28 from the calibrated point; returns the time of
+# the reference's phase step.  The run starts in the calibrated band at
+# the chosen preset with the fb edge 200 ps late, settles by the step
+# (the settled test reads the 100 reference cycles ahead of it), and then
+# the reference steps by step_ps, whose response the model must follow
+# over the cycles after.  The preset can sit half a tap (25 mV) from the
+# lock point, and the phase error that the frequency step leaves decays
+# with the filter's zero (R x C1, about 180 ns at tt), so the loop needs
+# up to about 170 cycles at tt to come within the settled test's spread,
+# scaled with R x C1 at the corner, and the test then reads 100 more.
+# The clean-clone run of commit ed90bda settled from cycle 159 at tt and
+# 84 at ff and missed at ss with the step at cycle 270
+# (doc/notes/settle-first-edge.md).
+proc prepare_settle {corner dir curve point fref after step_ps} {
+    set tstep [expr {(round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + 0.5) / $fref}]
+    set params [set_bits {} icp [dict get $point pump_code] 4]
+    set params [set_bits $params preset [dict get $point preset] 3]
+    dict set params n      28
+    dict set params tstop  [expr {$tstep + $after / $fref}]
+    dict set params vstart [dict get $point vpreset]
+    dict set params phase0 [expr {-200e-12 * $fref}]
+    dict set params tstep  $tstep
+    dict set params pstep  [expr {$step_ps * 1e-12 * $fref}]
+    deck::prepare $dir settle [settle_deck $corner "* settling run and phase step" $curve [dict get $point band] $params]
+    return $tstep
 }
 
 # The transistor run's deck, with the divider's start state from the

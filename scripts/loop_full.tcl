@@ -13,10 +13,7 @@ bench_setup
 
 # Codes from the calibration replay on this corner's oscillator sweep,
 # as in the loop bench; the run starts at the preset's voltage.
-set curve [oscillator_curve $corner $dir 28 28]
-set replay [replay $dir $curve "" 28 28]
-set curve [lock_points $corner $dir $curve $replay 28]
-set replay [replay $dir $curve "" 28 28]
+lassign [calibrated_curve $corner $dir 28] curve replay
 set point [calibration $replay 28]
 
 set params [lock_params $point 28]

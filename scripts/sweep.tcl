@@ -229,11 +229,7 @@ proc settle_alone {} {
 
     # The same sweep, replay and lock points as the loop bench, N = 27 and
     # 28, so that the settling run starts from the same band, code and preset.
-    set curve [oscillator_curve $corner $dir 27 28]
-    say "calibration replay on the oscillator curve (nominal taps):"
-    set replay [replay $dir $curve "" 27 28]
-    set curve [lock_points $corner $dir $curve $replay {27 28}]
-    set replay [replay $dir $curve "" 27 28]
+    lassign [calibrated_curve $corner $dir {27 28}] curve replay
     set point [calibration $replay 28]
     say "calibration at N = 28: band [dict get $point band], pump code [dict get $point pump_code],\
     preset [dict get $point preset] ([dict get $point vpreset] V), lock point [dict get $point vlock] V"
@@ -241,16 +237,7 @@ proc settle_alone {} {
     # pump fit and settling run
     set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] [dict get $point vlock]]
 
-    set tstep [expr {(round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + 0.5) / $fref}]
-    set params [set_bits {} icp [dict get $point pump_code] 4]
-    set params [set_bits $params preset [dict get $point preset] 3]
-    dict set params n      28
-    dict set params tstop  [expr {$tstep + $after / $fref}]
-    dict set params vstart [dict get $point vpreset]
-    dict set params phase0 [expr {-200e-12 * $fref}]
-    dict set params tstep  $tstep
-    dict set params pstep  [expr {$step_ps * 1e-12 * $fref}]
-    deck::prepare $dir settle [settle_deck $corner "* settling run and phase step" $curve [dict get $point band] $params]
+    set tstep [prepare_settle $corner $dir $curve $point $fref $after $step_ps]
 
     set started [clock seconds]
     deck::run $dir [list settle $pump_run]
