@@ -6,7 +6,7 @@ Power, jitter and loop gain
 ===========================
 
 Every figure on this page comes from the clean-clone sign-off run of
-commit 783e563 (.ci/run, doc/runtimes.rst). Power figures are from the
+commit d2c9eca (.ci/run, doc/runtimes.rst). Power figures are from the
 schematic. Jitter and loop gain come from the phase-domain model, fitted
 at each corner to the pll bench's own oscillator sweep, hold, pump and
 ring noise runs, and the jitter is an estimate.
@@ -27,13 +27,13 @@ table gives both.
      - Synthesizer at 7.0 GHz
    * - tt
      - 1.454 mW
-     - 1.651 mW
+     - 1.653 mW
    * - ss
      - 0.817 mW
-     - 0.981 mW
+     - 0.979 mW
    * - ff
      - 2.279 mW
-     - 2.452 mW
+     - 2.449 mW
 
 The ring draws less at ss because 7.0 GHz falls low in band 7 there, at
 a lower vctrl (doc/notes/ring-power.md).
@@ -55,35 +55,37 @@ The table gives each source's rms share.
      - ss
      - ff
    * - ring
-     - 1.082 ps
-     - 1.447 ps
-     - 0.866 ps
+     - 1.104 ps
+     - 1.531 ps
+     - 0.948 ps
    * - pump
-     - 0.586 ps
-     - 0.807 ps
+     - 0.573 ps
+     - 0.740 ps
      - 0.508 ps
    * - filter resistor
-     - 0.432 ps
-     - 0.627 ps
-     - 0.558 ps
+     - 0.442 ps
+     - 0.673 ps
+     - 0.610 ps
    * - reference
-     - 0.091 ps
-     - 0.102 ps
-     - 0.090 ps
+     - 0.089 ps
+     - 0.095 ps
+     - 0.084 ps
    * - total (jitter_ps)
-     - 1.307 ps
-     - 1.775 ps
-     - 1.152 ps
+     - 1.323 ps
+     - 1.832 ps
+     - 1.240 ps
 
 3. Loop gain after calibration
 ------------------------------
 
 The pll bench logs Icp x Kvco / N for every N from 16 to 28 at the band,
 lock point and pump code that the controller's replay picks, against the
-design target of 2 pi x 4.5 MHz / 2.0 kOhm. The spread is -6.3 to +17.9%
-at tt, +1.2 to +16.0% at ss and -17.0 to +9.2% at ff, so it exceeds the
-+-15% aimed at (doc/notes/gain-spread.md, signoff/pending). Bandwidth and
-phase margin are judged at these codes and hold at every corner of the
-passive box: 3.62 to 5.30 MHz and 61.0 deg at tt, 4.11 to 6.02 MHz and
-61.8 deg at ss, 3.88 to 5.68 MHz and 59.6 deg at ff (N = 28 for the
-bandwidth, the worst N for the margin).
+design target of 2 pi x 4.5 MHz / 2.0 kOhm. The spread is -7.4 to +11.4%
+at tt, -5.5 to +12.9% at ss and -9.4 to +13.3% at ff, and -1.9 to +9.3%,
++2.9 to +11.7% and -8.6 to +13.4% with doubled wire loads, all within the
++-15% aimed at (doc/notes/gain-spread.md). The highest figures are lock
+points held at pump code 0, where the gain is high. Bandwidth and phase
+margin are judged at these codes and hold at every corner of the passive
+box: 3.45 to 5.04 MHz and 60.9 deg at tt, 3.57 to 5.21 MHz and 61.1 deg
+at ss, 3.27 to 4.76 MHz and 60.6 deg at ff (N = 28 for the bandwidth, the
+worst N for the margin).

@@ -5,7 +5,73 @@
 Run times
 =========
 
-1. Clean-clone run of commit edd97d1
+1. Clean-clone run of commit d2c9eca
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit d2c9eca beside
+the shared folder, with an empty HOME, on this machine's 8 cores
+(/usr/bin/time -v bash .ci/run). It took 36 min 2 s of wall time and
+178.9 processor-minutes (10666.1 s user and 66.6 s system time), against
+200, and ended SIGNOFF OPEN with exit 0, with only the rows of
+signoff/pending failing. The spec check took 1602 s and the three
+faults 532 s after it. Both the 40 minutes aimed at on 8 cores and the
+200-minute limit are met.
+
+Every command bench runs its decks one after another on this machine,
+except that each loop bench runs its settling run beside the rest, so
+the machine carried at most about 12 ngspice runs on its 8 cores. The
+new pump_mc bench runs 20 seeds at each corner. On a machine of two
+cores the same processor time gives about 90 minutes of wall time,
+inside the 120 minutes that CI allows; that figure is an estimate, and
+no two-core run of this commit was made.
+
+The table gives each run folder's wall time, with the machine full, so
+each is somewhat longer than its processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - wire_scale 2 (tt, ss, ff)
+   * - osc
+     - 67 s
+     - 81 s
+     - 47 s
+     - 95, 131, 74 s
+   * - div
+     - 213 s
+     - 192 s
+     - 209 s
+     - 289, 263, 280 s
+   * - pll
+     - 285 s
+     - 285 s
+     - 356 s
+     - 369, 353, 345 s
+   * - loop
+     - 1154 s
+     - 1098 s
+     - 1162 s
+     - 957 s (tt only)
+   * - logic
+     - 139 s
+     -
+     -
+     -
+   * - pump_mc (20 seeds)
+     - 44 s
+     - 45 s
+     - 52 s
+     -
+
+The loop bench's lock-point runs (5 ns) and pump fit took 151 to 208 s,
+and its two transistor runs (10.5 reference cycles each), with the end
+of the settling run beside them, 698 to 944 s.
+
+2. Clean-clone run of commit edd97d1
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
@@ -66,7 +132,7 @@ machine full, so it is longer than the folder's processor time.
      -
      -
 
-2. Clean-clone run of commit 783e563
+3. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -135,7 +201,7 @@ The sections below this one record the earlier design, with a 41-point osc bench
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-3. Simulator speed
+4. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
@@ -188,7 +254,7 @@ and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
 SIGNOFF OPEN, with the same figures as the run of section 2.
 
-4. Sign-off run on 6 to 8 cores
+5. Sign-off run on 6 to 8 cores
 -------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -234,7 +300,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-5. Earlier machine
+6. Earlier machine
 ------------------
 
 The figures below come from the full sign-off run of commit c96a637

@@ -26,7 +26,7 @@ RUNS = {
     "loop.sign_ok": "loop bench, the same two transistor runs, first ten reference cycles",
     "loop.power_mw": "loop bench, transistor run at N = 28",
     "loop.step_err_pct": "loop bench: model against the settling run on a 100 ps reference step",
-    "pump_mc": "pump mismatch bench, not built yet",
+    "pump_mc": "pump_mc bench: PFD, pump at code 0 and bias mirror, one aligned edge pair with vctrl held at mid-window, 20 fixed mismatch seeds",
     "logic": "logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep",
     "flow": "OpenROAD flow of the controller, not built yet",
 }

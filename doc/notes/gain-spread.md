@@ -23,3 +23,5 @@ Attempt 2 (replay on stored fits, then the pll bench): the GAIN step reads a thi
 Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, ss and ff on the working tree of this attempt): -7.4 to +11.4% (tt), -5.5 to +12.9% (ss), -9.4 to +13.3% (ff); with doubled wire loads -1.9 to +9.3% (tt), +2.9 to +11.7% (ss) and -8.6 to +13.4% (ff). Every corner is within +-15%. The highest figures are lock points held at code 0 (ff, N = 22, band 2, 8.1 GHz/V), where a lower current would need a finer step than the 12.5% rule allows on a 5 uA step. The controller's GAIN step takes three 1,024-cycle windows or more, against the two of the plan; the cold-start lock time grows by one cycle at its worst (5,343 cycles to CLOSE).
 
 loop_bandwidth and phase_margin are judged by the model at the codes that calibration picks, so the spread shows in those rows directly.
+
+The clean-clone sign-off run of commit d2c9eca read the same spreads at every corner and wire scale, so the spread leaves signoff/pending.
