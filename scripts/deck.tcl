@@ -156,6 +156,69 @@ proc deck::prepare {dir name text} {
 }
 
 # ----------------------------------------------------------------------
+# Corner files outside signoff
+# ----------------------------------------------------------------------
+# A run outside signoff (cross corners, mismatch seeds) writes its own
+# header and cells netlist in the form signoff writes them for a command
+# bench.
+
+proc deck::library_cells {} {
+    variable root
+    set file [open [file join $root signoff/pll.toml]]
+    set text [read $file]
+    close $file
+    if {![regexp {\[library\]\s*\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "signoff/pll.toml has no \[library\] cells list"
+    }
+    return [regexp -all -inline {\w+} $list]
+}
+
+# Written only when changed, because another run on another core may be
+# reading the file.
+proc deck::write_if_changed {path text} {
+    if {[file exists $path]} {
+        set file [open $path]
+        set old [read $file]
+        close $file
+        if {$old eq $text} {
+            return
+        }
+    }
+    write $path $text
+}
+
+# Header and cells netlist in FOLDER for a corner of process, temp and
+# the parameters vdd, res_scale, cap_scale and wire_scale; returns their
+# paths.
+proc deck::corner_files {folder name process temp params} {
+    variable root
+    file mkdir $folder
+    set model [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_[string toupper $process].pm]
+    if {![file readable $model]} {
+        error "cannot read the model file $model"
+    }
+    set lines [list "* $name" ".include $model" ".option seed=1 method=trap" ".temp $temp"]
+    foreach key {vdd res_scale cap_scale wire_scale} {
+        if {![dict exists $params $key]} {
+            error "corner $name gives no $key"
+        }
+        lappend lines ".param $key=[dict get $params $key]"
+    }
+    set header [file join $folder header.spice]
+    write_if_changed $header "[join $lines \n]\n"
+
+    set text "* cells at corner $name\n"
+    foreach cell [library_cells] {
+        set file [open [file join $root spice $cell.sp]]
+        append text [read $file] \n
+        close $file
+    }
+    set netlist [file join $folder cells.spice]
+    write_if_changed $netlist $text
+    return [list $header $netlist]
+}
+
+# ----------------------------------------------------------------------
 # Running ngspice
 # ----------------------------------------------------------------------
 
@@ -242,36 +305,56 @@ proc deck::width {} {
 }
 
 # Runs the decks in a pool of width runs: a run starts as soon as one
-# ends, in the order given, so the longest should come first.  A failed
-# run stops the others, and the logs' text returns in the order given.
-proc deck::run {dir names} {
+# ends, in the order given, so the longest should come first.  With
+# on_failure stop, a failed run stops the others and no more start; with
+# go_on, the rest still run.  Returns, for each run that ended, its wall
+# time in seconds and its error message, empty when it exited cleanly.
+proc deck::pool {dir names {on_failure stop}} {
     variable ended
+    if {$on_failure ni {stop go_on}} {
+        error "on_failure must be stop or go_on, not '$on_failure'"
+    }
     set width [width]
     set queue $names
     set active [dict create]
-    set failures {}
+    set result [dict create]
+    set failed 0
     set ended {}
     while {[llength $queue] || [dict size $active]} {
-        while {![llength $failures] && [llength $queue] && [dict size $active] < $width} {
+        while {!($failed && $on_failure eq "stop") && [llength $queue] && [dict size $active] < $width} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set pipe [lindex [start $dir [list $name]] 0]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list deck::drain $pipe $name]
-            dict set active $name $pipe
+            dict set active $name [list $pipe [clock seconds]]
         }
-        if {[llength $failures]} {
-            deck::stop [dict values $active]
+        if {$failed && $on_failure eq "stop"} {
+            deck::stop [lmap entry [dict values $active] {lindex $entry 0}]
             break
         }
         vwait deck::ended
         foreach {name message} $ended {
+            dict set result $name [list [expr {[clock seconds] - [lindex [dict get $active $name] 1]}] $message]
             dict unset active $name
             if {$message ne ""} {
-                lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+                set failed 1
             }
         }
         set ended {}
+    }
+    return $result
+}
+
+# Runs the decks through the pool, stopping at the first failure, and
+# returns the logs' text in the order given.
+proc deck::run {dir names} {
+    set failures {}
+    dict for {name entry} [pool $dir $names stop] {
+        set message [lindex $entry 1]
+        if {$message ne ""} {
+            lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+        }
     }
     if {[llength $failures]} {
         error [join $failures \n]

@@ -7,16 +7,15 @@ namespace eval osc_sweep {}
 # ----------------------------------------------------------------------
 # Control block for one run
 # ----------------------------------------------------------------------
-# Points go in rising order of band and vctrl, so each run is cut to six
-# cycles of the last frequency seen in the band (or the first of the
-# band before).  The step is held at 1 ps or 1/70 cycle, whichever is
-# shorter, because longer steps abort on the kit's models.
-# Each point's run lasts six cycles of a guessed frequency, so the guess
-# must not exceed the ring's.  Along a band the last point's frequency
+# Points go in rising order of band and vctrl, and each point's run
+# lasts six cycles of a guessed frequency, so the guess must not exceed
+# the ring's.  Along a band the last point's frequency
 # serves, since the points rise in vctrl.  Onto a higher band at the same
 # or a higher vctrl, the last frequency times 1.1 a band serves (the bands
 # are 1.18 to 1.28 apart).  Otherwise the band's floor, 0.9 GHz times
 # 1.25 a band, below every band at 0.15 V at ss with doubled wire loads.
+# The step is held at 1 ps or 1/70 cycle, whichever is shorter, because
+# longer steps abort on the kit's models.
 proc osc_sweep::control {vdd points} {
     set text ".control\nset noaskquit\nlet fnow = 0\n"
     set last {}

@@ -10,8 +10,6 @@ set seeds       [expr {$argc > 1 ? [lindex $argv 1] : 20}]
 set jobs        [expr {$argc > 2 ? [lindex $argv 2] : ""}]
 set sigma_mv    10
 set mismatched  {tspc_div2 quadrature_div2 phase_mux modulus_control s_counter p_counter}
-set library     {bias_mirror pfd charge_pump loop_filter ring_vco output_buffer
-                 tspc_div2 quadrature_div2 phase_mux modulus_control s_counter p_counter}
 
 proc say {text} {
     puts "# $text"
@@ -21,9 +19,7 @@ proc say {text} {
 # Outside signoff this run has the cores of its affinity mask to itself,
 # so the pool takes all of them unless told otherwise.
 if {$jobs eq ""} {
-    if {[catch {exec env -u OMP_NUM_THREADS nproc} jobs] || ![string is integer -strict $jobs]} {
-        error "nproc did not give the core count: $jobs"
-    }
+    set jobs [deck::cores]
 }
 proc deck::width {} {
     return $::jobs
@@ -42,23 +38,8 @@ file mkdir $dir
 
 set row [deck::python measure.corner --limits signoff/pll.limits.toml --corner $corner_name]
 set values [dict create {*}$row]
-set model [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_[string toupper [dict get $values process]].pm]
-if {![file readable $model]} {
-    error "no model file $model for corner $corner_name"
-}
-set header "* $corner_name\n.include $model\n.option seed=1 method=trap\n.temp [dict get $values temp]\n"
-foreach name {vdd res_scale cap_scale wire_scale} {
-    append header ".param $name=[dict get $values $name]\n"
-}
-deck::write [file join $dir header.spice] $header
-
-set cells ""
-foreach cell $library {
-    set file [open [file join $root spice $cell.sp]]
-    append cells [read $file] \n
-    close $file
-}
-deck::write [file join $dir cells.spice] $cells
+lassign [deck::corner_files $dir $corner_name [dict get $values process] [dict get $values temp] $values] \
+    header cells
 
 # ----------------------------------------------------------------------
 # One div deck a seed
@@ -70,9 +51,9 @@ for {set seed 0} {$seed < $seeds} {incr seed} {
     set name [format seed%02d $seed]
     file mkdir [file join $dir $name]
     set netlist [file join $dir $name cells.spice]
-    puts [deck::python measure.mismatch --netlist [file join $dir cells.spice] --cells {*}$mismatched\
+    puts [deck::python measure.mismatch --netlist $cells --cells {*}$mismatched\
              --seed $seed --sigma-mv $sigma_mv --out $netlist]
-    set corner [dict create header [file join $dir header.spice] netlist $netlist]
+    set corner [dict create header $header netlist $netlist]
     deck::prepare $dir $name [deck::compose $corner "* divider at 7.7 GHz, mismatch seed $seed" $circuit]
     lappend names $name
 }
@@ -82,27 +63,13 @@ for {set seed 0} {$seed < $seeds} {incr seed} {
 # ----------------------------------------------------------------------
 
 set started [clock seconds]
-set queue $names
-set active [dict create]
 set failed [dict create]
-while {[llength $queue] || [dict size $active]} {
-    while {[llength $queue] && [dict size $active] < $jobs} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set pipe [lindex [deck::start $dir [list $name]] 0]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list deck::drain $pipe $name]
-        dict set active $name [clock seconds]
+dict for {name entry} [deck::pool $dir $names go_on] {
+    lassign $entry seconds message
+    say "$name ended after $seconds s"
+    if {$message ne ""} {
+        dict set failed $name "ngspice exited with an error: [string range $message 0 200]"
     }
-    vwait deck::ended
-    foreach {name message} $deck::ended {
-        say "$name ended after [expr {[clock seconds] - [dict get $active $name]}] s"
-        dict unset active $name
-        if {$message ne ""} {
-            dict set failed $name "ngspice exited with an error: [string range $message 0 200]"
-        }
-    }
-    set deck::ended {}
 }
 set wall [expr {[clock seconds] - $started}]
 

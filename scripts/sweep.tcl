@@ -36,55 +36,6 @@ foreach bench $benches {
 }
 
 # ----------------------------------------------------------------------
-# Corner header and cells
-# ----------------------------------------------------------------------
-proc library_cells {} {
-    set file [open [file join $deck::root signoff/pll.toml]]
-    set text [read $file]
-    close $file
-    if {![regexp {\[library\]\s*\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
-        error "signoff/pll.toml has no \[library\] cells list"
-    }
-    return [regexp -all -inline {\w+} $list]
-}
-
-# Written only when changed, because a second sweep on the other core
-# may be reading them.
-proc write_if_changed {path text} {
-    if {[file exists $path]} {
-        set file [open $path]
-        set old [read $file]
-        close $file
-        if {$old eq $text} {
-            return
-        }
-    }
-    deck::write $path $text
-}
-
-proc corner_files {folder name process temp vdd res cap} {
-    file mkdir $folder
-    set model [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_[string toupper $process].pm]
-    if {![file readable $model]} {
-        error "cannot read the model file $model"
-    }
-    set header [file join $folder header.spice]
-    write_if_changed $header [join [list "* $name" ".include $model" ".option seed=1 method=trap" \
-        ".temp $temp" ".param vdd=$vdd" ".param res_scale=$res" ".param cap_scale=$cap" \
-        ".param wire_scale=1.0"] \n]\n
-
-    set text "* cells of the cross-corner sweep\n"
-    foreach cell [library_cells] {
-        set file [open [file join $deck::root spice $cell.sp]]
-        append text [read $file] \n
-        close $file
-    }
-    set netlist [file join $folder cells.spice]
-    write_if_changed $netlist $text
-    return [list $header $netlist]
-}
-
-# ----------------------------------------------------------------------
 # Figures from logs
 # ----------------------------------------------------------------------
 # Figures are echoed as 'name = value' with single spaces, which keeps
@@ -277,9 +228,10 @@ foreach {name process temp vdd res cap} $corners {
     }
     set folder [file join $out $name]
     file mkdir $folder
-    write_if_changed [file join $folder corner.txt] \
+    deck::write_if_changed [file join $folder corner.txt] \
         "process $process\ntemp $temp\nvdd $vdd\nres_scale $res\ncap_scale $cap\nwire_scale 1.0\n"
-    lassign [corner_files $folder $name $process $temp $vdd $res $cap] header netlist
+    lassign [deck::corner_files $folder $name $process $temp \
+                 [dict create vdd $vdd res_scale $res cap_scale $cap wire_scale 1.0]] header netlist
 
     foreach bench $benches {
         file delete -force [file join $folder $bench] [file join $folder $bench.result]
