@@ -29,10 +29,15 @@ its run fails or when n_ok, the figure of the divide_7g7 row, is below
 2. Results
 ----------
 
-The figures below come from one run of ``make prescaler-mc JOBS=2``
-under ``taskset -c 0,1`` on the cells of commit 4320422 (schematic,
-estimated wire loads). Every seed counted all 13 moduli right, so no
-seed missed. The pulse column gives the narrowest low pulse of pout.
+The figures below come from one run of ``make prescaler-mc JOBS=4`` on
+a clean clone of commit 8abc5c1 (schematic, estimated wire loads), on
+the cells that the sign-off run of that commit uses. Every seed counted
+all 13 moduli right, so no seed missed. The pulse column gives the
+narrowest low pulse of pout. Every pulse equals, to the 0.1 ps of the
+earlier record, that of the run on the cells of commit 4320422. The
+change in between widened the evaluate stack, which sets only the
+falling output edge of the divide-by-2, and the narrowest pulse did not
+move with it.
 
 .. list-table::
    :header-rows: 1
@@ -45,108 +50,109 @@ seed missed. The pulse column gives the narrowest low pulse of pout.
    * - 0
      - 13
      - 247.7
-     - 215
+     - 181
      - counted right
    * - 1
      - 13
      - 245.7
-     - 181
+     - 198
      - counted right
    * - 2
      - 13
      - 246.4
-     - 200
+     - 198
      - counted right
    * - 3
      - 13
      - 244.8
-     - 212
+     - 198
      - counted right
    * - 4
      - 13
      - 245.7
-     - 212
+     - 213
      - counted right
    * - 5
      - 13
      - 245.2
-     - 213
+     - 196
      - counted right
    * - 6
      - 13
      - 245.2
-     - 249
+     - 196
      - counted right
    * - 7
      - 13
      - 247.4
-     - 265
+     - 182
      - counted right
    * - 8
      - 13
      - 245.6
-     - 197
+     - 171
      - counted right
    * - 9
      - 13
      - 245.7
-     - 194
+     - 174
      - counted right
    * - 10
      - 13
      - 244.0
-     - 196
+     - 174
      - counted right
    * - 11
      - 13
      - 245.0
-     - 180
+     - 174
      - counted right
    * - 12
      - 13
      - 246.9
-     - 171
+     - 209
      - counted right
    * - 13
      - 13
      - 247.4
-     - 188
+     - 252
      - counted right
    * - 14
      - 13
      - 245.8
-     - 206
+     - 252
      - counted right
    * - 15
      - 13
      - 244.9
-     - 195
+     - 218
      - counted right
    * - 16
      - 13
      - 245.0
-     - 172
+     - 264
      - counted right
    * - 17
      - 13
      - 245.5
-     - 170
+     - 238
      - counted right
    * - 18
      - 13
      - 245.6
-     - 189
+     - 228
      - counted right
    * - 19
      - 13
      - 246.3
-     - 187
+     - 225
      - counted right
 
 3. Run time
 -----------
 
-Two seeds ran at a time, one ngspice thread each, on two cores. The 20
-runs took 2019 s of wall time (33 min 54 s for the whole make target)
-and 3939 s of user and 10 s of system time. A single seed took 170 to
-265 s.
+Four seeds ran at a time, one ngspice thread each, on a machine of 8
+cores that also carried the cross-corner sweep and a whole-transistor
+settling run. The 20 runs took 1048 s of wall time (17 min 42 s for
+the whole make target) and 4015 s of user and 11 s of system time. A
+single seed took 171 to 264 s.
