@@ -66,7 +66,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, cocotb), Icarus Verilog,
 |---|---|
 | `make test` | installs the Python packages, runs pytest, runs `signoff run signoff/pll.toml` whole and prints signoff/pending |
 | `make run` | runs the loop bench at tt (oscillator sweep, settling run with a phase step, two transistor runs) and prints its table |
-| `make loop-full` | runs the whole-transistor settling run at tt (1.2 us, about three hours on one core) and records its time and result in doc/loop_full.rst |
+| `make loop-full` | runs the whole-transistor settling run at tt (1.2 us, 8030 s on one core in the recorded run) and records its time and result in doc/loop_full.rst |
 | `make prescaler-mc` | runs the div bench's deck at 7.7 GHz at ss for 20 fixed mismatch seeds and prints each seed's count (the recorded run is in doc/prescaler_mc.rst) |
 | `make plots` | sweeps every band at tt, ss and ff with both wire scales and draws doc/plots/tuning_curves.png |
 | `make lock-plot RUN='...'` | draws doc/plots/lock_transient.png from the settling run of the last sign-off run at tt, named by RUN |
