@@ -224,7 +224,7 @@ runs.
 The kit's models limit the step to 1 to 2 ps in transistor decks and
 5 ps in the settling run (doc/notes/kit-step-limit.md), so the step
 count, not the analysis, sets the time.  The machine of this section is
-slower per core than the one of section 4: the same osc run at tt took
+slower per core than the one of section 7: the same osc run at tt took
 385 s alone on one core here against 171 s there.  The figures below
 come from the .ci/run of commit 8778d1f on a fresh clone, held to two
 cores (taskset -c 0,1), so that signoff ran two runs at a time and each
