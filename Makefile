@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc sweep plots lock-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc sweep flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -19,6 +19,7 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH"; exit 1; }
 	@command -v verilator >/dev/null || { echo "verilator is not on PATH"; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/asap7" || { echo "FLOW_HOME does not name the OpenROAD flow with asap7"; exit 1; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 
 # ----------------------------------------------------------------------
@@ -60,6 +61,11 @@ sweep: deps
 	tclsh scripts/sweep.tcl
 	$(PYTHON) scripts/sweep.py --run "make sweep of commit $$(git rev-parse --short HEAD)"
 
+# Controller through the stock OpenROAD flow, outside sign-off
+FLOW_WORK ?= build/flow
+flow:
+	tclsh flow/run.tcl $(FLOW_WORK)
+
 # Tuning curves of every band at tt, ss and ff, wire scale 1 and 2
 PLOTS := build/plots
 plots: deps
@@ -72,6 +78,19 @@ plots: deps
 	done
 	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_curves.png "make plots of commit $$(git rev-parse --short HEAD)" \
 	  $(foreach c,tt ss ff,$(c):1 $(PLOTS)/tuning_$(c)_1.json $(c):2 $(PLOTS)/tuning_$(c)_2.json)
+
+# Phase noise by source at ss from the last sign-off run; RUN names it
+phase-noise-plot:
+	@test -n "$(RUN)" || { echo "name the sign-off run: make phase-noise-plot RUN='...'"; exit 1; }
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/pll/spec/pll/ss doc/plots/phase_noise.png "$(RUN)"
+
+# Routed controller of the last sign-off run, or of LAYOUT_WORK; RUN
+# names it
+LAYOUT_WORK ?= build/signoff/pll/spec/flow/tt/orfs
+layout-plot:
+	@test -n "$(RUN)" || { echo "name the flow run: make layout-plot RUN='...'"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_WORK) doc/plots/layout.png "$(RUN)"
 
 # Settling run of the last sign-off run at tt; RUN names that run
 lock-plot:

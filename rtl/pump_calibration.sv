@@ -54,15 +54,19 @@ module pump_calibration (
     logic [2:0]  chosen;
 
     // 2 x delta x the local count step: span x delta + 2 x bend x error
-    logic signed [31:0] span;
-    logic signed [31:0] bend;
-    logic signed [31:0] error;
-    logic signed [31:0] local_step;
-    logic signed [31:0] slope;
-    logic [37:0] product;
-    logic [37:0] aim;
-    logic [37:0] distance;
-    logic [37:0] best_distance;
+    // Widths hold the extremes of 12-bit counts: |span x delta| below
+    // 2^24, |2 x bend x error| below 2^26, so local_step fits 28 bits and
+    // a code of 15 (70 fins) times the slope fits 34.
+    logic signed [13:0] span;
+    logic signed [14:0] bend;
+    logic signed [13:0] error;
+    logic signed [27:0] local_step;
+    logic        [26:0] slope;
+    logic        [6:0]  fins;
+    logic        [33:0] product;
+    logic        [33:0] aim;
+    logic        [33:0] distance;
+    logic        [33:0] best_distance;
 
     logic        below;
     logic        bracketed;
@@ -85,15 +89,16 @@ module pump_calibration (
     // the slope span / 2 + bend x x there, so 2 x delta x slope is
     // span x delta + 2 x bend x error.  Where the bend makes that zero or
     // less, the chord of the bracketing pair stands in (2 x delta x delta).
-    assign span       = 32'(count_c) - 32'(count_a);
-    assign bend       = 32'(count_c) - 2 * 32'(count_b) + 32'(count_a);
-    assign error      = 32'(TARGET) - 32'(count_b);
-    assign local_step = span * 32'(delta) + 2 * bend * error;
+    assign span       = 14'(count_c) - 14'(count_a);
+    assign bend       = 15'(count_c) - 15'd2 * 15'(count_b) + 15'(count_a);
+    assign error      = 14'(TARGET) - 14'(count_b);
+    assign local_step = span * $signed({1'b0, delta}) + 28'sd2 * bend * error;
 
     // The current is (3 x code + 25) / 3 code steps, so (3 x code + 25) x
     // slope stands against 6 x delta x the target.
-    assign product  = (38'(CODE_FINS) * 38'(code) + 38'(BASE_FINS)) * 38'(slope);
-    assign aim      = 2 * 38'(CODE_FINS) * 38'(GAIN_TARGET) * 38'(delta);
+    assign fins     = 7'(CODE_FINS) * 7'(code) + 7'(BASE_FINS);
+    assign product  = fins * slope;
+    assign aim      = 34'd2 * 34'(CODE_FINS) * 34'(GAIN_TARGET) * 34'(delta);
     assign distance = (product > aim) ? product - aim : aim - product;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -208,7 +213,7 @@ module pump_calibration (
                     end
 
                     SLOPE: begin
-                        slope         <= (local_step > 0) ? local_step : 2 * 32'(delta) * 32'(delta);
+                        slope         <= (local_step > 0) ? 27'(local_step) : 27'd2 * 27'(delta) * 27'(delta);
                         code          <= 4'd0;
                         best_distance <= '1;
                         phase         <= SCAN;

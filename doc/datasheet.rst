@@ -1,0 +1,359 @@
+.. ======================================================================
+.. datasheet.rst : latchswallowpll clock synthesizer datasheet
+.. ======================================================================
+
+latchswallowpll
+===============
+
+4.0 to 7.0 GHz integer-N clock synthesizer on ASAP7
+
+1. Design
+---------
+
+latchswallowpll is the sampling-clock synthesizer of a time-interleaved
+ADC. It multiplies a 250 MHz reference by N = 16 to 28, so the output
+steps from 4.0 to 7.0 GHz in 250 MHz increments, and it drives the
+sampler's 20 fF clock load. It is designed on the ASAP7 predictive
+FinFET kit for a supply of 0.665 to 0.735 V and -40 to 125 C. Every
+analog block is a hand-written SPICE subcircuit of kit FinFETs and is
+pre-layout, with estimated wire loads. The controller is synthesisable
+SystemVerilog and has been taken through the kit's stock OpenROAD flow
+(section 5).
+
+The loop is a charge-pump PLL with a tri-state PFD, a current-steering
+pump with a 4-bit code, a second-order passive filter and a lightly
+starved three-stage ring with an 8-band switched-capacitor bank. The
+feedback divider is a pulse-swallow divider around a phase-switching
+4/5 prescaler: a true single-phase divide-by-2 feeds a quadrature
+divide-by-2, whose four phases a Gray-coded pointer selects, so that
+N = 4P + S with P = 4 to 7 and S = 0 to 3.
+
+The block diagram is shown below.
+
+::
+
+   ref ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► ring_vco ──► output_buffer ──► clkout (20 fF)
+            ▲              ▲ icp[3:0], hold ◄─ vpreset           ▲ band[2:0]        │ clkdiv
+            │ fb           └── nbias/pbias ◄── bias_mirror ◄── iref, preset[2:0]     ▼
+        p_counter ◄─pout── phase_mux ◄─ quadrature_div2 ◄─ tspc_div2 ◄────────────────┘
+            │  ▲           ▲  │ pointer, phases
+            │  s_counter ─swallow─► modulus_control ─advance─┘
+            └──► fb to the controller (clk_div): frequency monitor, lock detector
+   controller (clk_ref): sequencer, calibration, registers ──► band, icp, p, s, preset, enable, hold
+
+After enable, the controller biases the core, holds vctrl at a preset
+tap, and searches the band whose divided output counts 256 edges in
+256 reference cycles. It then measures the count at neighbouring
+preset taps, sets the pump code from the local oscillator gain so that
+Icp x Kvco / N stays near its design value at every N, releases the
+hold and closes the loop. Lock is declared after two 256-cycle windows
+that each count exactly the target, and the running count error is
+watched for loss of lock. The sequence and the calibration arithmetic
+are given in doc/controller.rst, sections 4 and 5.
+
+2. Pins
+-------
+
+The analog core (spice/synth_core.sp) has the pins given in the table
+below. Every code input is a static level from the controller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 0.665 to 0.735 V
+   * - iref
+     - in
+     - 10 uA bias reference
+   * - ref
+     - in
+     - 250 MHz reference
+   * - band0 to band2
+     - in
+     - oscillator band code
+   * - icp0 to icp3
+     - in
+     - pump code, Icp = 5 uA x (3 x code + 25) / 3
+   * - p0 to p2, s0, s1
+     - in
+     - divider moduli, N = 4P + S
+   * - preset0 to preset2
+     - in
+     - preset code, ladder tap code + 4 of 14
+   * - enable
+     - in
+     - synthesizer enable
+   * - hold
+     - in
+     - ties vctrl to the preset tap and turns the pump off
+   * - vctrl
+     - out
+     - control voltage, for test
+   * - clkout
+     - out
+     - 4.0 to 7.0 GHz sampling clock, 20 fF load
+   * - fb
+     - out
+     - divided clock, 250 MHz in lock, to clk_div of the controller
+
+The controller (rtl/pll_controller.sv) has the ports given in the table
+below. Its bus is APB-style with no wait states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk_ref
+     - in
+     - 1
+     - reference clock, 250 MHz
+   * - clk_div
+     - in
+     - 1
+     - divider output, up to 1.05 GHz
+   * - reset_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - bus_select, bus_enable, bus_write
+     - in
+     - 1 each
+     - transfer control
+   * - bus_address, bus_write_data
+     - in
+     - 3, 16
+     - register address and write data
+   * - bus_read_data, bus_ready, bus_error
+     - out
+     - 16, 1, 1
+     - read data, ready (held at 1) and refused transfer
+   * - band, icp, p, s, preset
+     - out
+     - 3, 4, 3, 2, 3
+     - codes to the analog core
+   * - enable, hold
+     - out
+     - 1 each
+     - to the analog core
+
+3. Register map
+---------------
+
+The registers are given in the table below. Every register is 16 bits
+wide and unused bits read 0. The fields are described in
+doc/controller.rst, section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Reset
+     - Fields
+   * - 0x0
+     - CONTROL
+     - read, write
+     - 0x0006
+     - enable (0), auto_calibrate (1), relock (2), band_override (3), pump_override (4), restart (5)
+   * - 0x1
+     - DIVIDE
+     - read, write
+     - 28
+     - N (4:0), 16 to 28; other values return bus_error and keep the old value
+   * - 0x2
+     - BAND
+     - write override, read band in use
+     - override 4
+     - band (2:0)
+   * - 0x3
+     - PUMP
+     - write override, read code in use
+     - override 8
+     - code (3:0)
+   * - 0x4
+     - STATUS
+     - read, write 1 to clear bit 1
+     - 0x0000
+     - locked (0), loss_of_lock (1), calibration_failed (2), no_clock (3), busy (4), state (10:8)
+   * - 0x5
+     - MONITOR
+     - read
+     - 0x0000
+     - count (11:0) over 1,024 cycles, valid (15)
+   * - 0x6
+     - MONITOR_CONTROL
+     - read, write
+     - 0x0000
+     - single (0), continuous (1)
+
+Address 0x7 returns bus_error on read and write.
+
+4. Electrical characteristics
+-----------------------------
+
+The sign-off corners are given in the table below. res_scale and
+cap_scale move the loop filter's resistor and capacitors and the band
+bank, and wire_scale scales every estimated wire load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - vdd
+     - Temperature
+     - res_scale
+     - cap_scale
+     - wire_scale
+   * - tt
+     - tt
+     - 0.700 V
+     - 25 C
+     - 1.0
+     - 1.0
+     - 1.0
+   * - ss
+     - ss
+     - 0.665 V
+     - 125 C
+     - 1.2
+     - 1.2
+     - 1.0
+   * - ff
+     - ff
+     - 0.735 V
+     - -40 C
+     - 0.8
+     - 0.8
+     - 1.0
+
+Schematic figures come from ngspice runs of the transistor netlists
+with junction areas and estimated wire loads. Bandwidth, phase margin,
+jitter and lock time come from the phase-domain model in model/, fitted
+at each corner to block runs that the pll bench makes itself, and the
+jitter is an estimate, because ngspice has no periodic noise analysis.
+The logic rows come from the controller's RTL in Icarus with the model
+closing its loops, and the flow rows from the routed controller.
+Stretch rows gate nothing.
+
+.. include:: characteristics.rst
+
+The whole-transistor settling run at tt (make loop-full on a clean
+clone of commit 8abc5c1, schematic, every block in transistors, N = 28,
+1.2 us) locked in 0.45 us with a final phase error of -2.1 ps
+(doc/loop_full.rst). It has not been run at ss or ff.
+
+Power by block and jitter by source at each corner are given in
+doc/performance.rst, and the band edges in doc/bands.rst.
+
+5. Controller layout
+--------------------
+
+The controller was taken through the kit's stock OpenROAD flow by
+flow/run.tcl, the flow bench. Synthesis uses the slow library
+(CORNER = WC), and placement, clock tree and routing repair timing at
+the slow and fast libraries (CORNERS = slow fast), with a 5% derate
+(set_timing_derate -late 1.05, -early 0.95) and 20 ps of setup and
+hold margin. clk_ref is constrained at 4 ns and clk_div at 0.95 ns.
+The crossings between them are the window boundary and its echo, each
+through a two-flop synchroniser, and the 12-bit count, which is read
+on clk_ref only after the echo has passed its synchroniser. These are
+false paths in flow/constraint.sdc, as is reset_n, which is released
+through a synchroniser in each domain. Slack is read after extraction
+at each library corner, and the route check is the detailed router's
+own report. The flow's lvs step fails as installed and is not run.
+
+The flow's figures are given in the table below.
+
+.. flow figures: written from the run named below
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library
+     - Fast library
+   * - Worst setup slack
+     - FLOW_SETUP_SLOW
+     - FLOW_SETUP_FAST
+   * - Worst hold slack
+     - FLOW_HOLD_SLOW
+     - FLOW_HOLD_FAST
+
+FLOW_SUMMARY
+
+.. image:: plots/layout.png
+   :width: 60%
+
+6. Margins with doubled wire loads
+----------------------------------
+
+Nothing analog is drawn, so doubled wire loads (wire_scale 2) stand in
+for layout. Each row's margin at both wire scales is given in the table
+below.
+
+.. include:: margins.rst
+
+7. Cross corners and mismatch
+-----------------------------
+
+The sign-off corners pair slow models with low supply and high
+temperature. The four crossings that they leave out (slow and cold,
+fast and hot at low supply, slow transistors with low passives, fast
+transistors with high passives) were run by make sweep on a clean
+clone of commit 8abc5c1 (schematic, one run a corner and bench). The
+osc, div and pump benches and the loop bench's settling run met every
+row at all four (doc/cross_corners.rst).
+
+The divider was run at 7.7 GHz at ss with 20 fixed mismatch seeds (make
+prescaler-mc on commit 8abc5c1, schematic, 10 mV threshold sigma for
+one fin). Every seed counted all 13 moduli, and the narrowest pout low
+pulse was 244.0 to 247.7 ps (doc/prescaler_mc.rst).
+
+The static phase error is read by the pump_mc bench over 20 fixed
+mismatch seeds at each corner (section 4, stretch row). It misses its
+20 ps at every corner, for the reason given in section 9.
+
+8. Phase noise
+--------------
+
+The output phase noise by source at 7.0 GHz is shown below at ss, the
+worst corner for jitter. It is an estimate from the phase-domain model
+with the ring's noise from its impulse sensitivity and .noise runs, the
+pump's from .noise at its operating point, and the reference at
+-130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor.
+
+.. image:: plots/phase_noise.png
+   :width: 80%
+
+9. Not yet met
+--------------
+
+The rows below stand in signoff/pending, each with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Reason
+   * - loop_correction, ss
+     - sign_ok = 0 in the late run at ss (N = 27), 1 at tt and ff and in the early run at ss
+     - The late run crosses zero at cycle 8 after one pass of the lock point. Three attempts are recorded in doc/notes/loop-correction.md.
+   * - static_phase_error (stretch)
+     - worst 72.3 ps at tt, 38.2 ps at ss and 142.1 ps at ff over 20 seeds, against 20 ps
+     - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.
+   * - lock_time (stretch)
+     - 24.4 us from cold start at tt, ss and ff (model), against 20 us
+     - The two 1,024-cycle GAIN windows and their waits take most of it.
+   * - settle_ff_wire2
+     - the settled window spreads 18.0 ps against 10 ps at ff with doubled wire loads
+     - The loop settles, but the phase step comes while the undershoot from an 18 mV preset offset still recovers (doc/notes/settle-ff-wire2.md).

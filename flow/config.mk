@@ -1,0 +1,28 @@
+# ======================================================================
+# config.mk : controller on the stock ASAP7 flow
+# ======================================================================
+
+export PLATFORM            = asap7
+export DESIGN_NAME         = pll_controller
+export DESIGN_NICKNAME     = pll_controller
+
+export VERILOG_FILES       = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND  = slang
+export SDC_FILE            = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# Synthesis at the slow corner; repair at slow and fast
+export CORNER              = WC
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN   = 20
+export SETUP_SLACK_MARGIN  = 20
+
+# Floorplan
+export CORE_UTILIZATION    = 50
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 2
+export PLACE_DENSITY       = 0.60
+
+# Slack at each corner, for flow/run.tcl
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/slack.tcl

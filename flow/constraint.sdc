@@ -1,0 +1,42 @@
+# ======================================================================
+# constraint.sdc : controller clocks, ports and crossings (ps, fF)
+# ======================================================================
+
+current_design pll_controller
+
+# ----------------------------------------------------------------------
+# Clocks
+# ----------------------------------------------------------------------
+create_clock -name clk_ref -period 4000 [get_ports clk_ref]
+create_clock -name clk_div -period 950  [get_ports clk_div]
+set_clock_uncertainty 20 [all_clocks]
+
+# ----------------------------------------------------------------------
+# Derate
+# ----------------------------------------------------------------------
+set_timing_derate -late  1.05
+set_timing_derate -early 0.95
+
+# ----------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------
+# The bus and the analog codes are on clk_ref.
+set bus_inputs [get_ports {bus_select bus_enable bus_write bus_address* bus_write_data*}]
+set_input_delay  800 -clock clk_ref $bus_inputs
+set_output_delay 800 -clock clk_ref [all_outputs]
+set_load 2 [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $bus_inputs
+
+# Reset is asserted asynchronously and released through a synchroniser
+# in each domain.
+set_false_path -from [get_ports reset_n]
+
+# ----------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------
+# The window boundary and its echo pass through two-flop synchronisers.
+# The count is read on clk_ref only after the echo has passed its own
+# synchroniser, so capture is steady for two clk_ref cycles by then.
+set_false_path -to [get_pins -hierarchical monitor.request_synchronizer.stage*/D]
+set_false_path -to [get_pins -hierarchical monitor.ack_synchronizer.stage*/D]
+set_false_path -from [get_clocks clk_div] -to [get_pins -hierarchical monitor.count*/D]
