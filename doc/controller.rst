@@ -394,8 +394,10 @@ echoes the request level back through a synchroniser. The window timer
 checks, 16 cycles after a window ends, that both of its boundaries
 were echoed. If either was not, the count is 0 and no_clock is set, so
 SEARCH and GAIN fail, LOCKED reports loss of lock and WAIT_LOCK gives
-up after 8 windows. The request and echo paths are asynchronous and
-need false-path constraints in the flow.
+up after 8 windows. The request and echo paths are asynchronous, and
+flow/constraint.sdc declares them as false paths into the first stage
+of each synchroniser, with the count's path from clk_div into its
+clk_ref register.
 
 7. Verification
 ---------------

@@ -269,7 +269,7 @@ on clk_ref only after the echo has passed its synchroniser. These are
 false paths in flow/constraint.sdc, as is reset_n, which is released
 through a synchroniser in each domain. Slack is read after extraction
 at each library corner, and the route check is the detailed router's
-own report. The flow's lvs step fails as installed and is not run.
+own report after at most six passes. The flow's lvs step fails as installed and is not run.
 
 The flow's figures are given in the table below.
 

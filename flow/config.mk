@@ -24,5 +24,9 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.60
 
+# Six router passes (0 to 5) bound the run time; the layout is clean
+# after four.
+export DETAILED_ROUTE_END_ITERATION = 5
+
 # Slack at each corner, for flow/run.tcl
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/slack.tcl
