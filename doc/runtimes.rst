@@ -5,7 +5,37 @@
 Run times
 =========
 
-1. Clean-clone run of commit f4ed88f
+1. Clean-clone run of commit 183c55e
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 183c55e, with
+an empty HOME, on this machine's 8 cores (/usr/bin/time -v bash
+.ci/run), with nothing else running. It took 36 min 35 s of wall time
+and 186.0 processor-minutes (10997.5 s user and 163.4 s system time),
+and ended SIGNOFF OPEN with exit 0, with only loop_correction at ss,
+which stands in signoff/pending, failing. pytest passed 316 tests. The
+spec check took 1476 s and the four faults 693 s after it. The flow
+bench ran beside the other benches and took 818 s of wall time on its
+two threads. The core_too_small fault runs the flow again on a copy,
+about 11 min 30 s on its own, and set the faults' time. Both the
+45 minutes aimed at on 8 cores and the 220 processor-minutes allowed
+with the flow in are met, as is the 200-minute limit. No two-core run
+of this commit was made; at this processor time it would take about
+95 minutes (an estimate), inside the 120 minutes that CI allows.
+
+2. Clean-clone run of commit 9cdd980
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 9cdd980, the
+first with the flow bench, under the same conditions. It took 32 min
+57 s of wall time and 175.0 processor-minutes (10353.6 s user and
+145.8 s system time), and ended SIGNOFF FAIL with exit 2, because the
+core_too_small fault stopped the flow before routing instead of
+failing route_clean (doc/notes/core-too-small-fault.md). The spec check
+took 1482 s and gave the same figures as the run of section 1, and the
+faults took 470 s.
+
+3. Clean-clone run of commit f4ed88f
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit f4ed88f, with
@@ -17,12 +47,12 @@ signoff/pending failing. The spec check took 1305 s and the three
 faults 465 s after it. pytest passed 301 tests. The circuits and bench
 decks are those of commit d2c9eca (commit 8abc5c1 rebuilt the run pool
 of scripts/deck.tcl that the command benches use), and every figure of
-the results table equals that run's. The run of section 2, on the same
+the results table equals that run's. The run of section 4, on the same
 design, took 36 min 2 s and 178.9 processor-minutes. This run had the
 machine to itself, and the cause of the difference was not measured.
 No two-core run of this commit was made.
 
-2. Clean-clone run of commit d2c9eca
+4. Clean-clone run of commit d2c9eca
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit d2c9eca beside
@@ -88,7 +118,7 @@ The loop bench's lock-point runs (5 ns) and pump fit took 151 to 208 s,
 and its two transistor runs (10.5 reference cycles each), with the end
 of the settling run beside them, 698 to 944 s.
 
-3. Clean-clone run of commit edd97d1
+5. Clean-clone run of commit edd97d1
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
@@ -149,7 +179,7 @@ machine full, so it is longer than the folder's processor time.
      -
      -
 
-4. Clean-clone run of commit 783e563
+6. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -218,18 +248,18 @@ The sections below this one record the earlier design, with a 41-point osc bench
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-5. Simulator speed
+7. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
 5 ps in the settling run (doc/notes/kit-step-limit.md), so the step
 count, not the analysis, sets the time.  The machine of this section is
-slower per core than the one of section 7: the same osc run at tt took
+slower per core than the one of section 9: the same osc run at tt took
 385 s alone on one core here against 171 s there.  The figures below
 come from the .ci/run of commit 8778d1f on a fresh clone, held to two
 cores (taskset -c 0,1), so that signoff ran two runs at a time and each
 command bench ran its ngspice runs one after another: each figure is
-one run on a core of its own.  Until 01:40 UTC the run of section 6
+one run on a core of its own.  Until 01:40 UTC the run of section 8
 used the other six cores of the machine.
 
 .. list-table::
@@ -269,9 +299,9 @@ with doubled wire loads, inside its 150-minute time-out.  With doubled
 wire loads the osc runs took 320 to 613 s, the div runs 690 to 868 s
 and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
-SIGNOFF OPEN, with the same figures as the run of section 6.
+SIGNOFF OPEN, with the same figures as the run of section 8.
 
-6. Sign-off run on 6 to 8 cores
+8. Sign-off run on 6 to 8 cores
 -------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -317,7 +347,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-7. Earlier machine
+9. Earlier machine
 ------------------
 
 The figures below come from the full sign-off run of commit c96a637

@@ -72,7 +72,7 @@ def main(argv):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left", title="rms jitter, 10 kHz to 125 MHz (shaded)", title_fontsize=8)
     axes.set_title(f"Estimated phase noise by source at {carrier / 1e9:.1f} GHz (N = {loop.n}), {corner},"
-                   f" {temperature:g} C\nphase-domain model fitted to the pll bench, {run_name}", fontsize=9)
+                   f" {temperature:g} C\nphase-domain model fitted to the pll bench\n{run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"{out}: {corner}, total {jitter['total'] * 1e12:.3f} ps rms")
