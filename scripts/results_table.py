@@ -37,8 +37,8 @@ SOURCES = {
     "pll.bw_all_mhz": "model", "pll.lock_time_us": "model", "loop.step_err_pct": "model and schematic",
     "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
     "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
-    "flow.setup_slack_ns": "routed layout", "flow.hold_slack_ns": "routed layout",
-    "flow.route_violations": "routed layout",
+    "flow.setup_slack_ns": "extracted layout", "flow.hold_slack_ns": "extracted layout",
+    "flow.route_violations": "extracted layout",
 }
 
 

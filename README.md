@@ -41,9 +41,9 @@ Figures of the clean-clone sign-off run of commit 183c55e (.ci/run on a fresh cl
 | logic_bench | at most 0 count | 0 |  |  | RTL and model | logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep |
 | unreachable_flagged | at least 1 flag | 1 |  |  | RTL and model | logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep |
 | reset_known | at most 0 count | 0 |  |  | RTL | logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep |
-| setup_slack | at least 0 ns | 0.2038 |  |  | routed layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
-| hold_slack | at least 0 ns | 0.0175 |  |  | routed layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
-| route_clean | at most 0 count | 0 |  |  | routed layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
+| setup_slack | at least 0 ns | 0.2038 |  |  | extracted layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
+| hold_slack | at least 0 ns | 0.0175 |  |  | extracted layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
+| route_clean | at most 0 count | 0 |  |  | extracted layout | flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate |
 | static_phase_error (stretch) | at most 20 ps | 72.34 | 38.22 | 142.1 | schematic | pump_mc bench: PFD, pump at code 0 and bias mirror, one aligned edge pair with vctrl held at mid-window, 20 fixed mismatch seeds |
 | bandwidth_every_n (stretch) | 3 to 8 MHz | 4.088 | 4.839 | 3.407 | model | pll bench: phase-domain model on its own oscillator sweep, hold, pump and ring noise fits, at the codes that the replay of the controller picks |
 | lock_time (stretch) | at most 20 us | 24.45 | 24.45 | 24.45 | model | pll bench: phase-domain model on its own oscillator sweep, hold, pump and ring noise fits, at the codes that the replay of the controller picks |
