@@ -47,8 +47,11 @@ run: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	cat build/signoff/pll.sim.loop/spec/table.md
 
+# Whole-transistor lock at one corner, about three hours on one thread;
+# run the corners side by side in separate copies of the tree
+CORNER ?= tt
 loop-full: deps
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
 # Divider at 7.7 GHz with 20 mismatch seeds at ss; JOBS sets the runs at
 # a time, by default every core of the process

@@ -31,15 +31,18 @@ Nen_n    enable  start  0    0    nmos_rvt  nfin=2  l=20n  $ controller output s
 * ----------------------------------------------------------------------
 * Oscillator and loads
 * ----------------------------------------------------------------------
+* The circuit is bench/osc.sp's, element for element, so that the
+* sweep and the osc bench read one oscillator (tests/test_sweep.py).
 * The prescaler beyond its first divide-by-2 is left out, because only
-* the buffer's input stage loads the ring.  Cquad stands for the
-* quadrature divider's clock input (eleven fins of gate).
+* the buffer's input stage loads the ring.  Cquad stands for the clock
+* input of quadrature_div2 (eleven fins of lvt gate), at the 0.62 fF
+* that its input drew on a 0 to vdd ramp at tt.
 xvco     vring  0  vctrl  band0  band1  band2  enable  out  ring_vco
-xbuf     vdd  0  out  clkout  clkdiv  output_buffer
-xdiv2    vdd  0  clkdiv  half  tspc_div2
+xbuf     vdd    0  out    clkout clkdiv  output_buffer
+xdiv2    vdd    0  clkdiv half   tspc_div2
 
 Cclk     clkout  0  {20f*cap_scale}
-Cquad    half    0  0.5f
+Cquad    half    0  0.62f
 
 Cw_vctrl   vctrl    0  {1f*wire_scale}
 Cw_enable  enable   0  {1f*wire_scale}

@@ -54,6 +54,50 @@ def settle(arguments):
 
 
 # ----------------------------------------------------------------------
+# Whole-transistor run against the settling run
+# ----------------------------------------------------------------------
+# The lock rows at every corner rest on the settling run (phase-domain
+# oscillator and divider), so the whole-transistor run is read against
+# it cycle by cycle.  Both count their cycles from their own first
+# reference edge; their starts differ (the ring's start-up in the
+# transistor run), so the difference is read from a later cycle on.
+COMPARE_FROM = 50
+
+
+def run_errors(path, vectors, vdd, until=None):
+    time, values = waveform.read_wrdata(path, vectors)
+    reference, feedback = values[0], values[1]
+    vctrl = values[2] if vectors == 3 else values[3]
+    level = levels(vdd)
+    reference_edges = waveform.crossings(time, reference, level, "rise")
+    feedback_edges = waveform.crossings(time, feedback, level, "rise")
+    if until is not None:
+        reference_edges = reference_edges[reference_edges < until]
+    if len(reference_edges) < 3:
+        raise WaveformError(f"{path}: only {len(reference_edges)} reference edges")
+    edges = reference_edges[1:-1]
+    errors = waveform.phase_errors(edges, feedback_edges)
+    return edges - reference_edges[0], errors, np.interp(edges, time, vctrl)
+
+
+def compare(arguments):
+    _, full, _ = run_errors(arguments.wave, 6, arguments.vdd)
+    _, settling, _ = run_errors(arguments.settle, 3, arguments.vdd, arguments.until)
+    cycles = min(len(full), len(settling))
+    if cycles <= arguments.from_cycle:
+        raise WaveformError(f"{cycles} cycles in common, none from cycle {arguments.from_cycle}")
+    difference = full[arguments.from_cycle:cycles] - settling[arguments.from_cycle:cycles]
+    worst = int(np.argmax(np.abs(difference)))
+    return [f"compared_cycles {arguments.from_cycle} {cycles - 1}",
+            f"largest_difference_ps {difference[worst] * 1e12:+.2f}",
+            f"largest_difference_cycle {arguments.from_cycle + worst}",
+            f"full_error_at_from_ps {full[arguments.from_cycle] * 1e12:+.2f}",
+            f"settle_error_at_from_ps {settling[arguments.from_cycle] * 1e12:+.2f}",
+            f"full_error_last_ps {full[cycles - 1] * 1e12:+.2f}",
+            f"settle_error_last_ps {settling[cycles - 1] * 1e12:+.2f}"]
+
+
+# ----------------------------------------------------------------------
 # Transistor runs started in lock
 # ----------------------------------------------------------------------
 
@@ -174,6 +218,13 @@ def main(argv=None):
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
     command.set_defaults(function=lock_run)
+
+    command = commands.add_parser("compare", parents=[waveform],
+                                  help="whole-transistor run (--wave) against the settling run (--settle)")
+    command.add_argument("--settle", required=True)
+    command.add_argument("--until", type=float, help="the settling run's reference step; edges ahead of it only")
+    command.add_argument("--from-cycle", type=int, default=COMPARE_FROM)
+    command.set_defaults(function=compare)
 
     command = commands.add_parser("frequency", parents=[waveform])
     command.set_defaults(function=frequency)

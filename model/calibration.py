@@ -5,7 +5,9 @@
 import argparse
 import json
 import math
+import re
 import sys
+from pathlib import Path
 
 from model import FitError
 from model.oscillator import Curve
@@ -22,8 +24,25 @@ START_BAND   = 4
 SHORT        = 256
 LONG         = 1024
 PULL         = 32
-GAIN_TARGET  = 551
 CODES        = 16
+
+# The GAIN step's count target is the controller's own constant, read
+# from the RTL so that the controller and this replay aim at one value.
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "pump_calibration.sv"
+
+
+def rtl_gain_target(path=RTL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read the controller's gain target ({error})") from None
+    found = re.findall(r"localparam\s+logic\s*\[16:0\]\s*GAIN_TARGET\s*=\s*17'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise FitError(f"{path}: expected one 17-bit GAIN_TARGET localparam, found {len(found)}")
+    return int(found[0])
+
+
+GAIN_TARGET  = rtl_gain_target()
 
 # Pump DAC in fins of the n source: a base of 25 fins and 3 fins a code
 # step, so the current is (3 x code + 25) / 3 code steps.
@@ -89,11 +108,13 @@ def count(curve, band, vctrl, n, length, fref=FREF):
 # Sequence
 # ----------------------------------------------------------------------
 
-def pump_code(delta, local):
+def pump_code(delta, local, target=None):
     """First code whose current in code steps, (3 x code + 25) / 3, times
-    the local count step lies nearest the target, with both sides times
-    6 x delta, as the controller compares them."""
-    distances = [abs((CODE_FINS * code + BASE_FINS) * local - 2 * CODE_FINS * GAIN_TARGET * delta)
+    the local count step lies nearest the target (the controller's by
+    default), with both sides times 6 x delta, as the controller compares
+    them."""
+    target = GAIN_TARGET if target is None else target
+    distances = [abs((CODE_FINS * code + BASE_FINS) * local - 2 * CODE_FINS * target * delta)
                  for code in range(CODES)]
     return distances.index(min(distances))
 

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from model import FitError
+from model.calibration import FREF, GAIN_TARGET
 from model.acquisition import GIVE_UP, START_PHASES, WINDOW, Filter, Oscillator, Pump, lock_cycles
 from model.jitter import Pump as PumpNoise, Ring, budget
 from model.loop import Loop
@@ -27,9 +28,15 @@ CODES        = 16
 TAPS         = 14
 GAIN_WINDOW  = 1024
 
-# Design loop gain Icp Kvco / N: 4.5 MHz unity gain with the nominal
-# 2.0 kOhm.  The spread over N and corners is read against it.
-LOOP_GAIN_TARGET = 2 * math.pi * 4.5e6 / 2.0e3
+# Design loop gain Icp Kvco / N: the GAIN step's aim (the controller's
+# count target, at the nominal 0.70 V) with the 5.25 uA a code step that
+# the pump bench reads where the loop locks, against the 5 uA of the
+# design unit.  With T = 643 it is 16.5e3 A Hz/V, a 5.25 MHz unity gain
+# with the nominal 2.0 kOhm.  The spread over N and corners is read
+# against it.
+CODE_STEP_READ   = 5.25e-6
+VDD_NOMINAL      = 0.70
+R_NOMINAL        = 2.0e3
 
 
 # ----------------------------------------------------------------------
@@ -122,6 +129,9 @@ def gain_aim(target, fref, vdd):
     return CODE_UNIT * target * fref * TAPS / (GAIN_WINDOW * vdd)
 
 
+LOOP_GAIN_TARGET = gain_aim(GAIN_TARGET, FREF, VDD_NOMINAL) * CODE_STEP_READ / CODE_UNIT
+
+
 def loops(replay, pump, r, c1, c2):
     result = {}
     for n, entry in replay["n"].items():
@@ -153,7 +163,8 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
 
     # Calibrated point and margins at each N
     log.append(f"calibrated loop, nominal R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F;"
-               f" gain target {target:.4g} A Hz/V, which T = {replay['target']} aims at as"
+               f" gain target {target:.4g} A Hz/V ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
+               f" {R_NOMINAL / 1e3:.1f} kOhm), which T = {replay['target']} aims at as"
                f" {aim:.4g} A Hz/V with a 5 uA unit and vdd = {vdd:.3f} V")
     log.append(f"{'N':>3} {'band':>4} {'code':>4} {'vlock_v':>8} {'kvco_ghz_v':>10} {'icp_ua':>7}"
                f" {'gain_a_hz_v':>11} {'spread_pct':>10} {'bw_mhz':>7} {'pm_deg':>7}")

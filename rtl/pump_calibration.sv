@@ -20,7 +20,7 @@ module pump_calibration (
 );
 
     localparam logic [11:0] TARGET      = 12'd1024;
-    localparam logic [16:0] GAIN_TARGET = 17'd551;
+    localparam logic [16:0] GAIN_TARGET = 17'd643;  // aim of 5.25 MHz, doc/controller.rst
     localparam logic [5:0]  BASE_FINS   = 6'd25;   // pump base, fins of the n source
     localparam logic [5:0]  CODE_FINS   = 6'd3;    // fins a code step
     localparam logic [6:0]  WAIT_LAST   = 7'd63;

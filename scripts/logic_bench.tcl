@@ -5,20 +5,21 @@
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] loop_common.tcl]
 source [file join [file dirname [info script]] osc_sweep.tcl]
+source [file join [file dirname [info script]] pump_fit.tcl]
 
 bench_setup
 
 # ----------------------------------------------------------------------
-# Oscillator curve
+# The one calibration: hold steps, oscillator curve and replay
 # ----------------------------------------------------------------------
-# Every band at the mid-window tap for the search and the monitor, and
-# taps 4 to 11 of the bands that the search ends on.
-set curve [oscillator_curve $corner $dir 16 28]
+# The harness's oscillator runs at the taps that the hold steps reach,
+# as the replay does.
+lassign [calibrated_curve $corner $dir] curve hold replay
 
 # ----------------------------------------------------------------------
 # Controller in Icarus, loops closed by the Python model
 # ----------------------------------------------------------------------
 set started [clock seconds]
-exec python3 [file join $deck::root tests logic run.py] --curve $curve \
+exec python3 [file join $deck::root tests logic run.py] --curve $curve --hold $hold \
     --dir [file join $dir logic] >@stdout 2>@stderr
 say "controller runs (RTL in Icarus, oscillator from the curve), [elapsed $started]"

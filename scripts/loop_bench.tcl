@@ -17,9 +17,9 @@ file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
 # ----------------------------------------------------------------------
-# Oscillator curve and calibration replay, N = 28 and 27
+# The one calibration: hold steps, oscillator curve and replay
 # ----------------------------------------------------------------------
-lassign [calibrated_curve $corner $dir {27 28}] curve replay
+lassign [calibrated_curve $corner $dir] curve hold replay
 foreach n {28 27} {
     set point($n) [calibration $replay $n]
     set lock_params($n) [lock_params $point($n) $n]

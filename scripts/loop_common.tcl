@@ -81,11 +81,7 @@ proc oscillator_curve {corner dir first last {extra {}}} {
 
 proc replay {dir curve hold first last} {
     set output [file join $dir fits replay.json]
-    set options [list --curve $curve --n $first $last --out $output]
-    if {$hold ne ""} {
-        lappend options --hold $hold
-    }
-    set text [deck::python model.calibration {*}$options]
+    set text [deck::python model.calibration --curve $curve --hold $hold --n $first $last --out $output]
     foreach line [split $text \n] {
         say "  $line"
     }
@@ -106,15 +102,42 @@ proc lock_points {corner dir curve replay ns} {
     return $curve
 }
 
-# Sweep, replay, lock points and replay again, for the given N; returns
-# the curve and the replay
-proc calibrated_curve {corner dir ns} {
-    set curve [oscillator_curve $corner $dir [lindex $ns 0] [lindex $ns end]]
-    say "calibration replay on the oscillator curve (nominal taps):"
-    set replay [replay $dir $curve "" [lindex $ns 0] [lindex $ns end]]
-    set curve [lock_points $corner $dir $curve $replay $ns]
-    set replay [replay $dir $curve "" [lindex $ns 0] [lindex $ns end]]
-    return [list $curve $replay]
+# ----------------------------------------------------------------------
+# The one calibration of every bench
+# ----------------------------------------------------------------------
+# Every bench that replays the controller (loop, pll, logic, loop_full
+# and make sweep) builds the replay's inputs here, and from nothing
+# else, so that each picks the same band, preset and pump code for every
+# N at a corner (tests/test_calibration.py holds the benches to it):
+#  - the hold steps on transistors (bias mirror, pump and filter) give
+#    the tap voltages that the presets reach, 0.3 to 1.3 mV from the
+#    nominal taps, and the controller's counts are read there;
+#  - the oscillator sweep takes every band at the mid-window tap, taps 4
+#    to 11 of the bands nearest to N x fref for N = 16 to 28, and band 7
+#    at the supply for the divider's headroom;
+#  - the replay on those taps gives the lock points of N = 27 and 28,
+#    points 10 mV either side of them join the curve, and the replay
+#    runs again on the finished curve.
+# Returns the curve, the hold fit and the replay, each a file in dir/fits.
+namespace eval calibration {
+    variable first 16
+    variable last  28
+    variable locks {27 28}
+}
+
+proc calibrated_curve {corner dir} {
+    set first $calibration::first
+    set last  $calibration::last
+    set started [clock seconds]
+    set hold [pump_fit::hold_steps $corner $dir]
+    say "hold steps ([dict get $corner name], transistors: bias mirror, pump and filter), [elapsed $started]"
+    set curve [oscillator_curve $corner $dir $first $last [list 7 [dict get $corner vdd]]]
+    say "calibration replay on the oscillator curve and the reached taps:"
+    set replay [replay $dir $curve $hold $first $last]
+    set curve [lock_points $corner $dir $curve $replay $calibration::locks]
+    say "calibration replay with the lock points in the curve:"
+    set replay [replay $dir $curve $hold $first $last]
+    return [list $curve $hold $replay]
 }
 
 # Codes and lock point of one N from the replay

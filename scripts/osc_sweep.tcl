@@ -2,14 +2,25 @@
 # osc_sweep.tcl : oscillator points for the loop fits
 # ======================================================================
 
-namespace eval osc_sweep {}
+namespace eval osc_sweep {
+    # clkout's edge window, as bench/osc.sp sets it (skip, last, after)
+    namespace eval window {
+        variable first 2
+        variable last  5
+        variable after 200p
+    }
+}
 
 # ----------------------------------------------------------------------
 # Control block for one run
 # ----------------------------------------------------------------------
-# Points go in rising order of band and vctrl, and each point's run
-# lasts six cycles of a guessed frequency, so the guess must not exceed
-# the ring's.  Along a band the last point's frequency
+# Points go in rising order of band and vctrl.  Each point's run reads
+# the edge window of bench/osc.sp: rising edges 2 to 5 of clkout counted
+# from 200 ps, after enable has released the ring at 100 to 115 ps,
+# because clkout crosses mid supply while the deck powers up
+# (doc/notes/osc-start-drift.md); tests/test_sweep.py holds the two
+# decks to one window and one circuit.  The run lasts 200 ps and seven
+# cycles of a guessed frequency, so the guess must not exceed the ring's.  Along a band the last point's frequency
 # serves, since the points rise in vctrl.  Onto a higher band at the same
 # or a higher vctrl, the last frequency times 1.1 a band serves (the bands
 # are 1.18 to 1.28 apart).  Otherwise the band's floor, 0.9 GHz times
@@ -34,7 +45,7 @@ proc osc_sweep::control {vdd points} {
             append text "let fguess = [format %.6g [expr {0.9e9 * 1.25 ** $band}]]\n"
         }
         set last [list $band $vctrl]
-        append text {let tstop = 100e-12 + 6/fguess
+        append text {let tstop = 200e-12 + 7/fguess
 let tmax = 1/(70*fguess)
 if tmax > 1e-12
   let tmax = 1e-12
@@ -43,13 +54,14 @@ set tstop = "$&tstop"
 set tmax = "$&tmax"
 tran 1p $tstop 0 $tmax uic
 }
-        append text "meas tran tfirst when v(clkout)=[expr {$vdd / 2}] rise=2\n"
-        append text "meas tran tlast when v(clkout)=[expr {$vdd / 2}] rise=5\n"
+        append text "meas tran tfirst when v(clkout)=[expr {$vdd / 2}] rise=$window::first td=$window::after\n"
+        append text "meas tran tlast when v(clkout)=[expr {$vdd / 2}] rise=$window::last td=$window::after\n"
         append text {set tfirst = "$&tfirst"
 set tlast = "$&tlast"
 meas tran iring avg i(vring) from=$tfirst to=$tlast
-let fnow = 3/(tlast - tfirst)
-let ring_ua = -1e6*iring
+}
+        append text "let fnow = [expr {$window::last - $window::first}]/(tlast - tfirst)\n"
+        append text {let ring_ua = -1e6*iring
 set fnow = "$&fnow"
 set ring_ua = "$&ring_ua"
 setplot const

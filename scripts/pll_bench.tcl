@@ -17,18 +17,9 @@ file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
 # ----------------------------------------------------------------------
-# Oscillator curve, hold steps and calibration replay
+# The one calibration: hold steps, oscillator curve and replay
 # ----------------------------------------------------------------------
-set curve [oscillator_curve $corner $dir 16 28 [list 7 $vdd]]
-
-set started [clock seconds]
-set hold [pump_fit::hold_steps $corner $dir]
-say "hold steps ($name, transistors: bias mirror, pump and filter), [elapsed $started]"
-
-say "calibration replay on the oscillator curve and the reached presets:"
-set replay [replay $dir $curve $hold 16 28]
-set curve [lock_points $corner $dir $curve $replay 28]
-set replay [replay $dir $curve $hold 16 28]
+lassign [calibrated_curve $corner $dir] curve hold replay
 set point [calibration $replay 28]
 set band [dict get $point band]
 set vlock [dict get $point vlock]

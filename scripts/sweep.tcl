@@ -178,9 +178,9 @@ proc settle_alone {} {
     file mkdir $fits
     lassign [filter_values $corner] r c1 c2
 
-    # The same sweep, replay and lock points as the loop bench, N = 27 and
-    # 28, so that the settling run starts from the same band, code and preset.
-    lassign [calibrated_curve $corner $dir {27 28}] curve replay
+    # The one calibration of every bench, so that the settling run starts
+    # from the loop bench's band, code and preset.
+    lassign [calibrated_curve $corner $dir] curve hold replay
     set point [calibration $replay 28]
     say "calibration at N = 28: band [dict get $point band], pump code [dict get $point pump_code],\
     preset [dict get $point preset] ([dict get $point vpreset] V), lock point [dict get $point vlock] V"

@@ -46,25 +46,25 @@ def chord(delta):
 
 
 def test_pump_code_is_the_nearest():
-    # (code + 25/3) x delta against 551
-    assert calibration.pump_code(34, chord(34)) == 8      # 16.33 x 34 = 555.3
-    assert calibration.pump_code(50, chord(50)) == 3      # 11.33 x 50 = 566.7
-    assert calibration.pump_code(400, chord(400)) == 0
-    assert calibration.pump_code(10, chord(10)) == 15
-    assert calibration.pump_code(25, chord(25)) == 14     # 22.33 x 25 = 558.3
+    # (code + 25/3) x delta against a target of 551
+    assert calibration.pump_code(34, chord(34), 551) == 8      # 16.33 x 34 = 555.3
+    assert calibration.pump_code(50, chord(50), 551) == 3      # 11.33 x 50 = 566.7
+    assert calibration.pump_code(400, chord(400), 551) == 0
+    assert calibration.pump_code(10, chord(10), 551) == 15
+    assert calibration.pump_code(25, chord(25), 551) == 14     # 22.33 x 25 = 558.3
 
 
 def test_pump_code_takes_the_first_of_equal_distances():
     # 6 x 551 x 20 = 66120 lies midway between 46 x 1392 = 64032 and
     # 49 x 1392 = 68208, codes 7 and 8: the first is kept
-    assert calibration.pump_code(20, 1392) == 7
+    assert calibration.pump_code(20, 1392, 551) == 7
 
 
 def test_pump_code_follows_the_local_step_not_the_chord():
     # a chord of 50 counts a tap where the local step is 40 (local =
     # 2 x 50 x 40): 3 x 551 / 40 = 41.3 fins, so code 5, not the chord's 3
-    assert calibration.pump_code(50, 2 * 50 * 40) == 5
-    assert calibration.pump_code(50, chord(50)) == 3
+    assert calibration.pump_code(50, 2 * 50 * 40, 551) == 5
+    assert calibration.pump_code(50, chord(50), 551) == 3
 
 
 def bent_curve(n=21, centre=0.40, gain=6e9, bend=-30e9):
@@ -108,7 +108,10 @@ def test_search_and_gain_at_n_21():
     assert result["band"] == 4
     assert result["preset"] == 3
     assert result["delta_count"] == 47
-    assert result["pump_code"] == 3
+    # (code + 25/3) x 47 nearest the target of 643: code 5 gives 626.7
+    # and code 6 gives 673.7
+    assert calibration.GAIN_TARGET == 643
+    assert result["pump_code"] == 5
     assert not result["failed"]
     # band 4 is measured last, so no settling wait before GAIN; the
     # third tap's window and the slope's cycle follow the pair's
@@ -194,7 +197,7 @@ def test_command_line_writes_every_n(tmp_path):
     assert code == 0
     data = json.loads((tmp_path / "replay.json").read_text())
     assert sorted(map(int, data["n"])) == list(range(16, 29))
-    assert data["target"] == 551
+    assert data["target"] == calibration.GAIN_TARGET
     assert data["n"]["21"]["vpreset"] == pytest.approx(0.3495)
     for entry in data["n"].values():
         assert set(entry) >= {"band", "preset", "pump_code", "vlock", "gain_hz_v", "delta_count",
@@ -210,9 +213,11 @@ def test_replay_matches_the_controller():
     curve = Curve(record["curve"]["points"], record["curve"]["vdd"])
     reached = record["reached"]
     assert sorted(map(int, reached)) == list(range(16, 29))
+    taps = {int(code): float(volts) for code, volts in record["taps"].items()}
+    assert sorted(taps) == list(range(8)), "the record holds no reached tap of every preset"
     differences = []
     for n, controller in reached.items():
-        model = calibration.replay(curve, int(n), curve.vdd)
+        model = calibration.replay(curve, int(n), curve.vdd, reached=taps)
         for key in ("band", "preset", "pump_code", "cycles"):
             if model[key] != controller[key]:
                 differences.append(f"N = {n}: {key} {controller[key]} in the controller, {model[key]} in the replay")
@@ -220,3 +225,20 @@ def test_replay_matches_the_controller():
         if windows != [tuple(entry) for entry in model["counts"]]:
             differences.append(f"N = {n}: windows {windows} in the controller, {model['counts']} in the replay")
     assert not differences, "\n".join(differences)
+
+
+# ----------------------------------------------------------------------
+# One gain target for the controller and the replay
+# ----------------------------------------------------------------------
+
+def test_replay_reads_the_controllers_gain_target(tmp_path):
+    text = calibration.RTL.read_text()
+    assert calibration.rtl_gain_target() == calibration.GAIN_TARGET
+    changed = tmp_path / "pump_calibration.sv"
+    changed.write_text(text.replace(f"17'd{calibration.GAIN_TARGET};", "17'd600;"))
+    assert calibration.rtl_gain_target(changed) == 600
+    changed.write_text(text.replace("GAIN_TARGET = 17'd", "GAIN_AIM = 17'd"))
+    with pytest.raises(FitError, match="GAIN_TARGET"):
+        calibration.rtl_gain_target(changed)
+    with pytest.raises(FitError, match="cannot read"):
+        calibration.rtl_gain_target(tmp_path / "missing.sv")

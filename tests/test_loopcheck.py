@@ -126,3 +126,55 @@ def test_settled_test_stops_at_the_step(tmp_path):
 
 def test_missing_wave_exits_non_zero(tmp_path):
     assert loopcheck.main(["settle", "--wave", str(tmp_path / "absent.txt"), "--vdd", "0.7"]) == 1
+
+
+# ----------------------------------------------------------------------
+# Whole-transistor run against the settling run
+# ----------------------------------------------------------------------
+
+def compare_waves(tmp_path, full_errors, settle_errors, offset=2e-9):
+    """A six-vector transistor wave whose reference starts offset later
+    than the settling run's three-vector wave, with the given errors."""
+    for name, errors, vectors, start in (("full.txt", full_errors, 6, offset), ("settle.txt", settle_errors, 3, 0.0)):
+        cycles = len(errors)
+        time = np.arange(0, (cycles + 2) * PERIOD + start, 5e-12)
+        # edges half a sample off the grid, so rounding never moves one
+        reference_edges = start + (np.arange(cycles) + 1) * PERIOD + 2.5e-12
+        reference = pulses(time, reference_edges, PERIOD / 2)
+        feedback = pulses(time, reference_edges + np.asarray(errors), PERIOD / 2)
+        flat = np.full(len(time), 0.35)
+        write(tmp_path / name, time, [reference, feedback, flat] if vectors == 3
+              else [reference, feedback, flat, flat, flat, flat])
+    return argparse.Namespace(wave=str(tmp_path / "full.txt"), settle=str(tmp_path / "settle.txt"),
+                              vdd=VDD, until=None, from_cycle=50)
+
+
+def decay(cycles):
+    """A decaying error on the waves' 5 ps grid, so that no edge falls
+    between samples."""
+    return 5e-12 * np.round(60 * np.exp(-np.arange(cycles) / 20.0))
+
+
+def test_matching_runs_differ_by_nothing(tmp_path):
+    errors = decay(120)
+    result = dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, errors, errors)))
+    assert abs(float(result["largest_difference_ps"])) < 0.05
+    # 120 errors less the first and last reference edges
+    assert result["compared_cycles"] == "50 117"
+
+
+def test_a_late_departure_is_found_at_its_cycle(tmp_path):
+    settle = decay(120)
+    full = settle.copy()
+    full[80] += 10e-12
+    full[20] += 100e-12   # ahead of the compared cycles: not read
+    result = dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, full, settle)))
+    assert float(result["largest_difference_ps"]) == pytest.approx(10.0, abs=0.05)
+    # the first edge is dropped, so run cycle k holds error k + 1
+    assert int(result["largest_difference_cycle"]) == 79
+
+
+def test_too_short_a_run_fails_to_compare(tmp_path):
+    errors = np.zeros(40)
+    with pytest.raises(loopcheck.WaveformError, match="none from cycle 50"):
+        loopcheck.compare(compare_waves(tmp_path, errors, errors))

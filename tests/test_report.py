@@ -89,7 +89,7 @@ def test_figures_and_their_order(tmp_path, capsys):
 def test_log_gives_gain_against_target(tmp_path, capsys):
     status, output, _ = run(capsys, fits(tmp_path))
     assert status == 0
-    target = 2 * math.pi * 4.5e6 / 2.0e3
+    target = report.LOOP_GAIN_TARGET
     assert f"gain target {target:.4g} A Hz/V" in output
     row = next(line for line in output.splitlines() if line.startswith("#  28 "))
     gain = 60.5e-6 * 6.3e9 / 28
@@ -100,7 +100,7 @@ def test_supply_moves_the_aim_not_the_target(tmp_path, capsys):
     _, nominal, _ = run(capsys, fits(tmp_path))
     _, low, _ = run(capsys, fits(tmp_path), "--vdd", "0.665")
     assert "vdd = 0.665 V" in low and "vdd = 0.700 V" in nominal
-    target = 2 * math.pi * 4.5e6 / 2.0e3
+    target = report.LOOP_GAIN_TARGET
     assert f"gain target {target:.4g} A Hz/V" in low
 
 

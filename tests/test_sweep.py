@@ -47,3 +47,82 @@ def test_a_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit, match="sweep:"):
         sweep.main(["--vdd", "0.7", "--corner", "tt", "--expect", "1", "--out", str(tmp_path / "c.json"),
                     str(tmp_path / "absent.log")])
+
+
+# ----------------------------------------------------------------------
+# One oscillator and one edge window for the sweep and the osc bench
+# ----------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def elements(path):
+    """Element lines of a deck up to its .control block, continuation
+    lines joined, blanks and comments dropped, spacing normalised."""
+    lines = []
+    for line in Path(path).read_text().splitlines()[1:]:
+        text = line.split("$")[0].strip()
+        if text.lower().startswith(".control"):
+            break
+        if not text or text.startswith("*") or text.startswith("."):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    return sorted(" ".join(line.split()) for line in lines)
+
+
+def osc_window(path):
+    text = Path(path).read_text()
+    window = {}
+    for name in ("skip", "last", "after"):
+        match = re.search(rf"^set {name}\s*=\s*(\S+)", text, re.M)
+        assert match, f"{path} sets no {name}"
+        window[name] = match.group(1)
+    return window
+
+
+def sweep_control(points="4 0.35 5 0.40"):
+    script = (f"source {ROOT / 'scripts' / 'osc_sweep.tcl'}\n"
+              f"puts [osc_sweep::control 0.7 {{{points}}}]\n")
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    return run.stdout
+
+
+def sweep_window(control):
+    window = set()
+    for line in control.splitlines():
+        match = re.match(r"meas tran (\w+) when v\(clkout\)=\S+ rise=(\d+) td=(\S+)$", line)
+        if match:
+            window.add((match.group(1), match.group(2), match.group(3)))
+    return window
+
+
+def test_the_sweep_reads_the_osc_bench_window():
+    osc = osc_window(ROOT / "bench" / "osc.sp")
+    control = sweep_control()
+    assert sweep_window(control) == {("tfirst", osc["skip"], osc["after"]), ("tlast", osc["last"], osc["after"])}
+    cycles = int(osc["last"]) - int(osc["skip"])
+    assert len(re.findall(rf"^let fnow = {cycles}/\(tlast - tfirst\)$", control, re.M)) == 2
+
+
+def test_the_sweep_runs_the_osc_bench_circuit():
+    assert elements(ROOT / "bench" / "osc_sweep.sp") == elements(ROOT / "bench" / "osc.sp")
+
+
+def test_a_window_from_zero_is_caught(tmp_path):
+    """The sweep's window as it stood before it took the osc bench's."""
+    control = sweep_control().replace(" td=200p", "")
+    osc = osc_window(ROOT / "bench" / "osc.sp")
+    assert sweep_window(control) != {("tfirst", osc["skip"], osc["after"]), ("tlast", osc["last"], osc["after"])}
+
+
+def test_a_different_load_is_caught(tmp_path):
+    deck = tmp_path / "osc_sweep.sp"
+    deck.write_text((ROOT / "bench" / "osc_sweep.sp").read_text().replace("0.62f", "0.5f"))
+    assert elements(deck) != elements(ROOT / "bench" / "osc.sp")

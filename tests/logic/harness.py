@@ -75,6 +75,12 @@ def load_curve():
     return Curve.read(os.environ["LOGIC_CURVE"])
 
 
+def load_taps():
+    """Tap voltages that the hold steps reach, preset code to volts, as
+    the calibration replay reads them (the bench's one calibration)."""
+    return calibration.read_hold(os.environ["LOGIC_HOLD"])
+
+
 def loop_filter():
     text = (ROOT / "spice" / "loop_filter.sp").read_text()
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -138,6 +144,7 @@ class Oscillator:
     def __init__(self, dut, curve, origin):
         self.dut = dut
         self.curve = curve
+        self.taps = load_taps()
         self.origin = origin
         self.scale = 1.0
         self.dead = False
@@ -165,7 +172,7 @@ class Oscillator:
         return 4 * int(self.dut.p.value) + int(self.dut.s.value)
 
     def tap(self):
-        return self.curve.vdd * (int(self.dut.preset.value) + 4) / 14
+        return calibration.preset_voltage(int(self.dut.preset.value), self.curve.vdd, self.taps)
 
     def frequency(self, vctrl):
         return self.scale * calibration.frequency(self.curve, int(self.dut.band.value), vctrl)

@@ -31,7 +31,7 @@ def say(text):
 # Cocotb cases
 # ----------------------------------------------------------------------
 
-def cocotb_cases(curve, folder):
+def cocotb_cases(curve, hold, folder):
     from cocotb_tools.runner import get_runner
 
     results = folder / "results.json"
@@ -41,7 +41,7 @@ def cocotb_cases(curve, folder):
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "build", timescale=("1ns", "1fs"),
                  always=True, log_file=folder / "build.log")
-    environment = {"LOGIC_CURVE": str(curve), "LOGIC_RESULTS": str(results)}
+    environment = {"LOGIC_CURVE": str(curve), "LOGIC_HOLD": str(hold), "LOGIC_RESULTS": str(results)}
 
     # The runner hands its own module path to the simulator.
     sys.path[:0] = [str(HERE), str(ROOT)]
@@ -95,9 +95,10 @@ def reset_test(folder):
 # Replay agreement
 # ----------------------------------------------------------------------
 
-def agreement(curve, reached, folder):
+def agreement(curve, hold, reached, folder):
     record = {"generator": "scripts/logic_bench.tcl through tests/logic/run.py",
-              "curve": json.loads(Path(curve).read_text()), "reached": reached}
+              "curve": json.loads(Path(curve).read_text()),
+              "taps": json.loads(Path(hold).read_text())["reached"], "reached": reached}
     path = folder / "logic_reached.json"
     path.write_text(json.dumps(record, indent=1))
     environment = dict(os.environ, LOGIC_REACHED=str(path))
@@ -118,22 +119,25 @@ def agreement(curve, reached, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tests/logic/run.py")
     parser.add_argument("--curve", required=True)
+    parser.add_argument("--hold", required=True)
     parser.add_argument("--dir", required=True)
     arguments = parser.parse_args(argv)
     folder = Path(arguments.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     curve = Path(arguments.curve).resolve()
-    if not curve.exists():
-        print(f"logic bench: no curve {curve}", file=sys.stderr)
-        return 1
+    hold = Path(arguments.hold).resolve()
+    for path, what in ((curve, "curve"), (hold, "hold fit")):
+        if not path.exists():
+            print(f"logic bench: no {what} {path}", file=sys.stderr)
+            return 1
 
     try:
-        cases, data = cocotb_cases(curve, folder)
+        cases, data = cocotb_cases(curve, hold, folder)
         cases.append(("lint", lint(folder)))
         unknown = reset_test(folder)
         reached = data.get("reached", {})
         if sorted(map(int, reached)) == list(range(16, 29)):
-            cases.append(("replay_agreement", agreement(curve, reached, folder)))
+            cases.append(("replay_agreement", agreement(curve, hold, reached, folder)))
         else:
             cases.append(("replay_agreement", f"the bench reached codes for N = {sorted(map(int, reached))} only"))
     except (RunError, OSError, ValueError) as error:
