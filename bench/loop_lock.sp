@@ -85,6 +85,22 @@ Csampler clkout 0 20f
 
 .ic v(vctrl)={vlock} v(xcore.xlf.zero)={vlock}
 .ic v(xcore.xvco.ring0)={vdd} v(xcore.xvco.ring1)={vdd} v(xcore.xvco.ring2)=0
+* Each bank capacitor that the band switches off starts uncharged, its
+* plate at its ring node, as in the oscillator benches, which start every
+* node from zero: in a running ring an off switch clamps its plate's low
+* swing at about ground, so the plate follows its node with almost no
+* charge. A plate started at zero under a node at vdd swings 0.3 V below
+* ground, the off switch conducts, and the ring settled over more than 30
+* periods at ss in band 7 (doc/notes/loop-correction.md, attempt 4).
+* Band k switches on capacitors k to 6, whose plates start at ground, as
+* do all those of ring2, which starts at ground.
+.param bandcode={band0+2*band1+4*band2}
+.ic v(xcore.xvco.plate1_0)={vdd*min(max(bandcode-0,0),1)} v(xcore.xvco.plate1_1)={vdd*min(max(bandcode-1,0),1)} v(xcore.xvco.plate1_2)={vdd*min(max(bandcode-2,0),1)} v(xcore.xvco.plate1_3)={vdd*min(max(bandcode-3,0),1)}
++   v(xcore.xvco.plate1_4)={vdd*min(max(bandcode-4,0),1)} v(xcore.xvco.plate1_5)={vdd*min(max(bandcode-5,0),1)} v(xcore.xvco.plate1_6)={vdd*min(max(bandcode-6,0),1)}
+.ic v(xcore.xvco.plate2_0)={vdd*min(max(bandcode-0,0),1)} v(xcore.xvco.plate2_1)={vdd*min(max(bandcode-1,0),1)} v(xcore.xvco.plate2_2)={vdd*min(max(bandcode-2,0),1)} v(xcore.xvco.plate2_3)={vdd*min(max(bandcode-3,0),1)}
++   v(xcore.xvco.plate2_4)={vdd*min(max(bandcode-4,0),1)} v(xcore.xvco.plate2_5)={vdd*min(max(bandcode-5,0),1)} v(xcore.xvco.plate2_6)={vdd*min(max(bandcode-6,0),1)}
+.ic v(xcore.xvco.plate3_0)=0 v(xcore.xvco.plate3_1)=0 v(xcore.xvco.plate3_2)=0 v(xcore.xvco.plate3_3)=0
++   v(xcore.xvco.plate3_4)=0 v(xcore.xvco.plate3_5)=0 v(xcore.xvco.plate3_6)=0
 
 * PFD in its reset state.  Each input latch starts low, which holds
 * whether its input starts high (fb in the divider start state) or low.

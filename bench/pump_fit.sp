@@ -128,8 +128,11 @@ wrdata pump_noise.txt onoise_spectrum
 * PFD in lock
 * ---------------------------------------------------------------------
 
-tran 2p 7.5n 0 2p
-wrdata pfd_wave.txt v(up) v(dn)
+* The current through Vpin over the whole reference cycle from 4 to 8 ns
+* (edges at 6 ns) gives the net charge that aligned edges leave on the
+* filter: on-time mismatch, switch charge and leakage together.
+tran 2p 8.5n 0 2p
+wrdata pfd_wave.txt v(up) v(dn) i(vpin)
 .endc
 
 .end

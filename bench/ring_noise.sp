@@ -110,8 +110,11 @@ echo "noise period=$period points=24"
 * The default sparse solver is kept, because KLU breaks .noise. The
 * shunts let the operating point converge at every phase (at ff the
 * trim gates' own nodes left the matrix singular at one phase without
-* them), and their 1e-29 A^2/Hz is far below the devices' noise.
-option rshunt=1e10
+* them, and at tt with doubled wire loads in band 5 at 0.448 V one
+* phase still failed with 1e10: doc/notes/ring-noise-shunt.md). Their
+* 1.7e-29 A^2/Hz is far below the devices' noise: 1e9 and 1e8 give the
+* same fit to six digits.
+option rshunt=1e9
 alter rhold0 = 1
 alter rhold1 = 1
 alter rhold2 = 1

@@ -125,8 +125,45 @@ def first_edge(arguments):
     if len(clock_edges) < 2 * FREQUENCY_PERIODS:
         raise WaveformError(f"only {len(clock_edges)} oscillator edges ahead of the first fb edge")
     frequency = waveform.mean_frequency(clock_edges[-FREQUENCY_PERIODS - 1:])
+    # The core's settling ahead of the fb edge: the first periods'
+    # frequency, and the drift of the period-by-period frequency over the
+    # periods that the figure reads, in % a period (a straight-line fit)
+    each = 1 / np.diff(clock_edges)
+    last = each[-2 * FREQUENCY_PERIODS:]
+    drift = np.polyfit(np.arange(len(last)), last, 1)[0] / np.mean(last)
     return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}",
-            f"frequency_hz {frequency:.6e}"]
+            f"frequency_hz {frequency:.6e}",
+            f"frequency_first_hz {waveform.mean_frequency(clock_edges[:FREQUENCY_PERIODS + 1]):.6e}",
+            f"drift_pct_per_period {100 * drift:+.5f}", f"periods {len(clock_edges) - 1}"]
+
+
+# The curve's gain must describe the core's within this, in %
+RING_GAIN_LIMIT = 10.0
+
+
+def ring_gain(arguments):
+    """The core's local gain from two runs with the reference held, at
+    the lock point less and plus step, against the curve's gain there."""
+    frequencies = []
+    for path in (arguments.lo, arguments.hi):
+        values = {}
+        try:
+            lines = open(path).read().splitlines()
+        except OSError as error:
+            raise WaveformError(f"{path}: {error}") from None
+        for line in lines:
+            words = line.split()
+            if len(words) == 2:
+                values[words[0]] = words[1]
+        if "frequency_hz" not in values:
+            raise WaveformError(f"{path}: no frequency_hz")
+        frequencies.append(float(values["frequency_hz"]))
+    if not arguments.step > 0 or not arguments.curve_gain > 0:
+        raise WaveformError("the step and the curve's gain must be positive")
+    core = (frequencies[1] - frequencies[0]) / (2 * arguments.step)
+    error = 100 * (core / arguments.curve_gain - 1)
+    return [f"core_gain_hz_v {core:.6e}", f"curve_gain_hz_v {arguments.curve_gain:.6e}",
+            f"ring_gain_error_pct {error:+.3f}", f"ring_gain_ok {int(abs(error) <= arguments.limit)}"]
 
 
 def lock_run(arguments):
@@ -218,6 +255,14 @@ def main(argv=None):
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
     command.set_defaults(function=lock_run)
+
+    command = commands.add_parser("ring-gain", help="the core's gain from two first-edge records against the curve's")
+    command.add_argument("--lo", required=True, help="first-edge record at the lock point less the step")
+    command.add_argument("--hi", required=True, help="first-edge record at the lock point plus the step")
+    command.add_argument("--step", type=float, required=True, help="the step either side, V")
+    command.add_argument("--curve-gain", type=float, required=True, help="the curve's gain at the lock point, Hz/V")
+    command.add_argument("--limit", type=float, default=RING_GAIN_LIMIT, help="largest difference, %%")
+    command.set_defaults(function=ring_gain)
 
     command = commands.add_parser("compare", parents=[waveform],
                                   help="whole-transistor run (--wave) against the settling run (--settle)")

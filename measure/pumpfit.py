@@ -30,6 +30,10 @@ LOG_FIGURES = ("fit_vdd_v", "fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a")
 # The PFD run's reference and fb edges rise together at about 6 ns.
 LOCK_EDGE = 5e-9
 
+# The whole reference cycle about that edge over which the net charge
+# into the filter is read, and the reference period
+CHARGE_WINDOW = (4e-9, 8e-9)
+
 # The noise spectrum rises above about 10 MHz, where the loop filter
 # removes it, so the white and flicker fit stops there.
 NOISE_TOP = 1e7
@@ -74,6 +78,26 @@ def on_time(time, up, dn, vdd, after=LOCK_EDGE):
             raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
         widths.append(falls[falls > rises[0]][0] - rises[0])
     return float(np.mean(widths))
+
+
+def cycle_charge(time, current, window=CHARGE_WINDOW):
+    """Net charge into the filter over one reference cycle with aligned
+    edges; current is i(vpin), positive into the pump, so the charge
+    into vctrl is its negative integral."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    start, stop = window
+    if time[0] > start or time[-1] < stop:
+        raise PumpFitError(f"the PFD run spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns,"
+                           f" not the charge window {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(-np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def static_error(charge, i_up, i_dn):
+    """fb - ref error at which the pulse width that the error adds cancels
+    the charge that aligned edges leave: a late fb (positive error) adds
+    up current for the error's time."""
+    return -charge / (i_up if charge < 0 else i_dn)
 
 
 # ----------------------------------------------------------------------
@@ -202,16 +226,19 @@ def currents(arguments):
     white, corner, worst = fit_noise(frequency, density)
     if worst > NOISE_MISFIT:
         raise PumpFitError(f"the noise fit is {100 * worst:.0f}% off the spectrum at worst")
-    time, (up, dn) = read_wrdata(arguments.pfd, 2)
+    time, (up, dn, pin) = read_wrdata(arguments.pfd, 3)
+    charge = cycle_charge(time, pin)
     data = {"code": arguments.code,
             "vctrl": round(figures["fit_vctrl_v"], 6),
             "i_up_a": figures["fit_i_up_a"],
             "i_dn_a": figures["fit_i_dn_a"],
             "noise_a2_hz": white,
             "flicker_corner_hz": corner,
-            "on_time_s": on_time(time, up, dn, figures["fit_vdd_v"])}
+            "on_time_s": on_time(time, up, dn, figures["fit_vdd_v"]),
+            "charge_c": charge}
     if not data["i_up_a"] > 0 or not data["i_dn_a"] > 0:
         raise PumpFitError(f"a pump current is not positive: up {data['i_up_a']}, dn {data['i_dn_a']}")
+    data["static_error_s"] = static_error(charge, data["i_up_a"], data["i_dn_a"])
     if not data["on_time_s"] > 0:
         raise PumpFitError("the PFD gave no on-time in lock")
     write_json(arguments.out, data)
@@ -220,6 +247,8 @@ def currents(arguments):
             f"pump_noise_a2_hz = {white:.4e}",
             f"pump_flicker_corner_hz = {corner:.4e}",
             f"pfd_on_time_ps = {data['on_time_s'] * 1e12:.2f}",
+            f"pump_cycle_charge_fc = {charge * 1e15:.4f}",
+            f"pump_static_error_ps = {data['static_error_s'] * 1e12:.3f}",
             f"# noise fit within {100 * worst:.1f}% of the simulated spectrum"]
 
 
@@ -247,7 +276,7 @@ def main(argv=None):
     pump = commands.add_parser("currents", help="pump.json from the pump fit run")
     pump.add_argument("--log", required=True)
     pump.add_argument("--noise", required=True)
-    pump.add_argument("--pfd", required=True, help="wrdata file of up and dn in lock")
+    pump.add_argument("--pfd", required=True, help="wrdata file of up, dn and the pump's output current in lock")
     pump.add_argument("--code", type=int, required=True)
     pump.add_argument("--low", type=float, default=None, help="lowest noise frequency fitted, Hz")
     pump.add_argument("--high", type=float, default=NOISE_TOP, help="highest noise frequency fitted, Hz")

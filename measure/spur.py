@@ -107,6 +107,37 @@ def spur_dbc(amplitude, kvco, fref):
 
 
 # ----------------------------------------------------------------------
+# Steady state of the read window
+# ----------------------------------------------------------------------
+
+# A read window whose error moves by more than this a cycle is not in lock
+DRIFT_LIMIT = 0.1e-12
+
+
+def drift(time, reference, feedback, level, fref, cycles):
+    """Slope of the fb - ref error over the reference edges of the last
+    whole cycles, in seconds a cycle (a straight-line fit), and the
+    errors.  A loop still settling moves its error steadily, and its
+    ripple then is no reference spur."""
+    time = np.asarray(time, float)
+    edges = []
+    for name, value in (("reference", reference), ("fb", feedback)):
+        value = np.asarray(value, float)
+        above = value >= level
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+        rises = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+        edges.append(rises)
+    reference_edges, feedback_edges = edges
+    reference_edges = reference_edges[reference_edges > time[-1] - cycles / fref]
+    if len(reference_edges) < 3 or len(feedback_edges) < 2:
+        raise SpurError(f"{len(reference_edges)} reference edges in the last {cycles} cycles, too few for the drift")
+    nearest = np.abs(feedback_edges[None, :] - reference_edges[:, None]).argmin(axis=1)
+    errors = feedback_edges[nearest] - reference_edges
+    slope = np.polyfit(np.arange(len(errors)), errors, 1)[0]
+    return float(slope), errors
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -118,16 +149,26 @@ def main(argv=None):
     parser.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
     parser.add_argument("--kvco", type=float, required=True, help="local oscillator gain in Hz/V")
     parser.add_argument("--cycles", type=float, required=True, help="whole reference cycles at the end")
+    parser.add_argument("--vdd", type=float, help="supply; with it the drift of the fb - ref error over the"
+                        " window is read from vectors 1 (reference) and 2 (fb)")
     arguments = parser.parse_args(argv)
     try:
         time, vctrl = read_wave(arguments.wave, arguments.column)
         amplitude = fundamental(time, vctrl, arguments.fref, arguments.cycles)
         result = spur_dbc(amplitude, arguments.kvco, arguments.fref)
+        if arguments.vdd is not None:
+            _, reference = read_wave(arguments.wave, 1)
+            _, feedback = read_wave(arguments.wave, 2)
+            slope, errors = drift(time, reference, feedback, arguments.vdd / 2, arguments.fref, arguments.cycles)
     except SpurError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
     print(f"# reference fundamental on vctrl {amplitude * 1e6:.4g} uV over "
           f"{int(arguments.cycles)} cycles, Kvco {arguments.kvco:.4g} Hz/V")
+    if arguments.vdd is not None:
+        print(f"# fb - ref error over the window: {', '.join(f'{error * 1e12:.2f}' for error in errors)} ps")
+        print(f"spur_drift_ps_per_cycle = {slope * 1e12:.4f}")
+        print(f"spur_in_lock = {int(abs(slope) <= DRIFT_LIMIT)}")
     print(f"spur_dbc = {result:.3f}")
     return 0
 

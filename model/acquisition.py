@@ -12,6 +12,15 @@ from model.loop import F_REF
 
 WINDOW        = 256
 LOCK_WINDOWS  = 2
+# The controller's timing in lock (rtl/sequencer.sv, lock_detector.sv,
+# frequency_monitor.sv): the monitor's first boundary comes 3 cycles
+# after CLOSE (CLOSE to lock_start, to the detector running, to the
+# monitor's start), its windows run back to back, each boundary leaves
+# on the falling edge of clk_ref, half a cycle later, and the detector
+# reads a window's count 16 cycles after its end (the handshake wait)
+# and reports lock one cycle after that.
+LOCK_START    = 3
+LOCK_REPORT   = 17
 GIVE_UP       = 8
 START_PHASES  = 8
 TABLE_POINTS  = 2001
@@ -71,9 +80,10 @@ class Filter:
 
 
 def acquire(oscillator, n, pump, loop_filter, vstart, phase, fref=F_REF, give_up=GIVE_UP):
-    """Reference cycles from the release of hold to the end of the
-    second exact lock window, or None when the detector gives up, and the
-    fb edge count of every window."""
+    """Reference cycles from CLOSE, where hold is released, to the
+    controller's report of lock after the second exact window back to
+    back, or None when the detector gives up, and the fb edge count of
+    every window."""
     period = 1 / fref
     capacitance = loop_filter.c1 + loop_filter.c2
     pole = loop_filter.r * loop_filter.c1 * loop_filter.c2 / capacitance
@@ -88,7 +98,7 @@ def acquire(oscillator, n, pump, loop_filter, vstart, phase, fref=F_REF, give_up
     next_reference = period
 
     window_length = WINDOW * period
-    window_end = period / 2 + window_length
+    window_end = (LOCK_START + 0.5) * period + window_length
     fb_edges = []
     counts = []
 
@@ -147,7 +157,7 @@ def acquire(oscillator, n, pump, loop_filter, vstart, phase, fref=F_REF, give_up
             last = bisect.bisect_left(fb_edges, window_end)
             counts.append(last - first)
             if len(counts) >= LOCK_WINDOWS and all(count == WINDOW for count in counts[-LOCK_WINDOWS:]):
-                return window_end / period, counts
+                return LOCK_START + WINDOW * len(counts) + LOCK_REPORT, counts
             if len(counts) >= give_up:
                 return None, counts
             window_end += window_length

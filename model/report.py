@@ -162,7 +162,7 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
     log = []
 
     # Calibrated point and margins at each N
-    log.append(f"calibrated loop, nominal R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F;"
+    log.append(f"calibrated loop, passives at this corner R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F (R x {r_scale:g} and C x {c_scale:g} of nominal);"
                f" gain target {target:.4g} A Hz/V ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
                f" {R_NOMINAL / 1e3:.1f} kOhm), which T = {replay['target']} aims at as"
                f" {aim:.4g} A Hz/V with a 5 uA unit and vdd = {vdd:.3f} V")
@@ -200,12 +200,24 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
     # Jitter at 7.0 GHz
     loop = nominal[N_BANDWIDTH]
     noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
-    jitter = budget(loop, ring, noise, temperature)
+    # The figure is the worst over the passive box, as bandwidth and
+    # phase margin are: the box moves the bandwidth, and with it the
+    # share of ring noise that the loop removes.
+    jitters = {}
+    for resistor in BOX:
+        for capacitor in BOX:
+            jitters[(resistor, capacitor)] = budget(scaled(loop, resistor / r_scale, capacitor / c_scale),
+                                                    ring, noise, temperature)
+    own = budget(loop, ring, noise, temperature)
+    point = max(jitters, key=lambda key: jitters[key]["total"])
+    jitter = jitters[point]
     carrier = loop.n * loop.fref
     if abs(ring.frequency / carrier - 1) > 1e-3:
         log.append(f"ring noise taken at {ring.frequency / 1e9:.4f} GHz and moved to {carrier / 1e9:.4f} GHz as f squared")
-    log.append(f"jitter estimate, 10 kHz to 125 MHz at {carrier / 1e9:.2f} GHz, {temperature:g} C"
-               f" (reference -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor):")
+    log.append(f"jitter estimate over the passive box, 10 kHz to 125 MHz at {carrier / 1e9:.2f} GHz, {temperature:g} C"
+               f" (reference -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor): worst {jitter['total'] * 1e12:.4f} ps"
+               f" at R x {point[0]}, C x {point[1]} of nominal, {own['total'] * 1e12:.4f} ps at the corner's own passives;"
+               f" by source at the worst point:")
     for name in ("ring", "pump", "resistor", "reference"):
         share = 100 * (jitter[name] / jitter["total"]) ** 2
         log.append(f"  {name:<9} {jitter[name] * 1e12:>7.4f} ps rms, {share:>5.1f}% of the variance")

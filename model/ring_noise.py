@@ -2,18 +2,13 @@
 # ring_noise.py : ring phase noise from impulse sensitivity
 # ======================================================================
 
-import argparse
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import FitError
-
-from measure import ringnoise
-from measure.waveform import WaveformError
 
 STAGES = 3
 
@@ -91,19 +86,6 @@ def phase_noise(a, b, offset):
 # Fit file
 # ----------------------------------------------------------------------
 
-def fit(isf_wave, isf_log, noise_folder, noise_log, charge, band, vctrl):
-    try:
-        log = ringnoise.read_isf_log(isf_log)
-        log["charge"] = charge
-        phases, values = ringnoise.isf_from_wave(isf_wave, log)
-        points = ringnoise.read_noise_runs(noise_folder, noise_log, NOISE_FREQUENCY)
-    except (WaveformError, OSError) as error:
-        raise FitError(str(error)) from None
-    a, b = coefficients(periodic(phases, values), points)
-    return {"band": int(band), "vctrl": float(vctrl), "f_osc_hz": 1 / log["period"],
-            "power_w": log["power"], "l_white": a, "l_flicker": b}
-
-
 def read(path):
     """A ring_noise.json, checked."""
     path = Path(path)
@@ -119,34 +101,3 @@ def read(path):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise FitError(f"{path}: {key} = {value!r} is not a finite, non-negative number")
     return fit_values
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.ring_noise")
-    parser.add_argument("--isf-wave", required=True)
-    parser.add_argument("--isf-log", required=True)
-    parser.add_argument("--noise-folder", required=True)
-    parser.add_argument("--noise-log", required=True)
-    parser.add_argument("--charge", type=float, required=True)
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--out", required=True)
-    arguments = parser.parse_args(argv)
-    try:
-        result = fit(arguments.isf_wave, arguments.isf_log, arguments.noise_folder,
-                     arguments.noise_log, arguments.charge, arguments.band, arguments.vctrl)
-    except FitError as error:
-        print(f"ring_noise: {error}", file=sys.stderr)
-        return 1
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.out).write_text(json.dumps(result, indent=1) + "\n")
-    for key, value in result.items():
-        print(f"{key} {value:.6g}")
-    for offset in (1e5, 1e6, 1e7):
-        level = 10 * math.log10(phase_noise(result["l_white"], result["l_flicker"], offset))
-        print(f"l_dbc_{int(offset)} {level:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -45,6 +45,17 @@ foreach n {28 27} {
     dict set params tref  1
     deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
+# The ring's gain on transistors: the same run at the N = 28 lock point
+# less and plus 10 mV gives the core's local gain, which the loop's
+# figures take from the curve (the replay picks the pump code with it).
+set side_mv 10
+foreach {tag sign} {lo -1 hi 1} {
+    set params $lock_params(28)
+    dict set params vlock [format %.6f [expr {[dict get $params vlock] + $sign * $side_mv * 1e-3}]]
+    dict set params tstop 5n
+    dict set params tref  1
+    deck::prepare $dir pass1_28_$tag [deck::compose $corner "* transistor run, reference held, lock point $tag" [lock_body] $params]
+}
 # The settling run is the longest, and nothing but the figures waits for
 # it, so on a machine of four cores or more it runs beside the lock-point
 # runs and the transistor runs that follow them.  The loop benches start
@@ -59,7 +70,7 @@ if {[deck::cores] >= 4} {
 }
 # A failure before the settling run's end stops that run as well.
 try {
-    deck::run $dir [list pass1_28 pass1_27 $pump_run]
+    deck::run $dir [list pass1_28 pass1_27 pass1_28_lo pass1_28_hi $pump_run]
     say "lock-point runs and pump fit took [elapsed $started]"
     pump_fit::read_currents $dir [dict get $point(28) pump_code]
     set pump [fit_values $fits/pump.json i_up_a i_dn_a]
@@ -67,11 +78,25 @@ try {
     say "pump fit ($name, transistors) at the lock point of N = 28: up\
     [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
     [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
+    foreach run {28_lo 28_hi 28 27} {
+        set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$run/probe_wave.txt\
+                      --wave $dir/pass1_$run/lock_wave.txt --vdd $vdd]
+        deck::write $dir/pass1_$run/first.txt "$edge\n"
+        set first($run) [deck::read_values $dir/pass1_$run/first.txt]
+        say "lock-point run ($name) $run: core [format %.4f [expr {[dict get $first($run) frequency_first_hz] / 1e9}]] GHz\
+    over its first periods, [format %.5f [expr {[dict get $first($run) frequency_hz] / 1e9}]] GHz over the last\
+    ahead of fb ([dict get $first($run) periods] periods), drifting\
+    [dict get $first($run) drift_pct_per_period]% a period"
+    }
+    set lines [deck::python measure.loopcheck ring-gain --lo $dir/pass1_28_lo/first.txt --hi $dir/pass1_28_hi/first.txt\
+                   --step [expr {$side_mv * 1e-3}] --curve-gain [dict get $point(28) gain_hz_v]]
+    deck::write $dir/ring_gain.txt "$lines\n"
+    set gain [deck::read_values $dir/ring_gain.txt]
+    set ring_gain_error [dict get $gain ring_gain_error_pct]
+    say "ring gain at the N = 28 lock point ($name, [codes $point(28)]): core\
+    [format %.3f [expr {[dict get $gain core_gain_hz_v] / 1e9}]] GHz/V over +-$side_mv mV, curve\
+    [format %.3f [expr {[dict get $gain curve_gain_hz_v] / 1e9}]] GHz/V, $ring_gain_error%"
     foreach n {28 27} {
-        set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$n/probe_wave.txt\
-                      --wave $dir/pass1_$n/lock_wave.txt --vdd $vdd]
-        deck::write $dir/pass1_$n/first.txt "$edge\n"
-        set first($n) [deck::read_values $dir/pass1_$n/first.txt]
         set target [expr {$n * $fref}]
         set error [expr {[dict get $first($n) frequency_hz] / $target - 1}]
         set vlock [expr {[dict get $lock_params($n) vlock] - $error * $target / [dict get $point($n) gain_hz_v]}]
@@ -119,15 +144,27 @@ set settle [deck::read_values $dir/settle/result.txt]
 say "settling run ($name): PFD, pump, filter and bias in transistors, phase-domain\
 oscillator and divider on the oscillator curve of this corner, N = 28, from preset\
 [dict get $point(28) preset] ([dict get $point(28) vpreset] V) with the fb edge 200 ps late"
+say "  [codes $point(28)]"
 foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_spread_ps vctrl_final_v} {
     say "  $key [dict get $settle $key]"
 }
 puts "locked = [dict get $settle locked]"
 
 say "model against the settling run on a $step_ps ps reference step at [format %.4f [expr {$tstep * 1e6}]] us:"
-puts [deck::python measure.agreement --wave $dir/settle/settle_wave.txt --vdd $vdd --tstep $tstep\
+say "  [codes $point(28)]"
+set text [deck::python measure.agreement --wave $dir/settle/settle_wave.txt --vdd $vdd --tstep $tstep\
           --step-ps $step_ps --icp $icp --kvco [dict get $point(28) gain_hz_v] --n 28\
           --r $r --c1 $c1 --c2 $c2]
+if {![regexp -line {^step_err_pct = (\S+)$} $text -> step_error]} {
+    error "measure.agreement printed no step_err_pct"
+}
+puts [regsub -line {^step_err_pct = .*$} $text "# step response error (pump, filter and model) $step_error%"]
+# The settling run's oscillator is the curve, so the step alone checks
+# the pump and filter; the model's oscillator is checked by the core's
+# gain against the curve's, and the figure is the larger disagreement.
+say "model agreement: the larger of the step response's $step_error% and the ring gain's\
+[format %.2f [expr {abs($ring_gain_error)}]]%"
+puts "step_err_pct = [format %.3f [expr {max($step_error, abs($ring_gain_error))}]]"
 
 foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side
@@ -137,6 +174,7 @@ foreach run $runs {
     deck::write $dir/$run/result.txt "$lines\n"
     set result [deck::read_values $dir/$run/result.txt]
     say "transistor run ($name), every block in transistors, N = $n, reference 150 ps $side:"
+    say "  [codes $point($n)], vctrl [dict get $lock_params($n) vlock] V"
     foreach key {counts errors_ps charges_fc} {
         say "  $key [dict get $result $key]"
     }
@@ -147,4 +185,14 @@ foreach run $runs {
     } else {
         say "  power_mw at N = 27 [dict get $result power_mw]"
     }
+}
+
+# ----------------------------------------------------------------------
+# The curve's gain must describe the core's, or every loop figure is
+# read on a gain the transistors do not have
+# ----------------------------------------------------------------------
+puts "ring_gain_error_pct = $ring_gain_error"
+if {![dict get $gain ring_gain_ok]} {
+    error "the core's gain at the N = 28 lock point differs from the curve's by\
+$ring_gain_error%, more than measure.loopcheck's limit"
 }

@@ -157,6 +157,12 @@ proc calibration {replay n} {
     return $result
 }
 
+# The codes that a figure is read at, for the log beside it
+proc codes {point} {
+    return "band [dict get $point band], preset [dict get $point preset]\
+([dict get $point vpreset] V), pump code [dict get $point pump_code]"
+}
+
 # Codes of a transistor run at N = 4P + S, from the calibration replay
 proc lock_params {point n} {
     set params [set_bits {} band [dict get $point band] 3]

@@ -32,15 +32,6 @@ set kvco [dict get $point gain_hz_v]
 # need nothing from each other, so they run as one pool, the longest
 # first.
 
-# Reference spur: the settling deck starts in lock at the lock point, and
-# the ripple's fundamental is read over the last cycles, once the start
-# has died down.
-set params [set_bits {} icp [dict get $point pump_code] 4]
-dict set params n      28
-dict set params tstop  [expr {$spur_cycles / $fref}]
-dict set params vstart $vlock
-dict set params phase0 0
-deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 28" $curve $band $params]
 
 # Divider at 1.05 times the oscillator's top, N = 16.  The top is band 7
 # with vctrl at the supply, from the sweep.  The divider bench's code
@@ -62,17 +53,39 @@ wrdata div_top_wave.txt v(clkin) v(fb)
 }
 deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
 
-set runs [list div_top {*}[ring_noise::prepare $corner $dir $band $vlock] spur \
-              [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock]]
+# The pump fit runs first, because the spur run starts from the static
+# error that it predicts.
+set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] \
+              div_top {*}[ring_noise::prepare $corner $dir $band $vlock]]
 set started [clock seconds]
 deck::run $dir $runs
-say "divider, ring noise, spur and pump fit runs ($name, transistors), [elapsed $started]"
+say "pump fit, divider and ring noise runs ($name, transistors), [elapsed $started]"
 
 # ----------------------------------------------------------------------
 # Pump and ring fits at the lock point of N = 28
 # ----------------------------------------------------------------------
-pump_fit::read_currents $dir [dict get $point pump_code]
+set pump [pump_fit::read_currents $dir [dict get $point pump_code]]
 say "pump fit ($name, transistors) at code [dict get $point pump_code], vctrl = [format %.4f $vlock] V"
+set static_error [dict get [fit_values $pump static_error_s] static_error_s]
+
+# Reference spur, read in lock: the settling deck starts at the lock
+# point with fb off the reference by the static error that the pump fit
+# predicts from the charge that aligned edges leave (on-time mismatch,
+# switch charge and leakage), so the loop starts where it stays, and
+# the ripple's fundamental is read over the last cycles.  The drift of
+# the error over those cycles tells whether it did: a loop started at
+# zero error settles towards the static error with the zero's R x C1
+# (about 180 ns), and was still moving by -0.36 and +0.42 ps a cycle at
+# ss and ff in the last 8 of 16 cycles (doc/notes/spur-in-lock.md).
+set params [set_bits {} icp [dict get $point pump_code] 4]
+dict set params n      28
+dict set params tstop  [expr {$spur_cycles / $fref}]
+dict set params vstart $vlock
+dict set params phase0 [expr {-$static_error * $fref}]
+deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 28" $curve $band $params]
+set started [clock seconds]
+deck::run $dir spur
+say "spur run ($name), from [format %+.2f [expr {$static_error * 1e12}]] ps, [elapsed $started]"
 ring_noise::fit $dir $band $vlock
 say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V"
 
@@ -80,9 +93,14 @@ say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $
 # Reference spur
 # ----------------------------------------------------------------------
 set spur [deck::python measure.spur --wave $dir/spur/settle_wave.txt --column 3 --fref $fref\
-              --kvco $kvco --cycles $spur_read]
+              --kvco $kvco --cycles $spur_read --vdd $vdd]
 say "spur run ($name): PFD, pump, filter and bias in transistors, oscillator from the curve, N = 28 in lock"
+say "  [codes $point]"
 puts $spur
+if {![regexp -line {^spur_drift_ps_per_cycle = (\S+)$} $spur -> spur_drift]
+    || ![regexp -line {^spur_in_lock = ([01])$} $spur -> spur_in_lock]} {
+    error "measure.spur printed no drift"
+}
 
 # ----------------------------------------------------------------------
 # Loop model
@@ -101,3 +119,11 @@ set result [deck::read_values $dir/div_top/result.txt]
 say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, N = 16,\
 counts per fb period [dict get $result counts]"
 puts "div_top_ok = [dict get $result div_top_ok]"
+
+# ----------------------------------------------------------------------
+# The spur is a figure of the loop in lock only
+# ----------------------------------------------------------------------
+if {!$spur_in_lock} {
+    error "the spur run's fb - ref error drifts by $spur_drift ps a cycle over its read window,\
+more than measure.spur's limit: the loop is not in lock there"
+}

@@ -45,7 +45,7 @@ proc ring_noise::fit {dir band vctrl} {
     variable charge
     file mkdir [file join $dir fits]
     set out [file join $dir fits ring_noise.json]
-    set lines [deck::python model.ring_noise \
+    set lines [deck::python measure.ringnoise \
         --isf-wave [file join $dir ring_isf isf_wave.txt] \
         --isf-log [file join $dir ring_isf ring_isf.log] \
         --noise-folder [file join $dir ring_noise] \

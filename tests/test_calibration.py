@@ -242,3 +242,56 @@ def test_replay_reads_the_controllers_gain_target(tmp_path):
         calibration.rtl_gain_target(changed)
     with pytest.raises(FitError, match="cannot read"):
         calibration.rtl_gain_target(tmp_path / "missing.sv")
+
+
+# ----------------------------------------------------------------------
+# One way of building the replay's inputs for every bench
+# ----------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = Path(__file__).parent / "faults"
+
+# Benches that replay the controller, and the steps that only the one
+# calibration (calibrated_curve in scripts/loop_common.tcl) may call
+REPLAYING = ("loop_bench.tcl", "pll_bench.tcl", "loop_full.tcl", "logic_bench.tcl", "sweep.tcl")
+BUILDERS = re.compile(r"\[\s*(oscillator_curve|replay|lock_points)\b|\bmodel\.calibration\b")
+HOLD = re.compile(r"\[\s*pump_fit::hold_steps\b")
+
+
+def code_lines(path):
+    return [line.split("#")[0] if line.lstrip().startswith("#") else line
+            for line in path.read_text().splitlines()]
+
+
+def calibration_faults(scripts):
+    """Each bench script that builds a replay input itself, or that
+    replays the controller without the one calibration."""
+    faults = []
+    for path in sorted(Path(scripts).glob("*.tcl")):
+        if path.name == "loop_common.tcl":
+            continue
+        text = "\n".join(code_lines(path))
+        for match in BUILDERS.finditer(text):
+            faults.append(f"{path.name}: calls {match.group(0).lstrip('[').strip()} itself")
+        if path.name in REPLAYING:
+            if not re.search(r"\[\s*calibrated_curve \$corner \$dir\s*\]", text):
+                faults.append(f"{path.name}: does not take calibrated_curve")
+            if HOLD.search(text):
+                faults.append(f"{path.name}: runs the hold steps itself")
+    return faults
+
+
+def test_every_bench_takes_the_one_calibration():
+    for name in REPLAYING:
+        assert (ROOT / "scripts" / name).exists(), name
+    assert calibration_faults(ROOT / "scripts") == []
+
+
+def test_a_bench_with_a_replay_of_its_own_is_caught(tmp_path):
+    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(FAULTS / "own_replay.patch")], cwd=tmp_path, check=True)
+    assert calibration_faults(tmp_path / "scripts") == ["pll_bench.tcl: calls replay itself"]

@@ -154,12 +154,14 @@ def test_open_loop_counts_the_frequency_offset():
 def test_started_in_lock_locks_after_two_windows():
     cycles, counts = acquire(linear(7.0e9), 28, PUMP, LOOP_FILTER, 0.35, 0.0)
     assert counts == [256, 256]
-    assert cycles == pytest.approx(512.5)
+    # as the RTL reports it: 3 cycles to the first boundary, two windows
+    # and 17 cycles to the report (532 in the logic bench at tt)
+    assert cycles == 532
 
 
 def test_worst_start_phase_loses_one_window():
     cycles, counts = lock_cycles(linear(7.0e9), 28, PUMP, LOOP_FILTER, 0.35)
-    assert cycles == pytest.approx(768.5)
+    assert cycles == 788
     assert counts == [255, 256, 256]
 
 
@@ -168,3 +170,16 @@ def test_weak_pump_from_far_takes_longer():
     far, counts = lock_cycles(linear(7.0e9), 28, Pump(15e-6, 15e-6, 60e-12), LOOP_FILTER, 0.15)
     assert far > near
     assert counts[0] < 256
+
+
+def test_model_reports_lock_when_the_controller_does():
+    """The logic bench's record of the RTL: cycles from CLOSE to LOCKED,
+    which the model must give for a loop that loses no edge."""
+    import json
+    import os
+    from pathlib import Path
+    record = Path(os.environ.get("LOGIC_REACHED", Path(__file__).parent / "cases" / "logic_reached.json"))
+    reached = json.loads(record.read_text())["reached"]
+    cycles, counts = acquire(linear(7.0e9), 28, PUMP, LOOP_FILTER, 0.35, 0.0)
+    assert counts == [256, 256]
+    assert {entry["lock_cycles"] - entry["cycles"] for entry in reached.values()} == {cycles}

@@ -178,3 +178,56 @@ def test_too_short_a_run_fails_to_compare(tmp_path):
     errors = np.zeros(40)
     with pytest.raises(loopcheck.WaveformError, match="none from cycle 50"):
         loopcheck.compare(compare_waves(tmp_path, errors, errors))
+
+
+# ----------------------------------------------------------------------
+# The core's gain against the curve's, and the lock-point pass
+# ----------------------------------------------------------------------
+
+def records(tmp_path, low, high):
+    for name, value in (("lo.txt", low), ("hi.txt", high)):
+        (tmp_path / name).write_text(f"t_fb 4.3e-09\ndriver_delay 1e-11\nfrequency_hz {value:.6e}\n")
+    return argparse.Namespace(lo=str(tmp_path / "lo.txt"), hi=str(tmp_path / "hi.txt"), step=0.01,
+                              curve_gain=7.5e9, limit=loopcheck.RING_GAIN_LIMIT)
+
+
+def test_a_core_within_ten_percent_passes(tmp_path):
+    result = dict(line.split(" ") for line in loopcheck.ring_gain(records(tmp_path, 6.925e9, 7.075e9)))
+    assert float(result["core_gain_hz_v"]) == pytest.approx(7.5e9)
+    assert result["ring_gain_ok"] == "1"
+
+
+def test_a_core_eleven_percent_slow_fails(tmp_path):
+    # 0.1335 GHz over 20 mV is 6.675 GHz/V, 11% below the curve's 7.5
+    result = dict(line.split(" ") for line in loopcheck.ring_gain(records(tmp_path, 6.933e9, 7.0665e9)))
+    assert float(result["ring_gain_error_pct"]) == pytest.approx(-11.0, abs=0.01)
+    assert result["ring_gain_ok"] == "0"
+
+
+def test_a_record_without_frequency_is_refused(tmp_path):
+    arguments = records(tmp_path, 7e9, 7.1e9)
+    (tmp_path / "hi.txt").write_text("t_fb 4.3e-09\n")
+    with pytest.raises(loopcheck.WaveformError, match="no frequency_hz"):
+        loopcheck.ring_gain(arguments)
+
+
+def test_first_edge_reads_a_settling_core(tmp_path):
+    # a clock whose period grows by 0.05% a period, and an fb edge after
+    # its 40th edge; the reference driver's copy delays by 12 ps
+    periods = 1 / 7e9 * 1.0005 ** np.arange(45)
+    clock_edges = 0.1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(0, clock_edges[-1] + 0.2e-9, 0.5e-12)
+    clock = pulses(time, clock_edges, periods.min() / 2)
+    fb_edge = clock_edges[40] + 1e-12
+    feedback = pulses(time, [fb_edge], 1e-9)
+    source = pulses(time, [1e-9], 1e-9)
+    driven = pulses(time, [1.012e-9], 1e-9)
+    write(tmp_path / "probe.txt", time, [feedback, source, driven])
+    flat = np.zeros(len(time))
+    write(tmp_path / "wave.txt", time, [flat, feedback, clock, flat, flat, flat])
+    arguments = argparse.Namespace(probe=str(tmp_path / "probe.txt"), wave=str(tmp_path / "wave.txt"), vdd=VDD)
+    result = dict(line.split(" ") for line in loopcheck.first_edge(arguments))
+    assert float(result["driver_delay"]) == pytest.approx(12e-12, abs=1e-12)
+    assert int(result["periods"]) == 40
+    assert float(result["frequency_first_hz"]) > float(result["frequency_hz"])
+    assert float(result["drift_pct_per_period"]) == pytest.approx(-0.05, abs=0.005)

@@ -58,6 +58,21 @@ def test_on_time_known_answer():
     assert pumpfit.on_time(time, up, dn, VDD) == pytest.approx(60e-12, abs=0.1e-12)
 
 
+def test_cycle_charge_known_answer():
+    time = np.linspace(0, 8.5e-9, 8501)
+    # 10 uA into the pump for 100 ps at 6 ns: 1 fC out of the filter
+    current = np.where((time >= 6e-9) & (time < 6.1e-9), 10e-6, 0.0)
+    assert pumpfit.cycle_charge(time, current) == pytest.approx(-1e-15, rel=2e-2)
+    assert pumpfit.static_error(-1e-15, 50e-6, 60e-6) == pytest.approx(20e-12)
+    assert pumpfit.static_error(1e-15, 50e-6, 60e-6) == pytest.approx(-1e-15 / 60e-6)
+
+
+def test_a_run_short_of_the_charge_window_is_refused():
+    time = np.linspace(0, 7.5e-9, 751)
+    with pytest.raises(pumpfit.PumpFitError, match="charge window"):
+        pumpfit.cycle_charge(time, np.zeros_like(time))
+
+
 def test_missing_pulse_is_refused():
     time, (up, _) = pulses([62e-12, 58e-12])
     with pytest.raises(pumpfit.PumpFitError):
@@ -159,8 +174,10 @@ def test_pump_json(tmp_path):
     frequency = np.logspace(3, 10, 71)
     density = np.sqrt(1.2e-23 * (1 + 3e6 / frequency))
     write_wave(tmp_path / "pump_noise.txt", frequency, [density])
-    time, vectors = pulses([62e-12, 58e-12])
-    write_wave(tmp_path / "pfd_wave.txt", time, vectors)
+    time, vectors = pulses([62e-12, 58e-12], stop=8.5e-9)
+    # i(vpin), positive into the pump: a leak of 0.1 uA out of the
+    # filter over the whole run, so aligned edges leave -0.4 fC a cycle
+    write_wave(tmp_path / "pfd_wave.txt", time, vectors + [np.full(len(time), 0.1e-6)])
     out = tmp_path / "fits" / "pump.json"
     assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
                          "--noise", str(tmp_path / "pump_noise.txt"),
@@ -168,7 +185,10 @@ def test_pump_json(tmp_path):
                          "--out", str(out)]) == 0
     data = json.loads(out.read_text())
     assert set(data) == {"code", "vctrl", "i_up_a", "i_dn_a", "noise_a2_hz",
-                         "flicker_corner_hz", "on_time_s"}
+                         "flicker_corner_hz", "on_time_s", "charge_c", "static_error_s"}
+    assert data["charge_c"] == pytest.approx(-0.4e-15, rel=1e-6)
+    # the loop must add 0.4 fC of up charge: fb late by 0.4 fC / 60.12 uA
+    assert data["static_error_s"] == pytest.approx(0.4e-15 / 6.012e-05, rel=1e-6)
     assert data["code"] == 4
     assert data["noise_a2_hz"] == pytest.approx(1.2e-23, rel=1e-4)
     assert data["flicker_corner_hz"] == pytest.approx(3e6, rel=1e-3)

@@ -82,7 +82,7 @@ def test_figures_and_their_order(tmp_path, capsys):
     assert values[4] == pytest.approx(max(bandwidths), abs=1e-4)
 
     assert 0.5 < values[5] < 4
-    assert values[6] == pytest.approx((4200 + 768.5) / 250, abs=1e-4)
+    assert values[6] == pytest.approx((4200 + 788) / 250, abs=1e-4)
     assert "# jitter estimate" in output
 
 
@@ -214,3 +214,20 @@ def test_box_is_about_the_nominal_passives(tmp_path, capsys):
                     r=0.8 * R, c1=0.8 * C1, c2=0.8 * C2)
     figures = lambda text: [line for line in text.splitlines() if line.startswith(("bw_mhz", "pm_deg"))]
     assert figures(low) == figures(nominal)
+
+
+def test_jitter_is_the_worst_of_the_passive_box(tmp_path, capsys):
+    from model.jitter import Pump as PumpNoise, budget
+    status, output, _ = run(capsys, fits(tmp_path))
+    assert status == 0
+    value = dict(figures(output))["jitter_ps"]
+    pump = json.loads((CASES / "model_pump.json").read_text())
+    ring = report.read_ring(tmp_path / "ring_noise.json")
+    noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+    top = calibrated(28, replay_data()["n"]["28"])
+    box = {(x, y): budget(Loop(top.icp, top.kvco, 28, R * x, C1 * y, C2 * y), ring, noise, 25)["total"] * 1e12
+           for x in report.BOX for y in report.BOX}
+    worst = max(box, key=box.get)
+    assert value == pytest.approx(box[worst], abs=1e-4)
+    assert value > box[(1.0, 1.0)]
+    assert f"at R x {worst[0]}, C x {worst[1]} of nominal" in output

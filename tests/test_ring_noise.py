@@ -155,8 +155,8 @@ def test_garbled_raw_file_fails(tmp_path):
 
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(FitError):
-        ring_noise.fit(tmp_path / "none.txt", tmp_path / "none.log", tmp_path, tmp_path / "none.log",
-                       CHARGE, 6, 0.3)
+        ringnoise.fit(tmp_path / "none.txt", tmp_path / "none.log", tmp_path, tmp_path / "none.log",
+                      CHARGE, 6, 0.3)
     with pytest.raises(FitError):
         ring_noise.read(tmp_path / "ring_noise.json")
 

@@ -148,3 +148,68 @@ def test_command_line_fails_on_missing_file(tmp_path, capsys):
                       "--kvco", str(KVCO), "--cycles", "16"])
     assert code == 1
     assert "spur_dbc" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# Drift of the read window
+# ----------------------------------------------------------------------
+
+def edges_wave(errors, step=1e-12):
+    """Reference and fb square waves whose fb edges lie errors after the
+    reference edges, one error a cycle."""
+    cycles = len(errors)
+    time = np.arange(0.0, (cycles + 0.5) / FREF, step)
+    reference_edges = (np.arange(cycles) + 0.5) / FREF + 0.5e-12
+    feedback_edges = reference_edges + np.asarray(errors)
+
+    def square(edges):
+        value = np.zeros(len(time))
+        for edge in edges:
+            value[(time >= edge) & (time < edge + 0.5 / FREF)] = 0.7
+        return value
+
+    return time, square(reference_edges), square(feedback_edges)
+
+
+def test_a_steady_error_does_not_drift():
+    time, reference, feedback = edges_wave(np.full(16, -11e-12))
+    slope, errors = spur.drift(time, reference, feedback, 0.35, FREF, 8)
+    assert abs(slope) < 1e-15
+    assert len(errors) == 8
+    assert errors == pytest.approx(-11e-12, abs=0.01e-12)
+
+
+def test_a_settling_error_drifts_at_its_slope():
+    # whole picoseconds, so that every edge lies half a sample off the grid
+    time, reference, feedback = edges_wave(-1e-12 * np.arange(16))
+    slope, _ = spur.drift(time, reference, feedback, 0.35, FREF, 8)
+    assert slope == pytest.approx(-1e-12, abs=0.005e-12)
+
+
+def test_the_command_prints_the_drift(tmp_path, capsys):
+    time, reference, feedback = edges_wave(2e-12 * np.arange(16))
+    vctrl = 0.35 + 50e-6 * np.sin(2 * math.pi * FREF * time)
+    path = write(tmp_path / "settle_wave.txt", time, reference, feedback, vctrl)
+    assert spur.main(["--wave", str(path), "--column", "3", "--fref", str(FREF), "--kvco", str(KVCO),
+                      "--cycles", "8", "--vdd", "0.7"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    assert float(figures["spur_drift_ps_per_cycle"]) == pytest.approx(2.0, abs=0.005)
+    assert figures["spur_in_lock"] == "0"
+
+
+def test_a_steady_window_is_in_lock(tmp_path, capsys):
+    time, reference, feedback = edges_wave(np.full(16, 8e-12))
+    vctrl = 0.35 + 50e-6 * np.sin(2 * math.pi * FREF * time)
+    path = write(tmp_path / "settle_wave.txt", time, reference, feedback, vctrl)
+    assert spur.main(["--wave", str(path), "--column", "3", "--fref", str(FREF), "--kvco", str(KVCO),
+                      "--cycles", "8", "--vdd", "0.7"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    assert figures["spur_in_lock"] == "1"
+
+
+def test_too_few_edges_for_the_drift_are_refused():
+    time, reference, feedback = edges_wave(np.zeros(16))
+    with pytest.raises(spur.SpurError, match="too few"):
+        spur.drift(time, reference, np.zeros_like(feedback), 0.35, FREF, 8)

@@ -87,11 +87,19 @@ def osc_window(path):
     return window
 
 
-def sweep_control(points="4 0.35 5 0.40"):
-    script = (f"source {ROOT / 'scripts' / 'osc_sweep.tcl'}\n"
+def sweep_control(points="4 0.35 5 0.40", root=ROOT):
+    script = (f"source {root / 'scripts' / 'osc_sweep.tcl'}\n"
               f"puts [osc_sweep::control 0.7 {{{points}}}]\n")
     run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
     return run.stdout
+
+
+def patched(tmp_path, folder, patch):
+    """A copy of one folder of the tree with a fault patch applied."""
+    import shutil
+    shutil.copytree(ROOT / folder, tmp_path / folder)
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=tmp_path, check=True)
+    return tmp_path
 
 
 def sweep_window(control):
@@ -117,12 +125,11 @@ def test_the_sweep_runs_the_osc_bench_circuit():
 
 def test_a_window_from_zero_is_caught(tmp_path):
     """The sweep's window as it stood before it took the osc bench's."""
-    control = sweep_control().replace(" td=200p", "")
+    control = sweep_control(root=patched(tmp_path, "scripts", "sweep_window_from_zero.patch"))
     osc = osc_window(ROOT / "bench" / "osc.sp")
     assert sweep_window(control) != {("tfirst", osc["skip"], osc["after"]), ("tlast", osc["last"], osc["after"])}
 
 
 def test_a_different_load_is_caught(tmp_path):
-    deck = tmp_path / "osc_sweep.sp"
-    deck.write_text((ROOT / "bench" / "osc_sweep.sp").read_text().replace("0.62f", "0.5f"))
+    deck = patched(tmp_path, "bench", "sweep_load.patch") / "bench" / "osc_sweep.sp"
     assert elements(deck) != elements(ROOT / "bench" / "osc.sp")
