@@ -97,7 +97,10 @@ layout-plot:
 
 # Settling run of the last sign-off run at tt; RUN names that run
 lock-plot:
-	@test -n "$(RUN)" || { echo "name the sign-off run: make lock-plot RUN='...'"; exit 1; }
+	@test -n "$(RUN)" || { echo "name the loop-full run: make lock-plot RUN='...'"; exit 1; }
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/tt/full/lock_wave.txt \
+	  build/signoff/pll.sim.loop_full/spec/loop_full/tt/settle/settle_wave.txt 0.70 \
+	  doc/plots/lock_transient.png "$(RUN)" || { echo "name the sign-off run: make lock-plot RUN='...'"; exit 1; }
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/loop/tt/settle/settle_wave.txt 0.70 \
 	  doc/plots/lock_transient.png "$(RUN)"
 

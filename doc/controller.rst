@@ -356,16 +356,21 @@ counts at the point where it crosses 1,024 (that point lies
 (1,024 - b) / dC codes from b), the pump code is the first code of 0
 to 15 that minimises
 
-  \| (3 x code + 25) x local - 6 x 551 x dC \|
+  \| (3 x code + 25) x local - 6 x 643 x dC \|
 
 Where local comes out at zero or less, 2 x dC x dC (the chord of the
 pair) stands in. The pump's current is (3 x code + 25) / 3 code steps
 of 5 uA (25 fins always on and 3 fins a code step), so this is
-(code + 25/3) x slope against 551. The target 551 is 579 x 5.0 / 5.25:
-579 is the design loop gain (14.1e3 A Hz/V at 0.70 V) in counts with a
-5 uA step, and the pump delivers 5 to 6% more than its nominal current
-in the upper part of the control window where the loop locks (pump
-bench, doc/notes/gain-spread.md). The slope takes one cycle.
+(code + 25/3) x slope against 643, GAIN_TARGET in rtl/pump_calibration.sv,
+which the calibration replay (model/calibration.py) reads from there,
+so the two aim at one value. The target 643 is 675 x 5.0 / 5.25: 675 is
+the design loop gain (16.5e3 A Hz/V at 0.70 V, a 5.25 MHz unity gain
+with 2.0 kOhm) in counts with a 5 uA step, and the pump delivers 5 to 6%
+more than its nominal current in the upper part of the control window
+where the loop locks (pump bench, doc/notes/gain-spread.md). The aim was
+raised from 4.5 MHz (551) so that the passive box sits inside the
+bandwidth window at every corner (doc/notes/gain-spread.md). The slope
+takes one cycle.
 
 The preset is the bracketing code whose count is nearer 1,024, the
 code at or above 1,024 on a tie. After a 64-cycle wait the loop

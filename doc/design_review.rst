@@ -229,3 +229,92 @@ These cases were found in the project's own runs, not in the plan.
      - Open; listed as settle_ff_wire2 in signoff/pending.
      - a run of signoff sim signoff/pll.toml loop --corner ff on the
        working tree that became commit 58de829.
+
+4. Third review
+---------------
+
+A third round read the landed loop (commit 8abc5c1) with the logs and
+waveforms of a clean-clone sign-off run, and ran the project's model on
+that run's fits and one whole-transistor run of make loop-full. Cases 22
+to 26, 28 and 29 are repaired here; case 27 (the pump under mismatch,
+which the stretch row static_phase_error in signoff/pending also shows)
+and cases 30 to 39 (the controller and the divider) are still open and
+not built yet. The last column
+names the run or test that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The loop bench replayed the controller on nominal taps and the pll
+       bench on the taps that the hold steps reach, so at N = 28 their
+       pump codes differed by one at every corner.
+     - false figures on six rows
+     - One calibration, calibrated_curve in scripts/loop_common.tcl:
+       hold steps, oscillator sweep, replay on the reached taps, lock
+       points, replay again. The loop, pll, logic, loop_full benches
+       and make sweep take it and nothing else; the loop bench prints
+       band, preset and pump code beside each figure.
+     - tests/test_calibration.py (every bench script takes the one
+       calibration; a planted bench with a replay of its own,
+       tests/faults/own_replay.patch, is caught; the replay on the
+       logic bench's record matches the RTL's codes at every N).
+   * - 23
+     - The oscillator sweep counted clkout from t = 0, while the osc
+       bench counts after 200 ps, and its divider load was 0.5 fF
+       against the osc bench's 0.62 fF.
+     - wrong Kvco in every model row
+     - The sweep takes the osc bench's edge window (second to fifth
+       edge after 200 ps) and its elements.
+     - tests/test_sweep.py (one window and one circuit for both; a window
+       from zero and a 0.5 fF load, tests/faults/sweep_*.patch, are
+       caught); band 7 at vdd in the pll and osc benches of the
+       clean-clone run (doc/bands.rst).
+   * - 24
+     - The spur run started at zero error and read a loop still moving
+       towards its static error (-0.36 and +0.42 ps a cycle at ss and ff
+       on commit 3df99e9).
+     - wrong spur figure
+     - The pump fit reads the charge that aligned edges leave and the
+       static error from it; the spur run starts there, prints the
+       drift of its read window and fails above 0.1 ps a cycle
+       (doc/notes/spur-in-lock.md).
+     - pll bench, spur_drift_ps_per_cycle at every corner and wire scale;
+       tests/test_spur.py, tests/test_pumpfit.py.
+   * - 25
+     - Nothing checked the ring's gain on transistors.
+     - false pass on the model rows
+     - The lock-point pass also runs the core at the N = 28 lock point
+       less and plus 10 mV; the loop bench prints the core's gain against
+       the curve's and fails above 10%, and model_agreement is the larger
+       of the step response's error and this one.
+     - loop bench, ring_gain_error_pct at every corner and wire scale;
+       tests/test_loopcheck.py.
+   * - 26
+     - The closed loop had never settled with every block in transistors
+       on the design that the rows describe.
+     - lock rows rest on the settling run alone
+     - make loop-full CORNER=c runs the whole-transistor loop beside the
+       loop bench's settling run and prints the largest difference of
+       their phase errors from the 50th cycle.
+     - doc/loop_full.rst, one record a corner; doc/plots/lock_transient.png.
+   * - 28
+     - The box's lowest bandwidth was 3.27 MHz at ff, 9% above 3 MHz.
+     - thin margin on a binding row
+     - The aim raised from 4.5 to 5.25 MHz: GAIN_TARGET 643 in
+       rtl/pump_calibration.sv, which the replay reads and from which
+       the model derives its design loop gain (doc/notes/gain-spread.md).
+     - pll bench, loop_bandwidth over the box at every corner;
+       tests/test_calibration.py (the replay reads the RTL's constant).
+   * - 29
+     - jitter_ps was read at the corner's own passives only.
+     - figure understated by up to 9%
+     - jitter_ps is the worst over the passive box, and the log names
+       the box point and gives the corner's own figure beside it.
+     - pll bench at every corner; tests/test_report.py.

@@ -62,13 +62,15 @@ at the loop gain::
 
     G* = Iu . T . fref . 14 / (1024 vdd)
 
-with T = 551 counts from the replay and Iu the current a code step
-takes where the loop locks, 5 uA by design and about 5.25 uA in the
-pump bench, so that G* is 13.5e3 A Hz/V with 5 uA and 14.1e3 A Hz/V with
-5.25 uA at 0.70 V (4.5 MHz with R = 2.0 kOhm). The log's aim line gives
-the 5 uA figure. The log's spread is read against the fixed
-design value 2 pi x 4.5 MHz / 2.0 kOhm, so the supply's effect on the tap
-spacing and the pump's own error show in it. The nominal point for the tests is
+with T = 643 counts from the replay (the controller's GAIN_TARGET, read
+from rtl/pump_calibration.sv) and Iu the current a code step takes
+where the loop locks, 5 uA by design and about 5.25 uA in the pump
+bench, so that G* is 15.7e3 A Hz/V with 5 uA and 16.5e3 A Hz/V with
+5.25 uA at 0.70 V (5.25 MHz with R = 2.0 kOhm). The log's aim line gives
+the 5 uA figure. The log's spread is read against the fixed design
+value, G* with 5.25 uA at 0.70 V (model/report.py derives it from the
+same T), so the supply's effect on the tap spacing and the pump's own
+error show in it. The nominal point for the tests is
 Icp = 60 uA, Kvco = 6.3 GHz/V, N = 28, R = 2.0 kOhm, C1 = 88 pF and
 C2 = 2.9 pF, which gives 4.21 MHz and 66.4 deg. The pump current is
 taken at the pump bench's control voltage for every N.
@@ -124,8 +126,10 @@ the log lines, which start with "# ".
      - twice, lowest then highest
      - N = 16 to 28 at the corner's R and C
    * - jitter_ps
-     - once, an estimate
-     - N = 28 (7.0 GHz), 10 kHz to 125 MHz
+     - once, an estimate, the worst
+     - N = 28 (7.0 GHz), 10 kHz to 125 MHz, over the same R and C box;
+       the log names the box point and gives the figure at the corner's
+       own passives beside it
    * - lock_time_us
      - once, the longest
      - N = 16 to 28, cold start to lock
@@ -158,7 +162,10 @@ from small-signal analyses and not on a noisy transient.
      - 2 L(f), -130 dBc/Hz at 10 kHz falling at 20 dB per decade onto a
        -150 dBc/Hz floor
 
-Each source's rms jitter and its share of the variance are logged.
+The figure is the worst over the passive box, as bandwidth and phase
+margin are, since the box moves the bandwidth and with it the share of
+ring noise that the loop removes. Each source's rms jitter and its share
+of the variance are logged at the worst point.
 
 5. Lock time
 ------------
@@ -171,10 +178,17 @@ tri-state PFD keeps its state across missed edges, so cycle slips are
 modelled. Between events the pump current is constant, the filter is
 solved exactly and the oscillator follows the band curve, linear about
 the step's start voltage. The up and down currents are the pump bench's,
-and the reset overlap is on_time_s. Lock is declared at the end of the
-second of two contiguous 256-cycle windows, launched on the falling edge
-of the reference, that each count exactly 256 fb edges. The worst of
-eight evenly spaced fb phases at CLOSE is taken. When no phase locks
+and the reset overlap is on_time_s. The windows are timed as the
+controller times them (rtl/sequencer.sv, lock_detector.sv and
+frequency_monitor.sv): back-to-back 256-cycle windows from a first
+boundary 3 cycles after CLOSE, each boundary launched on the falling
+edge of the reference, and lock reported 17 cycles after the end of the
+second of two windows that each count exactly 256 fb edges, so a loop
+that loses no edge locks 532 cycles after CLOSE, as the RTL does in the
+logic bench. A start with fb well ahead of the reference loses one edge
+in the first window while the PFD pulls it back, which adds a window
+(doc/notes/lock-detector-windows.md). The worst of eight evenly spaced
+fb phases at CLOSE is taken. When no phase locks
 within the detector's eight windows, lock_time_us is printed as nan.
 
 6. Model agreement

@@ -166,6 +166,26 @@ def ring_gain(arguments):
             f"ring_gain_error_pct {error:+.3f}", f"ring_gain_ok {int(abs(error) <= arguments.limit)}"]
 
 
+# A run without an fb edge to wait for (the ring-gain side runs) reads
+# its clock after the start's first periods, over an even count.
+CORE_SKIP = 6
+CORE_PERIODS = 12
+
+
+def core_frequency(arguments):
+    """The core's frequency over the last periods of a short run with the
+    reference held, after its first periods, and its drift."""
+    time, vectors = waveform.read_wrdata(arguments.wave, 6)
+    clock_edges = waveform.crossings(time, vectors[2], levels(arguments.vdd), "rise")[CORE_SKIP:]
+    if len(clock_edges) < CORE_PERIODS + 1:
+        raise WaveformError(f"only {len(clock_edges)} oscillator edges after the first {CORE_SKIP}")
+    clock_edges = clock_edges[-CORE_PERIODS - 1:]
+    each = 1 / np.diff(clock_edges)
+    drift = np.polyfit(np.arange(len(each)), each, 1)[0] / np.mean(each)
+    return [f"frequency_hz {waveform.mean_frequency(clock_edges):.6e}",
+            f"drift_pct_per_period {100 * drift:+.5f}", f"periods {CORE_PERIODS}"]
+
+
 def lock_run(arguments):
     time, (reference, feedback, clock, vctrl, filter_node, supply) = waveform.read_wrdata(arguments.wave, 6)
     level = levels(arguments.vdd)
@@ -255,6 +275,10 @@ def main(argv=None):
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
     command.set_defaults(function=lock_run)
+
+    command = commands.add_parser("core-frequency", parents=[waveform],
+                                  help="the clock's frequency over the last periods of a short run")
+    command.set_defaults(function=core_frequency)
 
     command = commands.add_parser("ring-gain", help="the core's gain from two first-edge records against the curve's")
     command.add_argument("--lo", required=True, help="first-edge record at the lock point less the step")

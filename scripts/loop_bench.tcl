@@ -48,11 +48,14 @@ foreach n {28 27} {
 # The ring's gain on transistors: the same run at the N = 28 lock point
 # less and plus 10 mV gives the core's local gain, which the loop's
 # figures take from the curve (the replay picks the pump code with it).
+# These need no fb edge, so they stop at 3 ns, about 20 periods, and
+# read the last 12 (the ring starts settled, attempt 4 of
+# doc/notes/loop-correction.md).
 set side_mv 10
 foreach {tag sign} {lo -1 hi 1} {
     set params $lock_params(28)
     dict set params vlock [format %.6f [expr {[dict get $params vlock] + $sign * $side_mv * 1e-3}]]
-    dict set params tstop 5n
+    dict set params tstop 3n
     dict set params tref  1
     deck::prepare $dir pass1_28_$tag [deck::compose $corner "* transistor run, reference held, lock point $tag" [lock_body] $params]
 }
@@ -78,7 +81,7 @@ try {
     say "pump fit ($name, transistors) at the lock point of N = 28: up\
     [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
     [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
-    foreach run {28_lo 28_hi 28 27} {
+    foreach run {28 27} {
         set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$run/probe_wave.txt\
                       --wave $dir/pass1_$run/lock_wave.txt --vdd $vdd]
         deck::write $dir/pass1_$run/first.txt "$edge\n"
@@ -87,6 +90,13 @@ try {
     over its first periods, [format %.5f [expr {[dict get $first($run) frequency_hz] / 1e9}]] GHz over the last\
     ahead of fb ([dict get $first($run) periods] periods), drifting\
     [dict get $first($run) drift_pct_per_period]% a period"
+    }
+    foreach run {28_lo 28_hi} {
+        set edge [deck::python measure.loopcheck core-frequency --wave $dir/pass1_$run/lock_wave.txt --vdd $vdd]
+        deck::write $dir/pass1_$run/first.txt "$edge\n"
+        set first($run) [deck::read_values $dir/pass1_$run/first.txt]
+        say "lock-point run ($name) $run: core [format %.5f [expr {[dict get $first($run) frequency_hz] / 1e9}]] GHz\
+    over its last [dict get $first($run) periods] periods, drifting [dict get $first($run) drift_pct_per_period]% a period"
     }
     set lines [deck::python measure.loopcheck ring-gain --lo $dir/pass1_28_lo/first.txt --hi $dir/pass1_28_hi/first.txt\
                    --step [expr {$side_mv * 1e-3}] --curve-gain [dict get $point(28) gain_hz_v]]

@@ -17,17 +17,21 @@ RUNS = {
     "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
     "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
     "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16",
-    "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, with the local gain",
-    "pll": "pll bench: phase-domain model on its own oscillator sweep, hold, pump and ring noise fits, "
-           "at the codes that the replay of the controller picks",
+    "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
+                    "pump fit's static error, drift of the read window within 0.1 ps a cycle, with the local gain",
+    "pll": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump and "
+           "ring noise fits, at the codes that the replay of the controller picks",
+    "pll.jitter_ps": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump "
+                     "and ring noise fits, worst over the passive box",
     "loop.locked": "loop bench, settling run: transistor PFD, pump, filter and bias, "
                    "phase-domain oscillator on the band's monotone curve",
     "loop.count_ok": "loop bench, two transistor runs started in lock, N = 28 reference 150 ps early, N = 27 late",
     "loop.sign_ok": "loop bench, the same two transistor runs, first ten reference cycles",
     "loop.power_mw": "loop bench, transistor run at N = 28",
-    "loop.step_err_pct": "loop bench: model against the settling run on a 100 ps reference step",
+    "loop.step_err_pct": "loop bench: the larger of the model against the settling run on a 100 ps reference step and "
+                         "the curve's gain against the transistor core's at the N = 28 lock point",
     "pump_mc": "pump_mc bench: PFD, pump at code 0 and bias mirror, one aligned edge pair with vctrl held at mid-window, 20 fixed mismatch seeds",
-    "logic": "logic bench: controller RTL in Icarus under cocotb, loops closed by the model on its own tt sweep",
+    "logic": "logic bench: controller RTL in Icarus under cocotb, loops closed by the model on the one calibration's tt sweep",
     "flow": "flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate",
 }
 

@@ -231,3 +231,20 @@ def test_first_edge_reads_a_settling_core(tmp_path):
     assert int(result["periods"]) == 40
     assert float(result["frequency_first_hz"]) > float(result["frequency_hz"])
     assert float(result["drift_pct_per_period"]) == pytest.approx(-0.05, abs=0.005)
+
+
+def test_core_frequency_reads_the_last_periods(tmp_path):
+    # 20 periods at 7 GHz after a first period twice as long
+    periods = np.concatenate([[2 / 7e9], np.full(20, 1 / 7e9)])
+    edges = 0.05e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(0, edges[-1] + 0.1e-9, 0.25e-12)
+    clock = pulses(time, edges + 0.125e-12, 0.5 / 7e9)
+    flat = np.zeros(len(time))
+    write(tmp_path / "wave.txt", time, [flat, flat, clock, flat, flat, flat])
+    arguments = argparse.Namespace(wave=str(tmp_path / "wave.txt"), vdd=VDD)
+    result = dict(line.split(" ") for line in loopcheck.core_frequency(arguments))
+    assert float(result["frequency_hz"]) == pytest.approx(7e9, rel=3e-4)   # edges on a 0.25 ps grid
+    assert result["periods"] == "12"
+    write(tmp_path / "short.txt", time[time < 1e-9], [flat[time < 1e-9]] * 2 + [clock[time < 1e-9]] + [flat[time < 1e-9]] * 3)
+    with pytest.raises(loopcheck.WaveformError, match="oscillator edges"):
+        loopcheck.core_frequency(argparse.Namespace(wave=str(tmp_path / "short.txt"), vdd=VDD))

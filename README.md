@@ -70,7 +70,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, matplotlib, cocotb), Ica
 | `make prescaler-mc` | runs the div bench's deck at 7.7 GHz at ss for 20 fixed mismatch seeds and prints each seed's count (the recorded run is in doc/prescaler_mc.rst) |
 | `make flow` | runs the controller through the stock OpenROAD flow into build/flow and prints its slack and route figures |
 | `make plots` | sweeps every band at tt, ss and ff with both wire scales and draws doc/plots/tuning_curves.png |
-| `make lock-plot RUN='...'` | draws doc/plots/lock_transient.png from the settling run of the last sign-off run at tt, named by RUN |
+| `make lock-plot RUN='...'` | draws doc/plots/lock_transient.png from the last `make loop-full` run at tt (whole transistor against its settling run), named by RUN |
 | `make phase-noise-plot RUN='...'` | draws doc/plots/phase_noise.png, the model's phase noise by source at 7.0 GHz at ss, from the last sign-off run |
 | `make layout-plot RUN='...'` | draws doc/plots/layout.png, the routed controller of the last sign-off run's flow bench |
 

@@ -1,6 +1,6 @@
 # Loop gain spread after calibration
 
-The pll bench logs Icp x Kvco / N for every N against the design target of 2 pi x 4.5 MHz / 2.0 kOhm (14.1e3 A Hz/V). The aim is a spread within +-15%, which keeps loop_bandwidth and phase_margin inside their limits over the passive box.
+The pll bench logs Icp x Kvco / N for every N against the design target, which was 2 pi x 4.5 MHz / 2.0 kOhm (14.1e3 A Hz/V) in the attempts below and is now 16.5e3 A Hz/V (5.25 MHz, section 'Aim raised to 5.25 MHz'). The aim is a spread within +-15%, which keeps loop_bandwidth and phase_margin inside their limits over the passive box.
 
 The pll bench runs of the clean-clone sign-off run of commit ed90bda (schematic fits, model) gave -6.3 to +17.9% at tt, +1.2 to +16.0% at ss and -17.0 to +9.2% at ff, read against the fixed target. With doubled wire loads they gave -13.1 to +18.5% (tt), +11.4 to +26.1% (ss) and -13.4 to +12.5% (ff).
 
@@ -25,3 +25,10 @@ Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, s
 loop_bandwidth and phase_margin are judged by the model at the codes that calibration picks, so the spread shows in those rows directly.
 
 The clean-clone sign-off run of commit d2c9eca read the same spreads at every corner and wire scale, so the spread leaves signoff/pending.
+
+## Aim raised to 5.25 MHz
+
+The third design review (case 28) found the passive box off centre in the bandwidth window: on the fits of commit 8abc5c1 the box read 3.45 to 5.04 MHz at tt, 3.57 to 5.21 at ss and 3.27 to 4.76 at ff, so ff's lowest point sat below 3.45 MHz, 15% inside the 3 MHz edge. The box is about 1.59 wide, high over low, and the window from 3.45 to 6.96 MHz about 2.02, so the aim was raised by the geometric middle of the room left, about 1.17: the controller's GAIN_TARGET from 551 to 643 (5.25 MHz with 5.25 uA a code step and 2.0 kOhm). The replay reads the constant from rtl/pump_calibration.sv and model/report.py derives the design loop gain from it, so one number sets all three.
+
+Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, ss and ff on copies of commit 3df99e9): the box reads 4.17 to 6.11 MHz at tt, 4.38 to 6.41 at ss and 3.99 to 5.84 at ff, worst phase margin 62.2, 61.7 and 61.5 deg, and the spread over N is -1.2 to +6.9% at tt, since the codes now lie higher (1 to 9 at tt, against 0 to 6), where a code step is a smaller fraction of the current. The logic bench at tt (RTL in Icarus on the same calibration) reached the replay's band, preset and code at every N.
+

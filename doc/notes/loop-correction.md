@@ -28,6 +28,16 @@ The loop bench now runs two transistor runs (N = 28 early, N = 27 late) and one 
 
 Rerun with the 25-fin pump base and the three-tap GAIN step (`signoff sim signoff/pll.toml loop --corner ss` on the working tree of the commit that brought them, 11-cycle transistor runs): the lock-point run read the core 0.571% fast at N = 27 and moved vctrl from 0.3113 to 0.3065 V. The late run at N = 27 read phase errors from -126.9 ps to +28.3 ps over its ten cycles, crossing zero at cycle 8 as before, so sign_ok is 0 there; the early run at N = 28 held sign_ok = 1 (175.4 ps falling to 83.7 ps). The best figure stays as it was.
 
+## Attempt 4: bank plates started uncharged (met)
+
+On the repaired curve and the one calibration (commit 3df99e9, `signoff sim signoff/pll.toml loop --corner ss` on a copy of the tree, schematic), the lock-point pass at ss, N = 28 in band 7, read the core at 7.297 GHz over its first ten periods and 7.016 GHz over the last ten ahead of its fb edge, still falling by 0.026% a period; at N = 27 the late run crossed zero at cycle 8 (-140.0 to +28.6 ps over ten cycles) and loop_correction was missed as before.
+
+Cause: the bank capacitors' off plates. The pass 1 deck, rerun by hand with the plates, ring nodes and bias written out, showed the plates under ring0 and ring1 (which the deck starts at vdd) starting at a mean of -0.076 V and swinging to -0.30 V: the operating point had put them at ground under a node at vdd, so each capacitor started charged to vdd. Below ground the off switch conducts and loads the ring, and the plates crept up by about 1 mV a period (0.153 V mean at period 29, still rising). The plates under ring2, which starts at ground, sat at 0.305 V mean from the first period, with their low swing at ground: in a running ring an off switch clamps its plate's low swing at about ground, so the plate follows its node with almost no charge on its capacitor. The pbias and source nodes were settled from the first period. The oscillator benches start every node from zero, so their bank capacitors start uncharged and their readings were settled; only the transistor loop deck started charged.
+
+Fix: bench/loop_lock.sp starts each plate that the band switches off at its ring node's start voltage (vdd under ring0 and ring1, ground under ring2), and the switched-on plates at ground. The hand rerun of the same pass 1 deck with the plates so started read 6.994 to 6.996 GHz over all 30 periods.
+
+Result (`signoff sim signoff/pll.toml loop --corner ss` and `--corner tt` on copies of the working tree of commit 39aab05, schematic): at ss the pass reads the core within 0.003% a period of steady (6.9944 GHz first, 6.99557 GHz last at N = 28), 0.063% slow against the curve, and all four transistor runs keep their sign: N = 28 early 146.3 to 11.8 ps, N = 27 late -152.8 to -29.9 ps over ten cycles, so loop_correction is met at ss, and also with doubled wire loads (146.4 to 11.4 ps, -153.1 to -34.6 ps). At tt both runs pass at both wire scales (140.0 to 34.8 ps, -159.5 to -39.8 ps). The ring's gain on transistors at the N = 28 lock point is within 1.13% of the curve's at ss and 0.45% at tt.
+
 ## Status
 
-The row stays in signoff/pending after three recorded attempts. Best figure: sign_ok = 1 in every run at tt and ff, and in the early run at ss; the late run at ss crosses zero at cycle 8. The next step is a pass 1 that measures the ring after it has settled (a longer run with the pump held off by its own start state, or a start state for the ring's bias and bank nodes taken from a settled run).
+Met at tt and ss in the loop bench runs of attempt 4; ff is read in the clean-clone run, whose figures doc/margins.rst gives. The row leaves signoff/pending.
