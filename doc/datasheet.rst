@@ -351,15 +351,9 @@ The rows below stand in signoff/pending, each with its best figure.
    * - Row
      - Best figure
      - Reason
-   * - loop_correction, ss
-     - sign_ok = 0 in the late run at ss (N = 27), 1 at tt and ff and in the early run at ss
-     - The late run crosses zero at cycle 8 after one pass of the lock point. Three attempts are recorded in doc/notes/loop-correction.md.
    * - static_phase_error (stretch)
      - worst 72.3 ps at tt, 38.2 ps at ss and 142.1 ps at ff over 20 seeds, against 20 ps
      - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.
    * - lock_time (stretch)
-     - 24.4 us from cold start at tt, ss and ff (model), against 20 us
+     - 24.5 us from cold start at tt, ss and ff (model), against 20 us
      - The two 1,024-cycle GAIN windows and their waits take most of it.
-   * - settle_ff_wire2
-     - the settled window spreads 18.0 ps against 10 ps at ff with doubled wire loads
-     - The loop settles, but the phase step comes while the undershoot from an 18 mV preset offset still recovers (doc/notes/settle-ff-wire2.md).

@@ -226,9 +226,11 @@ These cases were found in the project's own runs, not in the plan.
        meet the settled test by its phase step (spread 18.0 ps at cycle
        229).
      - cross-corner lock
-     - Open; listed as settle_ff_wire2 in signoff/pending.
+     - Met after the one calibration and the 5.25 MHz aim, which give
+       pump code 2 there (spread 8.82 ps; doc/notes/settle-ff-wire2.md).
      - a run of signoff sim signoff/pll.toml loop --corner ff on the
-       working tree that became commit 58de829.
+       working tree of commit 39aab05 (outside CI, whose lock_wire2 row
+       names tt only).
 
 4. Third review
 ---------------

@@ -186,27 +186,26 @@ def test_a_settling_error_drifts_at_its_slope():
     assert slope == pytest.approx(-1e-12, abs=0.005e-12)
 
 
-def test_the_command_prints_the_drift(tmp_path, capsys):
-    time, reference, feedback = edges_wave(2e-12 * np.arange(16))
+def command_figures(tmp_path, capsys, errors):
+    """The figures that the command prints for a lock window with these
+    fb - ref errors and a 50 uV ripple."""
+    time, reference, feedback = edges_wave(errors)
     vctrl = 0.35 + 50e-6 * np.sin(2 * math.pi * FREF * time)
     path = write(tmp_path / "settle_wave.txt", time, reference, feedback, vctrl)
     assert spur.main(["--wave", str(path), "--column", "3", "--fref", str(FREF), "--kvco", str(KVCO),
                       "--cycles", "8", "--vdd", "0.7"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
-                   and not line.startswith("#"))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                and not line.startswith("#"))
+
+
+def test_the_command_prints_the_drift(tmp_path, capsys):
+    figures = command_figures(tmp_path, capsys, 2e-12 * np.arange(16))
     assert float(figures["spur_drift_ps_per_cycle"]) == pytest.approx(2.0, abs=0.005)
     assert figures["spur_in_lock"] == "0"
 
 
 def test_a_steady_window_is_in_lock(tmp_path, capsys):
-    time, reference, feedback = edges_wave(np.full(16, 8e-12))
-    vctrl = 0.35 + 50e-6 * np.sin(2 * math.pi * FREF * time)
-    path = write(tmp_path / "settle_wave.txt", time, reference, feedback, vctrl)
-    assert spur.main(["--wave", str(path), "--column", "3", "--fref", str(FREF), "--kvco", str(KVCO),
-                      "--cycles", "8", "--vdd", "0.7"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
-                   and not line.startswith("#"))
-    assert figures["spur_in_lock"] == "1"
+    assert command_figures(tmp_path, capsys, np.full(16, 8e-12))["spur_in_lock"] == "1"
 
 
 def test_too_few_edges_for_the_drift_are_refused():

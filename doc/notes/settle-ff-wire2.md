@@ -7,3 +7,7 @@ The loop does settle. It starts from preset 3 (0.3675 V) while the lock point of
 Cause: the reference steps at cycle 229 (120 + 170 x res_scale x cap_scale at ff), so the settled test reads cycles 127 to 226, which still hold the end of the undershoot's recovery (-8.9 to +9.2 ps). The spread is 18.0 ps against 10 ps. The step time scales only with R x C1, not with the size of the frequency step that the preset leaves. The 77 cycles from cycle 150 to the step spread 5.8 ps (+3.3 to +9.2 ps).
 
 Not fixed yet. A later step at this corner, or a preset nearer the lock point, would leave the test less of the tail to read, but both depend on the codes and lock points that the calibration replay gives, which are still to be made one for every bench. The item stays as settle_ff_wire2 in signoff/pending.
+
+## After the one calibration and the 5.25 MHz aim (met)
+
+Rerun (`signoff sim signoff/pll.toml loop --corner ff` on a copy of the working tree of commit 39aab05, schematic; the bench runs wire_scale 1 and 2): with doubled wire loads the one calibration now picks pump code 2 at N = 28 (band 3, preset 3, 0.3672 V, lock point 0.3860 V), against code 1 before, so the loop is faster by about the pump's current ratio, 31 / 28 fins times the raised aim. The settling run reads locked = 1: lock_time_us 0.298, phase_error_first_ps 320.05, phase_error_final_ps 4.150, phase_error_spread_ps 8.824 against 10 ps, vctrl_final_v 0.38573, step at 0.918 us. The spread's margin is thin (1.2 ps). The item leaves signoff/pending; the row lock_wire2 names tt only, so CI does not run this corner, and the figure stands on this run.
