@@ -206,7 +206,7 @@ These cases were found in the project's own runs, not in the plan.
      - CI wall time
      - deck::cores counts with the variable unset; the pool and the loop
        bench's settling run follow the real core count.
-     - doc/notes/bench-width.md; doc/runtimes.rst, sections 4 and 5.
+     - doc/notes/bench-width.md; doc/runtimes.rst, sections 5 and 6.
    * - 19
      - A GAIN step that reads the chord of two taps misjudges the gain
        where the curve bends, by up to 13%.
@@ -276,8 +276,11 @@ names the run or test that now covers the case.
        edge after 200 ps) and its elements.
      - tests/test_sweep.py (one window and one circuit for both; a window
        from zero and a 0.5 fF load, tests/faults/sweep_*.patch, are
-       caught); band 7 at vdd in the pll and osc benches of the
-       clean-clone run (doc/bands.rst).
+       caught). In the clean-clone run of commit 0e4ab49 band 7 at vdd
+       reads the same in the pll bench's sweep and the osc bench at every
+       corner and wire scale (11.0003, 8.2185 and 14.2896 GHz; 10.6819,
+       7.9500 and 13.9462 GHz with doubled wire loads), against -0.27% at
+       tt before.
    * - 24
      - The spur run started at zero error and read a loop still moving
        towards its static error (-0.36 and +0.42 ps a cycle at ss and ff

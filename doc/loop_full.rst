@@ -16,8 +16,33 @@ The run is too long for CI (about three hours on one thread), so its
 figures are schematic figures of the runs named in each record, not of
 the CI run.
 
+The tt record below is of `make loop-full CORNER=tt` on commit 3df99e9
+(the design of this issue's calibration; the later commits changed
+benches, measurement and the model, not the circuits or the
+calibration's codes), run in a copy of the tree from 19:27 UTC beside
+the ss and ff runs and, for its last 50 minutes, a CI run, so its
+13373 s of wall time are longer than the 9902 s of the earlier run on
+commit 8abc5c1 alone. The script stopped at its comparison step on a
+key that it could not parse (fixed since); its record was then written
+by the same script's record step, run on that run's waves. From the
+50th cycle on, the whole-transistor run lies within 3.61 ps of the
+settling run, at most at cycle 53; it ends 2.5 ps from it.
+
+.. image:: plots/lock_transient.png
+   :width: 80%
+
 .. include:: loop_full/tt.rst
 
-.. include:: loop_full/ss.rst
+Corners ss and ff
+-----------------
 
-.. include:: loop_full/ff.rst
+Not recorded on this design. The three runs of commit 3df99e9 ran side
+by side, one ngspice thread each, from 19:27 UTC. The ss run was ended
+by the kernel's out-of-memory killer after about 190 processor-minutes:
+each whole-transistor run holds about 8 GB of waveform (ngspice keeps
+every node of the deck, though the run writes six vectors), and the
+clean-clone CI run had started beside them on the machine's 24 GiB. The
+ff run was then stopped by hand after about 202 processor-minutes, so
+that the tt run and the CI run kept their memory. Both stand in
+signoff/pending (loop_full_ss, loop_full_ff). Before they are repeated,
+bench/loop_lock.sp should save only the vectors that it writes.

@@ -80,12 +80,15 @@ The table gives each source's rms share.
 
 The pll bench logs Icp x Kvco / N for every N from 16 to 28 at the band,
 lock point and pump code that the controller's replay picks, against the
-design target of 2 pi x 4.5 MHz / 2.0 kOhm. The spread is -7.4 to +11.4%
-at tt, -5.5 to +12.9% at ss and -9.4 to +13.3% at ff, and -1.9 to +9.3%,
-+2.9 to +11.7% and -8.6 to +13.4% with doubled wire loads, all within the
-+-15% aimed at (doc/notes/gain-spread.md). The highest figures are lock
-points held at pump code 0, where the gain is high. Bandwidth and phase
-margin are judged at these codes and hold at every corner of the passive
-box: 3.45 to 5.04 MHz and 60.9 deg at tt, 3.57 to 5.21 MHz and 61.1 deg
-at ss, 3.27 to 4.76 MHz and 60.6 deg at ff (N = 28 for the bandwidth, the
-worst N for the margin).
+design target of 16.5e3 A Hz/V (5.25 MHz with 2.0 kOhm, from the
+controller's GAIN_TARGET of 643). In the clean-clone sign-off run of
+commit 0e4ab49 (model on schematic fits) the spread is -1.2 to +6.9% at
+tt, -1.1 to +10.1% at ss and -16.2 to -2.1% at ff, and -6.1 to +8.3%,
++3.5 to +12.2% and -19.3 to +1.5% with doubled wire loads. At ff the
+spread falls outside the +-15% aimed at (doc/notes/gain-spread.md), most
+of it the controller's tap spacing taken at 0.70 V where ff runs at
+0.735 V; it is not a row, and bandwidth and phase margin, which are, are
+judged at these codes and hold at every corner of the passive box:
+4.17 to 6.11 MHz and 62.2 deg at tt, 4.38 to 6.41 MHz and 61.7 deg at
+ss, 3.99 to 5.84 MHz and 61.5 deg at ff (N = 28 for the bandwidth, the
+worst N for the margin), each at least 15% inside 3 and 8 MHz.

@@ -5,7 +5,36 @@
 Run times
 =========
 
-1. Clean-clone run of commit 183c55e
+1. Clean-clone run of commit 0e4ab49
+------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 0e4ab49 beside
+the shared folder, with an empty HOME, on this machine's 8 cores
+(/usr/bin/time -v bash .ci/run). The machine was not free: the
+whole-transistor loop runs of make loop-full (doc/loop_full.rst) ran
+beside it, two of them for its first 25 minutes (a third had just been
+ended by the kernel for memory) and one until its last 10 minutes, each
+holding about 8 to 9.5 GB, and the run met 16171 major page faults. It
+took 55 min 47 s of wall time and 249.4 processor-minutes (14706.9 s
+user and 254.5 s system time), and ended SIGNOFF FAIL with exit 2:
+pytest passed 340 tests, the spec check passed 22 of 22 items in
+2488 s, and the faults check passed 3 of 4 in 823 s; the core_too_small
+fault did not make route_clean fail, because its 85% core now routes
+clean within the flow's six passes (doc/notes/core-too-small-fault.md).
+
+Neither the 200 processor-minutes nor the 40 minutes on 8 cores is
+shown met by this run. How much of the excess is the shared machine
+(the 8 cores carried up to 14 processes, against about 12 in the runs
+below, with memory short) and how much is this commit's added runs (two
+3 ns transistor runs a loop-bench corner for the ring's gain, the one
+calibration's hold steps and lock points in the logic bench and its
+fault rerun, the pump fit's extra nanosecond) was not measured; the
+added runs were estimated beforehand at about 15 to 20
+processor-minutes over the 186.0 of section 2. The item stands in
+signoff/pending (ci_time) until a clean-clone run on a free machine
+records it.
+
+2. Clean-clone run of commit 183c55e
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 183c55e, with
@@ -23,7 +52,7 @@ with the flow in are met, as is the 200-minute limit. No two-core run
 of this commit was made; at this processor time it would take about
 95 minutes (an estimate), inside the 120 minutes that CI allows.
 
-2. Clean-clone run of commit 9cdd980
+3. Clean-clone run of commit 9cdd980
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 9cdd980, the
@@ -35,7 +64,7 @@ failing route_clean (doc/notes/core-too-small-fault.md). The spec check
 took 1482 s and gave the same figures as the run of section 1, and the
 faults took 470 s.
 
-3. Clean-clone run of commit f4ed88f
+4. Clean-clone run of commit f4ed88f
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit f4ed88f, with
@@ -52,7 +81,7 @@ design, took 36 min 2 s and 178.9 processor-minutes. This run had the
 machine to itself, and the cause of the difference was not measured.
 No two-core run of this commit was made.
 
-4. Clean-clone run of commit d2c9eca
+5. Clean-clone run of commit d2c9eca
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit d2c9eca beside
@@ -118,7 +147,7 @@ The loop bench's lock-point runs (5 ns) and pump fit took 151 to 208 s,
 and its two transistor runs (10.5 reference cycles each), with the end
 of the settling run beside them, 698 to 944 s.
 
-5. Clean-clone run of commit edd97d1
+6. Clean-clone run of commit edd97d1
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
@@ -179,7 +208,7 @@ machine full, so it is longer than the folder's processor time.
      -
      -
 
-6. Clean-clone run of commit 783e563
+7. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -248,7 +277,7 @@ The sections below this one record the earlier design, with a 41-point osc bench
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-7. Simulator speed
+8. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
@@ -301,7 +330,7 @@ and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
 SIGNOFF OPEN, with the same figures as the run of section 8.
 
-8. Sign-off run on 6 to 8 cores
+9. Sign-off run on 6 to 8 cores
 -------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -347,8 +376,8 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-9. Earlier machine
-------------------
+10. Earlier machine
+-------------------
 
 The figures below come from the full sign-off run of commit c96a637
 plus the pending list, on another machine with 8 cores, every bench

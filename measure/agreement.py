@@ -13,7 +13,7 @@ from measure.waveform import WaveformError
 from model.loop import F_REF, Loop
 
 # The error is judged over the first 40 reference edges after the step,
-# where a 4.5 MHz loop does most of its settling, and against the mean
+# where a loop of about 5 MHz does most of its settling, and against the mean
 # error of the 20 edges before it, which takes out the static offset.
 CYCLES    = 40
 BASELINE  = 20

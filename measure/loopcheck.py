@@ -88,7 +88,7 @@ def compare(arguments):
         raise WaveformError(f"{cycles} cycles in common, none from cycle {arguments.from_cycle}")
     difference = full[arguments.from_cycle:cycles] - settling[arguments.from_cycle:cycles]
     worst = int(np.argmax(np.abs(difference)))
-    return [f"compared_cycles {arguments.from_cycle} {cycles - 1}",
+    return [f"compared_from {arguments.from_cycle}", f"compared_to {cycles - 1}",
             f"largest_difference_ps {difference[worst] * 1e12:+.2f}",
             f"largest_difference_cycle {arguments.from_cycle + worst}",
             f"full_error_at_from_ps {full[arguments.from_cycle] * 1e12:+.2f}",

@@ -55,7 +55,7 @@ set lines [deck::python measure.loopcheck compare --wave $dir/full/lock_wave.txt
 deck::write $dir/full/compare.txt "$lines\n"
 set compare [deck::read_values $dir/full/compare.txt]
 say "against the settling run (phase-domain oscillator and divider, the loop bench's run), cycles\
-[join [dict get $compare compared_cycles] " to "]:"
+[dict get $compare compared_from] to [dict get $compare compared_to]:"
 foreach key {largest_difference_ps largest_difference_cycle full_error_at_from_ps settle_error_at_from_ps\
              full_error_last_ps settle_error_last_ps} {
     say "  $key [dict get $compare $key]"
@@ -79,7 +79,7 @@ over the same reference cycles.\n\n::\n\n"
 foreach key {locked lock_time_us phase_error_first_ps phase_error_final_ps phase_error_spread_ps vctrl_final_v} {
     append text [format "    %-26s %s\n" $key [dict get $result $key]]
 }
-foreach key {compared_cycles largest_difference_ps largest_difference_cycle full_error_at_from_ps\
+foreach key {compared_from compared_to largest_difference_ps largest_difference_cycle full_error_at_from_ps\
              settle_error_at_from_ps full_error_last_ps settle_error_last_ps} {
     append text [format "    %-26s %s\n" $key [dict get $compare $key]]
 }

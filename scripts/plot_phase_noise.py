@@ -24,8 +24,8 @@ LABELS = {"ring": "ring", "pump": "charge pump", "resistor": "filter resistor", 
 # The bench log gives the passives and temperature that the model used.
 def bench_values(log):
     text = log.read_text()
-    passives = re.search(r"calibrated loop, nominal R = (\S+) Ohm, C1 = (\S+) F, C2 = (\S+) F;", text)
-    carrier = re.search(r"jitter estimate, 10 kHz to 125 MHz at (\S+) GHz, (\S+) C", text)
+    passives = re.search(r"calibrated loop, passives at this corner R = (\S+) Ohm, C1 = (\S+) F, C2 = (\S+) F ", text)
+    carrier = re.search(r"jitter estimate over the passive box, 10 kHz to 125 MHz at (\S+) GHz, (\S+) C", text)
     if passives is None or carrier is None:
         raise FitError(f"{log}: no model section (calibrated loop and jitter estimate lines)")
     return [float(value) for value in passives.groups()], float(carrier.group(2))

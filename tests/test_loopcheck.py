@@ -160,7 +160,7 @@ def test_matching_runs_differ_by_nothing(tmp_path):
     result = dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, errors, errors)))
     assert abs(float(result["largest_difference_ps"])) < 0.05
     # 120 errors less the first and last reference edges
-    assert result["compared_cycles"] == "50 117"
+    assert (result["compared_from"], result["compared_to"]) == ("50", "117")
 
 
 def test_a_late_departure_is_found_at_its_cycle(tmp_path):
