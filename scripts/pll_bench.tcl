@@ -28,9 +28,9 @@ set kvco [dict get $point gain_hz_v]
 # ----------------------------------------------------------------------
 # Decks at the lock point of N = 28, and the divider at the top
 # ----------------------------------------------------------------------
-# The pump fit, the ring noise fit, the spur run and the divider run
-# need nothing from each other, so they run as one pool, the longest
-# first.
+# The pump fit, the ring noise fit and the divider run need nothing
+# from each other, so they run as one pool; the spur run follows, since
+# it starts from the pump fit's static error.
 
 
 # Divider at 1.05 times the oscillator's top, N = 16.  The top is band 7
@@ -53,8 +53,6 @@ wrdata div_top_wave.txt v(clkin) v(fb)
 }
 deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
 
-# The pump fit runs first, because the spur run starts from the static
-# error that it predicts.
 set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] \
               div_top {*}[ring_noise::prepare $corner $dir $band $vlock]]
 set started [clock seconds]
