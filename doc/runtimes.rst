@@ -20,7 +20,9 @@ user and 254.5 s system time), and ended SIGNOFF FAIL with exit 2:
 pytest passed 340 tests, the spec check passed 22 of 22 items in
 2488 s, and the faults check passed 3 of 4 in 823 s; the core_too_small
 fault did not make route_clean fail, because its 85% core now routes
-clean within the flow's six passes (doc/notes/core-too-small-fault.md).
+clean within the flow's six passes. The fault was then set to 89.5% and
+0.96, which a single flow run showed leaving one violation; no
+clean-clone run has checked it since (doc/notes/core-too-small-fault.md).
 
 Neither the 200 processor-minutes nor the 40 minutes on 8 cores is
 shown met by this run. How much of the excess is the shared machine
