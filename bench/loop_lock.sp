@@ -111,6 +111,10 @@ Csampler clkout 0 20f
 .ic v(xcore.xpfd.reset_b)={vdd} v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)={vdd}
 +   v(xcore.xpfd.reset)=0
 .options rshunt=1e10
+* Only the written vectors are kept: with every node saved, a 1.2 us run
+* (make loop-full) held about 8 GB, and one was ended for memory
+* (doc/loop_full.rst).
+.save v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) i(vsupply) v(probe_src) v(probed)
 .tran 1p {tstop} 0 2p
 
 .control

@@ -44,5 +44,7 @@ every node of the deck, though the run writes six vectors), and the
 clean-clone CI run had started beside them on the machine's 24 GiB. The
 ff run was then stopped by hand after about 202 processor-minutes, so
 that the tt run and the CI run kept their memory. Both stand in
-signoff/pending (loop_full_ss, loop_full_ff). Before they are repeated,
-bench/loop_lock.sp should save only the vectors that it writes.
+signoff/pending (loop_full_ss, loop_full_ff). bench/loop_lock.sp now
+saves only the vectors that it writes: the tt lock-point pass deck of a
+loop bench run, rerun by hand with that .save, gave the same first-edge
+figures to every printed digit and peaked at 21 MB.
