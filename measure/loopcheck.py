@@ -108,6 +108,13 @@ def compare(arguments):
 FREQUENCY_PERIODS = 10
 
 
+def drift_pct(edges):
+    """Drift of the period-by-period frequency over the given edges, in %
+    a period, from a straight-line fit."""
+    each = 1 / np.diff(edges)
+    return 100 * np.polyfit(np.arange(len(each)), each, 1)[0] / np.mean(each)
+
+
 def first_edge(arguments):
     """First fb rising edge of a run with the reference held, the delay of
     the reference driver (from its dummy copy), and the oscillator's
@@ -126,15 +133,12 @@ def first_edge(arguments):
         raise WaveformError(f"only {len(clock_edges)} oscillator edges ahead of the first fb edge")
     frequency = waveform.mean_frequency(clock_edges[-FREQUENCY_PERIODS - 1:])
     # The core's settling ahead of the fb edge: the first periods'
-    # frequency, and the drift of the period-by-period frequency over the
-    # periods that the figure reads, in % a period (a straight-line fit)
-    each = 1 / np.diff(clock_edges)
-    last = each[-2 * FREQUENCY_PERIODS:]
-    drift = np.polyfit(np.arange(len(last)), last, 1)[0] / np.mean(last)
+    # frequency, and the drift over the last periods
+    drift = drift_pct(clock_edges[-2 * FREQUENCY_PERIODS - 1:])
     return [f"t_fb {feedback_edges[0]:.6e}", f"driver_delay {driven_edges[0] - source_edges[0]:.6e}",
             f"frequency_hz {frequency:.6e}",
             f"frequency_first_hz {waveform.mean_frequency(clock_edges[:FREQUENCY_PERIODS + 1]):.6e}",
-            f"drift_pct_per_period {100 * drift:+.5f}", f"periods {len(clock_edges) - 1}"]
+            f"drift_pct_per_period {drift:+.5f}", f"periods {len(clock_edges) - 1}"]
 
 
 # The curve's gain must describe the core's within this, in %
@@ -180,10 +184,8 @@ def core_frequency(arguments):
     if len(clock_edges) < CORE_PERIODS + 1:
         raise WaveformError(f"only {len(clock_edges)} oscillator edges after the first {CORE_SKIP}")
     clock_edges = clock_edges[-CORE_PERIODS - 1:]
-    each = 1 / np.diff(clock_edges)
-    drift = np.polyfit(np.arange(len(each)), each, 1)[0] / np.mean(each)
     return [f"frequency_hz {waveform.mean_frequency(clock_edges):.6e}",
-            f"drift_pct_per_period {100 * drift:+.5f}", f"periods {CORE_PERIODS}"]
+            f"drift_pct_per_period {drift_pct(clock_edges):+.5f}", f"periods {CORE_PERIODS}"]
 
 
 def lock_run(arguments):
