@@ -59,9 +59,13 @@ def settle(arguments):
 # The lock rows at every corner rest on the settling run (phase-domain
 # oscillator and divider), so the whole-transistor run is read against
 # it cycle by cycle.  Both count their cycles from their own first
-# reference edge; their starts differ (the ring's start-up in the
-# transistor run), so the difference is read from a later cycle on.
-COMPARE_FROM = 50
+# reference edge, and both start with fb 200 ps late (the transistor
+# run places its reference from its first-edge pass), so they are read
+# from cycle 2, through the acquisition, where the transistor ring and
+# divider would differ most.  The largest difference from cycle 50, after
+# the acquisition, is printed beside it.
+COMPARE_FROM = 2
+COMPARE_LATE = 50
 
 
 def run_errors(path, vectors, vdd, until=None):
@@ -80,19 +84,30 @@ def run_errors(path, vectors, vdd, until=None):
     return edges - reference_edges[0], errors, np.interp(edges, time, vctrl)
 
 
+def largest(difference, start):
+    """The largest difference in magnitude, signed, and its cycle."""
+    worst = int(np.argmax(np.abs(difference)))
+    return difference[worst], start + worst
+
+
 def compare(arguments):
     _, full, _ = run_errors(arguments.wave, 6, arguments.vdd)
     _, settling, _ = run_errors(arguments.settle, 3, arguments.vdd, arguments.until)
     cycles = min(len(full), len(settling))
-    if cycles <= arguments.from_cycle:
-        raise WaveformError(f"{cycles} cycles in common, none from cycle {arguments.from_cycle}")
-    difference = full[arguments.from_cycle:cycles] - settling[arguments.from_cycle:cycles]
-    worst = int(np.argmax(np.abs(difference)))
+    late = max(arguments.late_cycle, arguments.from_cycle)
+    if cycles <= late:
+        raise WaveformError(f"{cycles} cycles in common, none from cycle {late}")
+    difference = full[:cycles] - settling[:cycles]
+    worst, worst_cycle = largest(difference[arguments.from_cycle:], arguments.from_cycle)
+    late_worst, late_cycle = largest(difference[late:], late)
     return [f"compared_from {arguments.from_cycle}", f"compared_to {cycles - 1}",
-            f"largest_difference_ps {difference[worst] * 1e12:+.2f}",
-            f"largest_difference_cycle {arguments.from_cycle + worst}",
+            f"largest_difference_ps {worst * 1e12:+.2f}",
+            f"largest_difference_cycle {worst_cycle}",
             f"full_error_at_from_ps {full[arguments.from_cycle] * 1e12:+.2f}",
             f"settle_error_at_from_ps {settling[arguments.from_cycle] * 1e12:+.2f}",
+            f"late_from {late}",
+            f"late_largest_difference_ps {late_worst * 1e12:+.2f}",
+            f"late_largest_difference_cycle {late_cycle}",
             f"full_error_last_ps {full[cycles - 1] * 1e12:+.2f}",
             f"settle_error_last_ps {settling[cycles - 1] * 1e12:+.2f}"]
 
@@ -295,6 +310,8 @@ def main(argv=None):
     command.add_argument("--settle", required=True)
     command.add_argument("--until", type=float, help="the settling run's reference step; edges ahead of it only")
     command.add_argument("--from-cycle", type=int, default=COMPARE_FROM)
+    command.add_argument("--late-cycle", type=int, default=COMPARE_LATE,
+                         help="the cycle from which the late largest difference is read")
     command.set_defaults(function=compare)
 
     command = commands.add_parser("frequency", parents=[waveform])

@@ -181,20 +181,25 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     delta = abs(value - last_value)
     chosen = high_preset if high_value - LONG <= LONG - low_value else low_preset
 
-    # Third tap: the one before the bracketing pair if the walk measured
-    # it, else the next one on.  A walk from the middle tap that brackets
-    # at once ends on tap 2 or 4, so the next one on is 1 or 5.
+    # Third tap: on the lock point's side of the bracketing pair, so that
+    # the middle tap is the pair's tap nearest the lock point and the lock
+    # point lies within half a tap of it.  Beyond the walk's last tap
+    # when that is the nearer (a window more), else behind the pair: the
+    # walk's tap before the pair if it measured it, else a window more.
+    # At the rail the walk's tap before the pair stands in.
     walk = [entry[4] for entry in counts if entry[0] == "GAIN"]
-    if len(walk) >= 3:
-        prior = walk[-3]
-    else:
+    rail = preset == 7 if upward else preset == 0
+    if chosen == preset and not rail:
         cycles += next_window(LONG)
-        prior = None
         extra = measure("GAIN", band, preset + (1 if upward else -1), LONG)
-    if prior is not None:
+        a, b, c = (last_value, value, extra) if upward else (extra, value, last_value)
+    elif len(walk) >= 3:
+        prior = walk[-3]
         a, b, c = (prior, last_value, value) if upward else (value, last_value, prior)
     else:
-        a, b, c = (last_value, value, extra) if upward else (extra, value, last_value)
+        cycles += next_window(LONG)
+        extra = measure("GAIN", band, last_preset + (-1 if upward else 1), LONG)
+        a, b, c = (extra, last_value, value) if upward else (value, last_value, extra)
 
     # The lock point lies error / delta taps from the middle tap, where a
     # parabola through the three counts has the slope span / 2 + bend x

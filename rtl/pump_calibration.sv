@@ -43,6 +43,7 @@ module pump_calibration (
     logic [11:0] prior_count;      // the count before last_count
     logic        walked;           // two windows came before this one
     logic        extra;            // this window is the third tap's
+    logic        behind;           // the third tap lies behind the pair
 
     // counts of three neighbouring taps, lowest tap first
     logic [11:0] count_a;
@@ -71,6 +72,7 @@ module pump_calibration (
     logic        below;
     logic        bracketed;
     logic        edge_reached;
+    logic        near_current;
     logic [11:0] step_count;
     logic [11:0] low_error;
     logic [11:0] high_error;
@@ -83,6 +85,9 @@ module pump_calibration (
     // bracketing pair: the count below 1024 and the count at or above it
     assign low_error  = below ? TARGET - count : TARGET - last_count;
     assign high_error = below ? last_count - TARGET : count - TARGET;
+
+    // the pair's tap nearest the lock point is this window's
+    assign near_current = (high_error <= low_error) ? !below : below;
 
     // The lock point lies between the bracketing taps at x = error / delta
     // taps from the middle tap b.  A parabola through the three counts has
@@ -112,6 +117,7 @@ module pump_calibration (
             prior_count   <= '0;
             walked        <= 1'b0;
             extra         <= 1'b0;
+            behind        <= 1'b0;
             count_a       <= '0;
             count_b       <= '0;
             count_c       <= '0;
@@ -142,6 +148,7 @@ module pump_calibration (
                             first        <= 1'b1;
                             walked       <= 1'b0;
                             extra        <= 1'b0;
+                            behind       <= 1'b0;
                             phase        <= MEASURE;
                             window_start <= 1'b1;
                         end
@@ -157,9 +164,13 @@ module pump_calibration (
                     end
 
                     // Step one tap at a time until two taps bracket 1024,
-                    // then take a third: the one before the pair if the walk
-                    // measured it, else the next one on (tap 1 or 5, since
-                    // a walk from 3 that brackets at once ends at 2 or 4).
+                    // then take a third on the lock point's side, so that
+                    // the middle tap is the pair's tap nearest the lock
+                    // point: the next one on when this window's tap is the
+                    // nearer, else the one behind the pair, which the walk
+                    // measured if two windows came before this one (a walk
+                    // from 3 that brackets at once measures tap 2 or 4).
+                    // At the rail the tap behind stands in.
                     MEASURE: begin
                         if (result) begin
                             last_preset <= preset;
@@ -171,7 +182,7 @@ module pump_calibration (
                                 phase  <= IDLE;
                                 failed <= 1'b1;
                             end else if (extra) begin
-                                if (upward) begin
+                                if (upward ^ behind) begin
                                     count_c <= count;
                                 end else begin
                                     count_a <= count;
@@ -184,17 +195,27 @@ module pump_calibration (
                                 end else begin
                                     chosen <= below ? preset : last_preset;
                                 end
-                                if (walked) begin
+                                if (near_current && !edge_reached) begin
+                                    count_a <= upward ? last_count : count_a;
+                                    count_b <= count;
+                                    count_c <= upward ? count_c : last_count;
+                                    extra   <= 1'b1;
+                                    behind  <= 1'b0;
+                                    preset  <= upward ? preset + 3'd1 : preset - 3'd1;
+                                    settle  <= WAIT_LAST;
+                                    phase   <= SETTLE;
+                                end else if (walked) begin
                                     count_a <= upward ? prior_count : count;
                                     count_b <= last_count;
                                     count_c <= upward ? count : prior_count;
                                     phase   <= SLOPE;
                                 end else begin
-                                    count_a <= upward ? last_count : count_a;
-                                    count_b <= count;
-                                    count_c <= upward ? count_c : last_count;
+                                    count_a <= upward ? count_a : count;
+                                    count_b <= last_count;
+                                    count_c <= upward ? count : count_c;
                                     extra   <= 1'b1;
-                                    preset  <= upward ? preset + 3'd1 : preset - 3'd1;
+                                    behind  <= 1'b1;
+                                    preset  <= upward ? last_preset - 3'd1 : last_preset + 3'd1;
                                     settle  <= WAIT_LAST;
                                     phase   <= SETTLE;
                                 end

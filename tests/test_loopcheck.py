@@ -146,7 +146,8 @@ def compare_waves(tmp_path, full_errors, settle_errors, offset=2e-9):
         write(tmp_path / name, time, [reference, feedback, flat] if vectors == 3
               else [reference, feedback, flat, flat, flat, flat])
     return argparse.Namespace(wave=str(tmp_path / "full.txt"), settle=str(tmp_path / "settle.txt"),
-                              vdd=VDD, until=None, from_cycle=50)
+                              vdd=VDD, until=None, from_cycle=loopcheck.COMPARE_FROM,
+                              late_cycle=loopcheck.COMPARE_LATE)
 
 
 def decay(cycles):
@@ -155,23 +156,42 @@ def decay(cycles):
     return 5e-12 * np.round(60 * np.exp(-np.arange(cycles) / 20.0))
 
 
+def compared(tmp_path, full, settle):
+    return dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, full, settle)))
+
+
 def test_matching_runs_differ_by_nothing(tmp_path):
     errors = decay(120)
-    result = dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, errors, errors)))
+    result = compared(tmp_path, errors, errors)
     assert abs(float(result["largest_difference_ps"])) < 0.05
+    assert abs(float(result["late_largest_difference_ps"])) < 0.05
     # 120 errors less the first and last reference edges
-    assert (result["compared_from"], result["compared_to"]) == ("50", "117")
+    assert (result["compared_from"], result["compared_to"], result["late_from"]) == ("2", "117", "50")
 
 
-def test_a_late_departure_is_found_at_its_cycle(tmp_path):
+def test_a_departure_in_the_acquisition_is_read_from_cycle_2(tmp_path):
     settle = decay(120)
     full = settle.copy()
     full[80] += 10e-12
-    full[20] += 100e-12   # ahead of the compared cycles: not read
-    result = dict(line.split(" ", 1) for line in loopcheck.compare(compare_waves(tmp_path, full, settle)))
-    assert float(result["largest_difference_ps"]) == pytest.approx(10.0, abs=0.05)
+    full[20] += 100e-12   # in the acquisition: read from cycle 2, not from 50
+    result = compared(tmp_path, full, settle)
     # the first edge is dropped, so run cycle k holds error k + 1
-    assert int(result["largest_difference_cycle"]) == 79
+    assert float(result["largest_difference_ps"]) == pytest.approx(100.0, abs=0.05)
+    assert int(result["largest_difference_cycle"]) == 19
+    assert float(result["late_largest_difference_ps"]) == pytest.approx(10.0, abs=0.05)
+    assert int(result["late_largest_difference_cycle"]) == 79
+
+
+def test_the_two_starts_are_read(tmp_path):
+    # runs that start 250 ps apart, as before the first-edge pass placed
+    # the reference (case 42), differ at cycle 2 by what remains of it;
+    # the first edge is dropped, so cycle 2 holds error 3
+    settle = decay(120)
+    full = settle.copy()
+    full[:10] += 5e-12 * np.round(50 * np.exp(-np.arange(10) / 3.0))
+    result = compared(tmp_path, full, settle)
+    assert float(result["largest_difference_ps"]) == pytest.approx(5 * round(50 * np.exp(-1.0)), abs=0.05)
+    assert int(result["largest_difference_cycle"]) == 2
 
 
 def test_too_short_a_run_fails_to_compare(tmp_path):
