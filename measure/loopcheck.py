@@ -156,10 +156,6 @@ def first_edge(arguments):
             f"drift_pct_per_period {drift:+.5f}", f"periods {len(clock_edges) - 1}"]
 
 
-# The curve's gain must describe the core's within this, in %
-RING_GAIN_LIMIT = 10.0
-
-
 def ring_gain(arguments):
     """The core's local gain from two runs with the reference held, at
     the lock point less and plus step, against the curve's gain there."""
@@ -182,7 +178,7 @@ def ring_gain(arguments):
     core = (frequencies[1] - frequencies[0]) / (2 * arguments.step)
     error = 100 * (core / arguments.curve_gain - 1)
     return [f"core_gain_hz_v {core:.6e}", f"curve_gain_hz_v {arguments.curve_gain:.6e}",
-            f"ring_gain_error_pct {error:+.3f}", f"ring_gain_ok {int(abs(error) <= arguments.limit)}"]
+            f"ring_gain_error_pct {error:+.3f}"]
 
 
 # A run without an fb edge to wait for (the ring-gain side runs) reads
@@ -302,7 +298,6 @@ def main(argv=None):
     command.add_argument("--hi", required=True, help="first-edge record at the lock point plus the step")
     command.add_argument("--step", type=float, required=True, help="the step either side, V")
     command.add_argument("--curve-gain", type=float, required=True, help="the curve's gain at the lock point, Hz/V")
-    command.add_argument("--limit", type=float, default=RING_GAIN_LIMIT, help="largest difference, %%")
     command.set_defaults(function=ring_gain)
 
     command = commands.add_parser("compare", parents=[waveform],

@@ -126,15 +126,19 @@ def main(argv=None):
     command = commands.add_parser("table", help="pwl pairs of one band for the settling run")
     command.add_argument("--curve", required=True)
     command.add_argument("--band", type=int, required=True)
-    command = commands.add_parser("frequency", help="frequency of one band at one vctrl")
-    command.add_argument("--curve", required=True)
-    command.add_argument("--band", type=int, required=True)
-    command.add_argument("--vctrl", type=float, required=True)
+    for name, text in (("frequency", "frequency of one band at one vctrl"),
+                       ("gain", "local gain of one band at one vctrl")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--curve", required=True)
+        command.add_argument("--band", type=int, required=True)
+        command.add_argument("--vctrl", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
         curve = Curve.read(arguments.curve)
         if arguments.command == "table":
             print(", ".join(f"{v:.5f},{f:.6e}" for v, f in curve.table(arguments.band)))
+        elif arguments.command == "gain":
+            print(f"gain_hz_v {curve.gain(arguments.band, arguments.vctrl):.6e}")
         else:
             print(f"frequency_hz {curve.frequency(arguments.band, arguments.vctrl):.6e}")
     except (FitError, ValueError) as error:

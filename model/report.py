@@ -29,11 +29,13 @@ TAPS         = 14
 GAIN_WINDOW  = 1024
 
 # Design loop gain Icp Kvco / N: the GAIN step's aim (the controller's
-# count target, at the nominal 0.70 V) with the 5.25 uA a code step that
-# the pump bench reads where the loop locks, against the 5 uA of the
-# design unit.  With T = 643 it is 16.5e3 A Hz/V, a 5.25 MHz unity gain
-# with the nominal 2.0 kOhm.  The spread over N and corners is read
-# against it.
+# count target) with the 5.25 uA a code step that the pump bench reads
+# where the loop locks, against the 5 uA of the design unit.  With
+# T = 643 at the nominal 0.70 V it is 16.5e3 A Hz/V, a 5.25 MHz unity
+# gain with the nominal 2.0 kOhm.  The taps are fractions of the supply,
+# so the count step that the controller aims at stands for a gain
+# inversely proportional to it, and the spread over N at a corner is read
+# against the aim at that corner's supply.
 CODE_STEP_READ   = 5.25e-6
 VDD_NOMINAL      = 0.70
 R_NOMINAL        = 2.0e3
@@ -129,7 +131,13 @@ def gain_aim(target, fref, vdd):
     return CODE_UNIT * target * fref * TAPS / (GAIN_WINDOW * vdd)
 
 
-LOOP_GAIN_TARGET = gain_aim(GAIN_TARGET, FREF, VDD_NOMINAL) * CODE_STEP_READ / CODE_UNIT
+def loop_gain_target(target, fref, vdd):
+    """Icp Kvco / N that a count target stands for with the code step read
+    where the loop locks, in A Hz/V."""
+    return gain_aim(target, fref, vdd) * CODE_STEP_READ / CODE_UNIT
+
+
+LOOP_GAIN_TARGET = loop_gain_target(GAIN_TARGET, FREF, VDD_NOMINAL)
 
 
 def loops(replay, pump, r, c1, c2):
@@ -144,6 +152,20 @@ def scaled(loop, resistor, capacitor):
     return Loop(loop.icp, loop.kvco, loop.n, loop.r * resistor, loop.c1 * capacitor, loop.c2 * capacitor, loop.fref)
 
 
+def judged_points(replay, pump, r, c1, c2, r_scale=1.0, c_scale=1.0):
+    """The N of the worst phase margin over the passive box and the N of
+    the lowest bandwidth at the corner's passives, where the rows are
+    judged."""
+    nominal = loops(replay, pump, r, c1, c2)
+    margins = {}
+    for n, loop in nominal.items():
+        for resistor in BOX:
+            for capacitor in BOX:
+                margins[n, resistor, capacitor] = scaled(loop, resistor / r_scale, capacitor / c_scale).phase_margin()
+    bandwidths = {n: loop.unity_gain_frequency() for n, loop in nominal.items()}
+    return min(margins, key=margins.get)[0], min(bandwidths, key=bandwidths.get)
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -156,16 +178,17 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
     curve = Curve.read(folder / "osc_curve.json")
     vdd = replay["vdd"] if vdd is None else vdd
     fref = replay["fref"]
-    target = LOOP_GAIN_TARGET
     aim = gain_aim(replay["target"], fref, vdd)
+    target = loop_gain_target(replay["target"], fref, vdd)
     nominal = loops(replay, pump, r, c1, c2)
     log = []
 
     # Calibrated point and margins at each N
     log.append(f"calibrated loop, passives at this corner R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F (R x {r_scale:g} and C x {c_scale:g} of nominal);"
-               f" gain target {target:.4g} A Hz/V ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
-               f" {R_NOMINAL / 1e3:.1f} kOhm), which T = {replay['target']} aims at as"
-               f" {aim:.4g} A Hz/V with a 5 uA unit and vdd = {vdd:.3f} V")
+               f" gain target {target:.4g} A Hz/V at vdd = {vdd:.3f} V ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
+               f" {R_NOMINAL / 1e3:.1f} kOhm; {loop_gain_target(replay['target'], fref, VDD_NOMINAL):.4g} A Hz/V at"
+               f" {VDD_NOMINAL:.2f} V), which"
+               f" T = {replay['target']} aims at as {aim:.4g} A Hz/V with a 5 uA unit")
     log.append(f"{'N':>3} {'band':>4} {'code':>4} {'vlock_v':>8} {'kvco_ghz_v':>10} {'icp_ua':>7}"
                f" {'gain_a_hz_v':>11} {'spread_pct':>10} {'bw_mhz':>7} {'pm_deg':>7}")
     spreads, bandwidths, margins = {}, {}, {}
@@ -263,17 +286,28 @@ def main(argv=None):
     parser.add_argument("--r", type=float, required=True, help="filter resistor at the corner, Ohm")
     parser.add_argument("--c1", type=float, required=True, help="integrating capacitor at the corner, F")
     parser.add_argument("--c2", type=float, required=True, help="ripple capacitor at the corner, F")
-    parser.add_argument("--temp", type=float, required=True, help="temperature, C")
+    parser.add_argument("--temp", type=float, help="temperature, C (not with --points)")
     parser.add_argument("--vdd", type=float, help="supply for the gain target, V (default: the replay's)")
     parser.add_argument("--r-scale", type=float, default=1.0, help="the corner's resistor scale against nominal")
     parser.add_argument("--c-scale", type=float, default=1.0, help="the corner's capacitor scale against nominal")
+    parser.add_argument("--points", action="store_true",
+                        help="print only the N of the worst phase margin and of the lowest bandwidth (replay and pump fits)")
     arguments = parser.parse_args(argv)
+    if not arguments.points and arguments.temp is None:
+        parser.error("--temp is required")
 
     try:
         for name in ("r", "c1", "c2", "r_scale", "c_scale"):
             value = getattr(arguments, name)
             if not (math.isfinite(value) and value > 0):
                 raise FitError(f"--{name} must be a positive number, not {value}")
+        if arguments.points:
+            folder = Path(arguments.fits)
+            worst, lowest = judged_points(read_replay(folder / "replay.json"), read_pump(folder / "pump.json"),
+                                          arguments.r, arguments.c1, arguments.c2, arguments.r_scale,
+                                          arguments.c_scale)
+            print(f"worst_margin_n {worst}\nlowest_bandwidth_n {lowest}")
+            return 0
         figures, log = evaluate(arguments.fits, arguments.r, arguments.c1, arguments.c2,
                                 arguments.temp, arguments.vdd, arguments.r_scale, arguments.c_scale)
     except (FitError, ValueError) as error:

@@ -118,7 +118,8 @@ proc lock_points {corner dir curve replay ns} {
 #  - the replay on those taps gives the lock points of N = 27 and 28,
 #    points 10 mV either side of them join the curve, and the replay
 #    runs again on the finished curve.
-# Returns the curve, the hold fit and the replay, each a file in dir/fits.
+# Returns the curve, the hold fit and the replay, each a file in dir/fits;
+# the curve before the lock points joined it stays as osc_curve_taps.json.
 namespace eval calibration {
     variable first 16
     variable last  28
@@ -134,6 +135,7 @@ proc calibrated_curve {corner dir} {
     set curve [oscillator_curve $corner $dir $first $last [list 7 [dict get $corner vdd]]]
     say "calibration replay on the oscillator curve and the reached taps:"
     set replay [replay $dir $curve $hold $first $last]
+    file copy -force $curve [file join $dir fits osc_curve_taps.json]
     set curve [lock_points $corner $dir $curve $replay $calibration::locks]
     say "calibration replay with the lock points in the curve:"
     set replay [replay $dir $curve $hold $first $last]

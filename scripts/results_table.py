@@ -28,8 +28,9 @@ RUNS = {
     "loop.count_ok": "loop bench, two transistor runs started in lock, N = 28 reference 150 ps early, N = 27 late",
     "loop.sign_ok": "loop bench, the same two transistor runs, first ten reference cycles",
     "loop.power_mw": "loop bench, transistor run at N = 28",
-    "loop.step_err_pct": "loop bench: the larger of the model against the settling run on a 100 ps reference step and "
-                         "the curve's gain against the transistor core's at the N = 28 lock point",
+    "loop.step_err_pct": "loop bench: the model against the settling run on a 100 ps reference step",
+    "loop.ring_gain_err_pct": "loop bench: the taps-only oscillator curve's gain against the transistor core's at "
+                              "vlock +-10 mV, at N = 28 and the worst-phase-margin and lowest-bandwidth N",
     "pump_mc": "pump_mc bench: PFD, pump at code 0 and bias mirror, one aligned edge pair with vctrl held at mid-window, 20 fixed mismatch seeds",
     "logic": "logic bench: controller RTL in Icarus under cocotb, loops closed by the model on the one calibration's tt sweep",
     "flow": "flow bench: controller through the stock OpenROAD flow, slow and fast libraries, 5% derate",
@@ -39,6 +40,7 @@ RUNS = {
 SOURCES = {
     "pll.bw_mhz": "model", "pll.pm_deg": "model", "pll.jitter_ps": "model (estimate)",
     "pll.bw_all_mhz": "model", "pll.lock_time_us": "model", "loop.step_err_pct": "model and schematic",
+    "loop.ring_gain_err_pct": "schematic",
     "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
     "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
     "flow.setup_slack_ns": "extracted layout", "flow.hold_slack_ns": "extracted layout",

@@ -102,9 +102,11 @@ def test_search_and_gain_at_n_21():
     gain = [entry for entry in result["counts"] if entry[0] == "GAIN"]
     assert [entry[1] for entry in search] == [4, 2, 3, 2, 4]
     assert [entry[4] for entry in search] == [259, 174, 212, 174, 259]
-    # taps 3 and 2 bracket 1024 at once, so tap 1 is the third
-    assert [entry[2] for entry in gain] == [3, 2, 1]
-    assert [entry[4] for entry in gain] == [1037, 990, 943]
+    # taps 3 and 2 bracket 1024 at once and the lock point lies 0.28 taps
+    # below tap 3, so tap 3 is the middle and tap 4, behind the pair, the
+    # third
+    assert [entry[2] for entry in gain] == [3, 2, 4]
+    assert [entry[4] for entry in gain] == [1037, 990, 1083]
     assert result["band"] == 4
     assert result["preset"] == 3
     assert result["delta_count"] == 47

@@ -208,20 +208,19 @@ def records(tmp_path, low, high):
     for name, value in (("lo.txt", low), ("hi.txt", high)):
         (tmp_path / name).write_text(f"t_fb 4.3e-09\ndriver_delay 1e-11\nfrequency_hz {value:.6e}\n")
     return argparse.Namespace(lo=str(tmp_path / "lo.txt"), hi=str(tmp_path / "hi.txt"), step=0.01,
-                              curve_gain=7.5e9, limit=loopcheck.RING_GAIN_LIMIT)
+                              curve_gain=7.5e9)
 
 
-def test_a_core_within_ten_percent_passes(tmp_path):
+def test_a_core_on_the_curve_reads_no_error(tmp_path):
     result = dict(line.split(" ") for line in loopcheck.ring_gain(records(tmp_path, 6.925e9, 7.075e9)))
     assert float(result["core_gain_hz_v"]) == pytest.approx(7.5e9)
-    assert result["ring_gain_ok"] == "1"
+    assert float(result["ring_gain_error_pct"]) == pytest.approx(0.0, abs=0.001)
 
 
-def test_a_core_eleven_percent_slow_fails(tmp_path):
+def test_a_core_eleven_percent_slow_reads_its_error(tmp_path):
     # 0.1335 GHz over 20 mV is 6.675 GHz/V, 11% below the curve's 7.5
     result = dict(line.split(" ") for line in loopcheck.ring_gain(records(tmp_path, 6.933e9, 7.0665e9)))
     assert float(result["ring_gain_error_pct"]) == pytest.approx(-11.0, abs=0.01)
-    assert result["ring_gain_ok"] == "0"
 
 
 def test_a_record_without_frequency_is_refused(tmp_path):

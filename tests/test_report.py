@@ -89,19 +89,37 @@ def test_figures_and_their_order(tmp_path, capsys):
 def test_log_gives_gain_against_target(tmp_path, capsys):
     status, output, _ = run(capsys, fits(tmp_path))
     assert status == 0
-    target = report.LOOP_GAIN_TARGET
-    assert f"gain target {target:.4g} A Hz/V" in output
+    target = report.loop_gain_target(replay_data()["target"], 250e6, 0.70)
+    assert f"gain target {target:.4g} A Hz/V at vdd = 0.700 V" in output
     row = next(line for line in output.splitlines() if line.startswith("#  28 "))
     gain = 60.5e-6 * 6.3e9 / 28
     assert f"{100 * (gain / target - 1):+.1f}" in row
 
 
-def test_supply_moves_the_aim_not_the_target(tmp_path, capsys):
+def test_the_target_follows_the_supply(tmp_path, capsys):
+    # the taps are fractions of the supply, so at 0.665 V the controller's
+    # count step stands for a gain 0.70 / 0.665 times the nominal one
     _, nominal, _ = run(capsys, fits(tmp_path))
     _, low, _ = run(capsys, fits(tmp_path), "--vdd", "0.665")
-    assert "vdd = 0.665 V" in low and "vdd = 0.700 V" in nominal
-    target = report.LOOP_GAIN_TARGET
-    assert f"gain target {target:.4g} A Hz/V" in low
+    nominal_target = report.loop_gain_target(replay_data()["target"], 250e6, 0.70)
+    target = nominal_target * 0.70 / 0.665
+    assert f"gain target {target:.4g} A Hz/V at vdd = 0.665 V" in low
+    assert f"gain target {nominal_target:.4g} A Hz/V at vdd = 0.700 V" in nominal
+    spread = [line for line in (nominal, low) for line in line.splitlines() if line.startswith("#  28 ")]
+    gain = 60.5e-6 * 6.3e9 / 28
+    assert f"{100 * (gain / target - 1):+.1f}" in spread[1]
+
+
+def test_points_name_the_worst_margin_and_lowest_bandwidth_n(tmp_path, capsys):
+    replay = replay_data()
+    replay["n"]["19"]["gain_hz_v"] = 3.0e9
+    folder = fits(tmp_path, replay)
+    status = report.main(["--fits", str(folder), "--r", str(R), "--c1", str(C1), "--c2", str(C2), "--points"])
+    output = capsys.readouterr().out
+    assert status == 0
+    values = dict(line.split() for line in output.splitlines())
+    # the lowest gain gives the lowest bandwidth, and with it the least margin
+    assert values == {"worst_margin_n": "19", "lowest_bandwidth_n": "19"}
 
 
 @pytest.mark.parametrize("fast", [16, 28])
