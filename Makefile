@@ -95,13 +95,15 @@ layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_WORK) doc/plots/layout.png "$(RUN)"
 
-# Settling run of the last sign-off run at tt; RUN names that run
+# Whole-transistor run of the last make loop-full at CORNER against its
+# settling run; RUN names that run
+VDD_tt := 0.70
+VDD_ss := 0.665
+VDD_ff := 0.735
 lock-plot:
 	@test -n "$(RUN)" || { echo "name the loop-full run: make lock-plot RUN='...'"; exit 1; }
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/tt/full/lock_wave.txt \
-	  build/signoff/pll.sim.loop_full/spec/loop_full/tt/settle/settle_wave.txt 0.70 \
-	  doc/plots/lock_transient.png "$(RUN)" || { echo "name the sign-off run: make lock-plot RUN='...'"; exit 1; }
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/loop/tt/settle/settle_wave.txt 0.70 \
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/$(CORNER)/full/lock_wave.txt \
+	  build/signoff/pll.sim.loop_full/spec/loop_full/$(CORNER)/settle/settle_wave.txt $(VDD_$(CORNER)) \
 	  doc/plots/lock_transient.png "$(RUN)"
 
 clean:
