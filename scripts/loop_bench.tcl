@@ -16,11 +16,17 @@ set fits [file join $dir fits]
 file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
+# With doubled wire loads the rows read only the settling run's lock and
+# the N = 28 run's power (lock_wire2 and power_wire2), so N = 27's runs
+# and the ring-gain side runs are left out there.
+set wire1 [expr {[dict get $corner wire_scale] == 1.0}]
+set ns [expr {$wire1 ? {28 27} : {28}}]
+
 # ----------------------------------------------------------------------
 # The one calibration: hold steps, oscillator curve and replay
 # ----------------------------------------------------------------------
 lassign [calibrated_curve $corner $dir] curve hold replay
-foreach n {28 27} {
+foreach n $ns {
     set point($n) [calibration $replay $n]
     set lock_params($n) [lock_params $point($n) $n]
 }
@@ -39,7 +45,7 @@ set tstep [prepare_settle $corner $dir $curve $point(28) $fref $after $step_ps]
 # of a percent, so one run with the reference held measures the core
 # ahead of its first fb edge and the lock point takes one Newton step on
 # the local gain.
-foreach n {28 27} {
+foreach n $ns {
     set params $lock_params($n)
     dict set params tstop 5n
     dict set params tref  1
@@ -59,7 +65,7 @@ if {[deck::cores] >= 4} {
 }
 # A failure before the settling run's end stops that run as well.
 try {
-    deck::run $dir [list $pump_run pass1_28 pass1_27]
+    deck::run $dir [concat $pump_run pass1_$ns]
     say "lock-point runs and pump fit took [elapsed $started]"
     pump_fit::read_currents $dir [dict get $point(28) pump_code]
     set pump [fit_values $fits/pump.json i_up_a i_dn_a]
@@ -67,7 +73,7 @@ try {
     say "pump fit ($name, transistors) at the lock point of N = 28: up\
     [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
     [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
-    foreach run {28 27} {
+    foreach run $ns {
         set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$run/probe_wave.txt\
                       --wave $dir/pass1_$run/lock_wave.txt --vdd $vdd]
         deck::write $dir/pass1_$run/first.txt "$edge\n"
@@ -87,15 +93,19 @@ try {
     # is the sweep's chord over the same 20 mV).  Read at N = 28 and at the
     # corner's worst-phase-margin and lowest-bandwidth N from the model on
     # this bench's replay and pump fit.  These need no fb edge, so they
-    # stop at 3 ns, about 20 periods, and read the last 12 (the ring
-    # starts settled, attempt 4 of doc/notes/loop-correction.md).
-    set judged [deck::python model.report --points --fits $fits --r $r --c1 $c1 --c2 $c2\
-                    --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
-    deck::write $fits/judged.txt "$judged\n"
-    set judged [deck::read_values $fits/judged.txt]
-    set gain_ns [lsort -integer -unique [list 28 [dict get $judged worst_margin_n] [dict get $judged lowest_bandwidth_n]]]
-    say "ring gain read at N = [join $gain_ns {, }] (worst phase margin at N = [dict get $judged worst_margin_n],\
-    lowest bandwidth at N = [dict get $judged lowest_bandwidth_n])"
+    # stop after about 21 periods (3 ns at N = 28) and read the last 12
+    # (the ring starts settled, attempt 4 of doc/notes/loop-correction.md).
+    set gain_ns {}
+    if {$wire1} {
+        set judged [deck::python model.report --points --fits $fits --r $r --c1 $c1 --c2 $c2\
+                        --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
+        deck::write $fits/judged.txt "$judged\n"
+        set judged [deck::read_values $fits/judged.txt]
+        set gain_ns [lsort -integer -unique [list 28 [dict get $judged worst_margin_n]\
+                                                 [dict get $judged lowest_bandwidth_n]]]
+        say "ring gain read at N = [join $gain_ns {, }] (worst phase margin at N = [dict get $judged worst_margin_n],\
+        lowest bandwidth at N = [dict get $judged lowest_bandwidth_n])"
+    }
     set side_mv 10
     set side_runs {}
     foreach n $gain_ns {
@@ -105,14 +115,16 @@ try {
         foreach {tag sign} {lo -1 hi 1} {
             set params [lock_params $point($n) $n]
             dict set params vlock [format %.6f [expr {[dict get $params vlock] + $sign * $side_mv * 1e-3}]]
-            dict set params tstop 3n
+            dict set params tstop [format %.4g [expr {3e-9 * 28 / $n}]]
             dict set params tref  1
             deck::prepare $dir side_${n}_$tag [deck::compose $corner "* transistor run, reference held, N = $n lock point $tag"\
                                                    [lock_body] $params]
             lappend side_runs side_${n}_$tag
         }
     }
-    deck::run $dir $side_runs
+    if {[llength $side_runs]} {
+        deck::run $dir $side_runs
+    }
     set ring_gain_error 0.0
     foreach n $gain_ns {
         foreach tag {lo hi} {
@@ -135,7 +147,7 @@ try {
             set ring_gain_n $n
         }
     }
-    foreach n {28 27} {
+    foreach n $ns {
         set target [expr {$n * $fref}]
         set error [expr {[dict get $first($n) frequency_hz] / $target - 1}]
         set vlock [expr {[dict get $lock_params($n) vlock] - $error * $target / [dict get $point($n) gain_hz_v]}]
@@ -155,6 +167,9 @@ try {
     # edge, 10 cycles after the first, so 10.5 cycles hold both.
     set runs {}
     foreach {n side sign} {28 early 1 27 late -1} {
+        if {$n ni $ns} {
+            continue
+        }
         set params $lock_params($n)
         set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
                         - [dict get $first($n) driver_delay] - 10e-12}]
@@ -212,8 +227,10 @@ foreach run $runs {
     foreach key {counts errors_ps charges_fc} {
         say "  $key [dict get $result $key]"
     }
-    puts "count_ok = [dict get $result count_ok]"
-    puts "sign_ok = [dict get $result sign_ok]"
+    if {$wire1} {
+        puts "count_ok = [dict get $result count_ok]"
+        puts "sign_ok = [dict get $result sign_ok]"
+    }
     if {$n == 28} {
         puts "power_mw = [dict get $result power_mw]"
     } else {
@@ -224,5 +241,7 @@ foreach run $runs {
 # ----------------------------------------------------------------------
 # Ring gain
 # ----------------------------------------------------------------------
-say "ring gain against the taps-only curve: largest $ring_gain_error% at N = $ring_gain_n ([codes $point($ring_gain_n)])"
-puts "ring_gain_err_pct = [format %.3f [expr {abs($ring_gain_error)}]]"
+if {$wire1} {
+    say "ring gain against the taps-only curve: largest $ring_gain_error% at N = $ring_gain_n ([codes $point($ring_gain_n)])"
+    puts "ring_gain_err_pct = [format %.3f [expr {abs($ring_gain_error)}]]"
+}

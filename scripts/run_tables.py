@@ -1,0 +1,205 @@
+# ======================================================================
+# run_tables.py : performance and flow tables of a sign-off run
+# ======================================================================
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff"]
+WIRE2 = "_wire_scale_2.0"
+SOURCES = ("ring", "pump", "resistor", "reference")
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Reading a run
+# ----------------------------------------------------------------------
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror or error}") from None
+
+
+def find(pattern, text, where, what):
+    match = re.search(pattern, text, re.MULTILINE)
+    if match is None:
+        raise TableError(f"{where}: no {what}")
+    return match.groups()
+
+
+def read_values(spec):
+    """Row figures of the run by (row, where)."""
+    path = Path(spec) / "values.csv"
+    found = {}
+    try:
+        with open(path, newline="") as file:
+            for entry in csv.DictReader(file):
+                found.setdefault((entry["row"], entry["where"]), []).append(float(entry["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise TableError(f"{path}: not a readable values table ({error})") from None
+    return found
+
+
+def row_values(values, row, where):
+    if (row, where) not in values:
+        raise TableError(f"values.csv: no {row} at {where}")
+    return values[row, where]
+
+
+def pll_figures(spec, where):
+    path = Path(spec) / "pll" / where / "command.log"
+    text = read_text(path)
+    figures = {}
+    figures["target"], figures["vdd"] = find(r"gain target (\S+) A Hz/V at vdd = (\S+) V", text, path, "gain target")
+    figures["spread"] = find(r"^# gain spread over N = 16 to 28: (\S+) to (\S+)%$", text, path, "gain spread")
+    figures["margin"] = find(r"^# worst phase margin (\S+) deg at N = (\d+), R x (\S+), C x (\S+) of nominal$",
+                             text, path, "worst phase margin")
+    for source in SOURCES:
+        figures[source] = find(rf"^#\s+{source}\s+(\S+) ps rms", text, path, f"{source} jitter")[0]
+    figures["jitter"] = find(r"^jitter_ps = (\S+)$", text, path, "jitter_ps")[0]
+    figures["bandwidth_n"] = find(r"^bw_all_mhz = (\S+)\nbw_all_mhz = (\S+)$", text, path, "bandwidth over N")
+    return figures
+
+
+def loop_figures(spec, where):
+    path = Path(spec) / "loop" / where / "command.log"
+    text = read_text(path)
+    reads = re.findall(r"^# ring gain at the N = (\d+) lock point .*?, taps-only curve\s+(\S+) GHz/V, (\S+)%",
+                       text, re.MULTILINE)
+    if not reads:
+        raise TableError(f"{path}: no ring gain reading")
+    core = re.findall(r"^# ring gain at the N = (\d+) lock point .*?: core\s+(\S+) GHz/V", text, re.MULTILINE)
+    largest = find(r"^ring_gain_err_pct = (\S+)$", text, path, "ring_gain_err_pct")[0]
+    return {"reads": [(n, dict(core).get(n, "?"), curve, error) for n, curve, error in reads], "largest": largest}
+
+
+def ring_power(spec, where):
+    path = Path(spec) / "osc" / where / "run.log"
+    return find(r"^ring_power_mw = (\S+)", read_text(path), path, "ring_power_mw")[0]
+
+
+def flow_figures(spec):
+    path = Path(spec) / "flow" / "tt" / "command.log"
+    text = read_text(path)
+    figures = {}
+    for corner in ("slow", "fast"):
+        figures[corner] = find(rf"^{corner} corner: setup slack (\S+) ns, hold slack (\S+) ns$", text, path,
+                               f"{corner} corner slack")
+    figures["cells"] = find(r"^controller: (\d+) cells, (\S+) um2 of cells$", text, path, "cell count")
+    figures["violations"] = find(r"^route_violations = (\d+)$", text, path, "route_violations")[0]
+    figures["seconds"] = find(r"^flow wall time (\d+) s", text, path, "flow wall time")[0]
+    log = Path(spec) / "flow" / "tt" / "orfs" / "logs" / "asap7" / "pll_controller" / "base" / "5_2_route.log"
+    figures["passes"] = re.findall(r"Number of violations = (\d+)", read_text(log))
+    if not figures["passes"]:
+        raise TableError(f"{log}: no violation count of any router pass")
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def performance(spec, run):
+    values = read_values(spec)
+    power = [[corner, f"{float(ring_power(spec, corner)):.3f} mW",
+              f"{max(row_values(values, 'power', corner)):.3f} mW"] for corner in CORNERS]
+    pll = {corner: pll_figures(spec, corner) for corner in CORNERS}
+    jitter = [[source] + [f"{float(pll[corner][source]):.3f} ps" for corner in CORNERS] for source in SOURCES]
+    jitter.append(["total (jitter_ps)"] + [f"{float(pll[corner]['jitter']):.3f} ps" for corner in CORNERS])
+
+    gain = []
+    for corner in CORNERS:
+        for where, label in ((corner, "1"), (corner + WIRE2, "2")):
+            figures = pll[corner] if label == "1" else pll_figures(spec, where)
+            box_where = corner if label == "1" else f"{corner} wire_scale=2.0"
+            row = "loop_bandwidth" if label == "1" else None
+            if row is not None:
+                box = row_values(values, row, box_where)
+                box_text = f"{min(box):.2f} to {max(box):.2f} MHz"
+            else:
+                box_text = "not read"
+            low, high = figures["spread"]
+            margin, n_margin = figures["margin"][0], figures["margin"][1]
+            bandwidth_low, bandwidth_high = figures["bandwidth_n"]
+            gain.append([corner, label, f"{float(figures['target']) / 1e3:.2f}e3 A Hz/V at {figures['vdd']} V",
+                         f"{low} to {high}%", box_text,
+                         f"{float(bandwidth_low):.2f} to {float(bandwidth_high):.2f} MHz",
+                         f"{float(margin):.1f} deg at N = {n_margin}"])
+
+    ring = []
+    for corner in CORNERS:
+        figures = loop_figures(spec, corner)
+        reads = ", ".join(f"N = {n}: {float(error):+.2f}%" for n, _, _, error in figures["reads"])
+        ring.append([corner, reads, f"{float(figures['largest']):.2f}%"])
+
+    lines = [f".. Generated by scripts/run_tables.py from the run named below; do not edit.", "",
+             f"The figures come from {run}.", "",
+             "The table below gives the ring's power at 7.0 GHz in the osc bench and the synthesizer's in the loop"
+             " bench's transistor run at N = 28 (schematic).", ""]
+    lines += list_table(["Corner", "Ring at 7.0 GHz", "Synthesizer at 7.0 GHz"], power)
+    lines += ["The table below gives each source's rms jitter at 7.0 GHz at the worst point of the passive box"
+              " (model, estimate).", ""]
+    lines += list_table(["Source"] + CORNERS, jitter)
+    lines += ["The table below gives the loop gain after calibration at both wire scales (model on the pll bench's"
+              " schematic fits). The spread is Icp x Kvco / N over N = 16 to 28 against the aim at the corner's"
+              " supply. The box is the N = 28 bandwidth over the +-20% passive box, read by a row at wire scale 1"
+              " only, and the margin is the worst over N and the box.", ""]
+    lines += list_table(["Corner", "Wire scale", "Aim", "Spread", "Box at N = 28", "Bandwidth over N",
+                         "Worst phase margin"], gain)
+    lines += ["The table below gives the transistor core's gain against the taps-only curve's at each N that the"
+              " loop bench reads (schematic, ring_gain_err_pct is the largest magnitude).", ""]
+    lines += list_table(["Corner", "Core against curve", "ring_gain_err_pct"], ring)
+    return "\n".join(lines)
+
+
+def flow(spec, run):
+    figures = flow_figures(spec)
+    rows = [["Worst setup slack", f"{figures['slow'][0]} ns", f"{figures['fast'][0]} ns"],
+            ["Worst hold slack", f"{figures['slow'][1]} ns", f"{figures['fast'][1]} ns"]]
+    lines = [".. Generated by scripts/run_tables.py from the run named below; do not edit.", "",
+             f"The flow's figures in {run} (flow bench, routed layout with extracted parasitics) are given in the"
+             " table below.", ""]
+    lines += list_table(["Figure", "Slow library", "Fast library"], rows)
+    lines += [f"The detailed router left {figures['violations']} violations after {len(figures['passes'])} passes"
+              f" ({', '.join(figures['passes'])} after each). The controller has {int(figures['cells'][0]):,} logic"
+              f" cells ({figures['cells'][1]} um2 without taps and fillers), and the flow took {figures['seconds']} s"
+              " of wall time on two threads in that run, beside the other benches.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/run_tables.py")
+    parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/pll/spec")
+    parser.add_argument("--run", required=True, help="the run's name, as the tables give it")
+    parser.add_argument("--performance", default="doc/performance_tables.rst")
+    parser.add_argument("--flow", default="doc/flow_table.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        texts = {arguments.performance: performance(arguments.spec, arguments.run),
+                 arguments.flow: flow(arguments.spec, arguments.run)}
+    except TableError as error:
+        print(f"run_tables.py: {error}", file=sys.stderr)
+        return 1
+    for path, text in texts.items():
+        Path(path).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
