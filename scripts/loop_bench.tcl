@@ -65,7 +65,7 @@ if {[deck::cores] >= 4} {
 }
 # A failure before the settling run's end stops that run as well.
 try {
-    deck::run $dir [concat $pump_run pass1_$ns]
+    deck::run $dir [concat $pump_run [lmap n $ns {string cat pass1_ $n}]]
     say "lock-point runs and pump fit took [elapsed $started]"
     pump_fit::read_currents $dir [dict get $point(28) pump_code]
     set pump [fit_values $fits/pump.json i_up_a i_dn_a]
