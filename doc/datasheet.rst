@@ -246,10 +246,20 @@ Stretch rows gate nothing.
 
 .. include:: characteristics.rst
 
-The whole-transistor settling run at tt (make loop-full on a clean
-clone of commit 8abc5c1, schematic, every block in transistors, N = 28,
-1.2 us) locked in 0.45 us with a final phase error of -2.1 ps
-(doc/loop_full.rst). It has not been run at ss or ff.
+The whole synthesizer was run with every block in transistors at tt,
+ss and ff (make loop-full, N = 28, 1.2 us from the preset with fb
+200 ps late, schematic), beside the loop bench's settling run on which
+the lock rows rest. Each corner's record is given below as its run
+wrote it (doc/loop_full.rst).
+
+.. include:: loop_full/tt.rst
+   :start-line: 5
+
+.. include:: loop_full/ss.rst
+   :start-line: 5
+
+.. include:: loop_full/ff.rst
+   :start-line: 5
 
 Power by block and jitter by source at each corner are given in
 doc/performance.rst, and the band edges in doc/bands.rst.
@@ -272,28 +282,10 @@ at each library corner, and the route check is the detailed router's
 own report after at most six passes. The flow's lvs step fails as
 installed and is not run.
 
-The flow's figures in the clean-clone sign-off run of commit 183c55e
-(.ci/run, flow bench, routed layout with extracted parasitics) are
-given in the table below.
+.. include:: flow_table.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Slow library
-     - Fast library
-   * - Worst setup slack
-     - 0.2038 ns
-     - 0.6030 ns
-   * - Worst hold slack
-     - 0.0640 ns
-     - 0.0175 ns
-
-The detailed router left no violation after four passes. The
-controller has 7,235 logic cells (791.8 um2 without taps and fillers)
-on a 43.25 x 43.25 um die, and the flow took 818 s of wall time on two
-threads in that run, beside the other benches. The routed controller
-is shown below (M1 to M7).
+The routed controller
+of the same run is shown below (M1 to M7).
 
 .. image:: plots/layout.png
    :width: 60%
@@ -331,8 +323,8 @@ mismatch seeds at each corner (section 4, stretch row). It misses its
 --------------
 
 The output phase noise by source at 7.0 GHz is shown below at ss, the
-worst corner for jitter, from the pll bench's fits in the clean-clone
-sign-off run of commit 183c55e. It is an estimate from the phase-domain model
+worst corner for jitter, from the pll bench's fits in the run that the
+plot names in its title. It is an estimate from the phase-domain model
 with the ring's noise from its impulse sensitivity and .noise runs, the
 pump's from .noise at its operating point, and the reference at
 -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor.

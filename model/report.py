@@ -170,11 +170,11 @@ def judged_points(replay, pump, r, c1, c2, r_scale=1.0, c_scale=1.0):
 # Figures
 # ----------------------------------------------------------------------
 
-def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
+def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0, with_ring=True):
     folder = Path(fits)
     replay = read_replay(folder / "replay.json")
     pump = read_pump(folder / "pump.json")
-    ring = read_ring(folder / "ring_noise.json")
+    ring = read_ring(folder / "ring_noise.json") if with_ring else None
     curve = Curve.read(folder / "osc_curve.json")
     vdd = replay["vdd"] if vdd is None else vdd
     fref = replay["fref"]
@@ -221,29 +221,8 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
                        f" bw {box[(resistor, capacitor)]:.3f} MHz, pm {margins[(N_BANDWIDTH, resistor, capacitor)]:.2f} deg")
 
     # Jitter at 7.0 GHz
-    loop = nominal[N_BANDWIDTH]
-    noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
-    # The figure is the worst over the passive box, as bandwidth and
-    # phase margin are: the box moves the bandwidth, and with it the
-    # share of ring noise that the loop removes.
-    jitters = {}
-    for resistor in BOX:
-        for capacitor in BOX:
-            jitters[(resistor, capacitor)] = budget(scaled(loop, resistor / r_scale, capacitor / c_scale),
-                                                    ring, noise, temperature)
-    own = budget(loop, ring, noise, temperature)
-    point = max(jitters, key=lambda key: jitters[key]["total"])
-    jitter = jitters[point]
-    carrier = loop.n * loop.fref
-    if abs(ring.frequency / carrier - 1) > 1e-3:
-        log.append(f"ring noise taken at {ring.frequency / 1e9:.4f} GHz and moved to {carrier / 1e9:.4f} GHz as f squared")
-    log.append(f"jitter estimate over the passive box, 10 kHz to 125 MHz at {carrier / 1e9:.2f} GHz, {temperature:g} C"
-               f" (reference -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor): worst {jitter['total'] * 1e12:.4f} ps"
-               f" at R x {point[0]}, C x {point[1]} of nominal, {own['total'] * 1e12:.4f} ps at the corner's own passives;"
-               f" by source at the worst point:")
-    for name in ("ring", "pump", "resistor", "reference"):
-        share = 100 * (jitter[name] / jitter["total"]) ** 2
-        log.append(f"  {name:<9} {jitter[name] * 1e12:>7.4f} ps rms, {share:>5.1f}% of the variance")
+    if ring is not None:
+        jitter = jitter_at_worst(nominal[N_BANDWIDTH], ring, pump, temperature, r_scale, c_scale, log)
 
     # Lock time from cold start
     lock_times = {}
@@ -270,10 +249,37 @@ def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0):
         ("pm_deg", margins[worst]),
         ("bw_all_mhz", min(bandwidths.values())),
         ("bw_all_mhz", max(bandwidths.values())),
-        ("jitter_ps", jitter["total"] * 1e12),
+        ("jitter_ps", jitter["total"] * 1e12 if ring is not None else None),
         ("lock_time_us", math.nan if any(map(math.isnan, lock_times.values())) else max(lock_times.values())),
     ]
-    return figures, log
+    return [(name, value) for name, value in figures if value is not None], log
+
+
+def jitter_at_worst(loop, ring, pump, temperature, r_scale, c_scale, log):
+    """The jitter budget at the passive box's worst point, logged with
+    its sources.  The figure is the worst over the box, as bandwidth and
+    phase margin are: the box moves the bandwidth, and with it the share
+    of ring noise that the loop removes."""
+    noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+    jitters = {}
+    for resistor in BOX:
+        for capacitor in BOX:
+            jitters[(resistor, capacitor)] = budget(scaled(loop, resistor / r_scale, capacitor / c_scale),
+                                                    ring, noise, temperature)
+    own = budget(loop, ring, noise, temperature)
+    point = max(jitters, key=lambda key: jitters[key]["total"])
+    jitter = jitters[point]
+    carrier = loop.n * loop.fref
+    if abs(ring.frequency / carrier - 1) > 1e-3:
+        log.append(f"ring noise taken at {ring.frequency / 1e9:.4f} GHz and moved to {carrier / 1e9:.4f} GHz as f squared")
+    log.append(f"jitter estimate over the passive box, 10 kHz to 125 MHz at {carrier / 1e9:.2f} GHz, {temperature:g} C"
+               f" (reference -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor): worst {jitter['total'] * 1e12:.4f} ps"
+               f" at R x {point[0]}, C x {point[1]} of nominal, {own['total'] * 1e12:.4f} ps at the corner's own passives;"
+               f" by source at the worst point:")
+    for name in ("ring", "pump", "resistor", "reference"):
+        share = 100 * (jitter[name] / jitter["total"]) ** 2
+        log.append(f"  {name:<9} {jitter[name] * 1e12:>7.4f} ps rms, {share:>5.1f}% of the variance")
+    return jitter
 
 
 # ----------------------------------------------------------------------
@@ -290,6 +296,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply for the gain target, V (default: the replay's)")
     parser.add_argument("--r-scale", type=float, default=1.0, help="the corner's resistor scale against nominal")
     parser.add_argument("--c-scale", type=float, default=1.0, help="the corner's capacitor scale against nominal")
+    parser.add_argument("--no-ring", action="store_true",
+                        help="leave out the jitter, which needs the ring noise fit")
     parser.add_argument("--points", action="store_true",
                         help="print only the N of the worst phase margin and of the lowest bandwidth (replay and pump fits)")
     arguments = parser.parse_args(argv)
@@ -309,7 +317,8 @@ def main(argv=None):
             print(f"worst_margin_n {worst}\nlowest_bandwidth_n {lowest}")
             return 0
         figures, log = evaluate(arguments.fits, arguments.r, arguments.c1, arguments.c2,
-                                arguments.temp, arguments.vdd, arguments.r_scale, arguments.c_scale)
+                                arguments.temp, arguments.vdd, arguments.r_scale, arguments.c_scale,
+                                with_ring=not arguments.no_ring)
     except (FitError, ValueError) as error:
         print(f"model.report: {error}", file=sys.stderr)
         return 1

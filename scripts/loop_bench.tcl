@@ -93,8 +93,8 @@ try {
     # is the sweep's chord over the same 20 mV).  Read at N = 28 and at the
     # corner's worst-phase-margin and lowest-bandwidth N from the model on
     # this bench's replay and pump fit.  These need no fb edge, so they
-    # stop after about 21 periods (3 ns at N = 28) and read the last 12
-    # (the ring starts settled, attempt 4 of doc/notes/loop-correction.md).
+    # stop after 18 ring periods and read the last 8 (the ring starts
+    # settled, attempt 4 of doc/notes/loop-correction.md).
     set gain_ns {}
     if {$wire1} {
         set judged [deck::python model.report --points --fits $fits --r $r --c1 $c1 --c2 $c2\
@@ -115,7 +115,7 @@ try {
         foreach {tag sign} {lo -1 hi 1} {
             set params [lock_params $point($n) $n]
             dict set params vlock [format %.6f [expr {[dict get $params vlock] + $sign * $side_mv * 1e-3}]]
-            dict set params tstop [format %.4g [expr {3e-9 * 28 / $n}]]
+            dict set params tstop [format %.4g [expr {18.0 / ($n * $fref)}]]
             dict set params tref  1
             deck::prepare $dir side_${n}_$tag [deck::compose $corner "* transistor run, reference held, N = $n lock point $tag"\
                                                    [lock_body] $params]
@@ -164,7 +164,7 @@ try {
     # driver's own delay is taken off, so the imposed error is at the PFD.
     # The check reads ten reference cycles and eleven edges of each input;
     # the eleventh fb edge comes about 150 ps after the eleventh reference
-    # edge, 10 cycles after the first, so 10.5 cycles hold both.
+    # edge, 10 cycles after the first, so 10.2 cycles hold both.
     set runs {}
     foreach {n side sign} {28 early 1 27 late -1} {
         if {$n ni $ns} {
@@ -174,7 +174,7 @@ try {
         set tref [expr {[dict get $first($n) t_fb] - $sign * $imposed
                         - [dict get $first($n) driver_delay] - 10e-12}]
         dict set params tref  $tref
-        dict set params tstop [expr {$tref + 10.5 / $fref}]
+        dict set params tstop [expr {$tref + 10.2 / $fref}]
         deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
         lappend runs lock_${n}_$side
     }

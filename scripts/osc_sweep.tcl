@@ -19,8 +19,9 @@ namespace eval osc_sweep {
 # from 200 ps, after enable has released the ring at 100 to 115 ps,
 # because clkout crosses mid supply while the deck powers up
 # (doc/notes/osc-start-drift.md); tests/test_sweep.py holds the two
-# decks to one window and one circuit.  The run lasts 200 ps and seven
-# cycles of a guessed frequency, so the guess must not exceed the ring's.  Along a band the last point's frequency
+# decks to one window and one circuit.  The run lasts 200 ps and six
+# cycles of a guessed frequency, a cycle more than the fifth edge needs,
+# so the guess must not exceed the ring's.  Along a band the last point's frequency
 # serves, since the points rise in vctrl.  Onto a higher band at the same
 # or a higher vctrl, the last frequency times 1.1 a band serves (the bands
 # are 1.18 to 1.28 apart).  Otherwise the band's floor, 0.9 GHz times
@@ -45,7 +46,7 @@ proc osc_sweep::control {vdd points} {
             append text "let fguess = [format %.6g [expr {0.9e9 * 1.25 ** $band}]]\n"
         }
         set last [list $band $vctrl]
-        append text {let tstop = 200e-12 + 7/fguess
+        append text {let tstop = 200e-12 + 6/fguess
 let tmax = 1/(70*fguess)
 if tmax > 1e-12
   let tmax = 1e-12

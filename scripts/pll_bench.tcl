@@ -16,6 +16,10 @@ set fits [file join $dir fits]
 file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
+# With doubled wire loads no row reads the jitter, so the ring noise
+# runs are left out there.
+set wire1 [expr {[dict get $corner wire_scale] == 1.0}]
+
 # ----------------------------------------------------------------------
 # The one calibration: hold steps, oscillator curve and replay
 # ----------------------------------------------------------------------
@@ -53,8 +57,10 @@ wrdata div_top_wave.txt v(clkin) v(fb)
 }
 deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
 
-set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] \
-              div_top {*}[ring_noise::prepare $corner $dir $band $vlock]]
+set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] div_top]
+if {$wire1} {
+    lappend runs {*}[ring_noise::prepare $corner $dir $band $vlock]
+}
 set started [clock seconds]
 deck::run $dir $runs
 say "pump fit, divider and ring noise runs ($name, transistors), [elapsed $started]"
@@ -84,8 +90,10 @@ deck::prepare $dir spur [settle_deck $corner "* reference spur, in lock at N = 2
 set started [clock seconds]
 deck::run $dir spur
 say "spur run ($name), from [format %+.2f [expr {$static_error * 1e12}]] ps, [elapsed $started]"
-ring_noise::fit $dir $band $vlock
-say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V"
+if {$wire1} {
+    ring_noise::fit $dir $band $vlock
+    say "ring noise fit ($name, transistors) in band $band at vctrl = [format %.4f $vlock] V"
+}
 
 # ----------------------------------------------------------------------
 # Reference spur
@@ -106,7 +114,8 @@ if {![regexp -line {^spur_drift_ps_per_cycle = (\S+)$} $spur -> spur_drift]
 say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
 C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
 puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd\
-          --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
+          --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]\
+          {*}[expr {$wire1 ? {} : {--no-ring}}]]
 
 # ----------------------------------------------------------------------
 # Divider headroom

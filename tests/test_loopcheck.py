@@ -263,7 +263,7 @@ def test_core_frequency_reads_the_last_periods(tmp_path):
     arguments = argparse.Namespace(wave=str(tmp_path / "wave.txt"), vdd=VDD)
     result = dict(line.split(" ") for line in loopcheck.core_frequency(arguments))
     assert float(result["frequency_hz"]) == pytest.approx(7e9, rel=3e-4)   # edges on a 0.25 ps grid
-    assert result["periods"] == "12"
+    assert result["periods"] == str(loopcheck.CORE_PERIODS)
     write(tmp_path / "short.txt", time[time < 1e-9], [flat[time < 1e-9]] * 2 + [clock[time < 1e-9]] + [flat[time < 1e-9]] * 3)
     with pytest.raises(loopcheck.WaveformError, match="oscillator edges"):
         loopcheck.core_frequency(argparse.Namespace(wave=str(tmp_path / "short.txt"), vdd=VDD))

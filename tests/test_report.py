@@ -249,3 +249,14 @@ def test_jitter_is_the_worst_of_the_passive_box(tmp_path, capsys):
     assert value == pytest.approx(box[worst], abs=1e-4)
     assert value > box[(1.0, 1.0)]
     assert f"at R x {worst[0]}, C x {worst[1]} of nominal" in output
+
+
+def test_without_the_ring_no_jitter_is_printed(tmp_path, capsys):
+    folder = fits(tmp_path)
+    (folder / "ring_noise.json").unlink()
+    status, output, error = run(capsys, folder, "--no-ring")
+    assert status == 0, error
+    names = [name for name, _ in figures(output)]
+    assert names == [name for name in NAMES if name != "jitter_ps"]
+    status, _, error = run(capsys, folder)
+    assert status == 1 and "ring_noise.json" in error
