@@ -54,7 +54,7 @@ def row_values(values, row, where):
     return values[row, where]
 
 
-def pll_figures(spec, where):
+def pll_figures(spec, where, jitter=True):
     path = Path(spec) / "pll" / where / "command.log"
     text = read_text(path)
     figures = {}
@@ -62,9 +62,10 @@ def pll_figures(spec, where):
     figures["spread"] = find(r"^# gain spread over N = 16 to 28: (\S+) to (\S+)%$", text, path, "gain spread")
     figures["margin"] = find(r"^# worst phase margin (\S+) deg at N = (\d+), R x (\S+), C x (\S+) of nominal$",
                              text, path, "worst phase margin")
-    for source in SOURCES:
-        figures[source] = find(rf"^#\s+{source}\s+(\S+) ps rms", text, path, f"{source} jitter")[0]
-    figures["jitter"] = find(r"^jitter_ps = (\S+)$", text, path, "jitter_ps")[0]
+    if jitter:
+        for source in SOURCES:
+            figures[source] = find(rf"^#\s+{source}\s+(\S+) ps rms", text, path, f"{source} jitter")[0]
+        figures["jitter"] = find(r"^jitter_ps = (\S+)$", text, path, "jitter_ps")[0]
     figures["bandwidth_n"] = find(r"^bw_all_mhz = (\S+)\nbw_all_mhz = (\S+)$", text, path, "bandwidth over N")
     return figures
 
@@ -126,7 +127,7 @@ def performance(spec, run):
     gain = []
     for corner in CORNERS:
         for where, label in ((corner, "1"), (corner + WIRE2, "2")):
-            figures = pll[corner] if label == "1" else pll_figures(spec, where)
+            figures = pll[corner] if label == "1" else pll_figures(spec, where, jitter=False)
             box_where = corner if label == "1" else f"{corner} wire_scale=2.0"
             row = "loop_bandwidth" if label == "1" else None
             if row is not None:

@@ -54,7 +54,9 @@ def spec(tmp_path):
     rows = ["row,where,value,unit,netlist"]
     for corner, vdd in (("tt", "0.700"), ("ss", "0.665"), ("ff", "0.735")):
         write(tmp_path / "pll" / corner / "command.log", PLL_LOG.format(vdd=vdd))
-        write(tmp_path / "pll" / f"{corner}_wire_scale_2.0" / "command.log", PLL_LOG.format(vdd=vdd))
+        wire2 = "\n".join(line for line in PLL_LOG.format(vdd=vdd).splitlines() if "ps rms" not in line
+                           and not line.startswith("jitter_ps"))
+        write(tmp_path / "pll" / f"{corner}_wire_scale_2.0" / "command.log", wire2 + "\n")
         write(tmp_path / "loop" / corner / "command.log", LOOP_LOG)
         write(tmp_path / "osc" / corner / "run.log", "ring_power_mw = 1.454\n")
         rows += [f"power,{corner},1.653,mW,schematic", f"loop_bandwidth,{corner},4.17,MHz,schematic",
