@@ -7,3 +7,5 @@ Fix: the calibration keeps the curve as it was before the lock points joined it 
 Result at tt (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0` on commit 6c4c5ef, schematic): the worst phase margin is at N = 16 and the lowest bandwidth at N = 23. The core reads -0.85% against the taps-only curve at N = 16 (5.712 against 5.760 GHz/V), -0.99% at N = 23 and -1.11% at N = 28, so ring_gain_err_pct = 1.11%.
 
 The check's fault: tests/faults/ring_gain_curve.patch spreads the band-3 points of the curve 15% about 4.0 GHz in a copy, so N = 16's lock point stays where it was and the curve's gain there is 15% steeper than the ring's. The first form of the patch spread the band about its mean frequency, which moved N = 16's lock point along the band, and its run read only -9.56% at N = 16 (core 5.824 against 6.440 GHz/V), inside the limit, so the patch was changed.
+
+With the patch as it stands, a run on a copy of commit 4601b37 (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0`, schematic) read the worst phase margin at N = 16 and the lowest bandwidth at N = 18, both in band 3. The core read -13.78% against the taps-only curve at N = 16 (5.711 against 6.624 GHz/V), -13.71% at N = 18 and -1.11% at N = 28, so ring_gain_err_pct = 13.78% and ring_gain_agreement failed, while every other row of the bench was met. The patch is kept in tests/faults/ and is not a sign-off fault, because a fault reruns its row's bench at every corner and the loop bench is the longest.
