@@ -23,3 +23,23 @@ Fix: the flow now stops the router after six passes, 0 to 5 (DETAILED_ROUTE_END_
 ## The fault stopped failing with the 643 target
 
 In the clean-clone run of commit 0e4ab49 the core_too_small fault did not make route_clean fail: with GAIN_TARGET at 643 the controller's logic changed, and its 85% core (density 0.92) routed clean within the six passes, so the faults check failed (doc/runtimes.rst, section 1). Single flow runs of that RTL (flow/run.tcl on copies of the tree with the patched floorplan, two threads each, run side by side) gave, after the six passes: 88% and 0.94, clean (2 violations after pass 3, none after pass 4); 89% and 0.95, clean (1, then none); 89.5% and 0.96, one violation left after pass 5, so route_violations = 1 (setup slack -0.045 ns at the slow corner). The fault now sets 89.5% and 0.96. Its margin is one violation, as the old setting's was four, so a later change of the RTL may clear it again; the faults check of the next clean-clone run shows whether it holds, and it has not been run on it yet.
+
+## The fault is replaced by blockage rings
+
+A margin of one violation cannot hold, so the core_too_small fault is replaced by the ring_blockage fault (tests/faults/ring_blockage.patch, `fails = "spec:route_clean"` as before). The patch sets PRE_DETAIL_ROUTE_TCL in flow/config.mk to a script that it adds, flow/ring_blockage.tcl, which lays two rings of routing obstruction on every routing layer in the 2 um core margin, from 0.5 to 0.8 um and from 1.2 to 1.5 um inside the die edge. The rings are laid just before detailed routing, so synthesis, placement, the clock tree and global routing are those of the design. The 60 signal ports sit on the die edge outside the rings, so the net of every port must cross them, and the router can only do that with a short to the obstruction. The rings are removed again, as every routing obstruction is, before the final DEF is written.
+
+Fewer routing layers, the first approach tried, does not give a clear excess. With the signal and clock routing held to M2 to M4, and then to M2 and M3 (pins moved onto those layers, global routing allowed to end congested), the global router ended without overflow at 18% and 28% usage, and the detailed router cleared the core to 0 and 4 violations.
+
+Single flow runs on copies of commit 1dadb62 (flow/run.tcl with nice -n 15, two threads, two runs side by side on a machine that was also running ngspice jobs) gave the counts below. The ring runs had one ring, from 0.5 to 1.5 um, and also skipped antenna repair after routing; that repair does nothing on this kit (it finds no diode cell, GRT-0246), so the patch leaves it as it is.
+
+| Copy | Violations after each pass | route_violations | Flow wall time | Processor time |
+|---|---|---|---|---|
+| Design, no patch | 1161, 113, 65, 1, 0 | 0 | 1175 s | 1332 s |
+| Routing on M2 to M4 | 1403, 123, 74, 5, 0 | 0 | 2039 s | 1275 s |
+| Routing on M2 and M3 | 1540, 326, 278, 11, 4, 4 | 4 | 2095 s | 1528 s |
+| One ring | 1220, 174, 127, 60, 60, 60 | 60 | 3933 s | 3640 s |
+| One ring, GAIN_TARGET 600 | 1152, 206, 191, 65, 60, 60 | 60 | 2614 s | 1730 s |
+
+GAIN_TARGET in rtl/pump_calibration.sv was changed from 643 to 600 in the last copy only, a change of the kind that cleared the old fault. Both ring runs left exactly one short on each of the 60 port nets (on M2 or M3, against the obstruction) and nothing else, and in both the flow bench's count of 5_route_drc.rpt agreed with the router's last count in its log. The count follows the port list, not the logic, so a change of the RTL that keeps the ports keeps it.
+
+The first ring run shows a hazard in the time. With 100 violations or fewer standing, the router leaves its optimization passes for tiles passes, and after a tiles pass that changes nothing it runs a stubborn-tiles pass. In that run the design's own violations were gone after pass 3, pass 4 changed nothing, and pass 5 was a stubborn-tiles pass of 22 minutes (31 minutes of processor time, 4.4 GB), which put the run beyond the flow bench's 60 minutes. In the GAIN_TARGET 600 run pass 4 still cleared five violations, so pass 5 was a guides-tiles pass of 69 s. The patch therefore lays two rings, which should leave two shorts on each port net, 120 in all, and keep the router in its optimization passes. Such a pass took about 2 minutes of processor time at pass 3 of both ring runs. The two-ring patch has not been run through the flow yet. The faults check of the next clean-clone run is its first run, and its count and flow time should be entered here.
