@@ -53,33 +53,32 @@ def sample(out, period, stop):
 # Table
 # ----------------------------------------------------------------------
 
-def label(folder):
-    """Bench, corner and whether a fault's copy ran it, from the folder."""
+def label(folder, root):
+    """Bench and corner from the folder, and the copy it ran in when that
+    is not the run's own tree (a fault's copy)."""
     parts = Path(folder).parts
     if "spec" not in parts:
-        return None
+        return "other", folder, None
     index = len(parts) - 1 - parts[::-1].index("spec")
     bench, corner = (parts[index + 1:index + 3] + ("", ""))[:2]
-    fault = next((part for part in parts if part.startswith("fault")), None)
-    return bench, corner, fault
+    copy = None if folder.startswith(str(root) + "/") else str(Path(*parts[:index]))
+    return bench, corner, copy
 
 
-def table(path, total):
+def table(path, root, total):
     totals = json.loads(Path(path).read_text())
     rows = {}
     for folder, seconds in totals.items():
-        key = label(folder)
-        if key is None:
-            key = ("other", folder, None)
+        key = label(folder, root)
         rows[key] = rows.get(key, 0.0) + seconds
     lines = ["| Run folder | Processor seconds |", "|---|---|"]
-    spec = sum(seconds for (bench, corner, fault), seconds in rows.items() if fault is None)
-    faults = sum(seconds for (bench, corner, fault), seconds in rows.items() if fault is not None)
-    for (bench, corner, fault), seconds in sorted(rows.items(), key=lambda item: (item[0][2] or "", item[0][:2])):
-        name = f"{bench} {corner}" + (f" ({fault})" if fault else "")
+    spec = sum(seconds for (bench, corner, copy), seconds in rows.items() if copy is None)
+    faults = sum(seconds for (bench, corner, copy), seconds in rows.items() if copy is not None)
+    for (bench, corner, copy), seconds in sorted(rows.items(), key=lambda item: (item[0][2] or "", item[0][:2])):
+        name = f"{bench} {corner}" + (f" (in {copy})" if copy else "")
         lines.append(f"| {name} | {seconds:.0f} |")
     lines.append(f"| benches, summed | {spec:.0f} |")
-    lines.append(f"| faults, summed | {faults:.0f} |")
+    lines.append(f"| fault copies, summed | {faults:.0f} |")
     if total is not None:
         lines.append(f"| the whole run, /usr/bin/time | {total:.0f} |")
         lines.append(f"| not in a run folder (pytest, signoff, make) or missed | {total - spec - faults:.0f} |")
@@ -95,13 +94,14 @@ def main(argv=None):
     command.add_argument("--period", type=float, default=0.5)
     command = commands.add_parser("table", help="a table of the sampled run")
     command.add_argument("samples")
+    command.add_argument("--root", required=True, help="the run's own tree")
     command.add_argument("--total", type=float, help="the run's processor seconds from /usr/bin/time")
     arguments = parser.parse_args(argv)
     if arguments.command == "sample":
         sample(arguments.out, arguments.period, arguments.stop)
     else:
         try:
-            print(table(arguments.samples, arguments.total))
+            print(table(arguments.samples, Path(arguments.root).resolve(), arguments.total))
         except (OSError, ValueError, KeyError) as error:
             print(f"bench_cpu.py: {error}", file=sys.stderr)
             return 1
