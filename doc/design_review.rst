@@ -389,6 +389,10 @@ column names the run or test that now covers the case.
    * - 44
      - The core_too_small fault caught route_clean by one violation.
      - fault that the next RTL change may stop catching
-     - A layout fault with a clear excess, its violation count printed in
+     - The fault is now ring_blockage: two rings of routing obstruction
+       on every layer in the core margin, laid before detailed routing,
+       so every port's net must cross them. Its count follows the port
+       list, not the logic. The flow bench prints route_violations in
        every run.
-     - faults check of the sign-off run; doc/notes/core-too-small-fault.md.
+     - faults check of the sign-off run (ring_blockage, route_clean);
+       doc/notes/core-too-small-fault.md.

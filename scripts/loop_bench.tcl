@@ -178,14 +178,21 @@ try {
         deck::prepare $dir lock_${n}_$side [deck::compose $corner "* transistor run, reference $side" [lock_body] $params]
         lappend runs lock_${n}_$side
     }
+    # The two runs are the bench's longest stretch on its critical path,
+    # so where the settling run runs beside, N = 27's runs beside N = 28's.
     set started [clock seconds]
-    deck::run $dir [concat $runs $after_locks]
+    set second {}
+    if {[llength $beside] && [llength $runs] == 2} {
+        set second [lindex $runs 1]
+        lappend beside {*}[deck::start $dir $second]
+    }
+    deck::run $dir [concat [lrange $runs 0 [expr {[llength $second] ? 0 : "end"}]] $after_locks]
 } on error {message options} {
     deck::stop $beside
     return -options $options $message
 }
 if {[llength $beside]} {
-    deck::finish $dir settle $beside
+    deck::finish $dir [concat settle $second] $beside
 }
 say "two transistor runs[expr {[llength $beside] ? ", then the end of the settling run," : " and the settling run"}] took [elapsed $started]"
 
