@@ -42,4 +42,4 @@ Single flow runs on copies of commit 1dadb62 (flow/run.tcl with nice -n 15, two 
 
 GAIN_TARGET in rtl/pump_calibration.sv was changed from 643 to 600 in the last copy only, a change of the kind that cleared the old fault. Both ring runs left exactly one short on each of the 60 port nets (on M2 or M3, against the obstruction) and nothing else, and in both the flow bench's count of 5_route_drc.rpt agreed with the router's last count in its log. The count follows the port list, not the logic, so a change of the RTL that keeps the ports keeps it.
 
-The first ring run shows a hazard in the time. With 100 violations or fewer standing, the router leaves its optimization passes for tiles passes, and after a tiles pass that changes nothing it runs a stubborn-tiles pass. In that run the design's own violations were gone after pass 3, pass 4 changed nothing, and pass 5 was a stubborn-tiles pass of 22 minutes (31 minutes of processor time, 4.4 GB), which put the run beyond the flow bench's 60 minutes. In the GAIN_TARGET 600 run pass 4 still cleared five violations, so pass 5 was a guides-tiles pass of 69 s. The patch therefore lays two rings, which should leave two shorts on each port net, 120 in all, and keep the router in its optimization passes. Such a pass took about 2 minutes of processor time at pass 3 of both ring runs. The two-ring patch was then run once through the flow on a copy of commit 449e0c5 with the patch applied (flow/run.tcl, two threads, beside the whole-transistor runs and two loop bench runs): 1280, 234, 187, 120, 120 and 120 violations after the six passes, so route_violations = 120, every pass an optimization pass. The flow took 922 s of wall time and 1576 s of processor time, and the bench's count of 5_route_drc.rpt agreed with the router's log. Slack and cells were those of the design (setup 0.2119 ns, hold 0.0175 ns, 6,889 cells). The faults check of the clean-clone run in doc/runtimes.rst is its second run.
+The first ring run shows a hazard in the time. With 100 violations or fewer standing, the router leaves its optimization passes for tiles passes, and after a tiles pass that changes nothing it runs a stubborn-tiles pass. In that run the design's own violations were gone after pass 3, pass 4 changed nothing, and pass 5 was a stubborn-tiles pass of 22 minutes (31 minutes of processor time, 4.4 GB), which put the run beyond the flow bench's 60 minutes. In the GAIN_TARGET 600 run pass 4 still cleared five violations, so pass 5 was a guides-tiles pass of 69 s. The patch therefore lays two rings, which should leave two shorts on each port net, 120 in all, and keep the router in its optimization passes. Such a pass took about 2 minutes of processor time at pass 3 of both ring runs. The two-ring patch was then run once through the flow on a copy of commit bfab20f with the patch applied (flow/run.tcl, two threads, beside the whole-transistor runs and two loop bench runs): 1280, 234, 187, 120, 120 and 120 violations after the six passes, so route_violations = 120, every pass an optimization pass. The flow took 922 s of wall time and 1576 s of processor time, and the bench's count of 5_route_drc.rpt agreed with the router's log. Slack and cells were those of the design (setup 0.2119 ns, hold 0.0175 ns, 6,889 cells). The faults check of the clean-clone run in doc/runtimes.rst is its second run.
