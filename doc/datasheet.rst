@@ -347,5 +347,5 @@ The rows below stand in signoff/pending, each with its best figure.
      - worst 72.3 ps at tt, 38.2 ps at ss and 142.1 ps at ff over 20 seeds, against 20 ps
      - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.
    * - lock_time (stretch)
-     - 24.5 us from cold start at tt, ss and ff (model), against 20 us
-     - The two 1,024-cycle GAIN windows and their waits take most of it.
+     - 28.9 us from cold start at tt, ss and ff (model, pll bench), against 20 us
+     - The GAIN step's 1,024-cycle windows and their waits take most of it, and its third tap on the lock point's side adds a window at more N (doc/notes/third-tap-side.md).
