@@ -1,0 +1,17 @@
+# CI over 200 processor-minutes
+
+Found in the fourth design review: the clean-clone run of commit 5b6f4aa took 273 processor-minutes and 62 min 29 s on 8 cores, against 200 and 40, and the run of commit 0e4ab49 249 processor-minutes. On a machine of two cores that is more than the 120 minutes after which CI is refused.
+
+Cause, part 1: both figures were measured beside whole-transistor runs, and a run's processor time grows when the machine is oversubscribed, because the BSIM-CMG evaluation shares the caches and memory. The same 5 ns first-edge deck took 72 s of processor time with about fifteen runs on five cores and 41 s (8.25 s a nanosecond, the whole-transistor figure of doc/runtimes.rst) on a core of its own. The run of commit 183c55e, on a free machine, took 186 processor-minutes on nearly the same benches.
+
+Cause, part 2: what each bench run costs alone, read from runs of each deck of a pll bench folder at tt one after another (processor seconds, on a busy machine, so somewhat high): the oscillator sweep 91 (search 32, taps 59), hold steps 7, lock points 9, pump fit 21, divider at the top 86, ring impulse sensitivity 33, ring noise 8 and the spur run 30. The loop bench adds the settling run (about 570 s at tt, 700 s at ss, in proportion to its reference cycles), two lock-point runs of 5 ns, the ring-gain side runs and two transistor runs of 10 reference cycles, each about 46 ns of the whole synthesizer at 8.25 s a nanosecond. The four loop bench runs (tt, ss, ff and tt with doubled wire loads) are about half of the total.
+
+Attempt 1, a longer time step (not taken): the settling run's step is held at 5 ps. The spur deck, which is the same circuit, ran 27% faster at 7 ps and 31% faster at 8 ps with the same figures within 0.4 ps, but the settling run from the preset stopped on a time step too small at node iref at 7 ps at ff and at 10 ps at tt and ff, also with a 1 fF wire load on iref. reltol at 2e-3 and 5e-3 saved 1% and 7% on the first-edge deck. The kit sets the step, as doc/notes/kit-step-limit.md found for the ring.
+
+Attempt 2, runs that no row reads (taken): with doubled wire loads the rows read only the loop bench's lock and power at tt and the pll bench's divider headroom and spur, so at wire scale 2 the loop bench leaves out N = 27's lock-point and transistor runs and the ring-gain side runs, and the pll bench leaves out the two ring noise runs and the jitter. Every row keeps every corner it had.
+
+Attempt 3, simulated time already settled (taken): the side runs stop after 18 ring periods and read the last 8 (the gain moved by at most 0.06% against 12 periods at tt), the transistor runs stop 10.2 reference cycles after the reference's first edge, where the eleventh fb edge has passed (10.5 before), and each oscillator sweep point runs six guessed cycles after 200 ps, a cycle more than its fifth edge needs (seven before). The loop bench at tt gave the same figures to the printed digits.
+
+Attempt 4, wall time (taken): where the settling run runs beside the rest (four cores or more), N = 27's transistor run now runs beside N = 28's. On a busy machine the loop bench at tt took 1026 s of wall time against 1585 s.
+
+Result: see doc/runtimes.rst, section 1, for the clean-clone run that measures it.
