@@ -66,7 +66,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, matplotlib, cocotb), Ica
 |---|---|
 | `make test` | installs the Python packages, runs pytest, runs `signoff run signoff/pll.toml` whole and prints signoff/pending |
 | `make run` | runs the loop bench at tt (oscillator sweep, settling run with a phase step, two transistor runs) and prints its table |
-| `make loop-full CORNER=c` | runs the whole-transistor settling run at corner c (tt by default) beside the loop bench's settling run and writes doc/loop_full/c.rst; each recorded run took about LOOPFULL_TIME on one thread |
+| `make loop-full CORNER=c` | runs the whole-transistor settling run at corner c (tt by default) beside the loop bench's settling run and writes doc/loop_full/c.rst; the recorded runs took 10,867 to 11,704 s on one thread each, and 3 h 4 min to 3 h 19 min for the make target |
 | `make prescaler-mc` | runs the div bench's deck at 7.7 GHz at ss for 20 fixed mismatch seeds and prints each seed's count (the recorded run is in doc/prescaler_mc.rst) |
 | `make flow` | runs the controller through the stock OpenROAD flow into build/flow and prints its slack and route figures |
 | `make plots` | sweeps every band at tt, ss and ff with both wire scales and draws doc/plots/tuning_curves.png |
