@@ -33,6 +33,18 @@ def processes():
         seconds = (int(fields[11]) + int(fields[12])) / TICK
         found = re.search(rb"(?:^|\0)SIGNOFF_DIR=([^\0]*)", environ)
         folder = found.group(1).decode(errors="replace") if found else None
+        if folder is None:
+            # a deck bench's ngspice names its deck, or runs in its folder
+            try:
+                words = Path(entry.path, "cmdline").read_bytes().split(b"\0")
+                words.append(os.readlink(Path(entry.path, "cwd")).encode())
+            except OSError:
+                words = []
+            for word in words:
+                text = word.decode(errors="replace")
+                if "/spec/" in text:
+                    folder = str(Path(text).parent) if text.endswith(".sp") else text
+                    break
         yield int(entry.name), int(fields[19]), seconds, folder
 
 
