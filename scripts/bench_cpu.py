@@ -74,6 +74,8 @@ def label(folder, root):
     index = len(parts) - 1 - parts[::-1].index("spec")
     bench, corner = (parts[index + 1:index + 3] + ("", ""))[:2]
     copy = None if folder.startswith(str(root) + "/") else str(Path(*parts[:index]))
+    if "faults" in parts[:index]:
+        copy = "fault " + parts[parts.index("faults") + 1]
     return bench, corner, copy
 
 

@@ -67,6 +67,7 @@ def pll_figures(spec, where, jitter=True):
             figures[source] = find(rf"^#\s+{source}\s+(\S+) ps rms", text, path, f"{source} jitter")[0]
         figures["jitter"] = find(r"^jitter_ps = (\S+)$", text, path, "jitter_ps")[0]
     figures["bandwidth_n"] = find(r"^bw_all_mhz = (\S+)\nbw_all_mhz = (\S+)$", text, path, "bandwidth over N")
+    figures["box"] = find(r"^bw_mhz = (\S+)\nbw_mhz = (\S+)$", text, path, "bandwidth over the box")
     return figures
 
 
@@ -128,13 +129,8 @@ def performance(spec, run):
     for corner in CORNERS:
         for where, label in ((corner, "1"), (corner + WIRE2, "2")):
             figures = pll[corner] if label == "1" else pll_figures(spec, where, jitter=False)
-            box_where = corner if label == "1" else f"{corner} wire_scale=2.0"
-            row = "loop_bandwidth" if label == "1" else None
-            if row is not None:
-                box = row_values(values, row, box_where)
-                box_text = f"{min(box):.2f} to {max(box):.2f} MHz"
-            else:
-                box_text = "not read"
+            box_low, box_high = figures["box"]
+            box_text = f"{float(box_low):.2f} to {float(box_high):.2f} MHz"
             low, high = figures["spread"]
             margin, n_margin = figures["margin"][0], figures["margin"][1]
             bandwidth_low, bandwidth_high = figures["bandwidth_n"]
@@ -159,8 +155,8 @@ def performance(spec, run):
     lines += list_table(["Source"] + CORNERS, jitter)
     lines += ["The table below gives the loop gain after calibration at both wire scales (model on the pll bench's"
               " schematic fits). The spread is Icp x Kvco / N over N = 16 to 28 against the aim at the corner's"
-              " supply. The box is the N = 28 bandwidth over the +-20% passive box, read by a row at wire scale 1"
-              " only, and the margin is the worst over N and the box.", ""]
+              " supply. The box is the N = 28 bandwidth over the +-20% passive box (the loop_bandwidth row at wire"
+              " scale 1), and the margin is the worst over N and the box.", ""]
     lines += list_table(["Corner", "Wire scale", "Aim", "Spread", "Box at N = 28", "Bandwidth over N",
                          "Worst phase margin"], gain)
     lines += ["The table below gives the transistor core's gain against the taps-only curve's at each N that the"
