@@ -5,7 +5,32 @@
 Run times
 =========
 
-1. Clean-clone run of commit 0e4ab49
+1. Clean-clone runs of commit 6d17b50
+------------------------------------
+
+The whole of .ci/run ran on a fresh clone of commit 6d17b50 beside the
+shared folder, with an empty HOME (/usr/bin/time -v bash .ci/run), while
+the three whole-transistor runs of doc/loop_full/ held three cores of
+their own, so the run had five cores until they ended, 43 minutes in,
+and eight after. It ended SIGNOFF PASS with exit 0: pytest passed 350
+tests, the spec check passed 23 of 23 items in 2695 s, and the faults
+check caught 4 of 4 in 835 s (ring_blockage with 120 router
+violations). It took 59 min 45 s of wall time and 242.4
+processor-minutes (14339.4 s user and 203.1 s system time).
+
+That figure is high because of the five cores: signoff ran about
+fifteen ngspice runs on them, and a run's processor time grows when the
+machine is oversubscribed (doc/notes/ci-processor-time.md). The
+processor time of each run folder was sampled from /proc every 0.5 s
+(scripts/bench_cpu.py). In that run the four loop bench runs took 1992,
+1998, 1877 and 1049 s (tt, ss, ff, tt with doubled wire loads), the six
+pll bench runs 231 to 311 s, the flow 1181 s, and among the faults the
+flow of ring_blockage 1384 s and the three pll runs of filter_swap 266
+to 272 s.
+
+RUN_B_TEXT
+
+2. Clean-clone run of commit 0e4ab49
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 0e4ab49 beside
@@ -32,11 +57,11 @@ below, with memory short) and how much is this commit's added runs (two
 calibration's hold steps and lock points in the logic bench and its
 fault rerun, the pump fit's extra nanosecond) was not measured; the
 added runs were estimated beforehand at about 15 to 20
-processor-minutes over the 186.0 of section 2. The item stands in
+processor-minutes over the 186.0 of section 3. The item stands in
 signoff/pending (ci_time) until a clean-clone run on a free machine
 records it.
 
-2. Clean-clone run of commit 183c55e
+3. Clean-clone run of commit 183c55e
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 183c55e, with
@@ -54,7 +79,7 @@ with the flow in are met, as is the 200-minute limit. No two-core run
 of this commit was made; at this processor time it would take about
 95 minutes (an estimate), inside the 120 minutes that CI allows.
 
-3. Clean-clone run of commit 9cdd980
+4. Clean-clone run of commit 9cdd980
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 9cdd980, the
@@ -63,10 +88,10 @@ first with the flow bench, under the same conditions. It took 32 min
 145.8 s system time), and ended SIGNOFF FAIL with exit 2, because the
 core_too_small fault stopped the flow before routing instead of
 failing route_clean (doc/notes/core-too-small-fault.md). The spec check
-took 1482 s and gave the same figures as the run of section 1, and the
+took 1482 s and gave the same figures as the run of section 2, and the
 faults took 470 s.
 
-4. Clean-clone run of commit f4ed88f
+5. Clean-clone run of commit f4ed88f
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit f4ed88f, with
@@ -78,12 +103,12 @@ signoff/pending failing. The spec check took 1305 s and the three
 faults 465 s after it. pytest passed 301 tests. The circuits and bench
 decks are those of commit d2c9eca (commit 8abc5c1 rebuilt the run pool
 of scripts/deck.tcl that the command benches use), and every figure of
-the results table equals that run's. The run of section 4, on the same
+the results table equals that run's. The run of section 5, on the same
 design, took 36 min 2 s and 178.9 processor-minutes. This run had the
 machine to itself, and the cause of the difference was not measured.
 No two-core run of this commit was made.
 
-5. Clean-clone run of commit d2c9eca
+6. Clean-clone run of commit d2c9eca
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit d2c9eca beside
@@ -149,7 +174,7 @@ The loop bench's lock-point runs (5 ns) and pump fit took 151 to 208 s,
 and its two transistor runs (10.5 reference cycles each), with the end
 of the settling run beside them, 698 to 944 s.
 
-6. Clean-clone run of commit edd97d1
+7. Clean-clone run of commit edd97d1
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
@@ -210,7 +235,7 @@ machine full, so it is longer than the folder's processor time.
      -
      -
 
-7. Clean-clone run of commit 783e563
+8. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -279,18 +304,18 @@ The sections below this one record the earlier design, with a 41-point osc bench
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-8. Simulator speed
+9. Simulator speed
 ------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
 5 ps in the settling run (doc/notes/kit-step-limit.md), so the step
 count, not the analysis, sets the time.  The machine of this section is
-slower per core than the one of section 9: the same osc run at tt took
+slower per core than the one of section 10: the same osc run at tt took
 385 s alone on one core here against 171 s there.  The figures below
 come from the .ci/run of commit 8778d1f on a fresh clone, held to two
 cores (taskset -c 0,1), so that signoff ran two runs at a time and each
 command bench ran its ngspice runs one after another: each figure is
-one run on a core of its own.  Until 01:40 UTC the run of section 8
+one run on a core of its own.  Until 01:40 UTC the run of section 9
 used the other six cores of the machine.
 
 .. list-table::
@@ -330,10 +355,10 @@ with doubled wire loads, inside its 150-minute time-out.  With doubled
 wire loads the osc runs took 320 to 613 s, the div runs 690 to 868 s
 and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
-SIGNOFF OPEN, with the same figures as the run of section 8.
+SIGNOFF OPEN, with the same figures as the run of section 9.
 
-9. Sign-off run on 6 to 8 cores
--------------------------------
+10. Sign-off run on 6 to 8 cores
+--------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
 ran on 8 cores for its first 10 minutes and on 6 after, beside the
@@ -378,7 +403,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-10. Earlier machine
+11. Earlier machine
 -------------------
 
 The figures below come from the full sign-off run of commit c96a637
