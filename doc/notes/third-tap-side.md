@@ -8,12 +8,14 @@ Fix: the fit's middle tap is the bracketing pair's tap nearest the lock point (t
 
 Cost: a window more when the nearer tap is the walk's last or when the pair was found at once and its earlier tap is the nearer, so more N take four 1,024-cycle windows: 6,449 cycles to CLOSE at N = 28 at tt where it took 5,343, and the cold-start lock time (stretch, model) reads 28.9 us at every corner against 24.5 us before. The lock-time issue shortens the sequence.
 
-Result, from the model on the schematic fits of `signoff sim signoff/pll.toml pll` at tt on commit ba258fe and at ss and ff on commit 9477bee, whose calibration and model are the same:
+Result, from the model on the schematic fits of `signoff sim signoff/pll.toml pll` at tt on commit ba258fe and at ss and ff on commit 9477bee, whose calibration and model are the same, and the ss spread from the clean-clone run of commit 6d17b50 (the same figures at every corner, doc/performance.rst):
 
 | Corner | Spread before (5b6f4aa, 0.70 V aim) | Spread after (corner's aim) | Lowest bandwidth over N | Worst phase margin |
 |---|---|---|---|---|
 | tt | -1.2 to +6.9% | -1.2 to +6.9% | 5.020 MHz | 62.17 deg |
-| ss | -1.1 to +10.1% | see the sign-off run | 5.906 MHz | 61.74 deg |
+| ss | -1.1 to +10.1% | -4.4 to +4.6% | 5.906 MHz | 61.74 deg |
 | ff | -16.2 to -2.1% | -4.4 to +5.6% | 3.919 MHz (N = 21) | 62.29 deg |
 
 At ff, N = 19 and 23 moved from code 0 to code 1; N = 18, 22 and 26 stay at code 0, where the gain is within +2.8% of the aim. The logic bench at tt (RTL in Icarus on the same calibration) reached the replay's band, preset and code at every N, and its record (tests/cases/logic_reached.json) was regenerated from that run.
+
+With doubled wire loads the spread in the clean-clone run of commit 6d17b50 is -3.3 to +4.9% at tt, -1.7 to +9.6% at ss and -5.0 to +6.5% at ff, and bandwidth_every_n reads 3.89 MHz at its lowest (ff), 30% above its 3 MHz edge.
