@@ -18,4 +18,4 @@ Result, from the model on the schematic fits of `signoff sim signoff/pll.toml pl
 
 At ff, N = 19 and 23 moved from code 0 to code 1; N = 18, 22 and 26 stay at code 0, where the gain is within +2.8% of the aim. The logic bench at tt (RTL in Icarus on the same calibration) reached the replay's band, preset and code at every N, and its record (tests/cases/logic_reached.json) was regenerated from that run.
 
-With doubled wire loads the spread in the clean-clone run of commit 6d17b50 is -3.3 to +4.9% at tt, -1.7 to +9.6% at ss and -5.0 to +6.5% at ff, and bandwidth_every_n reads 3.89 MHz at its lowest (ff), 30% above its 3 MHz edge.
+With doubled wire loads the spread in the clean-clone run of commit 6d17b50 is -3.3 to +4.9% at tt, -1.7 to +9.6% at ss and -5.0 to +6.5% at ff, and the bandwidth over N is lowest at ff, 3.89 MHz with doubled wire loads and 3.92 MHz (bandwidth_every_n) without, 30% above the 3 MHz edge.
