@@ -324,7 +324,7 @@ mismatch seeds at each corner (section 4, stretch row). It misses its
 
 The output phase noise by source at 7.0 GHz is shown below at ss, the
 worst corner for jitter, from the pll bench's fits in the clean-clone
-sign-off run of commit 6d17b50 (model). It is an estimate from the phase-domain model
+sign-off run of commit e62658a (model). It is an estimate from the phase-domain model
 with the ring's noise from its impulse sensitivity and .noise runs, the
 pump's from .noise at its operating point, and the reference at
 -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor.

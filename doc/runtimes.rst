@@ -28,7 +28,105 @@ pll bench runs 231 to 311 s, the flow 1181 s, and among the faults the
 flow of ring_blockage 1384 s and the three pll runs of filter_swap 266
 to 272 s.
 
-RUN_B_TEXT
+The same code ran again as commit e62658a (later commits change the
+sampling script and documents only) on a fresh clone with an empty HOME,
+on this machine's 8 cores with nothing else running. It ended SIGNOFF
+PASS with exit 0: pytest passed 350 tests, the spec check passed 23 of
+23 items in 1539 s and the faults check caught 4 of 4 in 849 s
+(ring_blockage with 120 router violations). It took 40 min 29 s of
+wall time and 223.4 processor-minutes (13203.5 s user and 201.7 s
+system time). The 40 minutes on 8 cores are met within 29 s and the 200
+processor-minutes are missed by 23.4, so ci_time stays in
+signoff/pending. The four loop bench runs are 6342 s of the 13405, the
+fault copies 2593 s, of which the ring_blockage flow is 1416 s.
+
+The table gives the processor time of each run folder of that run,
+sampled from /proc every 0.5 s by scripts/bench_cpu.py (a fault's
+copy named after the fault).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Processor seconds
+   * - div ff
+     - 182
+   * - div ff_wire_scale_2.0
+     - 210
+   * - div ss
+     - 177
+   * - div ss_wire_scale_2.0
+     - 191
+   * - div tt
+     - 182
+   * - div tt_wire_scale_2.0
+     - 191
+   * - flow tt
+     - 1071
+   * - logic tt
+     - 129
+   * - loop ff
+     - 1665
+   * - loop ss
+     - 1827
+   * - loop tt
+     - 1792
+   * - loop tt_wire_scale_2.0
+     - 1058
+   * - osc ff
+     - 39
+   * - osc ff_wire_scale_2.0
+     - 40
+   * - osc ss
+     - 73
+   * - osc ss_wire_scale_2.0
+     - 75
+   * - osc tt
+     - 53
+   * - osc tt_wire_scale_2.0
+     - 57
+   * - pll ff
+     - 280
+   * - pll ff_wire_scale_2.0
+     - 246
+   * - pll ss
+     - 247
+   * - pll ss_wire_scale_2.0
+     - 223
+   * - pll tt
+     - 243
+   * - pll tt_wire_scale_2.0
+     - 230
+   * - pump_mc ff
+     - 31
+   * - pump_mc ss
+     - 25
+   * - pump_mc tt
+     - 28
+   * - osc ff (in fault band_bank_order)
+     - 47
+   * - osc ss (in fault band_bank_order)
+     - 98
+   * - osc tt (in fault band_bank_order)
+     - 67
+   * - pll ff (in fault filter_swap)
+     - 309
+   * - pll ss (in fault filter_swap)
+     - 274
+   * - pll tt (in fault filter_swap)
+     - 279
+   * - flow tt (in fault ring_blockage)
+     - 1416
+   * - logic tt (in fault search_direction)
+     - 100
+   * - benches, summed
+     - 10565
+   * - fault copies, summed
+     - 2593
+   * - the whole run, /usr/bin/time
+     - 13405
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 247
 
 2. Clean-clone run of commit 0e4ab49
 ------------------------------------

@@ -14,4 +14,4 @@ Attempt 3, simulated time already settled (taken): the side runs stop after 18 r
 
 Attempt 4, wall time (taken): where the settling run runs beside the rest (four cores or more), N = 27's transistor run now runs beside N = 28's. On a busy machine the loop bench at tt took 1026 s of wall time against 1585 s.
 
-Result: see doc/runtimes.rst, section 1, for the clean-clone run that measures it.
+Result: the clean-clone run of commit e62658a on 8 free cores took 223.4 processor-minutes and 40 min 29 s (doc/runtimes.rst, section 1), against 273 for commit 5b6f4aa measured beside two other runs. The 200 processor-minutes are still missed, and ci_time stays in signoff/pending. The loop bench runs are 106 processor-minutes of it (the transistor runs and the settling run, whose step the kit holds), so the next attempt has to take runs out of the loop bench or the faults rather than shorten them.
