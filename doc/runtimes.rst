@@ -5,8 +5,8 @@
 Run times
 =========
 
-1. Clean-clone runs of commit 6d17b50
-------------------------------------
+1. Clean-clone runs of commits 6d17b50 and e62658a
+--------------------------------------------------
 
 The whole of .ci/run ran on a fresh clone of commit 6d17b50 beside the
 shared folder, with an empty HOME (/usr/bin/time -v bash .ci/run), while
