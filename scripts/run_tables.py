@@ -3,10 +3,11 @@
 # ======================================================================
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
+
+import results_table
 
 CORNERS = ["tt", "ss", "ff"]
 WIRE2 = "_wire_scale_2.0"
@@ -36,16 +37,13 @@ def find(pattern, text, where, what):
 
 
 def read_values(spec):
-    """Row figures of the run by (row, where)."""
+    """Row figures of the run by (row, where), read as the results table
+    reads them."""
     path = Path(spec) / "values.csv"
-    found = {}
     try:
-        with open(path, newline="") as file:
-            for entry in csv.DictReader(file):
-                found.setdefault((entry["row"], entry["where"]), []).append(float(entry["value"]))
+        return {key: [value for value, _ in entries] for key, entries in results_table.read_values(path).items()}
     except (OSError, KeyError, ValueError) as error:
         raise TableError(f"{path}: not a readable values table ({error})") from None
-    return found
 
 
 def row_values(values, row, where):
