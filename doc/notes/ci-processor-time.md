@@ -16,6 +16,6 @@ Attempt 4, wall time (taken): where the settling run runs beside the rest (four 
 
 Result: the clean-clone run of commit e62658a on 8 free cores took 223.4 processor-minutes and 40 min 29 s (doc/runtimes.rst, section 1), against 273 for commit 5b6f4aa measured beside two other runs. The 200 processor-minutes are still missed, and ci_time stays in signoff/pending. The loop bench runs are 106 processor-minutes of it (the transistor runs and the settling run, whose step the kit holds), so the next attempt has to take runs out of the loop bench or the faults rather than shorten them.
 
-Attempt 5, a sparser floorplan for the flow (not taken): the flow bench and the ring_blockage fault's copy of it are 2487 of the 13405 processor-seconds, and detailed routing is 793 of the flow's 1071 (the route log of the clean-clone run of e62658a: 1161 violations after the first pass, 113 after the second). `signoff sim signoff/pll.toml flow` ran on a copy of commit 1f2b12f with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 in place of 50 and 0.60, on two cores of its own: 1331 processor-seconds (1239.4 user, 91.9 system), 13 min 2 s of wall time, routing 871.5 user seconds (1295, 138, 39 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.2051 ns and hold slack 0.0175 ns. The larger core costs more than the looser placement saves, so the floorplan stays at 50% and 0.60.
+Attempt 5, a sparser floorplan for the flow (not taken): the flow bench and the ring_blockage fault's copy of it are 2487 of the 13405 processor-seconds, and detailed routing is 793 of the flow's 1071 (the route log of the clean-clone run of e62658a: 1161 violations after the first pass, 113 after the second). `signoff sim signoff/pll.toml flow` ran on a copy of commit 1f2b12f with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 in place of 50 and 0.60, on two cores of its own: 1331 processor-seconds (1239.4 user, 91.9 system), 13 min 2 s of wall time, routing 871.5 user seconds (1295, 138, 39 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.2051 ns and hold slack 0.0175 ns. The two figures come from runs under different loads (the clean-clone run shared the 8 cores with the other benches), but routing alone rose by 15%: the larger core costs more than the looser placement saves, so the floorplan stays at 50% and 0.60.
 
-Analysis for the next attempt: the controller's size. The flow routes 6534 cells, 537 of them full adders and 556 half adders. A generic synthesis of the RTL (`yosys: synth -flatten`, no mapping to the kit) gives 6858 cells for pll_controller and 5714 for pump_calibration alone, so the pump calibration's combinational products (span x delta, 2 x bend x error and delta x delta in SLOPE, and (3 x code + 25) x slope for each of the 16 codes of SCAN) are about four fifths of the logic, for arithmetic used once per calibration. Computing them over the SLOPE step's cycles with one shift-add unit, and stepping the SCAN product by 3 x slope a code, would shrink the controller and with it every step of the flow, in both the flow bench and the ring_blockage fault. As a bound, the same generic synthesis of a scratch copy of the RTL with the three general products replaced by sums (not a working controller, only a count) gives 2953 cells for pll_controller and 1841 for pump_calibration: the general multipliers are about 3900 of the 6858 cells. A scratch copy that loads 25 x slope in SLOPE and steps the SCAN product by 3 x slope a code (the same codes, the same cycles) gives 6660 cells, so that change alone is worth about 3% and was not kept; the SLOPE step's products carry the size. It changes the cycles of the GAIN step, so the replay (model/calibration.py, model/acquisition.py) and the logic bench record change with it; the lock-time issue reworks the same sequencer. Not built yet.
+Analysis for the next attempt: the controller's size. The flow routes 6534 cells, 537 of them full adders and 556 half adders. A generic synthesis of the RTL (`yosys: synth -flatten`, no mapping to the kit) gives 6858 cells for pll_controller and 5714 for pump_calibration alone, so the pump calibration is about four fifths of the logic, and most of it is combinational products (span x delta, 2 x bend x error and delta x delta in SLOPE, and (3 x code + 25) x slope for each of the 16 codes of SCAN), arithmetic used once per calibration. Computing them over the SLOPE step's cycles with one shift-add unit, and stepping the SCAN product by 3 x slope a code, would shrink the controller and with it every step of the flow, in both the flow bench and the ring_blockage fault. As a bound, the same generic synthesis of a scratch copy of the RTL with those four general products replaced by sums (not a working controller, only a count) gives 2953 cells for pll_controller and 1841 for pump_calibration: the general multipliers are about 3900 of the 6858 cells, 57%. A scratch copy that loads 25 x slope in SLOPE and steps the SCAN product by 3 x slope a code (the same codes, the same cycles) gives 6660 cells, so that change alone is worth about 3% and was not kept; the SLOPE step's products carry the size. It changes the cycles of the GAIN step, so the replay (model/calibration.py, model/acquisition.py) and the logic bench record change with it; the lock-time issue reworks the same sequencer. Not built yet.
