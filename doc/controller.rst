@@ -313,7 +313,7 @@ Every change of band or preset is followed by a 64-cycle wait before
 the next window. A window's count is taken 16 cycles after it ends.
 The number of reference cycles from entering BIAS to CLOSE is
 
-  cycles = 1,715 + 338 (w - 1) + 1,106 (g - 1) + 64 m
+  cycles = 1,776 + 338 (w - 1) + 1,106 (g - 1) + 64 m
 
 where w is the number of SEARCH windows (5, or 4 when the binary steps
 end in band 7), g the number of GAIN windows (3 or more) and m is 1 when the search
@@ -369,8 +369,12 @@ with 2.0 kOhm) in counts with a 5 uA step, and the pump delivers 5 to 6%
 more than its nominal current in the upper part of the control window
 where the loop locks (pump bench, doc/notes/gain-spread.md). The aim was
 raised from 4.5 MHz (551) so that the passive box sits inside the
-bandwidth window at every corner (doc/notes/gain-spread.md). The slope
-takes one cycle.
+bandwidth window at every corner (doc/notes/gain-spread.md). Every
+product comes from one shift-add unit, one multiplier bit a cycle, in
+62 cycles: local (26 cycles), the chord (13), the choice, 3 x slope,
+25 x slope and less 6 x 643 x dC, the distance of code 0. The scan of
+the 16 codes then adds 3 x slope a code with the same adder, one code
+a cycle.
 
 The preset is the bracketing code whose count is nearer 1,024, the
 code at or above 1,024 on a tie. After a 64-cycle wait the loop

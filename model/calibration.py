@@ -55,6 +55,7 @@ HOLD_CYCLES  = 64
 SETTLE       = 64
 ACK_WAIT     = 16
 SCAN_CYCLES  = 16
+SLOPE_CYCLES = 62    # the shift-add steps of the slope and the first product (pump_calibration.sv)
 
 # A curve point may stand a few millivolts from a reached preset, so the
 # end slope carries a band that far past its points.
@@ -208,7 +209,7 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     local = span * delta + 2 * bend * error
     if local <= 0:
         local = 2 * delta * delta
-    cycles += 1 + SCAN_CYCLES + SETTLE + 1
+    cycles += SLOPE_CYCLES + SCAN_CYCLES + SETTLE + 1
     target = n * fref
     try:
         vlock = curve.voltage(band, target)

@@ -26,6 +26,7 @@ module pump_calibration (
     localparam logic [6:0]  WAIT_LAST   = 7'd63;
     localparam logic [2:0]  MIDDLE      = 3'd3;
     localparam logic [3:0]  CODE_RESET  = 4'd8;
+    localparam logic [5:0]  SLOPE_LAST  = 6'd61;  // the last step of SLOPE, below
 
     localparam logic [2:0] IDLE    = 3'd0;
     localparam logic [2:0] SETTLE  = 3'd1;
@@ -51,22 +52,34 @@ module pump_calibration (
     logic [11:0] count_c;
 
     logic [11:0] delta;
-    logic [3:0]  code;
     logic [2:0]  chosen;
 
     // 2 x delta x the local count step: span x delta + 2 x bend x error
     // Widths hold the extremes of 12-bit counts: |span x delta| below
-    // 2^24, |2 x bend x error| below 2^26, so local_step fits 28 bits and
-    // a code of 15 (70 fins) times the slope fits 34.
+    // 2^24, |2 x bend x error| below 2^26, so their sum fits 28 bits, a
+    // code of 15 (70 fins) times the slope fits 34, and that less the aim
+    // (below 2^24) fits 35 with its sign.
     logic signed [13:0] span;
     logic signed [14:0] bend;
     logic signed [13:0] error;
-    logic signed [27:0] local_step;
+    logic        [11:0] error_size;  // |error|: counts run 0 to 4095, so at most 3071
     logic        [26:0] slope;
-    logic        [6:0]  fins;
-    logic        [33:0] product;
-    logic        [33:0] aim;
-    logic        [33:0] distance;
+    logic        [26:0] chosen_slope;
+    logic        [28:0] slope_step3;   // 3 x slope, a code step of the product
+
+    // Every product is made by one shift-add unit over the SLOPE step's
+    // cycles, one multiplier bit a cycle: arithmetic used once a
+    // calibration does not need array multipliers (they were over half of
+    // the controller's cells).  A multiplier is an unsigned magnitude; the
+    // sign rides on the multiplicand.  SCAN then steps the product by
+    // 3 x slope a code with the same adder.
+    logic        [5:0]  slope_step;    // 0 to SLOPE_LAST
+    logic signed [34:0] sum;
+    logic signed [34:0] addend;        // multiplicand, doubled each cycle
+    logic        [11:0] multiplier;    // bits still to add, lowest first
+    logic               local_positive;
+    logic        [3:0]  code;
+    logic        [33:0] distance;      // |(3 x code + 25) x slope - 6 x 643 x delta|
     logic        [33:0] best_distance;
 
     logic        below;
@@ -97,14 +110,13 @@ module pump_calibration (
     assign span       = 14'(count_c) - 14'(count_a);
     assign bend       = 15'(count_c) - 15'd2 * 15'(count_b) + 15'(count_a);
     assign error      = 14'(TARGET) - 14'(count_b);
-    assign local_step = span * $signed({1'b0, delta}) + 28'sd2 * bend * error;
+    assign error_size = error[13] ? 12'(-error) : 12'(error);
 
     // The current is (3 x code + 25) / 3 code steps, so (3 x code + 25) x
-    // slope stands against 6 x delta x the target.
-    assign fins     = 7'(CODE_FINS) * 7'(code) + 7'(BASE_FINS);
-    assign product  = fins * slope;
-    assign aim      = 34'd2 * 34'(CODE_FINS) * 34'(GAIN_TARGET) * 34'(delta);
-    assign distance = (product > aim) ? product - aim : aim - product;
+    // slope stands against 6 x delta x the target; in SCAN, sum holds the
+    // difference for the code.
+    assign chosen_slope = local_positive ? slope : 27'(sum);
+    assign distance     = sum[34] ? 34'(-sum) : 34'(sum);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -122,6 +134,12 @@ module pump_calibration (
             count_b       <= '0;
             count_c       <= '0;
             slope         <= '0;
+            slope_step    <= '0;
+            slope_step3   <= '0;
+            sum           <= '0;
+            addend        <= '0;
+            multiplier    <= '0;
+            local_positive <= 1'b0;
             delta         <= '0;
             code          <= '0;
             best_distance <= '0;
@@ -172,6 +190,7 @@ module pump_calibration (
                     // from 3 that brackets at once measures tap 2 or 4).
                     // At the rail the tap behind stands in.
                     MEASURE: begin
+                        slope_step <= '0;
                         if (result) begin
                             last_preset <= preset;
                             last_count  <= count;
@@ -233,11 +252,62 @@ module pump_calibration (
                         end
                     end
 
+                    // Steps 0 to 25: local = span x delta + 2 x bend x
+                    // error, kept at 26 if above zero; 26 to 38: the
+                    // chord's 2 x delta x delta; 39: the choice, then
+                    // 3 x slope (to 42), 25 x slope (to 48) and less
+                    // 6 x 643 x delta (to 61), the product of code 0
+                    // against the aim.  Each load step is followed by one
+                    // step a multiplier bit.
                     SLOPE: begin
-                        slope         <= (local_step > 0) ? 27'(local_step) : 27'd2 * 27'(delta) * 27'(delta);
-                        code          <= 4'd0;
-                        best_distance <= '1;
-                        phase         <= SCAN;
+                        slope_step <= slope_step + 6'd1;
+                        case (slope_step)
+                            6'd0: begin
+                                sum        <= '0;
+                                addend     <= 35'(span);
+                                multiplier <= delta;
+                            end
+                            6'd13: begin
+                                addend     <= error[13] ? -(35'sd2 * 35'(bend)) : 35'sd2 * 35'(bend);
+                                multiplier <= error_size;
+                            end
+                            6'd26: begin
+                                local_positive <= sum > 0;
+                                slope          <= 27'(sum);
+                                sum            <= '0;
+                                addend         <= 35'sd2 * 35'(delta);
+                                multiplier     <= delta;
+                            end
+                            6'd39: begin
+                                slope      <= chosen_slope;
+                                sum        <= '0;
+                                addend     <= 35'(chosen_slope);
+                                multiplier <= 12'(CODE_FINS);
+                            end
+                            6'd42: begin
+                                slope_step3 <= 29'(sum);
+                                sum         <= '0;
+                                addend      <= 35'(slope);
+                                multiplier  <= 12'(BASE_FINS);
+                            end
+                            6'd48: begin
+                                addend     <= -(35'sd2 * 35'(CODE_FINS) * 35'(GAIN_TARGET));
+                                multiplier <= delta;
+                            end
+                            SLOPE_LAST: begin
+                                addend        <= 35'(slope_step3);
+                                code          <= 4'd0;
+                                best_distance <= '1;
+                                phase         <= SCAN;
+                            end
+                            default: begin
+                                if (multiplier[0]) begin
+                                    sum <= sum + addend;
+                                end
+                                addend     <= addend <<< 1;
+                                multiplier <= multiplier >> 1;
+                            end
+                        endcase
                     end
 
                     // first code of least distance
@@ -246,6 +316,7 @@ module pump_calibration (
                             best_distance <= distance;
                             pump_code     <= code;
                         end
+                        sum <= sum + addend;
                         if (code == 4'd15) begin
                             preset <= chosen;
                             settle <= WAIT_LAST;

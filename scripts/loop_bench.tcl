@@ -21,6 +21,13 @@ lassign [filter_values $corner] r c1 c2
 # and the ring-gain side runs are left out there.
 set wire1 [expr {[dict get $corner wire_scale] == 1.0}]
 set ns [expr {$wire1 ? {28 27} : {28}}]
+# No row reads the phase step's response there either (model_agreement
+# is judged with the design's wire loads), so the settling run ends two
+# cycles after the step's time, past the last cycle that the lock is
+# read from, in place of 42.
+if {!$wire1} {
+    set after 2
+}
 
 # ----------------------------------------------------------------------
 # The one calibration: hold steps, oscillator curve and replay
@@ -211,16 +218,20 @@ foreach key {lock_time_us phase_error_first_ps phase_error_final_ps phase_error_
 }
 puts "locked = [dict get $settle locked]"
 
-say "model against the settling run on a $step_ps ps reference step at [format %.4f [expr {$tstep * 1e6}]] us:"
-say "  [codes $point(28)]"
-set text [deck::python measure.agreement --wave $dir/settle/settle_wave.txt --vdd $vdd --tstep $tstep\
-          --step-ps $step_ps --icp $icp --kvco [dict get $point(28) gain_hz_v] --n 28\
-          --r $r --c1 $c1 --c2 $c2]
-if {![regexp -line {^step_err_pct = (\S+)$} $text -> step_error]} {
-    error "measure.agreement printed no step_err_pct"
+if {$wire1} {
+    say "model against the settling run on a $step_ps ps reference step at [format %.4f [expr {$tstep * 1e6}]] us:"
+    say "  [codes $point(28)]"
+    set text [deck::python measure.agreement --wave $dir/settle/settle_wave.txt --vdd $vdd --tstep $tstep\
+              --step-ps $step_ps --icp $icp --kvco [dict get $point(28) gain_hz_v] --n 28\
+              --r $r --c1 $c1 --c2 $c2]
+    if {![regexp -line {^step_err_pct = (\S+)$} $text -> step_error]} {
+        error "measure.agreement printed no step_err_pct"
+    }
+    puts [regsub -line {^step_err_pct = .*$} $text "# step response error (pump, filter and model) $step_error%"]
+    puts "step_err_pct = $step_error"
+} else {
+    say "no phase step read with doubled wire loads: the run ends $after cycles after its time"
 }
-puts [regsub -line {^step_err_pct = .*$} $text "# step response error (pump, filter and model) $step_error%"]
-puts "step_err_pct = $step_error"
 
 foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side

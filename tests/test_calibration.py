@@ -117,7 +117,7 @@ def test_search_and_gain_at_n_21():
     assert not result["failed"]
     # band 4 is measured last, so no settling wait before GAIN; the
     # third tap's window and the slope's cycle follow the pair's
-    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 1 + 1043 + 1106 + 1106 + 1 + 81
+    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 1 + 1043 + 1106 + 1106 + 62 + 81
 
 
 def test_lock_point_and_gain_come_from_the_curve():
