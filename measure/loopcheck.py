@@ -183,7 +183,7 @@ def ring_gain(arguments):
 
 # A run without an fb edge to wait for (the ring-gain side runs) reads
 # its clock after the start's first periods, over an even count.
-CORE_SKIP = 6
+CORE_SKIP = 3
 CORE_PERIODS = 8
 
 

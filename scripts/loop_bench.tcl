@@ -100,8 +100,11 @@ try {
     # is the sweep's chord over the same 20 mV).  Read at N = 28 and at the
     # corner's worst-phase-margin and lowest-bandwidth N from the model on
     # this bench's replay and pump fit.  These need no fb edge, so they
-    # stop after 18 ring periods and read the last 8 (the ring starts
-    # settled, attempt 4 of doc/notes/loop-correction.md).
+    # stop after 13 ring periods and read the last 8 (the ring starts
+    # settled, attempt 4 of doc/notes/loop-correction.md; so read, the
+    # gain stood within 0.3% of the last 8 of 18 periods at every N and
+    # corner of a clean-clone run, attempt 7 of
+    # doc/notes/ci-processor-time.md).
     set gain_ns {}
     if {$wire1} {
         set judged [deck::python model.report --points --fits $fits --r $r --c1 $c1 --c2 $c2\
@@ -122,7 +125,7 @@ try {
         foreach {tag sign} {lo -1 hi 1} {
             set params [lock_params $point($n) $n]
             dict set params vlock [format %.6f [expr {[dict get $params vlock] + $sign * $side_mv * 1e-3}]]
-            dict set params tstop [format %.4g [expr {18.0 / ($n * $fref)}]]
+            dict set params tstop [format %.4g [expr {13.0 / ($n * $fref)}]]
             dict set params tref  1
             deck::prepare $dir side_${n}_$tag [deck::compose $corner "* transistor run, reference held, N = $n lock point $tag"\
                                                    [lock_body] $params]

@@ -18,4 +18,8 @@ Result: the clean-clone run of commit e62658a on 8 free cores took 223.4 process
 
 Attempt 5, a sparser floorplan for the flow (not taken): the flow bench and the ring_blockage fault's copy of it are 2487 of the 13405 processor-seconds, and detailed routing is 793 of the flow's 1071 (the route log of the clean-clone run of e62658a: 1161 violations after the first pass, 113 after the second). `signoff sim signoff/pll.toml flow` ran on a copy of commit 1f2b12f with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 in place of 50 and 0.60, on two cores of its own: 1331 processor-seconds (1239.4 user, 91.9 system), 13 min 2 s of wall time, routing 871.5 user seconds (1295, 138, 39 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.2051 ns and hold slack 0.0175 ns. The two figures come from runs under different loads (the clean-clone run shared the 8 cores with the other benches), but routing alone rose by 15%: the larger core costs more than the looser placement saves, so the floorplan stays at 50% and 0.60.
 
-Analysis for the next attempt: the controller's size. The flow routes 6534 cells, 537 of them full adders and 556 half adders. A generic synthesis of the RTL (`yosys: synth -flatten`, no mapping to the kit) gives 6858 cells for pll_controller and 5714 for pump_calibration alone, so the pump calibration is about four fifths of the logic, and most of it is combinational products (span x delta, 2 x bend x error and delta x delta in SLOPE, and (3 x code + 25) x slope for each of the 16 codes of SCAN), arithmetic used once per calibration. Computing them over the SLOPE step's cycles with one shift-add unit, and stepping the SCAN product by 3 x slope a code, would shrink the controller and with it every step of the flow, in both the flow bench and the ring_blockage fault. As a bound, the same generic synthesis of a scratch copy of the RTL with those four general products replaced by sums (not a working controller, only a count) gives 2953 cells for pll_controller and 1841 for pump_calibration: the general multipliers are about 3900 of the 6858 cells, 57%. A scratch copy that loads 25 x slope in SLOPE and steps the SCAN product by 3 x slope a code (the same codes, the same cycles) gives 6660 cells, so that change alone is worth about 3% and was not kept; the SLOPE step's products carry the size. It changes the cycles of the GAIN step, so the replay (model/calibration.py, model/acquisition.py) and the logic bench record change with it; the lock-time issue reworks the same sequencer. Not built yet.
+Analysis for the next attempt: the controller's size. The flow routes 6534 cells, 537 of them full adders and 556 half adders. A generic synthesis of the RTL (`yosys: synth -flatten`, no mapping to the kit) gives 6858 cells for pll_controller and 5714 for pump_calibration alone, so the pump calibration is about four fifths of the logic, and most of it is combinational products (span x delta, 2 x bend x error and delta x delta in SLOPE, and (3 x code + 25) x slope for each of the 16 codes of SCAN), arithmetic used once per calibration. Computing them over the SLOPE step's cycles with one shift-add unit, and stepping the SCAN product by 3 x slope a code, would shrink the controller and with it every step of the flow, in both the flow bench and the ring_blockage fault. As a bound, the same generic synthesis of a scratch copy of the RTL with those four general products replaced by sums (not a working controller, only a count) gives 2953 cells for pll_controller and 1841 for pump_calibration: the general multipliers are about 3900 of the 6858 cells, 57%. A scratch copy that loads 25 x slope in SLOPE and steps the SCAN product by 3 x slope a code (the same codes, the same cycles) gives 6660 cells, so that change alone is worth about 3% and was not kept; the SLOPE step's products carry the size. It changes the cycles of the GAIN step, so the replay (model/calibration.py) and the logic bench record change with it. Built as attempt 6.
+
+Attempt 6, a smaller controller and no phase step with doubled wires (taken): rtl/pump_calibration.sv makes every product of the GAIN step with one shift-add unit, one multiplier bit a cycle: local = span x delta + 2 x bend x error, the chord 2 x delta x delta, 3 x slope, and 25 x slope less 6 x 643 x delta, the distance of code 0, in 62 cycles of SLOPE where it took one; SCAN then adds 3 x slope a code with the same adder. The codes are the same: the logic bench at tt (`signoff sim signoff/pll.toml logic --corner tt`, commit cab83de) reached the same band, preset and pump code as before at every N of 16 to 28, 61 cycles later (5340 to 6510 cycles to CLOSE where it took 5279 to 6449; 6510 at N = 28), and the replay (model/calibration.py, SLOPE_CYCLES) takes the same cycles. A generic synthesis (`yosys: synth -flatten`) gives 3212 cells for pll_controller against 6858, and 2083 for pump_calibration against 5714. `signoff sim signoff/pll.toml flow --corner tt` on that tree, beside the logic bench for its first minutes: 3732 instances after synthesis, 907 processor-seconds (855.8 user, 51.7 system) against 1071 in the clean-clone run of e62658a, detailed routing 587.4 user seconds (1007, 67, 33 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.196 ns and hold slack 0.0175 ns. Routing did not shrink with the cell count: it is about 2 minutes of processor time a pass at this size. The same flow with ABC_AREA = 1 (not taken) synthesised 3936 instances and took 967 processor-seconds (routing 677.8 user seconds). With doubled wire loads no row reads the settling run's phase step (model_agreement is judged with the design's wire loads), so there the run ends 2 cycles after the step's time in place of 42: the loop bench at tt with doubled wires (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=2.0`) still met lock_wire2 and power_wire2 (1.7286 mW).
+
+Attempt 7, ring-gain side runs of 13 ring periods (taken): the side runs read the last 8 periods after the first 3, where they ran 18 and read the last 8 after the first 6. Read from the side runs of the clean-clone run of e62658a (tt at N = 16, 23 and 28, ss at 20, 27 and 28, ff at 21 and 28), the core's gain so read stands within 0.12% of its reading over the last 8 of 18 periods (largest +0.117% at ss, N = 27), with the thirteenth rising edge inside the run as it was in every one of those runs (12.39 to 12.79 periods in), and within 0.30% (tt, N = 23) read from the twelfth, should the thirteenth fall past the end. The row's limit is 10%. This cuts 5 of 18 ring periods from each side run, about 14 of the 50 simulated nanoseconds that the side runs of the three corners take.
