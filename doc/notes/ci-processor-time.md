@@ -23,3 +23,5 @@ Analysis for the next attempt: the controller's size. The flow routes 6534 cells
 Attempt 6, a smaller controller and no phase step with doubled wires (taken): rtl/pump_calibration.sv makes every product of the GAIN step with one shift-add unit, one multiplier bit a cycle: local = span x delta + 2 x bend x error, the chord 2 x delta x delta, 3 x slope, and 25 x slope less 6 x 643 x delta, the distance of code 0, in 62 cycles of SLOPE where it took one; SCAN then adds 3 x slope a code with the same adder. The codes are the same: the logic bench at tt (`signoff sim signoff/pll.toml logic --corner tt`, commit cab83de) reached the same band, preset and pump code as before at every N of 16 to 28, 61 cycles later (5340 to 6510 cycles to CLOSE where it took 5279 to 6449; 6510 at N = 28), and the replay (model/calibration.py, SLOPE_CYCLES) takes the same cycles. A generic synthesis (`yosys: synth -flatten`) gives 3212 cells for pll_controller against 6858, and 2083 for pump_calibration against 5714. `signoff sim signoff/pll.toml flow --corner tt` on that tree, beside the logic bench for its first minutes: 3732 instances after synthesis, 907 processor-seconds (855.8 user, 51.7 system) against 1071 in the clean-clone run of e62658a, detailed routing 587.4 user seconds (1007, 67, 33 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.196 ns and hold slack 0.0175 ns. Routing did not shrink with the cell count: it is about 2 minutes of processor time a pass at this size. The same flow with ABC_AREA = 1 (not taken) synthesised 3936 instances and took 967 processor-seconds (routing 677.8 user seconds). With doubled wire loads no row reads the settling run's phase step (model_agreement is judged with the design's wire loads), so there the run ends 2 cycles after the step's time in place of 42: the loop bench at tt with doubled wires (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=2.0`) still met lock_wire2 and power_wire2 (1.7286 mW).
 
 Attempt 7, ring-gain side runs of 13 ring periods (taken): the side runs read the last 8 periods after the first 3, where they ran 18 and read the last 8 after the first 6. Read from the side runs of the clean-clone run of e62658a (tt at N = 16, 23 and 28, ss at 20, 27 and 28, ff at 21 and 28), the core's gain so read stands within 0.12% of its reading over the last 8 of 18 periods (largest +0.117% at ss, N = 27), with the thirteenth rising edge inside the run as it was in every one of those runs (12.39 to 12.79 periods in), and within 0.30% (tt, N = 23) read from the twelfth, should the thirteenth fall past the end. The row's limit is 10%. This cuts 5 of 18 ring periods from each side run, about 14 of the 50 simulated nanoseconds that the side runs of the three corners take.
+
+Result of attempt 6: the clean-clone run of commit cab83de (attempt 6 without attempt 7), with an empty HOME under /usr/bin/time -v, ended SIGNOFF PASS with exit 0: pytest passed 350 tests, the spec check 23 of 23 items in 1890 s and the faults check 4 of 4 in 731 s. It took 44 min 25 s and 262.5 processor-minutes (15563.3 s user, 189.4 s system), but from about its twentieth minute other bench runs (pll and loop benches in three other trees) shared the machine, and every folder's processor time grew with them: the loop bench at tt took 2287 processor-seconds against 1792 in the run of e62658a, and the pll bench at tt 296 against 243. The figure is not comparable and is not taken as ci_time. In the same run the flow took 951 processor-seconds against 1071 and the ring_blockage fault's flow 1156 against 1416, although the machine was busier, so the smaller controller saves at least 380 processor-seconds.
