@@ -12,8 +12,9 @@ The controller is synthesisable SystemVerilog in rtl/, one module a
 file, with pll_controller as its top. It powers the synthesizer up,
 picks the oscillator band and the pump current from its own frequency
 monitor, closes the loop, detects lock and watches for loss of lock.
-Everything runs on clk_ref (250 MHz) except the monitor's edge counter,
-which runs on clk_div, the divider output. reset_n is asserted
+Everything runs on clk_ref (250 MHz) except the monitor's edge counter
+and the register that holds P and S, which run on clk_div, the divider
+output. reset_n is asserted
 asynchronously and released through a two-flop synchroniser in each
 clock domain, so the clk_div side stays in reset until the divider
 toggles.
@@ -27,6 +28,8 @@ The modules are listed in the table below.
      - Function
    * - pll_controller
      - top level, output multiplexers, monitor sharing
+   * - divide_crossing
+     - P and S handed to clk_div and held on its falling edge
    * - register_block
      - bus registers
    * - sequencer
@@ -102,7 +105,7 @@ APB-style with no wait states.
    * - p, s
      - out
      - 3, 2
-     - divider moduli, N = 4P + S
+     - divider moduli, N = 4P + S, on the falling edge of clk_div
    * - preset
      - out
      - 3
@@ -248,6 +251,25 @@ A DIVIDE write outside 16 to 28 returns bus_error and keeps the old
 value. An accepted DIVIDE write restarts the calibration from HOLD
 unless the sequencer is in OFF or BIAS. Address 0x7 returns bus_error
 on read and write.
+
+The divider's counters take P and S on their load edge, where fb
+rises, and in lock clk_ref rises there too, so a code driven from
+clk_ref could reach a load edge with some bits old and some new (23 to
+24 changes four of the five). The DIVIDE value therefore crosses to
+clk_div by a toggle handshake (divide_crossing). The clk_ref side
+copies the register into a sent register only while no toggle is
+unanswered, the toggle passes a two-flop synchroniser on the falling
+edge of clk_div, and the held register takes the sent value on the
+next falling edge, one prescaler period after a load edge. Every flop
+of the clk_div side runs on the falling edge, so no path has only
+fb's high time. The held value
+reaches p and s two to three divider periods after the write, and
+while the divider is stopped the outputs keep their old value (28 after
+reset). The answer toggle returns through a synchroniser on clk_ref.
+flow/constraint.sdc declares both toggles' first stages and the path
+from the sent register into the held register as false paths, and
+times p and s against the rising edge of clk_div that follows their
+launch.
 
 Software measurements run while the sequencer leaves the monitor free,
 that is in OFF and while it waits in HOLD. In LOCKED the MONITOR
@@ -412,7 +434,8 @@ clk_ref register.
 ---------------
 
 The logic bench (signoff bench logic, rows at tt) runs the RTL in
-Icarus under cocotb. A Python model drives clk_div from the oscillator
+Icarus under cocotb. A Python model drives clk_div, high for four of
+every N oscillator cycles as fb is, from the oscillator
 curve of the bench's own oscillator sweep at tt (schematic): at the
 preset tap while hold is asserted, and from a phase-domain loop of
 pump, loop filter and oscillator after CLOSE. The open-loop model
@@ -444,6 +467,8 @@ The cases are listed in the table below.
      - refused DIVIDE values and address 0x7 flagged, overrides reach the outputs
    * - divide_during_calibration
      - a DIVIDE write in GAIN restarts the search and locks with the replay's codes
+   * - divide_at_load_edge, N = 23 to 24 in lock
+     - the write's clk_ref edge within 50 ps of a clk_div rising edge, and P and S change once, together, on a falling edge of clk_div at least 250 ps from every rising edge
    * - monitor_every_band
      - a valid reading in every band at N = 16, repeatable in continuous mode
    * - lint, replay_agreement

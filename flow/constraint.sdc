@@ -8,7 +8,9 @@ current_design pll_controller
 # Clocks
 # ----------------------------------------------------------------------
 create_clock -name clk_ref -period 4000 [get_ports clk_ref]
-create_clock -name clk_div -period 950  [get_ports clk_div]
+# fb is high for one prescaler period, four input cycles of N, so its
+# falling edge comes a quarter period after the rising edge at N = 16.
+create_clock -name clk_div -period 950  -waveform {0 237.5} [get_ports clk_div]
 set_clock_uncertainty 20 [all_clocks]
 
 # ----------------------------------------------------------------------
@@ -20,10 +22,15 @@ set_timing_derate -early 0.95
 # ----------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------
-# The bus and the analog codes are on clk_ref.
-set bus_inputs [get_ports {bus_select bus_enable bus_write bus_address* bus_write_data*}]
+# The bus and the analog codes are on clk_ref, except P and S, which
+# leave on the falling edge of clk_div for the counters' load edge, the
+# next rising edge of fb.
+set bus_inputs  [get_ports {bus_select bus_enable bus_write bus_address* bus_write_data*}]
+set ref_outputs [get_ports {bus_read_data* bus_ready bus_error band* icp* preset* enable hold}]
+set div_outputs [get_ports {p[*] s[*]}]
 set_input_delay  800 -clock clk_ref $bus_inputs
-set_output_delay 800 -clock clk_ref [all_outputs]
+set_output_delay 800 -clock clk_ref $ref_outputs
+set_output_delay 200 -clock clk_div $div_outputs
 set_load 2 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $bus_inputs
 
@@ -40,3 +47,10 @@ set_false_path -from [get_ports reset_n]
 set_false_path -to [get_pins -hierarchical monitor.request_synchronizer.stage*/D]
 set_false_path -to [get_pins -hierarchical monitor.ack_synchronizer.stage*/D]
 set_false_path -from [get_clocks clk_div] -to [get_pins -hierarchical monitor.count*/D]
+
+# P and S cross by a toggle handshake: each toggle passes a two-flop
+# synchroniser, and the code that the held register takes has been
+# steady since the toggle left, two falling edges of clk_div before.
+set_false_path -to [get_pins -hierarchical codes.sent_stage*/D]
+set_false_path -to [get_pins -hierarchical codes.answer_synchronizer.stage*/D]
+set_false_path -from [get_clocks clk_ref] -to [get_pins -hierarchical codes.held*/D]

@@ -281,7 +281,15 @@ module pll_controller (
 
     assign band = band_override ? band_value : search_band;
     assign icp  = pump_override ? pump_value : pump_code;
-    assign p    = divide[4:2];
-    assign s    = divide[1:0];
+
+    divide_crossing codes (
+        .clk_ref     (clk_ref),
+        .reset_ref_n (reset_ref_n),
+        .divide      (divide),
+        .clk_div     (clk_div),
+        .reset_div_n (reset_div_n),
+        .p           (p),
+        .s           (s)
+    );
 
 endmodule

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import cocotb
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge
 
 from harness import (AUTO_CALIBRATE, BAND, BAND_OVERRIDE, BUSY, CONTROL, DIVIDE, ENABLE, FAILED_BIT, FREF,
                      LOCKED_BIT, LOSS_OF_LOCK, MONITOR, MONITOR_CONTROL, NO_CLOCK, PUMP, PUMP_OVERRIDE, RELOCK,
@@ -213,6 +214,55 @@ async def divide_during_calibration(dut):
     assert restarted is not None, "the write did not restart the search"
     assert status & LOCKED_BIT, f"no lock at the new N, status {status:#x}"
     assert all(reached[key] == expected[key] for key in reached), f"reached {reached}, replay {expected}"
+
+
+# In lock fb rises with clk_ref, so a DIVIDE write lands on a load edge.
+# From N = 23 to 24 four of the five bits of P and S change. They must
+# change once, together, on a falling edge of clk_div, and at least
+# 250 ps from every rising edge: five times the 50 ps window, and less
+# than fb's high time of four input cycles at any N in lock.
+EDGE_WINDOW = 50_000          # fs
+CODE_CLEARANCE = 250_000      # fs
+
+
+@cocotb.test()
+async def divide_at_load_edge(dut):
+    bench = await start_bench(dut)
+    await lock(bench, 23)
+    rises, falls, changes = [], [], []
+
+    async def watch_clock():
+        while True:
+            await RisingEdge(dut.clk_div)
+            rises.append(bench.now())
+            await FallingEdge(dut.clk_div)
+            falls.append(bench.now())
+
+    async def watch_codes():
+        while True:
+            await First(dut.p.value_change, dut.s.value_change)
+            await ReadOnly()
+            changes.append((bench.now(), 4 * int(dut.p.value) + int(dut.s.value)))
+
+    cocotb.start_soon(watch_clock())
+    cocotb.start_soon(watch_codes())
+    await bench.cycles(4)
+    error = await bench.bus.write(DIVIDE, 24)
+    written = bench.now()
+    await bench.cycles(40)
+
+    # the bus returns on the clk_ref edge that takes the write
+    near = min(abs(rise - written) for rise in rises)
+    record("divide_at_load_edge", "fb_to_write_fs", near)
+    record("divide_at_load_edge", "changes", [[time, value] for time, value in changes])
+    assert not error, "DIVIDE = 24 refused"
+    assert near <= EDGE_WINDOW, f"the write landed {near / 1000:.1f} ps from a clk_div rising edge, not within 50 ps"
+    assert [value for _, value in changes] == [24], f"P and S went through {changes}"
+    time = changes[0][0]
+    assert time in falls, f"P and S changed at {time} fs, not on a falling edge of clk_div"
+    clearance = min(abs(time - rise) for rise in rises)
+    record("divide_at_load_edge", "clearance_fs", clearance)
+    assert clearance >= CODE_CLEARANCE, f"P and S changed {clearance / 1000:.1f} ps from a rising edge of clk_div"
 
 
 # ----------------------------------------------------------------------

@@ -267,7 +267,8 @@ class Oscillator:
                 continue
             clock.value = 1
             period = self.on_rise(target)
-            self.fall = target + period // 2
+            # fb is high for one prescaler period, four input cycles of N
+            self.fall = target + period * 4 // self.divide()
             self.next_rise = target + period
 
 
