@@ -35,10 +35,16 @@
 .param preset0=1 preset1=1 preset2=0
 
 * ----------------------------------------------------------------------
-* Supply, reference current and codes
+* Supplies, reference current and codes
 * ----------------------------------------------------------------------
-Vsupply  vdd   0  {vdd}
-Iref     vdd   iref  10u
+* One source for each supply pin of the core, for the power of each
+* block.  The bias reference is drawn from the pump's supply, as the
+* bias mirror is part of that group.
+Vring     vdd_ring     0  {vdd}
+Vbuffer   vdd_buffer   0  {vdd}
+Vdivider  vdd_divider  0  {vdd}
+Vpump     vdd_pump     0  {vdd}
+Iref      vdd_pump     iref  10u
 Vband0   band0 0  {vdd*band0}
 Vband1   band1 0  {vdd*band1}
 Vband2   band2 0  {vdd*band2}
@@ -79,8 +85,9 @@ Cw_probed   probed   0 {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Synthesizer and sampler load
 * ----------------------------------------------------------------------
-xcore  vdd 0 iref refd band0 band1 band2 icp0 icp1 icp2 icp3
-+      p0 p1 p2 s0 s1 preset0 preset1 preset2 enable hold vctrl clkout fb  synth_core
+xcore  vdd_pump vdd_ring vdd_buffer vdd_divider 0 iref refd
++      band0 band1 band2 icp0 icp1 icp2 icp3 p0 p1 p2 s0 s1 preset0 preset1 preset2
++      enable hold vctrl clkout fb  synth_core
 Csampler clkout 0 20f
 
 .ic v(vctrl)={vlock} v(xcore.xlf.zero)={vlock}
@@ -114,13 +121,18 @@ Csampler clkout 0 20f
 * Only the written vectors are kept: with every node saved, a 1.2 us run
 * (make loop-full) held about 8 GB, and one was ended for memory
 * (doc/loop_full.rst).
-.save v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) i(vsupply) v(probe_src) v(probed)
+.save v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) v(clkout) v(probe_src) v(probed)
+.save i(vring) i(vbuffer) i(vdivider) i(vpump)
 .tran 1p {tstop} 0 2p
 
 .control
 run
-wrdata lock_wave.txt v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) i(vsupply)
+let supply = i(vring) + i(vbuffer) + i(vdivider) + i(vpump)
+wrdata lock_wave.txt v(refd) v(fb) v(xcore.clkdiv) v(vctrl) v(xcore.xlf.zero) supply
 wrdata probe_wave.txt v(fb) v(probe_src) v(probed)
+* The supplies in the order that measure/loopcheck.py reads them
+wrdata supply_wave.txt i(vring) i(vbuffer) i(vdivider) i(vpump)
+wrdata clock_wave.txt v(clkout)
 .endc
 
 .end

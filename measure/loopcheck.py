@@ -199,6 +199,22 @@ def core_frequency(arguments):
             f"drift_pct_per_period {drift_pct(clock_edges):+.5f}", f"periods {CORE_PERIODS}"]
 
 
+# The core's supply pins, in the order in which the deck writes their
+# source currents.  The lock wave's supply vector is their sum.
+SUPPLIES = ("ring", "buffer", "divider", "pump")
+POWER_TOLERANCE = 1e-3
+
+
+def block_powers(path, start, vdd):
+    """Mean power of each supply pin from start to the run's end."""
+    time, currents = waveform.read_wrdata(path, len(SUPPLIES))
+    if start < time[0] or start >= time[-1]:
+        raise WaveformError(f"{path}: the power window from {start:.6e} s lies outside the run")
+    first = np.searchsorted(time, start)
+    return {block: waveform.average_power(time[first:], current[first:], vdd)
+            for block, current in zip(SUPPLIES, currents)}
+
+
 def lock_run(arguments):
     time, (reference, feedback, clock, vctrl, filter_node, supply) = waveform.read_wrdata(arguments.wave, 6)
     level = levels(arguments.vdd)
@@ -224,7 +240,12 @@ def lock_run(arguments):
 
     start = np.searchsorted(time, reference_edges[0])
     power = waveform.average_power(time[start:], supply[start:], arguments.vdd)
+    blocks = block_powers(arguments.supplies, reference_edges[0], arguments.vdd)
+    if abs(sum(blocks.values()) - power) > POWER_TOLERANCE * power:
+        raise WaveformError(f"{arguments.supplies}: the blocks draw {sum(blocks.values()) * 1e3:.4f} mW"
+                            f" against {power * 1e3:.4f} mW from the summed supplies")
     return [f"count_ok {int(count_ok)}", f"sign_ok {int(sign_ok)}", f"power_mw {power * 1e3:.4f}",
+            *(f"power_{block}_mw {blocks[block] * 1e3:.4f}" for block in SUPPLIES),
             f"counts {','.join(map(str, counts))}",
             f"errors_ps {','.join(f'{error * 1e12:.1f}' for error in errors)}",
             f"charges_fc {','.join(f'{charge * 1e15:.2f}' for charge in charges)}"]
@@ -287,6 +308,8 @@ def main(argv=None):
     command.add_argument("--c1", type=float, required=True)
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--imposed", type=float, required=True)
+    command.add_argument("--supplies", required=True,
+                         help="wrdata file of the ring, buffer, divider and pump supply currents")
     command.set_defaults(function=lock_run)
 
     command = commands.add_parser("core-frequency", parents=[waveform],

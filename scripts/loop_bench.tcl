@@ -236,11 +236,13 @@ if {$wire1} {
     say "no phase step read with doubled wire loads: the run ends $after cycles after its time"
 }
 
+set blocks {ring buffer divider pump}
 foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side
     set sign [expr {$side eq "early" ? 1 : -1}]
     set lines [deck::python measure.loopcheck lock --wave $dir/$run/lock_wave.txt --vdd $vdd\
-                   --n $n --c1 $c1 --c2 $c2 --imposed=[expr {$sign * $imposed}]]
+                   --n $n --c1 $c1 --c2 $c2 --imposed=[expr {$sign * $imposed}]\
+                   --supplies $dir/$run/supply_wave.txt]
     deck::write $dir/$run/result.txt "$lines\n"
     set result [deck::read_values $dir/$run/result.txt]
     say "transistor run ($name), every block in transistors, N = $n, reference 150 ps $side:"
@@ -254,9 +256,34 @@ foreach run $runs {
     }
     if {$n == 28} {
         puts "power_mw = [dict get $result power_mw]"
+        foreach block $blocks {
+            puts "power_${block}_mw = [dict get $result power_${block}_mw]"
+        }
     } else {
         say "  power_mw at N = 27 [dict get $result power_mw]"
+        foreach block $blocks {
+            say "  power_${block}_mw at N = 27 [dict get $result power_${block}_mw]"
+        }
     }
+}
+
+# ----------------------------------------------------------------------
+# Sampling clock at the sampler load
+# ----------------------------------------------------------------------
+# Read in the N = 28 run at 7.0 GHz, over its last reference cycles
+if {"lock_28_early" ni $runs} {
+    error "no N = 28 transistor run to read the sampling clock from"
+}
+set lines [deck::python measure.clockcheck --wave $dir/lock_28_early/clock_wave.txt --vdd $vdd]
+deck::write $dir/lock_28_early/clock.txt "$lines\n"
+set clock [deck::read_values $dir/lock_28_early/clock.txt]
+say "sampling clock ($name), N = 28, 20 fF sampler load,\
+[dict get $clock periods] periods from [format %.3f [expr {[dict get $clock from_s] * 1e9}]] to\
+[format %.3f [expr {[dict get $clock to_s] * 1e9}]] ns at [dict get $clock frequency_ghz] GHz:\
+duty [dict get $clock duty_min_pct] to [dict get $clock duty_max_pct]% by period,\
+slowest rise [dict get $clock rise_max_ps] ps, slowest fall [dict get $clock fall_max_ps] ps"
+foreach key {duty_pct rise_ps fall_ps} {
+    puts "clkout_$key = [dict get $clock clkout_$key]"
 }
 
 # ----------------------------------------------------------------------

@@ -2,24 +2,29 @@
 * synth_core.sp : analog core of the clock synthesizer
 * ======================================================================
 
-.subckt synth_core vdd vss iref ref band0 band1 band2 icp0 icp1 icp2 icp3
-+ p0 p1 p2 s0 s1 preset0 preset1 preset2 enable hold vctrl clkout fb
+.subckt synth_core vdd_pump vdd_ring vdd_buffer vdd_divider vss iref ref
++ band0 band1 band2 icp0 icp1 icp2 icp3 p0 p1 p2 s0 s1 preset0 preset1 preset2
++ enable hold vctrl clkout fb
+
+* Each group of blocks has its own supply pin, so that a bench can read
+* its power.  The groups pass full-swing levels to each other, so every
+* pin must be held at the same supply voltage.
 
 * ----------------------------------------------------------------------
 * Bias, detector, pump and filter
 * ----------------------------------------------------------------------
-xbias  vdd vss iref preset0 preset1 preset2 nbias pbias vpreset  bias_mirror
-xpfd   vdd vss ref fb up upb dn dnb  pfd
-xpump  vdd vss up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
+xbias  vdd_pump vss iref preset0 preset1 preset2 nbias pbias vpreset  bias_mirror
+xpfd   vdd_pump vss ref fb up upb dn dnb  pfd
+xpump  vdd_pump vss up upb dn dnb nbias pbias icp0 icp1 icp2 icp3 enable hold
 +      vpreset vctrl  charge_pump
-xlf    vdd vss vctrl  loop_filter
+xlf    vdd_pump vss vctrl  loop_filter
 
 * ----------------------------------------------------------------------
 * Oscillator, buffer and divider
 * ----------------------------------------------------------------------
-xvco   vdd vss vctrl band0 band1 band2 enable ring  ring_vco
-xbuf   vdd vss ring clkout clkdiv  output_buffer
-xdiv   vdd vss clkdiv p0 p1 p2 s0 s1 fb  divider
+xvco   vdd_ring    vss vctrl band0 band1 band2 enable ring  ring_vco
+xbuf   vdd_buffer  vss ring clkout clkdiv  output_buffer
+xdiv   vdd_divider vss clkdiv p0 p1 p2 s0 s1 fb  divider
 
 * ----------------------------------------------------------------------
 * Wire loads between blocks

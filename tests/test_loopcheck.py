@@ -3,12 +3,14 @@
 # ======================================================================
 
 import argparse
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import loopcheck
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
 PERIOD = 4e-9
 STEP = 2e-12
@@ -28,9 +30,16 @@ def write(path, time, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def lock_wave(path, n, errors, charges, supply=-1e-3):
+# Source currents of the ring, buffer, divider and pump supplies, unequal
+# so that a swap of two shows
+BLOCK_CURRENTS = (-0.4e-3, -0.3e-3, -0.2e-3, -0.1e-3)
+
+
+def lock_wave(path, n, errors, charges, supply=-1e-3, blocks=BLOCK_CURRENTS, start_surge=0.0):
     """Reference edges every 4 ns, fb edges offset by errors, n clock
-    edges per fb period, and filter charge stepping by charges."""
+    edges per fb period, and filter charge stepping by charges.  The
+    supply currents go to supplies.txt beside the wave, each block's
+    raised by start_surge ahead of the first reference edge."""
     cycles = len(errors)
     time = np.arange(0, (cycles + 1.5) * PERIOD, STEP)
     reference_edges = (np.arange(cycles) + 1) * PERIOD
@@ -44,13 +53,17 @@ def lock_wave(path, n, errors, charges, supply=-1e-3):
     filter_node = 0.35 + charge / (c1 + c2)
     vectors = [pulses(time, reference_edges, PERIOD / 2), pulses(time, feedback_edges, PERIOD / 2),
                pulses(time, clock_edges, PERIOD / n / 2), filter_node, filter_node, np.full(len(time), supply)]
+    surge = np.where(time < reference_edges[0], start_surge, 0.0)
+    vectors[-1] = vectors[-1] + len(blocks) * surge
     write(path, time, vectors)
+    write(path.with_name("supplies.txt"), time, [np.full(len(time), block) + surge for block in blocks])
     return c1, c2
 
 
-def run_lock(path, n, c1, c2, imposed):
+def run_lock(path, n, c1, c2, imposed, supplies=None):
     arguments = argparse.Namespace(
-        wave=str(path), vdd=VDD, n=n, c1=c1, c2=c2, imposed=imposed)
+        wave=str(path), vdd=VDD, n=n, c1=c1, c2=c2, imposed=imposed,
+        supplies=str(supplies or path.with_name("supplies.txt")))
     return dict(line.split(" ", 1) for line in loopcheck.lock_run(arguments))
 
 
@@ -61,6 +74,47 @@ def test_early_reference_with_opposing_charge(tmp_path):
     assert result["count_ok"] == "1"
     assert result["sign_ok"] == "1"
     assert float(result["power_mw"]) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_power_of_each_block(tmp_path):
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6)
+    result = run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+    for block, power in (("ring", 0.28), ("buffer", 0.21), ("divider", 0.14), ("pump", 0.07)):
+        assert float(result[f"power_{block}_mw"]) == pytest.approx(power, rel=1e-3)
+
+
+def test_power_is_read_from_the_first_reference_edge(tmp_path):
+    # every supply draws 2 mA more ahead of the first reference edge
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6, start_surge=-2e-3)
+    result = run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+    assert float(result["power_mw"]) == pytest.approx(0.7, rel=1e-3)
+    assert float(result["power_ring_mw"]) == pytest.approx(0.28, rel=1e-3)
+
+
+def test_blocks_that_miss_the_whole_fail(tmp_path):
+    # the pump's supply left out of the blocks' file
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6, blocks=(-0.4e-3, -0.3e-3, -0.2e-3, 0.0))
+    with pytest.raises(loopcheck.WaveformError, match="summed supplies"):
+        run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+
+
+def test_supplies_with_a_vector_missing_fail(tmp_path):
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6, blocks=(-0.5e-3, -0.3e-3, -0.2e-3))
+    with pytest.raises(loopcheck.WaveformError, match="columns"):
+        run_lock(tmp_path / "wave.txt", 28, c1, c2, 150e-12)
+
+
+def test_missing_supplies_file_fails(tmp_path):
+    errors = np.linspace(150e-12, 60e-12, 11)
+    c1, c2 = lock_wave(tmp_path / "wave.txt", 28, errors, errors * 65e-6)
+    (tmp_path / "supplies.txt").unlink()
+    assert loopcheck.main(["lock", "--wave", str(tmp_path / "wave.txt"), "--vdd", "0.7", "--n", "28",
+                           "--c1", str(c1), "--c2", str(c2), "--imposed", "150e-12",
+                           "--supplies", str(tmp_path / "supplies.txt")]) == 1
 
 
 def test_charge_of_the_wrong_sign_fails(tmp_path):
@@ -267,3 +321,36 @@ def test_core_frequency_reads_the_last_periods(tmp_path):
     write(tmp_path / "short.txt", time[time < 1e-9], [flat[time < 1e-9]] * 2 + [clock[time < 1e-9]] + [flat[time < 1e-9]] * 3)
     with pytest.raises(loopcheck.WaveformError, match="oscillator edges"):
         loopcheck.core_frequency(argparse.Namespace(wave=str(tmp_path / "short.txt"), vdd=VDD))
+
+
+# ----------------------------------------------------------------------
+# Supply wiring of the transistor run's deck
+# ----------------------------------------------------------------------
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def test_each_supply_source_feeds_its_own_pin():
+    ports = next(line.split()[2:] for line in spice_lines("spice/synth_core.sp")
+                 if line.lower().startswith(".subckt synth_core"))
+    deck = spice_lines("bench/loop_lock.sp")
+    core = next(line.split()[1:-1] for line in deck if line.lower().startswith("xcore "))
+    assert len(core) == len(ports)
+    sources = {line.split()[0].lower(): line.split()[1] for line in deck if line[0] in "Vv"}
+    for block in loopcheck.SUPPLIES:
+        assert sources[f"v{block}"] == core[ports.index(f"vdd_{block}")], block
+    written = next(line.split()[2:] for line in deck if line.startswith("wrdata supply_wave.txt"))
+    assert written == [f"i(v{block})" for block in loopcheck.SUPPLIES]
+    summed = next(line for line in deck if line.startswith("let supply"))
+    assert sorted(summed.split("=")[1].replace("+", " ").split()) == sorted(written)
