@@ -26,13 +26,13 @@ HIGH = 0.8
 # ----------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------
-# Every level is a crossing interpolated linearly between two accepted
+# Every level's crossing is interpolated linearly between two accepted
 # time points of the run, which lie at most 2 ps apart (its maximum
-# step) and closer on an edge, where the step control shortens them.
-# The error of a crossing is then a small fraction of the step wherever
-# the edge's slope changes little over one step, so a 20 to 80% time of
-# about 10 ps reads to well under 1 ps; a 2 ps grid of samples, without
-# interpolation, would read it only to 2 ps.
+# step, which holds on the clock's edges as well).  The error is then of
+# the order of the step squared times the edge's curvature over its
+# slope.  On a raised-cosine edge locked to a 2 ps grid it stays within
+# 0.08 ps for 20 to 80% times of 11 to 25 ps, whereas the samples alone
+# would read each crossing only to within 2 ps.
 
 def edge_times(time, value, vdd, edge):
     """20 to 80% time of each whole edge of the given sense, one value
