@@ -271,9 +271,6 @@ foreach run $runs {
 # Sampling clock at the sampler load
 # ----------------------------------------------------------------------
 # Read in the N = 28 run at 7.0 GHz, over its last reference cycles
-if {"lock_28_early" ni $runs} {
-    error "no N = 28 transistor run to read the sampling clock from"
-}
 set lines [deck::python measure.clockcheck --wave $dir/lock_28_early/clock_wave.txt --vdd $vdd]
 deck::write $dir/lock_28_early/clock.txt "$lines\n"
 set clock [deck::read_values $dir/lock_28_early/clock.txt]
