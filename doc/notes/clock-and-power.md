@@ -21,7 +21,7 @@ The sampling clock is read by measure/clockcheck.py from clkout of the N = 28 ru
 
 ## 3. Results
 
-The table below gives the figures of the loop bench runs (schematic, every block in transistors). The tt runs are `signoff sim signoff/pll.toml loop --corner tt` on commit 3fef76b, which runs tt with both wire scales. The ss and ff runs are `signoff sim signoff/pll.toml loop --corner ss --at wire_scale=1.0` and the same at ff, on the tree of commit 2c27e5e, which differs from 3fef76b by a comment only.
+The table below gives the figures of the loop bench runs (schematic, every block in transistors). The tt runs are `signoff sim signoff/pll.toml loop --corner tt` on commit 3fef76b, which runs tt with both wire scales. The ss and ff runs are `signoff sim signoff/pll.toml loop --corner ss --at wire_scale=1.0` and the same at ff, on the tree of commit 2c27e5e, which differs from 3fef76b by a comment only. The tt command run again on commit 73a171b printed the same figures and rows to the last digit.
 
 | Figure | tt | tt, wire_scale 2 | ss | ff |
 |---|---|---|---|---|
