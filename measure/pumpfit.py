@@ -30,6 +30,10 @@ LOG_FIGURES = ("fit_vdd_v", "fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a")
 # The PFD run's reference and fb edges rise together at about 6 ns.
 LOCK_EDGE = 5e-9
 
+# A pulse that clears before it nears the rail is a runt, and its width
+# is not the time that both currents flow.
+FULL_SWING = 0.95
+
 # The whole reference cycle about that edge over which the net charge
 # into the filter is read, and the reference period
 CHARGE_WINDOW = (4e-9, 8e-9)
@@ -68,15 +72,25 @@ def read_figures(text):
 
 
 def on_time(time, up, dn, vdd, after=LOCK_EDGE):
-    """Mean width of the first up and dn pulses after a time, at half vdd."""
+    """Mean width of the first up and dn pulses after a time, at half vdd.
+
+    Each pulse must reach FULL_SWING of vdd between those crossings.
+    """
+    time = np.asarray(time, float)
     widths = []
     for name, value in (("up", up), ("dn", dn)):
+        value = np.asarray(value, float)
         rises = crossings(time, value, 0.5 * vdd, "rise")
         falls = crossings(time, value, 0.5 * vdd, "fall")
         rises = rises[rises > after]
         if len(rises) == 0 or not np.any(falls > rises[0]):
             raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
-        widths.append(falls[falls > rises[0]][0] - rises[0])
+        rise, fall = rises[0], falls[falls > rises[0]][0]
+        peak = float(np.max(value[(time >= rise) & (time <= fall)], initial=0.5 * vdd))
+        if peak < FULL_SWING * vdd:
+            raise PumpFitError(f"the {name} pulse clears at {peak / vdd:.3f} of vdd,"
+                               f" short of {FULL_SWING} before it falls")
+        widths.append(fall - rise)
     return float(np.mean(widths))
 
 

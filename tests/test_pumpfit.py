@@ -58,6 +58,20 @@ def test_on_time_known_answer():
     assert pumpfit.on_time(time, up, dn, VDD) == pytest.approx(60e-12, abs=0.1e-12)
 
 
+@pytest.mark.parametrize("peaks", [(0.9, 1.0), (1.0, 0.9)])
+def test_runt_pulse_is_refused(peaks):
+    time, vectors = pulses([62e-12, 58e-12])
+    up, dn = (peak * vector for peak, vector in zip(peaks, vectors))
+    with pytest.raises(pumpfit.PumpFitError, match="up" if peaks[0] < 1 else "dn"):
+        pumpfit.on_time(time, up, dn, VDD)
+
+
+def test_pulse_near_the_rail_is_whole():
+    time, (up, dn) = pulses([62e-12, 58e-12])
+    # the 10 ps edges of the lower pulse cross half vdd 0.2 ps further in
+    assert pumpfit.on_time(time, 0.96 * up, dn, VDD) == pytest.approx(59.79e-12, abs=0.05e-12)
+
+
 def test_cycle_charge_known_answer():
     time = np.linspace(0, 8.5e-9, 8501)
     # 10 uA into the pump for 100 ps at 6 ns: 1 fC out of the filter
