@@ -117,14 +117,25 @@ A lower ratio would need output stages that drive the switch gates faster at ss 
 
 ## 7. Closed loop
 
-The loop bench has not been run on this change.
+The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0 -j 1 --out build/signoff/loop_after_tt`, commit 20ef5cd, schematic) failed after 963 s, and none of its rows was measured. The calibration, the lock-point runs of N = 27 and 28 and the pump fit ran (on-time 38.28 ps, as in the pll bench). The ring-gain side run above the lock point of N = 28 (side_28_hi, the whole core in transistors with the reference held low) then stopped at 1.0536 ns with "Timestep too small ... trouble with node vpre2#branch", the source of the preset's third bit.
+
+Hand runs of that deck, with only the PFD in its cells netlist changed, are listed below.
+
+| PFD in the deck | Result |
+|---|---|
+| 5b73df9 (as built before) | ran to its end, 1.857 ns |
+| slvt chain, latch devices as before | ran to its end |
+| rvt chain as before, pull-down 3 and clear 4 fins | ran to its end |
+| ff9e2b8 (both changes) | stopped at 1.0536 ns, as in the bench |
+
+The side runs side_28_lo, side_16_hi and side_23_hi of the same bench, run by hand with the PFD of ff9e2b8, ran to their ends. In the stopping run the PFD is idle when the steps collapse. fb fell at 0.906 ns, up, dn and reset stay within 5 mV of ground, and vctrl sits at 0.4363 V. The time step had fallen to 16 fs by 1.0535 ns. The stop therefore comes from the solver and not from the PFD's function. It is the same kind of stop as the one recorded in the note "Transistor run stopped at preset code 0" (vpre1#branch at code 0), here at code 3, and a small change of capacitance in the PFD moves it into view. It is not mended. The loop bench must pass before this change lands, and the cure belongs to the bias mirror's preset tree or to the side runs' solver settings, neither of which is part of the PFD.
 
 ## 8. Open
 
 The following was not run or not changed:
 
 - the pump_mc bench (static_phase_error, a stretch row), whose 20 seeds draw thresholds on the PFD's devices as well;
-- the loop bench at ss and ff, and with doubled wire loads at tt (lock_wire2, power_wire2);
+- a passing loop bench at any corner (section 7), so lock, count, correction, power, model_agreement and ring_gain_agreement are not measured on this change;
 - the cross-corner sweep (slow and cold, fast and hot at low supply), where the swing margin of section 4 has not been read;
 - a planted bug for the full-swing check under tests/faults/, which would hold a copy of section 4's broken PFD;
 - upb and dnb in the pump fit deck's waveform file (bench/pump_fit.sp), so that the check could read all four switch gates;
