@@ -73,7 +73,7 @@ upb and dnb are not written by the pump fit deck. A hand run like those of secti
 
 The check was run on a broken copy. A copy of spice/pfd.sp with the NAND and chain at 2 to 8 slvt fins and with up_on, dn_on and the pass gates at 4 fins (hand run at ss, doubled wires) clears with up at 0.946 and dn at 0.925 of the supply, and measure.pumpfit.on_time refuses it ("the up pulse clears at 0.946 of vdd"). The same copy passes at ff, tt and ss, where its outputs still reach 0.95.
 
-## 5. Rows of the pll bench
+## 5. Rows of the pll and pump_mc benches
 
 The rows that the pll bench judges, from the same runs, are listed below (spur in dBc, bandwidth as the lowest and highest of the passive box in MHz, margin in degrees, jitter in ps, an estimate from the model). Every row stays met.
 
@@ -93,6 +93,14 @@ The rows that the pll bench judges, from the same runs, are listed below (spur i
 | ss | 2 | 9415eb9 | -63.626 | 4.2621 to 6.2408 | 61.061 | not judged | 1 |
 
 The bandwidth and phase margin do not move, because the on-time enters the model only through the pump noise, and the jitter estimate falls by 2.8 to 4.0%. The spur moved by less than 0.2 dB at ss, where it is highest, and fell at tt. At ff it rose by 4.9 dB, and by 6.5 dB with doubled wires, and stays more than 45 dB inside the limit. The cause at ff was not analysed. The static error that the pump fit predicts moved by less than 0.3 ps at ff and ss (9.024 and -10.228 ps against 8.885 and -10.517 ps). The stretch row lock_time reads 29.192 us against its 20 us both before and after the change.
+
+The pump_mc bench (static_phase_error, a stretch row, 20 fixed seeds that draw thresholds on the PFD's devices as well) was run at every corner on both commits (`signoff sim signoff/pll.toml pump_mc --corner CORNER -j 1`, schematic). The range of the static error and the seeds outside 20 ps are given below. The row is missed before and after, by slightly less after.
+
+| Corner | Before (ps) | Outside | After (ps) | Outside |
+|---|---|---|---|---|
+| ff | -54.291 to 142.06 | 11 | -40.971 to 140.84 | 11 |
+| tt | -39.475 to 72.343 | 11 | -28.59 to 66.898 | 10 |
+| ss | -28.207 to 38.218 | 5 | -21.009 to 32.235 | 3 |
 
 ## 6. Attempts
 
@@ -134,7 +142,6 @@ The side runs side_28_lo, side_16_hi and side_23_hi of the same bench, run by ha
 
 The following was not run or not changed:
 
-- the pump_mc bench (static_phase_error, a stretch row), whose 20 seeds draw thresholds on the PFD's devices as well;
 - a passing loop bench at any corner (section 7), so lock, count, correction, power, model_agreement and ring_gain_agreement are not measured on this change;
 - the cross-corner sweep (slow and cold, fast and hot at low supply), where the swing margin of section 4 has not been read;
 - a planted bug for the full-swing check under tests/faults/, which would hold a copy of section 4's broken PFD;
