@@ -55,7 +55,9 @@ are given in doc/controller.rst, sections 4 and 5.
 -------
 
 The analog core (spice/synth_core.sp) has the pins given in the table
-below. Every code input is a static level from the controller.
+below. Every code input is a static level from the controller, and
+p0 to p2 and s0 to s1 change only on the falling edge of fb
+(doc/controller.rst, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +65,21 @@ below. Every code input is a static level from the controller.
    * - Pin
      - Direction
      - Description
-   * - vdd, vss
+   * - vdd_pump
      - supply
-     - 0.665 to 0.735 V
+     - bias, PFD, pump and loop filter, 0.665 to 0.735 V
+   * - vdd_ring
+     - supply
+     - ring oscillator, at the same voltage as vdd_pump
+   * - vdd_buffer
+     - supply
+     - output buffer, at the same voltage as vdd_pump
+   * - vdd_divider
+     - supply
+     - prescaler and counters, at the same voltage as vdd_pump
+   * - vss
+     - supply
+     - ground
    * - iref
      - in
      - 10 uA bias reference

@@ -147,3 +147,7 @@ The following was not run or not changed:
 - a planted bug for the full-swing check under tests/faults/, which would hold a copy of section 4's broken PFD;
 - upb and dnb in the pump fit deck's waveform file (bench/pump_fit.sp), so that the check could read all four switch gates;
 - the datasheet and performance tables, whose spur and jitter figures come from runs before this change.
+
+## 9. Not landed
+
+The reset path of section 1 is kept out of spice/pfd.sp for now: the loop bench must run with it before it lands, and at tt it stops in the side run side_28_hi (section 7). spice/pfd.sp holds the reset path as built before (NAND and three minimum rvt inverters, one-fin reset pull-downs, two-fin clear devices), so the on-time of the sign-off run is that of the "before" column of section 3. The on-time reading's full-swing check (measure/pumpfit.py) has landed. Case 39 stays open until the solver stop is mended in the preset tree or the side runs.
