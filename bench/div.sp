@@ -21,6 +21,8 @@ divider testbench, moduli 16 to 28 in one transient
 .include ../spice/divider.sp
 
 Vsupply  vdd  0  {vdd}
+* own supply, so that the divider's power is read alone
+Vdivider  vdd_divider  0  {vdd}
 
 * ----------------------------------------------------------------------
 * Input clock
@@ -98,7 +100,7 @@ Cw_s1  s1  0  {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Divider and fb load
 * ----------------------------------------------------------------------
-xdiv  vdd  0  clkin  p0  p1  p2  s0  s1  fb  divider
+xdiv  vdd_divider  0  clkin  p0  p1  p2  s0  s1  fb  divider
 Nfb_p  fb_load  fb  vdd  vdd  pmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
 Nfb_n  fb_load  fb  0    0    nmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
 Cw_fb_load  fb_load  0  {1f*wire_scale}
@@ -179,6 +181,7 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 .control
 run
 wrdata div_wave.txt v(clkin) v(xdiv.pout) v(fb)
+wrdata div_switch.txt v(xdiv.xpre.i) v(xdiv.xpre.q) v(xdiv.xpre.ib) v(xdiv.xpre.qb) v(xdiv.xpre.xmux.seli) v(xdiv.xpre.xmux.selq) v(xdiv.xpre.xmux.selib) v(xdiv.xpre.xmux.selqb) i(vdivider)
 
 * Code steps for the post-processor, which checks every fb period
 * against the codes present while it ran

@@ -13,6 +13,10 @@ from measure import waveform
 from measure.waveform import WaveformError
 
 STEP = re.compile(r"^schedule\s+n=(\S+)\s+from=(\S+)$")
+
+# pointer order of the quadrature phases, and the select of each
+PHASES = ("i", "q", "ib", "qb")
+SELECTS = ("seli", "selq", "selib", "selqb")
 STOP = re.compile(r"^schedule\s+stop=(\S+)$")
 
 
@@ -98,6 +102,56 @@ def describe(period):
 
 
 # ----------------------------------------------------------------------
+# Phase switch margin
+# ----------------------------------------------------------------------
+
+def switch_margins(time, phases, selects, level):
+    """Lead of the new select over the old phase at every pointer advance.
+
+    Every rising crossing of a select through level is an advance onto its
+    phase, whose predecessor in PHASES is the old phase.  The lead runs from
+    that crossing to the fall through level that ends the old phase's high
+    pulse in progress, or the last one begun before it.  It is negative when
+    the old phase had already fallen, so pout would have dropped.  Returns
+    (time, old phase, new phase, lead, delay) for each advance, where delay
+    runs from the new phase's last rise before the select to the select.
+    """
+    if len(phases) != 4 or len(selects) != 4:
+        raise WaveformError("the switch margin needs four phases and four selects")
+    rises = [waveform.crossings(time, phase, level, "rise") for phase in phases]
+    falls = [waveform.crossings(time, phase, level, "fall") for phase in phases]
+    advances = []
+    for new, select in enumerate(selects):
+        old = (new - 1) % 4
+        for moment in waveform.crossings(time, select, level, "rise"):
+            begun = rises[old][rises[old] < moment]
+            arrived = rises[new][rises[new] < moment]
+            if not len(begun) or not len(arrived):
+                raise WaveformError(f"{SELECTS[new]} rises at {moment:.4g} s before {PHASES[old]} and"
+                                    f" {PHASES[new]} have both risen")
+            ends = falls[old][falls[old] > begun[-1]]
+            if not len(ends):
+                raise WaveformError(f"{PHASES[old]} never falls after {SELECTS[new]} rises at {moment:.4g} s")
+            advances.append((moment, PHASES[old], PHASES[new], ends[0] - moment, moment - arrived[-1]))
+    advances.sort()
+    seen = {new for _, _, new, _, _ in advances}
+    missing = [name for name in PHASES if name not in seen]
+    if missing:
+        raise WaveformError(f"no advance onto {', '.join(missing)} in the run")
+    return advances
+
+
+def supply_power(time, current, vdd, begin, end):
+    """Mean power drawn from a supply over [begin, end], whose source
+    current (into its positive node) is current."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise WaveformError(f"the power window {begin:.4g} to {end:.4g} s lies outside the waveform")
+    charge = np.concatenate([[0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+    drawn = -np.diff(np.interp([begin, end], time, charge))[0]
+    return vdd * drawn / (end - begin)
+
+
+# ----------------------------------------------------------------------
 # Post-processor of the div bench
 # ----------------------------------------------------------------------
 
@@ -121,6 +175,16 @@ def main():
         counts = waveform.cycles_per_period(clock_edges, feedback_edges)
         periods, verdicts = judge(counts, feedback_edges, steps)
         narrowest = waveform.narrowest_pulse(time, pout, level, "low")
+
+        # Power over whole fb periods from the second fb edge, clear of
+        # the start state's settling
+        switch_time, switch = waveform.read_wrdata(folder / "div_switch.txt", 9)
+        if not np.array_equal(switch_time, time):
+            raise WaveformError("div_switch.txt and div_wave.txt differ in time points")
+        advances = switch_margins(time, switch[0:4], switch[4:8], level)
+        if len(feedback_edges) < 3:
+            raise WaveformError("fewer than two whole fb periods for the power")
+        power = supply_power(time, switch[8], vdd, feedback_edges[1], feedback_edges[-1])
     except (OSError, WaveformError) as error:
         print(f"divcheck: {error}", file=sys.stderr)
         return 1
@@ -134,6 +198,15 @@ def main():
         print(f"# modulus {n}: {'ok' if verdicts[n] else 'WRONG'}, periods counting it {seen}")
     print(f"n_ok = {sum(verdicts.values())}")
     print(f"pout_low_min_ps = {narrowest * 1e12:.2f}")
+    for index in range(4):
+        old, new = PHASES[index], PHASES[(index + 1) % 4]
+        steps = [advance for advance in advances if advance[1] == old]
+        if steps:
+            lead = min(steps, key=lambda advance: advance[3])
+            print(f"# {old} to {new}: {len(steps)} advances, least lead {lead[3] * 1e12:.1f} ps at"
+                  f" {lead[0] * 1e9:.3f} ns, select {lead[4] * 1e12:.1f} ps after {new} rose")
+    print(f"switch_margin_ps = {min(advance[3] for advance in advances) * 1e12:.2f}")
+    print(f"div_power_uw = {power * 1e6:.2f}")
     return 0
 
 

@@ -166,7 +166,10 @@ def pulses(time, rises, width, ramp=20e-12):
     return np.interp(time, points, values)
 
 
-def write_run(folder, counts, stop=STOP, log=None):
+RUN_ADVANCES = [(10, 100e-12), (20, 100e-12), (30, 110e-12), (40, 100e-12), (50, 100e-12)]
+
+
+def write_run(folder, counts, stop=STOP, log=None, switch_vectors=9):
     step = 5e-12
     time = np.arange(0, stop * CYCLE + step / 2, step)
     clock = pulses(time, np.arange(1, stop + 1) * CYCLE, CYCLE / 2)
@@ -174,6 +177,11 @@ def write_run(folder, counts, stop=STOP, log=None):
     feedback = pulses(time, edges_from(counts) + 0.3 * CYCLE, 4 * CYCLE)
     columns = np.column_stack([time, clock, time, pout, time, feedback])
     np.savetxt(folder / "div_wave.txt", columns, fmt="%.6e")
+    phases, selects = switch_waves(time, RUN_ADVANCES, ramp=20e-12)
+    supply = np.full(len(time), -200e-6)
+    vectors = (phases + selects + [supply])[:switch_vectors]
+    columns = np.column_stack([column for vector in vectors for column in (time, vector)])
+    np.savetxt(folder / "div_switch.txt", columns, fmt="%.6e")
     (folder / "run.log").write_text(schedule_text() if log is None else log)
 
 
@@ -192,6 +200,11 @@ def test_main_counts_every_modulus(run_folder, capsys):
     assert "# fb periods in input cycles: " + " ".join(map(str, GOOD)) in out
     width = float(out.split("pout_low_min_ps = ")[1].split()[0])
     assert width == pytest.approx(2 * CYCLE * 1e12, abs=1)
+    margin = float(out.split("switch_margin_ps = ")[1].split()[0])
+    assert margin == pytest.approx((1.2 * CYCLE - 110e-12) * 1e12, abs=0.02)
+    assert "# ib to qb: 1 advances, least lead" in out
+    power = float(out.split("div_power_uw = ")[1].split()[0])
+    assert power == pytest.approx(140, abs=0.01)
 
 
 def test_main_flags_wrong_period(run_folder, capsys):
@@ -242,3 +255,170 @@ def test_main_garbled_waveform_fails(run_folder, capsys):
 def test_main_without_fb_edges_fails(run_folder, capsys):
     write_run(run_folder, [])
     assert divcheck.main() == 1
+
+
+# ----------------------------------------------------------------------
+# Phase switch margin
+# ----------------------------------------------------------------------
+
+HIGH = 2.2 * CYCLE
+OFFSET = 0.7 * CYCLE
+PHASES = ("i", "q", "ib", "qb")
+
+
+def levels(time, start_high, edges, ramp):
+    """Trapezoid wave that crosses VDD/2 at each of edges, alternately."""
+    points, values, high = [time[0]], [VDD if start_high else 0.0], start_high
+    for edge in sorted(edges):
+        points += [edge - ramp / 2, edge + ramp / 2]
+        values += [VDD if high else 0.0, 0.0 if high else VDD]
+        high = not high
+    points.append(time[-1])
+    values.append(values[-1])
+    return np.interp(time, points, values)
+
+
+def switch_waves(time, advances, ramp=10e-12):
+    """Phases and selects of a pointer that starts at i.
+
+    Each advance (m, delay) moves the pointer one phase on, and the new
+    select crosses mid-supply delay after the new phase's rise in
+    quadrature period m.  The old select falls 40 ps later.
+    """
+    periods = int(time[-1] / (4 * CYCLE)) + 1
+    phases = []
+    for index in range(4):
+        rises = OFFSET + (index + 4 * np.arange(periods)) * CYCLE
+        edges = np.sort(np.concatenate([rises, rises + HIGH]))
+        phases.append(levels(time, False, edges[edges < time[-1] - ramp], ramp))
+    select_edges = [[] for _ in range(4)]
+    pointer = 0
+    for period, delay in advances:
+        new = (pointer + 1) % 4
+        assert_time = OFFSET + (new + 4 * period) * CYCLE + delay
+        select_edges[new].append(assert_time)
+        select_edges[pointer].append(assert_time + 40e-12)
+        pointer = new
+    selects = [levels(time, index == 0, edges, ramp) for index, edges in enumerate(select_edges)]
+    return phases, selects
+
+
+def margins_of(advances):
+    time = np.arange(0, 60 * CYCLE, 0.25e-12)
+    phases, selects = switch_waves(time, advances)
+    return divcheck.switch_margins(time, phases, selects, VDD / 2)
+
+
+ROUND = [(2, 100e-12), (4, 100e-12), (6, 100e-12), (8, 100e-12), (10, 100e-12)]
+
+
+def test_switch_margin_known_answer():
+    # the old phase falls 1.2 cycles after the new one rises
+    advances = margins_of(ROUND)
+    assert [(old, new) for _, old, new, _, _ in advances] == [
+        ("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "i"), ("i", "q")]
+    for _, _, _, lead, delay in advances:
+        assert lead == pytest.approx(1.2 * CYCLE - 100e-12, abs=0.05e-12)
+        assert delay == pytest.approx(100e-12, abs=0.05e-12)
+
+
+def test_select_shifted_later_shrinks_the_margin_by_the_shift():
+    before = min(lead for _, _, _, lead, _ in margins_of(ROUND))
+    late = list(ROUND)
+    late[2] = (6, 123e-12)
+    leads = [lead for _, _, _, lead, _ in margins_of(late)]
+    assert before - min(leads) == pytest.approx(23e-12, abs=0.05e-12)
+    assert leads[2] == min(leads)
+    assert leads[:2] + leads[3:] == pytest.approx([before] * 4, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_smallest_lead_is_taken_in_either_order(late):
+    advances = [(period, 130e-12 if index == late else 90e-12) for index, (period, _) in enumerate(ROUND)]
+    leads = [lead for _, _, _, lead, _ in margins_of(advances)]
+    assert min(leads) == pytest.approx(1.2 * CYCLE - 130e-12, abs=0.05e-12)
+    assert leads.index(min(leads)) == late
+
+
+def test_select_after_the_old_phase_fell_is_negative():
+    late = list(ROUND)
+    late[1] = (4, 1.4 * CYCLE)
+    leads = [lead for _, _, _, lead, _ in margins_of(late)]
+    assert leads[1] == pytest.approx(-0.2 * CYCLE, abs=0.05e-12)
+
+
+def test_missing_advance_onto_a_phase_fails():
+    with pytest.raises(WaveformError, match="no advance onto i, qb in"):
+        margins_of(ROUND[:2])
+
+
+def test_select_before_any_phase_fails():
+    time = np.arange(0, 20 * CYCLE, 0.25e-12)
+    phases, selects = switch_waves(time, ROUND[:1])
+    selects[1] = levels(time, False, [0.2 * CYCLE], 10e-12)
+    with pytest.raises(WaveformError, match="before"):
+        divcheck.switch_margins(time, phases, selects, VDD / 2)
+
+
+def test_new_phase_fault_is_caught(tmp_path):
+    """The fall of the new phase in place of the old one reads a cycle long."""
+    import importlib.util
+    import shutil
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    shutil.copytree(root / "measure", tmp_path / "measure")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(root / "tests" / "faults" / "switch_new_phase.patch")],
+                   cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location("patched_divcheck", tmp_path / "measure" / "divcheck.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    time = np.arange(0, 60 * CYCLE, 0.25e-12)
+    phases, selects = switch_waves(time, ROUND)
+    leads = [lead for _, _, _, lead, _ in patched.switch_margins(time, phases, selects, VDD / 2)]
+    assert min(leads) != pytest.approx(1.2 * CYCLE - 100e-12, abs=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Supply power
+# ----------------------------------------------------------------------
+
+def test_power_known_answer():
+    # 100 uA drawn inside the window and 1 mA outside it
+    time = np.arange(0, 10e-9, 1e-12)
+    current = np.where((time > 2e-9) & (time < 8e-9), -100e-6, -1e-3)
+    power = divcheck.supply_power(time, current, VDD, 3e-9, 7e-9)
+    assert power == pytest.approx(70e-6, rel=1e-6)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(WaveformError, match="outside"):
+        divcheck.supply_power(time, np.full(len(time), -1e-4), VDD, 3e-9, 11e-9)
+
+
+# ----------------------------------------------------------------------
+# Switch waveform on files
+# ----------------------------------------------------------------------
+
+def test_main_without_switch_waveform_fails(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    (run_folder / "div_switch.txt").unlink()
+    assert divcheck.main() == 1
+    assert "switch_margin_ps" not in capsys.readouterr().out
+
+
+def test_main_with_a_node_missing_fails(run_folder, capsys):
+    write_run(run_folder, GOOD, switch_vectors=8)
+    assert divcheck.main() == 1
+    assert "columns" in capsys.readouterr().err
+
+
+def test_main_garbled_switch_waveform_fails(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    path = run_folder / "div_switch.txt"
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "#", 2)
+    path.write_text("\n".join(lines) + "\n")
+    assert divcheck.main() == 1
+    assert "switch_margin_ps" not in capsys.readouterr().out
