@@ -176,15 +176,18 @@ def main():
         periods, verdicts = judge(counts, feedback_edges, steps)
         narrowest = waveform.narrowest_pulse(time, pout, level, "low")
 
-        # Power over whole fb periods from the second fb edge, clear of
-        # the start state's settling
         switch_time, switch = waveform.read_wrdata(folder / "div_switch.txt", 9)
         if not np.array_equal(switch_time, time):
             raise WaveformError("div_switch.txt and div_wave.txt differ in time points")
         advances = switch_margins(time, switch[0:4], switch[4:8], level)
+
+        # Power over whole fb periods from the second fb edge, clear of
+        # the start state's settling
         if len(feedback_edges) < 3:
             raise WaveformError("fewer than two whole fb periods for the power")
         power = supply_power(time, switch[8], vdd, feedback_edges[1], feedback_edges[-1])
+        cycle = np.mean(np.diff(clock_edges))
+        overlap = [waveform.narrowest_pulse(time, phase, level, "high") / cycle for phase in switch[0:4]]
     except (OSError, WaveformError) as error:
         print(f"divcheck: {error}", file=sys.stderr)
         return 1
@@ -200,11 +203,12 @@ def main():
     print(f"pout_low_min_ps = {narrowest * 1e12:.2f}")
     for index in range(4):
         old, new = PHASES[index], PHASES[(index + 1) % 4]
-        steps = [advance for advance in advances if advance[1] == old]
-        if steps:
-            lead = min(steps, key=lambda advance: advance[3])
-            print(f"# {old} to {new}: {len(steps)} advances, least lead {lead[3] * 1e12:.1f} ps at"
+        moves = [advance for advance in advances if advance[1] == old]
+        if moves:
+            lead = min(moves, key=lambda advance: advance[3])
+            print(f"# {old} to {new}: {len(moves)} advances, least lead {lead[3] * 1e12:.1f} ps at"
                   f" {lead[0] * 1e9:.3f} ns, select {lead[4] * 1e12:.1f} ps after {new} rose")
+    print(f"# phases high for at least {' '.join(f'{width:.3f}' for width in overlap)} input cycles (i q ib qb)")
     print(f"switch_margin_ps = {min(advance[3] for advance in advances) * 1e12:.2f}")
     print(f"div_power_uw = {power * 1e6:.2f}")
     return 0
