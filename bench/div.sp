@@ -112,7 +112,8 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 * counters sit in a load period with P = 4 and S = 0 on the codes, so the
 * first pout rising edge is the first load edge. The prescaler values come
 * from a free-running tt transient at the start of an input cycle, with pout
-* low and the pointer at i.
+* low and the pointer at i. The pointer's true-sense stages (x2, y2, z0n,
+* x3, y3, z1n) are set to match.
 .ic v(xdiv.xp_counter.count0_master)={vdd}  v(xdiv.xp_counter.count0_master_b)=0  v(xdiv.xp_counter.count0_master_fb)={vdd}  v(xdiv.xp_counter.count0_slave)={vdd}  v(xdiv.xp_counter.count0_slave_fb)={vdd}
 .ic v(xdiv.xp_counter.count1_master)={vdd}  v(xdiv.xp_counter.count1_master_b)=0  v(xdiv.xp_counter.count1_master_fb)={vdd}  v(xdiv.xp_counter.count1_slave)=0  v(xdiv.xp_counter.count1_slave_fb)=0
 .ic v(xdiv.xp_counter.count2_master)=0  v(xdiv.xp_counter.count2_master_b)={vdd}  v(xdiv.xp_counter.count2_master_fb)=0  v(xdiv.xp_counter.count2_slave)=0  v(xdiv.xp_counter.count2_slave_fb)=0
@@ -139,6 +140,9 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 +   v(xdiv.xpre.xmux.x1a)={vdd}  v(xdiv.xpre.xmux.y0)={vdd}  v(xdiv.xpre.xmux.y0a)=0  v(xdiv.xpre.xmux.y1)={vdd}
 +   v(xdiv.xpre.xmux.y1a)={vdd}  v(xdiv.xpre.xmux.z0)={vdd}  v(xdiv.xpre.xmux.z0a)=0  v(xdiv.xpre.xmux.z1)={vdd}
 +   v(xdiv.xpre.xmux.z1a)=0  v(xdiv.xpre.xmux.pa2)={vdd}  v(xdiv.xpre.xmux.pb2)={vdd}  v(xdiv.xpre.xmux.nc2)=0
++   v(xdiv.xpre.xmux.x2)={vdd}  v(xdiv.xpre.xmux.x2a)={vdd}  v(xdiv.xpre.xmux.y2)={vdd}  v(xdiv.xpre.xmux.y2a)=0
++   v(xdiv.xpre.xmux.z0n)=0  v(xdiv.xpre.xmux.z2a)=0  v(xdiv.xpre.xmux.x3)=0  v(xdiv.xpre.xmux.x3a)=0
++   v(xdiv.xpre.xmux.y3)={vdd}  v(xdiv.xpre.xmux.y3a)=0  v(xdiv.xpre.xmux.z1n)=0  v(xdiv.xpre.xmux.z3a)=0
 .ic v(xdiv.xpre.xmod.advb)={vdd}  v(xdiv.xpre.xmod.armed)=0  v(xdiv.xpre.xmod.block)=0  v(xdiv.xpre.xmod.blockb)={vdd}
 +   v(xdiv.xpre.xmod.ck)={vdd}  v(xdiv.xpre.xmod.ckn)=0  v(xdiv.xpre.xmod.da)=0  v(xdiv.xpre.xmod.fresh)={vdd}
 +   v(xdiv.xpre.xmod.mxa)=0  v(xdiv.xpre.xmod.mxb)={vdd}  v(xdiv.xpre.xmod.na1)=0  v(xdiv.xpre.xmod.na3)=0

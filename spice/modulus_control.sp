@@ -183,8 +183,8 @@ Nnf4 za      ck      za1     vss nmos_lvt nfin=3 l=20n  $ critical falling edge,
 Nnf5 za1     ya      vss     vss nmos_lvt nfin=3 l=20n  $ critical falling edge, stack of two
 Npfk za      advance vdd     vdd pmos_rvt nfin=1 l=40n  $ weak keeper
 Nnfk za      advance vss     vss nmos_rvt nfin=1 l=40n  $ weak keeper
-Npfo advance za      vdd     vdd pmos_lvt nfin=4 l=20n  $ drives both pointer clocks and wire
-Nnfo advance za      vss     vss nmos_lvt nfin=3 l=20n  $ drives both pointer clocks and wire
+Npfo advance za      vdd     vdd pmos_lvt nfin=4 l=20n  $ drives the four pointer clocks and wire
+Nnfo advance za      vss     vss nmos_lvt nfin=3 l=20n  $ drives the four pointer clocks and wire
 
 * -----------------------------------------------------------------------------
 * Wire loads

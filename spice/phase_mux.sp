@@ -5,10 +5,16 @@
 
 * The pointer is a two-bit twisted-ring counter (sel1 sel0 runs 00, 01, 11,
 * 10), so every one of its four states is legal and each advance flips one bit.
-* Both flip-flops are TSPC for speed. A weak keeper holds each output node,
+* Its flip-flops are TSPC for speed. A weak keeper holds each output node,
 * because advance can stay low for any number of cycles. Each data input is
 * taken from the delayed copy of the other bit to give the TSPC input stage
 * hold margin after the clock edge.
+*
+* A TSPC output falls one stage after the clock but rises only after the
+* precharged stage has fallen. Each bit is therefore stored twice, in both
+* senses (z0 and z1 low for a one, z0n and z1n low for a zero), and the
+* select decode reads these nodes, so the new select is always pulled up
+* by a one-stage edge, whichever way the bit moves.
 
 * -----------------------------------------------------------------------------
 * Pointer bit 0 (next value is the inverse of bit 1)
@@ -45,6 +51,36 @@ Np1o sel1  z1      vdd vdd pmos_lvt nfin=3 l=20n  $ drives decode and the 1 fF w
 Nn1o sel1  z1      vss vss nmos_lvt nfin=3 l=20n  $ drives decode and the 1 fF wire
 
 * -----------------------------------------------------------------------------
+* Pointer bit 0, true sense (z0n low for a zero)
+* -----------------------------------------------------------------------------
+Np2a x2a   d1      vdd vdd pmos_lvt nfin=1 l=20n  $ input stage, d1 is the inverse of e1
+Np2b x2    advance x2a vdd pmos_lvt nfin=1 l=20n  $ input stage
+Nn2a x2    d1      vss vss nmos_lvt nfin=1 l=20n  $ input stage
+Np2c y2    advance vdd vdd pmos_lvt nfin=2 l=20n  $ precharge
+Nn2b y2    x2      y2a vss nmos_lvt nfin=2 l=20n  $ evaluate stack
+Nn2c y2a   advance vss vss nmos_lvt nfin=2 l=20n  $ evaluate stack
+Np2d z0n   y2      vdd vdd pmos_lvt nfin=3 l=20n  $ output stage, two-stage rising path
+Nn2d z0n   advance z2a vss nmos_lvt nfin=3 l=20n  $ output stage, asserts qb on ib to qb
+Nn2e z2a   y2      vss vss nmos_lvt nfin=3 l=20n  $ output stage, asserts qb on ib to qb
+Np2k z0n   z0      vdd vdd pmos_rvt nfin=1 l=40n  $ weak keeper, crossed with the other sense
+Nn2k z0n   z0      vss vss nmos_rvt nfin=1 l=40n  $ weak keeper, crossed with the other sense
+
+* -----------------------------------------------------------------------------
+* Pointer bit 1, true sense (z1n low for a zero)
+* -----------------------------------------------------------------------------
+Np3a x3a   e0      vdd vdd pmos_lvt nfin=1 l=20n  $ input stage, e0 is the inverse of d0
+Np3b x3    advance x3a vdd pmos_lvt nfin=1 l=20n  $ input stage
+Nn3a x3    e0      vss vss nmos_lvt nfin=1 l=20n  $ input stage
+Np3c y3    advance vdd vdd pmos_lvt nfin=2 l=20n  $ precharge
+Nn3b y3    x3      y3a vss nmos_lvt nfin=2 l=20n  $ evaluate stack
+Nn3c y3a   advance vss vss nmos_lvt nfin=2 l=20n  $ evaluate stack
+Np3d z1n   y3      vdd vdd pmos_lvt nfin=3 l=20n  $ output stage, two-stage rising path
+Nn3d z1n   advance z3a vss nmos_lvt nfin=3 l=20n  $ output stage, asserts i on qb to i
+Nn3e z3a   y3      vss vss nmos_lvt nfin=3 l=20n  $ output stage, asserts i on qb to i
+Np3k z1n   z1      vdd vdd pmos_rvt nfin=1 l=40n  $ weak keeper, crossed with the other sense
+Nn3k z1n   z1      vss vss nmos_rvt nfin=1 l=40n  $ weak keeper, crossed with the other sense
+
+* -----------------------------------------------------------------------------
 * Delayed copies of the pointer
 * -----------------------------------------------------------------------------
 * Each select is held by the delayed pointer as well as the present one, so the
@@ -66,27 +102,27 @@ Nn1h d1b   d1      vss vss nmos_rvt nfin=1 l=20n  $ delay
 * Select decode, present OR delayed state
 * -----------------------------------------------------------------------------
 * i at 00
-Npia pia   sel1    vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, sets the switch time
-Npib seli  sel0    pia vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
+Npia pia   z1n     vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, z1n falls one stage after advance on qb to i
+Npib seli  z0n     pia vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
 Npic pic   d1      vdd vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
 Npid seli  d0      pic vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
-Nnia seli  sel1    nia vss nmos_lvt nfin=1 l=20n  $ release path, not critical
-Nnib seli  sel0    nia vss nmos_lvt nfin=1 l=20n  $ release path
+Nnia seli  z1n     nia vss nmos_lvt nfin=1 l=20n  $ release path, not critical
+Nnib seli  z0n     nia vss nmos_lvt nfin=1 l=20n  $ release path
 Nnic nia   d1      vss vss nmos_lvt nfin=1 l=20n  $ release path
 Nnid nia   d0      vss vss nmos_lvt nfin=1 l=20n  $ release path
 
 * q at 01
-Npqa pqa   sel1    vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, sets the switch time
-Npqb selq  z0      pqa vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
+Npqa pqa   z1n     vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
+Npqb selq  z0      pqa vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, z0 falls one stage after advance on i to q
 Npqc pqc   d1      vdd vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
 Npqd selq  d0b     pqc vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
-Nnqa selq  sel1    nqa vss nmos_lvt nfin=1 l=20n  $ release path
+Nnqa selq  z1n     nqa vss nmos_lvt nfin=1 l=20n  $ release path
 Nnqb selq  z0      nqa vss nmos_lvt nfin=1 l=20n  $ release path
 Nnqc nqa   d1      vss vss nmos_lvt nfin=1 l=20n  $ release path
 Nnqd nqa   d0b     vss vss nmos_lvt nfin=1 l=20n  $ release path
 
 * ib at 11
-Npja pja   z1      vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, sets the switch time
+Npja pja   z1      vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, z1 falls one stage after advance on q to ib
 Npjb selib z0      pja vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
 Npjc pjc   d1b     vdd vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
 Npjd selib d0b     pjc vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
@@ -96,12 +132,12 @@ Nnjc nja   d1b     vss vss nmos_lvt nfin=1 l=20n  $ release path
 Nnjd nja   d0b     vss vss nmos_lvt nfin=1 l=20n  $ release path
 
 * qb at 10
-Npka pka   z1      vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, sets the switch time
-Npkb selqb sel0    pka vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
+Npka pka   z1      vdd vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up
+Npkb selqb z0n     pka vdd pmos_lvt nfin=3 l=20n  $ present-state pull-up, z0n falls one stage after advance on ib to qb
 Npkc pkc   d1b     vdd vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
 Npkd selqb d0      pkc vdd pmos_lvt nfin=1 l=20n  $ delayed-state pull-up, only holds
 Nnka selqb z1      nka vss nmos_lvt nfin=1 l=20n  $ release path
-Nnkb selqb sel0    nka vss nmos_lvt nfin=1 l=20n  $ release path
+Nnkb selqb z0n     nka vss nmos_lvt nfin=1 l=20n  $ release path
 Nnkc nka   d1b     vss vss nmos_lvt nfin=1 l=20n  $ release path
 Nnkd nka   d0      vss vss nmos_lvt nfin=1 l=20n  $ release path
 
@@ -163,6 +199,18 @@ Cw_y1    y1    vss {0.15f*wire_scale}
 Cw_y1a   y1a   vss {0.15f*wire_scale}
 Cw_z1    z1    vss {0.15f*wire_scale}
 Cw_z1a   z1a   vss {0.15f*wire_scale}
+Cw_x2a   x2a   vss {0.15f*wire_scale}
+Cw_x2    x2    vss {0.15f*wire_scale}
+Cw_y2    y2    vss {0.15f*wire_scale}
+Cw_y2a   y2a   vss {0.15f*wire_scale}
+Cw_z0n   z0n   vss {0.15f*wire_scale}
+Cw_z2a   z2a   vss {0.15f*wire_scale}
+Cw_x3a   x3a   vss {0.15f*wire_scale}
+Cw_x3    x3    vss {0.15f*wire_scale}
+Cw_y3    y3    vss {0.15f*wire_scale}
+Cw_y3a   y3a   vss {0.15f*wire_scale}
+Cw_z1n   z1n   vss {0.15f*wire_scale}
+Cw_z3a   z3a   vss {0.15f*wire_scale}
 Cw_e0    e0    vss {0.15f*wire_scale}
 Cw_d0    d0    vss {0.15f*wire_scale}
 Cw_d0b   d0b   vss {0.15f*wire_scale}

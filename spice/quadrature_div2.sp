@@ -7,22 +7,29 @@
 * through an NMOS stack while clk is high, so no inverted clock is needed and
 * the phases are not skewed by a clock inverter.
 
+* Each latch node is written in one direction only and follows the other
+* way through its keeper, once the opposite node has been written. Every
+* phase therefore stays high for about one keeper delay past half a period
+* (2.11 to 2.20 input cycles at 7.7 GHz), so the old and new phases overlap
+* beyond the one input cycle of an ideal quadrature. The phase switch does
+* not need this overlap, and the one-fin keepers that set it are kept small.
+
 * Master latch, transparent while clk is low
 Npmh mh  clk vdd vdd pmos_lvt nfin=7 l=20n  $ shared head, sized with the writes to match the slave delay
 Npm1 m   s   mh  vdd pmos_lvt nfin=6 l=20n  $ overpowers the keeper NMOS
 Npm2 mb  sb  mh  vdd pmos_lvt nfin=6 l=20n  $ overpowers the keeper NMOS
 Npk1 m   mb  vdd vdd pmos_lvt nfin=1 l=20n  $ keeper
-Nnk1 m   mb  vss vss nmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write
+Nnk1 m   mb  vss vss nmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write; its late flip holds i high into the switch window
 Npk2 mb  m   vdd vdd pmos_lvt nfin=1 l=20n  $ keeper
-Nnk2 mb  m   vss vss nmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write
+Nnk2 mb  m   vss vss nmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write; its late flip holds ib high into the switch window
 
 * Slave latch, transparent while clk is high
 Nnst st  clk vss vss nmos_lvt nfin=4 l=20n  $ shared tail, carries both writes
 Nns1 s   mb  st  vss nmos_lvt nfin=3 l=20n  $ overpowers the keeper PMOS
 Nns2 sb  m   st  vss nmos_lvt nfin=3 l=20n  $ overpowers the keeper PMOS
-Npk3 s   sb  vdd vdd pmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write
+Npk3 s   sb  vdd vdd pmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write; its late flip holds qb high into the switch window
 Nnk3 s   sb  vss vss nmos_lvt nfin=1 l=20n  $ keeper
-Npk4 sb  s   vdd vdd pmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write
+Npk4 sb  s   vdd vdd pmos_lvt nfin=1 l=20n  $ keeper, ratioed against the write; its late flip holds q high into the switch window
 Nnk4 sb  s   vss vss nmos_lvt nfin=1 l=20n  $ keeper
 
 * Phase buffers
