@@ -7,8 +7,8 @@ divider testbench, moduli 16 to 28 in one transient
 .param fin=7.7e9
 * time of the first pout rising edge after the start state
 .param first_load={1.8/fin}
-* The last fb edge lags its load edge at 588 cycles by up to 163 ps (ss,
-* doubled wire loads), so the run ends two cycles after that load edge.
+* The last fb edge comes up to 160 ps after its load edge at 302 cycles
+* (ss, doubled wire loads), so the run ends two cycles after that load edge.
 .param tstop={first_load + 304/fin}
 
 .include ../spice/tspc_div2.sp

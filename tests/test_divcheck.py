@@ -377,6 +377,7 @@ def test_new_phase_fault_is_caught(tmp_path):
     phases, selects = switch_waves(time, ROUND)
     leads = [lead for _, _, _, lead, _ in patched.switch_margins(time, phases, selects, VDD / 2)]
     assert min(leads) != pytest.approx(1.2 * CYCLE - 100e-12, abs=1e-12)
+    assert min(leads) == pytest.approx(2.2 * CYCLE - 100e-12, abs=0.05e-12)
 
 
 # ----------------------------------------------------------------------

@@ -61,4 +61,6 @@ The divider at 1.05 times the oscillator's top was run by hand as the pll bench'
 
 ## 6. Status
 
-The divide-by-2's edges now match within 0.35 ps at every corner and wire scale. The fb period error that remains, 1.08 ps at most, follows the phase spacing of quadrature_div2, whose i-to-q spacing read 1.2 to 1.4 % of a clkin period long with doubled wire loads on the skew deck. The loop bench was not rerun, so count_ok at N = 27 has not been read with the 3-fin stack.
+The divide-by-2's edges now match within 0.35 ps at every corner and wire scale. The fb period error that remains follows the phase spacing of quadrature_div2, whose i-to-q spacing read 1.2 to 1.4 % of a clkin period long with doubled wire loads on the skew deck. The loop bench was not rerun, so count_ok at N = 27 has not been read with the 3-fin stack.
+
+The div bench now holds each modulus for one fb period. On that schedule the same scratch script read the fb period error from the div runs of commits 0e5c336 and 477805a (`signoff sim signoff/pll.toml div --corner X`, both wire scales, schematic), which agreed within 0.001 ps: 0.35, 0.82, 0.60, 0.94, 0.54 and 1.09 ps at tt, tt doubled, ss, ss doubled, ff and ff doubled. The figure at ss with doubled wire loads is 0.27 ps above the table's, and 1.09 ps is the largest.
