@@ -84,7 +84,7 @@ Nn3k z1n   z1      vss vss nmos_rvt nfin=1 l=40n  $ weak keeper, crossed with th
 * Delayed copies of the pointer
 * -----------------------------------------------------------------------------
 * Each select is held by the delayed pointer as well as the present one, so the
-* new select is asserted about two gate delays before the old one is released.
+* new select is asserted at least two gate delays before the old one is released.
 Np0e e0    sel0    vdd vdd pmos_rvt nfin=1 l=20n  $ delay
 Nn0f e0    sel0    vss vss nmos_rvt nfin=1 l=20n  $ delay
 Np0g d0    e0      vdd vdd pmos_rvt nfin=1 l=20n  $ delay

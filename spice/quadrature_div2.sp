@@ -10,9 +10,10 @@
 * Each latch node is written in one direction only and follows the other
 * way through its keeper, once the opposite node has been written. Every
 * phase therefore stays high for about one keeper delay past half a period
-* (2.11 to 2.20 input cycles at 7.7 GHz), so the old and new phases overlap
-* beyond the one input cycle of an ideal quadrature. The phase switch does
-* not need this overlap, and the one-fin keepers that set it are kept small.
+* (2.07 to 2.20 input cycles at 7.7 GHz), so the old and new phases overlap
+* beyond the one input cycle of an ideal quadrature. The phase switch needs
+* part of this overlap at the top band with doubled wire loads (tt, ff), so
+* the one-fin keepers that set it must not be made stronger.
 
 * Master latch, transparent while clk is low
 Npmh mh  clk vdd vdd pmos_lvt nfin=7 l=20n  $ shared head, sized with the writes to match the slave delay
