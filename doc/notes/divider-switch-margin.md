@@ -62,7 +62,7 @@ At 1.05 times the oscillator's top the div bench's deck was run by hand (plain n
 
 Before the change the aim was missed at every corner with doubled wire loads (10.36, 13.54 and 8.39 ps at tt, ss and ff). After it the aim is met at every corner and wire scale. With doubled wire loads at tt and ff the select comes 0.76 and 0.78 input cycles after the new phase, so there the lead rests partly on the phases' overlap (2.14 to 2.21 input cycles of high time at these inputs). At the same deck the last fb edge came at most 166 ps (ss, doubled wire loads) after its load edge at 302 cycles, inside the two cycles that the run leaves.
 
-The pll bench's divider_headroom row was read with `signoff sim signoff/pll.toml pll --corner ss` (both wire scales) on commit 0525970, whose cells are those of 477805a. Its sweep put the top at 8.2185 and 7.9500 GHz, the osc bench's figures, and div_top_ok read 1 at both wire scales. The bench's other rows at ss were met, except lock_time (29.2 us), which stands on the pending list. The pll bench was not run on the cells before the change.
+The pll bench's divider_headroom row was read with `signoff sim signoff/pll.toml pll --corner X` (both wire scales), at ss on commit 0525970 and at tt and ff on commit e3cec53, whose cells are those of 477805a. Its sweep put the top at 8.2185 and 7.9500 GHz at ss and 14.2896 and 13.9462 GHz at ff, the osc bench's figures (the tt log was not kept). div_top_ok read 1 at every corner and wire scale. The bench's other rows were met, except lock_time (29.2 us), which stands on the pending list. The pll bench was not run on the cells before the change.
 
 ## 5. Power
 
@@ -91,7 +91,6 @@ The following were not run or not changed:
 
 - the 20-seed prescaler run at ss with doubled wire loads, with and without the slow shift;
 - the loop bench, whose transistor runs at N = 27 swallow through the new pointer and take the div bench's start state, so count_ok and power_mw have not been read on these cells;
-- the pll bench at tt and ff, so divider_headroom was read there only through the hand runs of section 4, which count N = 16 at the same inputs;
 - a larger advance driver in modulus_control, which would win back the 5 ps that the rising-bit selects lost.
 
 switch_margin_ps and div_power_uw are printed figures, and no limit row reads them.
