@@ -7,8 +7,8 @@ divider testbench, moduli 16 to 28 in one transient
 .param fin=7.7e9
 * time of the first pout rising edge after the start state
 .param first_load={1.8/fin}
-* The last fb edge lags its load edge at 588 cycles by up to 163 ps (ss,
-* doubled wire loads), so the run ends two cycles after that load edge.
+* The last fb edge comes up to 160 ps after its load edge at 302 cycles
+* (ss, doubled wire loads), so the run ends two cycles after that load edge.
 .param tstop={first_load + 304/fin}
 
 .include ../spice/tspc_div2.sp
@@ -21,6 +21,8 @@ divider testbench, moduli 16 to 28 in one transient
 .include ../spice/divider.sp
 
 Vsupply  vdd  0  {vdd}
+* own supply, so that the divider's power is read alone
+Vdivider  vdd_divider  0  {vdd}
 
 * ----------------------------------------------------------------------
 * Input clock
@@ -98,7 +100,7 @@ Cw_s1  s1  0  {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Divider and fb load
 * ----------------------------------------------------------------------
-xdiv  vdd  0  clkin  p0  p1  p2  s0  s1  fb  divider
+xdiv  vdd_divider  0  clkin  p0  p1  p2  s0  s1  fb  divider
 Nfb_p  fb_load  fb  vdd  vdd  pmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
 Nfb_n  fb_load  fb  0    0    nmos_rvt  nfin=2  l=20n $ PFD input and monitor clock
 Cw_fb_load  fb_load  0  {1f*wire_scale}
@@ -110,7 +112,8 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 * counters sit in a load period with P = 4 and S = 0 on the codes, so the
 * first pout rising edge is the first load edge. The prescaler values come
 * from a free-running tt transient at the start of an input cycle, with pout
-* low and the pointer at i.
+* low and the pointer at i. The pointer's true-sense stages (x2, y2, z0n,
+* x3, y3, z1n) are set to match.
 .ic v(xdiv.xp_counter.count0_master)={vdd}  v(xdiv.xp_counter.count0_master_b)=0  v(xdiv.xp_counter.count0_master_fb)={vdd}  v(xdiv.xp_counter.count0_slave)={vdd}  v(xdiv.xp_counter.count0_slave_fb)={vdd}
 .ic v(xdiv.xp_counter.count1_master)={vdd}  v(xdiv.xp_counter.count1_master_b)=0  v(xdiv.xp_counter.count1_master_fb)={vdd}  v(xdiv.xp_counter.count1_slave)=0  v(xdiv.xp_counter.count1_slave_fb)=0
 .ic v(xdiv.xp_counter.count2_master)=0  v(xdiv.xp_counter.count2_master_b)={vdd}  v(xdiv.xp_counter.count2_master_fb)=0  v(xdiv.xp_counter.count2_slave)=0  v(xdiv.xp_counter.count2_slave_fb)=0
@@ -137,6 +140,9 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 +   v(xdiv.xpre.xmux.x1a)={vdd}  v(xdiv.xpre.xmux.y0)={vdd}  v(xdiv.xpre.xmux.y0a)=0  v(xdiv.xpre.xmux.y1)={vdd}
 +   v(xdiv.xpre.xmux.y1a)={vdd}  v(xdiv.xpre.xmux.z0)={vdd}  v(xdiv.xpre.xmux.z0a)=0  v(xdiv.xpre.xmux.z1)={vdd}
 +   v(xdiv.xpre.xmux.z1a)=0  v(xdiv.xpre.xmux.pa2)={vdd}  v(xdiv.xpre.xmux.pb2)={vdd}  v(xdiv.xpre.xmux.nc2)=0
++   v(xdiv.xpre.xmux.x2)={vdd}  v(xdiv.xpre.xmux.x2a)={vdd}  v(xdiv.xpre.xmux.y2)={vdd}  v(xdiv.xpre.xmux.y2a)=0
++   v(xdiv.xpre.xmux.z0n)=0  v(xdiv.xpre.xmux.z2a)=0  v(xdiv.xpre.xmux.x3)=0  v(xdiv.xpre.xmux.x3a)=0
++   v(xdiv.xpre.xmux.y3)={vdd}  v(xdiv.xpre.xmux.y3a)=0  v(xdiv.xpre.xmux.z1n)=0  v(xdiv.xpre.xmux.z3a)=0
 .ic v(xdiv.xpre.xmod.advb)={vdd}  v(xdiv.xpre.xmod.armed)=0  v(xdiv.xpre.xmod.block)=0  v(xdiv.xpre.xmod.blockb)={vdd}
 +   v(xdiv.xpre.xmod.ck)={vdd}  v(xdiv.xpre.xmod.ckn)=0  v(xdiv.xpre.xmod.da)=0  v(xdiv.xpre.xmod.fresh)={vdd}
 +   v(xdiv.xpre.xmod.mxa)=0  v(xdiv.xpre.xmod.mxb)={vdd}  v(xdiv.xpre.xmod.na1)=0  v(xdiv.xpre.xmod.na3)=0
@@ -179,6 +185,7 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 .control
 run
 wrdata div_wave.txt v(clkin) v(xdiv.pout) v(fb)
+wrdata div_switch.txt v(xdiv.xpre.i) v(xdiv.xpre.q) v(xdiv.xpre.ib) v(xdiv.xpre.qb) v(xdiv.xpre.xmux.seli) v(xdiv.xpre.xmux.selq) v(xdiv.xpre.xmux.selib) v(xdiv.xpre.xmux.selqb) i(vdivider)
 
 * Code steps for the post-processor, which checks every fb period
 * against the codes present while it ran
