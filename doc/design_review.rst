@@ -238,11 +238,11 @@ These cases were found in the project's own runs, not in the plan.
 A third round read the landed loop (commit 8abc5c1) with the logs and
 waveforms of a clean-clone sign-off run, and ran the project's model on
 that run's fits and one whole-transistor run of make loop-full. Cases 22
-to 26, 28 and 29 are repaired here; case 27 (the pump under mismatch,
-which the stretch row static_phase_error in signoff/pending also shows)
-and cases 30 to 39 (the controller and the divider) are still open and
-not built yet. The last column
-names the run or test that now covers the case.
+to 26, 28, 29 and 35 to 38 are repaired here. Case 39 has a design that
+is not landed, case 27 (the pump under mismatch, which the stretch row
+static_phase_error in signoff/pending also shows) and cases 30 to 34
+(the controller's monitor and its bench) are still open. The last
+column names the run or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +323,66 @@ names the run or test that now covers the case.
      - jitter_ps is the worst over the passive box, and the log names
        the box point and gives the corner's own figure beside it.
      - pll bench at every corner; tests/test_report.py.
+
+   * - 35
+     - The phase switch used 94% of a quarter period at ss with doubled
+       wires: the new select rose 122.5 ps after the new phase on the ib
+       to qb step at 7.7 GHz, because a falling pointer bit passed a
+       two-stage flip-flop edge and an inverter before the decode.
+     - no margin for mismatch at the binding corner
+     - phase_mux stores each pointer bit in both senses, so every select
+       is asserted one stage after advance. The four select delays now
+       lie within 3.3 ps of each other, and the lead at ss with doubled
+       wires is 57.1 ps against 23.9 ps (aim 32.5 ps). The phases'
+       overlap is kept, with its reason beside the quadrature keepers
+       (doc/notes/divider-switch-margin.md).
+     - div bench, switch_margin_ps at every corner and wire scale; hand
+       runs of the div deck at 1.05 times the top band (aim met at every
+       corner and wire scale, doc/notes/divider-switch-margin.md).
+   * - 36
+     - Nothing measured the switch margin.
+     - case 3's coverage empty
+     - measure/divcheck.py prints switch_margin_ps, the least lead of a
+       new select over the old phase's fall over every advance, and
+       div_power_uw, from phases, selects and the divider's own supply
+       written by bench/div.sp. scripts/prescaler_mc.tcl takes a wire
+       scale and a slow threshold shift on the falling-bit path and
+       prints each seed's margin. The 20 seeds at ss with doubled wires
+       were not rerun; one seed with a 3-sigma slow shift read 56.75 ps.
+     - tests/test_divcheck.py (known answers, a select shifted by 23 ps,
+       missing and garbled input; tests/faults/switch_new_phase.patch is
+       caught).
+   * - 37
+     - The headroom check never swallowed (div_top at N = 16 only).
+     - divider_headroom shown without the phase switch
+     - div_top holds N = 16 and then N = 27 (S = 3) in one transient and
+       div_top_ok needs every period of both to count exactly. make
+       headroom records the highest input counted at N = 16 and 27 at
+       tt, ss, ff and the four cross corners (doc/headroom.rst).
+     - pll bench, div_top_ok at every corner and wire scale;
+       tests/test_loopcheck.py (headroom cases); doc/headroom.rst.
+   * - 38
+     - P and S reached the counters straight from the clk_ref register,
+       and in lock clk_ref rises on the counters' load edge.
+     - one stray period a DIVIDE write
+     - divide_crossing hands the code to clk_div by a toggle handshake
+       and holds it on the falling edge of clk_div, one prescaler period
+       after the load edge; the crossing is declared in
+       flow/constraint.sdc (doc/notes/divide-crossing.md).
+     - logic bench, case divide_at_load_edge (a write within 50 ps of a
+       load edge; tests/faults/divide_untimed.patch fails it); flow bench
+       slack.
+   * - 39
+     - The PFD's on-time spread 2.5 to 1 over corners and wire load.
+     - pump noise and spur grow with it
+     - A reset chain of minimum slvt inverters with wider latch clear
+       devices reads 30.4 to 67.7 ps (2.23 to 1, 38.3 ps at tt) in the
+       pll bench, but the loop bench at tt stops on a solver error in a
+       side run with it, so it is not landed
+       (doc/notes/pfd-reset-delay.md). The on-time reading now refuses
+       pulses short of 95% of the supply.
+     - pll bench, pfd_on_time_ps in the pump fit at every corner;
+       tests/test_pumpfit.py.
 
 5. Fourth review
 ----------------
