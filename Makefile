@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc sweep flow plots lock-plot phase-noise-plot layout-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -63,6 +63,13 @@ prescaler-mc: deps
 sweep: deps
 	tclsh scripts/sweep.tcl
 	$(PYTHON) scripts/sweep.py --run "make sweep of commit $$(git rev-parse --short HEAD)"
+
+# Highest divider input counted at N = 16 and 27 at tt, ss, ff and the
+# cross corners, recorded in doc/headroom.rst; HEADROOM_JOBS sets the
+# runs at a time
+HEADROOM_JOBS ?= 2
+headroom: deps
+	tclsh scripts/headroom_sweep.tcl -jobs $(HEADROOM_JOBS) -run "make headroom"
 
 # Controller through the stock OpenROAD flow, outside sign-off
 FLOW_WORK ?= build/flow

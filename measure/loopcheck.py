@@ -247,17 +247,101 @@ def frequency(arguments):
     return [f"frequency_hz {waveform.mean_frequency(edges):.6e}"]
 
 
+def modulus_schedule(moduli, changes):
+    if not moduli or len(set(moduli)) != len(moduli) or min(moduli) < 2:
+        raise WaveformError(f"moduli {moduli}: give distinct moduli of at least 2")
+    if len(changes) != len(moduli) - 1:
+        raise WaveformError(f"{len(changes)} code changes for {len(moduli)} moduli")
+    if not all(np.isfinite(changes)) or any(later <= earlier for earlier, later in zip(changes, changes[1:])):
+        raise WaveformError("the code changes are not finite and in time order")
+
+
 def headroom(arguments):
-    """The divider counts n in every whole fb period after the first."""
+    """Every whole fb period after the first counts the modulus in force
+    when it began, and each modulus is read over HEADROOM_PERIODS periods
+    at least."""
+    moduli, changes = arguments.n, arguments.change
+    modulus_schedule(moduli, changes)
     time, (clock, feedback) = waveform.read_wrdata(arguments.wave, 2)
     level = levels(arguments.vdd)
     clock_edges = waveform.crossings(time, clock, level, "rise")
     feedback_edges = waveform.crossings(time, feedback, level, "rise")[1:]
-    if len(feedback_edges) < HEADROOM_PERIODS + 1:
-        return ["div_top_ok 0", f"counts none_of_{len(feedback_edges)}_fb_edges"]
-    counts = waveform.cycles_per_period(clock_edges, feedback_edges)
-    return [f"div_top_ok {int(bool(np.all(counts == arguments.n)))}",
-            f"counts {','.join(map(str, counts))}"]
+
+    # A divider that stops or runs slow leaves too few fb edges, which
+    # is a failed count, not a failed run.
+    read = {n: [] for n in moduli}
+    if len(feedback_edges) >= 2:
+        counts = waveform.cycles_per_period(clock_edges, feedback_edges)
+        for begin, count in zip(feedback_edges[:-1], counts):
+            read[moduli[np.searchsorted(changes, begin, side="right")]].append(int(count))
+    exact = {n: len(read[n]) >= HEADROOM_PERIODS and all(count == n for count in read[n]) for n in moduli}
+    lines = [f"div_top_ok {int(all(exact.values()))}"]
+    for n in moduli:
+        lines += [f"ok_{n} {int(exact[n])}", f"counts_{n} {','.join(map(str, read[n])) or 'none'}"]
+    return lines
+
+
+# A sweep of the input frequency looks for the highest frequency that
+# each modulus counts, on a fixed grid, by halving the bracket between
+# the highest pass and the lowest failure.  A pass above a failure
+# leaves that modulus unclosed, so the record shows it.
+HEADROOM_GRID_GHZ = tuple(7.0 + 0.25 * step for step in range(48))
+
+
+def read_runs(path, moduli):
+    """Runs of a sweep: frequency in GHz and a 0 or 1 for each modulus."""
+    runs = []
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 1 + len(moduli) or any(word not in ("0", "1") for word in words[1:]):
+                raise ValueError
+            frequency_ghz = float(words[0])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: expected a frequency and {len(moduli)} flags, "
+                                f"read '{line.strip()[:60]}'") from None
+        if frequency_ghz not in HEADROOM_GRID_GHZ:
+            raise WaveformError(f"{path}:{number}: {frequency_ghz} GHz is not on the grid")
+        runs.append((frequency_ghz, [word == "1" for word in words[1:]]))
+    return runs
+
+
+def bracket(runs, column):
+    """Grid indices of the highest pass below the lowest failure (-1 for
+    none) and of that failure (the grid's length for none), and whether
+    a pass lies above the failure."""
+    grid = HEADROOM_GRID_GHZ
+    passed = [grid.index(run[0]) for run in runs if run[1][column]]
+    failed = [grid.index(run[0]) for run in runs if not run[1][column]]
+    high = min(failed, default=len(grid))
+    low = max((index for index in passed if index < high), default=-1)
+    return low, high, any(index > high for index in passed)
+
+
+def grid(arguments):
+    return [" ".join(f"{frequency:g}" for frequency in HEADROOM_GRID_GHZ)]
+
+
+def search(arguments):
+    runs = read_runs(arguments.runs, arguments.n)
+    grid = HEADROOM_GRID_GHZ
+    lines, gaps = [], []
+    for column, n in enumerate(arguments.n):
+        low, high, above = bracket(runs, column)
+        closed = high - low == 1 and not above
+        lines += [f"highest_{n} {grid[low] if low >= 0 else 'none'}",
+                  f"failed_{n} {grid[high] if high < len(grid) else 'none'}",
+                  f"closed_{n} {int(closed)}", f"monotonic_{n} {int(not above)}"]
+        if not above and high - low > 1:
+            gaps.append((high - low, (low + high) // 2))
+    more = gaps and len(runs) < arguments.limit
+    return lines + [f"runs {len(runs)}", f"next {grid[max(gaps)[1]] if more else 'none'}"]
 
 
 # ----------------------------------------------------------------------
@@ -313,8 +397,19 @@ def main(argv=None):
     command.set_defaults(function=frequency)
 
     command = commands.add_parser("headroom", parents=[waveform])
-    command.add_argument("--n", type=int, required=True)
+    command.add_argument("--n", type=int, nargs="+", required=True, help="moduli in the order the run holds them")
+    command.add_argument("--change", type=float, nargs="*", default=[],
+                         help="time of each code change, s; a period that begins before it counts the modulus ahead")
     command.set_defaults(function=headroom)
+
+    command = commands.add_parser("headroom-search", help="next frequency of a headroom sweep and the highest counted")
+    command.add_argument("--runs", required=True, help="one line a run: frequency in GHz and a 0 or 1 a modulus")
+    command.add_argument("--n", type=int, nargs="+", required=True)
+    command.add_argument("--limit", type=int, required=True, help="runs at most")
+    command.set_defaults(function=search)
+
+    command = commands.add_parser("headroom-grid", help="the headroom sweep's input frequencies, GHz")
+    command.set_defaults(function=grid)
 
     arguments = parser.parse_args(argv)
     try:

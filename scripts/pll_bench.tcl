@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] loop_common.tcl]
 source [file join [file dirname [info script]] osc_sweep.tcl]
 source [file join [file dirname [info script]] pump_fit.tcl]
 source [file join [file dirname [info script]] ring_noise.tcl]
+source [file join [file dirname [info script]] headroom_sweep.tcl]
 
 bench_setup
 set fref 250e6
@@ -37,25 +38,13 @@ set kvco [dict get $point gain_hz_v]
 # it starts from the pump fit's static error.
 
 
-# Divider at 1.05 times the oscillator's top, N = 16.  The top is band 7
-# with vctrl at the supply, from the sweep.  The divider bench's code
-# steps are moved past the run, so its first modulus (P = 4, S = 0)
-# holds throughout.
+# Divider at 1.05 times the oscillator's top, N = 16 and then 27, so
+# that the prescaler swallows.  The top is band 7 with vctrl at the
+# supply, from the sweep.
 set fvdd [lindex [deck::python model.oscillator frequency --curve $curve --band 7 --vctrl $vdd] end]
 set fin [expr {1.05 * $fvdd}]
 say "oscillator top ($name, transistors): band 7 at vctrl = vdd runs at [format %.4f [expr {$fvdd / 1e9}]] GHz"
-set params [dict create fin $fin tstop [format %.6e [expr {(1.8 + 16 * 8) / $fin}]]]
-for {set change 1} {$change <= 12} {incr change} {
-    dict set params change$change [expr {1.0 + 0.1 * $change}]
-}
-set circuit [deck::circuit bench/div.sp]
-append circuit {
-.control
-run
-wrdata div_top_wave.txt v(clkin) v(fb)
-.endc
-}
-deck::prepare $dir div_top [deck::compose $corner "* divider at 1.05 times the oscillator top, N = 16" $circuit $params]
+deck::prepare $dir div_top [headroom::text $corner $fin "* divider at 1.05 times the oscillator top, N = 16 then 27"]
 
 set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] div_top]
 if {$wire1} {
@@ -120,11 +109,13 @@ puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [di
 # ----------------------------------------------------------------------
 # Divider headroom
 # ----------------------------------------------------------------------
-set lines [deck::python measure.loopcheck headroom --wave $dir/div_top/div_top_wave.txt --vdd $vdd --n 16]
+set lines [headroom::judge $dir/div_top/div_top_wave.txt $vdd $fin]
 deck::write $dir/div_top/result.txt "$lines\n"
 set result [deck::read_values $dir/div_top/result.txt]
-say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, N = 16,\
-counts per fb period [dict get $result counts]"
+say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, counts per fb period"
+foreach n $headroom::moduli {
+    say "  N = $n: [dict get $result counts_$n]"
+}
 puts "div_top_ok = [dict get $result div_top_ok]"
 
 # ----------------------------------------------------------------------

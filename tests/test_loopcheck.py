@@ -267,3 +267,161 @@ def test_core_frequency_reads_the_last_periods(tmp_path):
     write(tmp_path / "short.txt", time[time < 1e-9], [flat[time < 1e-9]] * 2 + [clock[time < 1e-9]] + [flat[time < 1e-9]] * 3)
     with pytest.raises(loopcheck.WaveformError, match="oscillator edges"):
         loopcheck.core_frequency(argparse.Namespace(wave=str(tmp_path / "short.txt"), vdd=VDD))
+
+
+# ----------------------------------------------------------------------
+# Divider headroom
+# ----------------------------------------------------------------------
+
+CLOCK = 1 / 11.5e9
+
+
+def headroom_wave(path, periods, stop=None):
+    """An input clock at 11.5 GHz and fb rising once every given number
+    of its cycles, from cycle 20 on; returns the fb edges."""
+    cycles = 20 + sum(periods) + 4
+    time = np.arange(0, cycles * CLOCK, 1e-12)
+    clock_edges = (np.arange(cycles) + 0.3) * CLOCK
+    feedback_edges = (20 + np.concatenate([[0], np.cumsum(periods)]) + 0.8) * CLOCK
+    if stop is not None:
+        feedback_edges = feedback_edges[feedback_edges < stop]
+    write(path, time, [pulses(time, clock_edges, CLOCK / 2), pulses(time, feedback_edges, 4 * CLOCK)])
+    return feedback_edges
+
+
+def run_headroom(path, moduli, changes):
+    arguments = argparse.Namespace(wave=str(path), vdd=VDD, n=moduli, change=changes)
+    return dict(line.split(" ") for line in loopcheck.headroom(arguments))
+
+
+def swallowing(tmp_path, periods, moduli=(16, 27)):
+    """Six periods of the first modulus, the code change six cycles into
+    the sixth, then the periods given."""
+    edges = headroom_wave(tmp_path / "wave.txt", [moduli[0]] * 6 + periods)
+    return run_headroom(tmp_path / "wave.txt", list(moduli), [edges[5] + 6 * CLOCK])
+
+
+def test_both_moduli_counted_exactly(tmp_path):
+    result = swallowing(tmp_path, [27] * 5)
+    assert result == {"div_top_ok": "1", "ok_16": "1", "counts_16": "16,16,16,16,16",
+                      "ok_27": "1", "counts_27": "27,27,27,27,27"}
+
+
+def test_a_lost_swallow_fails_27_alone(tmp_path):
+    # S = 3 swallows lost: 6 x 4 cycles, which a check of N = 16 alone passes
+    result = swallowing(tmp_path, [24] * 5)
+    assert (result["div_top_ok"], result["ok_16"], result["ok_27"]) == ("0", "1", "0")
+    assert result["counts_27"] == "24,24,24,24,24"
+
+
+def test_a_count_one_off_fails_either_modulus(tmp_path):
+    result = swallowing(tmp_path, [27, 27, 28, 27, 27])
+    assert (result["div_top_ok"], result["ok_16"], result["ok_27"]) == ("0", "1", "0")
+    edges = headroom_wave(tmp_path / "wave.txt", [16, 16, 17, 16, 16, 16] + [27] * 5)
+    result = run_headroom(tmp_path / "wave.txt", [16, 27], [edges[5] + 6 * CLOCK])
+    assert (result["div_top_ok"], result["ok_16"], result["ok_27"]) == ("0", "0", "1")
+
+
+def test_the_moduli_in_the_wrong_order_fail(tmp_path):
+    edges = headroom_wave(tmp_path / "wave.txt", [27] * 6 + [16] * 5)
+    change = [edges[5] + 6 * CLOCK]
+    assert run_headroom(tmp_path / "wave.txt", [16, 27], change)["div_top_ok"] == "0"
+    assert run_headroom(tmp_path / "wave.txt", [27, 16], change)["div_top_ok"] == "1"
+
+
+def test_the_period_spanning_the_change_counts_the_old_modulus(tmp_path):
+    edges = headroom_wave(tmp_path / "wave.txt", [16] * 6 + [27] * 5)
+    # the change placed before the sixth period begins claims it for 27
+    result = run_headroom(tmp_path / "wave.txt", [16, 27], [edges[5] - 6 * CLOCK])
+    assert (result["ok_16"], result["ok_27"]) == ("0", "0")
+    assert result["counts_27"] == "16,27,27,27,27,27"
+
+
+def test_fewer_than_five_periods_of_a_modulus_fail(tmp_path):
+    result = swallowing(tmp_path, [27] * 4)
+    assert (result["div_top_ok"], result["ok_27"], result["counts_27"]) == ("0", "0", "27,27,27,27")
+
+
+def test_a_stopped_divider_reads_zero(tmp_path):
+    headroom_wave(tmp_path / "wave.txt", [16] * 6 + [27] * 5, stop=30 * CLOCK)
+    result = run_headroom(tmp_path / "wave.txt", [16, 27], [200 * CLOCK])
+    assert result == {"div_top_ok": "0", "ok_16": "0", "counts_16": "none", "ok_27": "0", "counts_27": "none"}
+
+
+def test_a_missing_or_garbled_wave_fails(tmp_path):
+    arguments = ["headroom", "--vdd", "0.7", "--n", "16", "27", "--change", "9e-9"]
+    assert loopcheck.main(arguments + ["--wave", str(tmp_path / "absent.txt")]) == 1
+    (tmp_path / "garbled.txt").write_text("0 0 0 0.7\n1e-12 0 1e-12 nan_volts\n")
+    assert loopcheck.main(arguments + ["--wave", str(tmp_path / "garbled.txt")]) == 1
+
+
+def test_a_schedule_without_its_change_is_refused(tmp_path):
+    headroom_wave(tmp_path / "wave.txt", [16] * 6 + [27] * 5)
+    with pytest.raises(loopcheck.WaveformError, match="0 code changes for 2 moduli"):
+        run_headroom(tmp_path / "wave.txt", [16, 27], [])
+
+
+# ----------------------------------------------------------------------
+# Headroom sweep
+# ----------------------------------------------------------------------
+
+def searched(tmp_path, runs, limit=12):
+    (tmp_path / "runs.txt").write_text("".join(f"{frequency} {' '.join(map(str, flags))}\n"
+                                               for frequency, flags in runs))
+    arguments = argparse.Namespace(runs=str(tmp_path / "runs.txt"), n=[16, 27], limit=limit)
+    return dict(line.split(" ") for line in loopcheck.search(arguments))
+
+
+def sweep_to_the_end(tmp_path, highest_16, highest_27, limit=12):
+    """Runs the search against dividers that count up to the given
+    frequencies, and returns its last answer and the runs made."""
+    runs = []
+    while True:
+        result = searched(tmp_path, runs, limit)
+        if result["next"] == "none":
+            return result, runs
+        frequency = float(result["next"])
+        assert frequency not in [run[0] for run in runs]
+        runs.append((frequency, [int(frequency <= highest_16), int(frequency <= highest_27)]))
+
+
+@pytest.mark.parametrize("highest_16, highest_27", [(12.0, 10.25), (10.25, 12.0), (9.0, 9.0)])
+def test_the_search_closes_on_each_modulus(tmp_path, highest_16, highest_27):
+    result, runs = sweep_to_the_end(tmp_path, highest_16, highest_27)
+    assert float(result["highest_16"]) == highest_16 and float(result["failed_16"]) == highest_16 + 0.25
+    assert float(result["highest_27"]) == highest_27 and float(result["failed_27"]) == highest_27 + 0.25
+    assert (result["closed_16"], result["closed_27"]) == ("1", "1")
+    assert len(runs) <= 12
+
+
+def test_the_search_reads_the_grid_ends(tmp_path):
+    result, _ = sweep_to_the_end(tmp_path, 30.0, 6.0)
+    assert (result["highest_16"], result["failed_16"], result["closed_16"]) == ("18.75", "none", "1")
+    assert (result["highest_27"], result["failed_27"], result["closed_27"]) == ("none", "7.0", "1")
+
+
+def test_the_search_stops_at_its_limit_unclosed(tmp_path):
+    result, runs = sweep_to_the_end(tmp_path, 12.0, 10.25, limit=3)
+    assert len(runs) == 3
+    assert "0" in (result["closed_16"], result["closed_27"])
+
+
+def test_a_count_above_a_miss_is_not_closed(tmp_path):
+    result = searched(tmp_path, [(12.0, [1, 0]), (10.0, [0, 1]), (9.0, [1, 1]), (10.25, [1, 0])])
+    assert (result["highest_16"], result["failed_16"]) == ("9.0", "10.0")
+    assert (result["closed_16"], result["monotonic_16"]) == ("0", "0")
+    assert (result["highest_27"], result["failed_27"]) == ("10.0", "10.25")
+    assert (result["closed_27"], result["monotonic_27"]) == ("1", "1")
+
+
+@pytest.mark.parametrize("line", ["9.0 1\n", "9.0 1 2\n", "nine 1 1\n", "9.1 1 1\n"])
+def test_a_garbled_or_off_grid_run_is_refused(tmp_path, line):
+    (tmp_path / "runs.txt").write_text("8.0 1 1\n" + line)
+    arguments = argparse.Namespace(runs=str(tmp_path / "runs.txt"), n=[16, 27], limit=12)
+    with pytest.raises(loopcheck.WaveformError):
+        loopcheck.search(arguments)
+
+
+def test_a_missing_runs_file_fails(tmp_path):
+    assert loopcheck.main(["headroom-search", "--runs", str(tmp_path / "absent.txt"),
+                           "--n", "16", "27", "--limit", "12"]) == 1
