@@ -3,6 +3,8 @@
 # ======================================================================
 
 import argparse
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -425,3 +427,36 @@ def test_a_garbled_or_off_grid_run_is_refused(tmp_path, line):
 def test_a_missing_runs_file_fails(tmp_path):
     assert loopcheck.main(["headroom-search", "--runs", str(tmp_path / "absent.txt"),
                            "--n", "16", "27", "--limit", "12"]) == 1
+
+
+# ----------------------------------------------------------------------
+# Headroom deck schedule
+# ----------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def headroom_params(fin):
+    script = f"source {ROOT / 'scripts' / 'headroom_sweep.tcl'}\n" \
+             f"puts [headroom::params {fin}]\nputs [headroom::change [headroom::params {fin}]]\n"
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    params, change = run.stdout.splitlines()
+    words = params.split()
+    return {key: float(value) for key, value in zip(words[::2], words[1::2])}, float(change)
+
+
+@pytest.mark.parametrize("fin", [7e9, 11.55e9, 18.75e9])
+def test_the_code_burst_sits_between_load_windows(fin):
+    params, change = headroom_params(fin)
+    cycle = 1 / fin
+    # load edges at 1.8 + 16 k cycles; the sixth N = 16 period begins at 97.8
+    begin = (1.8 + 96) * cycle
+    steps = sorted(params[f"change{k}"] for k in range(1, 13))
+    inside = [time for time in steps if time < params["tstop"]]
+    assert len(inside) == 11 and change == inside[0]
+    # load rises 12 cycles into the period; the code is taken only then
+    assert inside[0] > begin + 2 * cycle
+    assert inside[-1] + 20e-12 < begin + 11 * cycle
+    assert all(later - earlier > 20e-12 for earlier, later in zip(inside, inside[1:]))
+    # the last of five N = 27 periods ends at 1.8 + 112 + 135 cycles
+    assert params["tstop"] >= (1.8 + 247) * cycle + 0.25e-9
