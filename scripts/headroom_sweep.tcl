@@ -2,6 +2,7 @@
 # headroom_sweep.tcl : highest divider input counted at N = 16 and 27
 # ======================================================================
 # tclsh scripts/headroom_sweep.tcl ?-corners tt,ss? ?-jobs 2? ?-run text?
+# tclsh scripts/headroom_sweep.tcl -record
 
 source [file join [file dirname [info script]] deck.tcl]
 
@@ -209,6 +210,11 @@ proc headroom::sweep {arguments} {
     set jobs 2
     set chosen {}
     set run "tclsh scripts/headroom_sweep.tcl"
+    if {$arguments eq "-record"} {
+        cd $deck::root
+        record [file join $deck::root build headroom] [corners]
+        return
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -corners { set chosen [split $value ,] }
@@ -250,7 +256,8 @@ proc headroom::sweep {arguments} {
     }
 
     # One run of a corner at a time, because each corner's next frequency
-    # follows from its last, and the corners share the pool.
+    # follows from its last.  The corners take turns in the pool, so a
+    # sweep stopped early has brackets at every corner.
     set waiting [dict keys $runs]
     set active 0
     while {[llength $waiting] || $active} {
@@ -261,10 +268,10 @@ proc headroom::sweep {arguments} {
             if {[dict get $runs $corner active] ne ""} {
                 continue
             }
+            set waiting [lsearch -all -inline -not -exact $waiting $corner]
             if {[start runs $corner]} {
+                lappend waiting $corner
                 incr active
-            } else {
-                set waiting [lsearch -all -inline -not -exact $waiting $corner]
             }
         }
         if {!$active} {
@@ -330,8 +337,19 @@ $jobs [expr {$jobs == 1 ? "run" : "runs"}] at a time"
         set found [search [file join $folder runs.txt]]
         set row [list $name $process $temp $vdd $res/$cap]
         foreach n $moduli {
-            set closed [expr {[dict get $found closed_$n] ? "yes"
-                              : [dict get $found monotonic_$n] ? "no" : "no, counted above a miss"}]
+            if {[dict get $found runs] == 0} {
+                lappend row - - "not run"
+                continue
+            }
+            if {[dict get $found closed_$n]} {
+                set closed yes
+            } elseif {![dict get $found monotonic_$n]} {
+                set closed "no, counted above a miss"
+            } elseif {[dict get $found runs] >= $limit} {
+                set closed "no, run limit"
+            } else {
+                set closed "no, sweep stopped"
+            }
             lappend row [dict get $found highest_$n] [dict get $found failed_$n] $closed
         }
         lappend summary $row
