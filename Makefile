@@ -66,10 +66,12 @@ sweep: deps
 
 # Highest divider input counted at N = 16 and 27 at tt, ss, ff and the
 # cross corners, recorded in doc/headroom.rst; HEADROOM_JOBS sets the
-# runs at a time
-HEADROOM_JOBS ?= 2
+# runs at a time, and HEADROOM_RESUME=1 goes on from the runs in build/
+HEADROOM_JOBS   ?= 2
+HEADROOM_RESUME ?= 0
 headroom: deps
-	tclsh scripts/headroom_sweep.tcl -jobs $(HEADROOM_JOBS) -run "make headroom"
+	tclsh scripts/headroom_sweep.tcl -jobs $(HEADROOM_JOBS) -resume $(HEADROOM_RESUME) \
+	  -run "make headroom HEADROOM_RESUME=$(HEADROOM_RESUME)"
 
 # Controller through the stock OpenROAD flow, outside sign-off
 FLOW_WORK ?= build/flow

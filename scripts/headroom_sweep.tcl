@@ -1,7 +1,7 @@
 # ======================================================================
 # headroom_sweep.tcl : highest divider input counted at N = 16 and 27
 # ======================================================================
-# tclsh scripts/headroom_sweep.tcl ?-corners tt,ss? ?-jobs 2? ?-run text?
+# tclsh scripts/headroom_sweep.tcl ?-corners tt,ss? ?-jobs 2? ?-resume 1? ?-run text?
 # tclsh scripts/headroom_sweep.tcl -record
 
 source [file join [file dirname [info script]] deck.tcl]
@@ -210,6 +210,7 @@ proc headroom::sweep {arguments} {
     set jobs 2
     set chosen {}
     set run "tclsh scripts/headroom_sweep.tcl"
+    set resume 0
     if {$arguments eq "-record"} {
         cd $deck::root
         record [file join $deck::root build headroom] [corners]
@@ -220,6 +221,7 @@ proc headroom::sweep {arguments} {
             -corners { set chosen [split $value ,] }
             -jobs    { set jobs $value }
             -run     { set run $value }
+            -resume  { set resume [string is true -strict $value] }
             default  { error "unknown option $option" }
         }
     }
@@ -243,12 +245,16 @@ proc headroom::sweep {arguments} {
         if {[llength $chosen] && $name ni $chosen} {
             continue
         }
+        # A resumed corner goes on from the runs in its folder.
         set folder [file join $out $name]
-        file delete -force $folder
-        file mkdir $folder
-        deck::write [file join $folder runs.txt] ""
-        deck::write [file join $folder details.txt] ""
-        deck::write [file join $folder made.txt] [list $run $commit $changed $jobs]\n
+        if {!$resume || ![file exists [file join $folder runs.txt]]} {
+            file delete -force $folder
+            file mkdir $folder
+            deck::write [file join $folder runs.txt] ""
+            deck::write [file join $folder details.txt] ""
+            deck::write [file join $folder made.txt] ""
+        }
+        append_line [file join $folder made.txt] [list $run $commit $changed $jobs]
         lassign [deck::corner_files $folder $name $process $temp \
                      [dict create vdd $vdd res_scale $res cap_scale $cap wire_scale 1.0]] header netlist
         dict set runs $name [dict create folder $folder vdd $vdd active {} \
@@ -329,10 +335,13 @@ proc headroom::record {out table} {
         if {![file exists [file join $folder made.txt]]} {
             continue
         }
-        lassign [string trim [read_file [file join $folder made.txt]]] run commit changed jobs
-        set made "``$run`` on commit $commit[expr {$changed ? " with uncommitted changes" : ""}],\
+        set made {}
+        foreach line [split [string trim [read_file [file join $folder made.txt]]] \n] {
+            lassign $line run commit changed jobs
+            lappend made "``$run`` on commit $commit[expr {$changed ? " with uncommitted changes" : ""}],\
 $jobs [expr {$jobs == 1 ? "run" : "runs"}] at a time"
-        dict lappend sweeps $made $name
+        }
+        dict lappend sweeps [join $made ", then "] $name
 
         set found [search [file join $folder runs.txt]]
         set row [list $name $process $temp $vdd $res/$cap]
