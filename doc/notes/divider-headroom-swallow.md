@@ -48,7 +48,23 @@ In the hand run at tt and 11.5 GHz of section 3 the fb edges fell 0.8 input cycl
 
 ## 5. Headroom sweep
 
-SWEEP
+`make headroom` (scripts/headroom_sweep.tcl) runs the same deck at tt, ss, ff and the four cross corners of scripts/sweep.tcl, single wire loads, on a fixed grid of 48 input frequencies from 7.00 to 18.75 GHz in 0.25 GHz steps. At each corner the next frequency halves the wider of the two moduli's brackets between the highest frequency counted and the lowest missed (measure.loopcheck headroom-search), for at most 12 runs. doc/headroom.rst is generated from the runs kept in build/headroom and names the command and commit of each corner's runs.
+
+The first sweep (`make headroom` on commit d51bea7, two runs at a time) took the corners in order. Its runs took 212 to 334 s of wall time on a machine shared with other designers' runs, so at that pace ff and the cross corners would not have been reached before the record was due. It was stopped at 16:49 UTC after the runs in flight had ended, and the search was made to let the corners take turns and to go on from the runs kept in build/headroom (commits e7e0736 and 8102f44). The sweep was then resumed with `make headroom HEADROOM_RESUME=1` on commit 8102f44 and ended at 17:53 UTC with every bracket closed. The two sweeps made 46 runs (9951 s of run wall time, one ngspice thread each, 157 to 461 s a run).
+
+The table gives the record's highest inputs (schematic, wire_scale 1), beside 1.05 times the oscillator top at tt, ss and ff from the pll bench runs of section 4. An input of 18.75 GHz is the top of the grid, and no miss was found below it there.
+
+| Corner | N = 16 highest (GHz) | N = 27 highest (GHz) | 1.05 times the top (GHz) |
+|---|---|---|---|
+| tt | 18.75 | 18.75 | 11.55 |
+| ss | 17.00 | 16.25 | 8.63 |
+| ff | 18.75 | 18.75 | 15.00 |
+| ss_cold | 18.00 | 18.00 | not run here |
+| ff_hot_low | 18.75 | 18.75 | not run here |
+| ss_passive_lo | 17.00 | 16.25 | not run here |
+| ff_passive_hi | 18.75 | 18.75 | not run here |
+
+N = 27 misses before N = 16 at ss and ss_passive_lo (16.5 GHz), so the phase switch sets the limit at the slow corners at 125 C. Both still count at about 1.9 times the ss input of the headroom row. Above the limit the counts do not simply drift by one. At 16.5 to 17.0 GHz at ss the N = 27 periods read 39, or 22 and 23, or no whole number, and at 17.25 GHz the N = 16 periods read 24. These runs judge counts only, so they say nothing of the select margin of design-review case 35, which is read on the switch waveforms with doubled wire loads.
 
 ## 6. Checks of the check
 
