@@ -431,7 +431,7 @@ used the other six cores of the machine.
      - 745 s
      - 728 s
      - 719 s
-   * - pll bench (top band, then divider at N = 16)
+   * - pll bench (top band, then divider at N = 16 and 27)
      - 135 s
      - 133 s
      - 133 s

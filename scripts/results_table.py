@@ -16,7 +16,7 @@ CORNERS = ["tt", "ss", "ff"]
 RUNS = {
     "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
     "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
-    "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16",
+    "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
                     "pump fit's static error, drift of the read window within 0.1 ps a cycle, with the local gain",
     "pll": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump and "

@@ -69,6 +69,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, matplotlib, cocotb), Ica
 | `make run` | runs the loop bench at tt (oscillator sweep, settling run with a phase step, two transistor runs) and prints its table |
 | `make loop-full CORNER=c` | runs the whole-transistor settling run at corner c (tt by default) beside the loop bench's settling run and writes doc/loop_full/c.rst; the recorded runs took 10,867 to 11,704 s on one thread each, and 3 h 4 min to 3 h 19 min for the make target |
 | `make prescaler-mc` | runs the div bench's deck at 7.7 GHz at ss for 20 fixed mismatch seeds and prints each seed's count (the recorded run is in doc/prescaler_mc.rst) |
+| `make headroom` | runs the pll bench's headroom deck on a grid of inputs at tt, ss, ff and the four cross corners and writes the highest input that N = 16 and N = 27 count exactly into doc/headroom.rst |
 | `make flow` | runs the controller through the stock OpenROAD flow into build/flow and prints its slack and route figures |
 | `make plots` | sweeps every band at tt, ss and ff with both wire scales and draws doc/plots/tuning_curves.png |
 | `make lock-plot RUN='...'` | draws doc/plots/lock_transient.png from the last `make loop-full` run at CORNER (whole transistor against its settling run), named by RUN |

@@ -87,3 +87,7 @@ README.md, doc/characteristics.rst, doc/runtimes.rst and scripts/results_table.p
 scripts/headroom_sweep.tcl reads first_load and the `echo schedule` lines of bench/div.sp to place the burst. A change to that deck's first load edge, its step ramps (20 ps) or the form of those lines needs the same change in headroom::params, and the burst tests check its placement against the load windows. A holding register that captures the code on fb (design-review case 38) would leave the burst valid, because the burst ends well before the next fb edge.
 
 The processor time of a whole CI run with the new div_top was not measured.
+
+## 6. Cells of the record
+
+The record in doc/headroom.rst was made on the divider cells of commits d51bea7 and 8102f44, before phase_mux stored each pointer bit in both senses (doc/notes/divider-switch-margin.md). The sweep was not run again on the new cells. The pll bench's div_top at 1.05 times the top band was read on the new cells in the sign-off run named in the datasheet.
