@@ -275,7 +275,13 @@ wrote it (doc/loop_full.rst).
 .. include:: loop_full/ff.rst
    :start-line: 5
 
-Power by block and jitter by source at each corner are given in
+The sampling clock at the sampler's 20 fF load, the power of each
+block and the PFD's on-time are given below. clkout's duty cycle falls
+to about 43% at ss, where its rise is slower than its fall.
+
+.. include:: clock_table.rst
+
+Jitter by source and the loop gain at each corner are given in
 doc/performance.rst, and the band edges in doc/bands.rst.
 
 5. Controller layout
