@@ -276,8 +276,8 @@ wrote it (doc/loop_full.rst).
    :start-line: 5
 
 The sampling clock at the sampler's 20 fF load, the power of each
-block and the PFD's on-time are given below. clkout's duty cycle falls
-to about 43% at ss, where its rise is slower than its fall.
+block and the PFD's on-time are given below. clkout's duty cycle is
+lowest at ss, where its rise is slower than its fall.
 
 .. include:: clock_table.rst
 
