@@ -236,6 +236,13 @@ def test_main_without_vdd_fails(run_folder, monkeypatch, capsys):
     assert divcheck.main() == 1
 
 
+def garble(path, index, mark, count):
+    """Replaces the first exponent letters of one line of a waveform."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", mark, count)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_main_short_waveform_fails(run_folder, capsys):
     write_run(run_folder, GOOD[:20], stop=400, log=schedule_text())
     assert divcheck.main() == 1
@@ -244,10 +251,7 @@ def test_main_short_waveform_fails(run_folder, capsys):
 
 def test_main_garbled_waveform_fails(run_folder, capsys):
     write_run(run_folder, GOOD)
-    path = run_folder / "div_wave.txt"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(run_folder / "div_wave.txt", 100, "x", 1)
     assert divcheck.main() == 1
     assert "n_ok" not in capsys.readouterr().out
 
@@ -417,9 +421,6 @@ def test_main_with_a_node_missing_fails(run_folder, capsys):
 
 def test_main_garbled_switch_waveform_fails(run_folder, capsys):
     write_run(run_folder, GOOD)
-    path = run_folder / "div_switch.txt"
-    lines = path.read_text().splitlines()
-    lines[2000] = lines[2000].replace("e", "#", 2)
-    path.write_text("\n".join(lines) + "\n")
+    garble(run_folder / "div_switch.txt", 2000, "#", 2)
     assert divcheck.main() == 1
     assert "switch_margin_ps" not in capsys.readouterr().out
