@@ -5,8 +5,8 @@
 Run times
 =========
 
-1. Clean-clone runs of commits 6d17b50 and e62658a
---------------------------------------------------
+1. Clean-clone runs of commits 6d17b50, e62658a and 9779834
+-----------------------------------------------------------
 
 The whole of .ci/run ran on a fresh clone of commit 6d17b50 beside the
 shared folder, with an empty HOME (/usr/bin/time -v bash .ci/run), while
@@ -127,6 +127,110 @@ copy named after the fault).
      - 13405
    * - not in a run folder (pytest, signoff, make) or missed
      - 247
+
+The whole of .ci/run ran again on a fresh clone of commit 9779834,
+with an empty HOME and nothing else running on the machine's 8 cores
+(/usr/bin/time -v bash .ci/run). This commit holds the smaller pump
+calibration, the settling run without its phase step at wire scale 2,
+the shorter ring-gain side runs (attempts 6 and 7 of
+doc/notes/ci-processor-time.md), and the additions of the divider and
+sampling-clock work: the true-sense pointer flip-flops, the div bench's
+phase and select vectors, the headroom run at N = 27, the four supply
+currents and clkout in the transistor runs, and the controller's P and
+S crossing. It ended SIGNOFF PASS with exit 0: pytest passed 408 tests,
+the spec check 23 of 23 items in 1892 s and the faults check 4 of 4 in
+870 s. It took 46 min 55 s of wall time and 271.5 processor-minutes
+(16087.0 s user and 205.4 s system time), over both the 200
+processor-minutes and the 40 minutes, so ci_time stays in
+signoff/pending. Against the run of e62658a the pll bench runs rose
+from 223 to 280 s to 341 to 453 s (the headroom run holds N = 27 as
+well), the div bench runs from 177 to 210 s to 240 to 267 s, and the
+loop bench runs from 1058 to 1827 s to 1175 to 2162 s. The table gives
+the processor time of each run folder of that run, sampled as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Processor seconds
+   * - div ff
+     - 248
+   * - div ff_wire_scale_2.0
+     - 267
+   * - div ss
+     - 243
+   * - div ss_wire_scale_2.0
+     - 242
+   * - div tt
+     - 240
+   * - div tt_wire_scale_2.0
+     - 248
+   * - flow tt
+     - 1113
+   * - logic tt
+     - 162
+   * - loop ff
+     - 1937
+   * - loop ss
+     - 2162
+   * - loop tt
+     - 2116
+   * - loop tt_wire_scale_2.0
+     - 1175
+   * - osc ff
+     - 55
+   * - osc ff_wire_scale_2.0
+     - 50
+   * - osc ss
+     - 99
+   * - osc ss_wire_scale_2.0
+     - 90
+   * - osc tt
+     - 76
+   * - osc tt_wire_scale_2.0
+     - 64
+   * - pll ff
+     - 453
+   * - pll ff_wire_scale_2.0
+     - 390
+   * - pll ss
+     - 414
+   * - pll ss_wire_scale_2.0
+     - 341
+   * - pll tt
+     - 434
+   * - pll tt_wire_scale_2.0
+     - 346
+   * - pump_mc ff
+     - 35
+   * - pump_mc ss
+     - 32
+   * - pump_mc tt
+     - 42
+   * - osc ff (in fault band_bank_order)
+     - 58
+   * - osc ss (in fault band_bank_order)
+     - 139
+   * - osc tt (in fault band_bank_order)
+     - 90
+   * - pll ff (in fault filter_swap)
+     - 455
+   * - pll ss (in fault filter_swap)
+     - 398
+   * - pll tt (in fault filter_swap)
+     - 393
+   * - flow tt (in fault ring_blockage)
+     - 1269
+   * - logic tt (in fault search_direction)
+     - 130
+   * - benches, summed
+     - 13073
+   * - fault copies, summed
+     - 2933
+   * - the whole run, /usr/bin/time
+     - 16292
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 286
 
 2. Clean-clone run of commit 0e4ab49
 ------------------------------------

@@ -25,3 +25,5 @@ Attempt 6, a smaller controller and no phase step with doubled wires (taken): rt
 Attempt 7, ring-gain side runs of 13 ring periods (taken): the side runs read the last 8 periods after the first 3, where they ran 18 and read the last 8 after the first 6. Read from the side runs of the clean-clone run of e62658a (tt at N = 16, 23 and 28, ss at 20, 27 and 28, ff at 21 and 28), the core's gain so read stands within 0.12% of its reading over the last 8 of 18 periods (largest +0.117% at ss, N = 27), with the thirteenth rising edge inside the run as it was in every one of those runs (12.39 to 12.79 periods in), and within 0.30% (tt, N = 23) read from the twelfth, should the thirteenth fall past the end. The row's limit is 10%. This cuts 5 of 18 ring periods from each side run, about 14 of the 50 simulated nanoseconds that the side runs of the three corners take.
 
 Result of attempt 6: the clean-clone run of commit cab83de (attempt 6 without attempt 7), with an empty HOME under /usr/bin/time -v, ended SIGNOFF PASS with exit 0: pytest passed 350 tests, the spec check 23 of 23 items in 1890 s and the faults check 4 of 4 in 731 s. It took 44 min 25 s and 262.5 processor-minutes (15563.3 s user, 189.4 s system), but from about its twentieth minute other bench runs (pll and loop benches in three other trees) shared the machine, and every folder's processor time grew with them: the loop bench at tt took 2287 processor-seconds against 1792 in the run of e62658a, and the pll bench at tt 296 against 243. The figure is not comparable and is not taken as ci_time. In the same run the flow took 951 processor-seconds against 1071 and the ring_blockage fault's flow 1156 against 1416, although the machine was busier, so the smaller controller saves at least 380 processor-seconds.
+
+Result of attempts 6 and 7 with the divider and sampling-clock work: the clean-clone run of commit 9779834 on a free machine took 271.5 processor-minutes and 46 min 55 s (doc/runtimes.rst, section 1), more than before. The flow took 1113 processor-seconds and the ring_blockage fault's flow 1269, against 1071 and 1416 in the run of e62658a. The runs that grew are those that the same commit made longer or larger: the pll bench runs (341 to 453 s against 223 to 280 s), whose headroom run now holds N = 27 after N = 16 (about 56 s more a run at tt by the hand runs of doc/notes/divider-headroom-swallow.md) and reruns three times in filter_swap, the div bench runs (240 to 267 s against 177 to 210 s), whose deck now writes the phases, selects and divider supply, and the loop bench runs (1175 to 2162 s against 1058 to 1827 s), whose transistor runs carry the two added pointer flip-flops and write clkout and four supply currents. How much of the loop bench's rise comes from each of these was not measured, and no single bench was timed alone on this commit. ci_time stays in signoff/pending, seven attempts recorded. The analysis stands: the loop bench's transistor runs, its settling run at the 5 ps step that the kit holds, and a pll bench at every corner for the model fault are most of the budget, and each of them is required by a row at every corner.
