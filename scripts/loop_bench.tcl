@@ -236,7 +236,6 @@ if {$wire1} {
     say "no phase step read with doubled wire loads: the run ends $after cycles after its time"
 }
 
-set blocks {ring buffer divider pump}
 foreach run $runs {
     regexp {lock_(\d+)_(\w+)} $run -> n side
     set sign [expr {$side eq "early" ? 1 : -1}]
@@ -245,6 +244,13 @@ foreach run $runs {
                    --supplies $dir/$run/supply_wave.txt]
     deck::write $dir/$run/result.txt "$lines\n"
     set result [deck::read_values $dir/$run/result.txt]
+    # the blocks are measure.loopcheck's supply pins, as it prints them
+    set blocks {}
+    foreach key [dict keys $result] {
+        if {[regexp {^power_(\w+)_mw$} $key -> block]} {
+            lappend blocks $block
+        }
+    }
     say "transistor run ($name), every block in transistors, N = $n, reference 150 ps $side:"
     say "  [codes $point($n)], vctrl [dict get $lock_params($n) vlock] V"
     foreach key {counts errors_ps charges_fc} {
