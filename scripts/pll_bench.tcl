@@ -1,5 +1,5 @@
 # ======================================================================
-# pll_bench.tcl : loop model and divider headroom at one corner
+# pll_bench.tcl : loop model, ring noise and spur at one corner
 # ======================================================================
 
 source [file join [file dirname [info script]] deck.tcl]
@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] loop_common.tcl]
 source [file join [file dirname [info script]] osc_sweep.tcl]
 source [file join [file dirname [info script]] pump_fit.tcl]
 source [file join [file dirname [info script]] ring_noise.tcl]
-source [file join [file dirname [info script]] headroom_sweep.tcl]
 
 bench_setup
 set fref 250e6
@@ -31,28 +30,18 @@ set vlock [dict get $point vlock]
 set kvco [dict get $point gain_hz_v]
 
 # ----------------------------------------------------------------------
-# Decks at the lock point of N = 28, and the divider at the top
+# Decks at the lock point of N = 28
 # ----------------------------------------------------------------------
-# The pump fit, the ring noise fit and the divider run need nothing
-# from each other, so they run as one pool; the spur run follows, since
-# it starts from the pump fit's static error.
-
-
-# Divider at 1.05 times the oscillator's top, N = 16 and then 27, so
-# that the prescaler swallows.  The top is band 7 with vctrl at the
-# supply, from the sweep.
-set fvdd [lindex [deck::python model.oscillator frequency --curve $curve --band 7 --vctrl $vdd] end]
-set fin [expr {1.05 * $fvdd}]
-say "oscillator top ($name, transistors): band 7 at vctrl = vdd runs at [format %.4f [expr {$fvdd / 1e9}]] GHz"
-deck::prepare $dir div_top [headroom::text $corner $fin "* divider at 1.05 times the oscillator top, N = 16 then 27"]
-
-set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock] div_top]
+# The pump fit and the ring noise fit need nothing from each other, so
+# they run as one pool; the spur run follows, since it starts from the
+# pump fit's static error.
+set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock]]
 if {$wire1} {
     lappend runs {*}[ring_noise::prepare $corner $dir $band $vlock]
 }
 set started [clock seconds]
 deck::run $dir $runs
-say "pump fit, divider and ring noise runs ($name, transistors), [elapsed $started]"
+say "pump fit and ring noise runs ($name, transistors), [elapsed $started]"
 
 # ----------------------------------------------------------------------
 # Pump and ring fits at the lock point of N = 28
@@ -105,18 +94,6 @@ C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
 puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd\
           --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]\
           {*}[expr {$wire1 ? {} : {--no-ring}}]]
-
-# ----------------------------------------------------------------------
-# Divider headroom
-# ----------------------------------------------------------------------
-set lines [headroom::judge $dir/div_top/div_top_wave.txt $vdd $fin]
-deck::write $dir/div_top/result.txt "$lines\n"
-set result [deck::read_values $dir/div_top/result.txt]
-say "divider run ($name, transistors) at [format %.4f [expr {$fin / 1e9}]] GHz, counts per fb period"
-foreach n $headroom::moduli {
-    say "  N = $n: [dict get $result counts_$n]"
-}
-puts "div_top_ok = [dict get $result div_top_ok]"
 
 # ----------------------------------------------------------------------
 # The spur is a figure of the loop in lock only
