@@ -1,0 +1,303 @@
+# ======================================================================
+# drift.py : calibrated bands at the other end of the temperature range
+# ======================================================================
+
+import argparse
+import json
+import re
+import sys
+
+from measure.sweep import SweepError, read_points
+
+COLD = -40.0
+HOT = 125.0
+FREF = 250e6
+WINDOW = 0.15
+
+# The review's cases by process: the moduli read at the other end
+CASES = {"ff": (17, 21, 25), "ss": (20, 25), "tt": (17, 20, 21, 25)}
+
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
+POINT = re.compile(r"^point\s")
+READBACK = re.compile(r"^readback\s+(.*)$")
+
+
+class DriftError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------
+
+def other_ends(temp):
+    """Ends of the rated range away from the corner's own temperature."""
+    ends = [end for end in (COLD, HOT) if abs(end - temp) > 0.5]
+    if not ends:
+        raise DriftError(f"{temp} C is no temperature of the rated range")
+    return ends
+
+
+def side(corner_temp, temp):
+    """A warmer die runs slower and meets the window's top end."""
+    if temp == corner_temp:
+        raise DriftError(f"{temp} C is the corner's own temperature")
+    return "hot" if temp > corner_temp else "cold"
+
+
+def room(target, low, high, direction):
+    """Percent of the target between it and the window end that the drift
+    moves it towards; negative when the target lies outside the window."""
+    if not (low > 0 and high > low and target > 0):
+        raise DriftError(f"window {low} to {high} Hz cannot hold {target} Hz")
+    if target > high:
+        distance = high - target
+    elif target < low:
+        distance = target - low
+    elif direction == "hot":
+        distance = high - target
+    elif direction == "cold":
+        distance = target - low
+    else:
+        raise DriftError(f"unknown drift direction {direction!r}")
+    return 100 * distance / target
+
+
+def band_code(levels, vdd):
+    """Band from the three code inputs as the simulator held them."""
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level) < 0.1 * vdd:
+            continue
+        if abs(level - vdd) < 0.1 * vdd:
+            code |= 1 << bit
+            continue
+        raise DriftError(f"band bit {bit} sat at {level:.4f} V, neither 0 nor {vdd} V")
+    return code
+
+
+# ----------------------------------------------------------------------
+# Run logs
+# ----------------------------------------------------------------------
+# Every point of the oscillator control is one transient, so one
+# temperature line of ngspice's must come between two points.
+
+def read_run(text, temp, vdd, source="log"):
+    points = []
+    reported = None
+    pending = None
+    for line in text.splitlines():
+        match = TEMPERATURE.match(line)
+        if match:
+            try:
+                reported = float(match.group(1))
+            except ValueError:
+                raise DriftError(f"{source}: garbled temperature line '{line.strip()}'") from None
+            continue
+        if POINT.match(line):
+            if pending is not None:
+                raise DriftError(f"{source}: no read-back after band {pending['band']}, vctrl {pending['vctrl']}")
+            try:
+                [point] = read_points(line, source)
+            except SweepError as error:
+                raise DriftError(str(error)) from None
+            if reported is None:
+                raise DriftError(f"{source}: no temperature reported for band {point['band']}, "
+                                 f"vctrl {point['vctrl']}")
+            if abs(reported - temp) > 0.01:
+                raise DriftError(f"{source}: band {point['band']}, vctrl {point['vctrl']} ran at "
+                                 f"{reported:g} C, not {temp:g} C")
+            point["temp"] = reported
+            reported = None
+            pending = point
+            continue
+        match = READBACK.match(line)
+        if match:
+            if pending is None:
+                raise DriftError(f"{source}: read-back with no point: '{line.strip()}'")
+            fields = dict(pair.split("=", 1) for pair in match.group(1).split() if "=" in pair)
+            try:
+                levels = [float(fields[f"band{bit}"]) for bit in range(3)]
+                vctrl = float(fields["vctrl"])
+            except (KeyError, ValueError):
+                raise DriftError(f"{source}: cannot read '{line.strip()}'") from None
+            band = band_code(levels, vdd)
+            if band != pending["band"]:
+                raise DriftError(f"{source}: band {pending['band']} was asked and band {band} ran")
+            if abs(vctrl - pending["vctrl"]) > 1e-3:
+                raise DriftError(f"{source}: vctrl {pending['vctrl']} V was asked and {vctrl:.4f} V ran")
+            points.append(pending)
+            pending = None
+    if pending is not None:
+        raise DriftError(f"{source}: no read-back after band {pending['band']}, vctrl {pending['vctrl']}")
+    return points
+
+
+def window_ends(points, bands, vdd, source="log"):
+    """Frequencies at both window ends of each band, by band."""
+    low, high = WINDOW, vdd - WINDOW
+    ends = {}
+    for point in points:
+        if abs(point["vctrl"] - low) < 5e-4:
+            ends.setdefault(point["band"], {})["low"] = point["f_hz"]
+        elif abs(point["vctrl"] - high) < 5e-4:
+            ends.setdefault(point["band"], {})["high"] = point["f_hz"]
+        else:
+            raise DriftError(f"{source}: vctrl {point['vctrl']} V is neither window end")
+    for band in bands:
+        if set(ends.get(band, {})) != {"low", "high"}:
+            raise DriftError(f"{source}: band {band} lacks a window end")
+    extra = set(ends) - set(bands)
+    if extra:
+        raise DriftError(f"{source}: bands {sorted(extra)} were not asked for")
+    return {band: (ends[band]["low"], ends[band]["high"]) for band in bands}
+
+
+# ----------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------
+
+def picked(replay):
+    table = {}
+    for key, entry in replay["n"].items():
+        if entry.get("failed"):
+            raise DriftError(f"the calibration replay fails at N = {key}")
+        table[int(key)] = (int(entry["band"]), float(entry["vlock"]))
+    return dict(sorted(table.items()))
+
+
+def table(replay, corner_temp, runs, fref=FREF):
+    """Rows by N: band, lock point and, for each other temperature, the
+    window's ends, the drift's side and the room."""
+    rows = []
+    for n, (band, vlock) in picked(replay).items():
+        target = n * fref
+        row = {"n": n, "band": band, "vlock": vlock, "target_hz": target, "temps": []}
+        for temp, ends in sorted(runs.items()):
+            low, high = ends[band]
+            direction = side(corner_temp, temp)
+            row["temps"].append({"temp": temp, "side": direction, "low_hz": low, "high_hz": high,
+                                 "room_pct": room(target, low, high, direction)})
+        rows.append(row)
+    return rows
+
+
+def margin(rows):
+    return min(entry["room_pct"] for row in rows for entry in row["temps"])
+
+
+def where(target, entry):
+    if target > entry["high_hz"]:
+        return "above the band's top"
+    if target < entry["low_hz"]:
+        return "below the band's bottom"
+    return "inside the window"
+
+
+def lines(rows, process, corner_temp):
+    temps = [entry["temp"] for entry in rows[0]["temps"]]
+    text = [f"# range at {process}, calibrated at {corner_temp:g} C, window {WINDOW} V to vdd - {WINDOW} V,"
+            f" window ends and room at {' and '.join(f'{temp:g} C' for temp in temps)}"]
+    heading = "#    N  band  lock (V)"
+    for temp in temps:
+        heading += f"  {temp:4g} C low  high (GHz)  room (%)"
+    text.append(heading)
+    for row in rows:
+        line = f"#   {row['n']:2d}  {row['band']:4d}  {row['vlock']:8.4f}"
+        for entry in row["temps"]:
+            line += f"  {entry['low_hz'] / 1e9:10.3f}  {entry['high_hz'] / 1e9:10.3f}  {entry['room_pct']:8.2f}"
+        text.append(line)
+    spans = {}
+    for row in rows:
+        for entry in row["temps"]:
+            spans[(entry["temp"], row["band"])] = (entry["low_hz"], entry["high_hz"])
+    for (temp, band), (low, high) in sorted(spans.items()):
+        text.append(f"# band {band} at {temp:g} C: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    by_n = {row["n"]: row for row in rows}
+    for n in CASES.get(process, ()):
+        row = by_n.get(n)
+        if row is None:
+            continue
+        for entry in row["temps"]:
+            text.append(f"# case {process} N = {n} taken to {entry['temp']:g} C: band {row['band']} spans "
+                        f"{entry['low_hz'] / 1e9:.3f} to {entry['high_hz'] / 1e9:.3f} GHz against "
+                        f"{row['target_hz'] / 1e9:.3f} GHz, {where(row['target_hz'], entry)}, "
+                        f"room {entry['room_pct']:.2f} %")
+    text.append(f"drift_margin_pct = {margin(rows):.3f}")
+    return text
+
+
+# ----------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------
+
+def command_ends(arguments):
+    return [" ".join(f"{temp:g}" for temp in other_ends(arguments.temp))]
+
+
+def command_bands(arguments):
+    with open(arguments.replay) as file:
+        bands = sorted({band for band, _ in picked(json.load(file)).values()})
+    return [" ".join(map(str, bands))]
+
+
+def command_table(arguments):
+    with open(arguments.replay) as file:
+        replay = json.load(file)
+    bands = sorted({band for band, _ in picked(replay).values()})
+    runs = {}
+    for entry in arguments.run:
+        temp, _, path = entry.partition("=")
+        try:
+            temp = float(temp)
+        except ValueError:
+            raise DriftError(f"--run {entry}: no temperature") from None
+        with open(path) as file:
+            points = read_run(file.read(), temp, arguments.vdd, path)
+        runs[temp] = window_ends(points, bands, arguments.vdd, path)
+    expected = set(other_ends(arguments.temp))
+    if set(runs) != expected:
+        raise DriftError(f"runs at {sorted(runs)} C, expected {sorted(expected)} C")
+    rows = table(replay, arguments.temp, runs, arguments.fref)
+    with open(arguments.out, "w") as file:
+        json.dump({"process": arguments.process, "corner_temp": arguments.temp, "vdd": arguments.vdd,
+                   "window_v": [WINDOW, arguments.vdd - WINDOW], "fref_hz": arguments.fref,
+                   "drift_margin_pct": margin(rows), "rows": rows}, file, indent=1)
+    return lines(rows, arguments.process, arguments.temp)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.drift")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("ends", help="other ends of the temperature range")
+    command.add_argument("--temp", type=float, required=True)
+    command.set_defaults(function=command_ends)
+
+    command = commands.add_parser("bands", help="distinct bands that the replay picks")
+    command.add_argument("--replay", required=True)
+    command.set_defaults(function=command_bands)
+
+    command = commands.add_parser("table", help="room of every N at the other temperatures")
+    command.add_argument("--replay", required=True)
+    command.add_argument("--process", required=True)
+    command.add_argument("--temp", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--fref", type=float, default=FREF)
+    command.add_argument("--run", action="append", required=True, metavar="TEMP=LOG")
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=command_table)
+
+    arguments = parser.parse_args(argv)
+    try:
+        output = arguments.function(arguments)
+    except (DriftError, OSError, KeyError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    for line in output:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

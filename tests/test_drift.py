@@ -1,0 +1,209 @@
+# ======================================================================
+# test_drift.py : room after calibration on known cases
+# ======================================================================
+
+import importlib.util
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure import drift
+from measure.drift import DriftError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+
+
+def run_text():
+    return (CASES / "drift_run.txt").read_text()
+
+
+def patched(tmp_path, fault):
+    """measure/drift.py with a deliberate bug from tests/faults, in a copy."""
+    shutil.copytree(ROOT / "measure", tmp_path / "measure")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                   cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location(f"patched_{fault}", tmp_path / "measure" / "drift.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------
+# Checks, each also run on the copy that breaks it
+# ----------------------------------------------------------------------
+
+def check_room_side(module):
+    # window 3.0 to 4.1 GHz, target 4.0 GHz: 0.1 GHz to the top, 1.0 to
+    # the bottom
+    assert module.room(4.0e9, 3.0e9, 4.1e9, "hot") == pytest.approx(2.5)
+    assert module.room(4.0e9, 3.0e9, 4.1e9, "cold") == pytest.approx(25.0)
+
+
+def check_room_outside(module):
+    # above the top and below the bottom, on either side of the drift
+    assert module.room(4.25e9, 3.0e9, 4.1e9, "hot") == pytest.approx(-100 * 0.15 / 4.25)
+    assert module.room(4.25e9, 3.0e9, 4.1e9, "cold") == pytest.approx(-100 * 0.15 / 4.25)
+    assert module.room(2.9e9, 3.0e9, 4.1e9, "hot") == pytest.approx(-100 * 0.1 / 2.9)
+    assert module.room(2.9e9, 3.0e9, 4.1e9, "cold") == pytest.approx(-100 * 0.1 / 2.9)
+
+
+def check_wrong_temperature(module):
+    text = run_text().replace("TEMP = 125.000000", "TEMP = 25.000000", 1)
+    with pytest.raises(module.DriftError, match="ran at 25 C, not 125 C"):
+        module.read_run(text, 125, VDD)
+
+
+def check_missing_temperature(module):
+    lines = run_text().splitlines()
+    lines.remove(next(line for line in lines if line.startswith("Doing analysis")))
+    with pytest.raises(module.DriftError, match="no temperature reported for band 0, vctrl 0.15"):
+        module.read_run("\n".join(lines), 125, VDD)
+
+
+def check_wrong_band(module):
+    text = run_text().replace("readback band0=0.7 band1=0", "readback band0=0 band1=0.7", 1)
+    with pytest.raises(module.DriftError, match="band 1 was asked and band 2 ran"):
+        module.read_run(text, 125, VDD)
+
+
+CHECKS = [
+    (check_room_side,           "drift_room_side"),
+    (check_room_outside,        "drift_room_outside"),
+    (check_wrong_temperature,   "drift_temperature_unchecked"),
+    (check_missing_temperature, "drift_temperature_missing"),
+    (check_wrong_band,          "drift_band_unchecked"),
+]
+
+
+@pytest.mark.parametrize("check", [check for check, _ in CHECKS], ids=lambda check: check.__name__)
+def test_check_holds(check):
+    check(drift)
+
+
+@pytest.mark.parametrize("check, fault", CHECKS, ids=[fault for _, fault in CHECKS])
+def test_check_fails_on_its_fault(tmp_path, check, fault):
+    module = patched(tmp_path, fault)
+    with pytest.raises((AssertionError, pytest.fail.Exception)):
+        check(module)
+
+
+# ----------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------
+
+def test_other_ends_of_the_range():
+    assert drift.other_ends(-40) == [125]
+    assert drift.other_ends(125) == [-40]
+    assert drift.other_ends(25) == [-40, 125]
+
+
+def test_side_follows_the_temperature():
+    assert drift.side(-40, 125) == "hot"
+    assert drift.side(125, -40) == "cold"
+    assert drift.side(25, -40) == "cold"
+    with pytest.raises(DriftError):
+        drift.side(25, 25)
+
+
+def test_room_at_the_window_ends():
+    assert drift.room(4.1e9, 3.0e9, 4.1e9, "hot") == pytest.approx(0.0)
+    assert drift.room(3.0e9, 3.0e9, 4.1e9, "cold") == pytest.approx(0.0)
+
+
+def test_band_code_refuses_a_half_level():
+    assert drift.band_code([0.7, 0.0, 0.7], VDD) == 5
+    with pytest.raises(DriftError, match="bit 1"):
+        drift.band_code([0.0, 0.35, 0.0], VDD)
+
+
+# ----------------------------------------------------------------------
+# Run logs
+# ----------------------------------------------------------------------
+
+def test_run_reads_every_point():
+    points = drift.read_run(run_text(), 125, VDD)
+    assert [(point["band"], point["vctrl"], point["f_hz"]) for point in points] == [
+        (0, 0.15, 3.0e9), (1, 0.15, 3.6e9), (0, 0.55, 4.1e9), (1, 0.55, 4.9e9)]
+    assert {point["temp"] for point in points} == {125.0}
+
+
+def test_run_without_read_back_fails():
+    text = run_text().replace("readback band0=0 band1=0 band2=0 vctrl=0.55\n", "")
+    with pytest.raises(DriftError, match="no read-back after band 0, vctrl 0.55"):
+        drift.read_run(text, 125, VDD)
+
+
+def test_run_at_another_vctrl_fails():
+    text = run_text().replace("vctrl=0.55", "vctrl=0.45", 1)
+    with pytest.raises(DriftError, match="vctrl"):
+        drift.read_run(text, 125, VDD)
+
+
+def test_missing_window_end_fails():
+    points = drift.read_run(run_text(), 125, VDD)
+    with pytest.raises(DriftError, match="band 1 lacks a window end"):
+        drift.window_ends(points[:-1], [0, 1], VDD)
+    with pytest.raises(DriftError, match="not asked"):
+        drift.window_ends(points, [0], VDD)
+
+
+# ----------------------------------------------------------------------
+# Table on the known case
+# ----------------------------------------------------------------------
+# Band 0 reaches 3.0 to 4.1 GHz and band 1 3.6 to 4.9 GHz at 125 C.
+# A die calibrated at -40 C (ff) warms: N = 16 keeps 2.5 %, N = 17 lies
+# 0.15 GHz above band 0's top and N = 18 keeps 0.4 GHz in band 1.
+
+def run_table(tmp_path, process, temp, run_temp):
+    out = tmp_path / "range_table.json"
+    code = drift.main(["table", "--replay", str(CASES / "drift_replay.json"), "--process", process,
+                       "--temp", str(temp), "--vdd", str(VDD),
+                       f"--run={run_temp}={CASES / 'drift_run.txt'}", "--out", str(out)])
+    return code, out
+
+
+def test_table_known_answer(tmp_path, capsys):
+    code, out = run_table(tmp_path, "ff", -40, 125)
+    assert code == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-1] == f"drift_margin_pct = {-100 * 0.15 / 4.25:.3f}"
+    assert all(line.startswith("# ") for line in printed[:-1])
+    assert "# case ff N = 17 taken to 125 C: band 0 spans 3.000 to 4.100 GHz against 4.250 GHz, " \
+           "above the band's top, room -3.53 %" in printed
+    table = json.loads(out.read_text())
+    rooms = {row["n"]: [entry["room_pct"] for entry in row["temps"]] for row in table["rows"]}
+    assert rooms[16] == [pytest.approx(2.5)]
+    assert rooms[17] == [pytest.approx(-100 * 0.15 / 4.25)]
+    assert rooms[18] == [pytest.approx(100 * 0.4 / 4.5)]
+    assert table["drift_margin_pct"] == pytest.approx(-100 * 0.15 / 4.25)
+
+
+def test_table_cold_side(tmp_path, capsys):
+    # the same spans read as a cooled ss die: room to the bottom ends
+    text = run_text().replace("TEMP = 125", "TEMP = -40")
+    log = tmp_path / "cold.log"
+    log.write_text(text)
+    out = tmp_path / "range_table.json"
+    assert drift.main(["table", "--replay", str(CASES / "drift_replay.json"), "--process", "ss",
+                       "--temp", "125", "--vdd", str(VDD), f"--run=-40={log}", "--out", str(out)]) == 0
+    rooms = {row["n"]: row["temps"][0]["room_pct"] for row in json.loads(out.read_text())["rows"]}
+    assert rooms[16] == pytest.approx(25.0)
+    assert rooms[18] == pytest.approx(100 * 0.9 / 4.5)
+    assert capsys.readouterr().out.splitlines()[-1] == f"drift_margin_pct = {-100 * 0.15 / 4.25:.3f}"
+
+
+def test_table_refuses_a_missing_temperature(tmp_path, capsys):
+    code, _ = run_table(tmp_path, "tt", 25, 125)
+    assert code == 1
+    assert "expected [-40.0, 125.0]" in capsys.readouterr().err
+
+
+def test_table_refuses_a_run_at_the_wrong_temperature(tmp_path, capsys):
+    code, _ = run_table(tmp_path, "ss", 125, -40)
+    assert code == 1
+    assert "ran at 125 C, not -40 C" in capsys.readouterr().err
