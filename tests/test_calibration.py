@@ -259,7 +259,7 @@ FAULTS = Path(__file__).parent / "faults"
 
 # Benches that replay the controller, and the steps that only the one
 # calibration (calibrated_curve in scripts/loop_common.tcl) may call
-REPLAYING = ("loop_bench.tcl", "pll_bench.tcl", "loop_full.tcl", "logic_bench.tcl", "sweep.tcl")
+REPLAYING = ("loop_bench.tcl", "pll_bench.tcl", "range_bench.tcl", "loop_full.tcl", "logic_bench.tcl", "sweep.tcl")
 BUILDERS = re.compile(r"\[\s*(oscillator_curve|replay|lock_points)\b|\bmodel\.calibration\b")
 HOLD = re.compile(r"\[\s*pump_fit::hold_steps\b")
 
