@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -207,3 +208,47 @@ def test_table_refuses_a_run_at_the_wrong_temperature(tmp_path, capsys):
     code, _ = run_table(tmp_path, "ss", 125, -40)
     assert code == 1
     assert "ran at 125 C, not -40 C" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# The bench's temperature decks
+# ----------------------------------------------------------------------
+
+def bench_procs():
+    text = (ROOT / "scripts" / "range_bench.tcl").read_text()
+    procs = []
+    for name in ("temperature_header", "readback_control"):
+        match = re.search(rf"^proc {name} .*?^}}$", text, re.M | re.S)
+        assert match, f"scripts/range_bench.tcl has no proc {name}"
+        procs.append(match.group(0))
+    return "\n".join(procs)
+
+
+def tcl(lines):
+    script = (f"source {ROOT / 'scripts' / 'deck.tcl'}\nsource {ROOT / 'scripts' / 'osc_sweep.tcl'}\n"
+              f"{bench_procs()}\n{lines}\n")
+    return subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True)
+
+
+def test_every_point_reads_its_codes_back():
+    run = tcl("puts [readback_control 0.7 {3 0.1500 5 0.1500 3 0.5500 5 0.5500}]")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    points = [index for index, line in enumerate(lines) if line.startswith('echo "point ')]
+    assert len(points) == 4
+    for index in points:
+        assert lines[index + 1].startswith('echo "readback band0=$read_band0 ')
+    for signal in ("band0", "band1", "band2", "vctrl"):
+        assert sum(line.startswith(f"meas tran read_{signal} avg v({signal})") for line in lines) == 4
+
+
+def test_temperature_header_replaces_its_one_temp(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 method=trap\n.temp 25\n.param vdd=0.7\n")
+    run = tcl(f"puts [temperature_header {{header {header}}} {tmp_path} at_125c 125]")
+    assert run.returncode == 0, run.stderr
+    text = Path(run.stdout.strip()).read_text()
+    assert re.findall(r"^\.temp.*$", text, re.M) == [".temp 125"]
+    header.write_text("* tt\n.temp 25\n.temp 27\n")
+    run = tcl(f"puts [temperature_header {{header {header}}} {tmp_path} at_125c 125]")
+    assert run.returncode != 0 and "no single .temp line" in run.stderr
