@@ -104,7 +104,7 @@ if {$wire1} {
 
 set started [clock seconds]
 deck::run $dir $runs
-say "divider and temperature runs ($name, transistors), [elapsed $started]"
+say "[expr {$wire1 ? {divider and temperature runs} : {divider run}}] ($name, transistors), [elapsed $started]"
 
 # ----------------------------------------------------------------------
 # Room after calibration
