@@ -4,6 +4,7 @@
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set design pll_controller
+source [file join $root flow route_log.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -126,9 +127,24 @@ if {[lindex $counts end] != $violations} {
     fail "the router's report lists $violations violations, its log [lindex $counts end]"
 }
 
+# Pass at which the route is first clean
+set zero ""
+if {[catch {route_passes [read_text $route_log]} passes]} {
+    set why $passes
+} else {
+    puts "violations after each router pass: [join [lmap entry $passes {lindex $entry 1}] {, }]"
+    set zero [zero_pass $passes]
+    set why "the violations never reach zero in [llength $passes] passes"
+}
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
 puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
 puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
 puts "route_violations = $violations"
+if {$zero ne ""} {
+    puts "route_zero_pass = $zero"
+} else {
+    puts "# no route_zero_pass: $why"
+}
