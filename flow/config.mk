@@ -24,8 +24,8 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.60
 
-# Six router passes (0 to 5) bound the run time; the layout is clean
-# after four.
+# Six router passes (0 to 5) bound the run time of a route that does
+# not clear.  The bench prints the pass that first leaves no violation.
 export DETAILED_ROUTE_END_ITERATION = 5
 
 # Slack at each corner, for flow/run.tcl

@@ -16,8 +16,10 @@ proc route_passes {text} {
                 error "pass $pass of the router gives no violation count"
             }
             set expected [llength $passes]
-            if {$number != $expected} {
-                error "the router's pass $number follows [expr {$expected - 1}] passes"
+            if {$number != $expected && $expected == 0} {
+                error "the router's log starts at pass $number"
+            } elseif {$number != $expected} {
+                error "the router's pass $number follows its pass [expr {$expected - 1}]"
             }
             set pass $number
         } elseif {[regexp {Number of violations = (\d+)\.} $line -> count]} {

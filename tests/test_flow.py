@@ -23,8 +23,17 @@ VIOLATION = """violation type: Short
 """
 
 
-def run_folder(tmp_path, slack=SLACK, drc="", route_log="[INFO DRT-0199]   Number of violations = 0.\n",
-               missing=()):
+def route_passes(*counts):
+    return "".join(f"[INFO DRT-0195] Start {ordinal(index)} optimization iteration.\n"
+                   f"[INFO DRT-0199]   Number of violations = {count}.\n" for index, count in enumerate(counts))
+
+
+def ordinal(number):
+    suffix = {1: "st", 2: "nd", 3: "rd"}.get(number if number < 20 else number % 10, "th")
+    return f"{number}{suffix}"
+
+
+def run_folder(tmp_path, slack=SLACK, drc="", route_log=None, missing=()):
     work = tmp_path / "orfs"
     files = {
         "results" / BASE / "6_final.odb": "",
@@ -32,7 +41,7 @@ def run_folder(tmp_path, slack=SLACK, drc="", route_log="[INFO DRT-0199]   Numbe
         "results" / BASE / "6_final.spef": "",
         "reports" / BASE / "6_slack.rpt": slack,
         "reports" / BASE / "5_route_drc.rpt": drc,
-        "logs" / BASE / "5_2_route.log": "[INFO DRT-0199]   Number of violations = 1267.\n" + route_log,
+        "logs" / BASE / "5_2_route.log": route_passes(1267, 0) if route_log is None else route_log,
     }
     for path, text in files.items():
         if path.name in missing:
@@ -59,11 +68,12 @@ def figures(stdout):
 def test_clean_run_gives_worst_of_both_corners(tmp_path):
     result = read(run_folder(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"setup_slack_ns": 0.2038, "hold_slack_ns": 0.0175, "route_violations": 0}
+    assert figures(result.stdout) == {"setup_slack_ns": 0.2038, "hold_slack_ns": 0.0175, "route_violations": 0,
+                                      "route_zero_pass": 1}
 
 
 def test_violations_are_counted(tmp_path):
-    work = run_folder(tmp_path, drc=VIOLATION * 3, route_log="[INFO DRT-0199]   Number of violations = 3.\n")
+    work = run_folder(tmp_path, drc=VIOLATION * 3, route_log=route_passes(1267, 3))
     result = read(work)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["route_violations"] == 3
@@ -106,6 +116,85 @@ def test_route_log_without_count_fails(tmp_path):
     result = read(work)
     assert result.returncode == 1
     assert "gives no violation count" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Router passes
+# ----------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+PASSES = """source {route_log}
+set file [open $env(ROUTE_LOG)]
+if {{[catch {{route_passes [read $file]}} passes]}} {{
+    puts "error: $passes"
+    exit 1
+}}
+puts [lmap entry $passes {{lindex $entry 1}}]
+puts "zero pass [zero_pass $passes]"
+"""
+
+
+def passes_of(path):
+    script = PASSES.format(route_log=ROOT / "flow" / "route_log.tcl")
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60,
+                          env={**os.environ, "ROUTE_LOG": str(path)})
+
+
+# The five-pass log is cut from a run of the flow bench; the other two
+# carry the counts of the earlier RTL and of the two-ring fault run.
+@pytest.mark.parametrize("name, counts, zero", [
+    ("route_pass3.log", "1007 67 33 0", "3"),
+    ("route_pass5.log", "983 98 43 1 1 0", "5"),
+    ("route_never_zero.log", "1280 234 187 120 120 120", ""),
+])
+def test_cut_logs_give_their_passes(name, counts, zero):
+    result = passes_of(CASES / name)
+    assert result.returncode == 0, result.stdout
+    assert [line.rstrip() for line in result.stdout.splitlines()] == [counts, f"zero pass {zero}".rstrip()]
+
+
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "route_no_passes.log").read_text(), "violation count (983) follows no pass"),
+    ("", "numbers no pass"),
+    (route_passes(983, 98).replace("Number of violations = 98.", "Number of violations = ninety."),
+     "pass 1 of the router gives no violation count"),
+    (route_passes(983, 98).replace("Number of violations = 983.\n", ""), "pass 0 of the router gives no"),
+    (route_passes(983, 98, 0).replace("Start 1st", "Start 0th"), "pass 0 follows its pass 0"),
+    (route_passes(983, 0) + route_passes(4, 0), "pass 0 follows its pass 1"),
+    (route_passes(983, 98, 0).split("\n", 2)[2], "log starts at pass 1"),
+])
+def test_unread_route_log_gives_no_passes(tmp_path, text, message):
+    log = tmp_path / "5_2_route.log"
+    log.write_text(text)
+    result = passes_of(log)
+    assert result.returncode == 1
+    assert message in result.stdout
+
+
+def test_bench_prints_the_zero_pass(tmp_path):
+    work = run_folder(tmp_path, route_log=(CASES / "route_pass5.log").read_text())
+    result = read(work)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["route_zero_pass"] == 5
+    assert "violations after each router pass: 983, 98, 43, 1, 1, 0" in result.stdout
+
+
+def test_route_that_stays_dirty_gives_no_zero_pass(tmp_path):
+    work = run_folder(tmp_path, drc=VIOLATION * 120, route_log=(CASES / "route_never_zero.log").read_text())
+    result = read(work)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"setup_slack_ns": 0.2038, "hold_slack_ns": 0.0175, "route_violations": 120}
+    assert "# no route_zero_pass: the violations never reach zero in 6 passes" in result.stdout
+
+
+def test_log_without_passes_gives_no_zero_pass(tmp_path):
+    work = run_folder(tmp_path, route_log=(CASES / "route_no_passes.log").read_text())
+    result = read(work)
+    assert result.returncode == 0, result.stderr
+    assert "route_zero_pass" not in figures(result.stdout)
+    assert figures(result.stdout)["route_violations"] == 0
+    assert "# no route_zero_pass: a violation count (983) follows no pass of the router" in result.stdout
 
 
 # ----------------------------------------------------------------------
