@@ -60,4 +60,4 @@ That is about the flow's own cost, not half of it. The following table gives the
 | Fill, GDS and final report | 32 | 30 |
 | Sum of the steps | 1,101 | 1,094 |
 
-In the clean run the detailed route spent 74 s on pin access and 232, 242, 101 and 29 s on passes 0 to 3; passes 4 and 5 took 118 s. In the fault copy passes 0 to 3 took 258, 250, 142 and 109 s. Half of the flow's processor time is 563 s. The steps before detailed routing, its pin access, its pass 0 and the steps after it come to 593 s in the clean run, and signoff and make add about 25 s. A copy that routes the whole controller therefore cannot reach half, even if its router stopped after pass 0, where the design's own 983 violations would hide the rings. Only a copy that routes less, such as a smaller or less crowded floorplan in the copy, could, and this has not been tried.
+In the clean run the detailed route spent 74 s on pin access and 232, 242, 101 and 29 s on passes 0 to 3; passes 4 and 5 took 118 s. In the fault copy passes 0 to 3 took 258, 250, 142 and 109 s. Half of the flow's processor time is 563 s. The steps before detailed routing, its pin access, its pass 0 and the steps after it come to 593 s in the clean run, and signoff and make add about 25 s. A copy that routes the whole controller therefore cannot reach half, even if its router stopped after pass 0, where the design's own 983 violations would decide the row in place of the rings. No copy that routes less than the whole controller has been tried.
