@@ -39,7 +39,7 @@ The clean flow was run with `/usr/bin/time -v taskset -c 2,3 signoff sim signoff
 
 route_settled therefore fails, as case 46 found. Pass 3 is a guides-tiles pass that leaves one metal spacing violation on M1, pass 4 changes nothing, and pass 5 is a stubborn-tiles pass that clears it. Before the P and S crossing (commit f6e47b2) the route was clean after pass 3 (1,007, 67, 33, 0).
 
-Cause: a congested spot in the RTL since the crossing was added. Fix: not made here. The congestion is to be relieved by a later change of the RTL, and until then route_settled is missed. The flow's settings are unchanged.
+Cause: congestion that came with the P and S crossing (design review, case 46). Where it lies was not looked into here. Fix: not made here. The congestion is to be relieved by a later change of the RTL, and until then route_settled is missed. The flow's settings are unchanged.
 
 ## 3. Cost of the ring_blockage fault
 
