@@ -16,7 +16,9 @@ CORNERS = ["tt", "ss", "ff"]
 RUNS = {
     "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
     "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
-    "pll.div_top_ok": "pll bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
+    "range.div_top_ok": "range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
+    "range.drift_margin_pct": "range bench: the band that the replay of the controller picks for each N, at both window ends "
+                              "at the other end of -40 to 125 C",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
                     "pump fit's static error, drift of the read window within 0.1 ps a cycle, with the local gain",
     "pll": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump and "
@@ -44,7 +46,7 @@ SOURCES = {
     "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
     "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
     "flow.setup_slack_ns": "extracted layout", "flow.hold_slack_ns": "extracted layout",
-    "flow.route_violations": "extracted layout",
+    "flow.route_violations": "extracted layout", "flow.route_zero_pass": "extracted layout",
 }
 
 
