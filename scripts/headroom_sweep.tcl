@@ -26,6 +26,10 @@ namespace eval headroom {
 # before a load edge, so no code of the burst is taken and that period
 # counts 16.  The run ends headroom::tail after the last load edge,
 # because fb lags its load edge by up to 163 ps (ss, doubled wire loads).
+# The div bench starts fb high, so that its first fb edge comes a whole
+# period after the first load edge, as the loop bench's transistor runs
+# need.  This deck starts the retime flip-flop low instead, so fb rises
+# at the first load edge and that period is not simulated.
 
 # The code steps of bench/div.sp up to N = 27, and the first load edge
 # in input cycles.
@@ -67,10 +71,10 @@ proc headroom::params {fin} {
     lassign [schedule] first before after
     lassign $headroom::moduli low high
     set first [expr {$first / $fin}]
-    set middle [expr {$first + ($low * ($read + 1) + 6.5) / $fin}]
+    set middle [expr {$first + ($low * $read + 6.5) / $fin}]
     set burst [expr {([llength $before] - 1) * $step + 20e-12}]
     set params [dict create fin $fin \
-        tstop [format %.6e [expr {$first + ($low * ($read + 2) + $high * $read) / $fin + $tail}]]]
+        tstop [format %.6e [expr {$first + ($low * ($read + 1) + $high * $read) / $fin + $tail}]]]
     set time [expr {$middle - $burst / 2}]
     foreach name $before {
         dict set params $name [format %.6e $time]
@@ -88,8 +92,19 @@ proc headroom::change {params} {
     return [dict get $params [lindex [lindex [schedule] 1] 0]]
 }
 
+proc headroom::start_low {circuit} {
+    set slave {v\(xdiv\.xp_counter\.retime_slave\)}
+    set keeper {v\(xdiv\.xp_counter\.retime_slave_fb\)}
+    set count [regsub -all "${slave}=\\{vdd\\}(\\s+)${keeper}=\\{vdd\\}" $circuit \
+                   {v(xdiv.xp_counter.retime_slave)=0\1v(xdiv.xp_counter.retime_slave_fb)=0} circuit]
+    if {$count != 1} {
+        error "bench/div.sp does not start fb high on one .ic line of the retime flip-flop"
+    }
+    return $circuit
+}
+
 proc headroom::text {corner fin title} {
-    set circuit [deck::circuit bench/div.sp]
+    set circuit [start_low [deck::circuit bench/div.sp]]
     append circuit "\n.control\nrun\nwrdata div_top_wave.txt v(clkin) v(fb)\n.endc\n"
     return [deck::compose $corner $title $circuit [params $fin]]
 }

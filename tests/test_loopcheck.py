@@ -535,8 +535,9 @@ def headroom_params(fin):
 def test_the_code_burst_sits_between_load_windows(fin):
     params, change = headroom_params(fin)
     cycle = 1 / fin
-    # load edges at 1.8 + 16 k cycles; the sixth N = 16 period begins at 97.8
-    begin = (1.8 + 96) * cycle
+    # load edges at 1.8 + 16 k cycles, fb rising at the first; the sixth
+    # N = 16 period begins at 81.8
+    begin = (1.8 + 80) * cycle
     steps = sorted(params[f"change{k}"] for k in range(1, 13))
     inside = [time for time in steps if time < params["tstop"]]
     assert len(inside) == 11 and change == inside[0]
@@ -544,5 +545,30 @@ def test_the_code_burst_sits_between_load_windows(fin):
     assert inside[0] > begin + 2 * cycle
     assert inside[-1] + 20e-12 < begin + 11 * cycle
     assert all(later - earlier > 20e-12 for earlier, later in zip(inside, inside[1:]))
-    # the last of five N = 27 periods ends at 1.8 + 112 + 135 cycles
-    assert params["tstop"] >= (1.8 + 247) * cycle + 0.25e-9
+    # the last of five N = 27 periods ends at 1.8 + 96 + 135 cycles
+    assert params["tstop"] >= (1.8 + 231) * cycle + 0.25e-9
+
+
+def headroom_deck(circuit=None):
+    script = f"source {ROOT / 'scripts' / 'headroom_sweep.tcl'}\n"
+    if circuit is None:
+        command = "headroom::text {header header.spice netlist cells.spice} 11.55e9 {* headroom}"
+    else:
+        command = f"headroom::start_low {{{circuit}}}"
+    script += f"if {{[catch {{{command}}} text]}} {{puts stderr $text; exit 1}}\nputs $text\n"
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+
+
+def test_the_headroom_deck_starts_fb_low():
+    run = headroom_deck()
+    assert run.returncode == 0, run.stderr
+    retime = [line for line in run.stdout.splitlines() if "retime_slave)" in line]
+    assert len(retime) == 1
+    assert "v(xdiv.xp_counter.retime_slave)=0" in retime[0]
+    assert "v(xdiv.xp_counter.retime_slave_fb)=0" in retime[0]
+    assert "{vdd}" not in retime[0].split("retime_slave)")[1]
+
+
+def test_a_divider_deck_without_the_retime_state_is_refused():
+    run = headroom_deck(".ic v(xdiv.xp_counter.retime_slave)=0")
+    assert run.returncode != 0 and "retime flip-flop" in run.stderr
