@@ -45,8 +45,11 @@ Vdriver vdrv  0  {vdd}
 * by pstep cycles, over 20 ps at tstep, once the loop has settled.  Both
 * start half a cycle before their first rising edge, because an edge at
 * the very start is lost to the PFD and the pump would then run a whole
-* cycle one way.
-Bref    ref_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*({fref}*time-0.5+{pstep}*min(max((time-{tstep})/20p,0),1)))))
+* cycle one way.  Both are held low over the first nanosecond, because
+* the sine would otherwise start them at vdd/2 and switch the drivers in
+* the first steps (doc/notes/settle-step-ceiling.md).  The hold covers
+* an fb start less than a quarter cycle from the reference.
+Bref    ref_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*({fref}*time-0.5+{pstep}*min(max((time-{tstep})/20p,0),1)))-120*max(1-time/1n,0)))
 Rref    ref_src ref_in 500
 xrefdrv vdrv 0 ref_in refd clock_driver
 
@@ -57,7 +60,7 @@ xrefdrv vdrv 0 ref_in refd clock_driver
 * at fref, so it stays small and keeps its precision over the run.
 Cphase  phase 0 1n
 Bphase  0 phase I={1e-9/n}*pwl(v(vctrl), 0,4e9, 0.7,8e9)-{1e-9*fref}
-Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time-0.5))))
+Bedges  fb_src 0 V={vdd/2}*(1+tanh(60*sin(2*pi*(v(phase)+{fref}*time-0.5))-120*max(1-time/1n,0)))
 Rfb     fb_src fb_in 500
 xfbdrv  vdrv 0 fb_in fbd clock_driver
 Cw_vco  vctrl 0 {0.5f*wire_scale}
@@ -94,10 +97,11 @@ Cw_vctrl   vctrl   0 {1f*wire_scale}
 +   v(xpfd.dn_on)=0 v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
 .ic v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd}
 +   v(xpfd.reset)=0
-* The step is held at 5 ps or less, because longer steps abort on the
-* kit's models at the pump's switching edges.
+* The step is held at 6 ps.  Once a step fails to converge, ngspice
+* cuts it down to nothing and aborts, and at 7 ps a PFD reset at ff
+* fails (doc/notes/settle-step-ceiling.md).
 .options rshunt=1e10
-.tran 2p {tstop} 0 5p
+.tran 2p {tstop} 0 6p
 
 .control
 run

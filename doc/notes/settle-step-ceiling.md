@@ -1,0 +1,67 @@
+# Settling deck stops above a 5 ps step
+
+## 1. Failure
+
+The settling deck (bench/loop_settle.sp, the loop bench's settling run and the pll bench's spur run) runs 1.1 to 1.6 us at a 5 ps maximum step, several hundred processor-seconds a corner. With the maximum step raised to 10 ps it stopped at 2.31 ns, and with 20 ps at 20 ps, both on "timestep too small" at node iref, with Sparse and with KLU (fifth design review).
+
+## 2. Cause
+
+Every figure below comes from hand runs of the settling deck at tt, composed by scripts/loop_common.tcl (prepare_settle) from the tt folder of `signoff sim signoff/pll.toml pll --corner tt` on commit 9db3a29 (schematic, N = 28 in band 5, preset 5, pump code 8), run in plain ngspice with one thread on a core of its own, and at ff from the ff folder of the same command on the tree of this note.
+
+Two things stop the run, and the second sets the step.
+
+The start. The reference source is a sine through tanh, started half a cycle before its first rising edge, so at t = 0 it sits exactly at vdd/2 and falls to 0 V within about 20 ps. fb starts 200 ps late, high, and falls at 200 ps; in the spur run it starts within a picosecond of its edge, near vdd/2. The operating point therefore has both clock drivers at their switching point, and the first steps swing them. At 20 ps the first step lands on that edge and the run stops at 20.5 ps. Holding both sources low over the first nanosecond (the source value is unchanged after it) moves the stop at 20 ps to 2.02 ns, the first reference edge.
+
+A step that fails to converge is never recovered. At 5 ps the full tt run rejects no time point (0 of 266,009). At 10 ps the first failure comes at the first PFD reset (fb edge at 2.2 ns); ngspice then cuts the step by eight 14 times, down to about 1e-23 s, with 1,414 Newton iterations at the last point, and aborts. The same happens with itl4 = 40 and 100. Gear (orders 1 and 2) and a damped trapezoidal rule (xmu = 0.3 and 0.1) stop earlier, at the first reference edge. With the PFD replaced by ideal sources the deck runs at 20 ps; without the pump it still stops, at node ref_in. The node that ngspice names is the last one to miss convergence, not the cause.
+
+The step is held at the ceiling through every edge, because the truncation-error check does not act on nodes of a few femtofarads: with chgtol at its default of 1e-14 C the charge tolerance is about 1 uA at a 10 ps step. With chgtol = 1e-18 C and trtol = 3 the deck ran 20 ns at a 20 ps ceiling, with steps near 1 ps at the edges and 20 ps between them, but took 10.7 processor-seconds against 8.8 at 5 ps, with 907 of 3,663 time points rejected. chgtol alone (1e-16 to 1e-19 C) and breakpoints 100 ps ahead of each reference edge did not stop the aborts.
+
+## 3. Ceiling against the corners
+
+The table gives the 50 ns and 100 ns hand runs (tt 50 ns, ff 100 ns; user seconds on a free core unless marked).
+
+| Corner | Start | Ceiling | Result | Time points | User s |
+|---|---|---|---|---|---|
+| tt | as before | 5 ps | ran | 10,009 | 22.16 |
+| tt | as before | 7 ps | ran | 7,153 | 15.35 |
+| tt | as before | 8 ps | ran | 6,260 | 13.93 (shared core) |
+| tt | as before | 9 ps | ran | 5,566 | 12.97 (shared core) |
+| tt | as before | 10 ps | stopped at 2.31 ns | | |
+| tt | as before | 20 ps | stopped at 20.5 ps | | |
+| tt | held low | 6 ps | ran | 8,343 | 19.40 |
+| tt | held low | 7 ps | ran | 7,153 | 15.21 |
+| tt | held low | 8 ps | ran | 6,260 | 15.35 |
+| tt | held low | 9 ps | ran | 5,566 | 13.33 |
+| tt | held low | 10 ps | stopped at 2.31 ns | | |
+| tt | held low | 20 ps | stopped at 2.02 ns | | |
+| ff (curve of ff with doubled wires) | as before | 7 ps | stopped at 18.5 ns | | |
+| ff (curve of ff with doubled wires) | held low | 7 ps | stopped at 10.4 ns | | |
+| ff (curve of ff with doubled wires) | held low | 8 ps | stopped at 2.01 ns | | |
+| ff (curve of ff with doubled wires) | held low | 6 ps | ran | 16,676 | 39.35 (shared core) |
+| ff (curve of ff with doubled wires) | held low | 5 ps | ran | 20,009 | 45.65 (shared core) |
+
+The pll bench at ff (`signoff sim signoff/pll.toml pll --corner ff`, single wire loads) with the deck at 7 ps stopped its spur run at 14.0 ns on the same error, while the spur run with doubled wire loads met reference_spur_wire2 (-81.826 dBc). The fast corner's sharper edges leave the least room, so a ceiling is taken only where a whole run at ff holds it.
+
+## 4. Result
+
+The deck now holds the reference and fb sources low over the first nanosecond and runs at a 6 ps ceiling. The start is no longer a cause of an abort at any ceiling tried, but the PFD's switching sets the step, so the ceiling rises by one picosecond, not to 10 or 20 ps. The hold keeps fb low for any start less than a quarter cycle either side of the reference, which covers the settling run (fb 200 ps late) and the spur run (fb within the static error).
+
+Whole runs of the settling deck, composed as in section 2, each on a core of its own, rejected no time point at 5, 6 or 7 ps. The table compares the loop bench's figures at tt, read by measure.loopcheck settle and measure.agreement as the loop bench reads them (pump current from the pll bench's pump fit at the same lock point). The 5 ps run is the deck as it was, the others start held low.
+
+| Figure | 5 ps | 6 ps | 7 ps | Row |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | lock_typical, lock_every_corner (at least 1) |
+| lock_time_us | 0.4300 | 0.4300 | 0.4300 | none |
+| phase_error_first_ps | 87.82 | 87.59 | 86.98 | none |
+| phase_error_final_ps | -1.334 | -1.185 | -1.109 | none |
+| phase_error_spread_ps | 4.340 | 4.057 | 4.864 | none (settled test, at most 10) |
+| vctrl_final_v | 0.42633 | 0.42634 | 0.42634 | none |
+| step_err_pct | 3.304 | 4.943 | 4.320 | model_agreement (at most 20) |
+| time points | 266,009 | 221,676 | 190,010 | |
+| processor s | 572.4 | 472.3 | 421.8 | |
+
+The phase errors move by up to 0.84 ps, because each edge is read between time points of a coarser grid, and the spread of the 40 edges ahead of the phase step, which measure.agreement prints as its baseline, was 4.02, 2.73 and 5.62 ps. step_err_pct moves by 1.6 points and every row is still met. At ff the same deck at 6 ps (N = 28 in band 3, preset 3, pump code 3, 1.086 us) ran whole with no rejected point in 364.8 processor-seconds (363.75 user, 1.09 system): locked 1, lock_time_us 0.2780, phase_error_first_ps 276.70, phase_error_final_ps 6.640, phase_error_spread_ps 6.088, step_err_pct 7.705. No ff run at 5 ps was made for comparison.
+
+The spur run (64 ns, pll bench) read at tt -88.742 dBc at 5 ps as before and -87.280 dBc at 6 ps, and at ff -87.976 dBc at 5 ps and -85.993 dBc at 6 ps (both started held low), against reference_spur's -35 dBc. The spur is the ripple's fundamental over 8 cycles of pump pulses a few picoseconds wide, so it follows the grid more than the lock figures do. At tt the spur run took 25.5 processor-seconds at 5 ps and 26.6 at 6 ps, so the short run gains nothing.
+
+At tt the settling run is 17% shorter in processor time (100 s). The ss corner and tt with doubled wire loads were not run at 6 ps, and the filter_swap fault's spur runs at ss and ff were not run either. A run that meets one failed step stops with "timestep too small", so a ceiling that is too long shows as a failed bench, never as a wrong figure; 7 ps failed at ff, which leaves one picosecond of room there.
