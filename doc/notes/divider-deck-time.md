@@ -11,6 +11,8 @@ bench/div.sp runs 305.8 input cycles at 7.7 GHz (39.7 ns), six corner runs of CI
 | one fb period of each N from 16 to 28 | 286 | n_ok, and the power from the second fb edge |
 | after the last load edge | 2 | the last fb edge (up to 1.23 cycles late at ss with doubled wire loads) |
 
+`signoff sim signoff/pll.toml div --corner tt` on this branch, on one core of its own, took 423.2 processor-seconds (421.85 user, 1.32 system) for its two runs, tt and tt with doubled wire loads, and gave n_ok = 13 at both (pout_low_min_ps 250.98 and 252.27, switch_margin_ps 85.88 and 74.1, div_power_uw 45.14 and 62.1).
+
 Nothing was cut. The 286 cycles are the thirteen periods that n_ok reads. The first fb edge comes a whole period after the first load edge because the start state sets the retime flip-flop of p_counter high, and the loop bench's transistor runs take their divider state from these .ic lines (scripts/loop_common.tcl, lock_body), where the ring's frequency is read over the ten periods ahead of that edge. Starting fb low in bench/div.sp would move the loop bench's first fb edge, so the 16 cycles stay. The 2 cycles after the last load edge leave about 0.8 cycle over the latest fb edge, and cutting them to 1.5 would save 0.16% of the run.
 
 ## 2. Headroom deck

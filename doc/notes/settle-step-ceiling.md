@@ -6,13 +6,13 @@ The settling deck (bench/loop_settle.sp, the loop bench's settling run and the p
 
 ## 2. Cause
 
-Every figure below comes from hand runs of the settling deck at tt, composed by scripts/loop_common.tcl (prepare_settle) from the tt folder of `signoff sim signoff/pll.toml pll --corner tt` on commit 9db3a29 (schematic, N = 28 in band 5, preset 5, pump code 8), run in plain ngspice with one thread on a core of its own, and at ff from the ff folder of the same command on the tree of this note.
+Every figure below comes from hand runs of the settling deck at tt, composed by scripts/loop_common.tcl (prepare_settle) from the tt folder of `signoff sim signoff/pll.toml pll --corner tt` on commit 9db3a29 (schematic, N = 28 in band 5, preset 5, pump code 8), run in plain ngspice with one thread on a core of its own, and at ff from the ff folder of the same command on this branch. The runs that take a block out, and those with gear, xmu and itl4, used the deck with its own default oscillator table and preset code 3 at tt, where fb drifts late and the first PFD reset comes at 2.7 ns.
 
 Two things stop the run, and the second sets the step.
 
 The start. The reference source is a sine through tanh, started half a cycle before its first rising edge, so at t = 0 it sits exactly at vdd/2 and falls to 0 V within about 20 ps. fb starts 200 ps late, high, and falls at 200 ps; in the spur run it starts within a picosecond of its edge, near vdd/2. The operating point therefore has both clock drivers at their switching point, and the first steps swing them. At 20 ps the first step lands on that edge and the run stops at 20.5 ps. Holding both sources low over the first nanosecond (the source value is unchanged after it) moves the stop at 20 ps to 2.02 ns, the first reference edge.
 
-A step that fails to converge is never recovered. At 5 ps the full tt run rejects no time point (0 of 266,009). At 10 ps the first failure comes at the first PFD reset (fb edge at 2.2 ns); ngspice then cuts the step by eight 14 times, down to about 1e-23 s, with 1,414 Newton iterations at the last point, and aborts. The same happens with itl4 = 40 and 100. Gear (orders 1 and 2) and a damped trapezoidal rule (xmu = 0.3 and 0.1) stop earlier, at the first reference edge. With the PFD replaced by ideal sources the deck runs at 20 ps; without the pump it still stops, at node ref_in. The node that ngspice names is the last one to miss convergence, not the cause.
+A step that fails to converge is never recovered. At 5 ps the full tt run rejects no time point (0 of 266,009). At 10 ps the first failure comes at the first PFD reset (fb edge at 2.2 ns); ngspice then cuts the step by eight 14 times, down to about 1e-23 s, and aborts, and on the deck with the default table the last of those points took 1,414 Newton iterations. The same happens with itl4 = 40 and 100. On the deck with the default table and the start held low, gear (orders 1 and 2) and a damped trapezoidal rule (xmu = 0.3 and 0.1) stop earlier at 10 ps, between 2.0 and 2.6 ns, than the trapezoidal rule, at 7.3 ns. With the PFD replaced by ideal sources the deck runs at 20 ps; without the pump it still stops, at node ref_in. The node that ngspice names is the last one to miss convergence, not the cause.
 
 The step is held at the ceiling through every edge, because the truncation-error check does not act on nodes of a few femtofarads: with chgtol at its default of 1e-14 C the charge tolerance is about 1 uA at a 10 ps step. With chgtol = 1e-18 C and trtol = 3 the deck ran 20 ns at a 20 ps ceiling, with steps near 1 ps at the edges and 20 ps between them, but took 10.7 processor-seconds against 8.8 at 5 ps, with 907 of 3,663 time points rejected. chgtol alone (1e-16 to 1e-19 C) and breakpoints 100 ps ahead of each reference edge did not stop the aborts.
 
@@ -60,8 +60,8 @@ Whole runs of the settling deck, composed as in section 2, each on a core of its
 | time points | 266,009 | 221,676 | 190,010 | |
 | processor s | 572.4 | 472.3 | 421.8 | |
 
-The phase errors move by up to 0.84 ps, because each edge is read between time points of a coarser grid, and the spread of the 40 edges ahead of the phase step, which measure.agreement prints as its baseline, was 4.02, 2.73 and 5.62 ps. step_err_pct moves by 1.6 points and every row is still met. At ff the same deck at 6 ps (N = 28 in band 3, preset 3, pump code 3, 1.086 us) ran whole with no rejected point in 364.8 processor-seconds (363.75 user, 1.09 system): locked 1, lock_time_us 0.2780, phase_error_first_ps 276.70, phase_error_final_ps 6.640, phase_error_spread_ps 6.088, step_err_pct 7.705. No ff run at 5 ps was made for comparison.
+The phase errors move by up to 0.84 ps, because each edge is read between time points of a coarser grid, and the spread of the 40 edges ahead of the phase step, which measure.agreement prints as its baseline, was 4.02, 2.73 and 5.62 ps. step_err_pct moves by 1.6 points and every row is still met. At ff the same deck at 6 ps (N = 28 in band 3, preset 3, pump code 3, 1.086 us) ran whole with no rejected point in 364.8 processor-seconds (363.75 user, 1.09 system): locked 1, lock_time_us 0.2780, phase_error_first_ps 276.70, phase_error_final_ps 6.640, phase_error_spread_ps 6.088, step_err_pct 7.705. At tt with doubled wire loads the deck at 6 ps (band 5, preset 5, pump code 10, 1.17 us, the run ending two cycles after the step's time) ran whole with no rejected point in 422.2 processor-seconds (420.96 user, 1.27 system): locked 1, lock_time_us 0.0340, phase_error_spread_ps 0.567. No ff or doubled-wire run at 5 ps was made for comparison.
 
 The spur run (64 ns, pll bench) read at tt -88.742 dBc at 5 ps as before and -87.280 dBc at 6 ps, and at ff -87.976 dBc at 5 ps and -85.993 dBc at 6 ps (both started held low), against reference_spur's -35 dBc. The spur is the ripple's fundamental over 8 cycles of pump pulses a few picoseconds wide, so it follows the grid more than the lock figures do. At tt the spur run took 25.5 processor-seconds at 5 ps and 26.6 at 6 ps, so the short run gains nothing.
 
-At tt the settling run is 17% shorter in processor time (100 s). The ss corner and tt with doubled wire loads were not run at 6 ps, and the filter_swap fault's spur runs at ss and ff were not run either. A run that meets one failed step stops with "timestep too small", so a ceiling that is too long shows as a failed bench, never as a wrong figure; 7 ps failed at ff, which leaves one picosecond of room there.
+At tt the settling run is 17% shorter in processor time (100 s). The ss corner was not run at 6 ps, and the filter_swap fault's spur runs at ss and ff were not run either. A run that meets one failed step stops with "timestep too small", so a ceiling that is too long shows as a failed bench, never as a wrong figure; 7 ps failed at ff, which leaves one picosecond of room there.
