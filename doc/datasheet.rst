@@ -299,7 +299,10 @@ on clk_ref only after the echo has passed its synchroniser. These are
 false paths in flow/constraint.sdc, as is reset_n, which is released
 through a synchroniser in each domain. Slack is read after extraction
 at each library corner, and the route check is the detailed router's
-own report after at most six passes. The flow's lvs step fails as
+own report after at most six passes. The flow bench also prints the
+pass after which the route is first clean (route_zero_pass), which
+must be pass 3 or earlier so that a later change of the logic still
+has passes to spare. The flow's lvs step fails as
 installed and is not run.
 
 .. include:: flow_table.rst
@@ -337,9 +340,25 @@ pulse was 244.0 to 247.7 ps (doc/prescaler_mc.rst).
 
 The static phase error is read by the pump_mc bench over 20 fixed
 mismatch seeds at each corner (section 4, stretch row). It misses its
-20 ps at every corner, for the reason given in section 9.
+20 ps at every corner, for the reason given in section 10.
 
-8. Phase noise
+8. Range after calibration
+--------------------------
+
+The controller calibrates once, at the die's temperature, and the loop
+must then hold its band while the die moves through -40 to 125 C. The
+range bench replays the calibration at each corner on its own
+oscillator sweep and hold steps, and runs every band that the replay
+picks at both ends of the control window with the die at the other end
+of the range (125 C at ff, -40 C at ss, both ends at tt), at the
+corner's process, supply and passives. The ring drifts about 14% (ff)
+and 11.5% (ss) over the range at fixed control, more than a band leaves
+on either side of a lock point, so drift_tracking is not yet met
+(section 10, doc/notes/range-after-calibration.md).
+
+.. include:: range_table.rst
+
+9. Phase noise
 --------------
 
 The output phase noise by source at 7.0 GHz is shown below at ss, the
@@ -352,20 +371,28 @@ pump's from .noise at its operating point, and the reference at
 .. image:: plots/phase_noise.png
    :width: 80%
 
-9. Not yet met
---------------
+10. Not yet met
+---------------
 
-The rows below stand in signoff/pending, each with its best figure.
+The rows below stand in signoff/pending, which gives each one's best
+figure. The figures of the last clean-clone run are in the tables that
+the column names.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Best figure
+     - Figures
      - Reason
+   * - drift_tracking
+     - section 8, drift_margin_pct
+     - The ring drifts more over -40 to 125 C than a band leaves on either side of its lock point, and nothing in the loop follows the drift yet.
+   * - route_settled
+     - section 5, the router's settled pass
+     - The route has been clean only after the router's last pass since the P and S crossing was added (doc/notes/route-settled.md).
    * - static_phase_error (stretch)
-     - worst 72.3 ps at tt, 38.2 ps at ss and 142.1 ps at ff over 20 seeds, against 20 ps
+     - section 4
      - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.
    * - lock_time (stretch)
-     - 28.9 us from cold start at tt, ss and ff (model, pll bench), against 20 us
+     - section 4
      - The GAIN step's 1,024-cycle windows and their waits take most of it, and its third tap on the lock point's side adds a window at more N (doc/notes/third-tap-side.md).

@@ -456,3 +456,64 @@ column names the run or test that now covers the case.
        every run.
      - faults check of the sign-off run (ring_blockage, route_clean);
        doc/notes/core-too-small-fault.md.
+
+6. Fifth review
+---------------
+
+A fifth round read the landed loop (commit 62ac4fc) with the logs of a
+clean-clone sign-off run, ran the oscillator deck at the other end of
+the temperature range, and ran CI on two cores. Cases 45 to 47 are
+measured here. The designs that meet the new rows drift_tracking and
+route_settled are not built yet, so both rows stand in signoff/pending.
+The last column names the run or test that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - A die calibrated at one end of -40 to 125 C cannot hold its band
+       at the other. At ff, calibrated at -40 C, N = 17, 21 and 25 lie
+       above their bands' tops at 125 C. At ss, calibrated at 125 C,
+       N = 20 and 25 lie below their bands' bottoms at -40 C.
+     - a converter calibrated cold loses its clock as it warms
+     - The range bench replays the calibration at each corner and runs
+       the picked bands at both window ends at the other temperature,
+       read back from the simulator's output. It prints the room of
+       every N and drift_margin_pct (locked row drift_tracking). The
+       review's five cases reproduce to the printed digit of its band
+       edges. The loop that follows the drift is not built yet.
+     - range bench at tt, ss and ff (doc/range_table.rst,
+       doc/notes/range-after-calibration.md); tests/test_drift.py with
+       the five planted patches tests/faults/drift_*.patch.
+   * - 46
+     - route_clean is met only after the detailed router's last pass
+       (pass 5), so the next small change of the logic can fail it.
+     - a margin that nothing gated
+     - The flow bench reads the router's log and prints route_zero_pass,
+       the pass after which the violations first reach zero, and no
+       figure when they never do or the log holds no pass count
+       (locked row route_settled, at most pass 3). The congested spot
+       is not relieved yet.
+     - flow bench (doc/flow_table.rst, doc/notes/route-settled.md);
+       tests/test_flow.py on four cut router logs.
+   * - 47
+     - CI spent processor time on runs that no row reads, and a
+       two-core machine refused it past 120 minutes.
+     - CI that cannot land on two cores
+     - The divider headroom run moved from the pll bench to the range
+       bench, so filter_swap's three copies no longer run it. The noise
+       and spur runs stay in the pll bench, because the locked rows
+       random_jitter and reference_spur read that bench's figures. The
+       ring_blockage copy stops its router after pass 3. The loop bench
+       with doubled wires runs no pump fit. The whole-synthesizer decks
+       run on KLU, the settling deck at a 6 ps step ceiling after a held
+       start, and the headroom deck from fb low.
+     - two-core clean-clone run (doc/runtimes.rst, section 1);
+       doc/notes/ci-processor-time.md, doc/notes/settle-step-ceiling.md,
+       doc/notes/divider-deck-time.md.
