@@ -416,7 +416,7 @@ Divider headroom
 1. Runs
 -------
 
-Each run is the pll bench's headroom deck, bench/div.sp with its code
+Each run is the range bench's headroom deck, bench/div.sp with its code
 steps moved, at one input frequency. It holds N = $low for [expr {$read + 1}] whole fb
 periods and N = $high for $read in one transient. A modulus counts exactly when
 every fb period after the first reads it, over $read periods at least.

@@ -19,6 +19,8 @@ The table gives the schedule in input cycles from the start of the run.
 | N = 27 periods read | 5 x 27 |
 | after the last load edge | 0.3 ns |
 
+The headroom deck now starts its retime flip-flop low, so fb rises at the first load edge and the 16 cycles above are gone (doc/notes/divider-deck-time.md).
+
 bench/div.sp steps its code one modulus at a time, so 27 is reached only through every code from 17 up (change1 to change11). Those eleven steps come 21 ps apart in one burst, centred 6.5 input cycles after the load edge that begins the last N = 16 period. p_counter and s_counter read P and S only while load is high, in the last pout period before a load edge, so no intermediate code is taken. The period that spans the burst counts 16, because the code is taken at the load edge that ends it. At the grid's highest input (18.75 GHz) the burst ends 8.6 cycles after that load edge, and load rises about 12 cycles after it. change12 (N = 28) is moved past the end of the run.
 
 A second run at N = 27 alone was not chosen. It would need the first load edge, a period not read and five read periods of 27, about 191 input cycles and the tail, against the 119 cycles that the single run adds to the N = 16 run. Both are short next to the bench's other runs, but CI is over its processor budget.
