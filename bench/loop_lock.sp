@@ -118,6 +118,11 @@ Csampler clkout 0 20f
 .ic v(xcore.xpfd.reset_b)={vdd} v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)={vdd}
 +   v(xcore.xpfd.reset)=0
 .options rshunt=1e10
+* The whole synthesizer solves in about a quarter less processor time
+* with KLU than with the default Sparse solver, with the same edges.
+* KLU breaks .noise, which this deck does not run
+* (doc/notes/ci-processor-time.md, attempt 8).
+.options klu
 * Only the written vectors are kept: with every node saved, a 1.2 us run
 * (make loop-full) held about 8 GB, and one was ended for memory
 * (doc/loop_full.rst).

@@ -357,6 +357,12 @@ def test_each_supply_source_feeds_its_own_pin():
     assert sorted(summed.split("=")[1].replace("+", " ").split()) == sorted(written)
 
 
+def test_the_whole_synthesizer_deck_runs_klu_and_no_noise():
+    deck = [line.lower().split() for line in spice_lines("bench/loop_lock.sp")]
+    assert [".options", "klu"] in deck
+    assert not any(words[0] in (".noise", "noise") for words in deck)
+
+
 # ----------------------------------------------------------------------
 # Divider headroom
 # ----------------------------------------------------------------------
