@@ -17,8 +17,8 @@ file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
 # With doubled wire loads the rows read only the settling run's lock and
-# the N = 28 run's power (lock_wire2 and power_wire2), so N = 27's runs
-# and the ring-gain side runs are left out there.
+# the N = 28 run's power (lock_wire2 and power_wire2), so N = 27's runs,
+# the ring-gain side runs and the pump fit are left out there.
 set wire1 [expr {[dict get $corner wire_scale] == 1.0}]
 set ns [expr {$wire1 ? {28 27} : {28}}]
 # No row reads the phase step's response there either (model_agreement
@@ -38,7 +38,12 @@ foreach n $ns {
     set lock_params($n) [lock_params $point($n) $n]
 }
 
-set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]]
+# The pump fit feeds the step response's agreement and the ring gain's
+# choice of N, both read with the design's wire loads only.
+set pump_run {}
+if {$wire1} {
+    set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]]
+}
 
 # ----------------------------------------------------------------------
 # Settling run and reference phase step
@@ -73,13 +78,15 @@ if {[deck::cores] >= 4} {
 # A failure before the settling run's end stops that run as well.
 try {
     deck::run $dir [concat $pump_run [lmap n $ns {string cat pass1_ $n}]]
-    say "lock-point runs and pump fit took [elapsed $started]"
-    pump_fit::read_currents $dir [dict get $point(28) pump_code]
-    set pump [fit_values $fits/pump.json i_up_a i_dn_a]
-    set icp [expr {([dict get $pump i_up_a] + [dict get $pump i_dn_a]) / 2}]
-    say "pump fit ($name, transistors) at the lock point of N = 28: up\
-    [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
-    [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
+    say "lock-point runs[expr {[llength $pump_run] ? " and pump fit" : ""}] took [elapsed $started]"
+    if {[llength $pump_run]} {
+        pump_fit::read_currents $dir [dict get $point(28) pump_code]
+        set pump [fit_values $fits/pump.json i_up_a i_dn_a]
+        set icp [expr {([dict get $pump i_up_a] + [dict get $pump i_dn_a]) / 2}]
+        say "pump fit ($name, transistors) at the lock point of N = 28: up\
+        [format %.2f [expr {[dict get $pump i_up_a] * 1e6}]] uA, down\
+        [format %.2f [expr {[dict get $pump i_dn_a] * 1e6}]] uA"
+    }
     foreach run $ns {
         set edge [deck::python measure.loopcheck first-edge --probe $dir/pass1_$run/probe_wave.txt\
                       --wave $dir/pass1_$run/lock_wave.txt --vdd $vdd]
