@@ -56,10 +56,14 @@ set tstep [prepare_settle $corner $dir $curve $point(28) $fref $after $step_ps]
 # The curve's lock point can miss the core's own frequency by a fraction
 # of a percent, so one run with the reference held measures the core
 # ahead of its first fb edge and the lock point takes one Newton step on
-# the local gain.
+# the local gain.  Nothing after the first fb edge is read, and that
+# edge comes about 30 ring periods in (4.31 to 4.39 ns at tt, ss and ff,
+# and at tt with doubled wires), so the run stops at 4.7 ns, two ring
+# periods past it.  An edge that moves past the end fails the first-edge
+# reading.
 foreach n $ns {
     set params $lock_params($n)
-    dict set params tstop 5n
+    dict set params tstop 4.7n
     dict set params tref  1
     deck::prepare $dir pass1_$n [deck::compose $corner "* transistor run, reference held" [lock_body] $params]
 }
