@@ -118,8 +118,9 @@ Csampler clkout 0 20f
 .ic v(xcore.xpfd.reset_b)={vdd} v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)={vdd}
 +   v(xcore.xpfd.reset)=0
 .options rshunt=1e10
-* The whole synthesizer solves in about a quarter less processor time
-* with KLU than with the default Sparse solver, with the same edges.
+* The whole synthesizer takes 10 to 36% less processor time with KLU
+* than with the default Sparse solver, the most over the ring's start,
+* with the same figures.
 * KLU breaks .noise, which this deck does not run
 * (doc/notes/ci-processor-time.md, attempt 8).
 .options klu

@@ -27,3 +27,30 @@ Attempt 7, ring-gain side runs of 13 ring periods (taken): the side runs read th
 Result of attempt 6: the clean-clone run of commit cab83de (attempt 6 without attempt 7), with an empty HOME under /usr/bin/time -v, ended SIGNOFF PASS with exit 0: pytest passed 350 tests, the spec check 23 of 23 items in 1890 s and the faults check 4 of 4 in 731 s. It took 44 min 25 s and 262.5 processor-minutes (15563.3 s user, 189.4 s system), but from about its twentieth minute other bench runs (pll and loop benches in three other trees) shared the machine, and every folder's processor time grew with them: the loop bench at tt took 2287 processor-seconds against 1792 in the run of e62658a, and the pll bench at tt 296 against 243. The figure is not comparable and is not taken as ci_time. In the same run the flow took 951 processor-seconds against 1071 and the ring_blockage fault's flow 1156 against 1416, although the machine was busier, so the smaller controller saves at least 380 processor-seconds.
 
 Result of attempts 6 and 7 with the divider and sampling-clock work: the clean-clone run of commit 9779834 on a free machine took 271.5 processor-minutes and 46 min 55 s (doc/runtimes.rst, section 1), more than before. The flow took 1113 processor-seconds and the ring_blockage fault's flow 1269, against 1071 and 1416 in the run of e62658a. The runs that grew are those that the same commit made longer or larger: the pll bench runs (341 to 453 s against 223 to 280 s), whose headroom run now holds N = 27 after N = 16 (about 56 s more a run at tt by the hand runs of doc/notes/divider-headroom-swallow.md) and reruns three times in filter_swap, the div bench runs (240 to 267 s against 177 to 210 s), whose deck now writes the phases, selects and divider supply, and the loop bench runs (1175 to 2162 s against 1058 to 1827 s), whose transistor runs carry the two added pointer flip-flops and write clkout and four supply currents. How much of the loop bench's rise comes from each of these was not measured, and no single bench was timed alone on this commit. ci_time stays in signoff/pending, seven attempts recorded. The analysis stands: the loop bench's transistor runs, its settling run at the 5 ps step that the kit holds, and a pll bench at every corner for the model fault are most of the budget, and each of them is required by a row at every corner.
+
+Attempt 8, KLU on the whole-synthesizer deck, shorter lock-point runs and no pump fit with doubled wires (taken): bench/loop_lock.sp selects `.options klu`. It is the deck of the loop bench's lock-point runs (pass1_28, pass1_27), its ring-gain side runs (side_N_lo, side_N_hi) and its transistor runs (lock_28_early, lock_27_late), and of the first-edge and whole-transistor runs of make loop-full, and the log of each of those runs reads "Using KLU as Direct Linear Solver". The noise decks keep Sparse, because KLU breaks .noise, and the settling deck is unchanged. The lock-point runs stop at 4.7 ns in place of 5 ns, because nothing after the first fb edge is read and that edge came at 4.31 to 4.39 ns (N = 27 and 28 at tt, ss and ff, and N = 28 at tt with doubled wires). A copy of the tt pass1_28 deck run to 4.7 ns gave the same time points and values as the same deck run to 5 ns, up to its end. With doubled wire loads the loop bench leaves out the pump fit, which feeds only the step response's agreement and the choice of N for the ring gain, both read with the design's wire loads.
+
+The solver alone was timed on copies of the tt decks of the run before, each run once with Sparse and once with KLU, the two side by side on one core each. The table gives user seconds.
+
+| Run | Simulated | Sparse | KLU | Change |
+|---|---|---|---|---|
+| side_16_lo | 3.25 ns | 34.8 | 22.2 | -36% |
+| pass1_28 | 5 ns | 55.1 | 38.6 | -30% |
+| lock_27_late | 45.1 ns | 388.7 | 351.4 | -10% |
+
+The gain is largest over the ring's start from its parked state, so the long transistor runs gain about 10%, less than the 22 to 27% that the design review read on the N = 28 deck cut to 6 ns. The two copies of lock_27_late gave the same count_ok, sign_ok and power figures. The same pass1_28 deck on KLU took 47.1 s to 5 ns and 41.0 s to 4.7 ns, one run after the other. The settling deck (bench/loop_settle.sp, the tt deck cut to 0.1 us) took 49.3 s with Sparse and 44.7 s with KLU, one run after the other, 9% less. It was left unchanged.
+
+`signoff sim signoff/pll.toml loop --corner tt`, which runs tt and tt with doubled wires side by side, was run under /usr/bin/time -v on two cores of its own (taskset), before on commit 9db3a29 and after on commit f9e2b91. Every figure of both runs came out the same to its printed digits. At tt these are locked 1, step_err_pct 3.304, count_ok 1, sign_ok 1, power_mw 1.6622, clkout_duty_pct 48.038, clkout_rise_ps 24.646, clkout_fall_ps 19.773 and ring_gain_err_pct 1.056, with the lock points at 6.98461 and 6.73603 GHz; with doubled wires locked 1 and power_mw 1.7286. The runs took 3005.6 processor-seconds and 31 min 23 s before, and 2516.2 and 26 min 11 s after, 16% less. The next table gives the wall time of each kind of run in seconds, one ngspice run a core, read from the times of its log file.
+
+| Runs | tt before | tt after | Doubled wires before | Doubled wires after |
+|---|---|---|---|---|
+| pass1 (2 at tt, 1 with doubled wires) | 132.5 | 88.6 | 64.1 | 47.3 |
+| side (6 runs) | 263.3 | 128.1 | not run | not run |
+| lock_28_early | 402.4 | 337.0 | 434.3 | 330.8 |
+| lock_27_late and settling run | 938.2 | 885 | 492.3 | 471 |
+| pump fit | 26.6 | 21.5 | 28.7 | not run |
+| hold steps, sweeps and lock points | 94.9 | 84.0 | 92.7 | 84.8 |
+
+The figures after for lock_27_late and the settling run are the bench's own timing line less lock_28_early. Note that the decks that did not change ran about 10% faster in the run after, so part of the difference comes from the load that other runs put on the machine, and the solver's own share is that of the first table. The loop bench with doubled wires alone (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=2.0`, commit f9e2b91) took 1029.0 processor-seconds and 17 min 8 s, and met lock_wire2 and power_wire2 (1.7286 mW).
+
+Not taken, because each changes a figure that a row reads or lies outside the loop bench: a shorter transistor run (10.1 in place of 10.2 reference cycles, about 1% of each, moves the power and clock reading windows), side runs cut inside their thirteenth period (about 1%, and the last edge read would fall out at some corners), a start of the transistor runs nearer their first fb edge (the 4.3 ns ahead of the reference, about 10% of each, changes the divider's start state), and a lock-point sweep of five cycles in place of six (a few seconds, but the sweep is the one calibration of every bench).
