@@ -206,7 +206,7 @@ These cases were found in the project's own runs, not in the plan.
      - CI wall time
      - deck::cores counts with the variable unset; the pool and the loop
        bench's settling run follow the real core count.
-     - doc/notes/bench-width.md; doc/runtimes.rst, sections 6 and 7.
+     - doc/notes/bench-width.md; doc/runtimes.rst, sections 7 and 8.
    * - 19
      - A GAIN step that reads the chord of two taps misjudges the gain
        where the curve bends, by up to 13%.

@@ -5,7 +5,189 @@
 Run times
 =========
 
-1. Clean-clone runs of commits 6d17b50, e62658a and 9779834
+1. Two-core clean-clone run of commit 3a21703
+--------------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`), so
+that signoff sized its pool to two as on a two-core machine. It ended
+SIGNOFF OPEN with exit 0: pytest passed 468 tests, the spec check
+passed 23 of 25 items in 5445 s, with drift_tracking and route_settled
+open in signoff/pending, and the faults check caught 4 of 4 in 1039 s.
+It took 1 h 48 min 57 s of wall time and 204.8 processor-minutes
+(12130.9 s user and 158.0 s system time, 187% of a core on average,
+3.7 GB peak). The 110 minutes are met, and the 200 processor-minutes
+are missed by 4.8, so ci_time stays in signoff/pending. For its first
+21 minutes a loop bench run at ss on a copy of the tree held two other
+cores of the machine, and other helpers' runs had ended before the run
+started. Its effect on this run's processor time was not measured.
+
+Against the two-core run of commit 62ac4fc in the fifth design review
+(2 h 26 min 17 s and 272.8 processor-minutes), the run is 37 minutes
+and 68 processor-minutes shorter, although it adds the range bench.
+The cuts are the headroom run's move from the pll bench to the range
+bench (so filter_swap's copies no longer run it), KLU on the
+whole-synthesizer decks with shorter lock-point runs and no pump fit
+with doubled wires (attempt 8 of doc/notes/ci-processor-time.md), the
+settling deck's 6 ps step ceiling (doc/notes/settle-step-ceiling.md),
+the headroom deck's start with fb low (doc/notes/divider-deck-time.md)
+and the ring_blockage copy's router stopping after pass 3
+(doc/notes/route-settled.md). The gain of each cut alone is given in
+those notes, from single-bench runs.
+
+The table gives the processor time of each run folder, sampled from
+/proc every 0.5 s by scripts/bench_cpu.py, beside the run of commit
+9779834 of section 2. That run had 8 cores, where a run's processor time
+grows with the load, so the two columns differ by the machine as well as
+by the cuts. The sampler also counted the loop bench run at ss on the
+copy of the tree named above, as a fault's copy (893 and 505 s), and
+those two rows are left out of the table and the sums.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - 9779834, 8 cores
+     - 3a21703, two cores
+   * - div ff
+     - 248
+     - 199
+   * - div ff_wire_scale_2.0
+     - 267
+     - 193
+   * - div ss
+     - 243
+     - 177
+   * - div ss_wire_scale_2.0
+     - 242
+     - 172
+   * - div tt
+     - 240
+     - 186
+   * - div tt_wire_scale_2.0
+     - 248
+     - 179
+   * - flow tt
+     - 1113
+     - 1077
+   * - logic tt
+     - 162
+     - 150
+   * - loop ff
+     - 1937
+     - 1351
+   * - loop ss
+     - 2162
+     - 1493
+   * - loop tt
+     - 2116
+     - 1437
+   * - loop tt_wire_scale_2.0
+     - 1175
+     - 768
+   * - osc ff
+     - 55
+     - 48
+   * - osc ff_wire_scale_2.0
+     - 50
+     - 41
+   * - osc ss
+     - 99
+     - 80
+   * - osc ss_wire_scale_2.0
+     - 90
+     - 78
+   * - osc tt
+     - 76
+     - 60
+   * - osc tt_wire_scale_2.0
+     - 64
+     - 58
+   * - pll ff
+     - 453
+     - 204
+   * - pll ff_wire_scale_2.0
+     - 390
+     - 148
+   * - pll ss
+     - 414
+     - 180
+   * - pll ss_wire_scale_2.0
+     - 341
+     - 129
+   * - pll tt
+     - 434
+     - 169
+   * - pll tt_wire_scale_2.0
+     - 346
+     - 133
+   * - pump_mc ff
+     - 35
+     - 30
+   * - pump_mc ss
+     - 32
+     - 22
+   * - pump_mc tt
+     - 42
+     - 26
+   * - range ff
+     - not run
+     - 295
+   * - range ff_wire_scale_2.0
+     - not run
+     - 142
+   * - range ss
+     - not run
+     - 271
+   * - range ss_wire_scale_2.0
+     - not run
+     - 160
+   * - range tt
+     - not run
+     - 268
+   * - range tt_wire_scale_2.0
+     - not run
+     - 132
+   * - osc ff (in fault band_bank_order)
+     - 58
+     - 49
+   * - osc ss (in fault band_bank_order)
+     - 139
+     - 108
+   * - osc tt (in fault band_bank_order)
+     - 90
+     - 67
+   * - pll ff (in fault filter_swap)
+     - 455
+     - 206
+   * - pll ss (in fault filter_swap)
+     - 398
+     - 170
+   * - pll tt (in fault filter_swap)
+     - 393
+     - 179
+   * - flow tt (in fault ring_blockage)
+     - 1269
+     - 1066
+   * - logic tt (in fault search_direction)
+     - 130
+     - 106
+   * - benches, summed
+     - 13073
+     - 10056
+   * - fault copies, summed
+     - 2933
+     - 1951
+   * - the whole run, /usr/bin/time
+     - 16292
+     - 12289
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 286
+     - 282
+
+
+2. Clean-clone runs of commits 6d17b50, e62658a and 9779834
 -----------------------------------------------------------
 
 The whole of .ci/run ran on a fresh clone of commit 6d17b50 beside the
@@ -232,7 +414,7 @@ the processor time of each run folder of that run, sampled as above.
    * - not in a run folder (pytest, signoff, make) or missed
      - 286
 
-2. Clean-clone run of commit 0e4ab49
+3. Clean-clone run of commit 0e4ab49
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 0e4ab49 beside
@@ -259,11 +441,11 @@ below, with memory short) and how much is this commit's added runs (two
 calibration's hold steps and lock points in the logic bench and its
 fault rerun, the pump fit's extra nanosecond) was not measured; the
 added runs were estimated beforehand at about 15 to 20
-processor-minutes over the 186.0 of section 3. The item stands in
+processor-minutes over the 186.0 of section 4. The item stands in
 signoff/pending (ci_time) until a clean-clone run on a free machine
 records it.
 
-3. Clean-clone run of commit 183c55e
+4. Clean-clone run of commit 183c55e
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 183c55e, with
@@ -281,7 +463,7 @@ with the flow in are met, as is the 200-minute limit. No two-core run
 of this commit was made; at this processor time it would take about
 95 minutes (an estimate), inside the 120 minutes that CI allows.
 
-4. Clean-clone run of commit 9cdd980
+5. Clean-clone run of commit 9cdd980
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 9cdd980, the
@@ -290,10 +472,10 @@ first with the flow bench, under the same conditions. It took 32 min
 145.8 s system time), and ended SIGNOFF FAIL with exit 2, because the
 core_too_small fault stopped the flow before routing instead of
 failing route_clean (doc/notes/core-too-small-fault.md). The spec check
-took 1482 s and gave the same figures as the run of section 2, and the
+took 1482 s and gave the same figures as the run of section 3, and the
 faults took 470 s.
 
-5. Clean-clone run of commit f4ed88f
+6. Clean-clone run of commit f4ed88f
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit f4ed88f, with
@@ -305,12 +487,12 @@ signoff/pending failing. The spec check took 1305 s and the three
 faults 465 s after it. pytest passed 301 tests. The circuits and bench
 decks are those of commit d2c9eca (commit 8abc5c1 rebuilt the run pool
 of scripts/deck.tcl that the command benches use), and every figure of
-the results table equals that run's. The run of section 5, on the same
+the results table equals that run's. The run of section 6, on the same
 design, took 36 min 2 s and 178.9 processor-minutes. This run had the
 machine to itself, and the cause of the difference was not measured.
 No two-core run of this commit was made.
 
-6. Clean-clone run of commit d2c9eca
+7. Clean-clone run of commit d2c9eca
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit d2c9eca beside
@@ -376,7 +558,7 @@ The loop bench's lock-point runs (5 ns) and pump fit took 151 to 208 s,
 and its two transistor runs (10.5 reference cycles each), with the end
 of the settling run beside them, 698 to 944 s.
 
-7. Clean-clone run of commit edd97d1
+8. Clean-clone run of commit edd97d1
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit edd97d1, with
@@ -437,7 +619,7 @@ machine full, so it is longer than the folder's processor time.
      -
      -
 
-8. Clean-clone run of commit 783e563
+9. Clean-clone run of commit 783e563
 ------------------------------------
 
 The whole of .ci/run ran once on a fresh clone of commit 783e563 beside
@@ -506,18 +688,18 @@ The sections below this one record the earlier design, with a 41-point osc bench
 three fb periods a modulus, a 1.6 us settling run and four transistor
 runs.
 
-9. Simulator speed
-------------------
+10. Simulator speed
+-------------------
 
 The kit's models limit the step to 1 to 2 ps in transistor decks and
 5 ps in the settling run (doc/notes/kit-step-limit.md), so the step
 count, not the analysis, sets the time.  The machine of this section is
-slower per core than the one of section 10: the same osc run at tt took
+slower per core than the one of section 11: the same osc run at tt took
 385 s alone on one core here against 171 s there.  The figures below
 come from the .ci/run of commit 8778d1f on a fresh clone, held to two
 cores (taskset -c 0,1), so that signoff ran two runs at a time and each
 command bench ran its ngspice runs one after another: each figure is
-one run on a core of its own.  Until 01:40 UTC the run of section 9
+one run on a core of its own.  Until 01:40 UTC the run of section 10
 used the other six cores of the machine.
 
 .. list-table::
@@ -557,9 +739,9 @@ with doubled wire loads, inside its 150-minute time-out.  With doubled
 wire loads the osc runs took 320 to 613 s, the div runs 690 to 868 s
 and the pll runs 140 to 160 s.  The spec check took 12849 s and the band
 bank fault 813 s.  The whole .ci/run took 228 minutes and ended
-SIGNOFF OPEN, with the same figures as the run of section 9.
+SIGNOFF OPEN, with the same figures as the run of section 10.
 
-10. Sign-off run on 6 to 8 cores
+11. Sign-off run on 6 to 8 cores
 --------------------------------
 
 The .ci/run of commit c1ddbc2 on a fresh clone, on the same machine,
@@ -605,7 +787,7 @@ ended SIGNOFF OPEN and exited 0.  The settling runs at tt, ss and ff
 locked (schematic), with lock times of 0.29, 0.66 and 0.33 us and
 0.54 us at tt with doubled wire loads, inside the 1.6 us run.
 
-11. Earlier machine
+12. Earlier machine
 -------------------
 
 The figures below come from the full sign-off run of commit c96a637

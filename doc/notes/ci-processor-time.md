@@ -14,7 +14,7 @@ Attempt 3, simulated time already settled (taken): the side runs stop after 18 r
 
 Attempt 4, wall time (taken): where the settling run runs beside the rest (four cores or more), N = 27's transistor run now runs beside N = 28's. On a busy machine the loop bench at tt took 1026 s of wall time against 1585 s.
 
-Result: the clean-clone run of commit e62658a on 8 free cores took 223.4 processor-minutes and 40 min 29 s (doc/runtimes.rst, section 1), against 273 for commit 5b6f4aa measured beside two other runs. The 200 processor-minutes are still missed, and ci_time stays in signoff/pending. The loop bench runs are 106 processor-minutes of it (the transistor runs and the settling run, whose step the kit holds), so the next attempt has to take runs out of the loop bench or the faults rather than shorten them.
+Result: the clean-clone run of commit e62658a on 8 free cores took 223.4 processor-minutes and 40 min 29 s (doc/runtimes.rst, section 2), against 273 for commit 5b6f4aa measured beside two other runs. The 200 processor-minutes are still missed, and ci_time stays in signoff/pending. The loop bench runs are 106 processor-minutes of it (the transistor runs and the settling run, whose step the kit holds), so the next attempt has to take runs out of the loop bench or the faults rather than shorten them.
 
 Attempt 5, a sparser floorplan for the flow (not taken): the flow bench and the ring_blockage fault's copy of it are 2487 of the 13405 processor-seconds, and detailed routing is 793 of the flow's 1071 (the route log of the clean-clone run of e62658a: 1161 violations after the first pass, 113 after the second). `signoff sim signoff/pll.toml flow` ran on a copy of commit 1f2b12f with CORE_UTILIZATION 40 and PLACE_DENSITY 0.50 in place of 50 and 0.60, on two cores of its own: 1331 processor-seconds (1239.4 user, 91.9 system), 13 min 2 s of wall time, routing 871.5 user seconds (1295, 138, 39 and 0 violations after passes 0 to 3) against 758.1, clean, setup slack 0.2051 ns and hold slack 0.0175 ns. The two figures come from runs under different loads (the clean-clone run shared the 8 cores with the other benches), but routing alone rose by 15%: the larger core costs more than the looser placement saves, so the floorplan stays at 50% and 0.60.
 
@@ -26,7 +26,7 @@ Attempt 7, ring-gain side runs of 13 ring periods (taken): the side runs read th
 
 Result of attempt 6: the clean-clone run of commit cab83de (attempt 6 without attempt 7), with an empty HOME under /usr/bin/time -v, ended SIGNOFF PASS with exit 0: pytest passed 350 tests, the spec check 23 of 23 items in 1890 s and the faults check 4 of 4 in 731 s. It took 44 min 25 s and 262.5 processor-minutes (15563.3 s user, 189.4 s system), but from about its twentieth minute other bench runs (pll and loop benches in three other trees) shared the machine, and every folder's processor time grew with them: the loop bench at tt took 2287 processor-seconds against 1792 in the run of e62658a, and the pll bench at tt 296 against 243. The figure is not comparable and is not taken as ci_time. In the same run the flow took 951 processor-seconds against 1071 and the ring_blockage fault's flow 1156 against 1416, although the machine was busier, so the smaller controller saves at least 380 processor-seconds.
 
-Result of attempts 6 and 7 with the divider and sampling-clock work: the clean-clone run of commit 9779834 on a free machine took 271.5 processor-minutes and 46 min 55 s (doc/runtimes.rst, section 1), more than before. The flow took 1113 processor-seconds and the ring_blockage fault's flow 1269, against 1071 and 1416 in the run of e62658a. The runs that grew are those that the same commit made longer or larger: the pll bench runs (341 to 453 s against 223 to 280 s), whose headroom run now holds N = 27 after N = 16 (about 56 s more a run at tt by the hand runs of doc/notes/divider-headroom-swallow.md) and reruns three times in filter_swap, the div bench runs (240 to 267 s against 177 to 210 s), whose deck now writes the phases, selects and divider supply, and the loop bench runs (1175 to 2162 s against 1058 to 1827 s), whose transistor runs carry the two added pointer flip-flops and write clkout and four supply currents. How much of the loop bench's rise comes from each of these was not measured, and no single bench was timed alone on this commit. ci_time stays in signoff/pending, seven attempts recorded. The analysis stands: the loop bench's transistor runs, its settling run at the 5 ps step that the kit holds, and a pll bench at every corner for the model fault are most of the budget, and each of them is required by a row at every corner.
+Result of attempts 6 and 7 with the divider and sampling-clock work: the clean-clone run of commit 9779834 on a free machine took 271.5 processor-minutes and 46 min 55 s (doc/runtimes.rst, section 2), more than before. The flow took 1113 processor-seconds and the ring_blockage fault's flow 1269, against 1071 and 1416 in the run of e62658a. The runs that grew are those that the same commit made longer or larger: the pll bench runs (341 to 453 s against 223 to 280 s), whose headroom run now holds N = 27 after N = 16 (about 56 s more a run at tt by the hand runs of doc/notes/divider-headroom-swallow.md) and reruns three times in filter_swap, the div bench runs (240 to 267 s against 177 to 210 s), whose deck now writes the phases, selects and divider supply, and the loop bench runs (1175 to 2162 s against 1058 to 1827 s), whose transistor runs carry the two added pointer flip-flops and write clkout and four supply currents. How much of the loop bench's rise comes from each of these was not measured, and no single bench was timed alone on this commit. ci_time stays in signoff/pending, seven attempts recorded. The analysis stands: the loop bench's transistor runs, its settling run at the 5 ps step that the kit holds, and a pll bench at every corner for the model fault are most of the budget, and each of them is required by a row at every corner.
 
 Attempt 8, KLU on the whole-synthesizer deck, shorter lock-point runs and no pump fit with doubled wires (taken): bench/loop_lock.sp selects `.options klu`. It is the deck of the loop bench's lock-point runs (pass1_28, pass1_27), its ring-gain side runs (side_N_lo, side_N_hi) and its transistor runs (lock_28_early, lock_27_late), and of the first-edge and whole-transistor runs of make loop-full, and the log of each of those runs reads "Using KLU as Direct Linear Solver". The noise decks keep Sparse, because KLU breaks .noise, and the settling deck is unchanged. The lock-point runs stop at 4.7 ns in place of 5 ns, because nothing after the first fb edge is read and that edge came at 4.31 to 4.39 ns (N = 27 and 28 at tt, ss and ff, and N = 28 at tt with doubled wires). A copy of the tt pass1_28 deck run to 4.7 ns gave the same time points and values as the same deck run to 5 ns, up to its end. With doubled wire loads the loop bench leaves out the pump fit, which feeds only the step response's agreement and the choice of N for the ring gain, both read with the design's wire loads.
 
@@ -54,3 +54,9 @@ The gain is largest over the ring's start from its parked state, so the long tra
 The figures after for lock_27_late and the settling run are the bench's own timing line less lock_28_early. Note that the decks that did not change ran about 10% faster in the run after, so part of the difference comes from the load that other runs put on the machine, and the solver's own share is that of the first table. The loop bench with doubled wires alone (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=2.0`, commit f9e2b91) took 1029.0 processor-seconds and 17 min 8 s, and met lock_wire2 and power_wire2 (1.7286 mW).
 
 Not taken, because each changes a figure that a row reads or lies outside the loop bench: a shorter transistor run (10.1 in place of 10.2 reference cycles, about 1% of each, moves the power and clock reading windows), side runs cut inside their thirteenth period (about 1%, and the last edge read would fall out at some corners), a start of the transistor runs nearer their first fb edge (the 4.3 ns ahead of the reference, about 10% of each, changes the divider's start state), and a lock-point sweep of five cycles in place of six (a few seconds, but the sweep is the one calibration of every bench).
+
+Attempt 9, the runs that no row reads and the settling deck's step (taken): the divider headroom run left the pll bench for the range bench, so the three pll copies of filter_swap no longer run it. The noise and spur runs stay in the pll bench, because the locked rows random_jitter and reference_spur read that bench's figures, so phase_margin's bench cannot shed them. The ring_blockage patch now also stops its copy's router after pass 3 (doc/notes/route-settled.md). The settling deck holds its clock sources low over the first nanosecond and runs at a 6 ps step ceiling in place of 5 (doc/notes/settle-step-ceiling.md), and the headroom deck starts fb low, 16 input cycles shorter (doc/notes/divider-deck-time.md). Before it was taken, the 6 ps ceiling was run by `signoff sim` on the merged tree for the pll bench at ss and ff (both wire scales), for the pll bench at tt, ss and ff on a copy with tests/faults/filter_swap.patch applied (phase_margin read -1.68, -1.71 and -1.63 deg, every spur run ran), and for the loop bench at ss (every loop row met).
+
+Result of attempts 8 and 9 with the range bench added: the two-core clean-clone run of commit 3a21703 (doc/runtimes.rst, section 1) took 1 h 48 min 57 s and 204.8 processor-minutes, against 2 h 26 min 17 s and 272.8 for commit 62ac4fc in the fifth design review. The 110 minutes on two cores are met, and the 200 processor-minutes are missed by 4.8, so ci_time stays in signoff/pending. In that run the loop bench took 768 to 1493 processor-seconds a corner, the flow 1077, the ring_blockage copy 1066, the range bench 132 to 295, the pll bench 129 to 204 and its filter_swap copies 170 to 206.
+
+Analysis for the next attempt. The spec stage took 5445 s and the faults 1039 s. The faults run in the order that signoff/pll.toml lists them, so the ring_blockage copy, the longest, started last and ran its detailed router with one of the two cores idle for much of its end. Listing ring_blockage first would overlap it with the shorter copies, a wall-time gain of a few minutes with no change of processor time. The one calibration's oscillator sweep runs at every corner of the loop, pll, range and logic benches and in filter_swap's three copies, 17 sweeps of about 80 to 110 s. The first point of the search and the first point of each band in the taps run simulate six cycles of the band floor's guess, two to three times the ring's period there, and a guess taken from the search's own mid-window reading of the band would shorten them with the same edges read (an estimated 3 to 4 processor-minutes over CI). The transistor runs spend about 4.3 ns of their 45 ns ahead of the reference's first edge, set by the divider's start state, which the div bench shares.

@@ -22,7 +22,7 @@ Fix: the flow now stops the router after six passes, 0 to 5 (DETAILED_ROUTE_END_
 
 ## The fault stopped failing with the 643 target
 
-In the clean-clone run of commit 0e4ab49 the core_too_small fault did not make route_clean fail: with GAIN_TARGET at 643 the controller's logic changed, and its 85% core (density 0.92) routed clean within the six passes, so the faults check failed (doc/runtimes.rst, section 2). Single flow runs of that RTL (flow/run.tcl on copies of the tree with the patched floorplan, two threads each, run side by side) gave, after the six passes: 88% and 0.94, clean (2 violations after pass 3, none after pass 4); 89% and 0.95, clean (1, then none); 89.5% and 0.96, one violation left after pass 5, so route_violations = 1 (setup slack -0.045 ns at the slow corner). The fault now sets 89.5% and 0.96. Its margin is one violation, as the old setting's was four, so a later change of the RTL may clear it again; the faults check of the next clean-clone run shows whether it holds, and it has not been run on it yet.
+In the clean-clone run of commit 0e4ab49 the core_too_small fault did not make route_clean fail: with GAIN_TARGET at 643 the controller's logic changed, and its 85% core (density 0.92) routed clean within the six passes, so the faults check failed (doc/runtimes.rst, section 3). Single flow runs of that RTL (flow/run.tcl on copies of the tree with the patched floorplan, two threads each, run side by side) gave, after the six passes: 88% and 0.94, clean (2 violations after pass 3, none after pass 4); 89% and 0.95, clean (1, then none); 89.5% and 0.96, one violation left after pass 5, so route_violations = 1 (setup slack -0.045 ns at the slow corner). The fault now sets 89.5% and 0.96. Its margin is one violation, as the old setting's was four, so a later change of the RTL may clear it again; the faults check of the next clean-clone run shows whether it holds, and it has not been run on it yet.
 
 ## The fault is replaced by blockage rings
 
