@@ -27,8 +27,10 @@ namespace eval osc_sweep {
 # are 1.18 to 1.28 apart).  Otherwise the band's floor, 0.9 GHz times
 # 1.25 a band, below every band at 0.15 V at ss with doubled wire loads.
 # The step is held at 1 ps or 1/70 cycle, whichever is shorter, because
-# longer steps abort on the kit's models.
-proc osc_sweep::control {vdd points} {
+# longer steps abort on the kit's models.  With readback set, each point
+# also echoes the band inputs and vctrl as the simulator held them over
+# the edge window.
+proc osc_sweep::control {vdd points {readback 0}} {
     set text ".control\nset noaskquit\nlet fnow = 0\n"
     set last {}
     foreach {band vctrl} $points {
@@ -61,6 +63,14 @@ tran 1p $tstop 0 $tmax uic
 set tlast = "$&tlast"
 meas tran iring avg i(vring) from=$tfirst to=$tlast
 }
+        if {$readback} {
+            foreach signal {band0 band1 band2 vctrl} {
+                append text "meas tran read_$signal avg v($signal) from=\$tfirst to=\$tlast\n"
+            }
+            foreach signal {band0 band1 band2 vctrl} {
+                append text "set read_$signal = \"\$&read_$signal\"\n"
+            }
+        }
         append text "let fnow = [expr {$window::last - $window::first}]/(tlast - tfirst)\n"
         append text {let ring_ua = -1e6*iring
 set fnow = "$&fnow"
@@ -70,6 +80,10 @@ destroy all
 let fnow = $fnow
 }
         append text "echo \"point band=$band vctrl=$vctrl f_hz=\$&fnow ring_ua=\$ring_ua\"\n"
+        if {$readback} {
+            append text {echo "readback band0=$read_band0 band1=$read_band1 band2=$read_band2 vctrl=$read_vctrl"}
+            append text "\n"
+        }
     }
     append text "quit\n.endc\n"
     return $text

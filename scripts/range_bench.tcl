@@ -58,23 +58,6 @@ proc temperature_header {corner dir run temp} {
     return $header
 }
 
-proc readback_control {vdd points} {
-    set text [osc_sweep::control $vdd $points]
-    set measures ""
-    set values ""
-    foreach {signal name} {band0 band0 band1 band1 band2 band2 vctrl vctrl} {
-        append measures "meas tran read_$name avg v($signal) from=\$tfirst to=\$tlast\n"
-        append values "set read_$name = \"\$&read_$name\"\n"
-    }
-    set insert [string map {\\ \\\\ & \\&} "\n[string trimright $measures$values \n]"]
-    set count [regsub -all -line {^meas tran iring avg .*$} $text "&$insert" text]
-    if {$count != [llength $points] / 2} {
-        error "osc_sweep::control gave $count ring current measures for [expr {[llength $points] / 2}] points"
-    }
-    set echo {echo "readback band0=$read_band0 band1=$read_band1 band2=$read_band2 vctrl=$read_vctrl"}
-    regsub -all -line {^echo "point .*$} $text "&[string map {\\ \\\\ & \\&} \n$echo]" text
-    return $text
-}
 
 if {$wire1} {
     set bands [deck::python measure.drift bands --replay $replay]
@@ -93,7 +76,7 @@ if {$wire1} {
     foreach other $temps {
         set run [string map {- m} at_${other}c]
         set header [temperature_header $corner $dir $run $other]
-        set body "$circuit\n[readback_control $vdd $points]"
+        set body "$circuit\n[osc_sweep::control $vdd $points 1]"
         deck::prepare $dir $run [deck::compose [dict replace $corner header $header]\
             "* picked bands at $other C, $name calibration" $body]
         lappend runs $run

@@ -217,7 +217,7 @@ def test_table_refuses_a_run_at_the_wrong_temperature(tmp_path, capsys):
 def bench_procs():
     text = (ROOT / "scripts" / "range_bench.tcl").read_text()
     procs = []
-    for name in ("temperature_header", "readback_control"):
+    for name in ("temperature_header",):
         match = re.search(rf"^proc {name} .*?^}}$", text, re.M | re.S)
         assert match, f"scripts/range_bench.tcl has no proc {name}"
         procs.append(match.group(0))
@@ -231,7 +231,7 @@ def tcl(lines):
 
 
 def test_every_point_reads_its_codes_back():
-    run = tcl("puts [readback_control 0.7 {3 0.1500 5 0.1500 3 0.5500 5 0.5500}]")
+    run = tcl("puts [osc_sweep::control 0.7 {3 0.1500 5 0.1500 3 0.5500 5 0.5500} 1]")
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     points = [index for index, line in enumerate(lines) if line.startswith('echo "point ')]
