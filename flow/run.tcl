@@ -119,7 +119,8 @@ set route_log [file join $logs 5_2_route.log]
 if {![file readable $route_log]} {
     fail "no detailed routing log at $route_log"
 }
-set counts [regexp -all -inline -line {Number of violations = (\d+)} [read_text $route_log]]
+set route_text [read_text $route_log]
+set counts [regexp -all -inline -line {Number of violations = (\d+)} $route_text]
 if {$counts eq ""} {
     fail "the detailed routing log gives no violation count"
 }
@@ -129,7 +130,7 @@ if {[lindex $counts end] != $violations} {
 
 # Pass at which the route is first clean
 set zero ""
-if {[catch {route_passes [read_text $route_log]} passes]} {
+if {[catch {route_passes $route_text} passes]} {
     set why $passes
 } else {
     puts "violations after each router pass: [join [lmap entry $passes {lindex $entry 1}] {, }]"

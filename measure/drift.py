@@ -166,6 +166,10 @@ def picked(replay):
     return dict(sorted(table.items()))
 
 
+def picked_bands(replay):
+    return sorted({band for band, _ in picked(replay).values()})
+
+
 def table(replay, corner_temp, runs, fref=FREF):
     """Rows by N: band, lock point and, for each other temperature, the
     window's ends, the drift's side and the room."""
@@ -237,14 +241,13 @@ def command_ends(arguments):
 
 def command_bands(arguments):
     with open(arguments.replay) as file:
-        bands = sorted({band for band, _ in picked(json.load(file)).values()})
-    return [" ".join(map(str, bands))]
+        return [" ".join(map(str, picked_bands(json.load(file))))]
 
 
 def command_table(arguments):
     with open(arguments.replay) as file:
         replay = json.load(file)
-    bands = sorted({band for band, _ in picked(replay).values()})
+    bands = picked_bands(replay)
     runs = {}
     for entry in arguments.run:
         temp, _, path = entry.partition("=")
