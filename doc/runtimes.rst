@@ -23,6 +23,15 @@ are missed by 4.8, so ci_time stays in signoff/pending. For its first
 cores of the machine, and other helpers' runs had ended before the run
 started. Its effect on this run's processor time was not measured.
 
+The commits after 3a21703 change documents, the pending list and two
+pieces of code that were not run by a whole CI: the range bench's
+read-back moved into the oscillator control of scripts/osc_sweep.tcl,
+whose decks were compared byte for byte with the old ones and run once
+(`signoff sim signoff/pll.toml range --corner tt`, the same log
+figures), and flow/run.tcl reading the router's log once, judged again
+with `tclsh flow/run.tcl --read` on this run's flow folder (the same
+figures).
+
 Against the two-core run of commit 62ac4fc in the fifth design review
 (2 h 26 min 17 s and 272.8 processor-minutes), the run is 37 minutes
 and 68 processor-minutes shorter, although it adds the range bench.
