@@ -352,7 +352,8 @@ oscillator sweep and hold steps, and runs every band that the replay
 picks at both ends of the control window with the die at the other end
 of the range (125 C at ff, -40 C at ss, both ends at tt), at the
 corner's process, supply and passives. The ring drifts about 14% (ff)
-and 11.5% (ss) over the range at fixed control, more than a band leaves
+and 11.5% (ss) over the range at fixed control (ring runs of the fifth
+design review, schematic), more than a band leaves
 on either side of a lock point, so drift_tracking is not yet met
 (section 10, doc/notes/range-after-calibration.md).
 
