@@ -39,28 +39,21 @@ def other_ends(temp):
 
 
 def side(corner_temp, temp):
-    """A warmer die runs slower and meets the window's top end."""
+    """Which way the die was taken from the corner's own temperature."""
     if temp == corner_temp:
         raise DriftError(f"{temp} C is the corner's own temperature")
     return "hot" if temp > corner_temp else "cold"
 
 
-def room(target, low, high, direction):
-    """Percent of the target between it and the window end that the drift
-    moves it towards; negative when the target lies outside the window."""
+def room(target, low, high):
+    """Percent of the target between it and the nearer window end;
+    negative when the target lies outside the window.  The ring's rising
+    source can over-correct, so that a band runs faster when warm at some
+    corner, and the side of the drift is then not known from the
+    temperature alone: the room is taken to the nearer end."""
     if not (low > 0 and high > low and target > 0):
         raise DriftError(f"window {low} to {high} Hz cannot hold {target} Hz")
-    if target > high:
-        distance = high - target
-    elif target < low:
-        distance = target - low
-    elif direction == "hot":
-        distance = high - target
-    elif direction == "cold":
-        distance = target - low
-    else:
-        raise DriftError(f"unknown drift direction {direction!r}")
-    return 100 * distance / target
+    return 100 * min(high - target, target - low) / target
 
 
 def band_code(levels, vdd):
@@ -181,7 +174,7 @@ def table(replay, corner_temp, runs, fref=FREF):
             low, high = ends[band]
             direction = side(corner_temp, temp)
             row["temps"].append({"temp": temp, "side": direction, "low_hz": low, "high_hz": high,
-                                 "room_pct": room(target, low, high, direction)})
+                                 "room_pct": room(target, low, high)})
         rows.append(row)
     return rows
 

@@ -6,6 +6,7 @@ import argparse
 import sys
 
 from model import FitError
+from model.calibration import SEARCH_TARGET, SHORT
 from model.oscillator import Curve
 from model.report import read_json as read
 
@@ -38,13 +39,15 @@ def merge(arguments):
 
 
 def bands(arguments):
-    """Bands whose frequency at the mid-window tap is the nearest to some
-    N x fref of the range, which the band search will end on."""
+    """Bands whose frequency at the mid-window tap is the nearest to the
+    search's aim for some N of the range (N x fref times the search's
+    count target over its 256-cycle window), which the band search will
+    end on."""
     curve = Curve.read(arguments.curve)
     middle = curve.vdd * 7 / 14
     nearest = set()
     for n in range(arguments.n[0], arguments.n[1] + 1):
-        target = n * arguments.fref
+        target = n * arguments.fref * SEARCH_TARGET / SHORT
         nearest.add(min(curve.bands(), key=lambda band: abs(curve.frequency(band, middle) - target)))
     return [f"bands {','.join(map(str, sorted(nearest)))}"]
 

@@ -44,6 +44,27 @@ def rtl_gain_target(path=RTL):
 
 GAIN_TARGET  = rtl_gain_target()
 
+# The band search's count target is likewise the search block's own
+# constant.  It stands about 5% above the 256-cycle window, so that the
+# search keeps the band whose mid-window frequency lies about 5% above
+# N x fref: the lock point then sits near the log middle of the band's
+# window, with room for the drift either way (doc/notes/range-after-calibration.md).
+SEARCH_RTL = Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv"
+
+
+def rtl_search_target(path=SEARCH_RTL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read the band search's count target ({error})") from None
+    found = re.findall(r"localparam\s+logic\s*\[11:0\]\s*TARGET\s*=\s*12'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise FitError(f"{path}: expected one 12-bit TARGET localparam, found {len(found)}")
+    return int(found[0])
+
+
+SEARCH_TARGET = rtl_search_target()
+
 # Pump DAC in fins of the n source: a base of 25 fins and 3 fins a code
 # step, so the current is (3 x code + 25) / 3 code steps.
 BASE_FINS    = 25
@@ -138,14 +159,14 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     band = START_BAND
     value = measure("SEARCH", band, MIDDLE, SHORT)
     for step in (2, 1):
-        band += step if value < SHORT else -step
+        band += step if value < SEARCH_TARGET else -step
         cycles += next_window(SHORT)
         value = measure("SEARCH", band, MIDDLE, SHORT)
         if beyond(band, value):
             result["band"] = band
             return result
 
-    best, best_error = band, abs(value - SHORT)
+    best, best_error = band, abs(value - SEARCH_TARGET)
     for neighbour in (band - 1, band + 1):
         if neighbour > 7:
             continue
@@ -154,8 +175,8 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
         if beyond(neighbour, value):
             result["band"] = neighbour
             return result
-        if abs(value - SHORT) < best_error:
-            best, best_error = neighbour, abs(value - SHORT)
+        if abs(value - SEARCH_TARGET) < best_error:
+            best, best_error = neighbour, abs(value - SEARCH_TARGET)
     if best != (band + 1 if band < 7 else band - 1):
         cycles += SETTLE
     band = best

@@ -18,7 +18,13 @@ module band_search (
     output logic        failed
 );
 
-    localparam logic [11:0] TARGET    = 12'd256;
+    // The count target stands 5% above the 256-cycle window (269 =
+    // 256 x 1.05, rounded): the band kept is the one whose mid-window
+    // frequency lies nearest 1.05 x N x fref, which puts the lock point
+    // near the log middle of the band's control window and leaves room
+    // for the temperature drift either way.  The pull limits stay at
+    // 256 -+ 32, the counts of a band too slow or too fast at mid-window.
+    localparam logic [11:0] TARGET    = 12'd269;
     localparam logic [11:0] PULL_LOW  = 12'd224;
     localparam logic [11:0] PULL_HIGH = 12'd288;
     localparam logic [6:0]  WAIT_LAST = 7'd63;

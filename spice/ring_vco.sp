@@ -7,24 +7,47 @@
 * ----------------------------------------------------------------------
 * Bias replica
 * ----------------------------------------------------------------------
-* The replica carries the same tuned and fixed currents as one stage,
-* and its diode mirrors the sum into the pull-up sources.
+* The replica carries the same tuned, fixed and rising currents as one
+* stage, and its diode mirrors the sum into the pull-up sources.
 Nrep_p    pbias       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ diode, long for low flicker
-Nrep_t    pbias       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ copy of the tuned source
-Nrep_f    pbias       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ copy of the fixed source
+Nrep_t    pbias       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ copy of the tuned source
+Nrep_f    pbias       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ copy of the fixed source
+Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of the rising source
+
+* ----------------------------------------------------------------------
+* Temperature bias
+* ----------------------------------------------------------------------
+* The tuned and fixed sources run above their zero-temperature points,
+* so their current falls as the die warms, and the ring at fixed control
+* ran 11.5% (ss) to 15% (ff) slower at 125 C than at -40 C. A third
+* source in each stage, lvt and held at 0.28 vdd (about 0.2 V, below
+* threshold), carries a current that rises about fourfold over the range
+* and is a tenth to a fifth of the stage's current, which cuts the drift
+* to about 4% (doc/notes/range-after-calibration.md). lvt below threshold
+* was chosen because its share of the current, and so its correction,
+* grows from ss to ff as the drift to be corrected does; slvt at 0.36
+* vdd corrected ss twice as much as ff. The divider is a ratio of
+* resistors, so res_scale leaves vrise alone; its 10 kOhm settles the
+* gate load in about 0.2 ns and draws 49 uW at tt.
+Rrise_top vdd         vrise  {7.2k*res_scale}
+Rrise_bot vrise       vss    {2.8k*res_scale}
 
 * ----------------------------------------------------------------------
 * Ring stages
 * ----------------------------------------------------------------------
-* Each stage has a tuned source beside a fixed one, so the ring is
-* starved lightly and its range comes from the band bank. Stage 1 is a
+* Each stage has a tuned source beside a fixed one and the rising one,
+* so the ring is starved lightly and its range comes from the band bank. Stage 1 is a
 * NAND with enable, which parks the ring with ring1 high, ring2 low and
 * ring0 high.
 *
 * Every ring device, tap, bank capacitor and switch is 13 times the
-* first cut. The jitter budget sets the ring's current, not its speed,
-* and the factor brings it to about 1.45 mW at 7.0 GHz (tt). The band
-* decoder drives static levels and keeps single fins.
+* first cut, but for the stage's sources. The jitter budget sets the
+* ring's current, not its speed, and the factor brings it to about
+* 1.45 mW at 7.0 GHz (tt). The rising source took about a tenth of the
+* fixed one's current, and the tuned source grew from 52 to 54 fins and
+* the fixed one fell from 52 to 44, which keeps each band's span near
+* 1.42:1 of the control window at tt. The band decoder drives static
+* levels and keeps single fins.
 
 * stage 1
 Nsrc1_p   pull1       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
@@ -32,22 +55,25 @@ Nsw1_p    ring1       ring0  pull1       vdd pmos_rvt  nfin=104 l=20n  $ wider t
 Nsw1_n    ring1       ring0  gate1       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
 Nen_n     gate1       enable sink1       vss nmos_rvt  nfin=156 l=20n  $ wide to hide its drop
 Nen_p     ring1       enable vdd         vdd pmos_rvt  nfin=13  l=20n  $ holds ring1 high when stopped
-Ntune1    sink1       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
-Nfix1     sink1       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
+Ntune1    sink1       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
+Nfix1     sink1       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
+Nrise1    sink1       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising source, below threshold for its temperature rise
 
 * stage 2
 Nsrc2_p   pull2       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
 Nsw2_p    ring2       ring1  pull2       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
 Nsw2_n    ring2       ring1  sink2       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Ntune2    sink2       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
-Nfix2     sink2       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
+Ntune2    sink2       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
+Nfix2     sink2       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
+Nrise2    sink2       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising source, below threshold for its temperature rise
 
 * stage 3
 Nsrc3_p   pull3       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
 Nsw3_p    ring0       ring2  pull3       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
 Nsw3_n    ring0       ring2  sink3       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Ntune3    sink3       vctrl  vss         vss nmos_slvt nfin=52  l=40n  $ tuned source, low threshold for the window
-Nfix3     sink3       vdd    vss         vss nmos_rvt  nfin=52  l=56n  $ fixed source, sets the light starving
+Ntune3    sink3       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
+Nfix3     sink3       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
+Nrise3    sink3       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising source, below threshold for its temperature rise
 
 * ----------------------------------------------------------------------
 * Taps
@@ -186,6 +212,7 @@ Npsel6_p  sel6        nband2 pair_below3 vdd pmos_rvt  nfin=1   l=20n  $ pass ga
 * Wire loads
 * ----------------------------------------------------------------------
 Cw_pbias       pbias       vss {0.15f*wire_scale}
+Cw_vrise       vrise       vss {0.15f*wire_scale}
 Cw_ring0       ring0       vss {0.15f*wire_scale}
 Cw_ring1       ring1       vss {0.15f*wire_scale}
 Cw_ring2       ring2       vss {0.15f*wire_scale}

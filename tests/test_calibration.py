@@ -100,8 +100,12 @@ def test_search_and_gain_at_n_21():
     result = calibration.replay(linear_curve(), 21, VDD)
     search = [entry for entry in result["counts"] if entry[0] == "SEARCH"]
     gain = [entry for entry in result["counts"] if entry[0] == "GAIN"]
-    assert [entry[1] for entry in search] == [4, 2, 3, 2, 4]
-    assert [entry[4] for entry in search] == [259, 174, 212, 174, 259]
+    # the search aims at 269 (256 x 1.05): 259 is below it, so the walk
+    # goes up to band 6 and down to band 5, and of the neighbours band 4
+    # misses 269 by 10 against band 5's 47 and band 6's 116
+    assert calibration.SEARCH_TARGET == 269
+    assert [entry[1] for entry in search] == [4, 6, 5, 4, 6]
+    assert [entry[4] for entry in search] == [259, 385, 316, 259, 385]
     # taps 3 and 2 bracket 1024 at once and the lock point lies 0.28 taps
     # below tap 3, so tap 3 is the middle and tap 4, behind the pair, the
     # third
@@ -115,9 +119,10 @@ def test_search_and_gain_at_n_21():
     assert calibration.GAIN_TARGET == 643
     assert result["pump_code"] == 5
     assert not result["failed"]
-    # band 4 is measured last, so no settling wait before GAIN; the
-    # third tap's window and the slope's cycle follow the pair's
-    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 1 + 1043 + 1106 + 1106 + 62 + 81
+    # band 6 is measured last, so the return to band 4 waits its 64
+    # settling cycles before GAIN; the third tap's window and the slope's
+    # cycle follow the pair's
+    assert result["cycles"] == 250 + 64 + 275 + 4 * 338 + 64 + 1 + 1043 + 1106 + 1106 + 62 + 81
 
 
 def test_lock_point_and_gain_come_from_the_curve():

@@ -38,19 +38,17 @@ def patched(tmp_path, fault):
 # Checks, each also run on the copy that breaks it
 # ----------------------------------------------------------------------
 
-def check_room_side(module):
-    # window 3.0 to 4.1 GHz, target 4.0 GHz: 0.1 GHz to the top, 1.0 to
-    # the bottom
-    assert module.room(4.0e9, 3.0e9, 4.1e9, "hot") == pytest.approx(2.5)
-    assert module.room(4.0e9, 3.0e9, 4.1e9, "cold") == pytest.approx(25.0)
+def check_room_nearer_end(module):
+    # window 3.0 to 4.1 GHz: 4.0 GHz is 0.1 GHz from the top and 3.1 GHz
+    # 0.1 GHz from the bottom
+    assert module.room(4.0e9, 3.0e9, 4.1e9) == pytest.approx(2.5)
+    assert module.room(3.1e9, 3.0e9, 4.1e9) == pytest.approx(100 * 0.1 / 3.1)
 
 
 def check_room_outside(module):
-    # above the top and below the bottom, on either side of the drift
-    assert module.room(4.25e9, 3.0e9, 4.1e9, "hot") == pytest.approx(-100 * 0.15 / 4.25)
-    assert module.room(4.25e9, 3.0e9, 4.1e9, "cold") == pytest.approx(-100 * 0.15 / 4.25)
-    assert module.room(2.9e9, 3.0e9, 4.1e9, "hot") == pytest.approx(-100 * 0.1 / 2.9)
-    assert module.room(2.9e9, 3.0e9, 4.1e9, "cold") == pytest.approx(-100 * 0.1 / 2.9)
+    # above the top and below the bottom
+    assert module.room(4.25e9, 3.0e9, 4.1e9) == pytest.approx(-100 * 0.15 / 4.25)
+    assert module.room(2.9e9, 3.0e9, 4.1e9) == pytest.approx(-100 * 0.1 / 2.9)
 
 
 def check_wrong_temperature(module):
@@ -73,7 +71,7 @@ def check_wrong_band(module):
 
 
 CHECKS = [
-    (check_room_side,           "drift_room_side"),
+    (check_room_nearer_end,     "drift_room_far_end"),
     (check_room_outside,        "drift_room_outside"),
     (check_wrong_temperature,   "drift_temperature_unchecked"),
     (check_missing_temperature, "drift_temperature_missing"),
@@ -112,8 +110,8 @@ def test_side_follows_the_temperature():
 
 
 def test_room_at_the_window_ends():
-    assert drift.room(4.1e9, 3.0e9, 4.1e9, "hot") == pytest.approx(0.0)
-    assert drift.room(3.0e9, 3.0e9, 4.1e9, "cold") == pytest.approx(0.0)
+    assert drift.room(4.1e9, 3.0e9, 4.1e9) == pytest.approx(0.0)
+    assert drift.room(3.0e9, 3.0e9, 4.1e9) == pytest.approx(0.0)
 
 
 def test_band_code_refuses_a_half_level():
@@ -185,7 +183,8 @@ def test_table_known_answer(tmp_path, capsys):
 
 
 def test_table_cold_side(tmp_path, capsys):
-    # the same spans read as a cooled ss die: room to the bottom ends
+    # the same spans read as a cooled ss die: room to the nearer ends, as
+    # for the warmed die
     text = run_text().replace("TEMP = 125", "TEMP = -40")
     log = tmp_path / "cold.log"
     log.write_text(text)
@@ -193,8 +192,8 @@ def test_table_cold_side(tmp_path, capsys):
     assert drift.main(["table", "--replay", str(CASES / "drift_replay.json"), "--process", "ss",
                        "--temp", "125", "--vdd", str(VDD), f"--run=-40={log}", "--out", str(out)]) == 0
     rooms = {row["n"]: row["temps"][0]["room_pct"] for row in json.loads(out.read_text())["rows"]}
-    assert rooms[16] == pytest.approx(25.0)
-    assert rooms[18] == pytest.approx(100 * 0.9 / 4.5)
+    assert rooms[16] == pytest.approx(2.5)
+    assert rooms[18] == pytest.approx(100 * 0.4 / 4.5)
     assert capsys.readouterr().out.splitlines()[-1] == f"drift_margin_pct = {-100 * 0.15 / 4.25:.3f}"
 
 
