@@ -163,13 +163,16 @@ def picked_bands(replay):
     return sorted({band for band, _ in picked(replay).values()})
 
 
-def table(replay, corner_temp, runs, fref=FREF):
-    """Rows by N: band, lock point and, for each other temperature, the
+def table(replay, corner_temp, runs, fref=FREF, own=None):
+    """Rows by N: band, lock point, the window's ends at the corner's own
+    temperature when measured, and for each other temperature the
     window's ends, the drift's side and the room."""
     rows = []
     for n, (band, vlock) in picked(replay).items():
         target = n * fref
         row = {"n": n, "band": band, "vlock": vlock, "target_hz": target, "temps": []}
+        if own is not None:
+            row["own"] = {"temp": corner_temp, "low_hz": own[band][0], "high_hz": own[band][1]}
         for temp, ends in sorted(runs.items()):
             low, high = ends[band]
             direction = side(corner_temp, temp)
@@ -254,12 +257,52 @@ def command_table(arguments):
     expected = set(other_ends(arguments.temp))
     if set(runs) != expected:
         raise DriftError(f"runs at {sorted(runs)} C, expected {sorted(expected)} C")
-    rows = table(replay, arguments.temp, runs, arguments.fref)
+    own = None
+    if arguments.own:
+        with open(arguments.own) as file:
+            points = read_run(file.read(), arguments.temp, arguments.vdd, arguments.own)
+        own = window_ends(points, bands, arguments.vdd, arguments.own)
+    rows = table(replay, arguments.temp, runs, arguments.fref, own)
     with open(arguments.out, "w") as file:
         json.dump({"process": arguments.process, "corner_temp": arguments.temp, "vdd": arguments.vdd,
                    "window_v": [WINDOW, arguments.vdd - WINDOW], "fref_hz": arguments.fref,
                    "drift_margin_pct": margin(rows), "rows": rows}, file, indent=1)
     return lines(rows, arguments.process, arguments.temp)
+
+
+# Side points: the worst N's lock point at the other temperature is first
+# placed on the straight line between the window's ends there, and four
+# points 10 and 40 mV either side of it, inside the window, give the
+# band's curve about it (the curve bends, so the straight line's place is
+# only a first guess).
+SIDES = (-0.04, -0.01, 0.01, 0.04)
+
+
+def command_worst(arguments):
+    with open(arguments.table) as file:
+        data = json.load(file)
+    row, entry = min(((row, entry) for row in data["rows"] for entry in row["temps"]),
+                     key=lambda pair: pair[1]["room_pct"])
+    low, high = entry["low_hz"], entry["high_hz"]
+    bottom, top = data["window_v"]
+    share = min(max((row["target_hz"] - low) / (high - low), 0.0), 1.0)
+    guess = bottom + share * (top - bottom)
+    points = sorted({round(min(max(guess + side, bottom + 0.005), top - 0.005), 4) for side in SIDES})
+    return [f"{row['n']} {row['band']} {entry['temp']:g} {' '.join(f'{point:.4f}' for point in points)}"]
+
+
+def command_curve(arguments):
+    from model.oscillator import Curve
+    points = []
+    for path in arguments.log:
+        with open(path) as file:
+            points += [point for point in read_run(file.read(), arguments.temp, arguments.vdd, path)
+                       if point["band"] == arguments.band]
+    if len(points) < 3:
+        raise DriftError(f"band {arguments.band} has {len(points)} points at {arguments.temp:g} C, fewer than 3")
+    Curve([{"band": point["band"], "vctrl": point["vctrl"], "f_hz": point["f_hz"]} for point in points],
+          arguments.vdd, arguments.process).write(arguments.out)
+    return [f"points {len(points)}"]
 
 
 def main(argv=None):
@@ -281,8 +324,22 @@ def main(argv=None):
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--fref", type=float, default=FREF)
     command.add_argument("--run", action="append", required=True, metavar="TEMP=LOG")
+    command.add_argument("--own", help="run of the picked bands' window ends at the corner's own temperature")
     command.add_argument("--out", required=True)
     command.set_defaults(function=command_table)
+
+    command = commands.add_parser("worst", help="N, band, temperature and side points of the smallest room")
+    command.add_argument("--table", required=True)
+    command.set_defaults(function=command_worst)
+
+    command = commands.add_parser("curve", help="one band's points at one temperature, as an oscillator curve")
+    command.add_argument("--band", type=int, required=True)
+    command.add_argument("--temp", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--process", required=True)
+    command.add_argument("--log", action="append", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=command_curve)
 
     arguments = parser.parse_args(argv)
     try:

@@ -73,6 +73,11 @@ if {$wire1} {
     }
     set circuit [deck::circuit bench/osc_sweep.sp]
     set arguments {}
+    # The same points at the corner's own temperature give the window's
+    # ends there, from which the held range of every N is read.
+    deck::prepare $dir at_own [deck::compose $corner "* picked bands at $temp C, $name calibration"\
+        "$circuit\n[osc_sweep::control $vdd $points 1]"]
+    lappend runs at_own
     foreach other $temps {
         set run [string map {- m} at_${other}c]
         set header [temperature_header $corner $dir $run $other]
@@ -82,7 +87,7 @@ if {$wire1} {
         lappend runs $run
         lappend arguments --run=$other=[file join $dir $run $run.log]
     }
-    say "picked bands [join $bands {, }] at [join $temps { and }] C, vctrl $low and [format %.4f $high] V"
+    say "picked bands [join $bands {, }] at $temp C and at [join $temps { and }] C, vctrl $low and [format %.4f $high] V"
 }
 
 set started [clock seconds]
@@ -93,8 +98,40 @@ say "[expr {$wire1 ? {divider and temperature runs} : {divider run}}] ($name, tr
 # Room after calibration
 # ----------------------------------------------------------------------
 if {$wire1} {
+    set table [file join $dir range_table.json]
     puts [deck::python measure.drift table --replay $replay --process $process --temp $temp --vdd $vdd\
-              {*}$arguments --out [file join $dir range_table.json]]
+              {*}$arguments --own [file join $dir at_own at_own.log] --out $table]
+    puts [deck::python model.tracking range --table $table]
+
+    # ------------------------------------------------------------------
+    # The loop where the drift leaves the least room
+    # ------------------------------------------------------------------
+    # The worst N's band runs again at the other temperature at four
+    # points about its drifted lock point; with the window's ends there
+    # they make the band's curve, from which the model reads the lock
+    # point, the ring's gain and the loop's bandwidth and phase margin
+    # with the pump code calibrated at the corner's own temperature.
+    lassign [deck::python measure.drift worst --table $table] worst_n worst_band worst_temp
+    set sides [lrange [deck::python measure.drift worst --table $table] 3 end]
+    set points {}
+    foreach vctrl $sides {
+        lappend points $worst_band $vctrl
+    }
+    set run [string map {- m} side_${worst_temp}c]
+    set header [temperature_header $corner $dir $run $worst_temp]
+    deck::prepare $dir $run [deck::compose [dict replace $corner header $header]\
+        "* band $worst_band about the drifted lock point of N = $worst_n at $worst_temp C, $name calibration"\
+        "$circuit\n[osc_sweep::control $vdd $points 1]"]
+    set started [clock seconds]
+    deck::run $dir [list $run]
+    say "band $worst_band at $worst_temp C, vctrl [join $sides {, }] V (N = $worst_n, transistors), [elapsed $started]"
+    set other_log [file join $dir [string map {- m} at_${worst_temp}c] [string map {- m} at_${worst_temp}c].log]
+    set drift_curve [file join $dir fits drift_curve.json]
+    deck::python measure.drift curve --band $worst_band --temp $worst_temp --vdd $vdd --process $process\
+        --log $other_log --log [file join $dir $run $run.log] --out $drift_curve
+    lassign [filter_values $corner] r c1 c2
+    puts [deck::python model.tracking loop --table $table --replay $replay --curve $drift_curve\
+              --r $r --c1 $c1 --c2 $c2 --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
 }
 
 # ----------------------------------------------------------------------

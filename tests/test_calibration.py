@@ -302,3 +302,14 @@ def test_a_bench_with_a_replay_of_its_own_is_caught(tmp_path):
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
     subprocess.run(["patch", "-s", "-p1", "-i", str(FAULTS / "own_replay.patch")], cwd=tmp_path, check=True)
     assert calibration_faults(tmp_path / "scripts") == ["pll_bench.tcl: calls replay itself"]
+
+
+def test_replay_reads_the_search_target(tmp_path):
+    text = calibration.SEARCH_RTL.read_text()
+    assert calibration.rtl_search_target() == calibration.SEARCH_TARGET
+    changed = tmp_path / "band_search.sv"
+    changed.write_text(text.replace(f"12'd{calibration.SEARCH_TARGET};", "12'd256;"))
+    assert calibration.rtl_search_target(changed) == 256
+    changed.write_text(text.replace("TARGET    = 12'd", "AIM    = 12'd"))
+    with pytest.raises(FitError, match="TARGET"):
+        calibration.rtl_search_target(changed)

@@ -251,3 +251,28 @@ def test_temperature_header_replaces_its_one_temp(tmp_path):
     header.write_text("* tt\n.temp 25\n.temp 27\n")
     run = tcl(f"puts [temperature_header {{header {header}}} {tmp_path} at_125c 125]")
     assert run.returncode != 0 and "no single .temp line" in run.stderr
+
+
+# ----------------------------------------------------------------------
+# The worst N's side points and its curve
+# ----------------------------------------------------------------------
+
+def test_worst_points_lie_about_the_straight_line_guess(tmp_path, capsys):
+    code, out = run_table(tmp_path, "ff", -40, 125)
+    assert code == 0
+    capsys.readouterr()
+    assert drift.main(["worst", "--table", str(out)]) == 0
+    n, band, temp, *points = capsys.readouterr().out.split()
+    # N = 17 lies above band 0's top (3.0 to 4.1 GHz), so the guess is
+    # clipped to the window's top, 0.55 V: 40 and 10 mV below it, and
+    # both points above it held 5 mV inside the window
+    assert (int(n), int(band), float(temp)) == (17, 0, 125.0)
+    assert [float(point) for point in points] == [0.51, 0.54, 0.545]
+
+
+def test_curve_refuses_a_band_of_two_points(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(run_text())
+    out = tmp_path / "curve.json"
+    assert drift.main(["curve", "--band", "0", "--temp", "125", "--vdd", str(VDD), "--process", "ff",
+                       "--log", str(log), "--out", str(out)]) == 1
