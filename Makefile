@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full drift-settle prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -52,6 +52,12 @@ run: deps
 CORNER ?= tt
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
+
+# Settling run at the other end of the temperature range from the
+# calibration at the corner's own (ff at N = 21, ss at N = 25), recorded
+# in doc/drift_settle/
+drift-settle: deps
+	$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
 
 # Divider at 7.7 GHz with 20 mismatch seeds at ss; JOBS sets the runs at
 # a time, by default every core of the process

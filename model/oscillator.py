@@ -132,11 +132,17 @@ def main(argv=None):
         command.add_argument("--curve", required=True)
         command.add_argument("--band", type=int, required=True)
         command.add_argument("--vctrl", type=float, required=True)
+    command = commands.add_parser("voltage", help="vctrl of one band at one frequency")
+    command.add_argument("--curve", required=True)
+    command.add_argument("--band", type=int, required=True)
+    command.add_argument("--frequency", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
         curve = Curve.read(arguments.curve)
         if arguments.command == "table":
             print(", ".join(f"{v:.5f},{f:.6e}" for v, f in curve.table(arguments.band)))
+        elif arguments.command == "voltage":
+            print(f"vctrl_v {curve.voltage(arguments.band, arguments.frequency):.6f}")
         elif arguments.command == "gain":
             print(f"gain_hz_v {curve.gain(arguments.band, arguments.vctrl):.6e}")
         else:

@@ -176,6 +176,25 @@ proc lock_params {point n} {
 }
 
 # ----------------------------------------------------------------------
+# A run at another temperature
+# ----------------------------------------------------------------------
+# The run copies the corner's header with its .temp line replaced,
+# because ngspice keeps the last .temp and a second one would be easy to
+# lose.  It is written to dir/run/header.spice.
+proc temperature_header {corner dir run temp} {
+    set file [open [dict get $corner header]]
+    set text [read $file]
+    close $file
+    if {[regsub -all -line {^\.temp\s.*$} $text ".temp $temp" text] != 1} {
+        error "[dict get $corner header] holds no single .temp line"
+    }
+    file mkdir [file join $dir $run]
+    set header [file join $dir $run header.spice]
+    deck::write $header $text
+    return $header
+}
+
+# ----------------------------------------------------------------------
 # Settling deck
 # ----------------------------------------------------------------------
 # The phase-domain oscillator takes the band's curve as a pwl table.

@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] ring_noise.tcl]
 
 bench_setup
 set fref 250e6
-set spur_cycles 16
+set spur_cycles 32
 set spur_read 8
 set fits [file join $dir fits]
 file mkdir $fits
@@ -59,6 +59,11 @@ set static_error [dict get [fit_values $pump static_error_s] static_error_s]
 # zero error settles towards the static error with the zero's R x C1
 # (about 180 ns), and was still moving by -0.36 and +0.42 ps a cycle at
 # ss and ff in the last 8 of 16 cycles (doc/notes/spur-in-lock.md).
+# The prediction is a first-order one: with the ring's rising source the
+# N = 28 lock point at ff moved down to the log middle of its band, the
+# pump fit there predicted +12.2 ps and the loop settled to +8.7 ps by
+# about cycle 24, so the run is 32 cycles long and the last 8 are read
+# (doc/notes/spur-in-lock.md, second failure).
 set params [set_bits {} icp [dict get $point pump_code] 4]
 dict set params n      28
 dict set params tstop  [expr {$spur_cycles / $fref}]

@@ -41,24 +41,9 @@ set runs [list div_top]
 # ----------------------------------------------------------------------
 # Picked bands at the other end of the temperature range
 # ----------------------------------------------------------------------
-# Each run copies the corner's header with its .temp line replaced,
-# because ngspice keeps the last .temp and a second one would be easy to
-# lose.  The code inputs and vctrl are read back in every point, so that
-# the log shows what ran.
-proc temperature_header {corner dir run temp} {
-    set file [open [dict get $corner header]]
-    set text [read $file]
-    close $file
-    if {[regsub -all -line {^\.temp\s.*$} $text ".temp $temp" text] != 1} {
-        error "[dict get $corner header] holds no single .temp line"
-    }
-    file mkdir [file join $dir $run]
-    set header [file join $dir $run header.spice]
-    deck::write $header $text
-    return $header
-}
-
-
+# Each run at another temperature has its own header
+# (temperature_header in scripts/loop_common.tcl).  The code inputs and
+# vctrl are read back in every point, so that the log shows what ran.
 if {$wire1} {
     set bands [deck::python measure.drift bands --replay $replay]
     set temps [deck::python measure.drift ends --temp $temp]

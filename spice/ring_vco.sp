@@ -27,10 +27,18 @@ Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of
 * was chosen because its share of the current, and so its correction,
 * grows from ss to ff as the drift to be corrected does; slvt at 0.36
 * vdd corrected ss twice as much as ff. The divider is a ratio of
-* resistors, so res_scale leaves vrise alone; its 10 kOhm settles the
-* gate load in about 0.2 ns and draws 49 uW at tt.
+* resistors, so res_scale leaves vrise alone, and draws 49 uW at tt.
+* The divider's thermal noise reached the ring through the rising
+* sources' gates and raised its white phase noise by 60% at ss (the
+* ring noise bench at 7 GHz: 8516 against 5732 with a noiseless source
+* in its place). Crise holds it off above about 1.6 MHz (2.0 kOhm and
+* 50 pF; 1.1 MHz at ss), inside the loop's 4 to 7 MHz, and brings the
+* figure back to 5767. It settles with 100 ns (144 ns at ss), within
+* the controller's 1 us BIAS wait, and starts at the divider's ratio in
+* transients that skip the operating point.
 Rrise_top vdd         vrise  {7.2k*res_scale}
 Rrise_bot vrise       vss    {2.8k*res_scale}
+Crise     vrise       vss    {50p*cap_scale} ic={0.28*vdd}
 
 * ----------------------------------------------------------------------
 * Ring stages

@@ -214,11 +214,11 @@ def test_table_refuses_a_run_at_the_wrong_temperature(tmp_path, capsys):
 # ----------------------------------------------------------------------
 
 def bench_procs():
-    text = (ROOT / "scripts" / "range_bench.tcl").read_text()
+    text = (ROOT / "scripts" / "loop_common.tcl").read_text()
     procs = []
     for name in ("temperature_header",):
         match = re.search(rf"^proc {name} .*?^}}$", text, re.M | re.S)
-        assert match, f"scripts/range_bench.tcl has no proc {name}"
+        assert match, f"scripts/loop_common.tcl has no proc {name}"
         procs.append(match.group(0))
     return "\n".join(procs)
 
