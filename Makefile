@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full drift-settle prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full drift-settle fixed-control prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -58,6 +58,17 @@ loop-full: deps
 # in doc/drift_settle/
 drift-settle: deps
 	$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
+
+# The ring's drift at fixed control over -40 to 125 C, every band at
+# five control voltages at tt, ss and ff, recorded in doc/fixed_control/;
+# RING= names another netlist of ring_vco (an earlier commit's) and
+# FIXED_OUT its table
+RING      ?= spice/ring_vco.sp
+FIXED_OUT ?= doc/fixed_control/after.rst
+fixed-control: deps
+	mkdir -p doc/fixed_control
+	$(PYTHON) scripts/fixed_control.py --ring $(RING) --out $(FIXED_OUT) \
+	  --label "make fixed-control RING=$(RING) on commit $$(git rev-parse --short HEAD)"
 
 # Divider at 7.7 GHz with 20 mismatch seeds at ss; JOBS sets the runs at
 # a time, by default every core of the process

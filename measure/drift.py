@@ -271,22 +271,48 @@ def command_table(arguments):
 
 
 # Side points: the worst N's lock point at the other temperature is first
-# placed on the straight line between the window's ends there, and four
-# points 10 and 40 mV either side of it, inside the window, give the
-# band's curve about it (the curve bends, so the straight line's place is
-# only a first guess).
+# guessed from the band's curve at the corner's own temperature, taken
+# as the shape of the curve at the other one: the own curve is mapped
+# onto the other temperature's window ends by a straight line in
+# frequency, f_other = a + b f_own, and the target's vctrl is read from
+# it.  A straight line between the window's ends alone put ff's N = 23
+# 55 mV from its lock point, because the curve bends.  Four points 10 and
+# 40 mV either side of the guess, inside the window, give the band's
+# curve about it.
 SIDES = (-0.04, -0.01, 0.01, 0.04)
 
 
+def drifted_guess(curve, band, target, own, other, window):
+    """vctrl at which the own curve, mapped onto the other temperature's
+    window ends, reaches the target."""
+    (own_low, own_high), (low, high) = own, other
+    scale = (high - low) / (own_high - own_low)
+    shape = own_low + (target - low) / scale
+    bottom, top = window
+    if shape <= own_low:
+        return bottom
+    if shape >= own_high:
+        return top
+    vctrl, table = curve.band_points(band)
+    points = sorted({(bottom, own_low), (top, own_high)} | set(zip(map(float, vctrl), map(float, table))))
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if f0 <= shape <= f1:
+            return v0 + (shape - f0) * (v1 - v0) / (f1 - f0) if f1 > f0 else v0
+    raise DriftError(f"band {band}'s own curve is not monotone about {shape / 1e9:.4f} GHz")
+
+
 def command_worst(arguments):
+    from model.oscillator import Curve
     with open(arguments.table) as file:
         data = json.load(file)
     row, entry = min(((row, entry) for row in data["rows"] for entry in row["temps"]),
                      key=lambda pair: pair[1]["room_pct"])
-    low, high = entry["low_hz"], entry["high_hz"]
+    if "own" not in row:
+        raise DriftError(f"N = {row['n']}: no window ends at the corner's own temperature")
+    curve = Curve.read(arguments.curve)
     bottom, top = data["window_v"]
-    share = min(max((row["target_hz"] - low) / (high - low), 0.0), 1.0)
-    guess = bottom + share * (top - bottom)
+    guess = drifted_guess(curve, row["band"], row["target_hz"], (row["own"]["low_hz"], row["own"]["high_hz"]),
+                          (entry["low_hz"], entry["high_hz"]), (bottom, top))
     points = sorted({round(min(max(guess + side, bottom + 0.005), top - 0.005), 4) for side in SIDES})
     return [f"{row['n']} {row['band']} {entry['temp']:g} {' '.join(f'{point:.4f}' for point in points)}"]
 
@@ -330,6 +356,7 @@ def main(argv=None):
 
     command = commands.add_parser("worst", help="N, band, temperature and side points of the smallest room")
     command.add_argument("--table", required=True)
+    command.add_argument("--curve", required=True, help="the calibration's oscillator curve at the corner's own temperature")
     command.set_defaults(function=command_worst)
 
     command = commands.add_parser("curve", help="one band's points at one temperature, as an oscillator curve")

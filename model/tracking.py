@@ -167,6 +167,16 @@ def command_loop(arguments):
                           arguments.r_scale, arguments.c_scale)
     own = Loop(icp=pump_current(int(calibrated["pump_code"])), kvco=float(calibrated["gain_hz_v"]), n=n,
                r=arguments.r, c1=arguments.c1, c2=arguments.c2, fref=table["fref_hz"])
+    if arguments.out:
+        record = {"n": n, "band": row["band"], "pump_code": int(calibrated["pump_code"]),
+                  "corner_temp": table["corner_temp"], "temp": entry["temp"],
+                  "own": {"vlock": float(calibrated["vlock"]), "kvco": own.kvco,
+                          "bw": own.unity_gain_frequency(), "pm": own.phase_margin()},
+                  "drifted": {"vlock": result["vlock"], "kvco": result["kvco"], "bw": result["bw"],
+                              "pm": result["pm"], "bw_box": list(result["bw_box"]), "pm_box": result["pm_box"],
+                              "icp": result["icp"]}}
+        with open(arguments.out, "w") as file:
+            json.dump(record, file, indent=1)
     return [f"# loop at the drifted lock point: N = {n}, band {row['band']}, pump code {calibrated['pump_code']}"
             f" calibrated at {table['corner_temp']:g} C, taken to {entry['temp']:g} C",
             f"#   at {table['corner_temp']:g} C: lock {float(calibrated['vlock']):.4f} V, gain"
@@ -201,6 +211,7 @@ def main(argv=None):
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--r-scale", type=float, default=1.0)
     command.add_argument("--c-scale", type=float, default=1.0)
+    command.add_argument("--out", help="the figures as JSON, for the datasheet's tables")
     command.set_defaults(function=command_loop)
 
     arguments = parser.parse_args(argv)

@@ -96,8 +96,9 @@ if {$wire1} {
     # they make the band's curve, from which the model reads the lock
     # point, the ring's gain and the loop's bandwidth and phase margin
     # with the pump code calibrated at the corner's own temperature.
-    lassign [deck::python measure.drift worst --table $table] worst_n worst_band worst_temp
-    set sides [lrange [deck::python measure.drift worst --table $table] 3 end]
+    set worst [deck::python measure.drift worst --table $table --curve $curve]
+    lassign $worst worst_n worst_band worst_temp
+    set sides [lrange $worst 3 end]
     set points {}
     foreach vctrl $sides {
         lappend points $worst_band $vctrl
@@ -116,7 +117,8 @@ if {$wire1} {
         --log $other_log --log [file join $dir $run $run.log] --out $drift_curve
     lassign [filter_values $corner] r c1 c2
     puts [deck::python model.tracking loop --table $table --replay $replay --curve $drift_curve\
-              --r $r --c1 $c1 --c2 $c2 --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
+              --r $r --c1 $c1 --c2 $c2 --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]\
+              --out [file join $dir drift_loop.json]]
 }
 
 # ----------------------------------------------------------------------

@@ -25,36 +25,41 @@ Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of
 * and is a tenth to a fifth of the stage's current, which cuts the drift
 * to about 4% (doc/notes/range-after-calibration.md). lvt below threshold
 * was chosen because its share of the current, and so its correction,
-* grows from ss to ff as the drift to be corrected does; slvt at 0.36
-* vdd corrected ss twice as much as ff. The divider is a ratio of
-* resistors, so res_scale leaves vrise alone, and draws 49 uW at tt.
-* The divider's thermal noise reached the ring through the rising
-* sources' gates and raised its white phase noise by 60% at ss (the
-* ring noise bench at 7 GHz: 8516 against 5732 with a noiseless source
-* in its place). Crise holds it off above about 1.6 MHz (2.0 kOhm and
-* 50 pF; 1.1 MHz at ss), inside the loop's 4 to 7 MHz, and brings the
-* figure back to 5767. It settles with 100 ns (144 ns at ss), within
-* the controller's 1 us BIAS wait, and starts at the divider's ratio in
-* transients that skip the operating point.
-Rrise_top vdd         vrise  {7.2k*res_scale}
-Rrise_bot vrise       vss    {2.8k*res_scale}
-Crise     vrise       vss    {50p*cap_scale} ic={0.28*vdd}
+* grows from ss to ff as the drift to be corrected does; 120 fins of
+* slvt at 0.36 vdd turned ss's band 0 6.4% faster cold than hot while ff
+* still drifted 1.8 to 5.3% the other way. The divider is a ratio of
+* resistors, so res_scale leaves vrise alone.
+* The divider's thermal noise reaches the ring through the rising
+* sources' gates: with 10 kOhm and no capacitor it raised the ring's
+* white phase noise coefficient at ss from 5732 (a noiseless source in
+* its place) to 8516, read by the ring noise bench at 1 MHz, and 50 pF
+* brought it to 7270 only. The divider is 2.5 kOhm (a 0.5 kOhm source,
+* a quarter of the noise power, 196 uW at tt) and Crise is 200 pF, a
+* pole at 1.6 MHz (1.1 MHz at ss), below the loop's 4 to 7 MHz. It
+* settles with 100 ns (144 ns at ss), within the controller's 1 us BIAS
+* wait, and starts at the divider's ratio in transients that skip the
+* operating point.
+Rrise_top vdd         vrise  {1.8k*res_scale}
+Rrise_bot vrise       vss    {0.7k*res_scale}
+Crise     vrise       vss    {200p*cap_scale} ic={0.28*vdd}
 
 * ----------------------------------------------------------------------
 * Ring stages
 * ----------------------------------------------------------------------
 * Each stage has a tuned source beside a fixed one and the rising one,
-* so the ring is starved lightly and its range comes from the band bank. Stage 1 is a
-* NAND with enable, which parks the ring with ring1 high, ring2 low and
-* ring0 high.
+* so the ring is starved lightly and its range comes from the band
+* bank. Stage 1 is a NAND with enable, which parks the ring with ring1
+* high, ring2 low and ring0 high.
 *
 * Every ring device, tap, bank capacitor and switch is 13 times the
 * first cut, but for the stage's sources. The jitter budget sets the
-* ring's current, not its speed, and the factor brings it to about
-* 1.45 mW at 7.0 GHz (tt). The rising source took about a tenth of the
+* ring's current, not its speed, and the factor brought it to about
+* 1.45 mW at 7.0 GHz (tt) in band 5. The search's 5% aim now puts
+* 7.0 GHz in band 6 at tt, with less bank capacitance, and the ring
+* draws about 1.2 mW there. The rising source took about a tenth of the
 * fixed one's current, and the tuned source grew from 52 to 54 fins and
 * the fixed one fell from 52 to 44, which keeps each band's span near
-* 1.42:1 of the control window at tt. The band decoder drives static
+* 1.45:1 of the control window at tt. The band decoder drives static
 * levels and keeps single fins.
 
 * stage 1

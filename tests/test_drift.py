@@ -13,6 +13,7 @@ import pytest
 
 from measure import drift
 from measure.drift import DriftError
+from model.oscillator import Curve
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -257,17 +258,45 @@ def test_temperature_header_replaces_its_one_temp(tmp_path):
 # The worst N's side points and its curve
 # ----------------------------------------------------------------------
 
-def test_worst_points_lie_about_the_straight_line_guess(tmp_path, capsys):
-    code, out = run_table(tmp_path, "ff", -40, 125)
-    assert code == 0
-    capsys.readouterr()
-    assert drift.main(["worst", "--table", str(out)]) == 0
+def worst_case(tmp_path, other_high=4.9e9):
+    """A table whose smallest room is N = 20 in band 1 (3.6 GHz to
+    other_high at 125 C), calibrated at -40 C where band 1 spans 3.9 to
+    5.0 GHz, and
+    band 1's own curve, bent: 4.6 GHz at 0.35 V, the middle of the
+    window."""
+    table = {"window_v": [0.15, 0.55], "rows": [
+        {"n": 18, "band": 1, "target_hz": 4.5e9, "own": {"temp": -40.0, "low_hz": 3.9e9, "high_hz": 5.0e9},
+         "temps": [{"temp": 125.0, "low_hz": 3.6e9, "high_hz": other_high, "room_pct": 8.9}]},
+        {"n": 20, "band": 1, "target_hz": 4.6e9, "own": {"temp": -40.0, "low_hz": 3.9e9, "high_hz": 5.0e9},
+         "temps": [{"temp": 125.0, "low_hz": 3.6e9, "high_hz": other_high, "room_pct": 6.5}]}]}
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(table))
+    curve = Curve([{"band": 1, "vctrl": v, "f_hz": f} for v, f in
+                   ((0.2, 4.1e9), (0.25, 4.3e9), (0.35, 4.6e9), (0.45, 4.8e9), (0.5, 4.9e9))], VDD, "ff")
+    curve_path = tmp_path / "curve.json"
+    curve.write(curve_path)
+    return path, curve_path
+
+
+def test_worst_points_lie_about_the_mapped_guess(tmp_path, capsys):
+    # own 3.9 to 5.0 GHz mapped onto 3.6 to 4.9 GHz: 4.6 GHz at 125 C is
+    # 1.0 / 1.3 of the way up, 3.9 + 1.1 x 1.0 / 1.3 = 4.746 GHz on the
+    # own curve, which lies between 0.35 V (4.6) and 0.45 V (4.8) at
+    # 0.35 + 0.1 x 0.146 / 0.2 = 0.4231 V
+    table, curve = worst_case(tmp_path)
+    assert drift.main(["worst", "--table", str(table), "--curve", str(curve)]) == 0
     n, band, temp, *points = capsys.readouterr().out.split()
-    # N = 17 lies above band 0's top (3.0 to 4.1 GHz), so the guess is
-    # clipped to the window's top, 0.55 V: 40 and 10 mV below it, and
-    # both points above it held 5 mV inside the window
-    assert (int(n), int(band), float(temp)) == (17, 0, 125.0)
-    assert [float(point) for point in points] == [0.51, 0.54, 0.545]
+    assert (int(n), int(band), float(temp)) == (20, 1, 125.0)
+    guess = 0.35 + 0.1 * (3.9e9 + 1.1e9 / 1.3 - 4.6e9) / 0.2e9
+    assert [float(point) for point in points] == [round(guess + side, 4) for side in (-0.04, -0.01, 0.01, 0.04)]
+
+
+def test_worst_points_stay_inside_the_window(tmp_path, capsys):
+    # 4.6 GHz above a 4.5 GHz top at 125 C: the guess is the window's
+    # top, and the points above it are held 5 mV inside
+    table, curve = worst_case(tmp_path, other_high=4.5e9)
+    assert drift.main(["worst", "--table", str(table), "--curve", str(curve)]) == 0
+    assert [float(point) for point in capsys.readouterr().out.split()[3:]] == [0.51, 0.54, 0.545]
 
 
 def test_curve_refuses_a_band_of_two_points(tmp_path):
