@@ -346,16 +346,32 @@ mismatch seeds at each corner (section 4, stretch row). It misses its
 --------------------------
 
 The controller calibrates once, at the die's temperature, and the loop
-must then hold its band while the die moves through -40 to 125 C. The
-range bench replays the calibration at each corner on its own
-oscillator sweep and hold steps, and runs every band that the replay
-picks at both ends of the control window with the die at the other end
-of the range (125 C at ff, -40 C at ss, both ends at tt), at the
-corner's process, supply and passives. The ring drifts about 14% (ff)
-and 11.5% (ss) over the range at fixed control (ring runs of the fifth
-design review, schematic), more than a band leaves
-on either side of a lock point, so drift_tracking is not yet met
-(section 10, doc/notes/range-after-calibration.md).
+must then hold its band while the die moves through -40 to 125 C. Each
+ring stage carries a third current source, lvt held below threshold by
+a divider from the supply, whose current rises with temperature as the
+other sources' falls, and the band search keeps the band whose
+mid-window frequency lies nearest 1.05 x N x 250 MHz, which puts the
+lock point near the log middle of its band. The ring's drift at fixed
+control over the range is given in section 8.1, and the room, the held
+range and the loop at the drifted lock point, from the range bench of
+the clean-clone run, in section 8.2. The loop's bandwidth at the
+drifted lock point of the smallest room misses the 3 MHz of the
+bandwidth box at tt and ff, and 55 deg of phase margin at ff (section
+10, doc/notes/range-after-calibration.md).
+
+8.1 Drift at fixed control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring before the rising source:
+
+.. include:: fixed_control/before.rst
+
+The ring as built:
+
+.. include:: fixed_control/after.rst
+
+8.2 Room, held range and drifted loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. include:: range_table.rst
 
@@ -385,9 +401,9 @@ the column names.
    * - Row
      - Figures
      - Reason
-   * - drift_tracking
-     - section 8, drift_margin_pct
-     - The ring drifts more over -40 to 125 C than a band leaves on either side of its lock point, and nothing in the loop follows the drift yet.
+   * - drifted_loop (the loop at the drifted lock point)
+     - section 8.2, the drifted loop
+     - The ring's gain falls as the die warms, because the rising source does not tune, so the pump code calibrated at the corner's own temperature gives a loop below 3 MHz over the passive box at tt and ff at the other end, and below 55 deg of phase margin at ff. A pump current that rises with temperature is not built.
    * - route_settled
      - section 5, the router's settled pass
      - The route has been clean only after the router's last pass since the P and S crossing was added (doc/notes/route-settled.md).

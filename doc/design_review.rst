@@ -463,8 +463,9 @@ column names the run or test that now covers the case.
 A fifth round read the landed loop (commit 62ac4fc) with the logs of a
 clean-clone sign-off run, ran the oscillator deck at the other end of
 the temperature range, and ran CI on two cores. Cases 45 to 47 are
-measured here. The designs that meet the new rows drift_tracking and
-route_settled are not built yet, so both rows stand in signoff/pending.
+measured here. drift_tracking is met since the temperature issue; the
+design that meets route_settled is not built yet, so that row stands in
+signoff/pending.
 The last column names the run or test that covers the case.
 
 .. list-table::
@@ -483,14 +484,25 @@ The last column names the run or test that covers the case.
        N = 20 and 25 lie below their bands' bottoms at -40 C.
      - a converter calibrated cold loses its clock as it warms
      - The range bench replays the calibration at each corner and runs
-       the picked bands at both window ends at the other temperature,
-       read back from the simulator's output. It prints the room of
-       every N and drift_margin_pct (locked row drift_tracking). The
-       review's five cases reproduce to the printed digit of its band
-       edges. The loop that follows the drift is not built yet.
+       the picked bands at both window ends at the corner's own
+       temperature and at the other one, read back from the
+       simulator's output. It prints the room of every N to the nearer
+       window end and drift_margin_pct (locked row drift_tracking), the
+       held range of every N from the model, and the loop at the
+       drifted lock point of the smallest room. Each ring stage has a
+       rising current source (lvt below threshold, 0.28 vdd), which cuts
+       the drift at fixed control from 9 to 15% to about -1 to +4%, and
+       the band search aims 5% above N x 250 MHz at mid-window, which
+       centres the lock point in its band. drift_tracking is met at tt,
+       ss and ff, and every N is held over the whole range. The loop at
+       the drifted lock point misses 3 MHz at tt and ff and 55 deg at ff
+       and stands in signoff/pending (drifted_loop).
      - range bench at tt, ss and ff (doc/range_table.rst,
-       doc/notes/range-after-calibration.md); tests/test_drift.py with
-       the five planted patches tests/faults/drift_*.patch.
+       doc/notes/range-after-calibration.md); make fixed-control
+       (doc/fixed_control/); make drift-settle (doc/drift_settle/);
+       tests/test_drift.py with the five planted patches
+       tests/faults/drift_*.patch; tests/test_tracking.py with
+       tests/faults/tracking_one_end.patch.
    * - 46
      - route_clean is met only after the detailed router's last pass
        (pass 5), so the next small change of the logic can fail it.

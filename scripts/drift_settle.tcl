@@ -52,7 +52,7 @@ set other [deck::python measure.drift ends --temp $own]
 lassign [calibrated_curve $corner $dir] curve hold replay
 set point [calibration $replay $n]
 set band [dict get $point band]
-say "calibrated at $own C for N = $n: [codes $point], lock at [dict get $point vlock] V"
+say "calibrated at $own C for N = $n: [codes $point], lock at [format %.4f [dict get $point vlock]] V"
 
 # ----------------------------------------------------------------------
 # The band at the other temperature
