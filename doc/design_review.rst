@@ -491,7 +491,8 @@ The last column names the run or test that covers the case.
        held range of every N from the model, and the loop at the
        drifted lock point of the smallest room. Each ring stage has a
        rising current source (lvt below threshold, 0.28 vdd), which cuts
-       the drift at fixed control from 9 to 15% to about -1 to +4%, and
+       the drift at fixed control at mid-window from 6 to 15% to -1 to
+       +4% (-8 to +12% across the window), and
        the band search aims 5% above N x 250 MHz at mid-window, which
        centres the lock point in its band. drift_tracking is met at tt,
        ss and ff, and every N is held over the whole range. The loop at

@@ -22,8 +22,11 @@ Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of
 * ran 11.5% (ss) to 15% (ff) slower at 125 C than at -40 C. A third
 * source in each stage, lvt and held at 0.28 vdd (about 0.2 V, below
 * threshold), carries a current that rises about fourfold over the range
-* and is a tenth to a fifth of the stage's current, which cuts the drift
-* to about 4% (doc/notes/range-after-calibration.md). lvt below threshold
+* and is a tenth to a fifth of the stage's current. At mid-window the
+* drift falls to -0.9 to +4.1% (bands 0 and 7, every corner); it is
+* -8% near the window's foot and +12% at its top, where the tuned
+* source's share is smallest and largest (make fixed-control,
+* doc/fixed_control/). lvt below threshold
 * was chosen because its share of the current, and so its correction,
 * grows from ss to ff as the drift to be corrected does; 120 fins of
 * slvt at 0.36 vdd turned ss's band 0 6.4% faster cold than hot while ff

@@ -208,7 +208,7 @@ async def divide_during_calibration(dut):
     await bench.wait_states(["LOCKED"], LOCK_LIMIT)
     status = await bench.status()
     restarted = bench.entered("SEARCH", written)
-    expected = calibration.replay(CURVE, 26, CURVE.vdd, reached=bench.taps)
+    expected = calibration.replay(CURVE, 26, CURVE.vdd, reached=bench.oscillator.taps)
     reached = {"band": int(dut.band.value), "preset": int(dut.preset.value), "pump_code": int(dut.icp.value)}
     assert not error, "DIVIDE = 26 refused during calibration"
     assert restarted is not None, "the write did not restart the search"

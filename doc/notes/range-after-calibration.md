@@ -97,7 +97,7 @@ The loop that follows the drift is the ring's own: a third current source in eac
 
 The attempts below were scratch benches: the circuit of bench/osc_sweep.sp in plain ngspice, every band at 0.15, 0.25, 0.35, 0.45 V and vdd - 0.15 V, at tt, ss and ff, each at -40, 25 and 125 C. scripts/fixed_control.py is the kept form of that bench (make fixed-control). Each variant was judged by its drift at fixed control (f(-40 C) / f(125 C) - 1 at 0.35 V, bands 0 and 7), by its spans and overlap, and by the room of a simplified search (the band nearest a target at mid-window, no monitor counts) on the same points, with the room to the nearer end. The rising source's gate is held by a resistor divider from vdd, so the resistors' spread leaves it alone.
 
-| Attempt | Rising source | Tuned / fixed fins | Drift tt (b0, b7) | Drift ss | Drift ff | Span ss | Result |
+| Attempt | Rising source | Tuned / fixed fins | Drift at 0.35 V, tt (b0, b7) | Drift ss | Drift ff | Span ss | Result |
 |---|---|---|---|---|---|---|---|
 | none (the ring before) | none | 52 / 52 | 9.2, 13.4% | 6.2, 11.0% | 12.1, 15.3% | 1.37 | misses at tt, ss and ff |
 | 1 | slvt, 60 fins at 0.357 vdd | 52 / 46 | 3.4, 7.7% | 0.2, 5.1% | 6.8, 10.1% | 1.28 | the fixed rising current narrows the bands at ss until they barely overlap |
@@ -105,6 +105,8 @@ The attempts below were scratch benches: the circuit of bench/osc_sweep.sp in pl
 | 3 | slvt, 60 to 120 fins, wider tuned source | 62 to 80 / 26 to 34 | 1.5, 5.9% (60) | -1.6, 3.4% | 4.9, 8.3% | 1.44 | spans restored, but the ring's gain rose by up to 55%, past what pump code 0 can take back |
 | 4 | lvt, 300 fins at 0.28 vdd | 58 / 40 | -0.7, 3.6% | -1.4, 3.4% | 0.1, 3.5% | 1.42 | the drift nearly equal at every corner; gain up to 36% higher |
 | 5, built | lvt, 320 fins at 0.28 vdd | 54 / 44 | -0.3, 4.0% | -1.0, 3.9% | 0.5, 3.9% | 1.36 | gain up to 20% higher; overlap 27.5% at ss |
+
+The drift at fixed control of the ring before and of the built one, at every band and five control voltages, is recorded by make fixed-control in doc/fixed_control/before.rst and after.rst (included in the datasheet, section 8.1). The built ring's drift is small at mid-window only: bands 0 and 7 read -0.9 to +4.1% at 0.35 V at every corner, but -7.8 to -2.7% at 0.25 V and +6.0 to +11.9% at vdd - 0.15 V, because the rising current is a larger share of the stage's current near the window's foot and a smaller one at its top. The centred lock point is what keeps the room.
 
 lvt held below threshold was kept because its share of the stage's current grows from ss to ff, as the drift to be corrected does: a linear estimate from attempt 1 put the fins that meet the drift at 299, 337 and 344 at ss, tt and ff for lvt at 0.28 vdd, against 84, 114 and 141 for slvt at the same ratio.
 
