@@ -375,6 +375,24 @@ The ring as built:
 
 .. include:: range_table.rst
 
+8.3 Settling at the other temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+make drift-settle runs the loop bench's settling run (bias, PFD, pump
+and filter in transistors, oscillator and divider in the phase domain)
+at the other end of the range, with the codes calibrated at the
+corner's own temperature and vctrl starting at the lock point found
+there, for the review's worst cases: ff at N = 21 taken to 125 C and ss
+at N = 25 taken to -40 C. The whole drift is applied at once. Each
+record, the ff one first, is given as its run wrote it and names its
+commit; the runs are too long for CI.
+
+.. include:: drift_settle/ff.rst
+   :start-line: 5
+
+.. include:: drift_settle/ss.rst
+   :start-line: 5
+
 9. Phase noise
 --------------
 

@@ -26,43 +26,38 @@ LONG         = 1024
 PULL         = 32
 CODES        = 16
 
-# The GAIN step's count target is the controller's own constant, read
-# from the RTL so that the controller and this replay aim at one value.
+# The GAIN step's count target and the band search's are the
+# controller's own constants, read from the RTL so that the controller
+# and this replay aim at one value each.  The search's stands about 5%
+# above the 256-cycle window, so that the search keeps the band whose
+# mid-window frequency lies about 5% above N x fref: the lock point then
+# sits near the log middle of the band's window, with room for the drift
+# either way (doc/notes/range-after-calibration.md).
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "pump_calibration.sv"
-
-
-def rtl_gain_target(path=RTL):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FitError(f"{path}: cannot read the controller's gain target ({error})") from None
-    found = re.findall(r"localparam\s+logic\s*\[16:0\]\s*GAIN_TARGET\s*=\s*17'd(\d+)\s*;", text)
-    if len(found) != 1:
-        raise FitError(f"{path}: expected one 17-bit GAIN_TARGET localparam, found {len(found)}")
-    return int(found[0])
-
-
-GAIN_TARGET  = rtl_gain_target()
-
-# The band search's count target is likewise the search block's own
-# constant.  It stands about 5% above the 256-cycle window, so that the
-# search keeps the band whose mid-window frequency lies about 5% above
-# N x fref: the lock point then sits near the log middle of the band's
-# window, with room for the drift either way (doc/notes/range-after-calibration.md).
 SEARCH_RTL = Path(__file__).resolve().parent.parent / "rtl" / "band_search.sv"
 
 
-def rtl_search_target(path=SEARCH_RTL):
+def rtl_constant(path, name, width, what):
+    """The unsigned localparam name of the given width in an RTL file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise FitError(f"{path}: cannot read the band search's count target ({error})") from None
-    found = re.findall(r"localparam\s+logic\s*\[11:0\]\s*TARGET\s*=\s*12'd(\d+)\s*;", text)
+        raise FitError(f"{path}: cannot read {what} ({error})") from None
+    found = re.findall(rf"localparam\s+logic\s*\[{width - 1}:0\]\s*{name}\s*=\s*{width}'d(\d+)\s*;", text)
     if len(found) != 1:
-        raise FitError(f"{path}: expected one 12-bit TARGET localparam, found {len(found)}")
+        raise FitError(f"{path}: expected one {width}-bit {name} localparam, found {len(found)}")
     return int(found[0])
 
 
+def rtl_gain_target(path=RTL):
+    return rtl_constant(path, "GAIN_TARGET", 17, "the controller's gain target")
+
+
+def rtl_search_target(path=SEARCH_RTL):
+    return rtl_constant(path, "TARGET", 12, "the band search's count target")
+
+
+GAIN_TARGET   = rtl_gain_target()
 SEARCH_TARGET = rtl_search_target()
 
 # Pump DAC in fins of the n source: a base of 25 fins and 3 fins a code

@@ -25,18 +25,7 @@ set fref   250e6
 set cycles 600
 
 proc record {name lines} {
-    set commit [exec git -C $deck::root rev-parse --short HEAD]
-    if {[exec git -C $deck::root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    set title "Corner $name"
-    set text ".. Written by scripts/drift_settle.tcl (make drift-settle CORNER=$name); do not edit.\n\n"
-    append text "$title\n[string repeat - [string length $title]]\n\n"
-    append text "Schematic run of commit $commit, ended\
-[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n\n"
-    append text "[join $lines \n]\n"
-    file mkdir [file join $deck::root doc drift_settle]
-    deck::write [file join $deck::root doc drift_settle $name.rst] $text
+    write_record drift_settle scripts/drift_settle.tcl "make drift-settle CORNER=$name" $name [linsert $lines 0 ""]
 }
 
 if {![dict exists $cases $name]} {

@@ -176,6 +176,26 @@ proc lock_params {point n} {
 }
 
 # ----------------------------------------------------------------------
+# Record of a make target's run
+# ----------------------------------------------------------------------
+# One file a corner, doc/FOLDER/NAME.rst, which the datasheet includes;
+# it names the script, the make target, the commit and the end time.
+proc write_record {folder script target name lines} {
+    set commit [exec git -C $deck::root rev-parse --short HEAD]
+    if {[exec git -C $deck::root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set title "Corner $name"
+    set text ".. Written by $script ($target); do not edit.\n\n"
+    append text "$title\n[string repeat - [string length $title]]\n\n"
+    append text "Schematic run of commit $commit, ended\
+[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n"
+    append text "[join $lines \n]\n"
+    file mkdir [file join $deck::root doc $folder]
+    deck::write [file join $deck::root doc $folder $name.rst] $text
+}
+
+# ----------------------------------------------------------------------
 # A run at another temperature
 # ----------------------------------------------------------------------
 # The run copies the corner's header with its .temp line replaced,

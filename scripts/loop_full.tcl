@@ -17,18 +17,7 @@ bench_setup
 # fails writes its record too, as failed with the reason
 # ----------------------------------------------------------------------
 proc record {name lines} {
-    set commit [exec git -C $deck::root rev-parse --short HEAD]
-    if {[exec git -C $deck::root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    set title "Corner $name"
-    set text ".. Written by scripts/loop_full.tcl (make loop-full CORNER=$name); do not edit.\n\n"
-    append text "$title\n[string repeat - [string length $title]]\n\n"
-    append text "Schematic run of commit $commit, ended\
-[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC.\n"
-    append text "[join $lines \n]\n"
-    file mkdir [file join $deck::root doc loop_full]
-    deck::write [file join $deck::root doc loop_full $name.rst] $text
+    write_record loop_full scripts/loop_full.tcl "make loop-full CORNER=$name" $name $lines
 }
 
 proc record_failure {name stage message} {

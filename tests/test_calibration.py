@@ -238,17 +238,28 @@ def test_replay_matches_the_controller():
 # One gain target for the controller and the replay
 # ----------------------------------------------------------------------
 
-def test_replay_reads_the_controllers_gain_target(tmp_path):
-    text = calibration.RTL.read_text()
-    assert calibration.rtl_gain_target() == calibration.GAIN_TARGET
-    changed = tmp_path / "pump_calibration.sv"
-    changed.write_text(text.replace(f"17'd{calibration.GAIN_TARGET};", "17'd600;"))
-    assert calibration.rtl_gain_target(changed) == 600
-    changed.write_text(text.replace("GAIN_TARGET = 17'd", "GAIN_AIM = 17'd"))
-    with pytest.raises(FitError, match="GAIN_TARGET"):
-        calibration.rtl_gain_target(changed)
+# The GAIN step's target and the band search's, each read from its RTL
+RTL_CONSTANTS = [
+    (calibration.rtl_gain_target, calibration.RTL, "GAIN_TARGET = 17'd", "GAIN_AIM = 17'd", 17,
+     calibration.GAIN_TARGET, "GAIN_TARGET"),
+    (calibration.rtl_search_target, calibration.SEARCH_RTL, "TARGET    = 12'd", "AIM    = 12'd", 12,
+     calibration.SEARCH_TARGET, "TARGET"),
+]
+
+
+@pytest.mark.parametrize("read, rtl, prefix, renamed, width, value, name", RTL_CONSTANTS,
+                         ids=["gain_target", "search_target"])
+def test_replay_reads_the_controllers_constants(tmp_path, read, rtl, prefix, renamed, width, value, name):
+    text = rtl.read_text()
+    assert read() == value
+    changed = tmp_path / rtl.name
+    changed.write_text(text.replace(f"{width}'d{value};", f"{width}'d200;"))
+    assert read(changed) == 200
+    changed.write_text(text.replace(prefix, renamed))
+    with pytest.raises(FitError, match=name):
+        read(changed)
     with pytest.raises(FitError, match="cannot read"):
-        calibration.rtl_gain_target(tmp_path / "missing.sv")
+        read(tmp_path / "missing.sv")
 
 
 # ----------------------------------------------------------------------
@@ -303,13 +314,3 @@ def test_a_bench_with_a_replay_of_its_own_is_caught(tmp_path):
     subprocess.run(["patch", "-s", "-p1", "-i", str(FAULTS / "own_replay.patch")], cwd=tmp_path, check=True)
     assert calibration_faults(tmp_path / "scripts") == ["pll_bench.tcl: calls replay itself"]
 
-
-def test_replay_reads_the_search_target(tmp_path):
-    text = calibration.SEARCH_RTL.read_text()
-    assert calibration.rtl_search_target() == calibration.SEARCH_TARGET
-    changed = tmp_path / "band_search.sv"
-    changed.write_text(text.replace(f"12'd{calibration.SEARCH_TARGET};", "12'd256;"))
-    assert calibration.rtl_search_target(changed) == 256
-    changed.write_text(text.replace("TARGET    = 12'd", "AIM    = 12'd"))
-    with pytest.raises(FitError, match="TARGET"):
-        calibration.rtl_search_target(changed)

@@ -2,10 +2,8 @@
 # test_drift.py : room after calibration on known cases
 # ======================================================================
 
-import importlib.util
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import pytest
 
 from measure import drift
 from measure.drift import DriftError
+from patched import patched_module
 from model.oscillator import Curve
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,13 +25,7 @@ def run_text():
 
 def patched(tmp_path, fault):
     """measure/drift.py with a deliberate bug from tests/faults, in a copy."""
-    shutil.copytree(ROOT / "measure", tmp_path / "measure")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
-                   cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location(f"patched_{fault}", tmp_path / "measure" / "drift.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(tmp_path, "measure", "drift", fault)
 
 
 # ----------------------------------------------------------------------

@@ -2,29 +2,18 @@
 # test_tracking.py : held temperature range and the drifted loop
 # ======================================================================
 
-import importlib.util
-import json
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from patched import patched_module
 from model import FitError, tracking
 from model.oscillator import Curve
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def patched(tmp_path, fault):
     """model/tracking.py with a deliberate bug from tests/faults, in a copy."""
-    shutil.copytree(ROOT / "model", tmp_path / "model")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
-                   cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location(f"patched_{fault}", tmp_path / "model" / "tracking.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(tmp_path, "model", "tracking", fault)
 
 
 # ----------------------------------------------------------------------
