@@ -218,3 +218,32 @@ The limit is the specification's 20%. Computed from the model alone at
 the nominal point, a loop gain twice as high reads 45% and half as high
 57%, a 10% gain error reads 7%, and a response of the wrong sign reads
 200%.
+
+7. Held range and the drifted loop
+----------------------------------
+
+model/tracking.py reads the range bench's record (range_table.json in
+the bench's run folder). For each N it takes the picked band's window
+ends, f(0.15 V) and f(vdd - 0.15 V), at the corner's own temperature
+and at the other end of -40 to 125 C (both ends at tt), as straight
+lines in temperature between the measured ones, and steps from the
+corner's own temperature outwards on a 1 C grid while the target stays
+inside::
+
+    low(T) <= N x fref <= high(T)
+
+It prints the span it reaches, and counts an N as held over the whole
+range only when the span runs from -40 to 125 C; a band that holds the
+target up to one end only is not counted (tests/test_tracking.py, with
+tests/faults/tracking_one_end.patch).
+
+At the N of the smallest room, the range bench runs the picked band at
+the other temperature at four points about the drifted lock point, and
+the model reads the lock point and the local gain from the band's curve
+there, and gives the loop's unity-gain frequency and phase margin with
+the pump code calibrated at the corner's own temperature, at the code's
+nominal current (5.25 uA a code step, (3 x code + 25) / 3 steps), at the
+corner's passives and over the +-20% passive box, as the rows are
+judged::
+
+    Icp = 5.25 uA x (3 code + 25) / 3,   Kvco = df/dvctrl at the lock point

@@ -139,6 +139,6 @@ The loop at the drifted lock point misses the bandwidth box at tt and ff, and th
 
 The rows loop_bandwidth (3 to 8 MHz at N = 28) and phase_margin (55 deg at every N) are judged at the calibrated point, where they are met; these figures are the temperature issue's check of the loop after the drift, and they stand in signoff/pending as drifted_loop.
 
-Cause: the ring's gain itself falls as the die warms. The rising source's current does not tune, and the tuned source's transconductance falls with temperature, so at fixed control the gain falls while the frequency holds. A scratch bench of the built ring at ff (the circuit of bench/osc_sweep.sp, band 2) read 7.04 GHz/V between 0.35 and 0.45 V at -40 C, 5.63 at 25 C and 3.74 at 125 C, and the slope over the window's top 135 mV fell from 3.23 to 2.02 GHz/V. The pump current calibrated at -40 C then leaves the loop gain about half of its aim at 125 C. Switches of 130 fins in place of 104 (the same bench) raised the gains to 7.97, 6.44 and 4.40 GHz/V, the same ratio, so they were not taken. At tt the lock point of N = 27 falls into the band's foot, where the tuned source is near its threshold.
+Cause: the ring's gain itself falls as the die warms. The rising source's current does not tune, and the tuned source's transconductance falls with temperature, so at fixed control the gain falls while the frequency holds. A scratch bench of the built ring at ff (the circuit of bench/osc_sweep.sp, band 2) read 7.04 GHz/V between 0.35 and 0.45 V at -40 C, 5.63 at 25 C and 3.74 at 125 C, and the slope over the window's top 135 mV fell from 3.23 to 2.02 GHz/V. The pump current calibrated at -40 C then leaves the loop gain about half of its aim at 125 C. Every ring's gain falls as it warms: between 0.35 and 0.45 V, bands 0, 3 and 7 lost a factor of 1.47 to 1.53 from -40 to 125 C at every corner on the ring before (the scratch bench of section 5), and lose 1.70 to 1.93 on the built one (make fixed-control's run of commit ab8b469, build/fixed_control/fixed_control.json), so the rising source makes a fall that was already there about a quarter larger. Switches of 130 fins in place of 104 (the same bench) raised the gains to 7.97, 6.44 and 4.40 GHz/V, the same ratio, so they were not taken. At tt the lock point of N = 27 falls into the band's foot, where the tuned source is near its threshold.
 
 The fix is a pump current that rises with temperature as the ring's gain falls (a rising branch in the pump's bias), or a controller that recalibrates the pump code as the ring drifts. Neither was built. A first run of the side points at ff (commit 2356a6c) lay 55 mV above the lock point, because they were placed on a straight line between the window's ends; they now follow the own curve's shape and bracket it.
