@@ -422,9 +422,6 @@ the column names.
    * - drifted_loop (the loop at the drifted lock point)
      - section 8.2, the drifted loop
      - The ring's gain falls as the die warms, because the rising source does not tune, so the pump code calibrated at the corner's own temperature gives a loop below 3 MHz over the passive box at tt and ff at the other end, and below 55 deg of phase margin at ff. A pump current that rises with temperature is not built.
-   * - route_settled
-     - section 5, the router's settled pass
-     - The route has been clean only after the router's last pass since the P and S crossing was added (doc/notes/route-settled.md).
    * - static_phase_error (stretch)
      - section 4
      - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.

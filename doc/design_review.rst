@@ -463,9 +463,10 @@ column names the run or test that now covers the case.
 A fifth round read the landed loop (commit 62ac4fc) with the logs of a
 clean-clone sign-off run, ran the oscillator deck at the other end of
 the temperature range, and ran CI on two cores. Cases 45 to 47 are
-measured here. drift_tracking is met since the temperature issue; the
-design that meets route_settled is not built yet, so that row stands in
-signoff/pending.
+measured here. drift_tracking is met since the temperature issue.
+route_settled is met in the two-core clean-clone run of commit c7a8678,
+where the router first reached zero violations after pass 3; no design
+of its own relieved the congestion (doc/notes/route-settled.md).
 The last column names the run or test that covers the case.
 
 .. list-table::
@@ -512,7 +513,9 @@ The last column names the run or test that covers the case.
        the pass after which the violations first reach zero, and no
        figure when they never do or the log holds no pass count
        (locked row route_settled, at most pass 3). The congested spot
-       is not relieved yet.
+       is not relieved. The band search's new count target changed the
+       synthesized logic, and the route then settled after pass 3, the
+       row's limit.
      - flow bench (doc/flow_table.rst, doc/notes/route-settled.md);
        tests/test_flow.py on four cut router logs.
    * - 47

@@ -18,9 +18,10 @@ RUNS = {
     "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
     "range.div_top_ok": "range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
     "range.drift_margin_pct": "range bench: the band that the replay of the controller picks for each N, at both window ends "
-                              "at the other end of -40 to 125 C",
+                              "at the other end of -40 to 125 C, room to the nearer end",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
-                    "pump fit's static error, drift of the read window within 0.1 ps a cycle, with the local gain",
+                    "pump fit's static error, the last 8 of 32 cycles read, drift of the read window within 0.1 ps a "
+                    "cycle, with the local gain",
     "pll": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump and "
            "ring noise fits, at the codes that the replay of the controller picks",
     "pll.jitter_ps": "pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump "

@@ -61,3 +61,7 @@ That is about the flow's own cost, not half of it. The following table gives the
 | Sum of the steps | 1,101 | 1,094 |
 
 In the clean run the detailed route spent 74 s on pin access and 232, 242, 101 and 29 s on passes 0 to 3; passes 4 and 5 took 118 s. In the fault copy passes 0 to 3 took 258, 250, 142 and 109 s. Half of the flow's processor time is 563 s. The steps before detailed routing, its pin access, its pass 0 and the steps after it come to 593 s in the clean run, and signoff and make add about 25 s. A copy that routes the whole controller therefore cannot reach half, even if its router stopped after pass 0, where the design's own 983 violations would decide the row in place of the rings. No copy that routes less than the whole controller has been tried.
+
+## 4. Met after the band search's change
+
+In the two-core clean-clone run of commit c7a8678 the flow bench read route_zero_pass = 3: 977, 101, 40 and 0 violations after passes 0 to 3, with setup slack 0.0945 ns and hold slack 0.0180 ns. That commit's only change to the logic is the band search's count target, 256 to 269 (rtl/band_search.sv, doc/notes/range-after-calibration.md). The synthesized netlist changed with the constant, and the detailed router then cleared its violations two passes earlier. No design of this note relieved the congestion near the P and S crossing, and the row is met at its limit, so a later change of the logic can miss it again; the route_settled row left signoff/pending because a met row must leave it.
