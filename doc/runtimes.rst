@@ -5,8 +5,191 @@
 Run times
 =========
 
-1. Two-core clean-clone run of commit 3a21703
+1. Two-core clean-clone run of commit c7a8678
 --------------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit c7a8678 beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`). It
+ended SIGNOFF FAIL with exit 2, on one item: the spec check passed 25 of
+26 items in 5235 s, and failed the pending row route_settled, under
+which nothing failed any more (the flow bench read route_zero_pass 3,
+met; doc/notes/route-settled.md, section 4). pytest passed 482 tests,
+and the faults check caught 4 of 4 in 1194 s. It took 1 h 47 min 53 s
+of wall time and 202.1 processor-minutes (11967.5 s user and 159.8 s
+system time, 1.97 GB peak). The 110 minutes are met, and the 200
+processor-minutes are missed by 2.1, so ci_time stays in
+signoff/pending. The next commit, f9b6dc7, takes the row out of
+signoff/pending and changes documents only; its whole .ci/run ran on a
+fresh clone on six cores (section 1.1). For this run's first 8 minutes
+a make drift-settle run at ss held one of cores 2 to 7, and the run of
+section 1.1 started on cores 2 to 7 at minute 90, during this run's
+faults check; their effect on its time (the faults check took 1194 s,
+against 1039 s in the run of 3a21703) was not measured.
+
+Against the two-core run of commit 3a21703 (204.8 processor-minutes,
+1 h 48 min 57 s), this run adds the ring's rising source, the range
+bench's runs at the corner's own temperature and about the drifted lock
+point, and a spur run twice as long (32 cycles), and takes 2.7
+processor-minutes less: the controller's new band-search constant made
+the detailed route settle two passes earlier (flow tt 766 s against
+1077 s), and the loop benches at tt, ss and ff ran 100 to 160 s shorter (the one with doubled wires 101 s longer).
+
+The table gives the processor time of each run folder, sampled from
+/proc every 0.5 s by scripts/bench_cpu.py, beside the run of commit
+3a21703. The sampler also counted the runs of section 1.1 and a
+drift-settle run in other trees, and those rows are left out of the
+table and the sums.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - 3a21703, two cores
+     - c7a8678, two cores
+   * - div ff
+     - 199
+     - 187
+   * - div ff_wire_scale_2.0
+     - 193
+     - 199
+   * - div ss
+     - 177
+     - 172
+   * - div ss_wire_scale_2.0
+     - 172
+     - 163
+   * - div tt
+     - 186
+     - 180
+   * - div tt_wire_scale_2.0
+     - 179
+     - 171
+   * - flow tt
+     - 1077
+     - 766
+   * - logic tt
+     - 150
+     - 133
+   * - loop ff
+     - 1351
+     - 1236
+   * - loop ss
+     - 1493
+     - 1335
+   * - loop tt
+     - 1437
+     - 1329
+   * - loop tt_wire_scale_2.0
+     - 768
+     - 869
+   * - osc ff
+     - 48
+     - 43
+   * - osc ff_wire_scale_2.0
+     - 41
+     - 43
+   * - osc ss
+     - 80
+     - 76
+   * - osc ss_wire_scale_2.0
+     - 78
+     - 75
+   * - osc tt
+     - 60
+     - 57
+   * - osc tt_wire_scale_2.0
+     - 58
+     - 56
+   * - pll ff
+     - 204
+     - 201
+   * - pll ff_wire_scale_2.0
+     - 148
+     - 176
+   * - pll ss
+     - 180
+     - 179
+   * - pll ss_wire_scale_2.0
+     - 129
+     - 166
+   * - pll tt
+     - 169
+     - 192
+   * - pll tt_wire_scale_2.0
+     - 133
+     - 183
+   * - pump_mc ff
+     - 30
+     - 27
+   * - pump_mc ss
+     - 22
+     - 21
+   * - pump_mc tt
+     - 26
+     - 27
+   * - range ff
+     - 295
+     - 306
+   * - range ff_wire_scale_2.0
+     - 142
+     - 150
+   * - range ss
+     - 271
+     - 275
+   * - range ss_wire_scale_2.0
+     - 160
+     - 172
+   * - range tt
+     - 268
+     - 292
+   * - range tt_wire_scale_2.0
+     - 132
+     - 137
+   * - osc ff (in fault band_bank_order)
+     - 49
+     - 68
+   * - osc ss (in fault band_bank_order)
+     - 108
+     - 110
+   * - osc tt (in fault band_bank_order)
+     - 67
+     - 76
+   * - pll ff (in fault filter_swap)
+     - 206
+     - 253
+   * - pll ss (in fault filter_swap)
+     - 170
+     - 207
+   * - pll tt (in fault filter_swap)
+     - 179
+     - 226
+   * - flow tt (in fault ring_blockage)
+     - 1066
+     - 1146
+   * - logic tt (in fault search_direction)
+     - 106
+     - 171
+   * - benches, summed
+     - 10056
+     - 9594
+   * - fault copies, summed
+     - 1951
+     - 2257
+   * - the whole run, /usr/bin/time
+     - 12289
+     - 12127
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 282
+     - 276
+
+1.1 Six-core clean-clone run of commit f9b6dc7
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+RESULT_OF_F9B6DC7
+
+1.2 Two-core clean-clone run of commit 3a21703
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
 the shared folder, with an empty HOME and CI=true, on two of the
@@ -53,148 +236,7 @@ by the cuts. The sampler also counted the loop bench run at ss on the
 copy of the tree named above, as a fault's copy (893 and 505 s), and
 those two rows are left out of the table and the sums.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run folder
-     - 9779834, 8 cores
-     - 3a21703, two cores
-   * - div ff
-     - 248
-     - 199
-   * - div ff_wire_scale_2.0
-     - 267
-     - 193
-   * - div ss
-     - 243
-     - 177
-   * - div ss_wire_scale_2.0
-     - 242
-     - 172
-   * - div tt
-     - 240
-     - 186
-   * - div tt_wire_scale_2.0
-     - 248
-     - 179
-   * - flow tt
-     - 1113
-     - 1077
-   * - logic tt
-     - 162
-     - 150
-   * - loop ff
-     - 1937
-     - 1351
-   * - loop ss
-     - 2162
-     - 1493
-   * - loop tt
-     - 2116
-     - 1437
-   * - loop tt_wire_scale_2.0
-     - 1175
-     - 768
-   * - osc ff
-     - 55
-     - 48
-   * - osc ff_wire_scale_2.0
-     - 50
-     - 41
-   * - osc ss
-     - 99
-     - 80
-   * - osc ss_wire_scale_2.0
-     - 90
-     - 78
-   * - osc tt
-     - 76
-     - 60
-   * - osc tt_wire_scale_2.0
-     - 64
-     - 58
-   * - pll ff
-     - 453
-     - 204
-   * - pll ff_wire_scale_2.0
-     - 390
-     - 148
-   * - pll ss
-     - 414
-     - 180
-   * - pll ss_wire_scale_2.0
-     - 341
-     - 129
-   * - pll tt
-     - 434
-     - 169
-   * - pll tt_wire_scale_2.0
-     - 346
-     - 133
-   * - pump_mc ff
-     - 35
-     - 30
-   * - pump_mc ss
-     - 32
-     - 22
-   * - pump_mc tt
-     - 42
-     - 26
-   * - range ff
-     - not run
-     - 295
-   * - range ff_wire_scale_2.0
-     - not run
-     - 142
-   * - range ss
-     - not run
-     - 271
-   * - range ss_wire_scale_2.0
-     - not run
-     - 160
-   * - range tt
-     - not run
-     - 268
-   * - range tt_wire_scale_2.0
-     - not run
-     - 132
-   * - osc ff (in fault band_bank_order)
-     - 58
-     - 49
-   * - osc ss (in fault band_bank_order)
-     - 139
-     - 108
-   * - osc tt (in fault band_bank_order)
-     - 90
-     - 67
-   * - pll ff (in fault filter_swap)
-     - 455
-     - 206
-   * - pll ss (in fault filter_swap)
-     - 398
-     - 170
-   * - pll tt (in fault filter_swap)
-     - 393
-     - 179
-   * - flow tt (in fault ring_blockage)
-     - 1269
-     - 1066
-   * - logic tt (in fault search_direction)
-     - 130
-     - 106
-   * - benches, summed
-     - 13073
-     - 10056
-   * - fault copies, summed
-     - 2933
-     - 1951
-   * - the whole run, /usr/bin/time
-     - 16292
-     - 12289
-   * - not in a run folder (pytest, signoff, make) or missed
-     - 286
-     - 282
-
+Its table of processor time by run folder is the left column of section 1's table.
 
 2. Clean-clone runs of commits 6d17b50, e62658a and 9779834
 -----------------------------------------------------------

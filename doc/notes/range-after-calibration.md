@@ -129,12 +129,12 @@ The figures of the clean-clone run are in the datasheet's section 8 and in doc/r
 
 ## 6. What stays open
 
-The loop at the drifted lock point misses the bandwidth box at tt and ff, and the phase margin at ff. The range bench's side runs find the lock point of the smallest room's N moving along its band to where the ring's gain is much lower. With the pump code calibrated at the corner's own temperature, the model reads (range bench, commit 052395b, schematic):
+The loop at the drifted lock point misses the bandwidth box at tt and ff, and the phase margin at ff. The range bench's side runs find the lock point of the smallest room's N moving along its band to where the ring's gain is much lower. With the pump code calibrated at the corner's own temperature, the model reads (range bench of the two-core clean-clone run of commit c7a8678, schematic):
 
 | Corner | N, taken to | Lock point and gain, own temperature | Lock point and gain, other end | Bandwidth over the box | Worst phase margin |
 |---|---|---|---|---|---|
-| tt | 27, 125 C | band 6, 0.2657 V, 10.2 GHz/V | 0.2092 V, 6.21 GHz/V | 2.63 to 3.80 MHz | 57.5 deg |
-| ss | 25, -40 C | band 7 | 7.14 GHz/V | 4.95 to 7.24 MHz | 60.3 deg |
+| tt | 27, 125 C | band 6, 0.2666 V, 10.29 GHz/V | 0.2125 V, 6.21 GHz/V | 2.63 to 3.80 MHz | 57.5 deg |
+| ss | 25, -40 C | band 7, 0.2180 V, 6.34 GHz/V | 0.2471 V, 7.14 GHz/V | 4.95 to 7.24 MHz | 60.3 deg |
 | ff | 23, 125 C | band 2, 0.3886 V, 7.62 GHz/V | 0.4544 V, 2.81 GHz/V | 1.69 to 2.37 MHz | 48.9 deg |
 
 The rows loop_bandwidth (3 to 8 MHz at N = 28) and phase_margin (55 deg at every N) are judged at the calibrated point, where they are met; these figures are the temperature issue's check of the loop after the drift, and they stand in signoff/pending as drifted_loop.
