@@ -419,6 +419,9 @@ the column names.
    * - Row
      - Figures
      - Reason
+   * - gain_spread_ff (the architecture's +-15% gain spread)
+     - section 4, the model's gain spread over N
+     - At ff the centred lock points sit where the ring's gain is highest, and 9 of 13 N want less pump current than code 0, the DAC's floor; the spread reads -3.1 to +23.7% (doc/notes/gain-spread.md). The rows are met there.
    * - drifted_loop (the loop at the drifted lock point)
      - section 8.2, the drifted loop
      - The ring's gain falls as the die warms, because the rising source does not tune, so the pump code calibrated at the corner's own temperature gives a loop below 3 MHz over the passive box at tt and ff at the other end, and below 55 deg of phase margin at ff. A pump current that rises with temperature is not built.

@@ -32,3 +32,11 @@ The third design review (case 28) found the passive box off centre in the bandwi
 
 Result (model on the schematic fits, `signoff sim signoff/pll.toml pll` at tt, ss and ff on copies of commit 3df99e9): the box reads 4.17 to 6.11 MHz at tt, 4.38 to 6.41 at ss and 3.99 to 5.84 at ff, worst phase margin 62.2, 61.7 and 61.5 deg, and the spread over N is -1.2 to +6.9% at tt, since the codes now lie higher (1 to 9 at tt, against 0 to 6), where a code step is a smaller fraction of the current. The logic bench at tt (RTL in Icarus on the same calibration) reached the replay's band, preset and code at every N.
 
+
+## Spread at ff after the rising source
+
+Found in the two-core clean-clone run of commit c7a8678 (pll bench at ff, schematic): the gain spread over N = 16 to 28 is -3.1 to +23.7% at ff, against the architecture's +-15%, and -1.8 to +7.7% at tt and -5.9 to +6.9% at ss. Before the ring's rising source it was -4.4 to +5.6% at ff (run of commit 3a21703).
+
+Cause: the band search now centres the lock point in its band (doc/notes/range-after-calibration.md), where the ring's gain is highest, and the rising source's current does not tune. At ff the gain at the lock point rose to 7.2 to 12.5 GHz/V, and 9 of 13 N want less pump current than code 0's 42.5 uA, the DAC's floor (25 fins of the n source). N = 20 reads +23.7%, N = 16 +22.5% and N = 28 +20.9%. The rows are met there: bandwidth 3.96 to 4.95 MHz over N at the corner's passives, and phase margin 60.7 deg at worst over the box.
+
+Fix, not built: a pump DAC whose code 0 is lower (a base under 25 fins, with the controller's arithmetic, the replay and the model's code current changed with it), or a search aim that leaves ff's lock points higher in their bands. The item stands in signoff/pending as gain_spread_ff.
