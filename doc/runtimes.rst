@@ -186,7 +186,19 @@ table and the sums.
 1.1 Six-core clean-clone run of commit f9b6dc7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-RESULT_OF_F9B6DC7
+The commit after c7a8678, f9b6dc7, removes the stale route_settled row
+from signoff/pending and changes documents only. Its whole .ci/run ran
+once on a fresh clone beside the shared folder, with an empty HOME and
+CI=true, on six of the machine's cores (`/usr/bin/time -v taskset -c
+2-7 bash .ci/run`), started during the faults check of the run above.
+It ended SIGNOFF PASS with exit 0: pytest passed 482 tests, the spec
+check passed 25 of 25 items in 2556 s and the faults check caught 4 of
+4 in 797 s. It took 56 min 49 s of wall time and 261.5
+processor-minutes (15474.7 s user and 212.5 s system time). It is not
+the two-core run of the budget, and its processor time was not compared
+with that run's folder by folder.
+The rows still in signoff/pending are the project's own items and
+stretch rows, so this is not a release.
 
 1.2 Two-core clean-clone run of commit 3a21703
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
