@@ -303,10 +303,10 @@ def drifted_guess(curve, band, target, own, other, window):
 
 def command_worst(arguments):
     from model.oscillator import Curve
+    from model.tracking import worst
     with open(arguments.table) as file:
         data = json.load(file)
-    row, entry = min(((row, entry) for row in data["rows"] for entry in row["temps"]),
-                     key=lambda pair: pair[1]["room_pct"])
+    row, entry = worst(data)
     if "own" not in row:
         raise DriftError(f"N = {row['n']}: no window ends at the corner's own temperature")
     curve = Curve.read(arguments.curve)

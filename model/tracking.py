@@ -21,7 +21,7 @@ import sys
 from model import FitError
 from model.loop import Loop
 from model.oscillator import Curve
-from model.report import BOX, CODE_FINS, BASE_FINS, CODE_STEP_READ
+from model.report import BOX, CODE_FINS, BASE_FINS, CODE_STEP_READ, scaled
 
 COLD = -40.0
 HOT = 125.0
@@ -73,18 +73,24 @@ def whole(held):
     return held is not None and held[0] <= COLD + 1e-9 and held[1] >= HOT - 1e-9
 
 
+def row_spans(row):
+    """Window ends of one row of the range table, by temperature: the
+    corner's own and each other end."""
+    if "own" not in row:
+        raise FitError(f"N = {row['n']}: no window ends at the corner's own temperature")
+    spans = {float(row["own"]["temp"]): (row["own"]["low_hz"], row["own"]["high_hz"])}
+    for entry in row["temps"]:
+        spans[float(entry["temp"])] = (entry["low_hz"], entry["high_hz"])
+    return spans
+
+
 def range_lines(table):
     corner_temp = float(table["corner_temp"])
     lines = [f"# held range at {table['process']}, calibrated at {corner_temp:g} C: the temperatures over which"
              f" the picked band reaches N x {table['fref_hz'] / 1e6:g} MHz inside the control window"]
     count = 0
     for row in table["rows"]:
-        if "own" not in row:
-            raise FitError(f"N = {row['n']}: no window ends at the corner's own temperature")
-        spans = {float(row["own"]["temp"]): (row["own"]["low_hz"], row["own"]["high_hz"])}
-        for entry in row["temps"]:
-            spans[float(entry["temp"])] = (entry["low_hz"], entry["high_hz"])
-        held = held_range(row["target_hz"], spans, corner_temp)
+        held = held_range(row["target_hz"], row_spans(row), corner_temp)
         if held is None:
             text = "not reached at the calibration temperature"
         elif whole(held):
@@ -124,9 +130,8 @@ def drifted_loop(curve, band, target, code, n, r, c1, c2, fref, r_scale=1.0, c_s
     box = {}
     for resistor in BOX:
         for capacitor in BOX:
-            scaled = Loop(loop.icp, kvco, n, r * resistor / r_scale, c1 * capacitor / c_scale,
-                          c2 * capacitor / c_scale, fref)
-            box[resistor, capacitor] = (scaled.unity_gain_frequency(), scaled.phase_margin())
+            corner = scaled(loop, resistor / r_scale, capacitor / c_scale)
+            box[resistor, capacitor] = (corner.unity_gain_frequency(), corner.phase_margin())
     return {"vlock": vlock, "kvco": kvco, "icp": loop.icp, "bw": loop.unity_gain_frequency(),
             "pm": loop.phase_margin(), "bw_box": (min(b for b, _ in box.values()), max(b for b, _ in box.values())),
             "pm_box": min(p for _, p in box.values())}
@@ -165,13 +170,13 @@ def command_loop(arguments):
     result = drifted_loop(curve, row["band"], row["target_hz"], int(calibrated["pump_code"]), n,
                           arguments.r, arguments.c1, arguments.c2, table["fref_hz"],
                           arguments.r_scale, arguments.c_scale)
-    own = Loop(icp=pump_current(int(calibrated["pump_code"])), kvco=float(calibrated["gain_hz_v"]), n=n,
-               r=arguments.r, c1=arguments.c1, c2=arguments.c2, fref=table["fref_hz"])
+    loop = Loop(icp=pump_current(int(calibrated["pump_code"])), kvco=float(calibrated["gain_hz_v"]), n=n,
+                r=arguments.r, c1=arguments.c1, c2=arguments.c2, fref=table["fref_hz"])
+    own = {"vlock": float(calibrated["vlock"]), "kvco": loop.kvco, "bw": loop.unity_gain_frequency(),
+           "pm": loop.phase_margin()}
     if arguments.out:
         record = {"n": n, "band": row["band"], "pump_code": int(calibrated["pump_code"]),
-                  "corner_temp": table["corner_temp"], "temp": entry["temp"],
-                  "own": {"vlock": float(calibrated["vlock"]), "kvco": own.kvco,
-                          "bw": own.unity_gain_frequency(), "pm": own.phase_margin()},
+                  "corner_temp": table["corner_temp"], "temp": entry["temp"], "own": own,
                   "drifted": {"vlock": result["vlock"], "kvco": result["kvco"], "bw": result["bw"],
                               "pm": result["pm"], "bw_box": list(result["bw_box"]), "pm_box": result["pm_box"],
                               "icp": result["icp"]}}
@@ -179,9 +184,9 @@ def command_loop(arguments):
             json.dump(record, file, indent=1)
     return [f"# loop at the drifted lock point: N = {n}, band {row['band']}, pump code {calibrated['pump_code']}"
             f" calibrated at {table['corner_temp']:g} C, taken to {entry['temp']:g} C",
-            f"#   at {table['corner_temp']:g} C: lock {float(calibrated['vlock']):.4f} V, gain"
-            f" {own.kvco / 1e9:.3f} GHz/V, bandwidth {own.unity_gain_frequency() / 1e6:.3f} MHz,"
-            f" phase margin {own.phase_margin():.2f} deg",
+            f"#   at {table['corner_temp']:g} C: lock {own['vlock']:.4f} V, gain"
+            f" {own['kvco'] / 1e9:.3f} GHz/V, bandwidth {own['bw'] / 1e6:.3f} MHz,"
+            f" phase margin {own['pm']:.2f} deg",
             f"#   at {entry['temp']:g} C: lock {result['vlock']:.4f} V, gain {result['kvco'] / 1e9:.3f} GHz/V,"
             f" bandwidth {result['bw'] / 1e6:.3f} MHz, phase margin {result['pm']:.2f} deg",
             f"#   over the passive box at {entry['temp']:g} C: bandwidth {result['bw_box'][0] / 1e6:.3f} to"

@@ -282,10 +282,7 @@ def held_table(spec):
             record = json.loads(read_text(path))
             temp = float(record["corner_temp"])
             for row in record["rows"]:
-                spans = {float(row["own"]["temp"]): (row["own"]["low_hz"], row["own"]["high_hz"])}
-                for end in row["temps"]:
-                    spans[float(end["temp"])] = (end["low_hz"], end["high_hz"])
-                held = tracking.held_range(row["target_hz"], spans, temp)
+                held = tracking.held_range(row["target_hz"], tracking.row_spans(row), temp)
                 if held is None:
                     rows.append([corner, str(row["n"]), str(row["band"]), "not reached", "", "no"])
                 else:
