@@ -109,9 +109,12 @@ Csampler clkout 0 20f
 .ic v(xcore.xvco.plate3_0)=0 v(xcore.xvco.plate3_1)=0 v(xcore.xvco.plate3_2)=0 v(xcore.xvco.plate3_3)=0
 +   v(xcore.xvco.plate3_4)=0 v(xcore.xvco.plate3_5)=0 v(xcore.xvco.plate3_6)=0
 
-* PFD in its reset state.  Each input latch starts low, which holds
-* whether its input starts high (fb in the divider start state) or low.
-.ic v(xcore.xpfd.up_x)=0 v(xcore.xpfd.up_xb)={vdd} v(xcore.xpfd.up_y)={vdd}
+* PFD idle, each input latch in the state that its input holds.  The
+* reference starts low, which releases up_x high, and fb starts high in
+* the divider start state, which keeps dn_x low.  A latch started
+* against its input flips in the first steps, while the ring and the
+* divider start (doc/notes/pfd-reset-delay.md).
+.ic v(xcore.xpfd.up_x)={vdd} v(xcore.xpfd.up_xb)=0 v(xcore.xpfd.up_y)={vdd}
 +   v(xcore.xpfd.up_on)=0 v(xcore.xpfd.up_t)={vdd} v(xcore.up)=0 v(xcore.upb)={vdd}
 .ic v(xcore.xpfd.dn_x)=0 v(xcore.xpfd.dn_xb)={vdd} v(xcore.xpfd.dn_y)={vdd}
 +   v(xcore.xpfd.dn_on)=0 v(xcore.xpfd.dn_t)={vdd} v(xcore.dn)=0 v(xcore.dnb)={vdd}

@@ -89,11 +89,11 @@ Cw_vctrl   vctrl   0 {1f*wire_scale}
 
 .ic v(vctrl)={vstart} v(xlf.zero)={vstart} v(phase)={phase0}
 
-* PFD in its reset state.  Each input latch starts low, which holds
-* whether its input starts high or low.
-.ic v(xpfd.up_x)=0 v(xpfd.up_xb)={vdd} v(xpfd.up_y)={vdd}
+* PFD idle.  Both inputs are held low at the start, which releases
+* both input latches high (doc/notes/pfd-reset-delay.md).
+.ic v(xpfd.up_x)={vdd} v(xpfd.up_xb)=0 v(xpfd.up_y)={vdd}
 +   v(xpfd.up_on)=0 v(xpfd.up_t)={vdd} v(up)=0 v(upb)={vdd}
-.ic v(xpfd.dn_x)=0 v(xpfd.dn_xb)={vdd} v(xpfd.dn_y)={vdd}
+.ic v(xpfd.dn_x)={vdd} v(xpfd.dn_xb)=0 v(xpfd.dn_y)={vdd}
 +   v(xpfd.dn_on)=0 v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
 .ic v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd}
 +   v(xpfd.reset)=0
