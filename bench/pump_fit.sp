@@ -132,7 +132,7 @@ wrdata pump_noise.txt onoise_spectrum
 * (edges at 6 ns) gives the net charge that aligned edges leave on the
 * filter: on-time mismatch, switch charge and leakage together.
 tran 2p 8.5n 0 2p
-wrdata pfd_wave.txt v(up) v(dn) i(vpin)
+wrdata pfd_wave.txt v(up) v(dn) i(vpin) v(upb) v(dnb)
 .endc
 
 .end

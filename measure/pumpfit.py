@@ -31,8 +31,13 @@ LOG_FIGURES = ("fit_vdd_v", "fit_vctrl_v", "fit_i_up_a", "fit_i_dn_a")
 LOCK_EDGE = 5e-9
 
 # A pulse that clears before it nears the rail is a runt, and its width
-# is not the time that both currents flow.
+# is not the time that both currents flow.  upb and dnb drive the other
+# gate of each steering pair, so their low pulses must come as close to
+# ground.
 FULL_SWING = 0.95
+
+# The PFD run's vectors: up, dn, i(vpin), upb, dnb
+PFD_VECTORS = 5
 
 # The whole reference cycle about that edge over which the net charge
 # into the filter is read, and the reference period
@@ -92,6 +97,24 @@ def on_time(time, up, dn, vdd, after=LOCK_EDGE):
                                f" short of {FULL_SWING} before it falls")
         widths.append(fall - rise)
     return float(np.mean(widths))
+
+
+def complement_swing(time, upb, dnb, vdd, after=LOCK_EDGE):
+    """Refuse a first upb or dnb low pulse after a time that stays above
+    1 - FULL_SWING of vdd between its half-vdd crossings."""
+    time = np.asarray(time, float)
+    for name, value in (("upb", upb), ("dnb", dnb)):
+        value = np.asarray(value, float)
+        falls = crossings(time, value, 0.5 * vdd, "fall")
+        rises = crossings(time, value, 0.5 * vdd, "rise")
+        falls = falls[falls > after]
+        if len(falls) == 0 or not np.any(rises > falls[0]):
+            raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
+        fall, rise = falls[0], rises[rises > falls[0]][0]
+        floor = float(np.min(value[(time >= fall) & (time <= rise)], initial=0.5 * vdd))
+        if floor > (1 - FULL_SWING) * vdd:
+            raise PumpFitError(f"the {name} pulse clears at {floor / vdd:.3f} of vdd,"
+                               f" above {1 - FULL_SWING:.2f} before it rises")
 
 
 def cycle_charge(time, current, window=CHARGE_WINDOW):
@@ -240,7 +263,8 @@ def currents(arguments):
     white, corner, worst = fit_noise(frequency, density)
     if worst > NOISE_MISFIT:
         raise PumpFitError(f"the noise fit is {100 * worst:.0f}% off the spectrum at worst")
-    time, (up, dn, pin) = read_wrdata(arguments.pfd, 3)
+    time, (up, dn, pin, upb, dnb) = read_wrdata(arguments.pfd, PFD_VECTORS)
+    complement_swing(time, upb, dnb, figures["fit_vdd_v"])
     charge = cycle_charge(time, pin)
     data = {"code": arguments.code,
             "vctrl": round(figures["fit_vctrl_v"], 6),

@@ -72,6 +72,27 @@ def test_pulse_near_the_rail_is_whole():
     assert pumpfit.on_time(time, 0.96 * up, dn, VDD) == pytest.approx(59.79e-12, abs=0.05e-12)
 
 
+def test_complements_reaching_ground_pass():
+    time, vectors = pulses([62e-12, 58e-12])
+    upb, dnb = (VDD - vector for vector in vectors)
+    pumpfit.complement_swing(time, upb, dnb, VDD)
+    pumpfit.complement_swing(time, upb + 0.04 * VDD, dnb, VDD)
+
+
+@pytest.mark.parametrize("floors", [(0.1, 0.0), (0.0, 0.1)])
+def test_runt_complement_is_refused(floors):
+    time, vectors = pulses([62e-12, 58e-12])
+    upb, dnb = (VDD - vector + floor * VDD for vector, floor in zip(vectors, floors))
+    with pytest.raises(pumpfit.PumpFitError, match="upb" if floors[0] else "dnb"):
+        pumpfit.complement_swing(time, upb, dnb, VDD)
+
+
+def test_missing_complement_is_refused():
+    time, (up, _) = pulses([62e-12, 58e-12])
+    with pytest.raises(pumpfit.PumpFitError, match="dnb"):
+        pumpfit.complement_swing(time, VDD - up, np.full_like(time, VDD), VDD)
+
+
 def test_cycle_charge_known_answer():
     time = np.linspace(0, 8.5e-9, 8501)
     # 10 uA into the pump for 100 ps at 6 ns: 1 fC out of the filter
@@ -191,7 +212,8 @@ def test_pump_json(tmp_path):
     time, vectors = pulses([62e-12, 58e-12], stop=8.5e-9)
     # i(vpin), positive into the pump: a leak of 0.1 uA out of the
     # filter over the whole run, so aligned edges leave -0.4 fC a cycle
-    write_wave(tmp_path / "pfd_wave.txt", time, vectors + [np.full(len(time), 0.1e-6)])
+    write_wave(tmp_path / "pfd_wave.txt", time,
+               vectors + [np.full(len(time), 0.1e-6)] + [VDD - vector for vector in vectors])
     out = tmp_path / "fits" / "pump.json"
     assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
                          "--noise", str(tmp_path / "pump_noise.txt"),
@@ -207,6 +229,21 @@ def test_pump_json(tmp_path):
     assert data["noise_a2_hz"] == pytest.approx(1.2e-23, rel=1e-4)
     assert data["flicker_corner_hz"] == pytest.approx(3e6, rel=1e-3)
     assert data["on_time_s"] == pytest.approx(6.0e-11, abs=0.1e-12)
+
+
+def test_pump_json_refuses_a_runt_complement(tmp_path):
+    (tmp_path / "pump_fit.log").write_text(LOG)
+    frequency = np.logspace(3, 10, 71)
+    write_wave(tmp_path / "pump_noise.txt", frequency, [np.sqrt(1.2e-23 * (1 + 3e6 / frequency))])
+    time, (up, dn) = pulses([62e-12, 58e-12], stop=8.5e-9)
+    write_wave(tmp_path / "pfd_wave.txt", time,
+               [up, dn, np.zeros(len(time)), VDD - up, 1.1 * VDD - dn])
+    out = tmp_path / "pump.json"
+    assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
+                         "--noise", str(tmp_path / "pump_noise.txt"),
+                         "--pfd", str(tmp_path / "pfd_wave.txt"), "--code", "4",
+                         "--out", str(out)]) == 1
+    assert not out.exists()
 
 
 def test_hold_json(tmp_path):
