@@ -4,7 +4,7 @@
 
 The tri-state PFD (spice/pfd.sp) clears both states when up_on and dn_on are high together. Their NAND (reset_b) is delayed by three inverters (delay1, delay2, reset), and reset pulls the up_x and dn_x latches low, which clears up_y and dn_y and turns up and dn off. The on-time is the width of the up and dn pulses that aligned ref and fb edges leave, read at half the supply by measure.pumpfit from the pump fit's PFD run (pfd_on_time_ps).
 
-The reset path as built is listed in the table below. Every device has l = 20n.
+The new reset path (commit ff9e2b8) is listed in the table below. Every device has l = 20n. It is not in spice/pfd.sp, which keeps the path as built before it (section 9).
 
 | Device | Node | Flavor | Fins | Reason |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ Both outputs must reach full swing at the steering switch gates before they clea
 | tt | 2 | 1.013 | 21.6 | 1.014 | 21.7 |
 | ss | 2 | 1.007 | 26.6 | 1.002 | 26.2 |
 
-upb and dnb are not written by the pump fit deck. A hand run like those of section 2, on spice/pfd.sp of commit ff9e2b8, gives at ff upb down to -0.017 vdd and dnb to -0.029 vdd, held within 5% of ground for 18.5 and 16.2 ps, and at ss with doubled wires 35.9 and 33.7 ps.
+A hand run like those of section 2, on spice/pfd.sp of commit ff9e2b8, gives at ff upb down to -0.017 vdd and dnb to -0.029 vdd, held within 5% of ground for 18.5 and 16.2 ps, and at ss with doubled wires 35.9 and 33.7 ps. The pump fit deck now writes upb and dnb as well, and measure.pumpfit refuses an on-time whose first upb or dnb low pulse after 5 ns stays above 5% of the supply between its half-supply crossings. tests/test_pumpfit.py shows the refusal on upb and dnb pulses that bottom at 10% of the supply, and on a whole pump fit whose dnb does.
 
 The check was run on a broken copy. A copy of spice/pfd.sp with the NAND and chain at 2 to 8 slvt fins and with up_on, dn_on and the pass gates at 4 fins (hand run at ss, doubled wires) clears with up at 0.946 and dn at 0.925 of the supply, and measure.pumpfit.on_time refuses it ("the up pulse clears at 0.946 of vdd"). The same copy passes at ff, tt and ss, where its outputs still reach 0.95.
 
@@ -123,31 +123,104 @@ The latch's clear devices set the floor of the on-time, so a faster chain alone 
 
 A lower ratio would need output stages that drive the switch gates faster at ss with doubled wires, or a reset that senses the outputs at the switch gates. Neither was tried.
 
-## 7. Closed loop
+## 7. Stop of the side run
 
-The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0 -j 1 --out build/signoff/loop_after_tt`, commit 20ef5cd, schematic) failed after 963 s, and none of its rows was measured. The calibration, the lock-point runs of N = 27 and 28 and the pump fit ran (on-time 38.28 ps, as in the pll bench). The ring-gain side run above the lock point of N = 28 (side_28_hi, the whole core in transistors with the reference held low) then stopped at 1.0536 ns with "Timestep too small ... trouble with node vpre2#branch", the source of the preset's third bit.
+### 7.1 Failure
 
-Hand runs of that deck, with only the PFD in its cells netlist changed, are listed below.
+The loop bench at tt on commit 20ef5cd (`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0 -j 1`, schematic, PFD of ff9e2b8) failed after 963 s in the ring-gain side run above the lock point of N = 28 (side_28_hi: whole core in transistors, reference held low, band 5, pump code 8, vctrl 0.436320 V, 1.857 ns). It stopped at 1.0536 ns with "Timestep too small ... trouble with node vpre2#branch", the source of the preset's third bit, and none of the bench's rows was measured.
 
-| PFD in the deck | Result |
-|---|---|
-| 5b73df9 (as built before) | ran to its end, 1.857 ns |
-| slvt chain, latch devices as before | ran to its end |
-| rvt chain as before, pull-down 3 and clear 4 fins | ran to its end |
-| ff9e2b8 (both changes) | stopped at 1.0536 ns, as in the bench |
+### 7.2 Hand runs
 
-The side runs side_28_lo, side_16_hi and side_23_hi of the same bench, run by hand with the PFD of ff9e2b8, ran to their ends. In the stopping run the PFD is idle when the steps collapse. fb fell at 0.906 ns, up, dn and reset stay within 5 mV of ground, and vctrl sits at 0.4363 V. The time step had fallen to 16 fs by 1.0535 ns. The stop therefore comes from the solver and not from the PFD's function. It is the same kind of stop as the one recorded in the note "Transistor run stopped at preset code 0" (vpre1#branch at code 0), here at code 3, and a small change of capacitance in the PFD moves it into view. It is not mended. The loop bench must pass before this change lands, and the cure belongs to the bias mirror's preset tree or to the side runs' solver settings, neither of which is part of the PFD.
+The side run was composed again by the run control of each commit (scripts/loop_common.tcl, lock_body, with the codes above), with the tt header and a cells netlist of that commit's leaf files, and run in plain ngspice on one core. The machine was shared with other runs, so user times move by up to about 15% between repeats. The results are listed below.
 
-## 8. Open
+| Deck of commit | PFD | Solver | Start of the up latch | Ceiling | Result | User s |
+|---|---|---|---|---|---|---|
+| 20ef5cd | 5b73df9 | Sparse | low | 2 ps | ran to 1.857 ns | 36.6 |
+| 20ef5cd | ff9e2b8 | Sparse | low | 2 ps | steps of femtoseconds from 1.0512 ns, ended by hand | |
+| 20ef5cd | ff9e2b8 | KLU | low | 2 ps | ran to 1.3 ns | 17.9 |
+| 20ef5cd | ff9e2b8 | Sparse | high | 2 ps | ran to 1.3 ns | 32.5 |
+| 20ef5cd | ff9e2b8 (presets as current sources) | Sparse | low | 2 ps | ran to 1.3 ns | 30.4 |
+| 0129d6d | 5b73df9 | KLU | low | 2 ps | ran to 1.857 ns | 21.8 |
+| 0129d6d | ff9e2b8 | KLU | low | 2 ps | ran to 1.857 ns | 25.0 |
+| 0129d6d | ff9e2b8 | KLU | low | 4 ps | ran to 1.857 ns | 17.1 |
+| 0129d6d | ff9e2b8 | KLU | high | 4 ps | ran to 1.857 ns | 18.9 |
+| 0129d6d | ff9e2b8 | KLU | low or high | 8 ps | stopped at 42.2 ps (refd) | |
+| 0129d6d | ff9e2b8 (code sources as current sources) | KLU | low or high | 8 ps | stopped at 42.2 ps (iref) | |
+| 0129d6d | ff9e2b8 | KLU | low | 20 ps | stopped at 20.5 ps (iref) | |
+| 0129d6d | ff9e2b8 | KLU | high | 20 ps | stopped at 20.5 ps (ref_in) | |
+
+A run with every node saved, stopped at 1.0512 ns, shows the state at the stop. The PFD is idle: fb fell at 0.906 ns, reset_b, delay1, delay2 and reset sit at their idle levels within 5 mV, and up, dn and vctrl (0.4363 V) do not move. Over the last 4 ps only the ring's and the output buffer's nodes move. At 1.0490 ns a 2 ps step failed twice and was cut to 0.25 ps and 0.031 ps, after which the steps grew back to 1 ps, and from 1.0512 ns the steps fell to femtoseconds. What makes the first 2 ps step fail there was not found.
+
+### 7.3 Cause
+
+The stop is a failed Newton iteration of the Sparse solver on the whole core at an instant when only the ring switches, followed by retries that fail as well. Neither the new reset path nor the preset tree causes it:
+
+- The new chain holds the idle levels that the .ic lines set (reset_b and delay2 high, delay1 and reset low), and was idle when the run stopped.
+- The node that ngspice names is the first unknown in its order that misses its tolerance once the steps are a few femtoseconds long. With the same stop time the name changes from refd to iref when the code sources are written as current sources with a shunt, and from iref to ref_in when the up latch starts high. A source that drives only gates has a branch current made of charge over the step, which cannot meet the 1 pA current tolerance at such steps, so vpre2 is a symptom.
+- The new PFD changes the time steps of the whole run, and each other change of the deck (KLU, the start of the up latch, the form of the preset sources) moves the run past 1.05 ns as well.
+
+A step whose Newton iteration fails is retried at an eighth of its length, and in these decks the retries rarely recover (fourteen cuts down to 1e-23 s in the settling deck, doc/notes/settle-step-ceiling.md). The kit's devices are OSDI models, and ngspice evaluates an OSDI device at the solver's previous iterate (src/osdi/osdiload.c passes CKTrhsOld as the previous solution) with no predictor of its own, so the retry of a rejected step starts from the iterate that failed. This is read from the ngspice source and was not traced in a run.
+
+The deck of 20ef5cd used the Sparse solver. KLU was added to the whole-synthesizer decks after it (doc/notes/ci-processor-time.md, attempt 8), and with KLU the same side run with the new PFD runs to its end on the decks of both commits. In the loop bench runs of section 9 every side run at every corner ran to its end.
+
+### 7.4 Start of the PFD
+
+One .ic state of the loop decks did not hold. The decks started both input latches low (up_x and dn_x at 0 V), while the reference starts low in every transistor run, and the latch is released high while its input is low. In the first 20 ps of every run the up latch therefore flipped: up_x rose to 0.65 V, up_xb fell, up_y rose to 0.714 V and reset to 4 mV. The settling deck holds both the reference and fb low over its first nanosecond, so both of its latches flipped. The flip happened with either PFD and did not stop a run, but it is a start against the circuit.
+
+The .ic lines now set the state that the inputs hold, listed below. The rest of the PFD's lines are unchanged.
+
+| Deck | ref at start | fb at start | up_x, up_xb | dn_x, dn_xb |
+|---|---|---|---|---|
+| bench/loop_lock.sp | low | high (divider start state) | vdd, 0 | 0, vdd |
+| bench/loop_settle.sp | low (held) | low (held) | vdd, 0 | vdd, 0 |
+
+The pump fit deck starts with ref and fb high, where both latches hold low, so its lines are unchanged.
+
+## 8. Step ceiling
+
+The transistor decks keep their 2 ps ceiling and the settling deck its 6 ps. With a consistent PFD start the side run still stops at 8 ps and 20 ps within the first 42 ps, with either form of the code sources, while the ring leaves its parked state and the divider its start state. Those starts are set on purpose (the parked ring starts at once) and belong to the ring and divider files. At 4 ps the side run ran to its end, but 4 ps is 36 steps of the 7 GHz ring period, below the 50 that a frequency reading needs, and it was tried on one run only.
+
+The consistent start leaves the settling deck's steps as they were. A 30 ns hand run at tt (the settling deck with doubled wire loads that the loop bench composed on 0129d6d with the new path, at 6 ps) took 5,010 time points with either start, and 11,248 transient iterations with the old start against 11,223 with the new one.
+
+## 9. Result
+
+### 9.1 Loop bench with the new reset path
+
+The loop bench ran on commit bec822f (new reset path and the start of section 7.4) at each corner, `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/signoff/loop_CORNER` (schematic, both wire scales, one core each, three at once beside other runs). Every side run ran to its end. The rows are listed below.
+
+| Row | tt | ss | ff | tt, wire x 2 | ss, wire x 2 | ff, wire x 2 |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | not measured | 1 | 1 | 1 |
+| count_ok, sign_ok | 1, 1 | 1, 1 | not measured | | | |
+| power_mw | 1.5014 | 1.1145 | not measured | 1.5588 | 1.1822 | 2.3333 |
+| step_err_pct | 5.035 | 4.959 | not measured | | | |
+| ring_gain_err_pct | 2.068 | 3.526 | not measured | | | |
+| pfd_on_time_ps (pump fit) | 40.40 | 53.56 | 31.35 | | | |
+| processor s (/usr/bin/time) | 3230 | 3376 | 2703 (stopped) | with tt | with ss | with ff |
+
+At ff with single wire loads the settling run stopped at 10.04 ns on "timestep too small" at node iref, at the PFD's reset after the third reference edge, and the bench failed. Hand runs of that deck (20 ns, one core) are listed below.
+
+| PFD | Start | Ceiling and options | Result | Time points |
+|---|---|---|---|---|
+| new | new | 6 ps | stopped at 10.04 ns | |
+| new | old | 6 ps | stopped at 10.04 ns | |
+| as built | new | 6 ps | ran | 3,343 |
+| as built | old | 6 ps | ran | 3,343 |
+| new | new | 6 ps, KLU, or itl4 = 20 or 50 | stopped at 10.04 ns | |
+| new | new | 6 ps, chgtol = 1e-16 | stopped at 18.04 ns | |
+| new | new | 6 ps, chgtol = 1e-17 | ran | 4,111 |
+| new | new | 6 ps, chgtol = 1e-18 | ran | 4,696 |
+| new | new | 5 ps | ran | 4,009 |
+
+The new path's sharper reset edges take the one picosecond of room that the settling deck had at ff (doc/notes/settle-step-ceiling.md, section 5). The whole ff run at 5 ps (1.086 us) locked: locked 1, lock_time_us 0.3020, phase_error_spread_ps 0.234, step_err_pct 2.906 (read by measure.loopcheck settle and measure.agreement with the pump current and gain of the same bench run), in 217,209 time points and 533.5 user seconds on a shared core. A 5 ps ceiling costs every settling and spur run about a fifth more processor time, so the reset path was taken back out of spice/pfd.sp (commit 368e697).
+
+### 9.2 What landed
+
+@@final
 
 The following was not run or not changed:
 
-- a passing loop bench at any corner (section 7), so lock, count, correction, power, model_agreement and ring_gain_agreement are not measured on this change;
+- a PFD that keeps the settling deck's 6 ps ceiling at ff, or a settling deck that holds the new path without more processor time;
 - the cross-corner sweep (slow and cold, fast and hot at low supply), where the swing margin of section 4 has not been read;
-- a planted bug for the full-swing check under tests/faults/, which would hold a copy of section 4's broken PFD;
-- upb and dnb in the pump fit deck's waveform file (bench/pump_fit.sp), so that the check could read all four switch gates;
-- the datasheet and performance tables, whose spur and jitter figures come from runs before this change.
-
-## 9. Not landed
-
-The reset path of section 1 is kept out of spice/pfd.sp for now: the loop bench must run with it before it lands, and at tt it stops in the side run side_28_hi (section 7). spice/pfd.sp holds the reset path as built before (NAND and three minimum rvt inverters, one-fin reset pull-downs, two-fin clear devices), so the on-time of the sign-off run is that of the "before" column of section 3. The on-time reading's full-swing check (measure/pumpfit.py) has landed. Case 39 stays open until the solver stop is mended in the preset tree or the side runs.
+- the pump_mc bench and the filter_swap fault on these commits;
+- the datasheet and performance tables, which describe the path as built and need no change while it stays.

@@ -65,3 +65,9 @@ The phase errors move by up to 0.84 ps, because each edge is read between time p
 The spur run (64 ns, pll bench) read at tt -88.742 dBc at 5 ps as before and -87.280 dBc at 6 ps, and at ff -87.976 dBc at 5 ps and -85.993 dBc at 6 ps (both started held low), against reference_spur's -35 dBc. The spur is the ripple's fundamental over 8 cycles of pump pulses a few picoseconds wide, so it follows the grid more than the lock figures do. At tt the spur run took 25.5 processor-seconds at 5 ps and 26.6 at 6 ps, so the short run gains nothing.
 
 At tt the settling run is 17% shorter in processor time (100 s). The ss corner was not run at 6 ps, and the filter_swap fault's spur runs at ss and ff were not run either. A run that meets one failed step stops with "timestep too small", so a ceiling that is too long shows as a failed bench, never as a wrong figure; 7 ps failed at ff, which leaves one picosecond of room there.
+
+## 5. New PFD reset path at ff
+
+With the PFD reset path of doc/notes/pfd-reset-delay.md (slvt chain, three-fin reset pull-downs, four-fin clear devices) the settling run of the loop bench at ff (`signoff sim signoff/pll.toml loop --corner ff -j 1 --out build/signoff/loop_ff`, commit bec822f, schematic, N = 28 in band 4, preset 2, pump code 0, single wire loads) stopped at 10.04 ns on "timestep too small" at node iref. The step was held at 6 ps through fb's edge at 9.92 ns, the reference edge at 10.02 ns and the rise of up, and the step that failed starts with reset_b at half the supply, as the NAND and the first stage of the chain switch. The runs at tt and ss, and at every corner with doubled wire loads, ran whole at 6 ps.
+
+Hand runs of that deck over 20 ns stopped at the same time with KLU and with itl4 at 20 or 50, so the iteration limit is not what fails. The path as built ran with either start of the input latches. A tighter charge tolerance (chgtol 1e-17 C) let the new path run at 6 ps, but with 4,111 time points against 4,009 at a 5 ps ceiling, and the whole run at 5 ps locked (pfd-reset-delay.md, section 9.1). The new path therefore needs the 5 ps ceiling at ff, about a fifth more processor time in every settling and spur run, and it was kept out of spice/pfd.sp.
