@@ -12,14 +12,14 @@
 Npupx_rst  up_m     reset   vdd      vdd pmos_rvt nfin=2 l=20n  $ stacked pull-up
 Npupx_clk  up_x     ref     up_m     vdd pmos_rvt nfin=2 l=20n  $ stacked pull-up
 Npupx_keep up_x     up_xb   up_m     vdd pmos_rvt nfin=1 l=20n  $ keeper
-Nupx_rst   up_x     reset   vss      vss nmos_rvt nfin=1 l=20n  $ reset pull-down
+Nupx_rst   up_x     reset   vss      vss nmos_rvt nfin=3 l=20n  $ reset pull-down, clears x in one short edge
 Nupx_clk   up_x     ref     up_k     vss nmos_rvt nfin=1 l=20n  $ keeper
 Nupx_keep  up_k     up_xb   vss      vss nmos_rvt nfin=1 l=20n  $ keeper
 Nupxb      up_xb    up_x    vss      vss nmos_rvt nfin=1 l=20n  $ keeper drive, minimum
 Npupxb     up_xb    up_x    vdd      vdd pmos_rvt nfin=1 l=20n  $ keeper drive, minimum
 
 * up state, set on the rising edge of ref
-Npupy_x    up_y     up_x    vdd      vdd pmos_rvt nfin=2 l=20n  $ fast clear
+Npupy_x    up_y     up_x    vdd      vdd pmos_rvt nfin=4 l=20n  $ fast clear, charges y with its wire
 Npupy_clk  up_j     ref     vdd      vdd pmos_rvt nfin=1 l=20n  $ keeper
 Npupy_keep up_y     up_on   up_j     vdd pmos_rvt nfin=1 l=20n  $ keeper
 Nupy_x     up_y     up_x    up_q     vss nmos_rvt nfin=2 l=20n  $ fast set
@@ -44,14 +44,14 @@ Npupoutb   upb      up_on   vdd      vdd pmos_rvt nfin=6 l=20n  $ drives a steer
 Npdnx_rst  dn_m     reset   vdd      vdd pmos_rvt nfin=2 l=20n  $ stacked pull-up
 Npdnx_clk  dn_x     fb      dn_m     vdd pmos_rvt nfin=2 l=20n  $ stacked pull-up
 Npdnx_keep dn_x     dn_xb   dn_m     vdd pmos_rvt nfin=1 l=20n  $ keeper
-Ndnx_rst   dn_x     reset   vss      vss nmos_rvt nfin=1 l=20n  $ reset pull-down
+Ndnx_rst   dn_x     reset   vss      vss nmos_rvt nfin=3 l=20n  $ reset pull-down, clears x in one short edge
 Ndnx_clk   dn_x     fb      dn_k     vss nmos_rvt nfin=1 l=20n  $ keeper
 Ndnx_keep  dn_k     dn_xb   vss      vss nmos_rvt nfin=1 l=20n  $ keeper
 Ndnxb      dn_xb    dn_x    vss      vss nmos_rvt nfin=1 l=20n  $ keeper drive, minimum
 Npdnxb     dn_xb    dn_x    vdd      vdd pmos_rvt nfin=1 l=20n  $ keeper drive, minimum
 
 * dn state, set on the rising edge of fb
-Npdny_x    dn_y     dn_x    vdd      vdd pmos_rvt nfin=2 l=20n  $ fast clear
+Npdny_x    dn_y     dn_x    vdd      vdd pmos_rvt nfin=4 l=20n  $ fast clear, charges y with its wire
 Npdny_clk  dn_j     fb      vdd      vdd pmos_rvt nfin=1 l=20n  $ keeper
 Npdny_keep dn_y     dn_on   dn_j     vdd pmos_rvt nfin=1 l=20n  $ keeper
 Ndny_x     dn_y     dn_x    dn_q     vss nmos_rvt nfin=2 l=20n  $ fast set
@@ -72,18 +72,22 @@ Npdnoutb   dnb      dn_on   vdd      vdd pmos_rvt nfin=6 l=20n  $ drives a steer
 * Reset
 * ---------------------------------------------------------------------
 * The AND of both states is delayed by three inverters so that up and
-* dn both reach full swing at the pump switches before they clear.
+* dn both reach full swing at the pump switches before they clear. The
+* path is built of slvt devices, whose delay moves less from ff to ss
+* than that of rvt. The two middle stages stay at one fin, so that their
+* delay still grows with wire load, as the output edges into the pump's
+* switch gates do.
 
-Nnand_up   reset_b  up_on   nand_mid vss nmos_rvt nfin=2 l=20n  $ series pair
-Nnand_dn   nand_mid dn_on   vss      vss nmos_rvt nfin=2 l=20n  $ series pair
-Npnand_up  reset_b  up_on   vdd      vdd pmos_rvt nfin=1 l=20n  $ minimum
-Npnand_dn  reset_b  dn_on   vdd      vdd pmos_rvt nfin=1 l=20n  $ minimum
-Ndelay1    delay1   reset_b vss      vss nmos_rvt nfin=1 l=20n  $ sets the reset delay
-Npdelay1   delay1   reset_b vdd      vdd pmos_rvt nfin=1 l=20n  $ sets the reset delay
-Ndelay2    delay2   delay1  vss      vss nmos_rvt nfin=1 l=20n  $ sets the reset delay
-Npdelay2   delay2   delay1  vdd      vdd pmos_rvt nfin=1 l=20n  $ sets the reset delay
-Ndelay3    reset    delay2  vss      vss nmos_rvt nfin=2 l=20n  $ drives four gates
-Npdelay3   reset    delay2  vdd      vdd pmos_rvt nfin=2 l=20n  $ drives four gates
+Nnand_up   reset_b  up_on   nand_mid vss nmos_slvt nfin=2 l=20n  $ series pair, falls like one fin
+Nnand_dn   nand_mid dn_on   vss      vss nmos_slvt nfin=2 l=20n  $ series pair, falls like one fin
+Npnand_up  reset_b  up_on   vdd      vdd pmos_slvt nfin=1 l=20n  $ minimum, rises after the on-time
+Npnand_dn  reset_b  dn_on   vdd      vdd pmos_slvt nfin=1 l=20n  $ minimum, rises after the on-time
+Ndelay1    delay1   reset_b vss      vss nmos_slvt nfin=1 l=20n  $ minimum, sets the reset delay
+Npdelay1   delay1   reset_b vdd      vdd pmos_slvt nfin=1 l=20n  $ minimum, sets the reset delay
+Ndelay2    delay2   delay1  vss      vss nmos_slvt nfin=1 l=20n  $ minimum, sets the reset delay
+Npdelay2   delay2   delay1  vdd      vdd pmos_slvt nfin=1 l=20n  $ minimum, sets the reset delay
+Ndelay3    reset    delay2  vss      vss nmos_slvt nfin=2 l=20n  $ drives ten fins of reset gates
+Npdelay3   reset    delay2  vdd      vdd pmos_slvt nfin=2 l=20n  $ drives ten fins of reset gates
 
 * ---------------------------------------------------------------------
 * Wire loads
