@@ -16,7 +16,7 @@
 .param vdd=0.70 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .param fref=250e6 n=28 tstop=4u
 .param vstart=0.35 phase0=0
-.param tstep=1 pstep=0
+.param tstep=1 pstep=0 ceiling=6p
 .param band0=0 band1=0 band2=0
 .param icp0=0 icp1=1 icp2=1 icp3=0
 .param preset0=1 preset1=1 preset2=0
@@ -97,11 +97,12 @@ Cw_vctrl   vctrl   0 {1f*wire_scale}
 +   v(xpfd.dn_on)=0 v(xpfd.dn_t)={vdd} v(dn)=0 v(dnb)={vdd}
 .ic v(xpfd.reset_b)={vdd} v(xpfd.delay1)=0 v(xpfd.delay2)={vdd}
 +   v(xpfd.reset)=0
-* The step is held at 6 ps.  Once a step fails to converge, ngspice
-* cuts it down to nothing and aborts, and at 7 ps a PFD reset at ff
-* fails (doc/notes/settle-step-ceiling.md).
+* The step ceiling comes from the run control, 6 ps, or 5 ps on the fast
+* models.  Once a step fails to converge, ngspice cuts it down to nothing
+* and aborts, and one picosecond more fails a PFD reset on the fast
+* models (doc/notes/settle-step-ceiling.md).
 .options rshunt=1e10
-.tran 2p {tstop} 0 6p
+.tran 2p {tstop} 0 {ceiling}
 
 .control
 run

@@ -217,8 +217,23 @@ proc temperature_header {corner dir run temp} {
 # ----------------------------------------------------------------------
 # Settling deck
 # ----------------------------------------------------------------------
+
+# Step ceiling of the settling deck.  A step that fails to converge is
+# never recovered, and on the fast models the PFD's reset edges fail a
+# 6 ps step (doc/notes/pfd-reset-delay.md, section 9), so those corners
+# run at 5 ps.
+proc settle_ceiling {corner} {
+    set file [open [dict get $corner header]]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^\.include\s+\S*7nm_(\w+)\.pm\s*$} $text -> models]} {
+        error "[dict get $corner header] includes no model file"
+    }
+    return [expr {$models eq "FF" ? 5e-12 : 6e-12}]
+}
 # The phase-domain oscillator takes the band's curve as a pwl table.
 proc settle_deck {corner title curve band params} {
+    dict set params ceiling [settle_ceiling $corner]
     set table [deck::python model.oscillator table --curve $curve --band $band]
     set body [deck::body bench/loop_settle.sp]
     set line "Bphase  0 phase I=\{1e-9/n\}*pwl(v(vctrl), $table)-\{1e-9*fref\}"

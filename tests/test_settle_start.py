@@ -4,6 +4,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -51,3 +52,34 @@ def test_both_clocks_start_low_and_rise_first_at_their_edge(name, phase):
 def test_a_source_without_the_hold_starts_at_half_the_supply():
     text = DECK.read_text().replace("-120*max(1-time/1n,0)", "")
     assert abs(source("Bref", text)(np.array([0.0]))[0] - VDD / 2) < 1e-6
+
+
+# ----------------------------------------------------------------------
+# Step ceiling
+# ----------------------------------------------------------------------
+
+def ceiling(tmp_path, header_text):
+    text = (ROOT / "scripts" / "loop_common.tcl").read_text()
+    proc = re.search(r"^proc settle_ceiling .*?^}$", text, re.M | re.S)
+    assert proc, "scripts/loop_common.tcl has no proc settle_ceiling"
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    script = f"{proc.group(0)}\nputs [settle_ceiling [dict create header {header}]]\n"
+    return subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("models, expected", [("TT", 6e-12), ("SS", 6e-12), ("FF", 5e-12)])
+def test_the_fast_models_take_the_lower_ceiling(tmp_path, models, expected):
+    run = ceiling(tmp_path, f"* corner\n.include /pdk/models/7nm_{models}.pm\n.temp 25\n")
+    assert run.returncode == 0, run.stderr
+    assert float(run.stdout) == pytest.approx(expected)
+
+
+def test_a_header_without_models_is_refused(tmp_path):
+    run = ceiling(tmp_path, "* corner\n.temp 25\n")
+    assert run.returncode != 0
+    assert "includes no model file" in run.stderr
+
+
+def test_the_deck_takes_its_ceiling_from_the_run_control():
+    assert re.search(r"^\.tran\s+2p\s+\{tstop\}\s+0\s+\{ceiling\}\s*$", DECK.read_text(), re.M)
