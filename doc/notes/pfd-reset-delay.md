@@ -165,28 +165,23 @@ The deck of 20ef5cd used the Sparse solver. KLU was added to the whole-synthesiz
 
 ### 7.4 Start of the PFD
 
-One .ic state of the loop decks did not hold. The decks started both input latches low (up_x and dn_x at 0 V), while the reference starts low in every transistor run, and the latch is released high while its input is low. In the first 20 ps of every run the up latch therefore flipped: up_x rose to 0.65 V, up_xb fell, up_y rose to 0.714 V and reset to 4 mV. The settling deck holds both the reference and fb low over its first nanosecond, so both of its latches flipped. The flip happened with either PFD and did not stop a run, but it is a start against the circuit.
+One .ic state of the loop decks did not hold. The decks started both input latches low (up_x and dn_x at 0 V), while the reference starts low in every transistor run, and the latch is released high while its input is low. In the first 20 ps of every run the up latch therefore flipped: up_x rose to 0.65 V, up_xb fell, up_y rose to 0.714 V and reset to 4 mV. The flip happened with either PFD and did not stop a run.
 
-The .ic lines now set the state that the inputs hold, listed below. The rest of the PFD's lines are unchanged.
+bench/loop_lock.sp now starts up_x high and up_xb low, and keeps dn_x low, which fb holds from the divider start state. Every transistor run of the loop benches of section 9 started so, with either reset path.
 
-| Deck | ref at start | fb at start | up_x, up_xb | dn_x, dn_xb |
-|---|---|---|---|---|
-| bench/loop_lock.sp | low | high (divider start state) | vdd, 0 | 0, vdd |
-| bench/loop_settle.sp | low (held) | low (held) | vdd, 0 | vdd, 0 |
-
-The pump fit deck starts with ref and fb high, where both latches hold low, so its lines are unchanged.
+The settling deck holds both the reference and fb low over its first nanosecond, so both of its latches flip in the same way. Started high, its runs at tt and ss ran and kept their steps (a 30 ns hand run at tt took 5,010 time points with either start), but the pll bench's spur run at ff (`signoff sim signoff/pll.toml pll --corner ff -j 1 --out build/signoff/final_pll_ff`, commit 368e697) failed at its first time point with "Timestep too small; initial timepoint" at node iref, with the pump's source node at -4130 V in the last iterate. The same deck with the latches started low ran its 128 ns (21,343 time points). The cause was not found, so bench/loop_settle.sp keeps the latches low (commit 5a5861c). The pump fit deck starts with ref and fb high, where both latches hold low, so its lines are unchanged.
 
 ## 8. Step ceiling
 
 The transistor decks keep their 2 ps ceiling and the settling deck its 6 ps. With a consistent PFD start the side run still stops at 8 ps and 20 ps within the first 42 ps, with either form of the code sources, while the ring leaves its parked state and the divider its start state. Those starts are set on purpose (the parked ring starts at once) and belong to the ring and divider files. At 4 ps the side run ran to its end, but 4 ps is 36 steps of the 7 GHz ring period, below the 50 that a frequency reading needs, and it was tried on one run only.
 
-The consistent start leaves the settling deck's steps as they were. A 30 ns hand run at tt (the settling deck with doubled wire loads that the loop bench composed on 0129d6d with the new path, at 6 ps) took 5,010 time points with either start, and 11,248 transient iterations with the old start against 11,223 with the new one.
+The start of the up latch leaves the steps of the transistor decks as they were: the side run of section 7.2 took the same 480 output rows at 4 ps with either start. In a 30 ns hand run of the settling deck at tt (the deck with doubled wire loads that the loop bench composed on 0129d6d with the new path, 6 ps) the latches started high took 11,223 transient iterations against 11,248, in 5,010 time points either way.
 
 ## 9. Result
 
 ### 9.1 Loop bench with the new reset path
 
-The loop bench ran on commit bec822f (new reset path and the start of section 7.4) at each corner, `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/signoff/loop_CORNER` (schematic, both wire scales, one core each, three at once beside other runs). Every side run ran to its end. The rows are listed below.
+The loop bench ran on commit bec822f (the new reset path, with the input latches of both loop decks started high) at each corner, `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/signoff/loop_CORNER` (schematic, both wire scales, one core each, three at once beside other runs). Every side run ran to its end. The rows are listed below.
 
 | Row | tt | ss | ff | tt, wire x 2 | ss, wire x 2 | ff, wire x 2 |
 |---|---|---|---|---|---|---|
@@ -216,11 +211,60 @@ The new path's sharper reset edges take the one picosecond of room that the sett
 
 ### 9.2 What landed
 
-@@final
+spice/pfd.sp keeps the reset path as built. The branch adds the start of the up latch in bench/loop_lock.sp (section 7.4) and the upb and dnb check of section 4. The check was also run on a broken copy by hand: the pump fit deck of the tt loop bench run of section 9.1, with upb's pull-down (Nupoutb) cut from 6 fins to 1 in a copy of spice/pfd.sp, gave an on-time that the up and dn check passes, and measure.pumpfit refused it ("the upb pulse clears at 0.149 of vdd"). The same deck with spice/pfd.sp as built read 63.92 ps, as the pll bench does.
+
+The pll bench ran on commit 368e697 at tt and ss, whose spur runs started the settling deck's latches high, and on 5a5861c at ff, whose settling deck starts them low as on main, `taskset -c 3 signoff sim signoff/pll.toml pll --corner CORNER -j 1 --out build/signoff/final_pll_CORNER` (final2_pll_ff at ff), schematic. The rows are listed below, with the on-time of the pump fit. lock_time is a stretch row, missed before this change as well (29.192 us at tt, section 5).
+
+| Corner | Wire scale | pfd_on_time_ps | spur_dbc | bw_mhz | pm_deg | jitter_ps | bw_all_mhz | lock_time_us |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 63.92 | -80.382 | 4.2918 to 6.2844 | 62.062 | 1.7007 | 4.9921 to 5.4455 | 28.936 |
+| ss | 1 | 87.18 | -61.146 | 4.3132 to 6.3157 | 61.433 | 1.9809 | 5.8235 to 6.5379 | 29.192 |
+| ff | 1 | 47.68 | -74.088 | 4.7135 to 6.9002 | 60.728 | 1.3531 | 3.9639 to 4.9494 | 29.192 |
+| tt | 2 | 83.43 | -79.441 | 4.3242 to 6.3319 | 62.213 | not judged | 4.9652 to 5.3905 | 29.192 |
+| ss | 2 | 115.32 | -62.269 | 4.4779 to 6.5567 | 61.767 | not judged | 6.0331 to 6.4038 | 29.192 |
+| ff | 2 | 61.04 | -74.899 | 4.7534 to 6.9582 | 60.765 | not judged | 4.0253 to 4.9384 | 29.192 |
+
+The on-time at each corner and wire scale is compared below. Before is the pll bench of commit 5b73df9 (section 3). The new path's figures are the pump fits of the loop bench runs of section 9.1 (single wire loads only, since that bench fits the pump there alone) and, in brackets, the pll bench of commit 9415eb9 (section 3). As built is the pll bench above, at the lock points of this branch.
+
+| Corner | Wire scale | Before (ps) | New path (ps) | As built on this branch (ps) |
+|---|---|---|---|---|
+| ff | 1 | 46.50 | 31.35 (30.39) | 47.68 |
+| tt | 1 | 61.41 | 40.40 (38.28) | 63.92 |
+| ss | 1 | 86.48 | 53.56 (52.99) | 87.18 |
+| ff | 2 | 59.80 | (37.69) | 61.04 |
+| tt | 2 | 80.77 | (48.63) | 83.43 |
+| ss | 2 | 114.55 | (67.73) | 115.32 |
+
+The loop bench ran on commit 368e697 (reset path as built, the up latch started high in the transistor runs and both latches started high in the settling runs), `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/signoff/final_loop_CORNER`, schematic, both wire scales. Its rows at tt and ff are listed below, and all are met. The run at ss was stopped to give its core to the pll bench, so at ss the loop rows come from the run of section 9.1 (new path, all met) only.
+
+| Row | tt | ff | tt, wire x 2 | ff, wire x 2 |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| count_ok, sign_ok | 1, 1 | 1, 1 | | |
+| power_mw | 1.5013 | 2.2813 | 1.5586 | 2.3332 |
+| step_err_pct | 4.853 | 6.384 | | |
+| ring_gain_err_pct | 2.068 | 3.250 | | |
+
+### 9.3 Processor time
+
+No run of main's benches was made beside these, and the machine carried three of these benches and other runs at once, so the bench totals below differ from the recorded ones by the load as well. The last column is the two-core sign-off run of c7a8678 (doc/runtimes.rst, section 1), whose loop and pll decks equal those of main. The runs' own columns are ngspice processor seconds summed over each run folder, sampled from /proc every 0.5 s.
+
+| Bench folder | Commit of the run | Processor s | c7a8678 (s) |
+|---|---|---|---|
+| loop tt | 368e697 | 1634 | 1329 |
+| loop tt, wire x 2 | 368e697 | 1096 | 869 |
+| loop ff | 368e697 | 1583 | 1236 |
+| pll tt and tt, wire x 2 | 368e697 | 520 (/usr/bin/time) | 375 |
+| pll ss and ss, wire x 2 | 368e697 | 453 (/usr/bin/time) | 345 |
+| pll ff | 5a5861c | 205 | 201 |
+| pll ff, wire x 2 | 5a5861c | 173 | 176 |
+
+The changed runs were also compared in pairs on the same deck. The lock-point run at ff (pass1_28 of the final loop run, 4.7 ns) took 2,371 time points with either start of the up latch, and 9,238 transient iterations against 9,239 with the old start (44.5 and 41.2 user seconds, one after the other on one core). The settling deck's pair is in section 8. The start therefore adds no work, and the pump fit deck writes two more vectors only. In the runs above the settling run took 473 s at tt and 378 s at ff, lock_28_early 403 s and 421 s, lock_27_late 347 s and 364 s, pass1 runs 46 to 56 s, the six side runs 18 to 42 s each and the pump fit 22 to 32 s.
 
 The following was not run or not changed:
 
 - a PFD that keeps the settling deck's 6 ps ceiling at ff, or a settling deck that holds the new path without more processor time;
 - the cross-corner sweep (slow and cold, fast and hot at low supply), where the swing margin of section 4 has not been read;
+- the loop bench at ss on the reset path as built, and the loop bench at tt and ff and the pll bench at tt and ss on the last commit, whose settling deck starts the latches low again (those runs started them high);
 - the pump_mc bench and the filter_swap fault on these commits;
 - the datasheet and performance tables, which describe the path as built and need no change while it stays.
