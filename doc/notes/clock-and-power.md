@@ -70,18 +70,18 @@ The split leaves the power row's reading unchanged. Copies of the two tt N = 28 
 
 tests/test_clockcheck.py holds the clock reading to synthetic clocks of known duty and edge times (45%, 12 ps rise, 18 ps fall, and the same with rise and fall swapped at 55%), to a clock whose edges sit at one place on a 2 ps grid, to a clock whose duty alternates, in both orders, and to a clock that settles only in the last reference cycles. A missing file, a file without the clock vector, a garbled line, a run shorter than the window, a stopped clock and a clock short of the rails must fail. tests/test_loopcheck.py holds the block power to unequal known currents, to a start-up surge ahead of the first reference edge, to a missing supplies file or vector, to blocks that miss the whole, and the deck to its wiring (each source on its own pin of the core, and the written and summed currents in the reader's order).
 
-The patches in the table below were each applied to a copy of the tree, with the two test files run on the copy. They are deliberate test bugs and are not kept in tests/faults/.
+The patches in the table below are kept in tests/faults/, each headed as a deliberate test bug. tests/test_check_faults.py applies each to a copy of measure/, bench/ and spice/, runs the clock or power cases of the two test files there, and requires the tests named in the table to fail. It also requires the same cases to pass on an unpatched copy.
 
-| Patch | Tests that fail |
-|---|---|
-| rise and fall read from each other's edges | known duty and edges (both samplings), edges interpolated between samples, rise and fall swapped |
-| duty read from the low time | known duty and edges (both samplings), rise and fall swapped, alternating duty (both orders) |
-| clock read from the run's start | known duty and edges (both samplings), last reference cycles only, run shorter than the window |
-| edge times read on the samples, without interpolation | edges interpolated between samples |
-| ring and buffer currents read in each other's place | power of each block, power from the first reference edge, supply wiring |
-| blocks never held to the summed supplies | blocks that miss the whole |
-| block power read from the run's start | power from the first reference edge |
-| ring and buffer sources on each other's pin in the deck | supply wiring |
+| Patch | Breaks | Tests that fail |
+|---|---|---|
+| clock_edges_swapped | rise and fall read from each other's edges | known duty and edges (both samplings), edges interpolated between samples, rise and fall swapped |
+| clock_duty_from_low | duty read from the low time | known duty and edges (both samplings), rise and fall swapped, alternating duty (both orders) |
+| clock_from_run_start | clock read from the run's start | known duty and edges (both samplings), last reference cycles only, run shorter than the window |
+| clock_edges_on_samples | edge times read on the samples, without interpolation | edges interpolated between samples |
+| power_ring_buffer_swapped | ring and buffer currents read in each other's place | power of each block, power from the first reference edge, supply wiring |
+| power_blocks_unchecked | blocks never held to the summed supplies | blocks that miss the whole |
+| power_blocks_from_run_start | block power read from the run's start | power from the first reference edge |
+| power_sources_swapped | ring and buffer sources on each other's pin in the deck | supply wiring |
 
 ## 7. Limits
 
