@@ -97,7 +97,7 @@ The crossing therefore did not make a congested spot. It added 16 flops, 16 tie 
 
 ## 6. Attempts at relief
 
-Each attempt changed only flow/config.mk (and flow/fastroute.tcl in C to E) in a copy of commit 0129d6d, and was run as R0 was, on cores 5 and 6. Slack comes from the routed layout with OpenRCX parasitics, the counts from the detailed router, and processor time from /usr/bin/time -v over the whole flow. The attempts are given in the following table.
+Each attempt changed only flow/config.mk (and flow/fastroute.tcl in C to E) in a copy of commit 0129d6d, and was run as R0 was, on cores 5 and 6. Slack comes from the routed layout with OpenRCX parasitics, the counts from the detailed router, and processor time from /usr/bin/time -v over the whole flow. In E and F the cells were kept out of synthesis with `override export DONT_USE_CELLS`, because the platform's configuration sets that list after the design's and would otherwise replace it. The attempts are given in the following table.
 
 | Run | Change from the project's settings | Violations after each pass | route_zero_pass | Setup slack (ns) | Hold slack (ns) | Processor time (s) |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,8 @@ Each attempt changed only flow/config.mk (and flow/fastroute.tcl in C to E) in a
 | C | M2 and M3 global routing capacity adjusted by 0.6 in place of 0.25 | 883, 65, 18, 19, 0 | 4 | 0.0961 | 0.0176 | 1,053 |
 | D | C, with CORE_UTILIZATION = 40 and PLACE_DENSITY = 0.50 | 876, 52, 14, 4, 4, 0 | 5 | 0.0942 | 0.0177 | 1,008 |
 | E | D, with OA33x2, OA222x2, AO222x2 and AO221x1 kept out of synthesis | 695, 61, 29, 5, 0 | 4 | 0.0964 | 0.0181 | 933 |
+| F | E, with the stock capacity adjustment | 970, 50, 39, 0 | 3 | 0.0959 | 0.0181 | 1,042 |
 
-Padding the cells (A and B) spreads them along the rows but leaves the pins of each cell as close as before, and B ended pass 2 worse than R0. The capacity adjustment (C) moved wire from M2 and M3 to M4 and M5 (global demand on M4 from 746 to 2,809 and on M5 from 412 to 2,064) and cut the count after pass 2 to 18, but pass 3 then left 19. The larger core (D, 1,278 um2 in place of 1,020 um2) cut it to 14, and pass 3 left 4 on the full adders (FAx1). Keeping the wide gates out of synthesis (E) cut pass 0 to 695 and the processor time by 12%, at 49 more cells, but pass 2 left 29. Slack stayed within 0.008 ns of R0's in every attempt.
+Padding the cells (A and B) spreads them along the rows but leaves the pins of each cell as close as before, and B ended pass 2 worse than R0. The capacity adjustment (C) moved wire from M2 and M3 to M4 and M5 (global demand on M4 from 746 to 2,809 and on M5 from 412 to 2,064) and cut the count after pass 2 to 18, but pass 3 then left 19. The larger core (D, 1,278 um2 in place of 1,020 um2) cut it to 14, and pass 3 left 4 on the full adders (FAx1). Keeping the wide gates out of synthesis as well (E) cut pass 0 to 695 and the processor time by 12%, at 49 more cells, but pass 2 left 29. The same netlist and core with the stock adjustment (F) left 970 after pass 0 and 39 after pass 2, and pass 3 cleared them. Slack stayed within 0.008 ns of R0's in every attempt.
 
-No attempt brought the route clean after pass 2. Pass 2 ended with 14 to 54 violations in every run, and pass 3 cleared them in the three runs that kept the stock capacity adjustment and in none of the three that raised it. The flow's settings are therefore unchanged, route_settled stays met at its limit, and the next change of the logic can miss it. Two directions were not tried: a netlist with fewer flops on asynchronous set and reset (every DFFASRHQNx1 carries a tie cell and two reset pins), and E without the capacity adjustment.
+No attempt brought the route clean after pass 2. Pass 2 ended with 14 to 54 violations in every run, and pass 3 cleared them in the four runs that kept the stock capacity adjustment and in none of the three that raised it. The flow's settings are therefore unchanged, route_settled stays met at its limit, and the next change of the logic can miss it. A netlist with fewer flops on asynchronous set and reset (every DFFASRHQNx1 carries a tie cell and two reset pins) was not tried.
