@@ -76,3 +76,64 @@ def test_pending_rows_by_name_or_bench(tmp_path):
     rows = [{"name": "slack", "figure": "flow.slack_ns"}, {"name": "spe", "figure": "pump_mc.spe_ps"},
             {"name": "spur", "figure": "pll.spur_dbc"}]
     assert margins.pending_rows(path, rows) == {"slack", "spe"}
+
+
+# ----------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------
+
+SWITCH = {"tt": (85.88, 74.1), "ss": (74.03, 57.07), "ff": (94.09, 85.66)}
+
+
+def post_logs(spec, figures=SWITCH, text="switch_margin_ps = {value}\n"):
+    for corner, values in figures.items():
+        for folder, value in zip((corner, f"{corner}_wire_scale_2.0"), values):
+            (spec / "div" / folder).mkdir(parents=True, exist_ok=True)
+            (spec / "div" / folder / "post.log").write_text("n_ok = 13\n" + text.format(value=value))
+
+
+def test_switch_margin_at_both_wire_scales(tmp_path):
+    post_logs(tmp_path)
+    table = by_key(margins.printed_entries(tmp_path))
+    assert table[("switch_margin_ps (div bench, aim)", "tt")][2:] == [
+        "at least 32.5 ps", "85.88", "+53.38 (met)", "74.1", "+41.6 (met)", "-11.78"]
+    assert table[("switch_margin_ps (div bench, aim)", "ss")][5:7] == ["57.07", "+24.57 (met)"]
+    assert len(table) == 3
+
+
+def test_switch_margin_below_its_aim_is_missed(tmp_path):
+    post_logs(tmp_path, {**SWITCH, "ss": (40.0, 23.95)})
+    table = by_key(margins.printed_entries(tmp_path))
+    assert table[("switch_margin_ps (div bench, aim)", "ss")][6] == "-8.55 (missed)"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 times"),
+    ("switch_margin_ps = {value}\nswitch_margin_ps = {value}\n", "2 times"),
+    ("switch_margin_ps = wide\n", "reads 'wide'"),
+])
+def test_garbled_post_log_is_refused(tmp_path, text, message):
+    post_logs(tmp_path, text=text)
+    with pytest.raises(margins.MarginError, match=message):
+        margins.printed_entries(tmp_path)
+
+
+def test_missing_run_is_refused(tmp_path):
+    post_logs(tmp_path)
+    (tmp_path / "div" / "ff_wire_scale_2.0" / "post.log").unlink()
+    with pytest.raises(margins.MarginError, match="ff_wire_scale_2.0"):
+        margins.printed_entries(tmp_path)
+
+
+def test_document_carries_the_switch_margin(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    post_logs(spec)
+    rows = [{"name": "locked", "figure": "loop.locked", "unit": "flag", "min": 1, "corners": ["tt"]}]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nlocked,tt,1.0,flag,schematic\n")
+    monkeypatch.setattr(margins.tomllib, "loads", lambda text: {"spec": rows})
+    monkeypatch.setattr(margins, "pending_rows", lambda path, rows: set())
+    assert margins.main(["margins.py", str(spec / "values.csv"), "the run", str(tmp_path / "out.rst")]) == 0
+    text = (tmp_path / "out.rst").read_text()
+    assert "   * - switch_margin_ps (div bench, aim)\n     - ss\n     - at least 32.5 ps\n     - 74.03" in text
+    (spec / "div" / "tt" / "post.log").unlink()
+    assert margins.main(["margins.py", str(spec / "values.csv"), "the run", str(tmp_path / "out.rst")]) == 1
