@@ -7,9 +7,9 @@ divider testbench, moduli 16 to 28 in one transient
 .param fin=7.7e9
 * time of the first pout rising edge after the start state
 .param first_load={1.8/fin}
-* The last fb edge comes up to 160 ps after its load edge at 302 cycles
+* The last fb edge comes up to 160 ps after its load edge at 378 cycles
 * (ss, doubled wire loads), so the run ends two cycles after that load edge.
-.param tstop={first_load + 304/fin}
+.param tstop={first_load + 380/fin}
 
 .include ../spice/tspc_div2.sp
 .include ../spice/quadrature_div2.sp
@@ -40,24 +40,29 @@ Cw_clkin        clkin        0  {1f*wire_scale}
 * ----------------------------------------------------------------------
 * Code schedule
 * ----------------------------------------------------------------------
-* Each modulus holds for one fb period. Its successor's code steps six
-* input cycles into it, so that period spans the change and must count
-* the old N, and the code is taken at the load edge that ends it. fb
-* starts high and first rises at the second load edge, so N = 16 runs one
-* count ahead of its fb period. The sources carry inverted
-* levels because an inverter buffers each code pin.
+* Each modulus holds for one fb period, except N = 19, which holds for
+* five. Its successor's code steps six input cycles into the last, so
+* that period spans the change and must count the old N, and the code is
+* taken at the load edge that ends it. fb starts high and first rises at
+* the second load edge, so N = 16 runs one count ahead of its fb period.
+* The sources carry inverted levels because an inverter buffers each
+* code pin.
+* N = 19 (P = 4, S = 3) puts its third advance in the load period, next
+* to the load edge, and moves the pointer three phases a period. Its
+* first period starts at qb after N = 18, and the other four start at
+* ib, q, i and qb, each after a whole count of 19.
 .param change1  = {first_load + 22/fin}
 .param change2  = {first_load + 38/fin}
 .param change3  = {first_load + 55/fin}
-.param change4  = {first_load + 73/fin}
-.param change5  = {first_load + 92/fin}
-.param change6  = {first_load + 112/fin}
-.param change7  = {first_load + 133/fin}
-.param change8  = {first_load + 155/fin}
-.param change9  = {first_load + 178/fin}
-.param change10 = {first_load + 202/fin}
-.param change11 = {first_load + 227/fin}
-.param change12 = {first_load + 253/fin}
+.param change4  = {first_load + 149/fin}
+.param change5  = {first_load + 168/fin}
+.param change6  = {first_load + 188/fin}
+.param change7  = {first_load + 209/fin}
+.param change8  = {first_load + 231/fin}
+.param change9  = {first_load + 254/fin}
+.param change10 = {first_load + 278/fin}
+.param change11 = {first_load + 303/fin}
+.param change12 = {first_load + 329/fin}
 
 Vp0_source  p0_source  0  pwl(
 + 0 {vdd}  {change4} {vdd} {change4+20p} 0  {change8} 0 {change8+20p} {vdd}
@@ -167,6 +172,9 @@ Cw_fb_load  fb_load  0  {1f*wire_scale}
 * fast corner, where Newton otherwise ends in NaN on the latch loops. It
 * carries at most 74 pA.
 .options method=trap rshunt=1e10
+* KLU takes about 5% less processor time here than Sparse, with the same
+* edges.
+.options klu
 .tran 1p {tstop} 0 {1/(64*fin)}
 .csparam stop_time={tstop}
 .csparam change1={change1}

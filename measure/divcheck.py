@@ -63,42 +63,84 @@ def read_schedule(text):
 # Judging every fb period
 # ----------------------------------------------------------------------
 
-def allowed_moduli(begin, end, steps):
-    """The N in force when a period began and every N whose code arrived
-    before it ended."""
+def modulus_in_force(begin, steps):
+    """The N whose code was in force when a period began.  A code that
+    arrives later in the period is taken at the load edge that ends it,
+    as the holding register hands it to the counters, so the period must
+    still count the old N."""
     if begin < steps[0][1]:
         raise WaveformError(f"an fb period begins at {begin:.4g} s, before the first code")
-    allowed = [n for n, time in steps if time <= begin][-1:]
-    allowed += [n for n, time in steps if begin < time < end]
-    return allowed
+    return [n for n, time in steps if time <= begin][-1]
 
 
 def judge(counts, feedback_edges, steps):
     """Verdict of every fb period and of every modulus.
 
-    A period must count an N in allowed_moduli.  A modulus is good when
-    every period that allows it reads an allowed N and at least one
-    period that began after its code arrived counts it exactly.
+    A period must count the N in force when it began.  A modulus is good
+    when every period that began under it counts it and there is at least
+    one such period.
     """
     if len(counts) != len(feedback_edges) - 1:
         raise WaveformError(f"{len(counts)} counts for {len(feedback_edges) - 1} fb periods")
     periods = []
     for count, begin, end in zip(counts, feedback_edges[:-1], feedback_edges[1:]):
-        allowed = allowed_moduli(begin, end, steps)
-        periods.append(dict(begin=begin, end=end, count=int(count), allowed=allowed,
-                            ok=int(count) in allowed))
+        expected = modulus_in_force(begin, steps)
+        arrived = [n for n, time in steps if begin < time < end]
+        periods.append(dict(begin=begin, end=end, count=int(count), expected=expected,
+                            arrived=arrived, ok=int(count) == expected))
     verdicts = {}
-    for n, time in steps:
-        involved = [period for period in periods if n in period["allowed"]]
-        exact = [period for period in involved if period["begin"] >= time and period["count"] == n]
-        verdicts[n] = bool(exact) and all(period["ok"] for period in involved)
+    for n, _ in steps:
+        involved = [period for period in periods if period["expected"] == n]
+        verdicts[n] = bool(involved) and all(period["ok"] for period in involved)
     return periods, verdicts
 
 
 def describe(period):
-    allowed = " or ".join(str(n) for n in period["allowed"])
-    return (f"# fb period from {period['begin'] * 1e9:.3f} ns to {period['end'] * 1e9:.3f} ns"
-            f" counts {period['count']}, expected {allowed}")
+    text = (f"# fb period from {period['begin'] * 1e9:.3f} ns to {period['end'] * 1e9:.3f} ns"
+            f" counts {period['count']}, expected {period['expected']}")
+    if period["arrived"] and period["count"] in period["arrived"]:
+        text += ", the new code's N a period early"
+    return text
+
+
+# ----------------------------------------------------------------------
+# Pointer at each fb edge and the held moduli
+# ----------------------------------------------------------------------
+
+def swallows(n):
+    """S of a modulus, N = 4 P + S with P from 4 to 7."""
+    if not 16 <= n <= 31:
+        raise WaveformError(f"modulus {n} lies outside 16 to 31")
+    return n % 4
+
+
+def pointer_at(time, selects, level, moments):
+    """Pointer position (index into PHASES) at each moment: the select
+    that rose last before it, or, before any select has risen, the one
+    above level."""
+    rises = [waveform.crossings(time, select, level, "rise") for select in selects]
+    positions = []
+    for moment in moments:
+        last = [(edges[edges < moment][-1], index) for index, edges in enumerate(rises) if np.any(edges < moment)]
+        if last:
+            positions.append(max(last)[1])
+            continue
+        high = [index for index, select in enumerate(selects) if np.interp(moment, time, select) > level]
+        if len(high) != 1:
+            raise WaveformError(f"{len(high)} selects high at {moment:.4g} s, before any select rose")
+        positions.append(high[0])
+    return positions
+
+
+def held_starts(periods, positions):
+    """Start positions of the periods that follow a period of the same
+    swallowing modulus, by modulus."""
+    held = {}
+    for before, period, position in zip(periods, periods[1:], positions[1:]):
+        n = period["expected"]
+        if before["expected"] == n and swallows(n):
+            held.setdefault(n, []).append(position)
+    return held
 
 
 # ----------------------------------------------------------------------
@@ -181,6 +223,14 @@ def main():
             raise WaveformError("div_switch.txt and div_wave.txt differ in time points")
         advances = switch_margins(time, switch[0:4], switch[4:8], level)
 
+        # The bench must hold a swallowing modulus over periods that start
+        # from every pointer position, each after a whole count of it.
+        positions = pointer_at(time, switch[4:8], level, feedback_edges[:-1])
+        held = held_starts(periods, positions)
+        if not any(len(set(starts)) == 4 for starts in held.values()):
+            raise WaveformError("no swallowing modulus is held over periods that start from every pointer"
+                                " position after a count of its own")
+
         # Power over whole fb periods from the second fb edge, clear of
         # the start state's settling
         if len(feedback_edges) < 3:
@@ -196,6 +246,18 @@ def main():
     for period in periods:
         if not period["ok"]:
             print(describe(period))
+    print(f"# pointer at each fb period's start: {' '.join(PHASES[position] for position in positions)}")
+    for n, starts in held.items():
+        inside = [period for before, period in zip(periods, periods[1:])
+                  if before["expected"] == period["expected"] == n]
+        print(f"# N = {n} after a count of its own, from {' '.join(PHASES[start] for start in starts)}:"
+              f" {' '.join(str(period['count']) for period in inside)}")
+        moves = [advance for advance in advances
+                 if any(period["begin"] <= advance[0] < period["end"] for period in inside)]
+        if moves:
+            lead = min(moves, key=lambda advance: advance[3])
+            print(f"# N = {n} after a count of its own: {len(moves)} advances, least lead {lead[3] * 1e12:.1f} ps,"
+                  f" {lead[1]} to {lead[2]} at {lead[0] * 1e9:.3f} ns")
     for n, _ in steps:
         seen = sum(1 for period in periods if period["count"] == n)
         print(f"# modulus {n}: {'ok' if verdicts[n] else 'WRONG'}, periods counting it {seen}")

@@ -13,9 +13,9 @@ CYCLE = 1 / FIN
 VDD = 0.7
 
 # Code steps of bench/div.sp in input cycles from the first load edge
-CHANGES = [38, 71, 106, 143, 182, 223, 266, 311, 358, 407, 458, 511]
-STOP = 589
-GOOD = [n for n in range(16, 29) for _ in range(2)]
+CHANGES = [22, 38, 55, 149, 168, 188, 209, 231, 254, 278, 303, 329]
+STOP = 380
+GOOD = [16, 17, 18] + [19] * 5 + list(range(20, 29))
 
 
 def schedule_text(changes=CHANGES, stop=STOP):
@@ -42,7 +42,7 @@ def verdicts_of(counts, first=16):
 def test_schedule_known_answer():
     steps, stop = divcheck.read_schedule("ngspice says hello\n" + schedule_text())
     assert [n for n, _ in steps] == list(range(16, 29))
-    assert steps[3][1] == pytest.approx(106 * CYCLE)
+    assert steps[4][1] == pytest.approx(149 * CYCLE)
     assert stop == pytest.approx(STOP * CYCLE)
 
 
@@ -68,12 +68,12 @@ def test_schedule_without_stop_fails():
 
 def test_schedule_out_of_order_fails():
     with pytest.raises(WaveformError, match="order"):
-        divcheck.read_schedule(schedule_text(changes=[38, 71, 60] + CHANGES[3:]))
+        divcheck.read_schedule(schedule_text(changes=[22, 38, 30] + CHANGES[3:]))
 
 
 def test_schedule_stopping_before_last_step_fails():
     with pytest.raises(WaveformError, match="stops"):
-        divcheck.read_schedule(schedule_text(stop=500))
+        divcheck.read_schedule(schedule_text(stop=300))
 
 
 def test_repeated_modulus_fails():
@@ -91,16 +91,40 @@ def test_every_modulus_counted():
     assert verdicts == {n: True for n in range(16, 29)}
 
 
-def test_period_spanning_a_change_allows_old_and_new():
+def test_spanning_period_expects_the_old_modulus():
     steps, _ = divcheck.read_schedule(schedule_text())
-    assert divcheck.allowed_moduli(33 * CYCLE, 48 * CYCLE, steps) == [16, 17]
-    assert divcheck.allowed_moduli(48 * CYCLE, 65 * CYCLE, steps) == [17]
+    assert divcheck.modulus_in_force(16 * CYCLE, steps) == 16
+    assert divcheck.modulus_in_force(32 * CYCLE, steps) == 17
+    assert divcheck.modulus_in_force(143 * CYCLE, steps) == 19
 
 
-def test_new_modulus_in_the_spanning_period_passes():
-    # the second period of 16 already counting 17 is still old or new
-    periods, verdicts = verdicts_of([16, 17] + GOOD[2:])
-    assert verdicts[16] and verdicts[17]
+def test_new_modulus_in_the_spanning_period_fails_going_up():
+    # the only period of 16 spans the step to 17 and already counts 17
+    periods, verdicts = verdicts_of([17] + GOOD[1:])
+    wrong = [period for period in periods if not period["ok"]]
+    assert [(period["count"], period["expected"], period["arrived"]) for period in wrong] == [(17, 16, [17])]
+    assert "a period early" in divcheck.describe(wrong[0])
+    assert not verdicts[16]
+    assert verdicts[17]
+    assert sum(verdicts.values()) == 12
+
+
+DOWN = [(20, 0.0), (16, 26 * CYCLE), (17, 42 * CYCLE)]
+
+
+def test_step_down_counted_in_order_passes():
+    counts = [20, 16, 17]
+    periods, verdicts = divcheck.judge(np.array(counts), edges_from(counts), DOWN)
+    assert all(period["ok"] for period in periods)
+    assert verdicts == {20: True, 16: True, 17: True}
+
+
+def test_new_modulus_in_the_spanning_period_fails_going_down():
+    counts = [16, 16, 17]
+    periods, verdicts = divcheck.judge(np.array(counts), edges_from(counts), DOWN)
+    assert [period["ok"] for period in periods] == [False, True, True]
+    assert (periods[0]["expected"], periods[0]["arrived"]) == (20, [16])
+    assert verdicts == {20: False, 16: True, 17: True}
 
 
 def test_21_after_19_to_20_fails():
@@ -109,7 +133,7 @@ def test_21_after_19_to_20_fails():
     periods, verdicts = verdicts_of(counts)
     wrong = [period for period in periods if not period["ok"]]
     assert [period["count"] for period in wrong] == [21]
-    assert wrong[0]["allowed"] == [20]
+    assert wrong[0]["expected"] == 20
     assert not verdicts[20]
     assert sum(verdicts.values()) == 12
 
@@ -117,11 +141,10 @@ def test_21_after_19_to_20_fails():
 def test_old_counters_fail():
     # fb launched at the start of the load period, as the counters were,
     # from a cycle model of the counters run on this schedule
-    old = [16, 16, 17, 17, 18, 18, 18, 19, 21, 20, 21, 21, 22, 22, 23, 23,
-           24, 24, 25, 25, 26, 26, 27, 27, 28, 28]
+    old = [16, 17, 18, 18, 19, 19, 19, 19, 21, 21, 22, 23, 24, 25, 26, 27, 28]
     periods, verdicts = verdicts_of(old, first=12)
-    wrong = [(period["count"], period["allowed"]) for period in periods if not period["ok"]]
-    assert wrong == [(18, [19]), (21, [20])]
+    wrong = [(period["count"], period["expected"]) for period in periods if not period["ok"]]
+    assert wrong == [(18, 19), (21, 20)]
     assert sum(verdicts.values()) == 11
 
 
@@ -140,6 +163,12 @@ def test_modulus_never_counted_fails():
     periods, verdicts = divcheck.judge(np.array([16, 16, 18, 18]), edges_from([16, 16, 18, 18]), steps)
     assert all(period["ok"] for period in periods)
     assert verdicts == {16: True, 17: False, 18: True}
+
+
+def test_held_starts_known_answer():
+    periods, _ = verdicts_of(GOOD)
+    positions = [0, 0, 1, 3, 2, 1, 0, 3, 2, 2, 3, 1, 0, 0, 1, 3, 2]
+    assert divcheck.held_starts(periods, positions) == {19: [2, 1, 0, 3]}
 
 
 def test_period_before_first_code_fails():
@@ -166,18 +195,29 @@ def pulses(time, rises, width, ramp=20e-12):
     return np.interp(time, points, values)
 
 
-RUN_ADVANCES = [(10, 100e-12), (20, 100e-12), (30, 110e-12), (40, 100e-12), (50, 100e-12)]
+def run_advances(counts, first=16):
+    """S advances in each fb period, in its first quadrature periods, so
+    that the pointer at every fb edge follows the counts.  The first is
+    10 ps slower than the rest."""
+    advances = []
+    begins = edges_from(counts, first)[:-1] / CYCLE
+    for begin, count in zip(begins, counts):
+        start = int(np.ceil(begin / 4))
+        advances += [(start + index, 100e-12) for index in range(count % 4 if 16 <= count <= 31 else 0)]
+    if advances:
+        advances[0] = (advances[0][0], 110e-12)
+    return advances
 
 
 def write_run(folder, counts, stop=STOP, log=None, switch_vectors=9):
     step = 5e-12
-    time = np.arange(0, stop * CYCLE + step / 2, step)
+    time = np.append(np.arange(0, stop * CYCLE - step / 2, step), stop * CYCLE)
     clock = pulses(time, np.arange(1, stop + 1) * CYCLE, CYCLE / 2)
     pout = pulses(time, np.arange(1, stop + 1, 4) * CYCLE, 2 * CYCLE)
     feedback = pulses(time, edges_from(counts) + 0.3 * CYCLE, 4 * CYCLE)
     columns = np.column_stack([time, clock, time, pout, time, feedback])
     np.savetxt(folder / "div_wave.txt", columns, fmt="%.6e")
-    phases, selects = switch_waves(time, RUN_ADVANCES, ramp=20e-12)
+    phases, selects = switch_waves(time, run_advances(counts), ramp=20e-12)
     supply = np.full(len(time), -200e-6)
     vectors = (phases + selects + [supply])[:switch_vectors]
     columns = np.column_stack([column for vector in vectors for column in (time, vector)])
@@ -202,7 +242,10 @@ def test_main_counts_every_modulus(run_folder, capsys):
     assert width == pytest.approx(2 * CYCLE * 1e12, abs=1)
     margin = float(out.split("switch_margin_ps = ")[1].split()[0])
     assert margin == pytest.approx((1.2 * CYCLE - 110e-12) * 1e12, abs=0.02)
-    assert "# ib to qb: 1 advances, least lead" in out
+    assert "# ib to qb: 7 advances, least lead" in out
+    assert "# pointer at each fb period's start: i i q qb ib q i qb ib ib q" in out
+    assert "# N = 19 after a count of its own, from ib q i qb: 19 19 19 19" in out
+    assert "# N = 19 after a count of its own: 12 advances, least lead" in out
     power = float(out.split("div_power_uw = ")[1].split()[0])
     assert power == pytest.approx(140, abs=0.01)
 
@@ -215,6 +258,50 @@ def test_main_flags_wrong_period(run_folder, capsys):
     out = capsys.readouterr().out
     assert "n_ok = 12" in out
     assert "counts 21, expected 20" in out
+
+
+def test_main_flags_new_modulus_a_period_early(run_folder, capsys):
+    counts = list(GOOD)
+    counts[GOOD.index(20) - 1] = 20
+    write_run(run_folder, counts)
+    assert divcheck.main() == 0
+    out = capsys.readouterr().out
+    assert "n_ok = 12" in out
+    assert "counts 20, expected 19, the new code's N a period early" in out
+
+
+def test_main_without_a_held_modulus_fails(run_folder, capsys):
+    # one period of each modulus, as the bench was
+    changes = [22, 38, 55, 73, 92, 112, 133, 155, 178, 202, 227, 253]
+    write_run(run_folder, list(range(16, 29)), stop=304, log=schedule_text(changes, 304))
+    assert divcheck.main() == 1
+    captured = capsys.readouterr()
+    assert "every pointer position" in captured.err
+    assert "n_ok" not in captured.out
+
+
+def test_main_with_a_short_hold_fails(run_folder, capsys):
+    # four periods of 19 leave qb without a count of 19 before it
+    changes = CHANGES[:3] + [change - 19 for change in CHANGES[3:]]
+    counts = [16, 17, 18] + [19] * 4 + list(range(20, 29))
+    write_run(run_folder, counts, stop=STOP - 19, log=schedule_text(changes, STOP - 19))
+    assert divcheck.main() == 1
+    assert "every pointer position" in capsys.readouterr().err
+
+
+def test_main_with_a_garbled_schedule_fails(run_folder, capsys):
+    write_run(run_folder, GOOD, log=schedule_text().replace("n=20", "n=2O"))
+    assert divcheck.main() == 1
+    assert "garbled schedule line" in capsys.readouterr().err
+
+
+def test_main_without_fb_column_fails(run_folder, capsys):
+    write_run(run_folder, GOOD)
+    path = run_folder / "div_wave.txt"
+    rows = np.loadtxt(path)
+    np.savetxt(path, rows[:, :4], fmt="%.6e")
+    assert divcheck.main() == 1
+    assert "n_ok" not in capsys.readouterr().out
 
 
 def test_main_without_log_fails(run_folder, capsys):
@@ -244,7 +331,7 @@ def garble(path, index, mark, count):
 
 
 def test_main_short_waveform_fails(run_folder, capsys):
-    write_run(run_folder, GOOD[:20], stop=400, log=schedule_text())
+    write_run(run_folder, GOOD[:12], stop=300, log=schedule_text())
     assert divcheck.main() == 1
     assert "before the run's stop" in capsys.readouterr().err
 
