@@ -8,9 +8,10 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from patched import ROOT
+from patched import ROOT, patched_module
 
 
 def failures(tmp_path, fault, test_file, names):
@@ -43,6 +44,15 @@ SPANNING = ["test_new_modulus_in_the_spanning_period_fails_going_up",
 
 def test_new_modulus_allowed_in_the_spanning_period_is_caught(tmp_path):
     assert failures(tmp_path, "spanning_new_modulus", "test_divcheck.py", SPANNING) == set(SPANNING[:3])
+
+
+def test_patched_check_passes_a_code_taken_early(tmp_path):
+    # 20 to 16 six cycles into the first period, which already counts 16
+    patched = patched_module(tmp_path, "measure", "divcheck", "spanning_new_modulus")
+    edges = np.array([16, 32, 48]) / 7.7e9
+    periods, verdicts = patched.judge(np.array([16, 16]), edges, [(20, 0.0), (16, 22 / 7.7e9)])
+    assert all(period["ok"] for period in periods)
+    assert verdicts == {20: True, 16: True}
 
 
 HELD = ["test_held_starts_known_answer",

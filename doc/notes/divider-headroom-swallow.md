@@ -80,6 +80,8 @@ The new checks were each shown to fail on a patch that breaks what they guard, a
 | the sweep's next frequency one grid step above the highest pass | the search walks and runs out of runs | 3 tests fail |
 | the burst centred 11.5 cycles into the period | the burst falls in the load window | the 3 burst placement tests fail |
 
+The two patches to measure/loopcheck.py in the table were later written again from it and kept as tests/faults/headroom_end_modulus.patch and tests/faults/headroom_first_modulus.patch. tests/test_div_faults.py applies each to a copy of the tree and sees the same 6 and 3 tests of tests/test_loopcheck.py fail, and no other headroom test.
+
 The tests use fb waves with known counts (both moduli exact, a lost swallow reading 24, a count one off in either modulus, the moduli in the wrong order, the change placed before the spanning period, four periods of 27, a stopped divider), a search run against dividers that count up to known frequencies in both orders, and a missing or garbled wave, runs file or schedule, each of which must fail.
 
 ## 7. Open

@@ -45,6 +45,8 @@ The runs below were made on the schematic, each with one ngspice thread on a mac
 
 The hand run read 16 16 17 17 18 18 18 19 21 20 21 21 and then two of each N up to 28. divcheck rejected the period that read 18 after the step to 19 and the one that read 21 after the step to 20.
 
+The rule was later narrowed to the N in force when the period began, since the period that spans a step must count the old N (doc/notes/divider-steady-hold.md).
+
 The pll bench reuses the deck with the code steps moved past its end. Its `signoff sim` run at tt read 16 in each of six fb periods at 1.05 times the oscillator top, with and without doubled wire loads (div_top_ok = 1 in both, 208 s for the bench).
 
 To bring the CI within its processor budget the div bench now holds each modulus for one fb period, with the next code six input cycles into it, and simulates 39.7 ns. Runs of the deck of commit 805f523 (`signoff sim signoff/pll.toml div`, schematic) read one period of each N from 16 to 28 with the fixed counters at tt and ss, with and without doubled wire loads (n_ok = 13, 176 to 188 s a run at tt). The same deck with the former p_counter put back, in a scratch copy at tt, read 16 17 18 18 21 21 22 and on to 28 and gave n_ok = 11 at both wire scales, so the one-period schedule still rejects the late and the wrong modulus.
