@@ -30,7 +30,7 @@ measure/divcheck.py judges every fb period against the code in force when the pe
 
 The check reads the pointer at each fb rising edge as the select that rose last before it (the start state's select before any has risen). It fails the run, printing no figure, when no swallowing modulus has periods that start from all four positions after a count of its own. It prints the pointer at every period's start, the counts of the held periods, and the least lead of the phase switch over their advances.
 
-The checks were shown to fail on patches that break them, each applied by a pytest test to a copy of the tree.
+The checks were shown to fail on patches that break them, each applied to a copy of the tree by tests/test_div_faults.py or, for the deck, tests/test_div_deck.py.
 
 | Patch in tests/faults | Breaks | Fails |
 |---|---|---|
@@ -39,18 +39,25 @@ The checks were shown to fail on patches that break them, each applied by a pyte
 | div_short_hold.patch (bench/div.sp) | N = 19 held for four periods | tests/test_div_deck.py, whose cycle model finds no count of 19 before the period at qb |
 | switch_margin_one_scale.patch (scripts/margins.py) | the doubled-wire switch margin read from the wire scale 1 run | 4 tests of tests/test_margins.py |
 
+By hand, the new check read the waveforms of the former deck's tt run (section 4) and failed with "no swallowing modulus is held over periods that start from every pointer position after a count of its own", printing no figure.
+
 tests/test_div_deck.py also checks the deck's schedule itself against the cycle model: every period counts the N in force at its start, every code step lies at least 5 cycles after a load edge and 9 before the next, and the run ends at least 1.5 cycles after the last load edge.
 
 ## 4. Cost
 
-The run grows from 305.8 to 381.8 input cycles, 39.71 to 49.58 ns at 7.7 GHz (+9.87 ns, +24.9%). The deck now sets `.options klu`, which the fifth design review measured at 5% less processor time on this deck. The two `signoff sim signoff/pll.toml div --corner tt` runs below (tt and tt with doubled wire loads in each) were made side by side on three cores shared with the 20-seed prescaler run, so both carry the same load.
+The run grows from 305.8 to 381.8 input cycles, 39.71 to 49.58 ns at 7.7 GHz (+9.87 ns, +24.9%). The deck now sets `.options klu`. KLU gives the same edges (every crossing of the phases, selects, pout and fb within 1.2e-4 ps of Sparse in the runs below) for less processor time.
 
-| Deck | Simulated | Processor s (user + system) | Wall |
+Three copies of the tt deck (single wire loads) that `signoff sim` composed were run side by side in plain ngspice, one thread each, each pinned to its own core of three that the prescaler runs shared, under /usr/bin/time. Sharing the cores inflates every figure alike, so the ratios are the measure.
+
+| Deck | Simulated | Processor s (user + system) | Against the former deck |
 |---|---|---|---|
-| one period a modulus (0129d6d) | 39.71 ns | 598.5 (596.33 + 2.12) | 10 min 1 s |
-| N = 19 held five periods, KLU | 49.58 ns | 713.1 (710.26 + 2.85) | 10 min 45 s |
+| one period a modulus, Sparse (commit 0129d6d) | 39.71 ns | 318.75 (318.23 + 0.52) | |
+| N = 19 held five periods, Sparse | 49.58 ns | 390.48 (389.61 + 0.87) | +22.5% |
+| N = 19 held five periods, KLU (commit 633c35d) | 49.58 ns | 359.16 (358.48 + 0.68) | +12.7% |
 
-The bench grows by about 19%, above the 15% that CI allows it. Every cheaper schedule gives up part of what the hold must show. Four periods of 19 (+57 cycles, about 13% with KLU) leave the period at qb with a count of 18 before it. A first count of 19 before the first fb edge would save a period, but the schedule would then start at 19, while the range bench's headroom deck takes this deck's code steps and needs N = 16 from the start (scripts/headroom_sweep.tcl and its tests).
+The bench therefore grows by about 13% of its processor time, inside the 15% that CI allows it. Two `signoff sim signoff/pll.toml div --corner tt` runs (both wire scales each), started a minute apart on the same shared cores, took 598.5 processor-seconds (596.33 user, 2.12 system, former deck) and 713.1 (710.26 user, 2.85 system, new deck). They ran under different loads and are not used for the comparison.
+
+Four periods of 19 would have cost 57 cycles in place of 76, but the period at qb would then follow a count of 18. A first count of 19 ahead of the first fb edge would save a period, but the schedule would then start at 19, while the range bench's headroom deck takes this deck's code steps and needs N = 16 from the start (scripts/headroom_sweep.tcl and its tests).
 
 ## 5. Results
 
@@ -69,7 +76,7 @@ The table gives switch_margin_ps and, for each step, the lead of the advance tha
 
 The advance in the load period came 4.07 to 4.39 input cycles before the fb edge, and its lead lies within 0.3 ps of the least lead of the same step over the whole run, so a count that ends next to a swallow switches as well as any other. switch_margin_ps is still set by the first i to q advance, in the period of 17. The leads per step were read from the runs' waveforms with divcheck's own switch_margins (a scratch script, not kept). The `signoff sim` runs took 713.1 (tt), 723.3 (ss) and 841.6 (ff) processor-seconds for both wire scales, and 10 min 45 s, 16 min 30 s and 19 min 3 s of wall time, on three cores shared with the prescaler runs.
 
-The power covers more periods of 19, which swallow three cycles in 19, so div_power_uw rose at every corner (at tt from 45.14 to 46.75 uW, and from 62.10 to 64.35 uW with doubled wire loads). switch_margin_ps and pout_low_min_ps did not move at tt, and each step's least lead agreed with the former run to 0.1 ps, so KLU moved no edge that the check reads.
+The power covers more periods of 19, which swallow three cycles in 19, so div_power_uw rose at every corner (at tt from 45.14 to 46.75 uW, and from 62.10 to 64.35 uW with doubled wire loads). switch_margin_ps equals, at every corner and wire scale, the figure of the former deck on the same cells (doc/notes/divider-switch-margin.md, section 4), and pout_low_min_ps at tt equals that of the former deck's run of section 4.
 
 ## 6. Other users of the deck
 
