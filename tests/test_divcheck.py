@@ -171,6 +171,21 @@ def test_held_starts_known_answer():
     assert divcheck.held_starts(periods, positions) == {19: [2, 1, 0, 3]}
 
 
+def test_pointer_follows_the_last_select_to_rise():
+    time = np.arange(0, 40 * CYCLE, 0.25e-12)
+    phases, selects = switch_waves(time, [(2, 100e-12), (4, 100e-12)])
+    moments = np.array([1, 12, 20, 39]) * CYCLE
+    assert divcheck.pointer_at(time, selects, VDD / 2, moments) == [0, 1, 2, 2]
+
+
+def test_pointer_with_two_selects_high_at_the_start_fails():
+    time = np.arange(0, 10 * CYCLE, 0.25e-12)
+    high = np.full(len(time), VDD)
+    low = np.zeros(len(time))
+    with pytest.raises(WaveformError, match="2 selects high"):
+        divcheck.pointer_at(time, [high, high, low, low], VDD / 2, [5 * CYCLE])
+
+
 def test_period_before_first_code_fails():
     steps = [(16, 10 * CYCLE), (17, 40 * CYCLE)]
     with pytest.raises(WaveformError, match="before the first code"):

@@ -83,7 +83,7 @@ The divider draws far less than the 1.05 mW that the block budget gives its five
 
 scripts/prescaler_mc.tcl takes a wire scale and a slow shift in sigmas as its fourth and fifth arguments, and prints switch_margin_ps for every seed. The shift lowers delvtrand of the devices that assert the new select when a bit falls (Nn2d, Nn2e, Nn3d, Nn3e, Npia, Npib, Npka, Npkb in phase_mux) by that many sigmas of their own size, on top of the seed's draw. A negative delvtrand slows both device types in the kit's models (a DC check at tt: -30 mV took 7% off the drain current of a one-fin lvt NMOS and PMOS, +30 mV added 7%).
 
-`tclsh scripts/prescaler_mc.tcl ss 1 1 2.0 3` (seed 0, ss, doubled wire loads, 3 sigma slow, schematic, commit 0525970, whose cells are those of 477805a) read n_ok = 13 and switch_margin_ps = 56.75, with the falling-bit selects 90.4 and 90.6 ps after the new phase against 88.3 and 87.7 ps without mismatch. The 20-seed run at ss with doubled wire loads (`tclsh scripts/prescaler_mc.tcl ss 20 2 2.0`) was not run, for want of time, so the margin's spread over seeds is not known.
+`tclsh scripts/prescaler_mc.tcl ss 1 1 2.0 3` (seed 0, ss, doubled wire loads, 3 sigma slow, schematic, commit 0525970, whose cells are those of 477805a) read n_ok = 13 and switch_margin_ps = 56.75, with the falling-bit selects 90.4 and 90.6 ps after the new phase against 88.3 and 87.7 ps without mismatch. The 20-seed run at ss with doubled wire loads (`tclsh scripts/prescaler_mc.tcl ss 20 2 2.0`) was not run, for want of time, so the margin's spread over seeds is not known. Both 20-seed runs at ss with doubled wire loads, with and without the slow shift, were made later on cells equal to those of 477805a, and are recorded in doc/prescaler_mc.rst, section 3.
 
 ## 7. Not done
 
@@ -93,4 +93,6 @@ The following were not run or not changed:
 - the loop bench, whose transistor runs at N = 27 swallow through the new pointer and take the div bench's start state, so count_ok and power_mw have not been read on these cells;
 - a larger advance driver in modulus_control, which would win back the 5 ps that the rising-bit selects lost.
 
-switch_margin_ps and div_power_uw are printed figures, and no limit row reads them.
+The first item was done later (doc/prescaler_mc.rst, section 3).
+
+switch_margin_ps and div_power_uw are printed figures, and no limit row reads them. scripts/margins.py now puts switch_margin_ps at both wire scales into the margin table against the quarter-cycle aim.
