@@ -15,6 +15,8 @@ bench/div.sp runs 305.8 input cycles at 7.7 GHz (39.7 ns), six corner runs of CI
 
 Nothing was cut. The 286 cycles are the thirteen periods that n_ok reads. The first fb edge comes a whole period after the first load edge because the start state sets the retime flip-flop of p_counter high, and the loop bench's transistor runs take their divider state from these .ic lines (scripts/loop_common.tcl, lock_body), where the ring's frequency is read over the ten periods ahead of that edge. Starting fb low in bench/div.sp would move the loop bench's first fb edge, so the 16 cycles stay. The 2 cycles after the last load edge leave about 0.8 cycle over the latest fb edge, and cutting them to 1.5 would save 0.16% of the run.
 
+The run has since grown to 381.8 input cycles (49.58 ns), with N = 19 held for five fb periods (doc/notes/divider-steady-hold.md).
+
 ## 2. Headroom deck
 
 The headroom deck (headroom::text and headroom::params in scripts/headroom_sweep.tcl) is bench/div.sp with its code steps moved, N = 16 and then 27 at 1.05 times the top band. measure.loopcheck headroom reads every fb period after the first, five at least of each modulus. The deck inherited the same 16 cycles from the first load edge to the first fb edge, which nothing reads. It now sets the retime flip-flop low in its own copy of the .ic lines, so fb rises at the first load edge, that edge begins the period that is not read, and the run is 16 cycles shorter (232.8 cycles and 0.3 ns in place of 248.8 cycles and 0.3 ns). bench/div.sp and the loop bench are unchanged.
