@@ -336,7 +336,12 @@ row at all four (doc/cross_corners.rst).
 The divider was run at 7.7 GHz at ss with 20 fixed mismatch seeds (make
 prescaler-mc on commit 8abc5c1, schematic, 10 mV threshold sigma for
 one fin). Every seed counted all 13 moduli, and the narrowest pout low
-pulse was 244.0 to 247.7 ps (doc/prescaler_mc.rst).
+pulse was 244.0 to 247.7 ps (doc/prescaler_mc.rst). With doubled wire
+loads at ss, on the cells of commit 0129d6d, every seed counted all 13
+moduli and switch_margin_ps read 54.57 to 60.38 ps, and 54.60 to 58.34
+ps with a 3-sigma slow threshold shift on the devices of the
+falling-bit path, against the 32.5 ps aim (make prescaler-mc with wire
+scale 2.0 and the shift, schematic; doc/prescaler_mc.rst, section 3).
 
 The static phase error is read by the pump_mc bench over 20 fixed
 mismatch seeds at each corner (section 4, stretch row). It misses its

@@ -15,7 +15,7 @@ CORNERS = ["tt", "ss", "ff"]
 
 RUNS = {
     "osc": "osc bench: ring, buffer and first divider load, both window ends of every band",
-    "div": "div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz",
+    "div": "div bench: thirteen moduli in one transient at 7.7 GHz, N = 19 held five fb periods",
     "range.div_top_ok": "range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
     "range.drift_margin_pct": "range bench: the band that the replay of the controller picks for each N, at both window ends "
                               "at the other end of -40 to 125 C, room to the nearer end",

@@ -25,7 +25,7 @@ Figures of the two-core clean-clone sign-off run of commit c7a8678, each the wor
 | band_low | at most 4.0 GHz | 1.729 | 1.127 | 2.909 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band |
 | band_high | at least 7.0 GHz | 10.61 | 8.075 | 13.8 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band |
 | band_overlap | at least 15 % | 47.19 | 27.82 | 56.56 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band |
-| divide_7g7 | at least 13 count | 13 | 13 | 13 | schematic | div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz |
+| divide_7g7 | at least 13 count | 13 | 13 | 13 | schematic | div bench: thirteen moduli in one transient at 7.7 GHz, N = 19 held five fb periods |
 | divider_headroom | at least 1 flag | 1 | 1 | 1 | schematic | range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3) |
 | drift_tracking | at least 0 % | 4.005 | 5.004 | 4.521 | schematic | range bench: the band that the replay of the controller picks for each N, at both window ends at the other end of -40 to 125 C, room to the nearer end |
 | loop_bandwidth | 3 to 8 MHz | 4.292 | 4.313 | 4.713 | model | pll bench: phase-domain model on the one calibration's oscillator sweep and hold, and its own pump and ring noise fits, at the codes that the replay of the controller picks |
@@ -53,7 +53,7 @@ Figures of the two-core clean-clone sign-off run of commit c7a8678, each the wor
 | band_low_wire2 (stretch) | at most 4.0 GHz | 1.728 | 1.126 | 2.906 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band, with wire_scale 2.0 |
 | band_high_wire2 (stretch) | at least 7.0 GHz | 10.3 | 7.811 | 13.46 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band, with wire_scale 2.0 |
 | band_overlap_wire2 (stretch) | at least 15 % | 47.54 | 28.24 | 56.9 | schematic | osc bench: ring, buffer and first divider load, both window ends of every band, with wire_scale 2.0 |
-| divide_7g7_wire2 (stretch) | at least 13 count | 13 | 13 | 13 | schematic | div bench: thirteen moduli, one fb period each, in one transient at 7.7 GHz, with wire_scale 2.0 |
+| divide_7g7_wire2 (stretch) | at least 13 count | 13 | 13 | 13 | schematic | div bench: thirteen moduli in one transient at 7.7 GHz, N = 19 held five fb periods, with wire_scale 2.0 |
 | divider_headroom_wire2 (stretch) | at least 1 flag | 1 | 1 | 1 | schematic | range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3), with wire_scale 2.0 |
 | reference_spur_wire2 (stretch) | at most -35 dBc | -79.44 | -62.27 | -74.9 | schematic | pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the pump fit's static error, the last 8 of 32 cycles read, drift of the read window within 0.1 ps a cycle, with the local gain, with wire_scale 2.0 |
 | lock_wire2 (stretch) | at least 1 flag | 1 |  |  | schematic | loop bench, settling run: transistor PFD, pump, filter and bias, phase-domain oscillator on the band's monotone curve, with wire_scale 2.0 |
