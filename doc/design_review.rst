@@ -347,11 +347,19 @@ column names the run or test that now covers the case.
        div_power_uw, from phases, selects and the divider's own supply
        written by bench/div.sp. scripts/prescaler_mc.tcl takes a wire
        scale and a slow threshold shift on the falling-bit path and
-       prints each seed's margin. The 20 seeds at ss with doubled wires
-       were not rerun; one seed with a 3-sigma slow shift read 56.75 ps.
-     - tests/test_divcheck.py (known answers, a select shifted by 23 ps,
+       prints each seed's margin. At ss with doubled wires the 20 seeds
+       counted every modulus and read 54.57 to 60.38 ps, and 54.60 to
+       58.34 ps with a 3-sigma slow shift (doc/prescaler_mc.rst,
+       section 3). The div bench holds N = 19 for five fb periods, so
+       that a count of 19 starts from every pointer position, and
+       divcheck requires the period that spans a code change to count
+       the old N (doc/notes/divider-steady-hold.md).
+     - div bench at every corner and wire scale; make prescaler-mc;
+       tests/test_divcheck.py (known answers, a select shifted by 23 ps,
        missing and garbled input; tests/faults/switch_new_phase.patch is
-       caught).
+       caught); tests/test_div_faults.py and tests/test_div_deck.py with
+       tests/faults/spanning_new_modulus.patch,
+       held_after_any_count.patch and div_short_hold.patch.
    * - 37
      - The headroom check never swallowed (div_top at N = 16 only).
      - divider_headroom shown without the phase switch
@@ -512,12 +520,22 @@ The last column names the run or test that covers the case.
      - The flow bench reads the router's log and prints route_zero_pass,
        the pass after which the violations first reach zero, and no
        figure when they never do or the log holds no pass count
-       (locked row route_settled, at most pass 3). The congested spot
-       is not relieved. The band search's new count target changed the
-       synthesized logic, and the route then settled after pass 3, the
-       row's limit.
-     - flow bench (doc/flow_table.rst, doc/notes/route-settled.md);
-       tests/test_flow.py on four cut router logs.
+       (locked row route_settled, at most pass 3). The band search's
+       new count target changed the synthesized logic, and the route
+       then settled after pass 3, the row's limit. Per-pass router
+       reports of the stock flow on commit 0129d6d show no congested
+       spot (no global-route overflow, placement density 0.41 to 0.58)
+       and no violation near the P and S crossing after pass 1; the
+       violations after passes 1 and 2 are spread over the core on the
+       branches of high-fanout reset and gate-input nets. Six
+       attempts (cell padding, routing capacity, a larger core, wide
+       gates kept out of synthesis) left 14 to 54 violations after pass
+       2 and none settled before pass 3, so the flow's settings are
+       unchanged and the row is met at its limit. The ring_blockage
+       copy read 124 violations after its pass 3 (120 shorts against
+       the rings).
+     - flow bench (doc/flow_table.rst, doc/notes/route-settled.md,
+       sections 5 and 6); tests/test_flow.py on four cut router logs.
    * - 47
      - CI spent processor time on runs that no row reads, and a
        two-core machine refused it past 120 minutes.
