@@ -368,7 +368,10 @@ column names the run or test that now covers the case.
        headroom records the highest input counted at N = 16 and 27 at
        tt, ss, ff and the four cross corners (doc/headroom.rst).
      - pll bench, div_top_ok at every corner and wire scale;
-       tests/test_loopcheck.py (headroom cases); doc/headroom.rst.
+       tests/test_loopcheck.py (headroom cases), failed by
+       tests/faults/headroom_end_modulus.patch and
+       headroom_first_modulus.patch in tests/test_div_faults.py;
+       doc/headroom.rst.
    * - 38
      - P and S reached the counters straight from the clk_ref register,
        and in lock clk_ref rises on the counters' load edge.
