@@ -238,11 +238,11 @@ These cases were found in the project's own runs, not in the plan.
 A third round read the landed loop (commit 8abc5c1) with the logs and
 waveforms of a clean-clone sign-off run, and ran the project's model on
 that run's fits and one whole-transistor run of make loop-full. Cases 22
-to 26, 28, 29 and 35 to 38 are repaired here. Case 39 has a design that
-is not landed, case 27 (the pump under mismatch, which the stretch row
-static_phase_error in signoff/pending also shows) and cases 30 to 34
-(the controller's monitor and its bench) are still open. The last
-column names the run or test that now covers the case.
+to 26, 28, 29 and 35 to 39 are repaired here. Case 27 (the pump under
+mismatch, which the stretch row static_phase_error in signoff/pending
+also shows) and cases 30 to 34 (the controller's monitor and its bench)
+are still open. The last column names the run or test that now covers
+the case.
 
 .. list-table::
    :header-rows: 1
@@ -387,13 +387,19 @@ column names the run or test that now covers the case.
      - The PFD's on-time spread 2.5 to 1 over corners and wire load.
      - pump noise and spur grow with it
      - A reset chain of minimum slvt inverters with wider latch clear
-       devices reads 30.4 to 67.7 ps (2.23 to 1, 38.3 ps at tt) in the
-       pll bench, but the loop bench at tt stops on a solver error in a
-       side run with it, so it is not landed
-       (doc/notes/pfd-reset-delay.md). The on-time reading now refuses
-       pulses short of 95% of the supply.
-     - pll bench, pfd_on_time_ps in the pump fit at every corner;
-       tests/test_pumpfit.py.
+       devices reads 31.35 to 68.41 ps over corners and wire scales
+       (2.18 to 1, 40.40 ps at tt) in the pll bench. The side run that
+       stopped with it ran on the Sparse solver; on KLU, which the
+       whole-synthesizer decks now use, every side run runs to its end.
+       The loop decks start each PFD input latch in the state its input
+       holds. The new reset edges fail a 6 ps step in the settling run
+       on the fast models, so the settling deck runs at 5 ps there and
+       at 6 ps elsewhere (doc/notes/pfd-reset-delay.md, sections 7 to
+       9). The on-time reading refuses up and dn pulses short of 95% of
+       the supply, and upb and dnb pulses that stay above 5% of it.
+     - pll bench, pfd_on_time_ps in the pump fit at every corner and
+       wire scale; loop bench at every corner; tests/test_pumpfit.py;
+       tests/test_settle_start.py (the ceiling).
 
 5. Fourth review
 ----------------
