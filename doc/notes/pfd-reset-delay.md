@@ -207,11 +207,30 @@ At ff with single wire loads the settling run stopped at 10.04 ns on "timestep t
 | new | new | 6 ps, chgtol = 1e-18 | ran | 4,696 |
 | new | new | 5 ps | ran | 4,009 |
 
-The new path's sharper reset edges take the one picosecond of room that the settling deck had at ff (doc/notes/settle-step-ceiling.md, section 5). The whole ff run at 5 ps (1.086 us) locked: locked 1, lock_time_us 0.3020, phase_error_spread_ps 0.234, step_err_pct 2.906 (read by measure.loopcheck settle and measure.agreement with the pump current and gain of the same bench run), in 217,209 time points and 533.5 user seconds on a shared core. A 5 ps ceiling costs every settling and spur run about a fifth more processor time, so the reset path was taken back out of spice/pfd.sp (commit 368e697).
+The new path's sharper reset edges take the one picosecond of room that the settling deck had at ff (doc/notes/settle-step-ceiling.md, section 5). The whole ff run at 5 ps (1.086 us) locked: locked 1, lock_time_us 0.3020, phase_error_spread_ps 0.234, step_err_pct 2.906 (read by measure.loopcheck settle and measure.agreement with the pump current and gain of the same bench run), in 217,209 time points and 533.5 user seconds on a shared core. A 5 ps ceiling at every corner would cost every settling and spur run about a fifth more processor time, so the path was first taken back out of spice/pfd.sp (commit 368e697, section 9.3).
 
 ### 9.2 What landed
 
-spice/pfd.sp keeps the reset path as built. The branch adds the start of the up latch in bench/loop_lock.sp (section 7.4) and the upb and dnb check of section 4. The check was also run on a broken copy by hand: the pump fit deck of the tt loop bench run of section 9.1, with upb's pull-down (Nupoutb) cut from 6 fins to 1 in a copy of spice/pfd.sp, gave an on-time that the up and dn check passes, and measure.pumpfit refused it ("the upb pulse clears at 0.149 of vdd"). The same deck with spice/pfd.sp as built read 63.92 ps, as the pll bench does.
+The new reset path is in spice/pfd.sp. The settling deck takes its step ceiling from the run control (settle_ceiling in scripts/loop_common.tcl): 5 ps when the corner's header includes the fast models, and 6 ps otherwise. Only ff and the two fast cross corners pay for the lower ceiling, because only there do the new reset edges fail a 6 ps step. Both loop decks start each PFD input latch in the state its input holds (section 7.4), and the upb and dnb check of section 4 is in measure.pumpfit. With the path as built and the 6 ps ceiling, the spur run at ff stopped at its first time point when the settling deck started its latches high (commit 5a5861c went back to the low start there); with the new path and the 5 ps ceiling the same start ran at ff, as the runs below show, and the landed settling deck starts them high.
+
+The pll bench ran on the landed tree at every corner, `taskset -c N signoff sim signoff/pll.toml pll --corner CORNER -j 1 --out build/signoff/land_pll_CORNER` (schematic, both wire scales), and met every row it judges. Its figures are listed below. lock_time is a stretch row and is missed as before.
+
+| Corner | Wire scale | pfd_on_time_ps | spur_dbc | bw_mhz | pm_deg | jitter_ps |
+|---|---|---|---|---|---|---|
+| tt | 1 | 40.40 | -83.250 | 4.2918 to 6.2844 | 62.062 | 1.6545 |
+| ss | 1 | 53.56 | -61.226 | 4.3132 to 6.3157 | 61.433 | 1.9337 |
+| ff | 1 | 31.35 | -80.053 | 4.7135 to 6.9002 | 60.728 | 1.3096 |
+| tt | 2 | 50.95 | -84.005 | | | not judged |
+| ss | 2 | 68.41 | -62.427 | | | not judged |
+| ff | 2 | 38.71 | -79.893 | | | not judged |
+
+Over the six the on-time spans 31.35 to 68.41 ps (2.18 to 1) against 46.50 to 114.55 ps (2.46 to 1) before (section 3). The jitter estimate falls by 2.3 to 3.2% against the runs of the path as built in section 9.3.
+
+The loop bench at tt and ss, with the new path at the 6 ps ceiling, is the run of section 9.1 (commit bec822f), whose decks at those corners equal the landed ones, and met every row. At ff the settling run of the landed tree's loop bench (the deck composed by `signoff sim signoff/pll.toml loop --corner ff -j 1 --out build/signoff/land_loop_ff`, 1.086 us at 5 ps) was also run on its own in plain ngspice on one core: it ran whole in 217,209 time points and 474.7 user seconds, and measure.loopcheck settle read locked 1, lock_time_us 0.3020, phase_error_spread_ps 0.234 and phase_error_final_ps 14.046. The settling run at ff at 6 ps took about 365 processor-seconds on the path as built (doc/notes/settle-step-ceiling.md, section 4), so the lower ceiling adds about 110 s there. The whole loop bench at ff on the landed tree is read in the clean-clone run named in the datasheet.
+
+### 9.3 Runs on the path as built
+
+Before the path landed, the branch kept the path as built and added the start of the up latch in bench/loop_lock.sp (section 7.4) and the upb and dnb check of section 4. The check was also run on a broken copy by hand: the pump fit deck of the tt loop bench run of section 9.1, with upb's pull-down (Nupoutb) cut from 6 fins to 1 in a copy of spice/pfd.sp, gave an on-time that the up and dn check passes, and measure.pumpfit refused it ("the upb pulse clears at 0.149 of vdd"). The same deck with spice/pfd.sp as built read 63.92 ps, as the pll bench does.
 
 The pll bench ran on commit 368e697 at tt and ss, whose spur runs started the settling deck's latches high, and on 5a5861c at ff, whose settling deck starts them low as on main, `taskset -c 3 signoff sim signoff/pll.toml pll --corner CORNER -j 1 --out build/signoff/final_pll_CORNER` (final2_pll_ff at ff), schematic. The rows are listed below, with the on-time of the pump fit. lock_time is a stretch row, missed before this change as well (29.192 us at tt, section 5).
 
@@ -245,7 +264,7 @@ The loop bench ran on commit 368e697 (reset path as built, the up latch started 
 | step_err_pct | 4.853 | 6.384 | | |
 | ring_gain_err_pct | 2.068 | 3.250 | | |
 
-### 9.3 Processor time
+### 9.4 Processor time
 
 No run of main's benches was made beside these, and the machine carried three of these benches and other runs at once, so the bench totals below differ from the recorded ones by the load as well. The last column is the two-core sign-off run of c7a8678 (doc/runtimes.rst, section 1), whose loop and pll decks equal those of main. The runs' own columns are ngspice processor seconds summed over each run folder, sampled from /proc every 0.5 s.
 
@@ -263,8 +282,8 @@ The changed runs were also compared in pairs on the same deck. The lock-point ru
 
 The following was not run or not changed:
 
-- a PFD that keeps the settling deck's 6 ps ceiling at ff, or a settling deck that holds the new path without more processor time;
+- a PFD that keeps the settling deck's 6 ps ceiling at ff, or a settling deck that holds the new path at ff without more processor time;
 - the cross-corner sweep (slow and cold, fast and hot at low supply), where the swing margin of section 4 has not been read;
-- the loop bench at ss on the reset path as built, and the loop bench at tt and ff and the pll bench at tt and ss on the last commit, whose settling deck starts the latches low again (those runs started them high);
+- the loop bench at ss on the reset path as built;
 - the pump_mc bench and the filter_swap fault on these commits;
-- the datasheet and performance tables, which describe the path as built and need no change while it stays.
+- the whole loop bench at ff on the landed tree outside the clean-clone run, and the loop bench at either wire scale at ss and ff with doubled wires on it.

@@ -70,4 +70,4 @@ At tt the settling run is 17% shorter in processor time (100 s). The ss corner w
 
 With the PFD reset path of doc/notes/pfd-reset-delay.md (slvt chain, three-fin reset pull-downs, four-fin clear devices) the settling run of the loop bench at ff (`signoff sim signoff/pll.toml loop --corner ff -j 1 --out build/signoff/loop_ff`, commit bec822f, schematic, N = 28 in band 4, preset 2, pump code 0, single wire loads) stopped at 10.04 ns on "timestep too small" at node iref. The step was held at 6 ps through fb's edge at 9.92 ns, the reference edge at 10.02 ns and the rise of up, and the step that failed starts with reset_b at half the supply, as the NAND and the first stage of the chain switch. The runs at tt and ss, and at every corner with doubled wire loads, ran whole at 6 ps.
 
-Hand runs of that deck over 20 ns stopped at the same time with KLU and with itl4 at 20 or 50, so the iteration limit is not what fails. The path as built ran with either start of the input latches. A tighter charge tolerance (chgtol 1e-17 C) let the new path run at 6 ps, but with 4,111 time points against 4,009 at a 5 ps ceiling, and the whole run at 5 ps locked (pfd-reset-delay.md, section 9.1). The new path therefore needs the 5 ps ceiling at ff, about a fifth more processor time in every settling and spur run, and it was kept out of spice/pfd.sp.
+Hand runs of that deck over 20 ns stopped at the same time with KLU and with itl4 at 20 or 50, so the iteration limit is not what fails. The path as built ran with either start of the input latches. A tighter charge tolerance (chgtol 1e-17 C) let the new path run at 6 ps, but with 4,111 time points against 4,009 at a 5 ps ceiling, and the whole run at 5 ps locked (pfd-reset-delay.md, section 9.1). The new path therefore needs the 5 ps ceiling at ff. The settling deck now takes its ceiling from the run control (settle_ceiling in scripts/loop_common.tcl), 5 ps on the fast models and 6 ps on the others, so only the runs on the fast models pay for it. The settling run of the loop bench at ff on the landed tree ran whole at 5 ps in 474.7 user seconds (pfd-reset-delay.md, section 9.2), about 110 s more than at 6 ps on the path as built.
