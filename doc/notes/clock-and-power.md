@@ -83,7 +83,16 @@ The patches in the table below are kept in tests/faults/, each headed as a delib
 | power_blocks_from_run_start | block power read from the run's start | power from the first reference edge |
 | power_sources_swapped | ring and buffer sources on each other's pin in the deck | supply wiring |
 
-## 7. Limits
+## 7. Doubled wire loads at ss and ff
+
+CI runs the loop bench with doubled wire loads at tt alone, so the clock at ss and ff with doubled wire loads is read in runs of their own. The table below gives them, from `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER --at wire_scale=2.0 -j 1` on commit 1be7d97 (schematic, N = 28 in lock at 7.0 GHz, the same reading as section 2). Both runs locked, and power_wire2 read 1.1822 mW at ss and 2.3333 mW at ff. The tt figures with doubled wire loads are in the clean-clone run's clock table.
+
+| Corner | clkout_duty_pct | clkout_rise_ps | clkout_fall_ps |
+|---|---|---|---|
+| ss, wire_scale 2 | 42.011 | 39.905 | 30.585 |
+| ff, wire_scale 2 | 49.692 | 17.024 | 14.581 |
+
+## 8. Limits
 
 - The clock figures are those of the schematic with estimated wire loads, at 7.0 GHz only. The sampler's 20 fF is an ideal capacitor.
 - The whole-transistor settling run (make loop-full) uses the same deck, so it now writes the four supply currents and clkout over its 1.2 us as well, about 110 MB of text a corner that no figure of it reads.
