@@ -281,6 +281,15 @@ lowest at ss, where its rise is slower than its fall.
 
 .. include:: clock_table.rst
 
+With doubled wire loads clkout's duty cycle reads 42.0% at ss and 49.7%
+at ff, with 20 to 80% rise and fall times of 39.9 and 30.6 ps at ss and
+17.0 and 14.6 ps at ff (loop bench runs of commit 1be7d97 with
+wire_scale 2.0, schematic; doc/notes/clock-and-power.md, section 7).
+The PFD clears through a reset chain of minimum slvt inverters, and its
+on-time spans 31.4 to 68.4 ps over the corners and both wire scales
+(pll bench of the run named in the clock table;
+doc/notes/pfd-reset-delay.md).
+
 Jitter by source and the loop gain at each corner are given in
 doc/performance.rst, and the band edges in doc/bands.rst.
 
