@@ -5,8 +5,184 @@
 Run times
 =========
 
-1. Two-core clean-clone run of commit c7a8678
+1. Two-core clean-clone run of commit 1be7d97
 --------------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 1be7d97 beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`). It
+ended SIGNOFF PASS with exit 0: the spec check passed 25 of 25 items in
+6000 s, and the faults check caught 4 of 4 in 1144 s. pytest passed 527
+tests in 84 s. It took 2 h 0 min 32 s of wall time and 226.4
+processor-minutes (13417.2 s user and 169.6 s system time, 2.09 GB
+peak), against 110 minutes and 200 processor-minutes. A machine with two
+cores would have refused it, past 120 minutes. ci_time stays in
+signoff/pending with these figures.
+
+The run was not alone on the machine. Over its first 23 minutes three
+loop bench runs outside CI (the landed tree's loop bench at ff, and the
+loop bench with doubled wire loads at ss and ff) held cores 2, 3 and 5,
+one ngspice run each. The div runs, all made in that time, took 294 to
+311 s at single wire loads against 172 to 187 s in the run of commit
+c7a8678, far above the 12.7% that paired runs of the held deck give
+(doc/notes/divider-steady-hold.md), so the machine's shared memory and
+caches slowed the runs on cores 0 and 1 as well. The loop benches at tt
+and ss, which ran after those runs had ended, took 123 and 160 s more
+than in the run of commit c7a8678, and the loop bench at ff, whose
+settling run now steps at 5 ps (about 110 s more,
+doc/notes/pfd-reset-delay.md), 230 s more. How much of the growth this
+commit brings on an idle machine was not measured; no second run was
+made.
+
+The table gives the processor time of each run folder in seconds,
+sampled from /proc every 0.5 s by scripts/bench_cpu.py, beside the run
+of commit c7a8678. The three runs outside CI are left out of the table
+and the sums.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - c7a8678, two cores
+     - 1be7d97, two cores
+   * - div ff
+     - 187
+     - 294
+   * - div ff_wire_scale_2.0
+     - 199
+     - 240
+   * - div ss
+     - 172
+     - 305
+   * - div ss_wire_scale_2.0
+     - 163
+     - 216
+   * - div tt
+     - 180
+     - 311
+   * - div tt_wire_scale_2.0
+     - 171
+     - 229
+   * - flow tt
+     - 766
+     - 824
+   * - logic tt
+     - 133
+     - 144
+   * - loop ff
+     - 1236
+     - 1466
+   * - loop ss
+     - 1335
+     - 1495
+   * - loop tt
+     - 1329
+     - 1452
+   * - loop tt_wire_scale_2.0
+     - 869
+     - 891
+   * - osc ff
+     - 43
+     - 48
+   * - osc ff_wire_scale_2.0
+     - 43
+     - 45
+   * - osc ss
+     - 76
+     - 84
+   * - osc ss_wire_scale_2.0
+     - 75
+     - 86
+   * - osc tt
+     - 57
+     - 64
+   * - osc tt_wire_scale_2.0
+     - 56
+     - 59
+   * - pll ff
+     - 201
+     - 262
+   * - pll ff_wire_scale_2.0
+     - 176
+     - 201
+   * - pll ss
+     - 179
+     - 229
+   * - pll ss_wire_scale_2.0
+     - 166
+     - 161
+   * - pll tt
+     - 192
+     - 231
+   * - pll tt_wire_scale_2.0
+     - 183
+     - 176
+   * - pump_mc ff
+     - 27
+     - 27
+   * - pump_mc ss
+     - 21
+     - 21
+   * - pump_mc tt
+     - 27
+     - 24
+   * - range ff
+     - 306
+     - 375
+   * - range ff_wire_scale_2.0
+     - 150
+     - 135
+   * - range ss
+     - 275
+     - 326
+   * - range ss_wire_scale_2.0
+     - 172
+     - 121
+   * - range tt
+     - 292
+     - 405
+   * - range tt_wire_scale_2.0
+     - 137
+     - 137
+   * - osc ff (in fault band_bank_order)
+     - 68
+     - 77
+   * - osc ss (in fault band_bank_order)
+     - 110
+     - 117
+   * - osc tt (in fault band_bank_order)
+     - 76
+     - 83
+   * - pll ff (in fault filter_swap)
+     - 253
+     - 229
+   * - pll ss (in fault filter_swap)
+     - 207
+     - 209
+   * - pll tt (in fault filter_swap)
+     - 226
+     - 236
+   * - flow tt (in fault ring_blockage)
+     - 1146
+     - 1056
+   * - logic tt (in fault search_direction)
+     - 171
+     - 163
+   * - benches, summed
+     - 9594
+     - 11083
+   * - fault copies, summed
+     - 2257
+     - 2169
+   * - the whole run, /usr/bin/time
+     - 12127
+     - 13587
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 276
+     - 335
+
+1.1 Two-core clean-clone run of commit c7a8678
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit c7a8678 beside
 the shared folder, with an empty HOME and CI=true, on two of the
@@ -21,9 +197,9 @@ system time, 1.97 GB peak). The 110 minutes are met, and the 200
 processor-minutes are missed by 2.1, so ci_time stays in
 signoff/pending. The next commit, f9b6dc7, takes the row out of
 signoff/pending and changes documents only; its whole .ci/run ran on a
-fresh clone on six cores (section 1.1). For this run's first 8 minutes
+fresh clone on six cores (section 1.2). For this run's first 8 minutes
 a make drift-settle run at ss held one of cores 2 to 7, and the run of
-section 1.1 started on cores 2 to 7 at minute 90, during this run's
+section 1.2 started on cores 2 to 7 at minute 90, during this run's
 faults check; their effect on its time (the faults check took 1194 s,
 against 1039 s in the run of 3a21703) was not measured.
 
@@ -37,7 +213,7 @@ the detailed route settle two passes earlier (flow tt 766 s against
 
 The table gives the processor time of each run folder, sampled from
 /proc every 0.5 s by scripts/bench_cpu.py, beside the run of commit
-3a21703. The sampler also counted the runs of section 1.1 and a
+3a21703. The sampler also counted the runs of section 1.2 and a
 drift-settle run in other trees, and those rows are left out of the
 table and the sums.
 
@@ -183,7 +359,7 @@ table and the sums.
      - 282
      - 276
 
-1.1 Six-core clean-clone run of commit f9b6dc7
+1.2 Six-core clean-clone run of commit f9b6dc7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The commit after c7a8678, f9b6dc7, removes the stale route_settled row
@@ -200,7 +376,7 @@ with that run's folder by folder.
 The rows still in signoff/pending are the project's own items and
 stretch rows, so this is not a release.
 
-1.2 Two-core clean-clone run of commit 3a21703
+1.3 Two-core clean-clone run of commit 3a21703
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
