@@ -24,15 +24,19 @@ loop bench runs outside CI (the landed tree's loop bench at ff, and the
 loop bench with doubled wire loads at ss and ff) held cores 2, 3 and 5,
 one ngspice run each. The div runs, all made in that time, took 294 to
 311 s at single wire loads against 172 to 187 s in the run of commit
-c7a8678, far above the 12.7% that paired runs of the held deck give
-(doc/notes/divider-steady-hold.md), so the machine's shared memory and
-caches slowed the runs on cores 0 and 1 as well. The loop benches at tt
-and ss, which ran after those runs had ended, took 123 and 160 s more
-than in the run of commit c7a8678, and the loop bench at ff, whose
-settling run now steps at 5 ps (about 110 s more,
-doc/notes/pfd-reset-delay.md), 230 s more. How much of the growth this
-commit brings on an idle machine was not measured; no second run was
-made.
+c7a8678. After the run the div bench at tt with doubled wire loads was
+run twice at once on an otherwise idle machine, `taskset -c N signoff
+sim signoff/pll.toml div --corner tt --at wire_scale=2.0 -j 1`, on
+commit 0129d6d (one fb period a modulus) and on 1be7d97 (N = 19 held
+five periods). The first took 227.4 and the second 263.9 user seconds,
+so the held deck costs 16% more. The same deck of 0129d6d took 171 s in
+the run of commit c7a8678, so the machine itself ran about a third
+slower on this day, and the figures of this run and of the run of
+commit c7a8678 cannot be compared bench by bench. The loop bench at
+ff, whose settling run now steps at 5 ps, gains about 110 s
+(doc/notes/pfd-reset-delay.md). How much of the whole growth this
+commit brings on a machine of the earlier speed was not measured, and
+no second CI run was made.
 
 The table gives the processor time of each run folder in seconds,
 sampled from /proc every 0.5 s by scripts/bench_cpu.py, beside the run

@@ -63,4 +63,4 @@ Analysis for the next attempt. The spec stage took 5445 s and the faults 1039 s.
 
 Measurement after the temperature issue (no attempt of this note): the two-core clean-clone run of commit c7a8678 (doc/runtimes.rst, section 1.1) took 1 h 47 min 53 s and 202.1 processor-minutes. It adds the ring's rising source, the range bench's runs at the corner's own temperature and about the drifted lock point (range bench 137 to 306 processor-seconds a run, against 132 to 295), and a spur run of 32 cycles in place of 16 (pll bench 166 to 201 s, against 129 to 204; filter_swap's copies 207 to 253, against 170 to 206; doc/notes/spur-in-lock.md). The flow took 766 s in place of 1077, because the band search's new constant let the router settle after pass 3, and the loop benches at tt, ss and ff took 100 to 160 s less each. The 200 processor-minutes are missed by 2.1, and the analysis above still names the next attempts.
 
-Measurement after the PFD's reset path landed (no attempt of this note): the two-core clean-clone run of commit 1be7d97 (doc/runtimes.rst, section 1) took 2 h 0 min 32 s and 226.4 processor-minutes, past the 120 minutes at which a two-core machine refuses CI. Three loop bench runs outside CI held other cores over its first 23 minutes, and the div runs made then took 60 to 70% longer than before, so the machine's load is part of the growth. The design's own additions are the held N = 19 in the div bench (+12.7% of its processor time in paired runs, doc/notes/divider-steady-hold.md), the settling run's 5 ps ceiling on the fast models (about 110 s in the loop bench at ff), the tests that apply the clock, power, headroom and divider patches to copies, and the new PFD's edges in every transistor run, which were not measured apart. A run on an idle machine is the next measurement, and the attempts named above are still the ways to bring the figure down.
+Measurement after the PFD's reset path landed (no attempt of this note): the two-core clean-clone run of commit 1be7d97 (doc/runtimes.rst, section 1) took 2 h 0 min 32 s and 226.4 processor-minutes, past the 120 minutes at which a two-core machine refuses CI. Three loop bench runs outside CI held other cores over its first 23 minutes, and the div deck of commit 0129d6d, run after it on an idle machine, took 227 s against 171 s in the run of commit c7a8678, so the machine's speed on the day is part of the growth. The design's own additions are the held N = 19 in the div bench (+16% in paired runs at tt with doubled wires, doc/runtimes.rst, section 1), the settling run's 5 ps ceiling on the fast models (about 110 s in the loop bench at ff), the tests that apply the clock, power, headroom and divider patches to copies, and the new PFD's edges in every transistor run, which were not measured apart. A run on an idle machine is the next measurement, and the attempts named above are still the ways to bring the figure down.
