@@ -76,6 +76,18 @@ def read_figures(text):
     return figures
 
 
+def first_pulse(time, value, vdd, after, name, leading):
+    """Half-vdd crossings that open and close the first whole pulse of
+    value after a time; leading is the opening edge, rise or fall."""
+    trailing = "fall" if leading == "rise" else "rise"
+    starts = crossings(time, value, 0.5 * vdd, leading)
+    ends = crossings(time, value, 0.5 * vdd, trailing)
+    starts = starts[starts > after]
+    if len(starts) == 0 or not np.any(ends > starts[0]):
+        raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
+    return starts[0], ends[ends > starts[0]][0]
+
+
 def on_time(time, up, dn, vdd, after=LOCK_EDGE):
     """Mean width of the first up and dn pulses after a time, at half vdd.
 
@@ -85,12 +97,7 @@ def on_time(time, up, dn, vdd, after=LOCK_EDGE):
     widths = []
     for name, value in (("up", up), ("dn", dn)):
         value = np.asarray(value, float)
-        rises = crossings(time, value, 0.5 * vdd, "rise")
-        falls = crossings(time, value, 0.5 * vdd, "fall")
-        rises = rises[rises > after]
-        if len(rises) == 0 or not np.any(falls > rises[0]):
-            raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
-        rise, fall = rises[0], falls[falls > rises[0]][0]
+        rise, fall = first_pulse(time, value, vdd, after, name, "rise")
         peak = float(np.max(value[(time >= rise) & (time <= fall)], initial=0.5 * vdd))
         if peak < FULL_SWING * vdd:
             raise PumpFitError(f"the {name} pulse clears at {peak / vdd:.3f} of vdd,"
@@ -105,12 +112,7 @@ def complement_swing(time, upb, dnb, vdd, after=LOCK_EDGE):
     time = np.asarray(time, float)
     for name, value in (("upb", upb), ("dnb", dnb)):
         value = np.asarray(value, float)
-        falls = crossings(time, value, 0.5 * vdd, "fall")
-        rises = crossings(time, value, 0.5 * vdd, "rise")
-        falls = falls[falls > after]
-        if len(falls) == 0 or not np.any(rises > falls[0]):
-            raise PumpFitError(f"no whole {name} pulse after {after * 1e9:.1f} ns")
-        fall, rise = falls[0], rises[rises > falls[0]][0]
+        fall, rise = first_pulse(time, value, vdd, after, name, "fall")
         floor = float(np.min(value[(time >= fall) & (time <= rise)], initial=0.5 * vdd))
         if floor > (1 - FULL_SWING) * vdd:
             raise PumpFitError(f"the {name} pulse clears at {floor / vdd:.3f} of vdd,"

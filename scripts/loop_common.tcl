@@ -231,6 +231,7 @@ proc settle_ceiling {corner} {
     }
     return [expr {$models eq "FF" ? 5e-12 : 6e-12}]
 }
+
 # The phase-domain oscillator takes the band's curve as a pwl table.
 proc settle_deck {corner title curve band params} {
     dict set params ceiling [settle_ceiling $corner]
