@@ -2,18 +2,14 @@
 # test_check_faults.py : clock and power checks on broken copies
 # ======================================================================
 
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from patched import failing_tests
+
 COPIED = ("measure", "bench", "spice")
 
-CLOCK = "tests/test_clockcheck.py"
-POWER = "tests/test_loopcheck.py"
+CLOCK = "test_clockcheck.py"
+POWER = "test_loopcheck.py"
 
 # Tests each file's selection runs in the copy
 SELECTED = {
@@ -46,22 +42,7 @@ FAULTS = [
 def failed_tests(tmp_path, test_file, fault=None):
     """Names of the selected tests of test_file that fail in a copy of
     the tree, with tests/faults/FAULT.patch applied if given."""
-    for folder in COPIED:
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "tests").mkdir()
-    shutil.copy(ROOT / test_file, tmp_path / test_file)
-    if fault:
-        subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
-                       cwd=tmp_path, check=True)
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider", test_file,
-                             "-k", " or ".join(SELECTED[test_file])],
-                            cwd=tmp_path, capture_output=True, text=True)
-    failed = {line.split("::")[1].split("[")[0].split(" ")[0]
-              for line in result.stdout.splitlines() if line.startswith("FAILED ")}
-    summary = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
-    if result.returncode not in (0, 1) or "passed" not in summary and "failed" not in summary:
-        raise AssertionError(f"the copy's tests did not run:\n{result.stdout}\n{result.stderr}")
-    return failed
+    return failing_tests(tmp_path, test_file, SELECTED[test_file], COPIED, fault)
 
 
 @pytest.mark.parametrize("test_file", [CLOCK, POWER])

@@ -2,33 +2,14 @@
 # test_div_faults.py : divider and headroom checks on patched copies
 # ======================================================================
 
-import os
-import re
-import shutil
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from patched import ROOT, patched_module
+from patched import failing_tests, patched_module
 
 
 def failures(tmp_path, fault, test_file, names):
-    """Names among the given tests of test_file that fail on a copy of
-    the tree with tests/faults/FAULT.patch applied."""
-    for folder in ("measure", "scripts", "tests"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
-                   cwd=tmp_path, check=True)
-    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider",
-                          *[f"tests/{test_file}::{name}" for name in names]],
-                         cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "PYTHONDONTWRITEBYTECODE": "1"})
-    failed = set(re.findall(rf"^FAILED tests/{re.escape(test_file)}::(\w+)", run.stdout, re.M))
-    passed = re.search(r"(\d+) passed", run.stdout)
-    assert len(failed) + (int(passed.group(1)) if passed else 0) == len(names), run.stdout[-2000:]
-    return failed
+    return failing_tests(tmp_path, test_file, names, ("measure", "scripts"), fault)
 
 
 # ----------------------------------------------------------------------
