@@ -1,9 +1,8 @@
 # ======================================================================
 # loop_full.tcl : whole-transistor settling run at one corner
 # ======================================================================
-# Too long for CI (about three hours for 1.2 us at a 2 ps step on one
-# core), so it runs by make loop-full and its result is recorded in
-# doc/loop_full.rst.
+# Too long for CI (about three hours at a 2 ps step on one core), so it
+# runs by make loop-full and its result is recorded in doc/loop_full.rst.
 
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] loop_common.tcl]
@@ -69,14 +68,23 @@ say "first-edge pass ($name) from the preset: first fb edge at [format %.1f [exp
 driver [format %.1f [expr {[dict get $first driver_delay] * 1e12}]] ps, core\
 [format %.5f [expr {[dict get $first frequency_hz] / 1e9}]] GHz; reference at [format %.1f [expr {$tref * 1e12}]] ps"
 
-dict set params tref  $tref
-dict set params tstop [expr {[info exists ::env(LOOP_FULL_STOP)] ? $::env(LOOP_FULL_STOP) : "1.2u"}]
-deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [lock_body] $params]
-
 # The loop bench's settling run, built as that bench builds it (the
 # same start, step time and length), beside the whole-transistor run:
 # the lock rows rest on it, so the two are read cycle by cycle.
 set tstep [prepare_settle $corner $dir $curve $point $fref 42 100]
+
+# The run stops at the settling run's phase step, so that both are
+# judged settled over the same 100 reference cycles.  A fixed 1.2 us
+# (300 cycles) was too short at ss, where the loop's slow pole (227 ns)
+# needs about 340 cycles to settle from a preset half a tap off the
+# lock point (doc/notes/ss-settling-tail.md).
+set tstop $tstep
+if {[info exists ::env(LOOP_FULL_STOP)]} {
+    set tstop [spice_number $::env(LOOP_FULL_STOP)]
+}
+dict set params tref  $tref
+dict set params tstop $tstop
+deck::prepare $dir full [deck::compose $corner "* whole-transistor settling run" [lock_body] $params]
 
 set started [clock seconds]
 set beside [deck::start $dir settle]
@@ -123,7 +131,8 @@ puts "settle_difference_ps = [expr {abs([dict get $compare largest_difference_ps
 # ----------------------------------------------------------------------
 set lines [list "Every block in transistors at $name, N = 28, from preset [dict get $point preset]\
 ([dict get $point vpreset] V) in band [dict get $point band] at pump code [dict get $point pump_code],"]
-lappend lines "[dict get $params tstop]s of simulated time, run in $seconds s on one ngspice thread."
+lappend lines "[format %.3f [expr {$tstop * 1e6}]] us of simulated time ([format %.1f [expr {$tstop * $fref}]] reference cycles),\
+run in $seconds s on one ngspice thread."
 lappend lines "The reference is placed from a first-edge pass at the preset so that fb starts $start_ps ps late,\
 as in the settling run;"
 lappend lines "the difference is the run's fb - ref error less the loop bench's settling run's over the same\
