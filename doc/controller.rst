@@ -348,13 +348,27 @@ the same figure.
 5.1 Band search
 ~~~~~~~~~~~~~~~
 
-SEARCH counts clk_div edges over 256-cycle windows against a target of
-256. It starts in band 4, steps 2 bands and then 1 band (up when the
-count is below 256, down otherwise), and then measures the two
-neighbours of the band reached. Of the three, the band whose count is
-nearest 256 is kept, and ties keep the earlier measurement in the order
-reached band, lower neighbour, upper neighbour. Calibration fails when
-band 7 counts below 224 or band 0 above 288 (a pull range of 32).
+SEARCH counts clk_div edges over 256-cycle windows, with vctrl held at
+preset 3 (tap 7 of 14, mid-window), against a target of 269 (TARGET in
+rtl/band_search.sv, which model/calibration.py reads). It starts in
+band 4, steps 2 bands and then 1 band (up when the count is below 269,
+down otherwise), and then measures the two neighbours of the band
+reached. Of the three, the band whose count is nearest 269 is kept, and
+ties keep the earlier measurement in the order reached band, lower
+neighbour, upper neighbour. Calibration fails when band 7 counts below
+224 or band 0 above 288 (a pull range of 32 about 256).
+
+The target is 256 x 1.05, rounded. A band whose mid-window frequency is
+5% above N x fref locks near the log middle of its range over the
+control window, so it keeps room for the ring's drift in either
+direction and one calibration holds from -40 to 125 C. Aiming at 256
+itself put some lock points close to a window end. The room of an N is
+the distance from N x fref to the nearer window end at the other end of
+the temperature range. Its smallest value over N, from a simplified
+search (the band nearest the aim at mid-window) on scratch sweeps of
+the ring, was 3.5, 8.6 and -0.3% at tt, ss and ff aiming at 256, and
+3.8, 5.0 and 4.6% aiming at 269 (schematic,
+doc/notes/range-after-calibration.md, section 5).
 
 5.2 Pump code
 ~~~~~~~~~~~~~

@@ -42,12 +42,14 @@ The block diagram is shown below.
    controller (clk_ref): sequencer, calibration, registers ──► band, icp, p, s, preset, enable, hold
 
 After enable, the controller biases the core, holds vctrl at a preset
-tap, and searches the band whose divided output counts 256 edges in
-256 reference cycles. It then measures the count at neighbouring
+tap, and searches the band whose divided output counts nearest 269
+edges in 256 reference cycles at mid-window. The aim is 5% above
+N x fref, which centres the lock point in its band (doc/controller.rst,
+section 5.1). It then measures the count at neighbouring
 preset taps, sets the pump code from the local oscillator gain so that
 Icp x Kvco / N stays near its design value at every N, releases the
 hold and closes the loop. Lock is declared after two 256-cycle windows
-that each count exactly the target, and the running count error is
+that each count exactly 256, and the running count error is
 watched for loss of lock. The sequence and the calibration arithmetic
 are given in doc/controller.rst, sections 4 and 5.
 
