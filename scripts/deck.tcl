@@ -392,6 +392,7 @@ proc deck::python {args} {
     set failed [catch {exec python3 -m {*}$args 2>@1} output]
     cd $here
     if {$failed} {
+        regsub {\nchild process exited abnormally$} $output {} output
         error "python3 -m [lindex $args 0] failed:\n$output"
     }
     return $output
@@ -408,4 +409,37 @@ proc deck::read_values {path} {
     }
     close $file
     return $values
+}
+
+# ----------------------------------------------------------------------
+# Refusals and uncaught errors
+# ----------------------------------------------------------------------
+
+# A corner or argument that a script does not serve
+proc deck::refuse {message} {
+    flush stdout
+    puts stderr $message
+    exit 1
+}
+
+# The script that tclsh was given is sourced again here, inside a catch,
+# so that an uncaught error ends the run with its message as the last
+# line and exit code 1 rather than with Tcl's stack trace.  The trace is
+# kept in tcl_trace.txt of the run folder when there is one.  The first
+# pass of the script never returns from this file.
+if {![info exists deck::wrapped] && [info level] == 0 && [info exists ::argv0] && [file isfile $::argv0]
+        && [file normalize $::argv0] ne [file normalize [info script]]} {
+    set deck::wrapped 1
+    try {
+        uplevel #0 [list source $::argv0]
+    } on error {message options} {
+        if {[info exists ::env(SIGNOFF_DIR)] && [file isdirectory $::env(SIGNOFF_DIR)]} {
+            catch {deck::write [file join $::env(SIGNOFF_DIR) tcl_trace.txt] "[dict get $options -errorinfo]\n"}
+        }
+        if {[string trim $message] eq ""} {
+            set message "[file tail $::argv0]: error with no message"
+        }
+        deck::refuse $message
+    }
+    exit 0
 }

@@ -237,11 +237,11 @@ proc headroom::sweep {arguments} {
             -jobs    { set jobs $value }
             -run     { set run $value }
             -resume  { set resume [string is true -strict $value] }
-            default  { error "unknown option $option" }
+            default  { deck::refuse "headroom_sweep.tcl: unknown option $option" }
         }
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "-jobs takes a count of at least 1"
+        deck::refuse "headroom_sweep.tcl: -jobs takes a count of at least 1, not '$jobs'"
     }
 
     cd $deck::root
@@ -250,7 +250,7 @@ proc headroom::sweep {arguments} {
     set known [lmap {name process temp vdd res cap} $table {set name}]
     foreach name $chosen {
         if {$name ni $known} {
-            error "unknown corner $name, not one of [join $known {, }]"
+            deck::refuse "headroom_sweep.tcl runs at [join [lrange $known 0 end-1] {, }] and [lindex $known end], not at $name"
         }
     }
     set commit [exec git rev-parse --short HEAD]

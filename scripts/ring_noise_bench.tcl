@@ -7,8 +7,7 @@ source [file join [file dirname [info script]] loop_common.tcl]
 source [file join [file dirname [info script]] ring_noise.tcl]
 
 if {$argc != 2} {
-    puts stderr "usage: tclsh scripts/ring_noise_bench.tcl BAND VCTRL"
-    exit 2
+    deck::refuse "usage: tclsh scripts/ring_noise_bench.tcl BAND VCTRL"
 }
 lassign $argv band vctrl
 

@@ -26,12 +26,20 @@ foreach {option value} $argv {
         -corners { set chosen_corners [split $value ,] }
         -benches { set benches [split $value ,] }
         -settle  {}
-        default  { error "unknown option $option" }
+        default  { deck::refuse "sweep.tcl: unknown option $option" }
     }
 }
 foreach bench $benches {
     if {$bench ni {osc div pump settle}} {
-        error "unknown bench $bench"
+        deck::refuse "sweep.tcl: unknown bench $bench, not one of osc, div, pump and settle"
+    }
+}
+if {[info exists chosen_corners]} {
+    set known [lmap {name process temp vdd res cap} $corners {set name}]
+    foreach name $chosen_corners {
+        if {$name ni $known} {
+            deck::refuse "sweep.tcl runs at [join [lrange $known 0 end-1] {, }] and [lindex $known end], not at $name"
+        }
     }
 }
 
