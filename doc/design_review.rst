@@ -560,3 +560,69 @@ The last column names the run or test that covers the case.
      - two-core clean-clone run (doc/runtimes.rst, section 1);
        doc/notes/ci-processor-time.md, doc/notes/settle-step-ceiling.md,
        doc/notes/divider-deck-time.md.
+
+7. Sixth review
+---------------
+
+A sixth round read the changes from commit 62ac4fc to b3e020a (the
+ring's rising source and its bias, the PFD's reset path, the band
+search's target, the range bench, the tracking model, the drift and
+settling records) and ran single-threaded ngspice decks of its own on
+copies of the project's oscillator, sweep and pump-fit decks. The rows
+below are the cases repaired in documents, run control and the
+tracking model. The last column names the run or test that covers the
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - A corner that a bench does not serve ended in a Tcl stack trace.
+       make drift-settle CORNER=tt stopped with the trace's last line,
+       the error command itself, in place of its message.
+     - a refusal that reads as a crash
+     - deck::refuse in scripts/deck.tcl prints the message alone to
+       stderr and exits 1, and the scripts that refuse a corner or an
+       argument call it. deck.tcl also runs the script that tclsh was
+       given inside a catch, so every uncaught error ends with its
+       message as the last line and exit code 1. The trace is kept in
+       tcl_trace.txt of the run folder.
+     - tests/test_refusal.py (sweep.tcl and drift_settle.tcl at tt, an
+       uncaught error of tuning_bench.tcl) with
+       tests/faults/refusal_traced.patch.
+   * - 50
+     - doc/controller.rst (section 5.1) and the datasheet's section 1
+       gave a band-search target of 256 counts in 256 cycles, while
+       rtl/band_search.sv has TARGET = 269.
+     - a reader predicts the wrong band
+     - Both documents give 269 (256 x 1.05), and doc/controller.rst,
+       section 5.1, gives the reason for the 5% aim with the room it
+       gained.
+     - reading; the calibration replay reads TARGET from the RTL
+       (model/calibration.py).
+   * - 52
+     - The tracking model took each band's window ends as straight
+       lines between the two ends of the temperature range, and they
+       bend. ff band 2's top end is 6.573, 6.291, 6.173, 6.092, 6.042,
+       6.016 and 6.010 GHz at -40, 0, 25, 50, 75, 100 and 125 C, 2.8%
+       below the straight line at 25 and 50 C. ss band 5's top dips to
+       5.161 GHz at 100 C, below both of its end values. No N changed
+       from held to lost in those runs, so track_whole_n = 13 stood by
+       the edges' shape alone.
+     - a held range that the model can misjudge
+     - make fixed-control runs every band at five control voltages, the
+       window's ends among them, at -40, 0, 25, 50, 75, 100 and 125 C,
+       and keeps every point in a JSON record beside its table.
+       model/held_range.py reads the held range of each N of a range
+       bench's table from the band edges on that grid, interpolated
+       between grid temperatures, and prints it beside the reading from
+       the ends alone. CI keeps the two ends in the range bench.
+     - make fixed-control (doc/fixed_control/after.json, outside CI)
+       with python3 -m model.held_range; tests/test_held_range.py with
+       tests/faults/held_range_*.patch; doc/notes/held-range-grid.md.

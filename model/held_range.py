@@ -95,6 +95,16 @@ def held_range(target, edges, corner_temp):
     return first_exit(target, edges, corner_temp, COLD), first_exit(target, edges, corner_temp, HOT)
 
 
+def grid_room(target, edges):
+    """Smallest room over the grid temperatures, in percent of the
+    target, to the nearer window end, and the temperature where it lies.
+    Both ends are straight between grid temperatures, so the least room
+    lies on one of them."""
+    rooms = [(100 * min(high - target, target - low) / target, temp)
+             for temp, (low, high) in sorted(edges.items())]
+    return min(rooms, key=lambda room: room[0])
+
+
 def ends_only(edges):
     """The same edges known at the range's ends alone, as straight lines."""
     return {COLD: ends_at(edges, COLD), HOT: ends_at(edges, HOT)}
@@ -130,7 +140,7 @@ def rows(grid, table):
         edges = band_edges(grid, corner, row["band"])
         target = float(row["target_hz"])
         result.append({"n": int(row["n"]), "band": int(row["band"]), "target_hz": target,
-                       "grid": held_range(target, edges, corner_temp),
+                       "grid": held_range(target, edges, corner_temp), "room": grid_room(target, edges),
                        "ends": held_range(target, ends_only(edges), corner_temp)})
     if not result:
         raise FitError("the range table has no rows")
@@ -151,11 +161,13 @@ def range_lines(grid, table):
              f" {len(grid['corners'][table['process']]['temps'])} temperatures"]
     for row in found:
         lines.append(f"# grid N = {row['n']:2d}, band {row['band']}: {text(row['grid'])}"
-                     f" (ends alone: {text(row['ends'])})")
+                     f" (ends alone: {text(row['ends'])}), least room {row['room'][0]:.2f}%"
+                     f" at {row['room'][1]:g} C")
     count = sum(whole(row["grid"]) for row in found)
     lines.append(f"grid_whole_n = {count}")
     lines.append(f"grid_short_n = {len(found) - count}")
     lines.append(f"grid_ends_disagree_n = {sum(whole(row['grid']) != whole(row['ends']) for row in found)}")
+    lines.append(f"grid_margin_pct = {min(row['room'][0] for row in found):.3f}")
     return lines
 
 

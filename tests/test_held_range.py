@@ -58,6 +58,14 @@ def test_bent_bottom_end_cooling():
         pytest.approx((-40 + 165 * 0.05 / 0.13, 125.0), abs=1e-6)
 
 
+@pytest.mark.parametrize("low, target, room", [
+    (flat(4.9), 5.5e9, (100 * 0.510 / 5.5, 125.0)),
+    ((5.0, 5.1, 5.2, 5.25, 5.2, 5.1, 5.0), 5.5e9, (100 * 0.25 / 5.5, 50.0)),
+])
+def test_least_room_on_the_grid(low, target, room):
+    assert held_range.grid_room(target, edges(low, FF_TOP)) == pytest.approx(room, abs=1e-9)
+
+
 def test_target_outside_at_the_calibration_temperature():
     band = edges(flat(4.5), FF_TOP)
     assert held_range.held_range(6.6e9, band, -40.0) is None
@@ -113,10 +121,12 @@ def range_table(targets=(6.25e9, 5.0e9)):
 
 def test_range_lines_from_the_record():
     lines = held_range.range_lines(grid_record(), range_table())
-    assert "# grid N = 25, band 2: -40.0 to 8.7 C only (ends alone: -40.0 to 54.7 C only)" in lines
-    assert "# grid N = 20, band 2: -40.0 to 125.0 C, the whole range (ends alone: -40.0 to 125.0 C, the whole range)" \
-        in lines
-    assert lines[-3:] == ["grid_whole_n = 1", "grid_short_n = 1", "grid_ends_disagree_n = 0"]
+    assert "# grid N = 25, band 2: -40.0 to 8.7 C only (ends alone: -40.0 to 54.7 C only), least room -3.84%" \
+        " at 125 C" in lines
+    assert "# grid N = 20, band 2: -40.0 to 125.0 C, the whole range (ends alone: -40.0 to 125.0 C, the whole" \
+        " range), least room 10.00% at -40 C" in lines
+    assert lines[-4:] == ["grid_whole_n = 1", "grid_short_n = 1", "grid_ends_disagree_n = 0",
+                          "grid_margin_pct = -3.840"]
 
 
 def test_command_reads_files(tmp_path, capsys):
@@ -203,12 +213,14 @@ def test_command_fails_on_garbled_files(tmp_path, capsys):
 BENT = ["test_bent_top_end_warming", "test_dip_below_both_end_values_is_lost", "test_bent_bottom_end_cooling",
         "test_range_lines_from_the_record"]
 NEARER = ["test_nearer_exit_warming", "test_nearer_exit_cooling"]
+ROOM = ["test_least_room_on_the_grid", "test_range_lines_from_the_record"]
 CHECKS = ["test_fewer_than_five_temperatures_fail", "test_grid_short_of_the_range_fails"]
 
 
 @pytest.mark.parametrize("fault, names", [
     ("held_range_straight", BENT),
     ("held_range_far_exit", NEARER),
+    ("held_range_room_far_end", ROOM),
     ("held_range_few_temps", CHECKS),
 ])
 def test_faults_are_caught(tmp_path, fault, names):
