@@ -624,5 +624,6 @@ case.
        between grid temperatures, and prints it beside the reading from
        the ends alone. CI keeps the two ends in the range bench.
      - make fixed-control (doc/fixed_control/after.json, outside CI)
-       with python3 -m model.held_range; tests/test_held_range.py with
-       tests/faults/held_range_*.patch; doc/notes/held-range-grid.md.
+       with python3 -m model.held_range, so far run at tt alone
+       (doc/notes/held-range-grid.md); tests/test_held_range.py with
+       tests/faults/held_range_*.patch.
