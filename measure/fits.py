@@ -42,9 +42,9 @@ def bands(arguments):
     """Bands whose frequency at the mid-window tap is the nearest to the
     search's aim for some N of the range (N x fref times the search's
     count target over its 256-cycle window), which the band search will
-    end on."""
+    end on.  The mid-window tap is the one the hold steps reach, or vdd/2."""
     curve = Curve.read(arguments.curve)
-    middle = curve.vdd * 7 / 14
+    middle = curve.vdd * 7 / 14 if arguments.middle is None else arguments.middle
     nearest = set()
     for n in range(arguments.n[0], arguments.n[1] + 1):
         target = n * arguments.fref * SEARCH_TARGET / SHORT
@@ -70,6 +70,7 @@ def main(argv=None):
     command.add_argument("--curve", required=True)
     command.add_argument("--n", type=int, nargs=2, default=(16, 28))
     command.add_argument("--fref", type=float, default=250e6)
+    command.add_argument("--middle", type=float, help="mid-window tap reached, V")
     command.set_defaults(function=bands)
 
     arguments = parser.parse_args(argv)

@@ -300,11 +300,10 @@ def hold(arguments):
     write_json(arguments.out, data)
     lines = []
     for step in steps:
-        ideal = arguments.vdd * (step["code"] + 4) / 14
         lines.append(f"# hold step {step['from'] if step['from'] is not None else 'cold'} -> {step['code']}: "
-                     f"vctrl {step['vctrl'] * 1e3:.2f} mV, {(step['vctrl'] - ideal) * 1e3:+.2f} mV "
-                     f"from vdd x {step['code'] + 4}/14")
-    worst = max(abs(float(value) - arguments.vdd * (int(code) + 4) / 14) for code, value in data["reached"].items())
+                     f"vctrl {step['vctrl'] * 1e3:.2f} mV, {(step['vctrl'] - step['vpreset']) * 1e3:+.2f} mV "
+                     f"from its tap")
+    worst = max(abs(step["vctrl"] - step["vpreset"]) for step in steps)
     lines.append(f"hold_error_mv = {worst * 1e3:.3f}")
     return lines
 

@@ -270,7 +270,8 @@ def run(curve, ns, fref=FREF, reached=None):
         entry["vpreset"] = preset_voltage(entry["preset"], curve.vdd, reached)
         entry.pop("counts")
         table[str(n)] = entry
-    return {"fref": fref, "vdd": curve.vdd, "target": GAIN_TARGET, "n": table}
+    tap_step = (preset_voltage(7, curve.vdd, reached) - preset_voltage(0, curve.vdd, reached)) / 7
+    return {"fref": fref, "vdd": curve.vdd, "target": GAIN_TARGET, "tap_step_v": round(tap_step, 6), "n": table}
 
 
 def describe(n, entry):

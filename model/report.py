@@ -30,14 +30,15 @@ GAIN_WINDOW  = 1024
 
 # Design loop gain Icp Kvco / N: the GAIN step's aim (the controller's
 # count target) with the 5.25 uA a code step that the pump bench reads
-# where the loop locks, against the 5 uA of the design unit.  With
-# T = 643 at the nominal 0.70 V it is 16.5e3 A Hz/V, a 5.25 MHz unity
-# gain with the nominal 2.0 kOhm.  The taps are fractions of the supply,
-# so the count step that the controller aims at stands for a gain
-# inversely proportional to it, and the spread over N at a corner is read
-# against the aim at that corner's supply.
+# where the loop locks at tt and 25 C, against the 5 uA of the design
+# unit, and the 50 mV tap step there.  With T = 643 it is 16.5e3 A Hz/V,
+# a 5.25 MHz unity gain with the nominal 2.0 kOhm.  Both the code step
+# and the tap step follow the pump's reference current, so at another
+# corner or temperature the count step that the controller aims at
+# stands for the code step over the tap step that the benches read
+# there, and the spread over N is read against that aim.
 CODE_STEP_READ   = 5.25e-6
-VDD_NOMINAL      = 0.70
+TAP_STEP_NOMINAL = 0.05
 R_NOMINAL        = 2.0e3
 
 
@@ -75,7 +76,8 @@ def read_replay(path):
     data = read_json(path)
     fref = number(data, "fref", path, 1e6, 1e10)
     replay = {"fref": fref, "vdd": number(data, "vdd", path, 0.3, 1.5),
-              "target": number(data, "target", path, 1, 1e6, integer=True), "n": {}}
+              "target": number(data, "target", path, 1, 1e6, integer=True),
+              "tap_step": number(data, "tap_step_v", path, 0.01, 0.2), "n": {}}
     table = data.get("n")
     if not isinstance(table, dict):
         raise FitError(f"{path}: no 'n' table")
@@ -125,19 +127,24 @@ def pump_current(pump, code):
     return mean * (CODE_FINS * code + BASE_FINS) / (CODE_FINS * pump["code"] + BASE_FINS)
 
 
-def gain_aim(target, fref, vdd):
+def gain_aim(target, fref, tap_step):
     """Icp Kvco / N that the GAIN step aims at with the nominal code
-    unit and the taps at this supply, in A Hz/V."""
-    return CODE_UNIT * target * fref * TAPS / (GAIN_WINDOW * vdd)
+    unit and the given tap step, in A Hz/V."""
+    return CODE_UNIT * target * fref / (GAIN_WINDOW * tap_step)
 
 
-def loop_gain_target(target, fref, vdd):
-    """Icp Kvco / N that a count target stands for with the code step read
-    where the loop locks, in A Hz/V."""
-    return gain_aim(target, fref, vdd) * CODE_STEP_READ / CODE_UNIT
+def loop_gain_target(target, fref, tap_step, code_step=CODE_STEP_READ):
+    """Icp Kvco / N that a count target stands for with the tap step and
+    code step read where the loop locks, in A Hz/V."""
+    return gain_aim(target, fref, tap_step) * code_step / CODE_UNIT
 
 
-LOOP_GAIN_TARGET = loop_gain_target(GAIN_TARGET, FREF, VDD_NOMINAL)
+def code_step(pump):
+    """Current of one code step from the pump bench's code."""
+    return (pump["i_up_a"] + pump["i_dn_a"]) / 2 * CODE_FINS / (CODE_FINS * pump["code"] + BASE_FINS)
+
+
+LOOP_GAIN_TARGET = loop_gain_target(GAIN_TARGET, FREF, TAP_STEP_NOMINAL)
 
 
 def loops(replay, pump, r, c1, c2):
@@ -170,24 +177,23 @@ def judged_points(replay, pump, r, c1, c2, r_scale=1.0, c_scale=1.0):
 # Figures
 # ----------------------------------------------------------------------
 
-def evaluate(fits, r, c1, c2, temperature, vdd=None, r_scale=1.0, c_scale=1.0, with_ring=True):
+def evaluate(fits, r, c1, c2, temperature, r_scale=1.0, c_scale=1.0, with_ring=True):
     folder = Path(fits)
     replay = read_replay(folder / "replay.json")
     pump = read_pump(folder / "pump.json")
     ring = read_ring(folder / "ring_noise.json") if with_ring else None
     curve = Curve.read(folder / "osc_curve.json")
-    vdd = replay["vdd"] if vdd is None else vdd
     fref = replay["fref"]
-    aim = gain_aim(replay["target"], fref, vdd)
-    target = loop_gain_target(replay["target"], fref, vdd)
+    aim = gain_aim(replay["target"], fref, replay["tap_step"])
+    target = loop_gain_target(replay["target"], fref, replay["tap_step"], code_step(pump))
     nominal = loops(replay, pump, r, c1, c2)
     log = []
 
     # Calibrated point and margins at each N
     log.append(f"calibrated loop, passives at this corner R = {r:.4g} Ohm, C1 = {c1:.4g} F, C2 = {c2:.4g} F (R x {r_scale:g} and C x {c_scale:g} of nominal);"
-               f" gain target {target:.4g} A Hz/V at vdd = {vdd:.3f} V ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
-               f" {R_NOMINAL / 1e3:.1f} kOhm; {loop_gain_target(replay['target'], fref, VDD_NOMINAL):.4g} A Hz/V at"
-               f" {VDD_NOMINAL:.2f} V), which"
+               f" gain target {target:.4g} A Hz/V with a {1e3 * replay['tap_step']:.2f} mV tap step and a"
+               f" {1e6 * code_step(pump):.3f} uA code step ({target * R_NOMINAL / (2 * math.pi) / 1e6:.2f} MHz at"
+               f" {R_NOMINAL / 1e3:.1f} kOhm; {LOOP_GAIN_TARGET:.4g} A Hz/V at the nominal steps), which"
                f" T = {replay['target']} aims at as {aim:.4g} A Hz/V with a 5 uA unit")
     log.append(f"{'N':>3} {'band':>4} {'code':>4} {'vlock_v':>8} {'kvco_ghz_v':>10} {'icp_ua':>7}"
                f" {'gain_a_hz_v':>11} {'spread_pct':>10} {'bw_mhz':>7} {'pm_deg':>7}")
@@ -293,7 +299,6 @@ def main(argv=None):
     parser.add_argument("--c1", type=float, required=True, help="integrating capacitor at the corner, F")
     parser.add_argument("--c2", type=float, required=True, help="ripple capacitor at the corner, F")
     parser.add_argument("--temp", type=float, help="temperature, C (not with --points)")
-    parser.add_argument("--vdd", type=float, help="supply for the gain target, V (default: the replay's)")
     parser.add_argument("--r-scale", type=float, default=1.0, help="the corner's resistor scale against nominal")
     parser.add_argument("--c-scale", type=float, default=1.0, help="the corner's capacitor scale against nominal")
     parser.add_argument("--no-ring", action="store_true",
@@ -317,7 +322,7 @@ def main(argv=None):
             print(f"worst_margin_n {worst}\nlowest_bandwidth_n {lowest}")
             return 0
         figures, log = evaluate(arguments.fits, arguments.r, arguments.c1, arguments.c2,
-                                arguments.temp, arguments.vdd, arguments.r_scale, arguments.c_scale,
+                                arguments.temp, arguments.r_scale, arguments.c_scale,
                                 with_ring=not arguments.no_ring)
     except (FitError, ValueError) as error:
         print(f"model.report: {error}", file=sys.stderr)

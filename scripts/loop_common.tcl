@@ -53,22 +53,28 @@ proc fit_values {path args} {
 # The band search reads every band at the mid-window tap, and the gain
 # step reads taps 4 to 11 of the band it ends on, so the sweep takes the
 # mid-window tap of every band first and then the other taps of the
-# bands nearest to N x fref for the given N.  Extra points are added
+# bands nearest to N x fref for the given N.  The taps are those that
+# the hold steps reach, because their spacing follows the pump's
+# reference current and so the temperature.  Extra points are added
 # about lock voltages by lock_points.
-proc oscillator_curve {corner dir first last {extra {}}} {
-    set vdd [dict get $corner vdd]
-    set middle [expr {$vdd * 7 / 14}]
+proc oscillator_curve {corner dir first last hold {extra {}}} {
+    set keys {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend keys reached.$code
+    }
+    set reached [fit_values $hold {*}$keys]
+    set middle [dict get $reached reached.3]
     set started [clock seconds]
     set points $extra
     for {set band 0} {$band < 8} {incr band} {
         lappend points $band $middle
     }
     set search [osc_sweep::run $corner $dir search $points]
-    set bands [lindex [deck::python measure.fits bands --curve $search --n $first $last] 1]
+    set bands [lindex [deck::python measure.fits bands --curve $search --n $first $last --middle $middle] 1]
     set points {}
     foreach band [split $bands ,] {
-        foreach tap {4 5 6 8 9 10 11} {
-            lappend points $band [expr {$vdd * $tap / 14}]
+        foreach code {0 1 2 4 5 6 7} {
+            lappend points $band [dict get $reached reached.$code]
         }
     }
     set taps [osc_sweep::run $corner $dir taps $points]
@@ -110,11 +116,12 @@ proc lock_points {corner dir curve replay ns} {
 # else, so that each picks the same band, preset and pump code for every
 # N at a corner (tests/test_calibration.py holds the benches to it):
 #  - the hold steps on transistors (bias mirror, pump and filter) give
-#    the tap voltages that the presets reach, 0.3 to 1.3 mV from the
-#    nominal taps, and the controller's counts are read there;
-#  - the oscillator sweep takes every band at the mid-window tap, taps 4
-#    to 11 of the bands nearest to N x fref for N = 16 to 28, and band 7
-#    at the supply for the divider's headroom;
+#    the tap voltages that the presets reach, one reference current
+#    times 5 kOhm apart about vdd/2, and the controller's counts are read
+#    there;
+#  - the oscillator sweep takes every band at the mid-window tap, the
+#    reached taps 4 to 11 of the bands nearest to N x fref for N = 16 to
+#    28, and band 7 at the supply for the divider's headroom;
 #  - the replay on those taps gives the lock points of N = 27 and 28,
 #    points 10 mV either side of them join the curve, and the replay
 #    runs again on the finished curve.
@@ -132,7 +139,7 @@ proc calibrated_curve {corner dir} {
     set started [clock seconds]
     set hold [pump_fit::hold_steps $corner $dir]
     say "hold steps ([dict get $corner name], transistors: bias mirror, pump and filter), [elapsed $started]"
-    set curve [oscillator_curve $corner $dir $first $last [list 7 [dict get $corner vdd]]]
+    set curve [oscillator_curve $corner $dir $first $last $hold [list 7 [dict get $corner vdd]]]
     say "calibration replay on the oscillator curve and the reached taps:"
     set replay [replay $dir $curve $hold $first $last]
     file copy -force $curve [file join $dir fits osc_curve_taps.json]

@@ -96,7 +96,7 @@ if {![regexp -line {^spur_drift_ps_per_cycle = (\S+)$} $spur -> spur_drift]
 # ----------------------------------------------------------------------
 say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
 C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
-puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp] --vdd $vdd\
+puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp]\
           --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]\
           {*}[expr {$wire1 ? {} : {--no-ring}}]]
 

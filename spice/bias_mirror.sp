@@ -1,52 +1,79 @@
 * =====================================================================
-* bias_mirror.sp : pump bias mirrors and vctrl preset ladder
+* bias_mirror.sp : temperature reference, pump mirrors, preset taps
 * =====================================================================
 
 .subckt bias_mirror vdd vss iref preset0 preset1 preset2 nbias pbias vpreset
 
 * ---------------------------------------------------------------------
+* Temperature reference
+* ---------------------------------------------------------------------
+* The ring's gain at a held frequency falls about 1.7 to 1.9 times from
+* -40 to 125 C, so the pump current must rise with temperature to hold
+* Icp x Kvco / N. A PTAT core (delta Vgs of 8:1 devices over Rptat)
+* gives about 15 uA at tt and 25 C, rising 1.49 (ss) to 1.63 (ff)
+* times over the range. Half of iref is taken off it, which steepens
+* the rise to about 1.9 times and leaves 10 uA at tt and 25 C. The same
+* current sets the preset taps' spacing below, so the GAIN step's count
+* step scales with it and the calibrated code holds Icp x Kvco at
+* whatever temperature the die has.
+
+Nptat_a   core_g   core_g   vss      vss  nmos_lvt  nfin=4   l=100n $ unit side, long for output resistance
+Nptat_b   core_d   core_g   core_s   vss  nmos_lvt  nfin=32  l=100n $ 8 times the unit, sets delta Vgs
+Rptat     core_s   vss      {7.9k*res_scale}
+Npptat_a  core_d   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ mirror diode, long for output resistance
+Npptat_b  core_g   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ matches Npptat_a
+
+* start-up, off once core_g rises
+Nstart      core_d   start_b  vss      vss  nmos_rvt  nfin=1   l=20n  $ kicks the core from its zero state
+Npstart_b   start_b  core_g   vdd      vdd  pmos_rvt  nfin=1   l=200n $ weak pull-up, little current in run
+Nstart_b    start_b  core_g   vss      vss  nmos_rvt  nfin=2   l=20n  $ wins over Npstart_b once core_g rises
+
+* sum: PTAT copy less half of iref
+Npptat_copy  sum   core_d   vdd   vdd  pmos_lvt  nfin=8  l=100n $ one PTAT copy, about 15 uA
+Niref_diode  iref  iref     vss   vss  nmos_lvt  nfin=8  l=100n $ takes the 10 uA reference
+Niref_half   sum   iref     vss   vss  nmos_lvt  nfin=4  l=100n $ half of iref
+
+* ---------------------------------------------------------------------
 * Current mirrors
 * ---------------------------------------------------------------------
-* nbias is the gate of the iref device, passed through an always-on gate
+* nbias is the gate of the sum device, passed through an always-on gate
 * so that the port names stay distinct. Rref lowers that device's Vds by
 * 85 mV, near the middle of the drain range that the pump's n units
 * see over the control window, so the pump current is centred on its
-* nominal value. pbias only biases the pump's amplifiers.
+* nominal value. pbias biases the pump's amplifiers and the taps'
+* source.
 
-Nref      ref_low  iref     vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
-Rref      iref     ref_low  {8.5k*res_scale}
-Nn_tie    nbias    vdd      iref              vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
-Npn_tie   nbias    vss      iref              vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
-Npcopy    pbias    iref     vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
+Nref      ref_low  sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
+Rref      sum      ref_low  {8.5k*res_scale}
+Nn_tie    nbias    vdd      sum               vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
+Npn_tie   nbias    vss      sum               vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
+Npcopy    pbias    sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
 Nppdiode  pbias    pbias    vdd               vdd  pmos_lvt  nfin=8  l=40n $ pump p unit
 
 * Both bias lines are decoupled because the pump switches gate
 * capacitance onto them when hold or the pump code changes.
-Ciref   iref   vss  {1p*cap_scale}
+Csum    sum    vss  {1p*cap_scale}
 Cpbias  pbias  vss  {1p*cap_scale}
 
 * ---------------------------------------------------------------------
 * Preset ladder
 * ---------------------------------------------------------------------
-* Fourteen equal steps of vdd/14 (50 mV at 0.70 V). Preset code p
-* selects tap p + 4, so taps 4 to 11 (0.20 to 0.55 V at 0.70 V) cover
-* every lock point with a tap on each side, and code 3 is tap 7, which
-* is exactly vdd/2.
+* Taps 4 to 11 stand one reference current times 5 kOhm apart about
+* tap 7, which the divider holds at vdd/2: 50 mV at tt and 25 C, as
+* the earlier vdd/14 ladder. The reference current enters at tap 11 and
+* leaves at tap 4, so the divider carries only their mismatch.
 
-Rladder1   vdd    tap13  {5k*res_scale}
-Rladder2   tap13  tap12  {5k*res_scale}
-Rladder3   tap12  tap11  {5k*res_scale}
-Rladder4   tap11  tap10  {5k*res_scale}
-Rladder5   tap10  tap9   {5k*res_scale}
-Rladder6   tap9   tap8   {5k*res_scale}
-Rladder7   tap8   tap7   {5k*res_scale}
-Rladder8   tap7   tap6   {5k*res_scale}
-Rladder9   tap6   tap5   {5k*res_scale}
-Rladder10  tap5   tap4   {5k*res_scale}
-Rladder11  tap4   tap3   {5k*res_scale}
-Rladder12  tap3   tap2   {5k*res_scale}
-Rladder13  tap2   tap1   {5k*res_scale}
-Rladder14  tap1   vss    {5k*res_scale}
+Nptap      tap11  pbias  vdd    vdd  pmos_lvt  nfin=8  l=40n $ reference copy into the top tap
+Ntap       tap4   sum    vss    vss  nmos_lvt  nfin=6  l=40n $ reference copy out of the bottom tap
+Rladder11  tap11  tap10  {5k*res_scale}
+Rladder10  tap10  tap9   {5k*res_scale}
+Rladder9   tap9   tap8   {5k*res_scale}
+Rladder8   tap8   tap7   {5k*res_scale}
+Rladder7   tap7   tap6   {5k*res_scale}
+Rladder6   tap6   tap5   {5k*res_scale}
+Rladder5   tap5   tap4   {5k*res_scale}
+Rmid_top   vdd    tap7   {10k*res_scale}
+Rmid_bot   tap7   vss    {10k*res_scale}
 
 * ---------------------------------------------------------------------
 * Tap select
@@ -100,9 +127,11 @@ Npsel8_11  vpreset   preset2_b  mux8_11  vdd  pmos_rvt  nfin=2  l=20n $ DC path,
 * ---------------------------------------------------------------------
 
 Cw_ref_low    ref_low    vss  {0.15f*wire_scale}
-Cw_tap1       tap1       vss  {0.15f*wire_scale}
-Cw_tap2       tap2       vss  {0.15f*wire_scale}
-Cw_tap3       tap3       vss  {0.15f*wire_scale}
+Cw_sum        sum        vss  {0.15f*wire_scale}
+Cw_core_g     core_g     vss  {0.15f*wire_scale}
+Cw_core_d     core_d     vss  {0.15f*wire_scale}
+Cw_core_s     core_s     vss  {0.15f*wire_scale}
+Cw_start_b    start_b    vss  {0.15f*wire_scale}
 Cw_tap4       tap4       vss  {0.15f*wire_scale}
 Cw_tap5       tap5       vss  {0.15f*wire_scale}
 Cw_tap6       tap6       vss  {0.15f*wire_scale}
@@ -111,8 +140,6 @@ Cw_tap8       tap8       vss  {0.15f*wire_scale}
 Cw_tap9       tap9       vss  {0.15f*wire_scale}
 Cw_tap10      tap10      vss  {0.15f*wire_scale}
 Cw_tap11      tap11      vss  {0.15f*wire_scale}
-Cw_tap12      tap12      vss  {0.15f*wire_scale}
-Cw_tap13      tap13      vss  {0.15f*wire_scale}
 Cw_preset0_b  preset0_b  vss  {0.15f*wire_scale}
 Cw_preset1_b  preset1_b  vss  {0.15f*wire_scale}
 Cw_preset2_b  preset2_b  vss  {0.15f*wire_scale}

@@ -86,28 +86,47 @@ def test_figures_and_their_order(tmp_path, capsys):
     assert "# jitter estimate" in output
 
 
+def pump_data():
+    return json.loads((CASES / "model_pump.json").read_text())
+
+
 def test_log_gives_gain_against_target(tmp_path, capsys):
     status, output, _ = run(capsys, fits(tmp_path))
     assert status == 0
-    target = report.loop_gain_target(replay_data()["target"], 250e6, 0.70)
-    assert f"gain target {target:.4g} A Hz/V at vdd = 0.700 V" in output
+    target = report.loop_gain_target(replay_data()["target"], 250e6, 0.05, report.code_step(pump_data()))
+    assert f"gain target {target:.4g} A Hz/V with a 50.00 mV tap step" in output
     row = next(line for line in output.splitlines() if line.startswith("#  28 "))
     gain = 60.5e-6 * 6.3e9 / 28
     assert f"{100 * (gain / target - 1):+.1f}" in row
 
 
-def test_the_target_follows_the_supply(tmp_path, capsys):
-    # the taps are fractions of the supply, so at 0.665 V the controller's
-    # count step stands for a gain 0.70 / 0.665 times the nominal one
+@pytest.mark.parametrize("tap_step", [0.04, 0.06])
+def test_the_target_follows_the_tap_step(tmp_path, capsys, tap_step):
+    # the taps stand one reference current apart, so a wider tap step
+    # gives a larger count step, and the count target stands for a gain
+    # smaller in the ratio of the steps
+    replay = replay_data()
+    replay["tap_step_v"] = tap_step
     _, nominal, _ = run(capsys, fits(tmp_path))
-    _, low, _ = run(capsys, fits(tmp_path), "--vdd", "0.665")
-    nominal_target = report.loop_gain_target(replay_data()["target"], 250e6, 0.70)
-    target = nominal_target * 0.70 / 0.665
-    assert f"gain target {target:.4g} A Hz/V at vdd = 0.665 V" in low
-    assert f"gain target {nominal_target:.4g} A Hz/V at vdd = 0.700 V" in nominal
-    spread = [line for line in (nominal, low) for line in line.splitlines() if line.startswith("#  28 ")]
+    (tmp_path / "wider").mkdir()
+    _, wider, _ = run(capsys, fits(tmp_path / "wider", replay))
+    nominal_target = report.loop_gain_target(replay_data()["target"], 250e6, 0.05, report.code_step(pump_data()))
+    target = nominal_target * 0.05 / tap_step
+    assert f"gain target {target:.4g} A Hz/V with a {1e3 * tap_step:.2f} mV tap step" in wider
+    assert f"gain target {nominal_target:.4g} A Hz/V with a 50.00 mV tap step" in nominal
+    spread = [line for line in (nominal, wider) for line in line.splitlines() if line.startswith("#  28 ")]
     gain = 60.5e-6 * 6.3e9 / 28
     assert f"{100 * (gain / target - 1):+.1f}" in spread[1]
+
+
+def test_the_target_follows_the_code_step(tmp_path, capsys):
+    pump = pump_data()
+    pump.update(i_up_a=1.1 * pump["i_up_a"], i_dn_a=1.1 * pump["i_dn_a"])
+    folder = fits(tmp_path)
+    (folder / "pump.json").write_text(json.dumps(pump))
+    _, output, _ = run(capsys, folder)
+    target = report.loop_gain_target(replay_data()["target"], 250e6, 0.05, report.code_step(pump_data())) * 1.1
+    assert f"gain target {target:.4g} A Hz/V" in output
 
 
 def test_points_name_the_worst_margin_and_lowest_bandwidth_n(tmp_path, capsys):
