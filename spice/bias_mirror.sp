@@ -19,7 +19,7 @@
 
 Nptat_a   core_g   core_g   vss      vss  nmos_lvt  nfin=4   l=100n $ unit side, long for output resistance
 Nptat_b   core_d   core_g   core_s   vss  nmos_lvt  nfin=32  l=100n $ 8 times the unit, sets delta Vgs
-Rptat     core_s   vss      {7.9k*res_scale}
+Rptat     core_s   vss      {7.68k*res_scale}
 Npptat_a  core_d   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ mirror diode, long for output resistance
 Npptat_b  core_g   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ matches Npptat_a
 
