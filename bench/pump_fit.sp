@@ -117,12 +117,16 @@ echo "fit_i_dn_a = $&dn_current"
 * ---------------------------------------------------------------------
 * Output noise, up and dn both on
 * ---------------------------------------------------------------------
+* Every device's contribution is kept (one point a summary), so that
+* the bias block's share can be told apart from the pump's own.
 
 alter vup dc = $supply
 alter vupb dc = 0
-noise v(noise_out) vlock dec 10 1k 10g
+noise v(noise_out) vlock dec 10 1k 10g 1
 setplot previous
 wrdata pump_noise.txt onoise_spectrum
+set filetype=ascii
+write pump_noise_parts.raw
 
 * ---------------------------------------------------------------------
 * PFD in lock

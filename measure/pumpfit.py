@@ -178,6 +178,63 @@ def read_noise(path, low=None, high=None):
     return frequency[keep], np.abs(density[keep])
 
 
+# The bias block's devices in the noise run's contributions, and the
+# suffixes that ngspice gives to a device's partial generators beside its
+# total
+BIAS_BLOCK = "xbias"
+PARTIAL = ("_1overf", "_corl", "_id", "_igb", "_igbd", "_igbs", "_igd", "_igs", "_rd", "_rg", "_rs")
+CONTRIBUTION = re.compile(r"^onoise_[a-z]\.(.+)$")
+
+
+def read_noise_parts(path):
+    """Frequency and each device's output noise density (V/sqrt(Hz)) from
+    an ASCII raw file of the noise run's contributions."""
+    path = Path(path)
+    if not path.is_file():
+        raise PumpFitError(f"{path}: no such noise contributions file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise PumpFitError(f"{path}: not an ASCII raw file of noise contributions") from None
+    if len(values) != count * points or names[0] != "frequency":
+        raise PumpFitError(f"{path}: {len(values)} values for {count} vectors of {points} points")
+    data = np.array(values).reshape(points, count)
+    devices = {}
+    for index, name in enumerate(names):
+        match = CONTRIBUTION.match(name)
+        if match and name != "onoise_spectrum":
+            devices[match.group(1)] = data[:, index]
+    totals = {name: density for name, density in devices.items()
+              if not (name.endswith(PARTIAL) and name[:name.rindex("_")] in devices)}
+    if not totals:
+        raise PumpFitError(f"{path}: no device contributions")
+    return data[:, 0], totals
+
+
+def bias_share(frequency, devices, low=None, high=None):
+    """The bias block's share of the output noise power, averaged over
+    the fit's band on a log frequency scale."""
+    keep = np.ones(len(frequency), bool)
+    if low is not None:
+        keep &= frequency >= low
+    if high is not None:
+        keep &= frequency <= high
+    if keep.sum() < 2:
+        raise PumpFitError("fewer than two noise contribution points in the fit's band")
+    total = sum(density[keep] ** 2 for density in devices.values())
+    bias = [density[keep] ** 2 for name, density in devices.items() if name.startswith(BIAS_BLOCK + ".")]
+    if not bias:
+        raise PumpFitError(f"no contribution of the {BIAS_BLOCK} block")
+    if np.any(total <= 0):
+        raise PumpFitError("the summed noise contributions are not positive")
+    return float(np.mean(sum(bias) / total))
+
+
 # ----------------------------------------------------------------------
 # Hold steps
 # ----------------------------------------------------------------------
@@ -265,6 +322,7 @@ def currents(arguments):
     white, corner, worst = fit_noise(frequency, density)
     if worst > NOISE_MISFIT:
         raise PumpFitError(f"the noise fit is {100 * worst:.0f}% off the spectrum at worst")
+    share = bias_share(*read_noise_parts(arguments.parts), arguments.low, arguments.high)
     time, (up, dn, pin, upb, dnb) = read_wrdata(arguments.pfd, PFD_VECTORS)
     complement_swing(time, upb, dnb, figures["fit_vdd_v"])
     charge = cycle_charge(time, pin)
@@ -272,7 +330,8 @@ def currents(arguments):
             "vctrl": round(figures["fit_vctrl_v"], 6),
             "i_up_a": figures["fit_i_up_a"],
             "i_dn_a": figures["fit_i_dn_a"],
-            "noise_a2_hz": white,
+            "noise_a2_hz": white * (1 - share),
+            "bias_noise_a2_hz": white * share,
             "flicker_corner_hz": corner,
             "on_time_s": on_time(time, up, dn, figures["fit_vdd_v"]),
             "charge_c": charge}
@@ -286,6 +345,7 @@ def currents(arguments):
             f"pump_i_dn_ua = {data['i_dn_a'] * 1e6:.4f}",
             f"pump_noise_a2_hz = {white:.4e}",
             f"pump_flicker_corner_hz = {corner:.4e}",
+            f"pump_bias_noise_share = {share:.4e}",
             f"pfd_on_time_ps = {data['on_time_s'] * 1e12:.2f}",
             f"pump_cycle_charge_fc = {charge * 1e15:.4f}",
             f"pump_static_error_ps = {data['static_error_s'] * 1e12:.3f}",
@@ -315,6 +375,7 @@ def main(argv=None):
     pump = commands.add_parser("currents", help="pump.json from the pump fit run")
     pump.add_argument("--log", required=True)
     pump.add_argument("--noise", required=True)
+    pump.add_argument("--parts", required=True, help="ASCII raw file of the noise run's device contributions")
     pump.add_argument("--pfd", required=True, help="wrdata file of up, dn and the pump's output current in lock")
     pump.add_argument("--code", type=int, required=True)
     pump.add_argument("--low", type=float, default=None, help="lowest noise frequency fitted, Hz")

@@ -80,23 +80,28 @@ def rms_jitter(phase_variance, carrier):
 # Each entry is the one-sided output phase density S(f) in rad^2/Hz,
 # twice L(f) for the oscillator and reference.
 
-def output_spectra(loop, ring, pump, temperature_c, frequency):
+# The pump's noise is given in two parts, the pump's own devices and its
+# bias block (the temperature reference, mirrors and taps), which reach
+# the filter by the same path.
+
+def output_spectra(loop, ring, pump, bias, temperature_c, frequency):
     carrier = loop.n * loop.fref
     kelvin = temperature_c + 273.15
     return {
         "ring":      2 * ring.noise(frequency, carrier) * np.abs(loop.oscillator_transfer(frequency)) ** 2,
         "pump":      pump.noise(frequency, loop.fref) * np.abs(loop.pump_transfer(frequency)) ** 2,
+        "bias":      bias.noise(frequency, loop.fref) * np.abs(loop.pump_transfer(frequency)) ** 2,
         "resistor":  4 * BOLTZMANN * kelvin * loop.r * np.abs(loop.resistor_transfer(frequency)) ** 2,
         "reference": 2 * reference_noise(frequency) * np.abs(loop.reference_transfer(frequency)) ** 2,
     }
 
 
-def budget(loop, ring, pump, temperature_c, low=BAND_LOW, high=BAND_HIGH):
+def budget(loop, ring, pump, bias, temperature_c, low=BAND_LOW, high=BAND_HIGH):
     """Rms jitter in s of each source and of their sum, over low to high."""
     frequency = grid(low, high)
     carrier = loop.n * loop.fref
     variances = {name: integrate(frequency, density)
-                 for name, density in output_spectra(loop, ring, pump, temperature_c, frequency).items()}
+                 for name, density in output_spectra(loop, ring, pump, bias, temperature_c, frequency).items()}
     jitter = {name: rms_jitter(variance, carrier) for name, variance in variances.items()}
     jitter["total"] = rms_jitter(sum(variances.values()), carrier)
     return jitter

@@ -105,6 +105,7 @@ def read_pump(path):
         "i_up_a":            number(data, "i_up_a", path, 1e-7, 1e-2),
         "i_dn_a":            number(data, "i_dn_a", path, 1e-7, 1e-2),
         "noise_a2_hz":       number(data, "noise_a2_hz", path, 0, 1e-15),
+        "bias_noise_a2_hz":  number(data, "bias_noise_a2_hz", path, 0, 1e-15),
         "flicker_corner_hz": number(data, "flicker_corner_hz", path, 0, 1e10),
         "on_time_s":         number(data, "on_time_s", path, 1e-13, 2e-9),
     }
@@ -261,18 +262,25 @@ def evaluate(fits, r, c1, c2, temperature, r_scale=1.0, c_scale=1.0, with_ring=T
     return [(name, value) for name, value in figures if value is not None], log
 
 
+def pump_noise(pump):
+    """The pump's own noise and its bias block's, with one flicker corner
+    and the on-time in lock."""
+    return tuple(PumpNoise(white=pump[key], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+                 for key in ("noise_a2_hz", "bias_noise_a2_hz"))
+
+
 def jitter_at_worst(loop, ring, pump, temperature, r_scale, c_scale, log):
     """The jitter budget at the passive box's worst point, logged with
     its sources.  The figure is the worst over the box, as bandwidth and
     phase margin are: the box moves the bandwidth, and with it the share
     of ring noise that the loop removes."""
-    noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+    noise, bias = pump_noise(pump)
     jitters = {}
     for resistor in BOX:
         for capacitor in BOX:
             jitters[(resistor, capacitor)] = budget(scaled(loop, resistor / r_scale, capacitor / c_scale),
-                                                    ring, noise, temperature)
-    own = budget(loop, ring, noise, temperature)
+                                                    ring, noise, bias, temperature)
+    own = budget(loop, ring, noise, bias, temperature)
     point = max(jitters, key=lambda key: jitters[key]["total"])
     jitter = jitters[point]
     carrier = loop.n * loop.fref
@@ -282,7 +290,7 @@ def jitter_at_worst(loop, ring, pump, temperature, r_scale, c_scale, log):
                f" (reference -130 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor): worst {jitter['total'] * 1e12:.4f} ps"
                f" at R x {point[0]}, C x {point[1]} of nominal, {own['total'] * 1e12:.4f} ps at the corner's own passives;"
                f" by source at the worst point:")
-    for name in ("ring", "pump", "resistor", "reference"):
+    for name in ("ring", "pump", "bias", "resistor", "reference"):
         share = 100 * (jitter[name] / jitter["total"]) ** 2
         log.append(f"  {name:<9} {jitter[name] * 1e12:>7.4f} ps rms, {share:>5.1f}% of the variance")
     return jitter

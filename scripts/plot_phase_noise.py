@@ -15,10 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import FitError  # noqa: E402
-from model.jitter import BAND_HIGH, BAND_LOW, Pump, budget, output_spectra  # noqa: E402
-from model.report import N_BANDWIDTH, loops, read_pump, read_replay, read_ring  # noqa: E402
+from model.jitter import BAND_HIGH, BAND_LOW, budget, output_spectra  # noqa: E402
+from model.report import N_BANDWIDTH, loops, pump_noise, read_pump, read_replay, read_ring  # noqa: E402
 
-LABELS = {"ring": "ring", "pump": "charge pump", "resistor": "filter resistor", "reference": "reference"}
+LABELS = {"ring": "ring", "pump": "charge pump", "bias": "pump bias", "resistor": "filter resistor",
+          "reference": "reference"}
 
 
 # The bench log gives the passives and temperature that the model used.
@@ -51,11 +52,11 @@ def main(argv):
         return 1
 
     loop = loops(replay, pump, r, c1, c2)[N_BANDWIDTH]
-    noise = Pump(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+    noise, bias = pump_noise(pump)
     carrier = loop.n * loop.fref
     frequency = np.logspace(3, 9, 601)
-    spectra = output_spectra(loop, ring, noise, temperature, frequency)
-    jitter = budget(loop, ring, noise, temperature)
+    spectra = output_spectra(loop, ring, noise, bias, temperature, frequency)
+    jitter = budget(loop, ring, noise, bias, temperature)
 
     # L(f) is half the one-sided phase density
     figure, axes = plt.subplots(figsize=(7, 4.5))

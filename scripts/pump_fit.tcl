@@ -52,7 +52,8 @@ proc pump_fit::prepare_currents {corner dir code vctrl} {
 proc pump_fit::read_currents {dir code} {
     set out [file join $dir fits pump.json]
     report [deck::python measure.pumpfit currents --log $dir/pump_fit/pump_fit.log \
-        --noise $dir/pump_fit/pump_noise.txt --pfd $dir/pump_fit/pfd_wave.txt \
+        --noise $dir/pump_fit/pump_noise.txt --parts $dir/pump_fit/pump_noise_parts.raw \
+        --pfd $dir/pump_fit/pfd_wave.txt \
         --code $code --out $out]
     return $out
 }

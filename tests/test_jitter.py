@@ -81,7 +81,7 @@ def test_free_ring_far_above_the_loop():
     # integrates to 2 a (1/f1 - 1/f2)
     loop = nominal()
     ring = Ring(white=4e3, flicker=0.0, frequency=CARRIER)
-    result = jitter.budget(loop, ring, QUIET_PUMP, 25, low=60e6, high=125e6)
+    result = jitter.budget(loop, ring, QUIET_PUMP, QUIET_PUMP, 25, low=60e6, high=125e6)
     free = math.sqrt(2 * 4e3 * (1 / 60e6 - 1 / 125e6)) / (2 * math.pi * CARRIER)
     assert result["ring"] == pytest.approx(free, rel=0.01)
 
@@ -89,29 +89,42 @@ def test_free_ring_far_above_the_loop():
 def test_reference_far_below_the_loop():
     # Far below the loop bandwidth N G / (1 + G) is N
     loop = nominal()
-    result = jitter.budget(loop, QUIET_RING, QUIET_PUMP, 25, low=1e3, high=2e3)
+    result = jitter.budget(loop, QUIET_RING, QUIET_PUMP, QUIET_PUMP, 25, low=1e3, high=2e3)
     variance = 2 * 28 ** 2 * (0.99e-13 * 1e8 * (1 / 1e3 - 1 / 2e3) + 1e-15 * 1e3)
     assert result["reference"] == pytest.approx(math.sqrt(variance) / (2 * math.pi * CARRIER), rel=1e-3)
 
 
 def test_resistor_noise_grows_with_temperature_and_resistance():
-    cold = jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, -40)["resistor"]
-    hot = jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, 125)["resistor"]
+    cold = jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, QUIET_PUMP, -40)["resistor"]
+    hot = jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, QUIET_PUMP, 125)["resistor"]
     assert hot / cold == pytest.approx(math.sqrt(398.15 / 233.15), rel=1e-6)
-    assert jitter.budget(nominal(r=4e3), QUIET_RING, QUIET_PUMP, 25)["resistor"] > \
-        jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, 25)["resistor"]
+    assert jitter.budget(nominal(r=4e3), QUIET_RING, QUIET_PUMP, QUIET_PUMP, 25)["resistor"] > \
+        jitter.budget(nominal(), QUIET_RING, QUIET_PUMP, QUIET_PUMP, 25)["resistor"]
 
 
 def test_total_is_the_root_sum_of_squares():
     ring = Ring(white=4e3, flicker=4e9, frequency=CARRIER)
     pump = Pump(white=2e-23, flicker_corner=2e6, on_time=60e-12)
-    result = jitter.budget(nominal(), ring, pump, 25)
-    parts = [result[name] for name in ("ring", "pump", "resistor", "reference")]
+    bias = Pump(white=2e-25, flicker_corner=2e6, on_time=60e-12)
+    result = jitter.budget(nominal(), ring, pump, bias, 25)
+    parts = [result[name] for name in ("ring", "pump", "bias", "resistor", "reference")]
     assert result["total"] == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-9)
     assert all(part > 0 for part in parts)
 
 
 def test_doubled_ring_noise_scales_its_share():
-    one = jitter.budget(nominal(), Ring(4e3, 4e9, CARRIER), QUIET_PUMP, 25)["ring"]
-    two = jitter.budget(nominal(), Ring(8e3, 8e9, CARRIER), QUIET_PUMP, 25)["ring"]
+    one = jitter.budget(nominal(), Ring(4e3, 4e9, CARRIER), QUIET_PUMP, QUIET_PUMP, 25)["ring"]
+    two = jitter.budget(nominal(), Ring(8e3, 8e9, CARRIER), QUIET_PUMP, QUIET_PUMP, 25)["ring"]
     assert two / one == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("white, other", [(2e-23, 4e-23), (4e-23, 2e-23)])
+def test_bias_and_pump_reach_the_output_alike(white, other):
+    # the bias block's noise takes the pump's path, so equal densities
+    # give equal jitter and the larger density the larger share
+    pump = Pump(white=white, flicker_corner=2e6, on_time=60e-12)
+    bias = Pump(white=other, flicker_corner=2e6, on_time=60e-12)
+    result = jitter.budget(nominal(), QUIET_RING, pump, bias, 25)
+    assert result["bias"] / result["pump"] == pytest.approx(math.sqrt(other / white), rel=1e-9)
+    same = jitter.budget(nominal(), QUIET_RING, pump, pump, 25)
+    assert same["bias"] == pytest.approx(same["pump"], rel=1e-12)

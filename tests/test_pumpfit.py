@@ -204,46 +204,108 @@ def write_wave(path, time, vectors):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_pump_json(tmp_path):
-    (tmp_path / "pump_fit.log").write_text(LOG)
+def write_parts(path, frequency, devices):
+    """ASCII raw file of a noise run's contributions: each device's total
+    and, for a transistor, partial generators that must not count twice."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    columns = [frequency, np.ones_like(frequency), np.sqrt(sum(d ** 2 for d in devices.values()))]
+    for name, density in devices.items():
+        kind = "r" if name.split(".")[-1].startswith("r") else "n"
+        names.append(f"onoise_{kind}.{name}")
+        columns.append(density)
+        if kind == "n":
+            for part in ("_id", "_1overf"):
+                names.append(f"onoise_n.{name}{part}")
+                columns.append(density / 2)
+    lines = ["Title: noise contributions", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{columns[0][point]:.9e}")
+        lines += [f"\t{column[point]:.9e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_inputs(tmp_path, bias_share=0.1):
     frequency = np.logspace(3, 10, 71)
     density = np.sqrt(1.2e-23 * (1 + 3e6 / frequency))
     write_wave(tmp_path / "pump_noise.txt", frequency, [density])
+    devices = {"xbias.nptat_a": np.sqrt(bias_share * 0.7) * density,
+               "xbias.rptat": np.sqrt(bias_share * 0.3) * density,
+               "xstatic.nsw_out": np.sqrt(1 - bias_share) * density}
+    write_parts(tmp_path / "pump_noise_parts.raw", frequency, devices)
+
+
+def currents_arguments(tmp_path, out):
+    return ["currents", "--log", str(tmp_path / "pump_fit.log"),
+            "--noise", str(tmp_path / "pump_noise.txt"),
+            "--parts", str(tmp_path / "pump_noise_parts.raw"),
+            "--pfd", str(tmp_path / "pfd_wave.txt"), "--code", "4", "--out", str(out)]
+
+
+def test_pump_json(tmp_path):
+    (tmp_path / "pump_fit.log").write_text(LOG)
+    noise_inputs(tmp_path)
     time, vectors = pulses([62e-12, 58e-12], stop=8.5e-9)
     # i(vpin), positive into the pump: a leak of 0.1 uA out of the
     # filter over the whole run, so aligned edges leave -0.4 fC a cycle
     write_wave(tmp_path / "pfd_wave.txt", time,
                vectors + [np.full(len(time), 0.1e-6)] + [VDD - vector for vector in vectors])
     out = tmp_path / "fits" / "pump.json"
-    assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
-                         "--noise", str(tmp_path / "pump_noise.txt"),
-                         "--pfd", str(tmp_path / "pfd_wave.txt"), "--code", "4",
-                         "--out", str(out)]) == 0
+    assert pumpfit.main(currents_arguments(tmp_path, out)) == 0
     data = json.loads(out.read_text())
-    assert set(data) == {"code", "vctrl", "i_up_a", "i_dn_a", "noise_a2_hz",
+    assert set(data) == {"code", "vctrl", "i_up_a", "i_dn_a", "noise_a2_hz", "bias_noise_a2_hz",
                          "flicker_corner_hz", "on_time_s", "charge_c", "static_error_s"}
     assert data["charge_c"] == pytest.approx(-0.4e-15, rel=1e-6)
     # the loop must add 0.4 fC of up charge: fb late by 0.4 fC / 60.12 uA
     assert data["static_error_s"] == pytest.approx(0.4e-15 / 6.012e-05, rel=1e-6)
     assert data["code"] == 4
-    assert data["noise_a2_hz"] == pytest.approx(1.2e-23, rel=1e-4)
+    # a tenth of the power is the bias block's, the partial generators
+    # beside each transistor's total not counted again
+    assert data["noise_a2_hz"] == pytest.approx(0.9 * 1.2e-23, rel=1e-4)
+    assert data["bias_noise_a2_hz"] == pytest.approx(0.1 * 1.2e-23, rel=1e-4)
     assert data["flicker_corner_hz"] == pytest.approx(3e6, rel=1e-3)
     assert data["on_time_s"] == pytest.approx(6.0e-11, abs=0.1e-12)
 
 
 def test_pump_json_refuses_a_runt_complement(tmp_path):
     (tmp_path / "pump_fit.log").write_text(LOG)
-    frequency = np.logspace(3, 10, 71)
-    write_wave(tmp_path / "pump_noise.txt", frequency, [np.sqrt(1.2e-23 * (1 + 3e6 / frequency))])
+    noise_inputs(tmp_path)
     time, (up, dn) = pulses([62e-12, 58e-12], stop=8.5e-9)
     write_wave(tmp_path / "pfd_wave.txt", time,
                [up, dn, np.zeros(len(time)), VDD - up, 1.1 * VDD - dn])
     out = tmp_path / "pump.json"
-    assert pumpfit.main(["currents", "--log", str(tmp_path / "pump_fit.log"),
-                         "--noise", str(tmp_path / "pump_noise.txt"),
-                         "--pfd", str(tmp_path / "pfd_wave.txt"), "--code", "4",
-                         "--out", str(out)]) == 1
+    assert pumpfit.main(currents_arguments(tmp_path, out)) == 1
     assert not out.exists()
+
+
+@pytest.mark.parametrize("share", [0.02, 0.3])
+def test_bias_share_is_read_whichever_its_size(tmp_path, share):
+    frequency = np.logspace(3, 10, 71)
+    density = np.sqrt(1.2e-23 * (1 + 3e6 / frequency))
+    write_parts(tmp_path / "parts.raw", frequency,
+                {"xbias.nref": np.sqrt(share) * density, "xstatic.nsrc1": np.sqrt(1 - share) * density})
+    assert pumpfit.bias_share(*pumpfit.read_noise_parts(tmp_path / "parts.raw"), None, 1e7) == \
+        pytest.approx(share, rel=1e-6)
+
+
+def test_noise_parts_without_the_bias_block_fail(tmp_path):
+    frequency = np.logspace(3, 10, 71)
+    write_parts(tmp_path / "parts.raw", frequency, {"xstatic.nsrc1": np.full(71, 1e-11)})
+    with pytest.raises(pumpfit.PumpFitError, match="no contribution of the xbias block"):
+        pumpfit.bias_share(*pumpfit.read_noise_parts(tmp_path / "parts.raw"))
+
+
+def test_garbled_noise_parts_fail(tmp_path):
+    frequency = np.logspace(3, 10, 71)
+    write_parts(tmp_path / "parts.raw", frequency, {"xbias.nref": np.full(71, 1e-11)})
+    text = (tmp_path / "parts.raw").read_text().splitlines()
+    (tmp_path / "cut.raw").write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(pumpfit.PumpFitError, match="values for"):
+        pumpfit.read_noise_parts(tmp_path / "cut.raw")
+    with pytest.raises(pumpfit.PumpFitError, match="no such"):
+        pumpfit.read_noise_parts(tmp_path / "absent.raw")
 
 
 def test_hold_json(tmp_path):
@@ -259,7 +321,7 @@ def test_hold_json(tmp_path):
 
 def test_missing_inputs_fail(tmp_path, capsys):
     assert pumpfit.main(["currents", "--log", str(tmp_path / "absent.log"),
-                         "--noise", str(tmp_path / "absent.txt"),
+                         "--noise", str(tmp_path / "absent.txt"), "--parts", str(tmp_path / "absent.raw"),
                          "--pfd", str(tmp_path / "absent.txt"), "--code", "4",
                          "--out", str(tmp_path / "pump.json")]) == 1
     assert pumpfit.main(["hold", "--wave", str(tmp_path / "absent.txt"), "--vdd", "0.7",

@@ -261,8 +261,10 @@ def test_jitter_is_the_worst_of_the_passive_box(tmp_path, capsys):
     pump = json.loads((CASES / "model_pump.json").read_text())
     ring = report.read_ring(tmp_path / "ring_noise.json")
     noise = PumpNoise(white=pump["noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"], on_time=pump["on_time_s"])
+    bias = PumpNoise(white=pump["bias_noise_a2_hz"], flicker_corner=pump["flicker_corner_hz"],
+                     on_time=pump["on_time_s"])
     top = calibrated(28, replay_data()["n"]["28"])
-    box = {(x, y): budget(Loop(top.icp, top.kvco, 28, R * x, C1 * y, C2 * y), ring, noise, 25)["total"] * 1e12
+    box = {(x, y): budget(Loop(top.icp, top.kvco, 28, R * x, C1 * y, C2 * y), ring, noise, bias, 25)["total"] * 1e12
            for x in report.BOX for y in report.BOX}
     worst = max(box, key=box.get)
     assert value == pytest.approx(box[worst], abs=1e-4)
