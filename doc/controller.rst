@@ -109,7 +109,8 @@ APB-style with no wait states.
    * - preset
      - out
      - 3
-     - preset code, ladder tap p + 4 of 14
+     - preset code, tap p + 4, the taps one pump reference current
+       times 5 kOhm apart about vdd/2 at tap 7
    * - enable
      - out
      - 1

@@ -84,7 +84,8 @@ p0 to p2 and s0 to s1 change only on the falling edge of fb
      - ground
    * - iref
      - in
-     - 10 uA bias reference
+     - 10 uA bias reference, half of which is taken off the internal
+       PTAT current to set the pump's temperature slope
    * - ref
      - in
      - 250 MHz reference
@@ -93,13 +94,16 @@ p0 to p2 and s0 to s1 change only on the falling edge of fb
      - oscillator band code
    * - icp0 to icp3
      - in
-     - pump code, Icp = 5 uA x (3 x code + 25) / 3
+     - pump code, Icp = I / 2 x (3 x code + 25) / 3, where the
+       internal reference I is 10 uA at tt and 25 C and rises about
+       twice from -40 to 125 C
    * - p0 to p2, s0, s1
      - in
      - divider moduli, N = 4P + S
    * - preset0 to preset2
      - in
-     - preset code, ladder tap code + 4 of 14
+     - preset code, tap code + 4, the taps I x 5 kOhm apart about
+       vdd/2 at tap 7
    * - enable
      - in
      - synthesizer enable

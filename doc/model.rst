@@ -60,17 +60,20 @@ Icp = (Iup + Idn) / 2 . (3c + 25) / (3c0 + 25), since the pump's n
 source is a base of 25 fins and 3 fins a code step. The GAIN step aims
 at the loop gain::
 
-    G* = Iu . T . fref . 14 / (1024 vdd)
+    G* = Iu . T . fref / (1024 . dV)
 
 with T = 643 counts from the replay (the controller's GAIN_TARGET, read
-from rtl/pump_calibration.sv) and Iu the current a code step takes
-where the loop locks, 5 uA by design and about 5.25 uA in the pump
-bench, so that G* is 15.7e3 A Hz/V with 5 uA and 16.5e3 A Hz/V with
-5.25 uA at 0.70 V (5.25 MHz with R = 2.0 kOhm). The log's aim line gives
-the 5 uA figure. The log's spread is read against the fixed design
-value, G* with 5.25 uA at 0.70 V (model/report.py derives it from the
-same T), so the supply's effect on the tap spacing and the pump's own
-error show in it. The nominal point for the tests is
+from rtl/pump_calibration.sv), dV the tap step that the hold steps reach
+and Iu the current a code step takes where the loop locks. Both follow
+the pump's reference current, so G* is the same at every temperature
+for a given resistor (doc/notes/pump-temperature.md). At tt and 25 C,
+Iu is 5 uA by design and about 5.25 uA in the pump bench and dV is
+50 mV, which gives 15.7e3 A Hz/V with 5 uA and 16.5e3 A Hz/V with
+5.25 uA (5.25 MHz with R = 2.0 kOhm). The log's aim line gives the
+5 uA figure with the corner's tap step. The log's spread is read
+against G* with the corner's measured code step and reached tap step
+(model/report.py), so it shows the calibration's own error. The
+nominal point for the tests is
 Icp = 60 uA, Kvco = 6.3 GHz/V, N = 28, R = 2.0 kOhm, C1 = 88 pF and
 C2 = 2.9 pF, which gives 4.21 MHz and 66.4 deg. The pump current is
 taken at the pump bench's control voltage for every N.
