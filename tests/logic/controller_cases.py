@@ -274,7 +274,7 @@ async def monitor_every_band(dut):
     bench = await start_bench(dut)
     bus = bench.bus
     n = 16
-    middle = CURVE.vdd * 7 / 14
+    middle = bench.oscillator.taps[3]
     await bench.calibrate(n, ENABLE | BAND_OVERRIDE)
     await bench.wait_for(lambda: bool(int(dut.control.parked.value)), 1000)
     errors = {}
