@@ -290,7 +290,9 @@ def reached(steps):
     """vctrl reached at each code, stepping from a neighbour code.
 
     The cold start stands for its own code.  The first such step of a
-    code counts, and every code must have one.
+    code counts, and every code must have one.  Values are kept to
+    0.1 mV, the oscillator sweep's step, so that the sweep's points sit
+    exactly on the taps.
     """
     values = {}
     for step in steps:
@@ -300,7 +302,7 @@ def reached(steps):
     missing = [code for code in CODES if code not in values]
     if missing:
         raise PumpFitError(f"no step to code {', '.join(map(str, missing))} from a neighbour")
-    return {str(code): round(values[code], 6) for code in CODES}
+    return {str(code): round(values[code], 4) for code in CODES}
 
 
 # ----------------------------------------------------------------------

@@ -62,7 +62,7 @@ proc oscillator_curve {corner dir first last hold {extra {}}} {
     for {set code 0} {$code < 8} {incr code} {
         lappend keys reached.$code
     }
-    set reached [dict map {key value} [fit_values $hold {*}$keys] {format %.4f $value}]
+    set reached [fit_values $hold {*}$keys]
     set middle [dict get $reached reached.3]
     set started [clock seconds]
     set points $extra

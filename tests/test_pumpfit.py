@@ -170,14 +170,15 @@ def test_reached_takes_neighbour_steps():
     values = pumpfit.reached(pumpfit.hold_steps(*hold_wave(offset=lambda code: 0.0), VDD))
     assert sorted(values) == [str(code) for code in range(8)]
     for code, value in values.items():
-        assert value == pytest.approx(VDD * (int(code) + 4) / 14, abs=2e-6)
+        assert value == pytest.approx(VDD * (int(code) + 4) / 14, abs=5.01e-5)
+        assert value == round(value, 4)
 
 
 def test_jump_back_does_not_replace_the_cold_start():
     time, vectors = hold_wave()
     vectors[0] = vectors[0] + np.where((time >= 5 * WAIT) & (time < 6 * WAIT), 5e-3, 0)
     values = pumpfit.reached(pumpfit.hold_steps(time, vectors, VDD))
-    assert values["3"] == pytest.approx(VDD * 7 / 14 - 1.5e-3, abs=2e-6)
+    assert values["3"] == pytest.approx(VDD * 7 / 14 - 1.5e-3, abs=5.01e-5)
 
 
 def test_short_wait_is_refused():
