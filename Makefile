@@ -53,11 +53,12 @@ CORNER ?= tt
 loop-full: deps
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
-# Settling run at the other end of the temperature range from the
-# calibration at the corner's own (ff at N = 21, ss at N = 25), recorded
-# in doc/drift_settle/
+# Settling runs at the other end of the temperature range from the
+# calibration at the corner's own, at the N of the largest gain change
+# and of the least room (ff and ss), recorded in doc/drift_settle/;
+# LIST=1 lists the runs and makes none of them
 drift-settle: deps
-	$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
+	$(if $(LIST),DRIFT_SETTLE_LIST=1 )$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
 
 # The ring's drift at fixed control over -40 to 125 C, every band at
 # five control voltages at tt, ss and ff, recorded in doc/fixed_control/;

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 
@@ -270,16 +271,20 @@ def command_table(arguments):
     return lines(rows, arguments.process, arguments.temp)
 
 
-# Side points: the worst N's lock point at the other temperature is first
-# guessed from the band's curve at the corner's own temperature, taken
-# as the shape of the curve at the other one: the own curve is mapped
-# onto the other temperature's window ends by a straight line in
-# frequency, f_other = a + b f_own, and the target's vctrl is read from
-# it.  A straight line between the window's ends alone put ff's N = 23
-# 55 mV from its lock point, because the curve bends.  Four points 10 and
-# 40 mV either side of the guess, inside the window, give the band's
-# curve about it.
-SIDES = (-0.04, -0.01, 0.01, 0.04)
+# ----------------------------------------------------------------------
+# Points about the drifted lock points
+# ----------------------------------------------------------------------
+# Each N's lock point at the other temperature is first guessed from the
+# band's curve at the corner's own temperature, taken as the shape of the
+# curve at the other one: the own curve is mapped onto the other
+# temperature's window ends by a straight line in frequency, and the
+# target's vctrl is read from it.  A straight line between the window's
+# ends alone put ff's N = 23 55 mV from its lock point, because the curve
+# bends.  Two points 10 mV either side of the guess, with the other N's
+# points in the same band and the window's ends, make the band's curve
+# there.  An N whose target lies outside the window there gets none.
+SIDES = (-0.01, 0.01)
+EDGE = 0.005
 
 
 def drifted_guess(curve, band, target, own, other, window):
@@ -301,34 +306,139 @@ def drifted_guess(curve, band, target, own, other, window):
     raise DriftError(f"band {band}'s own curve is not monotone about {shape / 1e9:.4f} GHz")
 
 
-def command_worst(arguments):
+def inside(row, entry):
+    return entry["low_hz"] <= row["target_hz"] <= entry["high_hz"]
+
+
+def side_points(data, curve):
+    """By other temperature, (N, band, points) for every N whose target
+    lies inside the window there."""
+    bottom, top = data["window_v"]
+    result = {}
+    for row in data["rows"]:
+        if "own" not in row:
+            raise DriftError(f"N = {row['n']}: no window ends at the corner's own temperature")
+        for entry in row["temps"]:
+            points = []
+            if inside(row, entry):
+                guess = drifted_guess(curve, row["band"], row["target_hz"],
+                                      (row["own"]["low_hz"], row["own"]["high_hz"]),
+                                      (entry["low_hz"], entry["high_hz"]), (bottom, top))
+                points = sorted({round(min(max(guess + side, bottom + EDGE), top - EDGE), 4) for side in SIDES})
+            result.setdefault(float(entry["temp"]), []).append((row["n"], row["band"], points))
+    return result
+
+
+def command_sides(arguments):
     from model.oscillator import Curve
-    from model.tracking import worst
     with open(arguments.table) as file:
         data = json.load(file)
-    row, entry = worst(data)
-    if "own" not in row:
-        raise DriftError(f"N = {row['n']}: no window ends at the corner's own temperature")
     curve = Curve.read(arguments.curve)
-    bottom, top = data["window_v"]
-    guess = drifted_guess(curve, row["band"], row["target_hz"], (row["own"]["low_hz"], row["own"]["high_hz"]),
-                          (entry["low_hz"], entry["high_hz"]), (bottom, top))
-    points = sorted({round(min(max(guess + side, bottom + 0.005), top - 0.005), 4) for side in SIDES})
-    return [f"{row['n']} {row['band']} {entry['temp']:g} {' '.join(f'{point:.4f}' for point in points)}"]
+    lines = []
+    for temp, entries in sorted(side_points(data, curve).items()):
+        for n, band, points in entries:
+            lines.append(f"{n} {band} {temp:g} {' '.join(f'{point:.4f}' for point in points)}".rstrip())
+    return lines
 
 
 def command_curve(arguments):
+    """Every band's points at one temperature, as an oscillator curve."""
     from model.oscillator import Curve
     points = []
     for path in arguments.log:
         with open(path) as file:
-            points += [point for point in read_run(file.read(), arguments.temp, arguments.vdd, path)
-                       if point["band"] == arguments.band]
-    if len(points) < 3:
-        raise DriftError(f"band {arguments.band} has {len(points)} points at {arguments.temp:g} C, fewer than 3")
+            points += read_run(file.read(), arguments.temp, arguments.vdd, path)
+    if not points:
+        raise DriftError(f"no points at {arguments.temp:g} C")
     Curve([{"band": point["band"], "vctrl": point["vctrl"], "f_hz": point["f_hz"]} for point in points],
           arguments.vdd, arguments.process).write(arguments.out)
-    return [f"points {len(points)}"]
+    bands = sorted({point["band"] for point in points})
+    return [f"points {len(points)} in bands {' '.join(map(str, bands))}"]
+
+
+# ----------------------------------------------------------------------
+# Pump currents at each N's code and lock point
+# ----------------------------------------------------------------------
+# One pump deck a temperature runs, for each N, the static pump at the
+# N's code and vctrl with up and then dn switched on, and echoes the code
+# inputs and vctrl as the simulator held them.
+
+PUMP_POINT = re.compile(r"^pump_point\s+(.*)$")
+PUMP_FIELDS = {"n", "code", "vctrl", "read_vctrl", "icp0", "icp1", "icp2", "icp3", "i_up", "i_dn"}
+LEAST_CURRENT = 1e-7
+
+
+def pump_code(levels, vdd):
+    code = 0
+    for bit, level in enumerate(levels):
+        if abs(level) < 0.1 * vdd:
+            continue
+        if abs(level - vdd) < 0.1 * vdd:
+            code |= 1 << bit
+            continue
+        raise DriftError(f"pump code bit {bit} sat at {level:.4f} V, neither 0 nor {vdd} V")
+    return code
+
+
+def read_pump(text, temp, vdd, source="log"):
+    """Pump points by N.  Each point's three operating points must each
+    report the temperature asked for."""
+    points = {}
+    temps = []
+    for line in text.splitlines():
+        match = TEMPERATURE.match(line)
+        if match:
+            try:
+                temps.append(float(match.group(1)))
+            except ValueError:
+                raise DriftError(f"{source}: garbled temperature line '{line.strip()}'") from None
+            continue
+        match = PUMP_POINT.match(line)
+        if not match:
+            continue
+        fields = dict(pair.split("=", 1) for pair in match.group(1).split() if "=" in pair)
+        if set(fields) != PUMP_FIELDS:
+            raise DriftError(f"{source}: cannot read '{line.strip()}'")
+        try:
+            n, code = int(fields["n"]), int(fields["code"])
+            values = {key: float(fields[key]) for key in PUMP_FIELDS - {"n", "code"}}
+        except ValueError:
+            raise DriftError(f"{source}: garbled pump point '{line.strip()}'") from None
+        if len(temps) != 2:
+            raise DriftError(f"{source}: N = {n} reported {len(temps)} temperatures, not one for each of"
+                             f" its 2 operating points")
+        wrong = [reported for reported in temps if abs(reported - temp) > 0.01]
+        if wrong:
+            raise DriftError(f"{source}: N = {n} ran at {wrong[0]:g} C, not {temp:g} C")
+        temps = []
+        held = pump_code([values[f"icp{bit}"] for bit in range(4)], vdd)
+        if held != code:
+            raise DriftError(f"{source}: pump code {code} was asked and code {held} ran at N = {n}")
+        if abs(values["read_vctrl"] - values["vctrl"]) > 1e-3:
+            raise DriftError(f"{source}: vctrl {values['vctrl']} V was asked and {values['read_vctrl']:.4f} V"
+                             f" ran at N = {n}")
+        for name in ("i_up", "i_dn"):
+            if not (math.isfinite(values[name]) and values[name] > LEAST_CURRENT):
+                raise DriftError(f"{source}: the pump does not start at {temp:g} C: {name} = {values[name]:.4g} A"
+                                 f" at code {code}, vctrl {values['vctrl']} V (N = {n})")
+        if n in points:
+            raise DriftError(f"{source}: N = {n} ran twice")
+        points[n] = {"code": code, "vctrl": values["vctrl"], "i_up_a": values["i_up"], "i_dn_a": values["i_dn"]}
+    if not points:
+        raise DriftError(f"{source}: no pump point")
+    return dict(sorted(points.items()))
+
+
+def command_pump(arguments):
+    with open(arguments.log) as file:
+        points = read_pump(file.read(), arguments.temp, arguments.vdd, arguments.log)
+    expected = set(arguments.n)
+    if set(points) != expected:
+        raise DriftError(f"{arguments.log}: pump points at N = {sorted(points)}, expected {sorted(expected)}")
+    with open(arguments.out, "w") as file:
+        json.dump({"temp": arguments.temp, "points": {str(n): point for n, point in points.items()}}, file, indent=1)
+    return [f"pump at {arguments.temp:g} C, N = {n}: code {point['code']}, vctrl {point['vctrl']:.4f} V,"
+            f" up {point['i_up_a'] * 1e6:.3f} uA, dn {point['i_dn_a'] * 1e6:.3f} uA" for n, point in points.items()]
 
 
 def main(argv=None):
@@ -354,19 +464,26 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.set_defaults(function=command_table)
 
-    command = commands.add_parser("worst", help="N, band, temperature and side points of the smallest room")
+    command = commands.add_parser("sides", help="points about every N's drifted lock point, by temperature")
     command.add_argument("--table", required=True)
     command.add_argument("--curve", required=True, help="the calibration's oscillator curve at the corner's own temperature")
-    command.set_defaults(function=command_worst)
+    command.set_defaults(function=command_sides)
 
-    command = commands.add_parser("curve", help="one band's points at one temperature, as an oscillator curve")
-    command.add_argument("--band", type=int, required=True)
+    command = commands.add_parser("curve", help="every band's points at one temperature, as an oscillator curve")
     command.add_argument("--temp", type=float, required=True)
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--process", required=True)
     command.add_argument("--log", action="append", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(function=command_curve)
+
+    command = commands.add_parser("pump", help="pump currents at each N's code and vctrl at one temperature")
+    command.add_argument("--log", required=True)
+    command.add_argument("--temp", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--n", type=int, action="append", required=True, help="an N that the deck must hold")
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=command_pump)
 
     arguments = parser.parse_args(argv)
     try:

@@ -7,7 +7,7 @@
 # calibration picked still reaches N x fref inside the control window,
 # and the loop's bandwidth and phase margin where the drift has moved the
 # lock point, with the pump code calibrated at the corner's own
-# temperature.
+# temperature and the pump's current at the other.
 #
 # The window's ends of a band are measured at the corner's own
 # temperature and at the other end (both ends at tt), and are taken as
@@ -21,7 +21,7 @@ import sys
 from model import FitError
 from model.loop import Loop
 from model.oscillator import Curve
-from model.report import BOX, CODE_FINS, BASE_FINS, CODE_STEP_READ, scaled
+from model.report import BOX, scaled
 
 COLD = -40.0
 HOT = 125.0
@@ -105,36 +105,193 @@ def range_lines(table):
 
 
 # ----------------------------------------------------------------------
-# Loop at the drifted lock point
+# Loop at the drifted lock point of every N
 # ----------------------------------------------------------------------
+# The pump keeps the code calibrated at the corner's own temperature, and
+# its current at the other temperature is the pump deck's, run there at
+# the drifted lock point.  The ring's gain there is the slope of the
+# band's curve at the other temperature, measured about that point.
 
-def worst(table):
-    """N, band and temperature of the smallest room of the table."""
-    row, entry = min(((row, entry) for row in table["rows"] for entry in row["temps"]),
-                     key=lambda pair: pair[1]["room_pct"])
-    return row, entry
-
-
-def pump_current(code):
-    """The code's current with the code step that the pump bench reads
-    where the loop locks (model.report's nominal pump)."""
-    return CODE_STEP_READ * (CODE_FINS * code + BASE_FINS) / CODE_FINS
+N_BANDWIDTH = 28
+WIDEST = 0.025      # widest span of measured points about a lock point, V
+SIDES = (-0.01, 0.01)
+EDGE = 0.005
 
 
-def drifted_loop(curve, band, target, code, n, r, c1, c2, fref, r_scale=1.0, c_scale=1.0):
-    """Lock point, local gain, bandwidth at the corner's passives and over
-    the box, and the worst phase margin over the box."""
-    vlock = curve.voltage(band, target)
-    kvco = curve.gain(band, vlock)
-    loop = Loop(icp=pump_current(code), kvco=kvco, n=n, r=r, c1=c1, c2=c2, fref=fref)
-    box = {}
+def pump_mean(point):
+    return (point["i_up_a"] + point["i_dn_a"]) / 2
+
+
+def box_figures(loop, r_scale, c_scale):
+    """Least and greatest bandwidth and the worst phase margin over the
+    passive box, each point taken relative to the corner's own scales."""
+    bandwidths, margins = [], []
     for resistor in BOX:
         for capacitor in BOX:
             corner = scaled(loop, resistor / r_scale, capacitor / c_scale)
-            box[resistor, capacitor] = (corner.unity_gain_frequency(), corner.phase_margin())
-    return {"vlock": vlock, "kvco": kvco, "icp": loop.icp, "bw": loop.unity_gain_frequency(),
-            "pm": loop.phase_margin(), "bw_box": (min(b for b, _ in box.values()), max(b for b, _ in box.values())),
-            "pm_box": min(p for _, p in box.values())}
+            bandwidths.append(corner.unity_gain_frequency())
+            margins.append(corner.phase_margin())
+    return min(bandwidths), max(bandwidths), min(margins)
+
+
+def lock_points(table, curves):
+    """Drifted lock point of every N at each other temperature, None where
+    the target lies outside the window there."""
+    result = {}
+    for row in table["rows"]:
+        for entry in row["temps"]:
+            temp = float(entry["temp"])
+            if not entry["low_hz"] <= row["target_hz"] <= entry["high_hz"]:
+                result[row["n"], temp] = None
+                continue
+            if temp not in curves:
+                raise FitError(f"no oscillator curve at {temp:g} C")
+            result[row["n"], temp] = curves[temp].voltage(row["band"], row["target_hz"])
+    return result
+
+
+def bracket(curve, band, vctrl):
+    """Measured points of the band either side of vctrl, V."""
+    points = [float(v) for v in curve.band_points(band)[0]]
+    below = max((v for v in points if v <= vctrl), default=None)
+    above = min((v for v in points if v >= vctrl), default=None)
+    if below is None or above is None:
+        raise FitError(f"band {band}: {vctrl:.4f} V lies outside its points")
+    return below, above
+
+
+def refine_points(table, curves):
+    """(N, band, temperature, points) for every drifted lock point that
+    the measured points leave more than WIDEST wide: two points 10 mV
+    either side of it as the curve now puts it."""
+    bottom, top = table["window_v"]
+    bands = {row["n"]: row["band"] for row in table["rows"]}
+    result = []
+    for (n, temp), vlock in sorted(lock_points(table, curves).items(), key=lambda item: (item[0][1], item[0][0])):
+        if vlock is None:
+            continue
+        below, above = bracket(curves[temp], bands[n], vlock)
+        if above - below > WIDEST:
+            points = sorted({round(min(max(vlock + side, bottom + EDGE), top - EDGE), 4) for side in SIDES})
+            result.append((n, bands[n], temp, points))
+    return result
+
+
+def drift_rows(table, replay, curves, pumps, r, c1, c2, r_scale=1.0, c_scale=1.0):
+    """One row for each N and other temperature: the calibrated point at
+    the corner's own temperature, the drifted one, and the loop over the
+    passive box there."""
+    corner_temp = float(table["corner_temp"])
+    if corner_temp not in pumps:
+        raise FitError(f"no pump run at the corner's own {corner_temp:g} C")
+    locks = lock_points(table, curves)
+    rows = []
+    for row in table["rows"]:
+        n = row["n"]
+        calibrated = replay["n"][str(n)]
+        if int(calibrated["band"]) != row["band"]:
+            raise FitError(f"N = {n}: the replay picks band {calibrated['band']}, the range table band {row['band']}")
+        code = int(calibrated["pump_code"])
+        own_pump = pumps[corner_temp].get(n)
+        if own_pump is None or own_pump["code"] != code:
+            raise FitError(f"N = {n}: no pump point at code {code} at {corner_temp:g} C")
+        for entry in row["temps"]:
+            temp = float(entry["temp"])
+            record = {"n": n, "band": row["band"], "pump_code": code, "own_temp": corner_temp, "other_temp": temp,
+                      "side": "hot" if temp > corner_temp else "cold", "target_hz": row["target_hz"],
+                      "vlock_own": float(calibrated["vlock"]), "kvco_own": float(calibrated["gain_hz_v"]),
+                      "icp_own": pump_mean(own_pump), "room_pct": entry["room_pct"], "locked": False,
+                      "vlock_drifted": None, "kvco_drifted": None, "icp_other": None, "bracket_v": None,
+                      "bw_min": None, "bw_max": None, "pm_worst": None}
+            vlock = locks[n, temp]
+            if vlock is not None:
+                pump = pumps.get(temp, {}).get(n)
+                if pump is None or pump["code"] != code:
+                    raise FitError(f"N = {n}: no pump point at code {code} at {temp:g} C")
+                if abs(pump["vctrl"] - vlock) > 1e-3:
+                    raise FitError(f"N = {n}: the pump ran at {pump['vctrl']:.4f} V at {temp:g} C, and the drifted"
+                                   f" lock point is {vlock:.4f} V")
+                below, above = bracket(curves[temp], row["band"], vlock)
+                if above - below > WIDEST:
+                    raise FitError(f"N = {n} at {temp:g} C: the lock point {vlock:.4f} V lies between points"
+                                   f" {below:.4f} and {above:.4f} V, more than {WIDEST * 1e3:g} mV apart")
+                kvco = curves[temp].gain(row["band"], vlock)
+                loop = Loop(icp=pump_mean(pump), kvco=kvco, n=n, r=r, c1=c1, c2=c2, fref=table["fref_hz"])
+                low, high, margin = box_figures(loop, r_scale, c_scale)
+                record.update(locked=True, vlock_drifted=vlock, kvco_drifted=kvco, icp_other=loop.icp,
+                              bracket_v=[below, above],
+                              bw_min=low, bw_max=high, pm_worst=margin)
+            rows.append(record)
+    return rows
+
+
+def drift_figures(rows):
+    """drift_bw_mhz, least and greatest over the box at N = 28 and every
+    other temperature, and drift_pm_deg, the worst over every N; an N whose
+    drifted target lies outside the window adds a value that fails."""
+    bandwidth = [row for row in rows if row["n"] == N_BANDWIDTH]
+    if not bandwidth:
+        raise FitError(f"no row at N = {N_BANDWIDTH}")
+    figures = []
+    locked = [row for row in bandwidth if row["locked"]]
+    if locked:
+        figures += [("drift_bw_mhz", min(row["bw_min"] for row in locked) / 1e6),
+                    ("drift_bw_mhz", max(row["bw_max"] for row in locked) / 1e6)]
+    figures += [("drift_bw_mhz", math.nan) for row in bandwidth if not row["locked"]]
+    locked = [row for row in rows if row["locked"]]
+    if locked:
+        figures.append(("drift_pm_deg", min(row["pm_worst"] for row in locked)))
+    figures += [("drift_pm_deg", math.nan) for row in rows if not row["locked"]]
+    return figures
+
+
+def drift_lines(rows, process):
+    lines = [f"# drifted loop at {process}: band and pump code calibrated at {rows[0]['own_temp']:g} C, pump"
+             f" current from the pump deck and ring gain from the band's curve at each temperature, model over"
+             f" the +-20% passive box",
+             "#    N  band  code   own  other  lock own  drifted  gain own  drifted  icp own  other"
+             "  bw least  greatest  pm worst  room",
+             "#                      (C)    (C)       (V)      (V)   (GHz/V)  (GHz/V)     (uA)   (uA)"
+             "     (MHz)     (MHz)     (deg)   (%)"]
+    for row in rows:
+        text = (f"#   {row['n']:2d}  {row['band']:4d}  {row['pump_code']:4d}  {row['own_temp']:4g}  {row['other_temp']:5g}"
+                f"  {row['vlock_own']:8.4f}")
+        if row["locked"]:
+            text += (f"  {row['vlock_drifted']:7.4f}  {row['kvco_own'] / 1e9:8.3f}  {row['kvco_drifted'] / 1e9:7.3f}"
+                     f"  {row['icp_own'] * 1e6:7.2f}  {row['icp_other'] * 1e6:5.2f}  {row['bw_min'] / 1e6:8.3f}"
+                     f"  {row['bw_max'] / 1e6:8.3f}  {row['pm_worst']:8.2f}  {row['room_pct']:5.2f}")
+        else:
+            text += (f"  outside the window at {row['other_temp']:g} C (room {row['room_pct']:.2f} %), no lock point,"
+                     f" so its figures fail")
+        lines.append(text)
+    largest = max(rows, key=gain_change)
+    smallest = min(rows, key=lambda row: row["room_pct"])
+    lines.append(f"# largest gain change: N = {largest['n']} taken to {largest['other_temp']:g} C")
+    lines.append(f"# smallest room: N = {smallest['n']} taken to {smallest['other_temp']:g} C,"
+                 f" {smallest['room_pct']:.2f} %")
+    return lines
+
+
+def gain_change(row):
+    """Size of the ring's gain change at the drifted lock point, as the
+    magnitude of its logarithm; an N that loses lock ranks first."""
+    if not row["locked"]:
+        return math.inf
+    return abs(math.log(row["kvco_drifted"] / row["kvco_own"]))
+
+
+def settle_cases(rows):
+    """(N, temperature, reasons) of the settling runs at the other end:
+    the N with the largest gain change and the N with the smallest room,
+    one run where they coincide."""
+    if not rows:
+        raise FitError("no drifted rows")
+    largest = max(rows, key=gain_change)
+    smallest = min(rows, key=lambda row: row["room_pct"])
+    cases = {}
+    for row, reason in ((largest, "largest gain change"), (smallest, "smallest room")):
+        cases.setdefault((row["n"], row["other_temp"]), []).append(reason)
+    return [(n, temp, reasons) for (n, temp), reasons in cases.items()]
 
 
 # ----------------------------------------------------------------------
@@ -157,46 +314,75 @@ def command_range(arguments):
     return range_lines(read_table(arguments.table))
 
 
-def command_loop(arguments):
+def pairs(entries, what):
+    result = {}
+    for entry in entries or ():
+        temp, _, path = entry.partition("=")
+        try:
+            result[float(temp)] = path
+        except ValueError:
+            raise FitError(f"--{what} {entry}: no temperature") from None
+        if not path:
+            raise FitError(f"--{what} {entry}: no file")
+    return result
+
+
+def read_curves(arguments):
+    return {temp: Curve.read(path) for temp, path in pairs(arguments.curve, "curve").items()}
+
+
+def read_pumps(arguments):
+    pumps = {}
+    for temp, path in pairs(arguments.pump, "pump").items():
+        try:
+            with open(path) as file:
+                data = json.load(file)
+        except (OSError, json.JSONDecodeError) as error:
+            raise FitError(f"{path}: cannot read the pump points ({error})") from None
+        if float(data.get("temp", math.nan)) != temp:
+            raise FitError(f"{path}: pump points at {data.get('temp')} C, not {temp:g} C")
+        pumps[temp] = {int(n): point for n, point in data["points"].items()}
+    return pumps
+
+
+def command_locks(arguments):
     table = read_table(arguments.table)
     with open(arguments.replay) as file:
         replay = json.load(file)
-    row, entry = worst(table)
-    n = row["n"]
-    calibrated = replay["n"][str(n)]
-    curve = Curve.read(arguments.curve)
-    if row["band"] not in curve.bands():
-        raise FitError(f"{arguments.curve}: no points of band {row['band']}")
-    result = drifted_loop(curve, row["band"], row["target_hz"], int(calibrated["pump_code"]), n,
-                          arguments.r, arguments.c1, arguments.c2, table["fref_hz"],
-                          arguments.r_scale, arguments.c_scale)
-    loop = Loop(icp=pump_current(int(calibrated["pump_code"])), kvco=float(calibrated["gain_hz_v"]), n=n,
-                r=arguments.r, c1=arguments.c1, c2=arguments.c2, fref=table["fref_hz"])
-    own = {"vlock": float(calibrated["vlock"]), "kvco": loop.kvco, "bw": loop.unity_gain_frequency(),
-           "pm": loop.phase_margin()}
-    if arguments.out:
-        record = {"n": n, "band": row["band"], "pump_code": int(calibrated["pump_code"]),
-                  "corner_temp": table["corner_temp"], "temp": entry["temp"], "own": own,
-                  "drifted": {"vlock": result["vlock"], "kvco": result["kvco"], "bw": result["bw"],
-                              "pm": result["pm"], "bw_box": list(result["bw_box"]), "pm_box": result["pm_box"],
-                              "icp": result["icp"]}}
-        with open(arguments.out, "w") as file:
-            json.dump(record, file, indent=1)
-    return [f"# loop at the drifted lock point: N = {n}, band {row['band']}, pump code {calibrated['pump_code']}"
-            f" calibrated at {table['corner_temp']:g} C, taken to {entry['temp']:g} C",
-            f"#   at {table['corner_temp']:g} C: lock {own['vlock']:.4f} V, gain"
-            f" {own['kvco'] / 1e9:.3f} GHz/V, bandwidth {own['bw'] / 1e6:.3f} MHz,"
-            f" phase margin {own['pm']:.2f} deg",
-            f"#   at {entry['temp']:g} C: lock {result['vlock']:.4f} V, gain {result['kvco'] / 1e9:.3f} GHz/V,"
-            f" bandwidth {result['bw'] / 1e6:.3f} MHz, phase margin {result['pm']:.2f} deg",
-            f"#   over the passive box at {entry['temp']:g} C: bandwidth {result['bw_box'][0] / 1e6:.3f} to"
-            f" {result['bw_box'][1] / 1e6:.3f} MHz, worst phase margin {result['pm_box']:.2f} deg"
-            f" (pump at {result['icp'] * 1e6:.2f} uA, the code's nominal current)",
-            f"drift_n = {n}",
-            f"drift_kvco_ghz_v = {result['kvco'] / 1e9:.4f}",
-            f"drift_bw_min_mhz = {result['bw_box'][0] / 1e6:.4f}",
-            f"drift_bw_max_mhz = {result['bw_box'][1] / 1e6:.4f}",
-            f"drift_pm_deg = {result['pm_box']:.4f}"]
+    lines = []
+    for (n, temp), vlock in sorted(lock_points(table, read_curves(arguments)).items(), key=lambda item: item[0][::-1]):
+        if vlock is not None:
+            lines.append(f"{temp:g} {n} {replay['n'][str(n)]['pump_code']} {vlock:.4f}")
+    return lines
+
+
+def command_refine(arguments):
+    table = read_table(arguments.table)
+    return [f"{n} {band} {temp:g} {' '.join(f'{point:.4f}' for point in points)}"
+            for n, band, temp, points in refine_points(table, read_curves(arguments))]
+
+
+def command_drift(arguments):
+    table = read_table(arguments.table)
+    with open(arguments.replay) as file:
+        replay = json.load(file)
+    rows = drift_rows(table, replay, read_curves(arguments), read_pumps(arguments), arguments.r, arguments.c1,
+                      arguments.c2, arguments.r_scale, arguments.c_scale)
+    with open(arguments.out, "w") as file:
+        json.dump({"process": table["process"], "corner_temp": table["corner_temp"], "fref_hz": table["fref_hz"],
+                   "filter": {"r": arguments.r, "c1": arguments.c1, "c2": arguments.c2,
+                              "r_scale": arguments.r_scale, "c_scale": arguments.c_scale},
+                   "rows": rows}, file, indent=1)
+    return drift_lines(rows, table["process"]) + [f"{name} = {value:.4f}" for name, value in drift_figures(rows)]
+
+
+def command_cases(arguments):
+    try:
+        with open(arguments.loop) as file:
+            rows = json.load(file)["rows"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise FitError(f"{arguments.loop}: cannot read the drifted rows ({error})") from None
+    return [f"{n} {temp:g} {', '.join(reasons)}" for n, temp, reasons in settle_cases(rows)]
 
 
 def main(argv=None):
@@ -207,17 +393,35 @@ def main(argv=None):
     command.add_argument("--table", required=True, help="range_table.json of the range bench")
     command.set_defaults(function=command_range)
 
-    command = commands.add_parser("loop", help="bandwidth and phase margin at the worst N's drifted lock point")
+    command = commands.add_parser("locks", help="drifted lock point of every N that the window still holds")
     command.add_argument("--table", required=True)
     command.add_argument("--replay", required=True)
-    command.add_argument("--curve", required=True, help="the worst N's band at the other temperature")
+    command.add_argument("--curve", action="append", required=True, metavar="TEMP=CURVE")
+    command.set_defaults(function=command_locks)
+
+    command = commands.add_parser("refine", help="points about every drifted lock point left between wide points")
+    command.add_argument("--table", required=True)
+    command.add_argument("--curve", action="append", required=True, metavar="TEMP=CURVE")
+    command.set_defaults(function=command_refine)
+
+    command = commands.add_parser("drift", help="the loop at every N's drifted lock point, over the passive box")
+    command.add_argument("--table", required=True)
+    command.add_argument("--replay", required=True)
+    command.add_argument("--curve", action="append", required=True, metavar="TEMP=CURVE",
+                         help="every picked band at an other temperature")
+    command.add_argument("--pump", action="append", required=True, metavar="TEMP=POINTS",
+                         help="pump points at the corner's own temperature and at each other one")
     command.add_argument("--r", type=float, required=True)
     command.add_argument("--c1", type=float, required=True)
     command.add_argument("--c2", type=float, required=True)
     command.add_argument("--r-scale", type=float, default=1.0)
     command.add_argument("--c-scale", type=float, default=1.0)
-    command.add_argument("--out", help="the figures as JSON, for the datasheet's tables")
-    command.set_defaults(function=command_loop)
+    command.add_argument("--out", required=True, help="the rows as JSON, for the datasheet's tables")
+    command.set_defaults(function=command_drift)
+
+    command = commands.add_parser("cases", help="N and temperature of the settling runs at the other end")
+    command.add_argument("--loop", required=True, help="drift_loop.json of the drifted rows")
+    command.set_defaults(function=command_cases)
 
     arguments = parser.parse_args(argv)
     try:

@@ -71,3 +71,50 @@ proc pump_fit::hold_steps {corner dir} {
         --vdd [dict get $corner vdd] --corner [dict get $corner name] --out $out]
     return $out
 }
+
+# ----------------------------------------------------------------------
+# Static pump currents at many codes and control voltages
+# ----------------------------------------------------------------------
+# The circuit of bench/pump_fit.sp with a control block of its own: for
+# each entry {tag code vctrl} the static pump runs up alone and then dn
+# alone, and one line echoes both currents with the code inputs and vctrl
+# as the simulator held them.  No noise or PFD run is made.
+proc pump_fit::points_control {vdd entries} {
+    set text ".control\nset noaskquit\noption numdgt=6\noption noopiter\n"
+    foreach entry $entries {
+        lassign $entry tag code vctrl
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "pump code must be 0 to 15, not '$code'"
+        }
+        if {![string is double -strict $vctrl] || $vctrl <= 0 || $vctrl >= $vdd} {
+            error "vctrl must lie between 0 and the supply, not '$vctrl'"
+        }
+        append text "\n* N = $tag, code $code, vctrl $vctrl\n"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            append text "alter vicp$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]\n"
+        }
+        append text "alter vlock dc = $vctrl\n"
+        append text "alter vup dc = $vdd\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = $vdd\nop\n"
+        append text "let up_current = -i(vsense)\nlet read_lock = v(lock)\n"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            append text "let read_icp$bit = v(icp$bit)\n"
+        }
+        append text "set up_current = \"\$&up_current\"\nset read_lock = \"\$&read_lock\"\n"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            append text "set read_icp$bit = \"\$&read_icp$bit\"\n"
+        }
+        append text "alter vup dc = 0\nalter vupb dc = $vdd\nalter vdn dc = $vdd\nalter vdnb dc = 0\nop\n"
+        append text "let dn_current = i(vsense)\n"
+        append text "echo \"pump_point n=$tag code=$code vctrl=$vctrl read_vctrl=\$read_lock\
+icp0=\$read_icp0 icp1=\$read_icp1 icp2=\$read_icp2 icp3=\$read_icp3 i_up=\$up_current i_dn=\$&dn_current\"\n"
+    }
+    append text "quit\n.endc\n"
+    return $text
+}
+
+# The deck alone, as run NAME in dir; returns the run's name.
+proc pump_fit::prepare_points {corner dir name title entries} {
+    set body "[deck::circuit bench/pump_fit.sp]\n[points_control [dict get $corner vdd] $entries]"
+    deck::prepare $dir $name [deck::compose $corner $title $body]
+    return $name
+}

@@ -299,30 +299,42 @@ def held_table(spec):
 
 
 def drift_loop_table(spec):
-    """The loop at the worst N's drifted lock point, by the model."""
+    """The loop at every N's drifted lock point, by the model on the range
+    bench's runs."""
     rows = []
     for corner in CORNERS:
         path = Path(spec) / "range" / corner / "drift_loop.json"
         try:
             record = json.loads(read_text(path))
-            own, drifted = record["own"], record["drifted"]
-            rows.append([corner, str(record["n"]), str(record["band"]), str(record["pump_code"]),
-                         f"{float(record['corner_temp']):.0f} C: {own['vlock']:.4f} V,"
-                         f" {own['kvco'] / 1e9:.2f} GHz/V, {own['bw'] / 1e6:.2f} MHz, {own['pm']:.1f} deg",
-                         f"{float(record['temp']):.0f} C: {drifted['vlock']:.4f} V,"
-                         f" {drifted['kvco'] / 1e9:.2f} GHz/V, {drifted['bw'] / 1e6:.2f} MHz, {drifted['pm']:.1f} deg",
-                         f"{drifted['bw_box'][0] / 1e6:.2f} to {drifted['bw_box'][1] / 1e6:.2f} MHz",
-                         f"{drifted['pm_box']:.1f} deg"])
-        except (ValueError, KeyError, TypeError, IndexError) as error:
+            entries = record["rows"]
+            if sorted({int(entry["n"]) for entry in entries}) != list(range(16, 29)):
+                raise ValueError("the rows do not hold N = 16 to 28")
+            for entry in entries:
+                own = (f"{float(entry['own_temp']):.0f} C", f"{entry['vlock_own']:.4f} V",
+                       f"{entry['kvco_own'] / 1e9:.2f} GHz/V", f"{entry['icp_own'] * 1e6:.1f} uA")
+                if entry["locked"]:
+                    drifted = (f"{entry['vlock_drifted']:.4f} V", f"{entry['kvco_drifted'] / 1e9:.2f} GHz/V",
+                               f"{entry['icp_other'] * 1e6:.1f} uA",
+                               f"{entry['bw_min'] / 1e6:.2f} to {entry['bw_max'] / 1e6:.2f} MHz",
+                               f"{entry['pm_worst']:.1f} deg")
+                else:
+                    drifted = ("outside the window", "", "", "no lock", "no lock")
+                rows.append([corner, str(entry["n"]), str(entry["band"]), str(entry["pump_code"]),
+                             f"{own[0]} to {float(entry['other_temp']):.0f} C", f"{own[1]} to {drifted[0]}",
+                             f"{own[2]} to {drifted[1]}" if entry["locked"] else own[2],
+                             f"{own[3]} to {drifted[2]}" if entry["locked"] else own[3],
+                             drifted[3], drifted[4], f"{float(entry['room_pct']):+.2f}%"])
+        except (ValueError, KeyError, TypeError) as error:
             raise TableError(f"{path}: not a readable drifted-loop record ({error})") from None
-    return (["At the N of the smallest room at each corner, the range bench runs the picked band again at"
-             " the other temperature about its drifted lock point, and the model gives the loop there with the"
-             " pump code calibrated at the corner's own temperature, at that code's nominal current. Each"
-             " entry gives the lock point, the ring's gain, the bandwidth and the phase margin at the corner's"
-             " passives; the last two columns hold the bandwidth and the worst phase margin over the"
-             " +-20% passive box at the other temperature.", ""]
-            + list_table(["Corner", "N", "Band", "Code", "Calibrated", "Drifted", "Bandwidth, box",
-                          "Phase margin, box"], rows))
+    return (["The table below gives, for every N, the loop that the calibration at the corner's own temperature"
+             " leaves at the other end of the range (model on the range bench's schematic runs). The band and"
+             " pump code are the calibrated ones. The drifted lock point and the ring's gain there come from"
+             " the band's curve measured about that point at the other temperature, and the pump current from"
+             " the pump run at the code and the drifted lock point there. The bandwidth and the phase margin"
+             " are taken over the +-20% passive box. An N whose target lies outside the window at the other"
+             " temperature has no lock point there.", ""]
+            + list_table(["Corner", "N", "Band", "Code", "Temperature", "Lock point", "Ring gain", "Pump current",
+                          "Bandwidth, box", "Phase margin, box", "Room"], rows))
 
 
 def main(argv=None):

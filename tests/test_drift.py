@@ -73,18 +73,6 @@ CHECKS = [
 ]
 
 
-@pytest.mark.parametrize("check", [check for check, _ in CHECKS], ids=lambda check: check.__name__)
-def test_check_holds(check):
-    check(drift)
-
-
-@pytest.mark.parametrize("check, fault", CHECKS, ids=[fault for _, fault in CHECKS])
-def test_check_fails_on_its_fault(tmp_path, check, fault):
-    module = patched(tmp_path, fault)
-    with pytest.raises((AssertionError, pytest.fail.Exception)):
-        check(module)
-
-
 # ----------------------------------------------------------------------
 # Arithmetic
 # ----------------------------------------------------------------------
@@ -248,53 +236,155 @@ def test_temperature_header_replaces_its_one_temp(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# The worst N's side points and its curve
+# Points about every drifted lock point
 # ----------------------------------------------------------------------
 
-def worst_case(tmp_path, other_high=4.9e9):
-    """A table whose smallest room is N = 20 in band 1 (3.6 GHz to
-    other_high at 125 C), calibrated at -40 C where band 1 spans 3.9 to
-    5.0 GHz, and
-    band 1's own curve, bent: 4.6 GHz at 0.35 V, the middle of the
-    window."""
+def side_case(other_high=4.9e9):
+    """Band 1 spans 3.9 to 5.0 GHz at -40 C, where it was calibrated, and
+    3.6 GHz to other_high at 125 C; its own curve bends, with 4.6 GHz at
+    0.35 V.  N = 18 and 20 aim at 4.5 and 4.6 GHz."""
     table = {"window_v": [0.15, 0.55], "rows": [
-        {"n": 18, "band": 1, "target_hz": 4.5e9, "own": {"temp": -40.0, "low_hz": 3.9e9, "high_hz": 5.0e9},
-         "temps": [{"temp": 125.0, "low_hz": 3.6e9, "high_hz": other_high, "room_pct": 8.9}]},
-        {"n": 20, "band": 1, "target_hz": 4.6e9, "own": {"temp": -40.0, "low_hz": 3.9e9, "high_hz": 5.0e9},
-         "temps": [{"temp": 125.0, "low_hz": 3.6e9, "high_hz": other_high, "room_pct": 6.5}]}]}
-    path = tmp_path / "table.json"
-    path.write_text(json.dumps(table))
+        {"n": n, "band": 1, "target_hz": target, "own": {"temp": -40.0, "low_hz": 3.9e9, "high_hz": 5.0e9},
+         "temps": [{"temp": 125.0, "low_hz": 3.6e9, "high_hz": other_high, "room_pct": 1.0}]}
+        for n, target in ((18, 4.5e9), (20, 4.6e9))]}
     curve = Curve([{"band": 1, "vctrl": v, "f_hz": f} for v, f in
                    ((0.2, 4.1e9), (0.25, 4.3e9), (0.35, 4.6e9), (0.45, 4.8e9), (0.5, 4.9e9))], VDD, "ff")
+    return table, curve
+
+
+def write_side_case(tmp_path, other_high=4.9e9):
+    table, curve = side_case(other_high)
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(table))
     curve_path = tmp_path / "curve.json"
     curve.write(curve_path)
     return path, curve_path
 
 
-def test_worst_points_lie_about_the_mapped_guess(tmp_path, capsys):
+def test_sides_lie_about_the_mapped_guess(tmp_path, capsys):
     # own 3.9 to 5.0 GHz mapped onto 3.6 to 4.9 GHz: 4.6 GHz at 125 C is
     # 1.0 / 1.3 of the way up, 3.9 + 1.1 x 1.0 / 1.3 = 4.746 GHz on the
     # own curve, which lies between 0.35 V (4.6) and 0.45 V (4.8) at
-    # 0.35 + 0.1 x 0.146 / 0.2 = 0.4231 V
-    table, curve = worst_case(tmp_path)
-    assert drift.main(["worst", "--table", str(table), "--curve", str(curve)]) == 0
-    n, band, temp, *points = capsys.readouterr().out.split()
-    assert (int(n), int(band), float(temp)) == (20, 1, 125.0)
-    guess = 0.35 + 0.1 * (3.9e9 + 1.1e9 / 1.3 - 4.6e9) / 0.2e9
-    assert [float(point) for point in points] == [round(guess + side, 4) for side in (-0.04, -0.01, 0.01, 0.04)]
+    # 0.35 + 0.1 x 0.146 / 0.2 = 0.4231 V; 4.5 GHz maps to 4.6615 GHz,
+    # 0.3808 V
+    table, curve = write_side_case(tmp_path)
+    assert drift.main(["sides", "--table", str(table), "--curve", str(curve)]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert [line[:3] for line in lines] == [["18", "1", "125"], ["20", "1", "125"]]
+    for line, target in zip(lines, (4.5e9, 4.6e9)):
+        guess = 0.35 + 0.1 * (3.9e9 + 1.1e9 * (target - 3.6e9) / 1.3e9 - 4.6e9) / 0.2e9
+        assert [float(point) for point in line[3:]] == [round(guess - 0.01, 4), round(guess + 0.01, 4)]
 
 
-def test_worst_points_stay_inside_the_window(tmp_path, capsys):
-    # 4.6 GHz above a 4.5 GHz top at 125 C: the guess is the window's
-    # top, and the points above it are held 5 mV inside
-    table, curve = worst_case(tmp_path, other_high=4.5e9)
-    assert drift.main(["worst", "--table", str(table), "--curve", str(curve)]) == 0
-    assert [float(point) for point in capsys.readouterr().out.split()[3:]] == [0.51, 0.54, 0.545]
+def test_an_n_outside_the_window_gets_no_points():
+    # with the top at 4.55 GHz, N = 20 (4.6 GHz) lies above it and gets
+    # none, while N = 18 (4.5 GHz) still gets two, held inside the window
+    table, curve = side_case(other_high=4.55e9)
+    sides = drift.side_points(table, curve)
+    assert sides == {125.0: [(18, 1, sides[125.0][0][2]), (20, 1, [])]}
+    assert len(sides[125.0][0][2]) == 2
+    assert all(0.155 <= point <= 0.545 for point in sides[125.0][0][2])
 
 
-def test_curve_refuses_a_band_of_two_points(tmp_path):
+def test_sides_need_the_own_window_ends():
+    table, curve = side_case()
+    del table["rows"][1]["own"]
+    with pytest.raises(DriftError, match="N = 20: no window ends"):
+        drift.side_points(table, curve)
+
+
+def test_curve_takes_every_band(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(run_text())
     out = tmp_path / "curve.json"
-    assert drift.main(["curve", "--band", "0", "--temp", "125", "--vdd", str(VDD), "--process", "ff",
-                       "--log", str(log), "--out", str(out)]) == 1
+    assert drift.main(["curve", "--temp", "125", "--vdd", str(VDD), "--process", "ff",
+                       "--log", str(log), "--out", str(out)]) == 0
+    curve = Curve.read(out)
+    assert curve.bands() == [0, 1]
+    assert curve.frequency(1, 0.55) == pytest.approx(4.9e9)
+
+
+# ----------------------------------------------------------------------
+# Pump points
+# ----------------------------------------------------------------------
+
+def pump_text():
+    return (CASES / "drift_pump.txt").read_text()
+
+
+def check_pump_temperature(module):
+    text = pump_text().replace("TEMP = -40.000000", "TEMP = 25.000000", 1)
+    with pytest.raises(module.DriftError, match="N = 28 ran at 25 C, not -40 C"):
+        module.read_pump(text, -40, VDD)
+
+
+def check_pump_dead(module):
+    text = pump_text().replace("i_up=5.96514E-05", "i_up=3.1E-09", 1)
+    with pytest.raises(module.DriftError, match="the pump does not start at -40 C: i_up = 3.1e-09 A"):
+        module.read_pump(text, -40, VDD)
+
+
+def check_pump_code(module):
+    text = pump_text().replace("icp0=0.7 icp1=0.7", "icp0=0 icp1=0.7", 1)
+    with pytest.raises(module.DriftError, match="pump code 3 was asked and code 2 ran at N = 28"):
+        module.read_pump(text, -40, VDD)
+
+
+CHECKS += [
+    (check_pump_temperature, "drift_pump_temperature_unchecked"),
+    (check_pump_dead,        "drift_pump_dead"),
+    (check_pump_code,        "drift_pump_code_unchecked"),
+]
+
+
+def test_pump_points_known_answer():
+    points = drift.read_pump(pump_text(), -40, VDD)
+    assert list(points) == [16, 28]
+    assert points[28] == {"code": 3, "vctrl": 0.3134, "i_up_a": 5.96514e-05, "i_dn_a": 5.902e-05}
+    assert points[16]["code"] == 0 and points[16]["i_dn_a"] == pytest.approx(4.3251e-05)
+
+
+def test_pump_point_with_one_temperature_line_fails():
+    lines = pump_text().splitlines()
+    lines.remove(next(line for line in lines if line.startswith("Doing analysis")))
+    with pytest.raises(DriftError, match="N = 28 reported 1 temperatures"):
+        drift.read_pump("\n".join(lines), -40, VDD)
+
+
+def test_pump_point_at_another_vctrl_fails():
+    text = pump_text().replace("read_vctrl=0.3134", "read_vctrl=0.3034", 1)
+    with pytest.raises(DriftError, match="vctrl 0.3134 V was asked and 0.3034 V ran at N = 28"):
+        drift.read_pump(text, -40, VDD)
+
+
+def test_garbled_or_missing_pump_points_fail(tmp_path):
+    with pytest.raises(DriftError, match="cannot read"):
+        drift.read_pump(pump_text().replace(" i_dn=5.902E-05", "", 1), -40, VDD)
+    with pytest.raises(DriftError, match="garbled"):
+        drift.read_pump(pump_text().replace("i_dn=5.902E-05", "i_dn=five", 1), -40, VDD)
+    with pytest.raises(DriftError, match="no pump point"):
+        drift.read_pump("Circuit: * pump\n", -40, VDD)
+    log = tmp_path / "pump.log"
+    log.write_text(pump_text())
+    out = tmp_path / "pump.json"
+    assert drift.main(["pump", "--log", str(log), "--temp", "-40", "--vdd", str(VDD),
+                       "--n", "16", "--n", "28", "--n", "20", "--out", str(out)]) == 1
+    assert drift.main(["pump", "--log", str(log), "--temp", "-40", "--vdd", str(VDD),
+                       "--n", "16", "--n", "28", "--out", str(out)]) == 0
+    assert json.loads(out.read_text())["points"]["28"]["i_up_a"] == pytest.approx(5.96514e-05)
+
+
+# ----------------------------------------------------------------------
+# Every check, also run on the copy that breaks it
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("check", [check for check, _ in CHECKS], ids=lambda check: check.__name__)
+def test_check_holds(check):
+    check(drift)
+
+
+@pytest.mark.parametrize("check, fault", CHECKS, ids=[fault for _, fault in CHECKS])
+def test_check_fails_on_its_fault(tmp_path, check, fault):
+    module = patched(tmp_path, fault)
+    with pytest.raises((AssertionError, pytest.fail.Exception)):
+        check(module)

@@ -2,13 +2,15 @@
 # test_tracking.py : held temperature range and the drifted loop
 # ======================================================================
 
+import math
 
 import pytest
 
 from patched import patched_module
 from model import FitError, tracking
+from model.loop import Loop
 from model.oscillator import Curve
-
+from model.report import scaled
 
 
 def patched(tmp_path, fault):
@@ -80,22 +82,167 @@ def test_range_lines_count_whole_and_short():
 
 
 # ----------------------------------------------------------------------
-# Loop at the drifted lock point
+# Loop at every N's drifted lock point
 # ----------------------------------------------------------------------
+# Calibrated at 25 C (tt), band 2 runs 4.0 GHz at 0.15 V rising 5 GHz/V
+# at 125 C, which puts N = 20 (5.0 GHz) at 0.35 V with a gain of 5 GHz/V,
+# and 3.0 GHz at 0.15 V rising 10 GHz/V at -40 C, 0.35 V at 10 GHz/V.
+# At 25 C the replay holds 7 GHz/V at 0.33 V.  The pump gives 40 uA at
+# 25 C, 50 uA (up 52, dn 48) at 125 C and 30 uA at -40 C.  N = 28 sits
+# in band 3, whose window misses 7.0 GHz at 125 C.
 
-def test_drifted_loop_reads_the_curve_where_the_target_lies():
-    # 4.0 GHz at 0.15 V rising 5 GHz/V puts 5.0 GHz at 0.35 V
-    points = [{"band": 2, "vctrl": v, "f_hz": 4.0e9 + 5e9 * (v - 0.15)} for v in (0.15, 0.25, 0.35, 0.45, 0.55)]
-    curve = Curve(points, 0.7, "tt")
-    result = tracking.drifted_loop(curve, 2, 5.0e9, 4, 20, 2.0e3, 88e-12, 2.9e-12, 250e6)
-    assert result["vlock"] == pytest.approx(0.35, abs=1e-6)
-    assert result["kvco"] == pytest.approx(5e9, rel=1e-6)
-    assert result["icp"] == pytest.approx(5.25e-6 * (3 * 4 + 25) / 3)
-    low, high = result["bw_box"]
-    assert low < result["bw"] < high
-    assert result["pm_box"] <= result["pm"]
+R, C1, C2, FREF = 2.0e3, 88e-12, 2.9e-12, 250e6
 
 
-def test_pump_current_of_a_code():
-    assert tracking.pump_current(0) == pytest.approx(5.25e-6 * 25 / 3)
-    assert tracking.pump_current(15) - tracking.pump_current(14) == pytest.approx(5.25e-6)
+def line_curve(lines):
+    """Straight bands, each (band, frequency at 0.15 V, slope)."""
+    return Curve([{"band": band, "vctrl": v, "f_hz": start + slope * (v - 0.15)}
+                  for band, start, slope in lines for v in (0.15, 0.25, 0.34, 0.36, 0.45, 0.55)], 0.7, "tt")
+
+
+def band_curves():
+    return {125.0: line_curve([(2, 4.0e9, 5e9), (3, 5.0e9, 5e9)]),
+            -40.0: line_curve([(2, 3.0e9, 10e9), (3, 6.0e9, 5e9)])}
+
+
+def drift_case():
+    table = {"process": "tt", "corner_temp": 25.0, "fref_hz": FREF, "rows": [
+        {"n": 20, "band": 2, "target_hz": 5.0e9, "temps": [
+            {"temp": -40.0, "low_hz": 3.0e9, "high_hz": 7.0e9, "room_pct": 40.0},
+            {"temp": 125.0, "low_hz": 4.0e9, "high_hz": 6.0e9, "room_pct": 20.0}]},
+        {"n": 28, "band": 3, "target_hz": 7.0e9, "temps": [
+            {"temp": -40.0, "low_hz": 6.0e9, "high_hz": 8.0e9, "room_pct": 100 / 7},
+            {"temp": 125.0, "low_hz": 5.0e9, "high_hz": 7.0e9 - 0.1e9, "room_pct": -100 * 0.1 / 7}]}]}
+    replay = {"n": {"20": {"band": 2, "pump_code": 4, "vlock": 0.33, "gain_hz_v": 7e9},
+                    "28": {"band": 3, "pump_code": 1, "vlock": 0.36, "gain_hz_v": 5e9}}}
+    pumps = {25.0: {20: {"code": 4, "vctrl": 0.33, "i_up_a": 40e-6, "i_dn_a": 40e-6},
+                    28: {"code": 1, "vctrl": 0.36, "i_up_a": 40e-6, "i_dn_a": 40e-6}},
+             125.0: {20: {"code": 4, "vctrl": 0.35, "i_up_a": 52e-6, "i_dn_a": 48e-6}},
+             -40.0: {20: {"code": 4, "vctrl": 0.35, "i_up_a": 30e-6, "i_dn_a": 30e-6},
+                     28: {"code": 1, "vctrl": 0.35, "i_up_a": 30e-6, "i_dn_a": 30e-6}}}
+    return table, replay, band_curves(), pumps
+
+
+def rows_of(module=tracking, case=None):
+    table, replay, curves, pumps = case or drift_case()
+    return {(row["n"], row["other_temp"]): row
+            for row in module.drift_rows(table, replay, curves, pumps, R, C1, C2)}
+
+
+def check_drifted_gain_and_pump(module):
+    rows = rows_of(module)
+    hot, cold = rows[20, 125.0], rows[20, -40.0]
+    assert hot["vlock_drifted"] == pytest.approx(0.35, abs=1e-6)
+    assert hot["kvco_drifted"] == pytest.approx(5e9, rel=1e-6)
+    assert cold["kvco_drifted"] == pytest.approx(10e9, rel=1e-6)
+    assert (hot["kvco_own"], hot["icp_own"]) == (7e9, 40e-6)
+    assert hot["icp_other"] == pytest.approx(50e-6)
+    assert cold["icp_other"] == pytest.approx(30e-6)
+    for row, icp, kvco in ((hot, 50e-6, 5e9), (cold, 30e-6, 10e9)):
+        bandwidths = [scaled(Loop(icp, kvco, 20, R, C1, C2, FREF), r, c).unity_gain_frequency()
+                      for r in (0.8, 1.0, 1.2) for c in (0.8, 1.0, 1.2)]
+        assert row["bw_min"] == pytest.approx(min(bandwidths), rel=1e-6)
+        assert row["bw_max"] == pytest.approx(max(bandwidths), rel=1e-6)
+
+
+def check_worst_margin(module):
+    rows = list(rows_of(module).values())
+    locked = [row for row in rows if row["locked"]]
+    assert len({row["pm_worst"] for row in locked}) == 3
+    for order in (locked, locked[::-1]):
+        figures = dict(module.drift_figures(order))
+        assert figures["drift_pm_deg"] == min(row["pm_worst"] for row in locked)
+
+
+def check_outside_fails(module):
+    rows = rows_of(module)
+    assert not rows[28, 125.0]["locked"] and rows[28, -40.0]["locked"]
+    figures = module.drift_figures(list(rows.values()))
+    bandwidth = [value for name, value in figures if name == "drift_bw_mhz"]
+    assert bandwidth[:2] == [rows[28, -40.0]["bw_min"] / 1e6, rows[28, -40.0]["bw_max"] / 1e6]
+    assert len(bandwidth) == 3 and math.isnan(bandwidth[2])
+    margins = [value for name, value in figures if name == "drift_pm_deg"]
+    assert len(margins) == 2 and math.isnan(margins[1])
+
+
+CHECKS = [
+    (check_drifted_gain_and_pump, "tracking_own_pump"),
+    (check_drifted_gain_and_pump, "tracking_own_gain"),
+    (check_worst_margin,          "tracking_best_margin"),
+    (check_outside_fails,         "tracking_outside_skipped"),
+]
+
+
+def test_refine_points_about_lock_points_between_wide_points():
+    # band 2 at 125 C measured at 0.15, 0.25, 0.45 and 0.55 V only puts
+    # N = 20's lock point (0.35 V) between points 200 mV apart: it gets
+    # 0.34 and 0.36 V, and the rows refuse the curve until it has them
+    table, replay, curves, pumps = drift_case()
+    table["window_v"] = [0.15, 0.55]
+    curves[125.0] = Curve([{"band": 2, "vctrl": v, "f_hz": 4.0e9 + 5e9 * (v - 0.15)} for v in (0.15, 0.25, 0.45, 0.55)],
+                          0.7, "tt")
+    assert tracking.refine_points(table, curves) == [(20, 2, 125.0, [0.34, 0.36])]
+    with pytest.raises(FitError, match=r"N = 20 at 125 C: the lock point 0.3500 V lies between points 0.2500 and"
+                                       r" 0.4500 V, more than 25 mV apart"):
+        rows_of(case=(table, replay, curves, pumps))
+    table, replay, curves, pumps = drift_case()
+    table["window_v"] = [0.15, 0.55]
+    assert tracking.refine_points(table, curves) == []
+
+
+def test_bandwidth_takes_both_ends_at_tt():
+    rows = rows_of()
+    cold = rows[28, -40.0]
+    hot = dict(cold, other_temp=125.0, bw_min=cold["bw_min"] / 2, bw_max=cold["bw_max"] / 2)
+    for order in ([cold, hot], [hot, cold]):
+        assert [value for name, value in tracking.drift_figures(order) if name == "drift_bw_mhz"] == [
+            cold["bw_min"] / 2e6, cold["bw_max"] / 1e6]
+
+
+def test_pump_must_run_at_the_drifted_lock_point():
+    table, replay, curves, pumps = drift_case()
+    pumps[125.0][20]["vctrl"] = 0.34
+    with pytest.raises(FitError, match="N = 20: the pump ran at 0.3400 V at 125 C"):
+        rows_of(case=(table, replay, curves, pumps))
+    del pumps[125.0][20]
+    with pytest.raises(FitError, match="N = 20: no pump point at code 4 at 125 C"):
+        rows_of(case=(table, replay, curves, pumps))
+
+
+def test_lines_name_the_n_outside_the_window():
+    lines = tracking.drift_lines(list(rows_of().values()), "tt")
+    assert any(line.startswith("#   28     3     1    25    125    0.3600  outside the window at 125 C") for line in lines)
+    assert lines[-2:] == ["# largest gain change: N = 28 taken to 125 C", "# smallest room: N = 28 taken to 125 C, -1.43 %"]
+
+
+def test_settle_cases_pick_gain_change_and_room():
+    # the gain falls by 1.5 at N = 20 and rises by 1.4 at N = 25; the
+    # log's magnitude puts N = 20 first; N = 25 holds the least room
+    rows = [{"n": 20, "other_temp": 125.0, "locked": True, "kvco_own": 7.5e9, "kvco_drifted": 5e9, "room_pct": 6.0},
+            {"n": 25, "other_temp": 125.0, "locked": True, "kvco_own": 5e9, "kvco_drifted": 7e9, "room_pct": 2.0}]
+    for order in (rows, rows[::-1]):
+        assert sorted(tracking.settle_cases(order)) == [(20, 125.0, ["largest gain change"]),
+                                                         (25, 125.0, ["smallest room"])]
+    rows[1]["kvco_drifted"] = 8e9
+    for order in (rows, rows[::-1]):
+        assert tracking.settle_cases(order) == [(25, 125.0, ["largest gain change", "smallest room"])]
+    with pytest.raises(FitError):
+        tracking.settle_cases([])
+
+
+def test_cases_command_refuses_a_missing_record(tmp_path, capsys):
+    assert tracking.main(["cases", "--loop", str(tmp_path / "drift_loop.json")]) == 1
+    assert "cannot read the drifted rows" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("check", sorted({check for check, _ in CHECKS}, key=lambda check: check.__name__),
+                         ids=lambda check: check.__name__)
+def test_check_holds(check):
+    check(tracking)
+
+
+@pytest.mark.parametrize("check, fault", CHECKS, ids=[fault for _, fault in CHECKS])
+def test_check_fails_on_its_fault(tmp_path, check, fault):
+    module = patched(tmp_path, fault)
+    with pytest.raises(AssertionError):
+        check(module)
