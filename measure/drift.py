@@ -33,10 +33,9 @@ class DriftError(ValueError):
 
 def other_ends(temp):
     """Ends of the rated range away from the corner's own temperature."""
-    ends = [end for end in (COLD, HOT) if abs(end - temp) > 0.5]
-    if not ends:
-        raise DriftError(f"{temp} C is no temperature of the rated range")
-    return ends
+    if not COLD - 0.5 <= temp <= HOT + 0.5:
+        raise DriftError(f"{temp:g} C lies outside the rated {COLD:g} to {HOT:g} C")
+    return [end for end in (COLD, HOT) if abs(end - temp) > 0.5]
 
 
 def side(corner_temp, temp):

@@ -12,14 +12,14 @@ proc drift_loop::log {dir run} {
     return [file join $dir $run $run.log]
 }
 
-# Processes the range bench serves, by their own temperature.  A corner
-# at any other temperature ends the bench with a plain message rather
-# than a stack trace.
+# Other ends of the rated range from the corner's own temperature.  A
+# corner outside the range has no calibration to judge, and ends the
+# bench with one plain line rather than a stack trace.
 proc drift_loop::check_corner {corner} {
     set temp [dict get $corner temp]
     if {[catch {deck::python measure.drift ends --temp $temp} temps]} {
-        puts stderr "corner [dict get $corner name] runs at $temp C, and the drifted loop is judged only from\
--40, 25 or 125 C"
+        puts stderr "corner [dict get $corner name] runs at $temp C, outside the rated -40 to 125 C,\
+so no drifted loop is judged there"
         exit 1
     }
     return $temps

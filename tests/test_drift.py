@@ -81,6 +81,9 @@ def test_other_ends_of_the_range():
     assert drift.other_ends(-40) == [125]
     assert drift.other_ends(125) == [-40]
     assert drift.other_ends(25) == [-40, 125]
+    for temp in (150, -55):
+        with pytest.raises(DriftError, match="outside the rated -40 to 125 C"):
+            drift.other_ends(temp)
 
 
 def test_side_follows_the_temperature():
