@@ -49,11 +49,15 @@ foreach line [dict get $drift lines] {
 }
 set cases {}
 foreach line [split [deck::python model.tracking cases --loop [dict get $drift loop]] \n] {
+    set n [lindex $line 0]
     set reasons [join [lrange $line 2 end]]
-    lappend cases [list [lindex $line 0] [lindex $line 1] $reasons]
-    say "settling run at N = [lindex $line 0], taken to [lindex $line 1] C: $reasons"
+    lappend cases [list $n [lindex $line 1] $reasons]
+    set point [calibration $replay $n]
+    say "settling run at N = $n, taken to [lindex $line 1] C ($reasons): [codes $point], from\
+[format %.4f [dict get $point vlock]] V for $cycles reference cycles, after band [dict get $point band]'s taps 3 to 11"
 }
 if {$listing} {
+    say "listed only (LIST=1): no settling run made"
     return
 }
 
@@ -63,7 +67,8 @@ if {$listing} {
 set warm [dict replace $corner header [temperature_header $corner $dir at_other $other]]
 set text {}
 foreach case $cases {
-    lassign $case n taken reasons
+    lassign $case n
+    set reasons [lindex $case 2]
     set point [calibration $replay $n]
     set band [dict get $point band]
     say "calibrated at $own C for N = $n: [codes $point], lock at [format %.4f [dict get $point vlock]] V"

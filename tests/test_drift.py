@@ -3,6 +3,7 @@
 # ======================================================================
 
 import json
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,7 +12,7 @@ import pytest
 
 from measure import drift
 from measure.drift import DriftError
-from patched import patched_module
+from patched import failing_tests, patched_module
 from model.oscillator import Curve
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -391,3 +392,44 @@ def test_check_fails_on_its_fault(tmp_path, check, fault):
     module = patched(tmp_path, fault)
     with pytest.raises((AssertionError, pytest.fail.Exception)):
         check(module)
+
+
+# ----------------------------------------------------------------------
+# Corners the benches do not serve
+# ----------------------------------------------------------------------
+
+def bench_run(tmp_path, script, corner, temp):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f"* {corner}\n.temp {temp}\n")
+    netlist.write_text("* cells\n")
+    environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": str(temp),
+                   "SIGNOFF_RES_SCALE": "1.0", "SIGNOFF_CAP_SCALE": "1.0", "SIGNOFF_WIRE_SCALE": "1.0",
+                   "SIGNOFF_PROCESS": "tt"}
+    return subprocess.run(["tclsh", str(ROOT / "scripts" / script)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **environment}, timeout=60)
+
+
+def test_drift_settle_refuses_tt_in_one_line(tmp_path):
+    run = bench_run(tmp_path, "drift_settle.tcl", "tt", 25)
+    assert run.returncode != 0
+    assert run.stdout == "" and run.stderr.splitlines() == ["drift_settle runs at ff and ss only, not at tt"]
+
+
+def test_range_bench_refuses_a_corner_outside_the_range_in_one_line(tmp_path):
+    run = bench_run(tmp_path, "range_bench.tcl", "hot", 150)
+    assert run.returncode != 0
+    assert run.stderr.splitlines() == ["corner hot runs at 150 C, outside the rated -40 to 125 C, so no drifted"
+                                       " loop is judged there"]
+    assert not (tmp_path / "hold_steps").exists()
+
+
+REFUSALS = [("drift_settle_any_corner", "test_drift_settle_refuses_tt_in_one_line"),
+            ("drift_ends_any_temperature", "test_range_bench_refuses_a_corner_outside_the_range_in_one_line")]
+
+
+@pytest.mark.parametrize("fault, name", REFUSALS, ids=[fault for fault, _ in REFUSALS])
+def test_refusal_fails_on_its_fault(tmp_path, fault, name):
+    folders = ("measure", "model", "scripts", "bench", "spice")
+    assert failing_tests(tmp_path / "clean", "test_drift.py", [name], folders) == set()
+    assert failing_tests(tmp_path / "broken", "test_drift.py", [name], folders, fault) == {name}
