@@ -53,7 +53,7 @@ The table gives the drifted loop of the N that set a figure or that make drift-s
 | ff | 27 | 3 | 0 | 125 C | 0.3756 to 0.4298 | 9.669 to 3.765 | 43.33 to 44.78 | 1.746 to 2.464 | 49.69 | 5.83% |
 | ff | 28 | 4 | 0 | 125 C | 0.2986 to 0.2805 | 12.520 to 7.587 | 42.46 to 43.16 | 3.006 to 4.376 | 59.51 | 9.84% |
 
-make drift-settle now takes the N of the largest gain change (the magnitude of the log of the drifted over the calibrated gain) and the N of the least room from the same table. By the range runs above it would run N = 24 and 25 at ss (cooled to -40 C) and N = 23 alone at ff (warmed to 125 C, both reasons). At tt it ends with the line "drift_settle runs at ff and ss only, not at tt" and exit 1.
+make drift-settle now takes the N of the largest gain change (the magnitude of the log of the drifted over the calibrated gain) and the N of the least room from the same table. `make drift-settle CORNER=ss LIST=1` and `CORNER=ff LIST=1` on commit 61c5b61 built the same tables as the range runs above, to the printed digit, and listed N = 24 (largest gain change, band 6, pump code 6, from 0.3753 V) and N = 25 (least room, band 7, pump code 5, from 0.2180 V) at ss cooled to -40 C, and N = 23 alone at ff warmed to 125 C (both reasons, band 2, pump code 1, from 0.3886 V). They made no settling run, and doc/drift_settle/ still holds the records of N = 21 at ff and N = 25 at ss. At tt, `make drift-settle CORNER=tt` ends with the line "drift_settle runs at ff and ss only, not at tt" and exit 1.
 
 ## 5. Cost
 
