@@ -18,9 +18,8 @@ proc drift_loop::log {dir run} {
 proc drift_loop::check_corner {corner} {
     set temp [dict get $corner temp]
     if {[catch {deck::python measure.drift ends --temp $temp} temps]} {
-        puts stderr "corner [dict get $corner name] runs at $temp C, outside the rated -40 to 125 C,\
+        deck::refuse "corner [dict get $corner name] runs at $temp C, outside the rated -40 to 125 C,\
 so no drifted loop is judged there"
-        exit 1
     }
     return $temps
 }

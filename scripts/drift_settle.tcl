@@ -24,8 +24,7 @@ source [file join [file dirname [info script]] drift_loop.tcl]
 
 set served {ff ss}
 if {$::env(SIGNOFF_CORNER) ni $served} {
-    puts stderr "drift_settle runs at [join $served { and }] only, not at $::env(SIGNOFF_CORNER)"
-    exit 1
+    deck::refuse "drift_settle runs at [join $served { and }] only, not at $::env(SIGNOFF_CORNER)"
 }
 bench_setup
 set fref   250e6

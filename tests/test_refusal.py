@@ -46,7 +46,7 @@ def test_corner_that_drift_settle_does_not_serve(tmp_path):
            "SIGNOFF_RES_SCALE": "1.0", "SIGNOFF_CAP_SCALE": "1.0", "SIGNOFF_WIRE_SCALE": "1.0"}
     run = tclsh("drift_settle.tcl", env=env)
     assert run.returncode == 1, run.stderr
-    assert run.stderr.splitlines()[-1] == "drift_settle runs at ff and ss, not at tt", run.stderr
+    assert run.stderr.splitlines()[-1] == "drift_settle runs at ff and ss only, not at tt", run.stderr
     assert "while executing" not in run.stderr and "invoked from within" not in run.stderr, run.stderr
 
 
