@@ -240,13 +240,20 @@ range only when the span runs from -40 to 125 C; a band that holds the
 target up to one end only is not counted (tests/test_tracking.py, with
 tests/faults/tracking_one_end.patch).
 
-At the N of the smallest room, the range bench runs the picked band at
-the other temperature at four points about the drifted lock point, and
-the model reads the lock point and the local gain from the band's curve
-there, and gives the loop's unity-gain frequency and phase margin with
-the pump code calibrated at the corner's own temperature, at the code's
-nominal current (5.25 uA a code step, (3 x code + 25) / 3 steps), at the
-corner's passives and over the +-20% passive box, as the rows are
-judged::
+For every N and every other end of the range (-40 C at ss, 125 C at
+ff, both at tt) the range bench finds the drifted lock point on the
+picked band's curve at the other temperature, which holds the window
+ends and points 10 mV either side of each lock point, and runs the pump
+itself at that temperature, at the calibrated code and the drifted lock
+point (doc/notes/drift-every-n.md). The model takes the local gain and
+the mean of the pump's up and dn currents there::
 
-    Icp = 5.25 uA x (3 code + 25) / 3,   Kvco = df/dvctrl at the lock point
+    Icp = (Iup + Idn) / 2 at T,   Kvco = df/dvctrl at the lock point at T
+
+and gives the unity-gain frequency and phase margin over the +-20%
+passive box relative to the corner's own scales, as the rows are judged.
+drift_bw_mhz is the least and the greatest over the box at N = 28 and
+every other temperature, and drift_pm_deg the worst over every N,
+temperature and box point. An N whose target lies outside the window at
+the other temperature has no lock point and prints nan, which fails
+both rows.
