@@ -32,19 +32,51 @@ Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of
 * slvt at 0.36 vdd turned ss's band 0 6.4% faster cold than hot while ff
 * still drifted 1.8 to 5.3% the other way. The divider is a ratio of
 * resistors, so res_scale leaves vrise alone.
+*
 * The divider's thermal noise reaches the ring through the rising
-* sources' gates: with 10 kOhm and no capacitor it raised the ring's
-* white phase noise coefficient at ss from 5732 (a noiseless source in
-* its place) to 8516, read by the ring noise bench at 1 MHz, and 50 pF
-* brought it to 7270 only. The divider is 2.5 kOhm (a 0.5 kOhm source,
-* a quarter of the noise power, 196 uW at tt) and Crise is 200 pF, a
-* pole at 1.6 MHz (1.1 MHz at ss), below the loop's 4 to 7 MHz. It
-* settles with 100 ns (144 ns at ss), within the controller's 1 us BIAS
-* wait, and starts at the divider's ratio in transients that skip the
-* operating point.
-Rrise_top vdd         vrise  {1.8k*res_scale}
-Rrise_bot vrise       vss    {0.7k*res_scale}
-Crise     vrise       vss    {200p*cap_scale} ic={0.28*vdd}
+* sources' gates, and Crise filters it. Above the pole its noise falls
+* as 1/(R C^2) while vrise settles with R C, which must fit the 1 us
+* BIAS wait, so a smaller capacitor costs noise at a given settling
+* time. The divider is 4.375 kOhm (a 0.88 kOhm source, 160 uA at tt)
+* and Crise about 170 pF, a pole near 1.1 MHz, and vrise is within
+* 0.25 mV of its value 1 us after enable rises at every corner
+* (doc/notes/rise-bias.md).
+*
+* Enable low opens the divider at both ends and Nrise_clr discharges
+* vrise, so the rising sources and the divider draw nothing. Opening
+* both ends holds vrise on Crise through a short enable pulse, as at the
+* start of every ring bench, where a divider open at one end alone
+* would move it by about 1 mV a nanosecond. For the same reason the
+* enable gate's inverters are strong, so the two switches close within
+* a few tens of picoseconds of each other. Rrise_top and Rrise_bot are
+* short by the switches' 8 and 2.9 Ohm at tt, which keeps the ratio at
+* 0.28.
+
+* enable gate
+Nrinv_p   enable_b    enable   vdd       vdd pmos_rvt  nfin=8    l=20n
+Nrinv_n   enable_b    enable   vss       vss nmos_rvt  nfin=8    l=20n
+Nron_p    enable_on   enable_b vdd       vdd pmos_rvt  nfin=32   l=20n
+Nron_n    enable_on   enable_b vss       vss nmos_rvt  nfin=32   l=20n
+Nrise_sw  rise_top    enable_b vdd       vdd pmos_rvt  nfin=1000 l=20n  $ 8 Ohm at tt
+Nrise_ft  rise_foot   enable_on vss      vss nmos_rvt  nfin=2000 l=20n  $ 2.9 Ohm at tt
+Nrise_clr vrise       enable_b vss       vss nmos_rvt  nfin=1    l=20n  $ empties Crise in about 1 us
+
+* divider
+Rrise_top rise_top    vrise     {3.142k*res_scale}
+Rrise_bot vrise       rise_foot {1.2221k*res_scale}
+
+* Crise is an nmos capacitor to vss. slvt at l = 20n is the densest
+* form at 0.2 V and the least bias-dependent: 0.0370 fF a fin at tt
+* (0.0344 at ss 125 C, 0.0415 at ff -40 C, 0.0270 at ss -40 C, 0.048 at
+* ff 125 C, by .ac). 4.6 million fins give 170 pF at tt on 6,700 um2 at
+* one fin per 27 x 54 nm. It does not follow cap_scale.
+Ncrise    vss         vrise    vss       vss nmos_slvt nfin=4600000 l=20n  $ 170 pF, 6,700 um2
+
+* A transient that skips the operating point starts vrise at the
+* divider's ratio, because the capacitor takes no ic. The .ic also holds
+* vrise in the operating point of a run without uic, so a run that
+* starts from standby must set vrise itself.
+.ic v(vrise)={0.28*vdd}
 
 * ----------------------------------------------------------------------
 * Ring stages
@@ -229,6 +261,10 @@ Npsel6_p  sel6        nband2 pair_below3 vdd pmos_rvt  nfin=1   l=20n  $ pass ga
 * ----------------------------------------------------------------------
 Cw_pbias       pbias       vss {0.15f*wire_scale}
 Cw_vrise       vrise       vss {0.15f*wire_scale}
+Cw_rise_top    rise_top    vss {0.15f*wire_scale}
+Cw_rise_foot   rise_foot   vss {0.15f*wire_scale}
+Cw_enable_b    enable_b    vss {0.15f*wire_scale}
+Cw_enable_on   enable_on   vss {0.15f*wire_scale}
 Cw_ring0       ring0       vss {0.15f*wire_scale}
 Cw_ring1       ring1       vss {0.15f*wire_scale}
 Cw_ring2       ring2       vss {0.15f*wire_scale}
