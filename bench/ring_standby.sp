@@ -48,17 +48,18 @@ set num_threads=1
 * The replica's tuned copy follows vctrl, so the current is read with
 * the loop filter discharged and at the middle of the window. The
 * operating point takes no .ic, so vrise is the divider's own value.
-foreach tune 0 0.35
-  alter vtune dc = $tune
-  op
-  let ring_ua    = -i(vring)*1e6
-  let divider_ua = @r.xvco.rrise_top[i]*1e6
-  let replica_ua = -@n.xvco.nrep_p[ids]*1e6
-  let vrise_mv   = v(xvco.vrise)*1e3
-  echo "vctrl = $tune"
-  print ring_ua divider_ua replica_ua vrise_mv
-  destroy all
-end
+op
+let standby_ua = -i(vring)*1e6
+let divider_ua = @r.xvco.rrise_top[i]*1e6
+let replica_ua = -@n.xvco.nrep_p[ids]*1e6
+let vrise_mv   = v(xvco.vrise)*1e3
+print standby_ua divider_ua replica_ua vrise_mv
+
+alter vtune dc = 0.35
+op
+let standby_mid_ua = -i(vring)*1e6
+let replica_mid_ua = -@n.xvco.nrep_p[ids]*1e6
+print standby_mid_ua replica_mid_ua
 quit
 .endc
 

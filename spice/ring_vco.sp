@@ -59,7 +59,7 @@ Nron_p    enable_on   enable_b vdd       vdd pmos_rvt  nfin=32   l=20n
 Nron_n    enable_on   enable_b vss       vss nmos_rvt  nfin=32   l=20n
 Nrise_sw  rise_top    enable_b vdd       vdd pmos_rvt  nfin=1000 l=20n  $ 8 Ohm at tt
 Nrise_ft  rise_foot   enable_on vss      vss nmos_rvt  nfin=2000 l=20n  $ 2.9 Ohm at tt
-Nrise_clr vrise       enable_b vss       vss nmos_rvt  nfin=1    l=20n  $ empties Crise in about 1 us
+Nrise_clr vrise       enable_b vss       vss nmos_rvt  nfin=1    l=20n  $ discharges Crise, 1.3 us time constant
 
 * divider
 Rrise_top rise_top    vrise     {3.142k*res_scale}
