@@ -114,6 +114,10 @@ echo "noise period=$period points=24"
 * phase still failed with 1e10: doc/notes/ring-noise-shunt.md). Their
 * 1.7e-29 A^2/Hz is far below the devices' noise: 1e9 and 1e8 give the
 * same fit to six digits.
+* Enable is taken high for the noise runs' operating points, because
+* Vstart's DC value is its first, low-enable level: there the rising
+* sources' divider is open and the first stage is parked.
+alter vstart dc = 0
 option rshunt=1e9
 alter rhold0 = 1
 alter rhold1 = 1

@@ -10,16 +10,18 @@
 * The ring's gain at a held frequency falls about 1.7 to 1.9 times from
 * -40 to 125 C, so the pump current must rise with temperature to hold
 * Icp x Kvco / N. A PTAT core (delta Vgs of 8:1 devices over Rptat)
-* gives about 15 uA at tt and 25 C, rising 1.49 (ss) to 1.63 (ff)
-* times over the range. Half of iref is taken off it, which steepens
-* the rise to about 1.9 times and leaves 10 uA at tt and 25 C. The same
-* current sets the preset taps' spacing below, so the GAIN step's count
-* step scales with it and the calibrated code holds Icp x Kvco at
-* whatever temperature the die has.
+* gives 10 uA at tt and 25 C, and the pump's code-0 current rises 1.66
+* (ss) to 1.77 (ff) times over the range. Taking part of iref off the
+* core steepened the rise to about 2 times and over-corrected the drift
+* at ff (doc/notes/pump-temperature.md).
+* The same current sets the preset taps' spacing below, so the GAIN
+* step's count step scales with it and the calibrated code holds
+* Icp x Kvco at whatever temperature the die has. iref biases only the
+* pump's amplifiers.
 
 Nptat_a   core_g   core_g   vss      vss  nmos_lvt  nfin=4   l=100n $ unit side, long for output resistance
 Nptat_b   core_d   core_g   core_s   vss  nmos_lvt  nfin=32  l=100n $ 8 times the unit, sets delta Vgs
-Rptat     core_s   vss      {7.68k*res_scale}
+Rptat     core_s   vss      {10.4k*res_scale}
 Npptat_a  core_d   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ mirror diode, long for output resistance
 Npptat_b  core_g   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ matches Npptat_a
 
@@ -28,10 +30,7 @@ Nstart      core_d   start_b  vss      vss  nmos_rvt  nfin=1   l=20n  $ kicks th
 Npstart_b   start_b  core_g   vdd      vdd  pmos_rvt  nfin=1   l=200n $ weak pull-up, little current in run
 Nstart_b    start_b  core_g   vss      vss  nmos_rvt  nfin=2   l=20n  $ wins over Npstart_b once core_g rises
 
-* sum: PTAT copy less half of iref
-Npptat_copy  sum   core_d   vdd   vdd  pmos_lvt  nfin=8  l=100n $ one PTAT copy, about 15 uA
-Niref_diode  iref  iref     vss   vss  nmos_lvt  nfin=8  l=100n $ takes the 10 uA reference
-Niref_half   sum   iref     vss   vss  nmos_lvt  nfin=4  l=100n $ half of iref
+Npptat_copy  sum   core_d   vdd   vdd  pmos_lvt  nfin=8  l=100n $ the core's current, 10 uA at tt and 25 C
 
 * ---------------------------------------------------------------------
 * Current mirrors
@@ -40,20 +39,23 @@ Niref_half   sum   iref     vss   vss  nmos_lvt  nfin=4  l=100n $ half of iref
 * so that the port names stay distinct. Rref lowers that device's Vds by
 * 85 mV, near the middle of the drain range that the pump's n units
 * see over the control window, so the pump current is centred on its
-* nominal value. pbias biases the pump's amplifiers and the taps'
-* source.
+* nominal value. pbias biases only the pump's amplifiers, from iref.
 
 Nref      ref_low  sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
 Rref      sum      ref_low  {8.5k*res_scale}
 Nn_tie    nbias    vdd      sum               vss  nmos_rvt  nfin=1  l=20n $ gate line only, no DC current
 Npn_tie   nbias    vss      sum               vdd  pmos_rvt  nfin=1  l=20n $ gate line only, no DC current
-Npcopy    pbias    sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit
+Niref_diode  iref   iref    vss               vss  nmos_lvt  nfin=8  l=100n $ takes the 10 uA reference
+Npcopy    pbias    iref     vss               vss  nmos_lvt  nfin=8  l=100n $ 10 uA, matches Niref_diode
 Nppdiode  pbias    pbias    vdd               vdd  pmos_lvt  nfin=8  l=40n $ pump p unit
+Ntap_copy tap_gate sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit, a copy for the taps
+Nptap_diode tap_gate tap_gate vdd             vdd  pmos_lvt  nfin=8  l=40n $ matches Nptap
 
 * Both bias lines are decoupled because the pump switches gate
 * capacitance onto them when hold or the pump code changes.
 Csum    sum    vss  {1p*cap_scale}
 Cpbias  pbias  vss  {1p*cap_scale}
+Cref    iref   vss  {1p*cap_scale}
 
 * ---------------------------------------------------------------------
 * Preset ladder
@@ -63,7 +65,7 @@ Cpbias  pbias  vss  {1p*cap_scale}
 * the earlier vdd/14 ladder. The reference current enters at tap 11 and
 * leaves at tap 4, so the divider carries only their mismatch.
 
-Nptap      tap11  pbias  vdd    vdd  pmos_lvt  nfin=8  l=40n $ reference copy into the top tap
+Nptap      tap11  tap_gate  vdd  vdd  pmos_lvt  nfin=8  l=40n $ reference copy into the top tap
 Ntap       tap4   sum    vss    vss  nmos_lvt  nfin=6  l=40n $ reference copy out of the bottom tap
 Rladder11  tap11  tap10  {5k*res_scale}
 Rladder10  tap10  tap9   {5k*res_scale}
@@ -128,6 +130,7 @@ Npsel8_11  vpreset   preset2_b  mux8_11  vdd  pmos_rvt  nfin=2  l=20n $ DC path,
 
 Cw_ref_low    ref_low    vss  {0.15f*wire_scale}
 Cw_sum        sum        vss  {0.15f*wire_scale}
+Cw_tap_gate   tap_gate   vss  {0.15f*wire_scale}
 Cw_core_g     core_g     vss  {0.15f*wire_scale}
 Cw_core_d     core_d     vss  {0.15f*wire_scale}
 Cw_core_s     core_s     vss  {0.15f*wire_scale}
