@@ -61,7 +61,8 @@ drift-settle: deps
 	$(if $(LIST),DRIFT_SETTLE_LIST=1 )$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
 
 # The ring's drift at fixed control over -40 to 125 C, every band at
-# five control voltages at tt, ss and ff, recorded in doc/fixed_control/;
+# five control voltages at tt, ss and ff and seven temperatures,
+# recorded in doc/fixed_control/ with every point in a JSON beside it;
 # RING= names another netlist of ring_vco (an earlier commit's) and
 # FIXED_OUT its table
 RING      ?= spice/ring_vco.sp

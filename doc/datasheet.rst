@@ -267,8 +267,8 @@ Stretch rows gate nothing.
 .. include:: characteristics.rst
 
 The whole synthesizer was run with every block in transistors at tt,
-ss and ff (make loop-full, N = 28, 1.2 us from the preset with fb
-200 ps late, schematic), beside the loop bench's settling run on which
+ss and ff (make loop-full, N = 28, from the preset with fb 200 ps late,
+schematic, for the length that each record gives), beside the loop bench's settling run on which
 the lock rows rest. Each corner's record is given below as its run
 wrote it (doc/loop_full.rst).
 

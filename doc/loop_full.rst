@@ -7,8 +7,13 @@ Whole-transistor lock
 
 `make loop-full CORNER=c` runs the synthesizer with every block in
 transistors (PFD, pump, filter, bias, ring, output buffer and divider)
-at N = 28 for 1.2 us at a 2 ps step, from the preset that the one
-calibration picks. A first-edge pass of the same deck from the preset,
+at N = 28 at a 2 ps step, from the preset that the one calibration
+picks, for as long as the loop bench's settling run waits before its
+phase step at the corner (about 1.16, 1.46 and 0.92 us at tt, ss and
+ff, 120 + 170 x R x C scale reference cycles; earlier records ran
+1.2 us), so that
+both are judged over the same last 100 reference cycles
+(doc/notes/ss-settling-tail.md). A first-edge pass of the same deck from the preset,
 with the reference held, gives the first fb edge and the reference
 driver's delay, and the reference is placed so that fb reaches the PFD
 200 ps after it, as in the settling run. Beside it runs the loop bench's

@@ -71,7 +71,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, matplotlib, cocotb), Ica
 | `make run` | runs the loop bench at tt (oscillator sweep, settling run with a phase step, two transistor runs) and prints its table |
 | `make loop-full CORNER=c` | runs the whole-transistor settling run at corner c (tt by default) beside the loop bench's settling run and writes doc/loop_full/c.rst; the recorded runs took 10,867 to 11,704 s on one thread each, and 3 h 4 min to 3 h 19 min for the make target |
 | `make drift-settle CORNER=c` | runs the loop bench's settling run at the other end of -40 to 125 C from the calibration at corner c's own temperature (ff at N = 21, ss at N = 25) and writes doc/drift_settle/c.rst |
-| `make fixed-control` | runs every band at five control voltages at tt, ss and ff, each at -40, 25 and 125 C, and writes the ring's drift at fixed control to doc/fixed_control/after.rst (RING= and FIXED_OUT= for another netlist, such as an earlier commit's) |
+| `make fixed-control` | runs every band at five control voltages at tt, ss and ff, each at -40, 0, 25, 50, 75, 100 and 125 C, and writes the ring's drift at fixed control to doc/fixed_control/after.rst with every point in after.json, from which model/held_range.py reads the held range of each N on that grid (RING= and FIXED_OUT= for another netlist, such as an earlier commit's) |
 | `make prescaler-mc` | runs the div bench's deck at 7.7 GHz at ss for 20 fixed mismatch seeds and prints each seed's count (the recorded run is in doc/prescaler_mc.rst) |
 | `make headroom` | runs the range bench's headroom deck on a grid of inputs at tt, ss, ff and the four cross corners and writes the highest input that N = 16 and N = 27 count exactly into doc/headroom.rst |
 | `make flow` | runs the controller through the stock OpenROAD flow into build/flow and prints its slack and route figures |

@@ -2,53 +2,68 @@
 
 ## 1. Failure
 
-The controller calibrates the pump code at the die's own temperature, and the die may then move anywhere in -40 to 125 C. The ring's gain at a held frequency moves 1.7 to 1.9 times over that range (8.17 to 14.06 GHz/V at ss N = 28 cooled from 125 C, 7.62 to 2.81 GHz/V at ff N = 23 warmed from -40 C, design review, sixth round, case 48). With a pump current fixed by iref, the loop calibrated at one end leaves its bandwidth and phase margin at the other: 7.22 to 10.46 MHz and 52.6 deg at ss N = 28 cooled, 1.69 to 2.37 MHz and 48.9 deg at ff N = 23 warmed, 2.63 to 3.80 MHz at tt N = 27 warmed (model on the schematic fits of commit b3e020a). The specification's drift_bandwidth and drift_phase_margin rows were added for this.
+The controller calibrates the pump code at the die's own temperature, and the die may then move anywhere in -40 to 125 C. The ring's gain at a held frequency moves 1.7 to 1.9 times over that range (8.17 to 14.06 GHz/V at ss N = 28 cooled from 125 C, 7.62 to 2.81 GHz/V at ff N = 23 warmed from -40 C, design review, sixth round, case 48). With a pump current fixed by iref, the loop calibrated at one end leaves its bandwidth and phase margin at the other. The range bench judged at every N (doc/notes/drift-every-n.md, commits ee0ab65 and 91a29e4, schematic with the model on its fits) reads drift_bw_mhz 3.008 to 6.940, 7.383 to 10.689 and 3.006 to 4.376 MHz and drift_pm_deg 57.08, 49.24 and 49.69 deg at tt, ss and ff, against 3 to 8 MHz and 55 deg.
 
-## 2. A pump current that rises with temperature is not enough (attempt 1)
+## 2. Attempt 1: a pump current that rises with temperature (analysis)
 
 The GAIN step reads the count step between preset taps and sets the code on the assumption that the code's current is its nominal value. If the pump current is k(T) times nominal, the calibrated Icp x Kvco / N is k(T0) times its aim at the calibration temperature T0. A reference that follows the ring's gain needs k(125 C) / k(-40 C) of about 1.8, so the aim would be missed by up to about +-30% wherever the die is calibrated.
 
-A PTAT core alone (delta Vgs of 8:1 lvt devices over a resistor, scratch bench of bias_mirror with the pump at code 0, tt, ss and ff headers) shows why this can look right on the benches. Its current follows 1 / res_scale, and the slow corner is hot with res_scale 1.2 while the fast corner is cold with res_scale 0.8, so at each corner's own temperature the current is within 1% of tt's at 25 C (k = 1.008 at ss, 1.003 at ff). A die at tt calibrated at 125 C would still be 27% high. This design was not taken.
+A PTAT core alone (delta Vgs of 8:1 lvt devices over a resistor, scratch bench of bias_mirror with the pump at code 0 at the tt, ss and ff headers) shows why this can look right on the benches. Its current follows 1 / res_scale, and the slow corner is hot with res_scale 1.2 while the fast corner is cold with res_scale 0.8, so at each corner's own temperature the current is within 1% of tt's at 25 C (k = 1.008 at ss, 1.003 at ff). A die at tt calibrated at 125 C would still be 27% high. This design was not built.
 
 ## 3. Design
 
-One reference current sets both the pump's units and the spacing of the preset taps (spice/bias_mirror.sp).
+One reference current I sets both the pump's units and the spacing of the preset taps (spice/bias_mirror.sp).
 
-- The reference is a PTAT core's current less half of iref. The core gives about 15 uA at tt and 25 C, and taking 5 uA off steepens its rise to about twice over -40 to 125 C, against 1.5 to 1.6 times for the core alone. The sum is 10 uA at tt and 25 C, as the earlier reference was.
-- The preset taps 4 to 11 stand one reference current times 5 kOhm apart about tap 7, which a 10k / 10k divider holds at vdd/2. The current enters at tap 11 and leaves at tap 4, so the divider carries only their mismatch. At tt and 25 C the step is 50.4 mV, where the earlier vdd/14 ladder gave 50.0 mV.
+- The preset taps 4 to 11 stand I times 5 kOhm apart about tap 7, which a 10k / 10k divider holds at vdd/2. I enters at tap 11 and leaves at tap 4, so the divider carries only the mismatch of the two copies. At tt and 25 C the step is about 49 mV, where the earlier vdd/14 ladder gave 50 mV.
+- The GAIN step then reads Kvco times I x R for its count step, and the code's current is a multiple of I, so the calibrated Icp x Kvco is the aim over R at whatever temperature, process and supply the die is calibrated. The resistor's spread cancels against the loop filter's, so the calibrated unity-gain frequency no longer moves with res_scale.
+- After calibration the pump current follows I(T). I is made to rise with temperature, as the ring's gain falls.
 
-The GAIN step then reads Kvco times I x R for its count step, and the code's current is a multiple of I, so the calibrated Icp x Kvco is the aim over R whatever the temperature, process and supply. The resistor's spread cancels against the loop filter's, so the calibrated unity-gain frequency no longer moves with res_scale. After calibration the pump current follows I(T), which rises as the ring's gain falls.
+The RTL is unchanged. The replay, the benches and the model read the reached taps from the transistor hold steps, as before, and the oscillator curve is now swept at those taps rather than at vdd x tap / 14 (scripts/loop_common.tcl). The hold fit keeps them to 0.1 mV, the sweep's step. model/report.py reads the gain spread against the aim that the reached tap step and the measured code step stand for, so the spread shows the calibration's own error.
 
-The RTL is unchanged. The replay, the benches and the model read the reached taps from the transistor hold steps, as before, and the oscillator curve is now swept at those taps rather than at vdd x tap / 14 (scripts/loop_common.tcl). model/report.py reads the gain spread against the aim that the reached tap step and the measured code step stand for.
+The bias block's noise reaches the filter through the pump. The pump fit keeps every device's noise contribution, and measure/pumpfit.py splits off the bias block's share, 0.1 to 0.5% of the pump's output noise power between 1 kHz and 10 MHz in the pll bench runs of section 4, because up and dn share the reference and its noise cancels while both are on. The model carries it as its own jitter source (model/jitter.py, "bias").
 
-The bias block's noise reaches the filter through the pump. The pump fit keeps every device's noise contribution, and measure/pumpfit.py splits off the bias block's share, 0.1 to 0.5% of the pump's output noise power between 1 kHz and 10 MHz, because up and dn share the reference and its noise cancels while both are on. The model carries it as its own jitter source (model/jitter.py, "bias").
+## 4. Attempt 2: the PTAT core less half of iref
 
-Scratch bench of the new bias_mirror with the pump at code 0 and vctrl at vdd/2 (one operating point at each temperature, tt, ss and ff headers):
+I was the PTAT core's current less half of iref, 10 uA at tt and 25 C, which steepened the rise to about twice over the range (pump code 0 at 29.5 / 42.3 / 61.4 uA at -40 / 25 / 125 C, tt, scratch bench).
 
-| Corner | dn current at -40 / 25 / 125 C | Tap step at -40 / 25 / 125 C |
-|---|---|---|
-| tt | 31.7 / 44.9 / 64.5 uA | 36.9 / 50.3 / 64.1 mV |
-| ss | 22.7 / 32.4 / 45.2 uA | 31.8 / 44.0 / 56.2 mV |
-| ff | 45.5 / 63.6 / 92.8 uA | 42.1 / 56.4 / 71.0 mV |
-
-Over the range the code-0 current rises 2.03 (tt), 1.99 (ss) and 2.04 (ff) times, and the tap step 1.74, 1.77 and 1.69 times. Two effects part them, both read at tt on the same scratch bench: the pump's units gain about 10% on the tap sink from -40 to 125 C (4.31 to 4.73 times its current), and at 125 C the source into tap 11 has about 120 mV left and delivers 12.3 uA against the sink's 13.7 uA, so the taps above tap 7 close up. The calibration's aim therefore moves by up to about 17% (tt) and 21% (ff) between a die calibrated at -40 C and one calibrated at 125 C. This is inside the drift that it replaces (1.7 to 1.9 times) but not small. A tap current taken from a replica of a pump unit at the pump's drain voltage, and a wider, weaker source into tap 11, would close it. Neither is built.
-
-## 4. Figures at the corners' own temperature
-
-`signoff sim signoff/pll.toml pll` at tt, ss and ff on commit 6153797 (model on the schematic fits), against the two-core clean-clone run of commit 1be7d97:
+`signoff sim signoff/pll.toml pll` at tt, ss and ff on commit 6153797, against the two-core clean-clone run of commit 1be7d97 (model on the schematic fits):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Tap step reached | 50.38 mV | 56.58 mV | 42.14 mV |
-| Code step at the lock point | 5.285 uA | 5.412 uA | 5.334 uA |
 | Gain spread, before | -1.8 to +7.7% | -5.9 to +6.9% | -3.1 to +23.7% |
-| Gain spread, after | -5.5 to +10.2% | -5.4 to +6.4% | -4.2 to +5.1% |
+| Gain spread | -5.5 to +10.2% | -5.4 to +6.4% | -4.2 to +5.1% |
 | Bandwidth over the box at N = 28, before | 4.29 to 6.28 MHz | 4.31 to 6.32 MHz | 4.71 to 6.90 MHz |
-| Bandwidth over the box at N = 28, after | 4.42 to 6.48 MHz | 3.72 to 5.44 MHz | 4.89 to 7.16 MHz |
+| Bandwidth over the box at N = 28 | 4.42 to 6.48 MHz | 3.72 to 5.44 MHz | 4.89 to 7.16 MHz |
 | Worst phase margin, before | 62.06 deg | 61.43 deg | 60.73 deg |
-| Worst phase margin, after | 61.75 deg | 61.76 deg | 59.56 deg |
+| Worst phase margin | 61.75 deg | 61.76 deg | 59.56 deg |
 | Jitter estimate, before | 1.655 ps | 1.934 ps | 1.310 ps |
-| Jitter estimate, after | 1.632 ps | 2.053 ps | 1.287 ps |
-| Reference spur, after | -82.6 dBc | -61.3 dBc | -79.6 dBc |
+| Jitter estimate | 1.632 ps | 2.053 ps | 1.287 ps |
 
-The gain spread at ff is back within the architecture's +-15%, because the ff corner is cold and its code 0 now carries less current. The box at ss sits lower because the model holds the pump's current over the passive box while the calibration has set Icp x Kvco for the corner's own resistor. A die whose resistors are low would have a larger pump current, so the model's box is the conservative one.
+The gain spread at ff came back within the architecture's +-15%, because the ff corner is cold and its code 0 now carries less current. The box at ss sits lower because the model holds the pump's current over the passive box while the calibration has set Icp x Kvco for the corner's own resistor, so the model's box is the conservative one.
+
+The range bench (`signoff sim signoff/pll.toml range --at wire_scale=1.0`, a tree of commit 72bb784 with the every-N range bench of commit 61c5b61 merged) read:
+
+| Corner | drift_bw_mhz at N = 28 | drift_pm_deg | drift_margin_pct |
+|---|---|---|---|
+| tt | 3.549 to 6.273 | 56.75 (N = 22 cooled) | 1.960 |
+| ss | 3.392 to 4.955 | 56.80 (N = 25 cooled) | 5.004 |
+| ff | 6.003 to 8.754 | 55.41 (N = 16 warmed) | 4.521 |
+
+drift_bandwidth was missed at ff. The pump rose 2.04 times from -40 to 125 C while the ring's gain at N = 28 fell only to 0.61 of its value, so the loop gain rose 1.24 times. At ff the ring's gain falls 0.38 (N = 23) to 0.62 (N = 16) times over N, so no one slope fits every N, and the slope had to come down.
+
+drift_margin_pct at tt fell from 4.005 to 1.960%, because N = 22 moved from band 4 to band 5. Its two bands count nearly alike at mid-window, and tap 7, where the search counts, sat 1.6 mV lower (the divider carries the tap copies' mismatch).
+
+## 5. Attempt 3: the PTAT core alone
+
+I is the PTAT core's current alone, 10 uA at tt and 25 C (Rptat 10.4 kOhm), and iref now biases only the pump's amplifiers (pbias). Scratch bench of bias_mirror with the pump at code 0 and vctrl at vdd/2, one operating point at each temperature:
+
+| Corner | Code 0 at -40 / 25 / 125 C | Tap step at -40 / 25 / 125 C |
+|---|---|---|
+| tt | 33.9 / 43.2 / 58.5 uA | 39.3 / 48.9 / 61.1 mV |
+| ss | 28.0 / 35.3 / 46.6 uA | 38.7 / 47.4 / 57.8 mV |
+| ff | 42.9 / 55.2 / 76.0 uA | 39.9 / 50.2 / 64.2 mV |
+
+The code-0 current rises 1.72 (tt), 1.66 (ss) and 1.77 (ff) times over the range and the tap step 1.56, 1.49 and 1.61 times. Two effects part them: the pump's units gain about 10% on the tap sink from -40 to 125 C, and at 125 C the source into tap 11 has about 120 mV left and delivers less than the sink, so the taps above tap 7 close up. The calibration's aim therefore moves by about 10% between a die calibrated at -40 C and one calibrated at 125 C. A tap current taken from a replica of a pump unit at the pump's drain voltage, and a wider, weaker source into tap 11, would close it. Neither is built.
+
+FIGURES_OF_ATTEMPT_3
