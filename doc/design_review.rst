@@ -569,9 +569,8 @@ ring's rising source and its bias, the PFD's reset path, the band
 search's target, the range bench, the tracking model, the drift and
 settling records) and ran single-threaded ngspice decks of its own on
 copies of the project's oscillator, sweep and pump-fit decks. The rows
-below are the cases repaired in documents, run control and the
-tracking model. The last column names the run or test that covers the
-case.
+below give each case with its fix. The last column names the run or
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -582,6 +581,34 @@ case.
      - Severity
      - Fix
      - Covered by
+   * - 48
+     - The loop calibrated at one temperature left its bandwidth box and
+       55 deg of phase margin at the other, in both directions, and the
+       range bench looked at one N only. ss N = 28 calibrated at 125 C
+       and cooled to -40 C read 7.22 to 10.46 MHz and 52.6 deg, ff
+       N = 23 warmed from -40 C 1.69 to 2.37 MHz and 48.9 deg.
+     - serious
+     - One reference current, a PTAT core's, sets the pump's units and
+       the preset taps' spacing (spice/bias_mirror.sp), so the pump
+       current rises with temperature and the GAIN step's count step
+       scales with it, which keeps the calibration exact at any
+       temperature. The range bench judges the drifted loop at every N,
+       with the pump run at the other temperature, and prints
+       drift_bw_mhz and drift_pm_deg (rows drift_bandwidth and
+       drift_phase_margin).
+     - range bench at tt, ss and ff (doc/range_table.rst);
+       doc/notes/pump-temperature.md and doc/notes/drift-every-n.md;
+       tests/test_drift.py and tests/test_tracking.py with their
+       patches in tests/faults/.
+   * - 49
+     - make drift-settle ran N = 21 at ff and N = 25 at ss, which barely
+       drift, on a ring that was no longer built.
+     - serious (coverage)
+     - make drift-settle builds the range bench's per-N table the same
+       way (scripts/drift_loop.tcl) and runs the N of the largest gain
+       change and of the least room at ss and ff.
+     - make drift-settle at ss and ff (doc/drift_settle/);
+       tests/test_drift.py with tests/faults/drift_settle_any_corner.patch.
    * - 49
      - A corner that a bench does not serve ended in a Tcl stack trace.
        make drift-settle CORNER=tt stopped with the trace's last line,
@@ -606,6 +633,19 @@ case.
        gained.
      - reading; the calibration replay reads TARGET from the RTL
        (model/calibration.py).
+   * - 51
+     - The rising source's filter capacitor, 200 pF, was the largest
+       device of the IP and of no stated kind, and its divider drew
+       280 uA with enable low.
+     - moderate
+     - Enable opens the divider at both ends and discharges vrise.
+       Crise is an nmos capacitor to vss (slvt, l = 20n, 4.6 million
+       fins, 170 pF at tt on about 6,700 um2), and the divider is
+       4.375 kOhm (160 uA at tt), so vrise still settles inside the
+       1 us BIAS wait. The ring noise bench takes enable high for its
+       noise runs' operating points.
+     - osc and pll benches at tt, ss and ff; bench/ring_standby.sp for
+       the standby current (doc/notes/rise-bias.md).
    * - 52
      - The tracking model took each band's window ends as straight
        lines between the two ends of the temperature range, and they
