@@ -29,7 +29,7 @@ Crise is an nmos capacitor to vss, gate on vrise. The capacitance per fin at the
 | ss -40 C | 0.0216 fF | 0.0270 fF | 0.0414 fF | 0.179 fF | 0.0211 fF |
 | ff 125 C | 0.0364 fF | 0.0480 fF | 0.1210 fF | 0.804 fF | 0.0273 fF |
 
-At one fin per 27 nm x (l + 34 nm), slvt gives about 25 fF/um2 at tt whatever its length, and l = 20n keeps the most at ss -40 C (18.5 fF/um2 against 9.9 at 640n) because its overlap capacitance does not depend on the bias. slvt at l = 20n was therefore chosen. Ncrise is 158 pF at ss 125 C, 191 pF at ff -40 C, 124 pF at ss -40 C and 221 pF at ff 125 C. It does not follow cap_scale, while the ideal capacitor it replaces grew to 240 pF at ss.
+At one fin per 27 nm x (l + 34 nm), slvt gives about 25 fF/um2 at tt whatever its length, and l = 20n keeps the most at ss -40 C (18.5 fF/um2 against 9.8 at 640n) because its overlap capacitance does not depend on the bias. slvt at l = 20n was therefore chosen. Ncrise is 158 pF at ss 125 C, 191 pF at ff -40 C, 124 pF at ss -40 C and 221 pF at ff 125 C. It does not follow cap_scale, while the ideal capacitor it replaces grew to 240 pF at ss.
 
 ## 2. Choice of R and C
 
@@ -71,6 +71,8 @@ The ring noise bench reads its .noise operating points with enable low, because 
 | jitter_ps (model estimate) | 1.6545 | 1.6569 | 1.9337 | 1.9610 |
 
 l_white rises 0.5% at tt and 3.6% at ss, and the jitter estimate 0.15% and 1.4%. The other figures of these runs hardly move: loop_bandwidth 4.2918 / 4.2925 MHz at tt and 4.3132 / 4.3067 MHz at ss, phase_margin 62.062 / 62.066 deg and 61.433 / 61.448 deg, reference_spur -83.25 / -83.28 dBc and -61.23 / -61.24 dBc. The ring's white-noise coefficient at ss was 5732 with a noiseless source in place of the divider, in the run cited by the earlier comment in ring_vco.
+
+The range, logic and loop benches were run once each at tt on the circuit of commit 19c8ee8 (`signoff sim signoff/pll.toml BENCH --corner tt`). The range bench gave drift_margin_pct 3.984 against 4.005 on a copy of 3466a4e, drift_kvco_ghz_v 6.1975 against 6.2131, drift_bw_min_mhz 2.6205 against 2.6263 and drift_pm_deg 57.42 against 57.457, and it printed no drift_bw_mhz in either run, as before this change. Every row of the logic bench was met (monitor_err_pct 0.1634). The loop bench met every row at tt, with power_mw 1.4174 and ring_gain_err_pct 2.03. It was not run on 3466a4e, and the figure of 1.501 mW in doc/performance_tables.rst comes from commit 1be7d97. The benches were not run at ss or ff beyond the osc and pll runs above.
 
 ## 4. Settling and standby current
 
