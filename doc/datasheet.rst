@@ -268,8 +268,8 @@ Stretch rows gate nothing.
 
 The whole synthesizer was run with every block in transistors at tt,
 ss and ff (make loop-full, N = 28, from the preset with fb 200 ps late,
-schematic, for the length that each record gives), beside the loop bench's settling run on which
-the lock rows rest. Each corner's record is given below as its run
+schematic, for the length that each record gives), beside the loop
+bench's settling run on which the lock rows rest. Each corner's record is given below as its run
 wrote it (doc/loop_full.rst).
 
 .. include:: loop_full/tt.rst
@@ -295,6 +295,16 @@ The PFD clears through a reset chain of minimum slvt inverters, and its
 on-time spans 31.4 to 68.4 ps over the corners and both wire scales
 (pll bench of the run named in the clock table;
 doc/notes/pfd-reset-delay.md).
+
+With enable low the rising sources' divider of the ring is open at both
+ends and draws only leakage (0.018 uA at tt, 2.0 uA at ff and 125 C),
+but the ring's bias replica stays on, so the ring still draws 758 uA at
+tt, 483 uA at ss and 1,012 uA at ff and 125 C with vctrl at 0 V
+(bench/ring_standby.sp, hand runs on commit 19c8ee8, schematic;
+doc/notes/rise-bias.md). The replica is not gated yet. The rising
+sources' filter capacitor is an nmos capacitor to vss of 4.6 million
+slvt fins at l = 20n, 170 pF at tt on about 6,700 um2, the largest
+device of the IP.
 
 Jitter by source and the loop gain at each corner are given in
 doc/performance.rst, and the band edges in doc/bands.rst.
@@ -371,13 +381,16 @@ ring stage carries a third current source, lvt held below threshold by
 a divider from the supply, whose current rises with temperature as the
 other sources' falls, and the band search keeps the band whose
 mid-window frequency lies nearest 1.05 x N x 250 MHz, which puts the
-lock point near the log middle of its band. The ring's drift at fixed
-control over the range is given in section 8.1, and the room, the held
-range and the loop at the drifted lock point, from the range bench of
-the clean-clone run, in section 8.2. The loop's bandwidth at the
-drifted lock point of the smallest room misses the 3 MHz of the
-bandwidth box at tt and ff, and 55 deg of phase margin at ff (section
-10, doc/notes/range-after-calibration.md).
+lock point near the log middle of its band. The ring's gain at a held
+frequency still falls about 1.7 to 1.9 times from -40 to 125 C, so the
+pump's reference current is a PTAT current, which rises with
+temperature, and the preset taps stand one reference current times
+5 kOhm apart, so the GAIN step's count step scales with the pump current
+and the calibration holds Icp x Kvco / N at whatever temperature it is
+made (doc/notes/pump-temperature.md). The ring's drift at fixed control
+over the range is given in section 8.1, and the room, the held range and
+the loop at the drifted lock point of every N, from the range bench of
+the clean-clone run, in section 8.2.
 
 8.1 Drift at fixed control
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -402,8 +415,9 @@ make drift-settle runs the loop bench's settling run (bias, PFD, pump
 and filter in transistors, oscillator and divider in the phase domain)
 at the other end of the range, with the codes calibrated at the
 corner's own temperature and vctrl starting at the lock point found
-there, for the review's worst cases: ff at N = 21 taken to 125 C and ss
-at N = 25 taken to -40 C. The whole drift is applied at once. Each
+there, for the N of the largest gain change and the N of the least room
+in the range bench's table, built the same way (ss cooled to -40 C, ff
+warmed to 125 C). The whole drift is applied at once. Each
 record, the ff one first, is given as its run wrote it and names its
 commit; the runs are too long for CI.
 
