@@ -66,4 +66,25 @@ I is the PTAT core's current alone, 10 uA at tt and 25 C (Rptat 10.4 kOhm), and 
 
 The code-0 current rises 1.72 (tt), 1.66 (ss) and 1.77 (ff) times over the range and the tap step 1.56, 1.49 and 1.61 times. Two effects part them: the pump's units gain about 10% on the tap sink from -40 to 125 C, and at 125 C the source into tap 11 has about 120 mV left and delivers less than the sink, so the taps above tap 7 close up. The calibration's aim therefore moves by about 10% between a die calibrated at -40 C and one calibrated at 125 C. A tap current taken from a replica of a pump unit at the pump's drain voltage, and a wider, weaker source into tap 11, would close it. Neither is built.
 
-FIGURES_OF_ATTEMPT_3
+The benches on commit 73f0213 (`signoff sim signoff/pll.toml BENCH --corner C`, one corner a core, schematic with the model on its fits) read the figures below, against the two-core clean-clone run of commit 1be7d97 where a row was met before.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Tap step reached | 48.81 mV | 57.86 mV | 39.94 mV |
+| Code step at the lock point | 5.086 uA | 5.578 uA | 5.035 uA |
+| Gain spread | -2.1 to +7.7% | -4.4 to +6.0% | -1.8 to +8.8% |
+| Bandwidth over the box at N = 28 | 4.28 to 6.27 MHz | 3.82 to 5.59 MHz | 5.15 to 7.53 MHz |
+| Worst phase margin | 62.16 deg | 61.94 deg | 59.04 deg |
+| Jitter estimate | 1.661 ps | 2.061 ps | 1.260 ps |
+| Reference spur | -83.3 dBc | -61.3 dBc | -81.0 dBc |
+| drift_bw_mhz at N = 28 | 3.780 to 5.720 MHz | 4.128 to 6.044 MHz | 5.532 to 8.082 MHz |
+| drift_pm_deg | 59.48 deg | 59.73 deg | 57.99 deg |
+| drift_margin_pct | 3.984% | 5.014% | 4.523% |
+| Power at N = 28 (loop bench) | 1.469 mW | 1.094 mW | 2.230 mW |
+| model_agreement | 5.01% | 4.52% | 8.26% |
+
+Every row met before is still met, and the loop bench locks at every corner. drift_phase_margin is met at every corner, and the gain spread is within the architecture's +-15% at every corner, ff included (it was -3.1 to +23.7% there, pending as gain_spread_ff). drift_bandwidth is missed at ff by 1%: at N = 28 the pump rises 1.77 times from -40 to 125 C while the ring's gain falls to 0.61 of its value, so the loop gain rises 1.08 times, and the box's high-resistor corner reads 8.082 MHz. At ff the ring's gain falls 0.38 (N = 19 and 23) to 0.63 (N = 16 and 28) times over N, so one temperature slope leaves both ends of that spread about 25% from it, and the ff corner already sits high in its box because the calibration takes out the resistor's spread while the model holds the pump's current over the box.
+
+The next step is a slightly flatter slope, for example a small share of a current that does not move with temperature in the reference, which on these figures would bring ff's N = 28 near 7.7 MHz while N = 23 keeps a phase margin near 60 deg. It was not run. drift_bandwidth stays in signoff/pending with its figure.
+
+The model's passive box holds the pump's current while it moves the resistor. The PTAT current follows 1 / res_scale, so on a real die a high resistor also lowers the pump's current and the box is narrower than the model's. The model was not changed for this, so the rows are judged on the wider box.
