@@ -83,7 +83,7 @@ The benches on commit 73f0213 (`signoff sim signoff/pll.toml BENCH --corner C`, 
 | Power at N = 28 (loop bench) | 1.469 mW | 1.094 mW | 2.230 mW |
 | model_agreement | 5.01% | 4.52% | 8.26% |
 
-Every row met before is still met, and the loop bench locks at every corner. drift_phase_margin is met at every corner, and the gain spread is within the architecture's +-15% at every corner, ff included (it was -3.1 to +23.7% there, pending as gain_spread_ff). drift_bandwidth is missed at ff by 1%: at N = 28 the pump rises 1.77 times from -40 to 125 C while the ring's gain falls to 0.61 of its value, so the loop gain rises 1.08 times, and the box's high-resistor corner reads 8.082 MHz. At ff the ring's gain falls 0.38 (N = 19 and 23) to 0.63 (N = 16 and 28) times over N, so one temperature slope leaves both ends of that spread about 25% from it, and the ff corner already sits high in its box because the calibration takes out the resistor's spread while the model holds the pump's current over the box.
+Every row met before is still met, and the loop bench locks at every corner. drift_phase_margin is met at every corner, and the gain spread is within the architecture's +-15% at every corner, ff included (it was -3.1 to +23.7% there, pending as gain_spread_ff). drift_bandwidth is missed at ff by 1%: at N = 28 the pump rises 1.77 times from -40 to 125 C while the ring's gain falls to 0.61 of its value, so the loop gain rises 1.08 times, and the box's high-resistor corner reads 8.082 MHz. At ff the ring's gain falls 0.38 (N = 23) to 0.63 (N = 16) times over N, so one temperature slope leaves both ends of that spread about 25% from it, and the ff corner already sits high in its box because the calibration takes out the resistor's spread while the model holds the pump's current over the box.
 
 The next step is a slightly flatter slope, for example a small share of a current that does not move with temperature in the reference, which on these figures would bring ff's N = 28 near 7.7 MHz while N = 23 keeps a phase margin near 60 deg. It was not run. drift_bandwidth stays in signoff/pending with its figure.
 
