@@ -51,7 +51,7 @@ Nppdiode  pbias    pbias    vdd               vdd  pmos_lvt  nfin=8  l=40n $ pum
 Ntap_copy tap_gate sum      vss               vss  nmos_lvt  nfin=6  l=40n $ pump n unit, a copy for the taps
 Nptap_diode tap_gate tap_gate vdd             vdd  pmos_lvt  nfin=8  l=40n $ matches Nptap
 
-* Both bias lines are decoupled because the pump switches gate
+* The bias lines are decoupled because the pump switches gate
 * capacitance onto them when hold or the pump code changes.
 Csum    sum    vss  {1p*cap_scale}
 Cpbias  pbias  vss  {1p*cap_scale}
@@ -61,8 +61,8 @@ Cref    iref   vss  {1p*cap_scale}
 * Preset ladder
 * ---------------------------------------------------------------------
 * Taps 4 to 11 stand one reference current times 5 kOhm apart about
-* tap 7, which the divider holds at vdd/2: 50 mV at tt and 25 C, as
-* the earlier vdd/14 ladder. The reference current enters at tap 11 and
+* tap 7, which the divider holds at vdd/2: about 49 mV at tt and 25 C,
+* near the 50 mV of the earlier vdd/14 ladder. The reference current enters at tap 11 and
 * leaves at tap 4, so the divider carries only their mismatch.
 
 Nptap      tap11  tap_gate  vdd  vdd  pmos_lvt  nfin=8  l=40n $ reference copy into the top tap
