@@ -664,6 +664,6 @@ test that covers it.
        between grid temperatures, and prints it beside the reading from
        the ends alone. CI keeps the two ends in the range bench.
      - make fixed-control (doc/fixed_control/after.json, outside CI)
-       with python3 -m model.held_range, so far run at tt alone
+       with python3 -m model.held_range, at tt, ss and ff on commit 73f0213
        (doc/notes/held-range-grid.md); tests/test_held_range.py with
        tests/faults/held_range_*.patch.

@@ -39,7 +39,17 @@ The ends bend below the straight line by up to 4.9% at the bottom and 3.2% at th
 
 The grid places N = 18, 21 and 22 closest to their window ends at 100 C, inside the range (9.02, 14.42 and 9.22%). At tt the bends therefore lower the room of some N in mid-range but not the least room over N.
 
-ss and ff were not run on the grid. A top end that falls steadily, as ff band 2's does, moves the temperature at which an N is lost but not whether it is held over the whole range. A dip below both end values, as in ss band 5's top end, can change the verdict: a target between 5.161 GHz and the lower end value is held by the ends alone and lost on the grid. The default run (`make fixed-control`) covers all three corners.
+## 3.1 Every corner on the final design
+
+`make fixed-control` on commit 73f0213 (the PTAT pump reference and the gated rising-source bias, cores 4 and 5, about 30 minutes of wall time; doc/fixed_control/after.rst and after.json) and `signoff sim signoff/pll.toml range` at tt, ss and ff on the same commit, read with `python3 -m model.held_range`, gave the figures below (schematic).
+
+| Corner | N held over the whole range, grid | Same from the ends alone | Least room over N and the grid |
+|---|---|---|---|
+| tt | 13 of 13 | 13 of 13 | 3.984% |
+| ss | 13 of 13 | 13 of 13 | 4.811% |
+| ff | 13 of 13 | 13 of 13 | 4.523% |
+
+No N changes its verdict between the grid and its two ends. At ss the grid's least room, 4.811%, lies below the range bench's drift_margin_pct of 5.014%, because the grid also counts the corner's own temperature, 125 C, where N = 25 lies 4.81% from its window end, and drift_margin_pct reads the room at the other end only.
 
 ## 4. Cost
 
