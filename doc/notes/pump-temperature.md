@@ -85,6 +85,21 @@ The benches on commit 73f0213 (`signoff sim signoff/pll.toml BENCH --corner C`, 
 
 Every row met before is still met, and the loop bench locks at every corner. drift_phase_margin is met at every corner, and the gain spread is within the architecture's +-15% at every corner, ff included (it was -3.1 to +23.7% there, pending as gain_spread_ff). drift_bandwidth is missed at ff by 1%: at N = 28 the pump rises 1.77 times from -40 to 125 C while the ring's gain falls to 0.61 of its value, so the loop gain rises 1.08 times, and the box's high-resistor corner reads 8.082 MHz. At ff the ring's gain falls 0.38 (N = 23) to 0.63 (N = 16) times over N, so one temperature slope leaves both ends of that spread about 25% from it, and the ff corner already sits high in its box because the calibration takes out the resistor's spread while the model holds the pump's current over the box.
 
-The next step is a slightly flatter slope, for example a small share of a current that does not move with temperature in the reference, which on these figures would bring ff's N = 28 near 7.7 MHz while N = 23 keeps a phase margin near 60 deg. It was not run. drift_bandwidth stays in signoff/pending with its figure.
+The next step is a slightly flatter slope, a small share of a current that does not move with temperature in the reference (section 6). drift_bandwidth stays in signoff/pending with this attempt's figure, because this attempt is the design that landed.
 
 The model's passive box holds the pump's current while it moves the resistor. The PTAT current follows 1 / res_scale, so on a real die a high resistor also lowers the pump's current and the box is narrower than the model's. The model was not changed for this, so the rows are judged on the wider box.
+
+## 6. Attempt 4: an eighth of iref added to the PTAT core (not landed)
+
+A scratch tree of commit 73f0213 added an eighth of iref to the reference through a one-fin copy of pbias, and set Rptat to 11.2 kOhm for a 50 mV tap step at tt and 25 C. Scratch bench of bias_mirror: code 0 at 36.0 / 44.6 / 59.1 uA at -40 / 25 / 125 C at tt (1.64 times) and 44.4 / 55.6 / 74.9 uA at ff (1.69 times).
+
+`signoff sim signoff/pll.toml range --at wire_scale=1.0` at tt, ss and ff, and `pll --corner ff`, on that tree (schematic with the model on its fits), gave the figures below.
+
+| Corner | drift_bw_mhz at N = 28 | drift_pm_deg | drift_margin_pct |
+|---|---|---|---|
+| tt | 3.943 to 5.853 MHz | 58.69 deg | 1.940% |
+| ss | 4.467 to 6.541 MHz | 59.32 deg | 5.014% |
+| ff | 4.907 to 7.181 MHz | 59.37 deg | 4.523% |
+
+At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase margin of 59.12 deg and a gain spread of -2.9 to +8.0%. Every drift row is met at every corner. At tt, N = 22 moved from band 4 to band 5 again (section 4), so drift_margin_pct fell to 1.94%, still met. The loop, logic and pump_mc benches were not run on this tree, and the session's whole two-core CI run was already under way on commit da4a5af, so this attempt did not land. It is the design to land next, with those benches run on it.
+
