@@ -417,9 +417,11 @@ at the other end of the range, with the codes calibrated at the
 corner's own temperature and vctrl starting at the lock point found
 there, for the N of the largest gain change and the N of the least room
 in the range bench's table, built the same way (ss cooled to -40 C, ff
-warmed to 125 C). The whole drift is applied at once. Each
-record, the ff one first, is given as its run wrote it and names its
-commit; the runs are too long for CI.
+warmed to 125 C). The whole drift is applied at once. Each record, the
+ff one first, is given as its run wrote it and names its commit; the
+runs are too long for CI. The uncommitted changes that both records
+name were the records of make fixed-control, written in the same tree
+while they ran; the circuits and scripts were those of the commit.
 
 .. include:: drift_settle/ff.rst
    :start-line: 5
