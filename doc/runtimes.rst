@@ -5,8 +5,181 @@
 Run times
 =========
 
-1. Two-core clean-clone run of commit 1be7d97
+1. Two-core clean-clone run of commit da4a5af
 --------------------------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit da4a5af beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`). It
+ended SIGNOFF OPEN with exit 0: the spec check passed 26 of 27 items in
+5724 s, the one open item being drift_bandwidth at ff, which stands in
+signoff/pending, and the faults check caught 4 of 4 in 1057 s. pytest
+passed 595 tests in 76 s. It took 1 h 54 min 19 s of wall time and
+214.2 processor-minutes (12693.4 s user and 159.1 s system time,
+2.01 GB peak), against 110 minutes and 200 processor-minutes, so
+ci_time stays in signoff/pending. It stayed under the 222.5
+processor-minutes of the design review's run of commit b3e020a.
+
+The run was not alone on the machine. Runs outside CI held cores 2 to 7
+for most of it: make fixed-control, make drift-settle at ss and ff and
+make sweep on commit 73f0213, and the range, pll, loop, logic and
+pump_mc benches of a scratch tree. Their effect on this run's time was
+not measured. The div decks, which no commit between the two runs
+changed, took 194 to 231 s here against 216 to 311 s in the run of
+commit 1be7d97, so the machine ran about a quarter faster on this day,
+and the two runs cannot be compared bench by bench.
+
+The table gives the processor time of each run folder in seconds,
+sampled from /proc every 0.5 s by scripts/bench_cpu.py, beside the run
+of commit 1be7d97. The runs outside CI are left out of the table and
+the sums. The range bench now judges the drifted loop at every N, with
+the ring's gain read on transistors about each drifted lock point and
+the pump run at the other temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - 1be7d97, two cores
+     - da4a5af, two cores
+   * - div ff
+     - 294
+     - 217
+   * - div ff_wire_scale_2.0
+     - 240
+     - 204
+   * - div ss
+     - 305
+     - 200
+   * - div ss_wire_scale_2.0
+     - 216
+     - 194
+   * - div tt
+     - 311
+     - 231
+   * - div tt_wire_scale_2.0
+     - 229
+     - 204
+   * - flow tt
+     - 824
+     - 807
+   * - logic tt
+     - 144
+     - 155
+   * - loop ff
+     - 1466
+     - 1425
+   * - loop ss
+     - 1495
+     - 1413
+   * - loop tt
+     - 1452
+     - 1377
+   * - loop tt_wire_scale_2.0
+     - 891
+     - 841
+   * - osc ff
+     - 48
+     - 47
+   * - osc ff_wire_scale_2.0
+     - 45
+     - 46
+   * - osc ss
+     - 84
+     - 82
+   * - osc ss_wire_scale_2.0
+     - 86
+     - 80
+   * - osc tt
+     - 64
+     - 63
+   * - osc tt_wire_scale_2.0
+     - 59
+     - 62
+   * - pll ff
+     - 262
+     - 223
+   * - pll ff_wire_scale_2.0
+     - 201
+     - 188
+   * - pll ss
+     - 229
+     - 193
+   * - pll ss_wire_scale_2.0
+     - 161
+     - 163
+   * - pll tt
+     - 231
+     - 209
+   * - pll tt_wire_scale_2.0
+     - 176
+     - 168
+   * - pump_mc ff
+     - 27
+     - 27
+   * - pump_mc ss
+     - 21
+     - 23
+   * - pump_mc tt
+     - 24
+     - 28
+   * - range ff
+     - 375
+     - 445
+   * - range ff_wire_scale_2.0
+     - 135
+     - 118
+   * - range ss
+     - 326
+     - 350
+   * - range ss_wire_scale_2.0
+     - 121
+     - 115
+   * - range tt
+     - 405
+     - 515
+   * - range tt_wire_scale_2.0
+     - 137
+     - 116
+   * - osc ff (in fault band_bank_order)
+     - 77
+     - 57
+   * - osc ss (in fault band_bank_order)
+     - 117
+     - 108
+   * - osc tt (in fault band_bank_order)
+     - 83
+     - 81
+   * - pll ff (in fault filter_swap)
+     - 229
+     - 244
+   * - pll ss (in fault filter_swap)
+     - 209
+     - 206
+   * - pll tt (in fault filter_swap)
+     - 236
+     - 210
+   * - flow tt (in fault ring_blockage)
+     - 1056
+     - 946
+   * - logic tt (in fault search_direction)
+     - 163
+     - 148
+   * - benches, summed
+     - 11083
+     - 10531
+   * - fault copies, summed
+     - 2169
+     - 1999
+   * - the whole run, /usr/bin/time
+     - 13587
+     - 12852
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 335
+     - 322
+
+1.1 Two-core clean-clone run of commit 1be7d97
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 1be7d97 beside
 the shared folder, with an empty HOME and CI=true, on two of the
@@ -185,7 +358,7 @@ and the sums.
      - 276
      - 335
 
-1.1 Two-core clean-clone run of commit c7a8678
+1.2 Two-core clean-clone run of commit c7a8678
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit c7a8678 beside
@@ -201,9 +374,9 @@ system time, 1.97 GB peak). The 110 minutes are met, and the 200
 processor-minutes are missed by 2.1, so ci_time stays in
 signoff/pending. The next commit, f9b6dc7, takes the row out of
 signoff/pending and changes documents only; its whole .ci/run ran on a
-fresh clone on six cores (section 1.2). For this run's first 8 minutes
+fresh clone on six cores (section 1.3). For this run's first 8 minutes
 a make drift-settle run at ss held one of cores 2 to 7, and the run of
-section 1.2 started on cores 2 to 7 at minute 90, during this run's
+section 1.3 started on cores 2 to 7 at minute 90, during this run's
 faults check; their effect on its time (the faults check took 1194 s,
 against 1039 s in the run of 3a21703) was not measured.
 
@@ -217,7 +390,7 @@ the detailed route settle two passes earlier (flow tt 766 s against
 
 The table gives the processor time of each run folder, sampled from
 /proc every 0.5 s by scripts/bench_cpu.py, beside the run of commit
-3a21703. The sampler also counted the runs of section 1.2 and a
+3a21703. The sampler also counted the runs of section 1.3 and a
 drift-settle run in other trees, and those rows are left out of the
 table and the sums.
 
@@ -363,7 +536,7 @@ table and the sums.
      - 282
      - 276
 
-1.2 Six-core clean-clone run of commit f9b6dc7
+1.3 Six-core clean-clone run of commit f9b6dc7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The commit after c7a8678, f9b6dc7, removes the stale route_settled row
@@ -380,7 +553,7 @@ with that run's folder by folder.
 The rows still in signoff/pending are the project's own items and
 stretch rows, so this is not a release.
 
-1.3 Two-core clean-clone run of commit 3a21703
+1.4 Two-core clean-clone run of commit 3a21703
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
@@ -428,7 +601,7 @@ by the cuts. The sampler also counted the loop bench run at ss on the
 copy of the tree named above, as a fault's copy (893 and 505 s), and
 those two rows are left out of the table and the sums.
 
-Its table of processor time by run folder is the left column of section 1's table.
+Its table of processor time by run folder is the left column of section 1.2's table.
 
 2. Clean-clone runs of commits 6d17b50, e62658a and 9779834
 -----------------------------------------------------------

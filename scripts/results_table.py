@@ -3,6 +3,7 @@
 # ======================================================================
 
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -19,6 +20,10 @@ RUNS = {
     "range.div_top_ok": "range bench: top band at vctrl = vdd from its sweep, then the divider at 1.05 times that, N = 16 and then 27 (S = 3)",
     "range.drift_margin_pct": "range bench: the band that the replay of the controller picks for each N, at both window ends "
                               "at the other end of -40 to 125 C, room to the nearer end",
+    "range.drift_bw_mhz": "range bench: phase-domain model at N = 28 at the other end of -40 to 125 C, ring gain from "
+                          "transistor points about the drifted lock point, pump run at that temperature, over the passive box",
+    "range.drift_pm_deg": "range bench: phase-domain model at every N at the other end of -40 to 125 C, ring gain from "
+                          "transistor points about each drifted lock point, pump run at that temperature, worst over the passive box",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
                     "pump fit's static error, the last 8 of 32 cycles read, drift of the read window within 0.1 ps a "
                     "cycle, with the local gain",
@@ -43,6 +48,7 @@ RUNS = {
 SOURCES = {
     "pll.bw_mhz": "model", "pll.pm_deg": "model", "pll.jitter_ps": "model (estimate)",
     "pll.bw_all_mhz": "model", "pll.lock_time_us": "model", "loop.step_err_pct": "model and schematic",
+    "range.drift_bw_mhz": "model", "range.drift_pm_deg": "model",
     "loop.ring_gain_err_pct": "schematic",
     "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
     "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
@@ -56,7 +62,12 @@ def run_of(figure):
 
 
 def worst(values, row):
-    return min(values) if "min" in row else max(values)
+    """The value with the least room to its limit; for a row with both
+    limits, the one nearer either end."""
+    def room(value):
+        return min(value - row["min"] if "min" in row else math.inf,
+                   row["max"] - value if "max" in row else math.inf)
+    return min(values, key=room)
 
 
 def read_values(values_csv):

@@ -15,7 +15,7 @@ from model import FitError, tracking  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 WIRE2 = "_wire_scale_2.0"
-SOURCES = ("ring", "pump", "resistor", "reference")
+SOURCES = ("ring", "pump", "bias", "resistor", "reference")
 
 
 class TableError(Exception):
@@ -60,7 +60,8 @@ def pll_figures(spec, where, jitter=True):
     path = Path(spec) / "pll" / where / "command.log"
     text = read_text(path)
     figures = {}
-    figures["target"], figures["vdd"] = find(r"gain target (\S+) A Hz/V at vdd = (\S+) V", text, path, "gain target")
+    figures["target"], figures["tap_step"] = find(r"gain target (\S+) A Hz/V with a (\S+) mV tap step", text, path,
+                                                  "gain target")
     figures["spread"] = find(r"^# gain spread over N = 16 to 28: (\S+) to (\S+)%$", text, path, "gain spread")
     figures["margin"] = find(r"^# worst phase margin (\S+) deg at N = (\d+), R x (\S+), C x (\S+) of nominal$",
                              text, path, "worst phase margin")
@@ -177,7 +178,7 @@ def performance(spec, run):
             low, high = figures["spread"]
             margin, n_margin = figures["margin"][0], figures["margin"][1]
             bandwidth_low, bandwidth_high = figures["bandwidth_n"]
-            gain.append([corner, label, f"{float(figures['target']) / 1e3:.2f}e3 A Hz/V at {figures['vdd']} V",
+            gain.append([corner, label, f"{float(figures['target']) / 1e3:.2f}e3 A Hz/V at a {figures['tap_step']} mV tap step",
                          f"{low} to {high}%", box_text,
                          f"{float(bandwidth_low):.2f} to {float(bandwidth_high):.2f} MHz",
                          f"{float(margin):.1f} deg at N = {n_margin}"])
@@ -197,8 +198,8 @@ def performance(spec, run):
               " (model, estimate).", ""]
     lines += list_table(["Source"] + CORNERS, jitter)
     lines += ["The table below gives the loop gain after calibration at both wire scales (model on the pll bench's"
-              " schematic fits). The spread is Icp x Kvco / N over N = 16 to 28 against the aim at the corner's"
-              " supply. The box is the N = 28 bandwidth over the +-20% passive box (the loop_bandwidth row at wire"
+              " schematic fits). The spread is Icp x Kvco / N over N = 16 to 28 against the aim that the corner's"
+              " reached tap step and measured code step stand for. The box is the N = 28 bandwidth over the +-20% passive box (the loop_bandwidth row at wire"
               " scale 1), and the margin is the worst over N and the box.", ""]
     lines += list_table(["Corner", "Wire scale", "Aim", "Spread", "Box at N = 28", "Bandwidth over N",
                          "Worst phase margin"], gain)

@@ -13,11 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import run_tables  # noqa: E402
 
 PLL_LOG = """\
-# calibrated loop, passives at this corner R = 2000 Ohm, C1 = 8.8e-11 F, C2 = 2.9e-12 F (R x 1 and C x 1 of nominal); gain target 1.648e+04 A Hz/V at vdd = {vdd} V (5.25 MHz at 2.0 kOhm; 1.648e+04 A Hz/V at 0.70 V), which T = 643 aims at as 1.57e+04 A Hz/V with a 5 uA unit
+# calibrated loop, passives at this corner R = 2000 Ohm, C1 = 8.8e-11 F, C2 = 2.9e-12 F (R x 1 and C x 1 of nominal); gain target 1.648e+04 A Hz/V with a {tap} mV tap step and a 5.250 uA code step (5.25 MHz at 2.0 kOhm; 1.648e+04 A Hz/V at the nominal steps), which T = 643 aims at as 1.57e+04 A Hz/V with a 5 uA unit
 # gain spread over N = 16 to 28: -1.2 to +6.9%
 # worst phase margin 62.17 deg at N = 16, R x 1.2, C x 1.2 of nominal
 #   ring       1.1138 ps rms,  69.6% of the variance
 #   pump       0.6118 ps rms,  21.0% of the variance
+#   bias       0.0100 ps rms,   0.0% of the variance
 #   resistor   0.4000 ps rms,   9.0% of the variance
 #   reference  0.0885 ps rms,   0.4% of the variance
 bw_mhz = 4.1719
@@ -88,9 +89,9 @@ def write(path, text):
 @pytest.fixture
 def spec(tmp_path):
     rows = ["row,where,value,unit,netlist"]
-    for corner, vdd in (("tt", "0.700"), ("ss", "0.665"), ("ff", "0.735")):
-        write(tmp_path / "pll" / corner / "command.log", PLL_LOG.format(vdd=vdd))
-        wire2 = "\n".join(line for line in PLL_LOG.format(vdd=vdd).splitlines() if "ps rms" not in line
+    for corner, tap in (("tt", "48.81"), ("ss", "57.86"), ("ff", "39.94")):
+        write(tmp_path / "pll" / corner / "command.log", PLL_LOG.format(tap=tap))
+        wire2 = "\n".join(line for line in PLL_LOG.format(tap=tap).splitlines() if "ps rms" not in line
                            and not line.startswith("jitter_ps"))
         write(tmp_path / "pll" / f"{corner}_wire_scale_2.0" / "command.log", wire2 + "\n")
         write(tmp_path / "loop" / corner / "command.log", LOOP_LOG)
