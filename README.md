@@ -14,7 +14,7 @@ latchswallowpll is a 4.0 to 7.0 GHz integer-N clock synthesizer on the ASAP7 pre
 
 ## 1. Results
 
-The table is generated from the sign-off run named in it. Transistor figures are from the schematic (pre-layout, estimated wire loads). Bandwidth, phase margin, jitter and lock time come from the phase-domain model in model/, fitted at each corner to block benches that the pll bench runs itself, and the jitter is an estimate. The logic rows come from the controller's RTL in Icarus with the model closing its loops, and the slack and route rows from the controller routed by the kit's stock OpenROAD flow (flow/). Stretch rows gate nothing. The oscillator bench counts its edges from 200 ps, after enable has released the ring, so its figures with doubled wire loads are settled readings (doc/notes/osc-start-drift.md). The whole synthesizer with every block in transistors was run at tt, ss and ff (make loop-full, schematic), each beside the loop bench's settling run on which the lock rows rest, both started with fb 200 ps late and compared cycle by cycle from cycle 2; each corner's record, with its commit, lock time, phase errors and differences, is in doc/loop_full/ and is included by doc/loop_full.rst and the datasheet. The datasheet, doc/datasheet.rst, gives the pins, the register map, the characteristics at tt, ss and ff, the margins with doubled wire loads, the cross-corner and mismatch figures, the phase noise and what is not yet met. The ring's stages carry a current source that rises with temperature, and the band search centres the lock point in its band, so that one calibration holds over -40 to 125 C. The range bench replays the calibration at each corner and runs the bands that it picks at the corner's own temperature and at the other end of the range, so the room left for the die's drift, the temperatures over which each N is held, and the loop at the drifted lock point of the smallest room are printed (doc/range_table.rst, included in the datasheet; the drift at fixed control is recorded by make fixed-control in doc/fixed_control/, and the settling run at the other temperature by make drift-settle in doc/drift_settle/). The band edges at each corner are in doc/bands.rst, the controller in doc/controller.rst, the model in doc/model.rst, the run times in doc/runtimes.rst, and each design failure met so far, with its cause and fix, in doc/notes/.
+The table is generated from the sign-off run named in it. Transistor figures are from the schematic (pre-layout, estimated wire loads). Bandwidth, phase margin, jitter and lock time come from the phase-domain model in model/, fitted at each corner to block benches that the pll bench runs itself, and the jitter is an estimate. The logic rows come from the controller's RTL in Icarus with the model closing its loops, and the slack and route rows from the controller routed by the kit's stock OpenROAD flow (flow/). Stretch rows gate nothing. The oscillator bench counts its edges from 200 ps, after enable has released the ring, so its figures with doubled wire loads are settled readings (doc/notes/osc-start-drift.md). The whole synthesizer with every block in transistors was run at tt, ss and ff (make loop-full, schematic), each beside the loop bench's settling run on which the lock rows rest, both started with fb 200 ps late and compared cycle by cycle from cycle 2; each corner's record, with its commit, lock time, phase errors and differences, is in doc/loop_full/ and is included by doc/loop_full.rst and the datasheet. The datasheet, doc/datasheet.rst, gives the pins, the register map, the characteristics at tt, ss and ff, the margins with doubled wire loads, the cross-corner and mismatch figures, the phase noise and what is not yet met. The ring's stages carry a current source that rises with temperature, and the band search centres the lock point in its band, so that one calibration holds over -40 to 125 C. The pump's reference is a PTAT current that also sets the preset taps' spacing, so the calibration holds Icp x Kvco / N at whatever temperature it is made and the pump current follows the ring's gain as the die's temperature moves (doc/notes/pump-temperature.md). The range bench replays the calibration at each corner and runs the bands that it picks at the corner's own temperature and at the other end of the range, so the room left for the die's drift, the temperatures over which each N is held, and the loop at the drifted lock point of every N, with the pump run at that temperature, are printed (doc/range_table.rst, included in the datasheet; the drift at fixed control is recorded by make fixed-control in doc/fixed_control/, and the settling run at the other temperature by make drift-settle in doc/drift_settle/). The band edges at each corner are in doc/bands.rst, the controller in doc/controller.rst, the model in doc/model.rst, the run times in doc/runtimes.rst, and each design failure met so far, with its cause and fix, in doc/notes/.
 
 <!-- results table: generated by scripts/results_table.py, do not edit -->
 
