@@ -103,3 +103,7 @@ A scratch tree of commit 73f0213 added an eighth of iref to the reference throug
 
 At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase margin of 59.12 deg and a gain spread of -2.9 to +8.0%. Every drift row is met at every corner. At tt, N = 22 moved from band 4 to band 5 again (section 4), so drift_margin_pct fell to 1.94%, still met. On the same tree the loop bench (single wire loads) locked at tt, ss and ff with every row met (model_agreement 4.40, 4.63 and 11.08%, power 1.470, 1.095 and 2.227 mW), the pll bench met every binding row at tt and ss (4.40 to 6.44 and 3.94 to 5.76 MHz over the box, 61.82 and 62.08 deg), the logic bench passed at tt (monitor_err_pct 0.1146) and pump_mc read a worst static phase error of +69.4 ps at tt. The benches with doubled wire loads, the osc and div benches and the faults were not run on it. The session's whole two-core CI run was already under way on commit da4a5af, so this attempt did not land. It is the design to land next.
 
+## 7. Cross corners
+
+`make sweep` on commit 73f0213 (doc/cross_corners.rst) passed every run at the four crossings but the settling run at ss_cold (ss models at -40 C, 0.665 V, passives x 1.2), which ended with locked 0: its last cycles spread 10.07 ps against the lock check's 10 ps, with a final error of +15.6 ps and the pump at code 0, 27.7 uA. The run of commit 8abc5c1 locked there. The same settling run on the fourth attempt's tree (`tclsh scripts/sweep.tcl -corners ss_cold -benches settle`), with 30.1 uA, also ended with locked 0 (spread 11.8 ps, final +15.0 ps), so the lower pump current alone does not explain it. The cause was not analysed, and the case stands in signoff/pending as cross_corner_ss_cold.
+
