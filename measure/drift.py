@@ -58,6 +58,11 @@ def room(target, low, high):
 
 def band_code(levels, vdd):
     """Band from the three code inputs as the simulator held them."""
+    return held_code(levels, vdd, "band")
+
+
+def held_code(levels, vdd, name):
+    """A code from its inputs as the simulator held them, lowest bit first."""
     code = 0
     for bit, level in enumerate(levels):
         if abs(level) < 0.1 * vdd:
@@ -65,7 +70,7 @@ def band_code(levels, vdd):
         if abs(level - vdd) < 0.1 * vdd:
             code |= 1 << bit
             continue
-        raise DriftError(f"band bit {bit} sat at {level:.4f} V, neither 0 nor {vdd} V")
+        raise DriftError(f"{name} bit {bit} sat at {level:.4f} V, neither 0 nor {vdd} V")
     return code
 
 
@@ -367,18 +372,6 @@ PUMP_FIELDS = {"n", "code", "vctrl", "read_vctrl", "icp0", "icp1", "icp2", "icp3
 LEAST_CURRENT = 1e-7
 
 
-def pump_code(levels, vdd):
-    code = 0
-    for bit, level in enumerate(levels):
-        if abs(level) < 0.1 * vdd:
-            continue
-        if abs(level - vdd) < 0.1 * vdd:
-            code |= 1 << bit
-            continue
-        raise DriftError(f"pump code bit {bit} sat at {level:.4f} V, neither 0 nor {vdd} V")
-    return code
-
-
 def read_pump(text, temp, vdd, source="log"):
     """Pump points by N.  Each point's three operating points must each
     report the temperature asked for."""
@@ -410,7 +403,7 @@ def read_pump(text, temp, vdd, source="log"):
         if wrong:
             raise DriftError(f"{source}: N = {n} ran at {wrong[0]:g} C, not {temp:g} C")
         temps = []
-        held = pump_code([values[f"icp{bit}"] for bit in range(4)], vdd)
+        held = held_code([values[f"icp{bit}"] for bit in range(4)], vdd, "pump code")
         if held != code:
             raise DriftError(f"{source}: pump code {code} was asked and code {held} ran at N = {n}")
         if abs(values["read_vctrl"] - values["vctrl"]) > 1e-3:

@@ -11,6 +11,7 @@ import math
 import sys
 
 from model import FitError
+from model.tracking import ends_at
 
 COLD = -40.0
 HOT = 125.0
@@ -47,19 +48,6 @@ def check_edges(edges, what):
         low, high = edges[temp]
         if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
             raise FitError(f"{what} at {temp:g} C: window ends {low} to {high} Hz")
-
-
-def ends_at(edges, temp):
-    """Window ends at temp, straight between the neighbouring grid
-    temperatures."""
-    temps = sorted(edges)
-    if not temps[0] <= temp <= temps[-1]:
-        raise FitError(f"{temp:g} C lies outside the grid's {temps[0]:g} to {temps[-1]:g} C")
-    for cold, hot in zip(temps, temps[1:]):
-        if cold <= temp <= hot:
-            share = (temp - cold) / (hot - cold)
-            return tuple(a + share * (b - a) for a, b in zip(edges[cold], edges[hot]))
-    return edges[temps[0]]
 
 
 # ----------------------------------------------------------------------

@@ -224,5 +224,5 @@ CHECKS = ["test_fewer_than_five_temperatures_fail", "test_grid_short_of_the_rang
     ("held_range_few_temps", CHECKS),
 ])
 def test_faults_are_caught(tmp_path, fault, names):
-    failed = failing_tests(tmp_path, "test_held_range.py", names, ("model", "scripts"), fault)
+    failed = failing_tests(tmp_path, "test_held_range.py", names, ("model", "scripts", "rtl"), fault)
     assert failed == set(names)
