@@ -10,18 +10,20 @@
 * The ring's gain at a held frequency falls about 1.7 to 1.9 times from
 * -40 to 125 C, so the pump current must rise with temperature to hold
 * Icp x Kvco / N. A PTAT core (delta Vgs of 8:1 devices over Rptat)
-* gives 10 uA at tt and 25 C, and the pump's code-0 current rises 1.66
-* (ss) to 1.77 (ff) times over the range. Taking part of iref off the
-* core steepened the rise to about 2 times and over-corrected the drift
-* at ff (doc/notes/pump-temperature.md).
+* and an eighth of iref (flat) add in the sum device. The PTAT core
+* alone rose 1.77 times at ff and over-corrected the drift there
+* (8.08 MHz at N = 28 warmed to 125 C); with the flat eighth, code 0
+* rises 1.64 (tt) to 1.69 (ff) times from -40 to 125 C, and Rptat is
+* set for a 50 mV tap step at tt and 25 C (doc/notes/pump-temperature.md,
+* attempt 4).
 * The same current sets the preset taps' spacing below, so the GAIN
 * step's count step scales with it and the calibrated code holds
-* Icp x Kvco at whatever temperature the die has. iref biases only the
+* Icp x Kvco at whatever temperature the die has. iref also biases the
 * pump's amplifiers.
 
 Nptat_a   core_g   core_g   vss      vss  nmos_lvt  nfin=4   l=100n $ unit side, long for output resistance
 Nptat_b   core_d   core_g   core_s   vss  nmos_lvt  nfin=32  l=100n $ 8 times the unit, sets delta Vgs
-Rptat     core_s   vss      {10.4k*res_scale}
+Rptat     core_s   vss      {11.2k*res_scale}
 Npptat_a  core_d   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ mirror diode, long for output resistance
 Npptat_b  core_g   core_d   vdd      vdd  pmos_lvt  nfin=8   l=100n $ matches Npptat_a
 
@@ -30,7 +32,8 @@ Nstart      core_d   start_b  vss      vss  nmos_rvt  nfin=1   l=20n  $ kicks th
 Npstart_b   start_b  core_g   vdd      vdd  pmos_rvt  nfin=1   l=200n $ weak pull-up, little current in run
 Nstart_b    start_b  core_g   vss      vss  nmos_rvt  nfin=2   l=20n  $ wins over Npstart_b once core_g rises
 
-Npptat_copy  sum   core_d   vdd   vdd  pmos_lvt  nfin=8  l=100n $ the core's current, 10 uA at tt and 25 C
+Npptat_copy  sum   core_d   vdd   vdd  pmos_lvt  nfin=8  l=100n $ the core's current, matches Npptat_a
+Npiref_add   sum   pbias    vdd   vdd  pmos_lvt  nfin=1  l=40n  $ 1 of Nppdiode's 8 fins: iref/8, flattens the rise
 
 * ---------------------------------------------------------------------
 * Current mirrors
@@ -61,7 +64,7 @@ Cref    iref   vss  {1p*cap_scale}
 * Preset ladder
 * ---------------------------------------------------------------------
 * Taps 4 to 11 stand one reference current times 5 kOhm apart about
-* tap 7, which the divider holds at vdd/2: about 49 mV at tt and 25 C,
+* tap 7, which the divider holds at vdd/2: about 50 mV at tt and 25 C,
 * near the 50 mV of the earlier vdd/14 ladder. The reference current enters at tap 11 and
 * leaves at tap 4, so the divider carries only their mismatch.
 

@@ -89,7 +89,7 @@ The next step is a slightly flatter slope, a small share of a current that does 
 
 The model's passive box holds the pump's current while it moves the resistor. The PTAT current follows 1 / res_scale, so on a real die a high resistor also lowers the pump's current and the box is narrower than the model's. The model was not changed for this, so the rows are judged on the wider box.
 
-## 6. Attempt 4: an eighth of iref added to the PTAT core (not landed)
+## 6. Attempt 4: an eighth of iref added to the PTAT core (landed)
 
 A scratch tree of commit 73f0213 added an eighth of iref to the reference through a one-fin copy of pbias, and set Rptat to 11.2 kOhm for a 50 mV tap step at tt and 25 C. Scratch bench of bias_mirror: code 0 at 36.0 / 44.6 / 59.1 uA at -40 / 25 / 125 C at tt (1.64 times) and 44.4 / 55.6 / 74.9 uA at ff (1.69 times).
 
@@ -101,7 +101,7 @@ A scratch tree of commit 73f0213 added an eighth of iref to the reference throug
 | ss | 4.467 to 6.541 MHz | 59.32 deg | 5.014% |
 | ff | 4.907 to 7.181 MHz | 59.37 deg | 4.523% |
 
-At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase margin of 59.12 deg and a gain spread of -2.9 to +8.0%. Every drift row is met at every corner. At tt, N = 22 moved from band 4 to band 5 again (section 4), so drift_margin_pct fell to 1.94%, still met. On the same tree the loop bench (single wire loads) locked at tt, ss and ff with every row met (model_agreement 4.40, 4.63 and 11.08%, power 1.470, 1.095 and 2.227 mW), the pll bench met every binding row at tt and ss (4.40 to 6.44 and 3.94 to 5.76 MHz over the box, 61.82 and 62.08 deg), the logic bench passed at tt (monitor_err_pct 0.1146) and pump_mc read a worst static phase error of +69.4 ps at tt. The benches with doubled wire loads, the osc and div benches and the faults were not run on it. The session's whole two-core CI run was already under way on commit da4a5af, so this attempt did not land. It is the design to land next.
+At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase margin of 59.12 deg and a gain spread of -2.9 to +8.0%. Every drift row is met at every corner. At tt, N = 22 moved from band 4 to band 5 again (section 4), so drift_margin_pct fell to 1.94%, still met. On the same tree the loop bench (single wire loads) locked at tt, ss and ff with every row met (model_agreement 4.40, 4.63 and 11.08%, power 1.470, 1.095 and 2.227 mW), the pll bench met every binding row at tt and ss (4.40 to 6.44 and 3.94 to 5.76 MHz over the box, 61.82 and 62.08 deg), the logic bench passed at tt (monitor_err_pct 0.1146) and pump_mc read a worst static phase error of +69.4 ps at tt. The benches with doubled wire loads, the osc and div benches and the faults were not run on it. The session's whole two-core CI run was already under way on commit da4a5af, so this attempt landed in the next session, unchanged, with the logic bench's record (tests/cases/logic_reached.json) taken from the tt run above.
 
 ## 7. Cross corners
 
