@@ -12,7 +12,10 @@
 # vctrl starting at the lock point found there.  The phase-domain
 # oscillator takes the band's curve measured at the other temperature.
 # The whole drift is applied at once, a harder case than the slow drift
-# of a warming die.  No row reads the run; make drift-settle CORNER=ff
+# of a warming die.  The bandwidth is read from the run's settling by
+# fitting the sampled loop's answer to a frequency step with a free gain
+# (measure/settle_bandwidth.py), beside the model's at the drifted lock
+# point.  No row reads the run; make drift-settle CORNER=ff
 # (or ss) runs it and writes its record to doc/drift_settle/CORNER.rst,
 # and with LIST=1 it stops after listing the runs it would make.
 
@@ -105,6 +108,13 @@ foreach case $cases {
     set result [deck::read_values $dir/$run/result.txt]
     set drifted [lindex [deck::python model.oscillator voltage --curve $other_curve --band $band\
                              --frequency [expr {$n * $fref}]] end]
+    # The bandwidth that the run's settling shows, against the model's at
+    # the drifted lock point (measure/settle_bandwidth.py)
+    lassign [filter_values $corner] r c1 c2
+    set fitted [deck::python measure.settle_bandwidth --wave $dir/$run/settle_wave.txt --vdd $vdd\
+                    --loop [dict get $drift loop] --n $n --temp $other --r $r --c1 $c1 --c2 $c2]
+    deck::write $dir/$run/bandwidth.txt "$fitted\n"
+    set bandwidth [deck::read_values $dir/$run/bandwidth.txt]
     lappend text \
         "N = $n ($reasons) calibrated at $own C ([codes $point], lock at [format %.4f [dict get $point vlock]] V)\
 and run at $other C for $cycles reference cycles from that lock point, with band $band's curve measured at\
@@ -113,9 +123,16 @@ $other C, where N x 250 MHz lies at [format %.4f $drifted] V." "" \
         "- lock time: [dict get $result lock_time_us] us" \
         "- first phase error: [dict get $result phase_error_first_ps] ps" \
         "- final phase error: [dict get $result phase_error_final_ps] ps, spread [dict get $result phase_error_spread_ps] ps over the last cycles" \
-        "- final vctrl: [dict get $result vctrl_final_v] V" ""
+        "- final vctrl: [dict get $result vctrl_final_v] V" \
+        "- bandwidth read from the settling: [dict get $bandwidth settle_bw_mhz] MHz against the model's\
+[dict get $bandwidth model_bw_mhz] MHz at the drifted lock point (loop gain [dict get $bandwidth settle_gain_ratio]\
+times the model's, fit residual [dict get $bandwidth settle_fit_residual_pct]% over\
+[dict get $bandwidth settle_fit_cycles] reference cycles)" ""
     foreach key [dict keys $result] {
         puts "drift_${key}_n$n = [dict get $result $key]"
+    }
+    foreach key {settle_bw_mhz model_bw_mhz settle_gain_ratio} {
+        puts "drift_${key}_n$n = [dict get $bandwidth $key]"
     }
 }
 record $name $text
