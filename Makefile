@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full drift-settle fixed-control prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
+.PHONY: all deps test pytest signoff pending run loop-full loop-gain drift-settle fixed-control prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -59,6 +59,11 @@ loop-full: deps
 # LIST=1 lists the runs and makes none of them
 drift-settle: deps
 	$(if $(LIST),DRIFT_SETTLE_LIST=1 )$(SIGNOFF) sim $(CONFIG) drift_settle --corner $(CORNER)
+
+# Icp x Kvco / N at N = 16, 22 and 28 at -40, 25 and 125 C after one
+# calibration at the corner's own temperature, recorded in doc/loop_gain/
+loop-gain: deps
+	$(SIGNOFF) sim $(CONFIG) loop_gain --corner $(CORNER)
 
 # The ring's drift at fixed control over -40 to 125 C, every band at
 # five control voltages at tt, ss and ff and seven temperatures,

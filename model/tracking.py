@@ -376,6 +376,46 @@ def command_drift(arguments):
     return drift_lines(rows, table["process"]) + [f"{name} = {value:.4f}" for name, value in drift_figures(rows)]
 
 
+def gain_lines(rows, ns):
+    """Icp Kvco / N of each N at the corner's own temperature and at every
+    other one run, the codes held from the one calibration, as the rows
+    of an RST list-table."""
+    chosen = {}
+    for row in rows:
+        if row["n"] in ns:
+            chosen.setdefault(row["n"], []).append(row)
+    missing = [n for n in ns if n not in chosen]
+    if missing:
+        raise FitError(f"no drifted rows for N = {', '.join(map(str, missing))}")
+    lines = []
+    for n in ns:
+        first = chosen[n][0]
+        own = first["icp_own"] * first["kvco_own"] / n
+        cells = [(first["own_temp"], first["icp_own"], first["kvco_own"], own)]
+        for row in chosen[n]:
+            if not row["locked"]:
+                cells.append((row["other_temp"], None, None, None))
+                continue
+            cells.append((row["other_temp"], row["icp_other"], row["kvco_drifted"],
+                          row["icp_other"] * row["kvco_drifted"] / n))
+        for temp, icp, kvco, gain in sorted(cells, key=lambda cell: cell[0]):
+            if gain is None:
+                lines.append(f"{n} {temp:g} outside the window")
+                continue
+            lines.append(f"{n} {temp:g} {first['band']} {first['pump_code']} {icp * 1e6:.2f} {kvco / 1e9:.3f}"
+                         f" {gain / 1e3:.2f} {100 * (gain / own - 1):+.1f}")
+    return lines
+
+
+def command_gains(arguments):
+    try:
+        with open(arguments.loop) as file:
+            rows = json.load(file)["rows"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise FitError(f"{arguments.loop}: cannot read the drifted rows ({error})") from None
+    return gain_lines(rows, arguments.n)
+
+
 def command_cases(arguments):
     try:
         with open(arguments.loop) as file:
@@ -403,6 +443,11 @@ def main(argv=None):
     command.add_argument("--table", required=True)
     command.add_argument("--curve", action="append", required=True, metavar="TEMP=CURVE")
     command.set_defaults(function=command_refine)
+
+    command = commands.add_parser("gains", help="Icp Kvco / N of some N at every temperature run")
+    command.add_argument("--loop", required=True, help="drift_loop.json")
+    command.add_argument("--n", type=int, action="append", required=True)
+    command.set_defaults(function=command_gains)
 
     command = commands.add_parser("drift", help="the loop at every N's drifted lock point, over the passive box")
     command.add_argument("--table", required=True)

@@ -84,16 +84,20 @@ proc drift_loop::curves {corner dir temps prefixes} {
 #     first ones missed;
 #  3. the pump at every N's code and drifted lock point, one deck for
 #     each other temperature.
+# others, when given, replaces the other ends as the temperatures run.
 # Returns a dict: lines (the bench's figure and comment lines), table
 # (range_table.json) and loop (drift_loop.json), both in dir.
-proc drift_loop::build {corner dir curve replay {extra {}}} {
+proc drift_loop::build {corner dir curve replay {extra {}} {others {}}} {
     set vdd     [dict get $corner vdd]
     set name    [dict get $corner name]
     set temp    [dict get $corner temp]
     set process $::env(SIGNOFF_PROCESS)
     set low     0.15
     set high    [expr {$vdd - 0.15}]
-    set temps   [check_corner $corner]
+    set temps   $others
+    if {![llength $temps]} {
+        set temps [check_corner $corner]
+    }
     set bands   [deck::python measure.drift bands --replay $replay]
     set ns      {}
     for {set n $calibration::first} {$n <= $calibration::last} {incr n} {

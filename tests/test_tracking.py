@@ -246,3 +246,20 @@ def test_check_fails_on_its_fault(tmp_path, check, fault):
     module = patched(tmp_path, fault)
     with pytest.raises(AssertionError):
         check(module)
+
+
+def test_gain_lines_give_the_loop_gain_at_every_temperature_against_the_own():
+    rows = [{"n": 16, "band": 5, "pump_code": 1, "own_temp": 125.0, "other_temp": -40.0, "icp_own": 50e-6,
+             "kvco_own": 4.8e9, "locked": True, "icp_other": 30e-6, "kvco_drifted": 7.2e9},
+            {"n": 16, "band": 5, "pump_code": 1, "own_temp": 125.0, "other_temp": 25.0, "icp_own": 50e-6,
+             "kvco_own": 4.8e9, "locked": True, "icp_other": 40e-6, "kvco_drifted": 6.6e9},
+            {"n": 28, "band": 7, "pump_code": 0, "own_temp": 125.0, "other_temp": -40.0, "icp_own": 52e-6,
+             "kvco_own": 8.0e9, "locked": False, "icp_other": None, "kvco_drifted": None}]
+    lines = tracking.gain_lines(rows, [16, 28])
+    assert lines == ["16 -40 5 1 30.00 7.200 13.50 -10.0",
+                     "16 25 5 1 40.00 6.600 16.50 +10.0",
+                     "16 125 5 1 50.00 4.800 15.00 +0.0",
+                     "28 -40 outside the window",
+                     "28 125 7 0 52.00 8.000 14.86 +0.0"]
+    with pytest.raises(tracking.FitError, match="N = 22"):
+        tracking.gain_lines(rows, [16, 22])
