@@ -84,8 +84,8 @@ p0 to p2 and s0 to s1 change only on the falling edge of fb
      - ground
    * - iref
      - in
-     - 10 uA bias reference, half of which is taken off the internal
-       PTAT current to set the pump's temperature slope
+     - 10 uA bias reference for the pump's amplifiers; an eighth of
+       it joins the internal PTAT current that sets the pump's units
    * - ref
      - in
      - 250 MHz reference
@@ -383,8 +383,8 @@ other sources' falls, and the band search keeps the band whose
 mid-window frequency lies nearest 1.05 x N x 250 MHz, which puts the
 lock point near the log middle of its band. The ring's gain at a held
 frequency still falls about 1.7 to 1.9 times from -40 to 125 C, so the
-pump's reference current is a PTAT current, which rises with
-temperature, and the preset taps stand one reference current times
+pump's reference current is a PTAT current with an eighth of iref
+added, which rises 1.64 to 1.69 times from -40 to 125 C, and the preset taps stand one reference current times
 5 kOhm apart, so the GAIN step's count step scales with the pump current
 and the calibration holds Icp x Kvco / N at whatever temperature it is
 made (doc/notes/pump-temperature.md). The ring's drift at fixed control

@@ -588,7 +588,8 @@ test that covers it.
        and cooled to -40 C read 7.22 to 10.46 MHz and 52.6 deg, ff
        N = 23 warmed from -40 C 1.69 to 2.37 MHz and 48.9 deg.
      - serious
-     - One reference current, a PTAT core's, sets the pump's units and
+     - One reference current, a PTAT core's with an eighth of iref
+       added, sets the pump's units and
        the preset taps' spacing (spice/bias_mirror.sp), so the pump
        current rises with temperature and the GAIN step's count step
        scales with it, which keeps the calibration exact at any
