@@ -69,7 +69,7 @@ RING      ?= spice/ring_vco.sp
 FIXED_OUT ?= doc/fixed_control/after.rst
 fixed-control: deps
 	mkdir -p doc/fixed_control
-	$(PYTHON) scripts/fixed_control.py --ring $(RING) --out $(FIXED_OUT) \
+	$(PYTHON) doc/tools/fixed_control.py --ring $(RING) --out $(FIXED_OUT) \
 	  --label "make fixed-control RING=$(RING) on commit $$(git rev-parse --short HEAD)"
 
 # Divider at 7.7 GHz with 20 mismatch seeds at ss; JOBS sets the runs at
@@ -81,7 +81,7 @@ prescaler-mc: deps
 # Shortest benches and the settling run at the cross corners, outside CI
 sweep: deps
 	tclsh scripts/sweep.tcl
-	$(PYTHON) scripts/sweep.py --run "make sweep of commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/tools/sweep.py --run "make sweep of commit $$(git rev-parse --short HEAD)"
 
 # Highest divider input counted at N = 16 and 27 at tt, ss, ff and the
 # cross corners, recorded in doc/headroom.rst; HEADROOM_JOBS sets the
@@ -107,13 +107,13 @@ plots: deps
 	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --at wire_scale=2.0 || exit 1; \
 	  cp build/signoff/pll.sim.tuning/spec/tuning/$${corner}_wire_scale_2.0/tuning.json $(PLOTS)/tuning_$${corner}_2.json || exit 1; \
 	done
-	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_curves.png "make plots of commit $$(git rev-parse --short HEAD)" \
+	$(PYTHON) doc/tools/plot_tuning.py doc/plots/tuning_curves.png "make plots of commit $$(git rev-parse --short HEAD)" \
 	  $(foreach c,tt ss ff,$(c):1 $(PLOTS)/tuning_$(c)_1.json $(c):2 $(PLOTS)/tuning_$(c)_2.json)
 
 # Phase noise by source at ss from the last sign-off run; RUN names it
 phase-noise-plot:
 	@test -n "$(RUN)" || { echo "name the sign-off run: make phase-noise-plot RUN='...'"; exit 1; }
-	$(PYTHON) scripts/plot_phase_noise.py build/signoff/pll/spec/pll/ss doc/plots/phase_noise.png "$(RUN)"
+	$(PYTHON) doc/tools/plot_phase_noise.py build/signoff/pll/spec/pll/ss doc/plots/phase_noise.png "$(RUN)"
 
 # Routed controller of the last sign-off run, or of LAYOUT_WORK; RUN
 # names it
@@ -121,7 +121,7 @@ LAYOUT_WORK ?= build/signoff/pll/spec/flow/tt/orfs
 layout-plot:
 	@test -n "$(RUN)" || { echo "name the flow run: make layout-plot RUN='...'"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
-	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_WORK) doc/plots/layout.png "$(RUN)"
+	$(PYTHON_EXE) doc/tools/plot_layout.py $(LAYOUT_WORK) doc/plots/layout.png "$(RUN)"
 
 # Whole-transistor run of the last make loop-full at CORNER against its
 # settling run; RUN names that run
@@ -130,7 +130,7 @@ VDD_ss := 0.665
 VDD_ff := 0.735
 lock-plot:
 	@test -n "$(RUN)" || { echo "name the loop-full run: make lock-plot RUN='...'"; exit 1; }
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/$(CORNER)/full/lock_wave.txt \
+	$(PYTHON) doc/tools/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/$(CORNER)/full/lock_wave.txt \
 	  build/signoff/pll.sim.loop_full/spec/loop_full/$(CORNER)/settle/settle_wave.txt $(VDD_$(CORNER)) \
 	  doc/plots/lock_transient.png "$(RUN)"
 

@@ -9,7 +9,7 @@ from patched import failing_tests, patched_module
 
 
 def failures(tmp_path, fault, test_file, names):
-    return failing_tests(tmp_path, test_file, names, ("measure", "scripts"), fault)
+    return failing_tests(tmp_path, test_file, names, ("measure", "doc/tools"), fault)
 
 
 # ----------------------------------------------------------------------

@@ -202,7 +202,7 @@ def test_log_without_passes_gives_no_zero_pass(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_phase_noise_plot_refuses_missing_run(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_phase_noise.py"),
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "tools" / "plot_phase_noise.py"),
                              str(tmp_path / "no_run"), str(tmp_path / "out.png"), "a run"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
@@ -214,7 +214,7 @@ def test_phase_noise_plot_refuses_run_without_model_section(tmp_path):
     folder = tmp_path / "ss"
     folder.mkdir()
     (folder / "command.log").write_text("# hold steps (ss)\n")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_phase_noise.py"),
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "tools" / "plot_phase_noise.py"),
                              str(folder), str(tmp_path / "out.png"), "a run"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
@@ -224,7 +224,7 @@ def test_phase_noise_plot_refuses_run_without_model_section(tmp_path):
 def test_layout_plot_refuses_missing_run(tmp_path):
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE, the Python with the klayout module, is not set"
-    result = subprocess.run([python, str(ROOT / "scripts" / "plot_layout.py"), str(tmp_path / "no_run"),
+    result = subprocess.run([python, str(ROOT / "doc" / "tools" / "plot_layout.py"), str(tmp_path / "no_run"),
                              str(tmp_path / "out.png"), "a run"], capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "no routed layout at" in result.stderr

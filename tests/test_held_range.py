@@ -138,7 +138,7 @@ def test_command_reads_files(tmp_path, capsys):
 
 
 def test_fixed_control_record_is_read_back():
-    sys.path.insert(0, str(ROOT / "scripts"))
+    sys.path.insert(0, str(ROOT / "doc" / "tools"))
     import fixed_control
     results = {}
     for corner in ("tt",):
@@ -224,5 +224,5 @@ CHECKS = ["test_fewer_than_five_temperatures_fail", "test_grid_short_of_the_rang
     ("held_range_few_temps", CHECKS),
 ])
 def test_faults_are_caught(tmp_path, fault, names):
-    failed = failing_tests(tmp_path, "test_held_range.py", names, ("model", "scripts", "rtl"), fault)
+    failed = failing_tests(tmp_path, "test_held_range.py", names, ("model", "doc/tools", "rtl"), fault)
     assert failed == set(names)

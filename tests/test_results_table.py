@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "tools"))
 import results_table  # noqa: E402
 
 WINDOW = {"min": 3, "max": 8}

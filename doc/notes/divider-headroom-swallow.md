@@ -86,7 +86,7 @@ The tests use fb waves with known counts (both moduli exact, a lost swallow read
 
 ## 7. Open
 
-README.md, doc/characteristics.rst, doc/runtimes.rst and scripts/results_table.py still describe the headroom run as N = 16 alone, and doc/design_review.rst has no coverage entry for case 37 yet. They were not changed here.
+README.md, doc/characteristics.rst, doc/runtimes.rst and doc/tools/results_table.py still describe the headroom run as N = 16 alone, and doc/design_review.rst has no coverage entry for case 37 yet. They were not changed here.
 
 scripts/headroom_sweep.tcl reads first_load and the `echo schedule` lines of bench/div.sp to place the burst. A change to that deck's first load edge, its step ramps (20 ps) or the form of those lines needs the same change in headroom::params, and the burst tests check its placement against the load windows. A holding register that captures the code on fb (design-review case 38) would leave the burst valid, because the burst ends well before the next fb edge.
 

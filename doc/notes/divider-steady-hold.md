@@ -37,7 +37,7 @@ The checks were shown to fail on patches that break them, each applied to a copy
 | spanning_new_modulus.patch | the spanning period may count the new N | 3 tests of tests/test_divcheck.py (the step up, the step down, the run with 20 counted a period early) |
 | held_after_any_count.patch | every period of a swallowing modulus counts as held | 3 tests (the held positions, the run with a hold of four periods, the printed hold of the good run) |
 | div_short_hold.patch (bench/div.sp) | N = 19 held for four periods | tests/test_div_deck.py, whose cycle model finds no count of 19 before the period at qb |
-| switch_margin_one_scale.patch (scripts/margins.py) | the doubled-wire switch margin read from the wire scale 1 run | 4 tests of tests/test_margins.py |
+| switch_margin_one_scale.patch (doc/tools/margins.py) | the doubled-wire switch margin read from the wire scale 1 run | 4 tests of tests/test_margins.py |
 
 By hand, the new check read the waveforms of the former deck's tt run (section 4) and failed with "no swallowing modulus is held over periods that start from every pointer position after a count of its own", printing no figure.
 

@@ -95,4 +95,4 @@ The following were not run or not changed:
 
 The first item was done later (doc/prescaler_mc.rst, section 3).
 
-switch_margin_ps and div_power_uw are printed figures, and no limit row reads them. scripts/margins.py now puts switch_margin_ps at both wire scales into the margin table against the quarter-cycle aim.
+switch_margin_ps and div_power_uw are printed figures, and no limit row reads them. doc/tools/margins.py now puts switch_margin_ps at both wire scales into the margin table against the quarter-cycle aim.

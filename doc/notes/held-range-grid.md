@@ -6,7 +6,7 @@ The range bench measures each picked band's window ends (0.15 V and vdd - 0.15 V
 
 ## 2. Fix
 
-make fixed-control (scripts/fixed_control.py) now runs every band at 0.15, 0.25, 0.35 and 0.45 V and vdd - 0.15 V at seven temperatures, -40, 0, 25, 50, 75, 100 and 125 C, at tt, ss and ff. Its table still gives the drift between the range's ends, and every point goes to a JSON record of the same name beside the table (doc/fixed_control/after.json for the default run). `--corners` runs a subset.
+make fixed-control (doc/tools/fixed_control.py) now runs every band at 0.15, 0.25, 0.35 and 0.45 V and vdd - 0.15 V at seven temperatures, -40, 0, 25, 50, 75, 100 and 125 C, at tt, ss and ff. Its table still gives the drift between the range's ends, and every point goes to a JSON record of the same name beside the table (doc/fixed_control/after.json for the default run). `--corners` runs a subset.
 
 model/held_range.py takes a band's window ends from that record and interpolates them between neighbouring grid temperatures. For each N of a range bench's range_table.json it finds the first temperature, each way from the calibration temperature, at which N x 250 MHz leaves the window, exactly for the straight pieces between grid points. It prints that range beside the one read from the grid's two ends alone, and the least room over the grid temperatures, to the nearer end in percent of the target. The record must hold at least five temperatures spanning -40 to 125 C, and its corner's supply and window must be the range table's.
 
@@ -28,7 +28,7 @@ CI is unchanged. The range bench still measures the two ends and model/tracking.
 
 ## 3. Results at tt
 
-`python3 scripts/fixed_control.py --corners tt --jobs 1` and `signoff sim signoff/pll.toml range --corner tt`, both on commit 7f7d798 (schematic), gave the figures below. The grid's window ends at -40, 25 and 125 C equal the range bench's at_m40c, at_own and at_125c ends of bands 3 to 6 in every printed digit.
+`python3 scripts/fixed_control.py --corners tt --jobs 1` (the tool is now doc/tools/fixed_control.py) and `signoff sim signoff/pll.toml range --corner tt`, both on commit 7f7d798 (schematic), gave the figures below. The grid's window ends at -40, 25 and 125 C equal the range bench's at_m40c, at_own and at_125c ends of bands 3 to 6 in every printed digit.
 
 The ends bend below the straight line by up to 4.9% at the bottom and 3.2% at the top (both band 0 at 25 C). Every band's bottom end lies lowest at 25 C, below both of its end values, and every top end lies lowest between 75 and 125 C.
 

@@ -95,7 +95,7 @@ The six runs of CI sum to 1,429 s. div_top is most of every run. Each temperatur
 
 The loop that follows the drift is the ring's own: a third current source in each stage whose current rises with temperature, and a band search that keeps the lock point near the log middle of its band. No tracking in LOCKED was built.
 
-The attempts below were scratch benches: the circuit of bench/osc_sweep.sp in plain ngspice, every band at 0.15, 0.25, 0.35, 0.45 V and vdd - 0.15 V, at tt, ss and ff, each at -40, 25 and 125 C. scripts/fixed_control.py is the kept form of that bench (make fixed-control). Each variant was judged by its drift at fixed control (f(-40 C) / f(125 C) - 1 at 0.35 V, bands 0 and 7), by its spans and overlap, and by the room of a simplified search (the band nearest a target at mid-window, no monitor counts) on the same points, with the room to the nearer end. The rising source's gate is held by a resistor divider from vdd, so the resistors' spread leaves it alone.
+The attempts below were scratch benches: the circuit of bench/osc_sweep.sp in plain ngspice, every band at 0.15, 0.25, 0.35, 0.45 V and vdd - 0.15 V, at tt, ss and ff, each at -40, 25 and 125 C. doc/tools/fixed_control.py is the kept form of that bench (make fixed-control). Each variant was judged by its drift at fixed control (f(-40 C) / f(125 C) - 1 at 0.35 V, bands 0 and 7), by its spans and overlap, and by the room of a simplified search (the band nearest a target at mid-window, no monitor counts) on the same points, with the room to the nearer end. The rising source's gate is held by a resistor divider from vdd, so the resistors' spread leaves it alone.
 
 | Attempt | Rising source | Tuned / fixed fins | Drift at 0.35 V, tt (b0, b7) | Drift ss | Drift ff | Span ss | Result |
 |---|---|---|---|---|---|---|---|
