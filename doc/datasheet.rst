@@ -257,9 +257,10 @@ bank, and wire_scale scales every estimated wire load.
 
 Schematic figures come from ngspice runs of the transistor netlists
 with junction areas and estimated wire loads. Bandwidth, phase margin,
-jitter and lock time come from the phase-domain model in model/, fitted
-at each corner to block runs that the pll bench makes itself, and the
-jitter is an estimate, because ngspice has no periodic noise analysis.
+jitter and lock time come from the phase-domain model in model/
+(doc/model.rst), fitted at each corner to block runs that the pll bench
+makes itself, and the jitter is an estimate, because ngspice has no
+periodic noise analysis.
 The logic rows come from the controller's RTL in Icarus with the model
 closing its loops, and the flow rows from the routed controller.
 Stretch rows gate nothing.
@@ -307,7 +308,8 @@ slvt fins at l = 20n, 170 pF at tt on about 6,700 um2, the largest
 device of the IP.
 
 Jitter by source and the loop gain at each corner are given in
-doc/performance.rst, and the band edges in doc/bands.rst.
+doc/performance.rst, the band edges in doc/bands.rst, and the processor
+time of every bench of the clean-clone runs in doc/runtimes.rst.
 
 5. Controller layout
 --------------------
@@ -342,8 +344,10 @@ of the same run is shown below (M1 to M7).
 ----------------------------------
 
 Nothing analog is drawn, so doubled wire loads (wire_scale 2) stand in
-for layout. Each row's margin at both wire scales is given in the table
-below.
+for layout. The osc bench counts its edges from 200 ps, after enable
+has released the ring, so its figures with doubled wire loads are
+settled readings (doc/notes/osc-start-drift.md). Each row's margin at
+both wire scales is given in the table below.
 
 .. include:: margins.rst
 
@@ -447,7 +451,8 @@ pump's from .noise at its operating point, and the reference at
 
 The rows below stand in signoff/pending, which gives each one's best
 figure. The figures of the last clean-clone run are in the tables that
-the column names.
+the column names. Each design failure met so far is recorded with its
+cause and fix in doc/notes/.
 
 .. list-table::
    :header-rows: 1
