@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 
-.PHONY: all deps test pytest signoff pending run loop-full loop-gain drift-settle fixed-control prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
+.PHONY: all deps test pytest signoff pending pending-table run loop-full loop-gain drift-settle fixed-control prescaler-mc sweep headroom flow plots lock-plot phase-noise-plot layout-plot lock clean
 
 all: test
 
@@ -36,6 +36,10 @@ signoff:
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# The datasheet's table of rows not yet met, from signoff/pending
+pending-table:
+	$(PYTHON) doc/tools/pending_table.py
 
 lock:
 	$(SIGNOFF) lock

@@ -449,26 +449,10 @@ pump's from .noise at its operating point, and the reference at
 10. Not yet met
 ---------------
 
-The rows below stand in signoff/pending, which gives each one's best
-figure. The figures of the last clean-clone run are in the tables that
-the column names. Each design failure met so far is recorded with its
-cause and fix in doc/notes/.
+The rows below stand in signoff/pending, each with its best figure and
+its reason. The figures of the last clean-clone run are in the tables
+above. Each design failure met so far is recorded with its cause and
+fix in doc/notes/.
 
-.. list-table::
-   :header-rows: 1
+.. include:: pending.rst
 
-   * - Row
-     - Figures
-     - Reason
-   * - gain_spread_ff (the architecture's +-15% gain spread)
-     - section 4, the model's gain spread over N
-     - At ff the centred lock points sit where the ring's gain is highest, and 9 of 13 N want less pump current than code 0, the DAC's floor; the spread reads -3.1 to +23.7% (doc/notes/gain-spread.md). The rows are met there.
-   * - drifted_loop (the loop at the drifted lock point)
-     - section 8.2, the drifted loop
-     - The ring's gain falls as the die warms, because the rising source does not tune, so the pump code calibrated at the corner's own temperature gives a loop below 3 MHz over the passive box at tt and ff at the other end, and below 55 deg of phase margin at ff. A pump current that rises with temperature is not built.
-   * - static_phase_error (stretch)
-     - section 4
-     - The pump's dump node has no buffer and settles far from vctrl under mismatch. Two attempts are recorded in doc/notes/pump-dump-mismatch.md, and the follower of the architecture is not built yet.
-   * - lock_time (stretch)
-     - section 4
-     - The GAIN step's 1,024-cycle windows and their waits take most of it, and its third tap on the lock point's side adds a window at more N (doc/notes/third-tap-side.md).
