@@ -480,7 +480,7 @@ column names the run or test that now covers the case.
 A fifth round read the landed loop (commit 62ac4fc) with the logs of a
 clean-clone sign-off run, ran the oscillator deck at the other end of
 the temperature range, and ran CI on two cores. Cases 45 to 47 are
-measured here. drift_tracking is met since the temperature issue.
+measured here. drift_tracking is met since the rising source and the centred band search were built.
 route_settled is met in the two-core clean-clone run of commit c7a8678,
 where the router first reached zero violations after pass 3; no design
 of its own relieved the congestion (doc/notes/route-settled.md).

@@ -6,15 +6,15 @@
    * - Row
      - Reason
    * - static_phase_error
-     - stretch row, measured by the pump_mc bench on commit 73f0213 (schematic): 20 seeds read mean +19.4, sample sigma 30.6, worst +76.4 ps at tt (+5.6 / 14.6 / 31.1 at ss, +39.7 / 62.9 / 181.9 at ff) against 20 ps, against +17.7 / 27.8 / 66.9 at tt before the PTAT reference (two-core clean-clone run of commit 1be7d97); the pump dump node has no buffer and settles far from vctrl under mismatch (doc/notes/pump-dump-mismatch.md); the spread grew with the PTAT reference, and why was not analysed; two attempts in doc/notes/pump-dump-mismatch.md, the second met it in pump_mc but broke the up current with up held on and was reverted; the pump mismatch issue builds the follower
+     - stretch row, measured by the pump_mc bench on commit 73f0213 (schematic): 20 seeds read mean +19.4, sample sigma 30.6, worst +76.4 ps at tt (+5.6 / 14.6 / 31.1 at ss, +39.7 / 62.9 / 181.9 at ff) against 20 ps, against +17.7 / 27.8 / 66.9 at tt before the PTAT reference (two-core clean-clone run of commit 1be7d97); the pump dump node has no buffer and settles far from vctrl under mismatch (doc/notes/pump-dump-mismatch.md); the spread grew with the PTAT reference, and why was not analysed; two attempts in doc/notes/pump-dump-mismatch.md, the second met it in pump_mc but broke the up current with up held on and was reverted; the follower is not built yet
    * - ci_time
-     - the two-core clean-clone run of commit da4a5af (taskset -c 0,1, empty HOME) took 214.2 processor-minutes and 1 h 54 min 19 s against 200 and 110, 6 minutes inside the 120 at which a two-core machine refuses CI (doc/runtimes.rst, section 1); the range bench's drifted loop at every N adds about 110 s at tt and 70 s at ff against the run of commit 1be7d97 while the unchanged div decks ran about a quarter faster that day; the CI issue cuts the settling run's step ceiling and the fault copies; nine attempts in doc/notes/ci-processor-time.md
+     - the two-core clean-clone run of commit da4a5af (taskset -c 0,1, empty HOME) took 214.2 processor-minutes and 1 h 54 min 19 s against 200 and 110, 6 minutes inside the 120 at which a two-core machine refuses CI (doc/runtimes.rst, section 1); the range bench's drifted loop at every N adds about 110 s at tt and 70 s at ff against the run of commit 1be7d97 while the unchanged div decks ran about a quarter faster that day; nine attempts in doc/notes/ci-processor-time.md
    * - model_pump_mismatch
-     - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted; the pump mismatch issue builds it
+     - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted
    * - review_cases_30_to_34
-     - not built: the design review's third-round cases on the controller (a software reading taking over calibration, the 16-cycle handshake deadline at ss's lowest bands, an aborted reading left waiting, a bench check that cannot fail, a reset test blind to a third of the outputs) stand unrepaired; the controller issue repairs them
+     - not built: the design review's third-round cases on the controller (a software reading taking over calibration, the 16-cycle handshake deadline at ss's lowest bands, an aborted reading left waiting, a bench check that cannot fail, a reset test blind to a third of the outputs) stand unrepaired
    * - lock_time
-     - stretch row: 28.94 us at tt and 29.19 us at ss and ff from cold start (model, pll bench on commit 73f0213), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md); the lock-time issue shortens the sequence
+     - stretch row: 28.94 us at tt and 29.19 us at ss and ff from cold start (model, pll bench on commit 73f0213), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
    * - loop_full_stale
      - doc/loop_full/ holds the whole-transistor runs of commit 1dadb62, made before the rising source, the PFD's new reset path, the PTAT pump reference with its taps and the gated rising-source bias; make loop-full (about 3 h a corner, now as long as the settling run's wait before its step) was not rerun on commit 73f0213
    * - cross_corner_ss_cold
