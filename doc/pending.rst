@@ -19,5 +19,3 @@
      - doc/loop_full/ holds the whole-transistor runs of commit 1dadb62, made before the rising source, the PFD's new reset path, the PTAT pump reference with its taps and the gated rising-source bias; make loop-full (about 3 h a corner, now as long as the settling run's wait before its step) was not rerun on commit 73f0213
    * - cross_corner_ss_cold
      - make sweep on commit 73f0213 (doc/cross_corners.rst, schematic): the loop bench's settling run at ss_cold (ss models, -40 C, 0.665 V, passives x 1.2) ends with locked 0, the last cycles spreading 10.07 ps against the lock check's 10 ps, final error +15.6 ps, at a pump current of 27.7 uA (code 0), where the run of commit 8abc5c1 locked; the PTAT reference is lowest there, slow and cold, and the error was still falling when the run ended; the fourth attempt's scratch tree, with more current there (30.1 uA), misses the same way (spread 11.8 ps, final +15.0 ps, first error +435 ps against +393 ps), so the pump current alone does not set it; whether the slow pole of doc/notes/ss-settling-tail.md and the start's distance from the lock point do was not analysed; the other three crossings lock; not yet mended
-   * - drift_settle_bandwidth
-     - make drift-settle records lock time, final phase error and spread for the N of the largest gain change and of the least room, but not the bandwidth read from the run's settling against the model's, which the design review's case 49 asks for; not built
