@@ -259,7 +259,7 @@ def command_table(arguments):
         with open(path) as file:
             points = read_run(file.read(), temp, arguments.vdd, path)
         runs[temp] = window_ends(points, bands, arguments.vdd, path)
-    expected = set(other_ends(arguments.temp))
+    expected = set(arguments.other) if arguments.other else set(other_ends(arguments.temp))
     if set(runs) != expected:
         raise DriftError(f"runs at {sorted(runs)} C, expected {sorted(expected)} C")
     own = None
@@ -453,6 +453,8 @@ def main(argv=None):
     command.add_argument("--fref", type=float, default=FREF)
     command.add_argument("--run", action="append", required=True, metavar="TEMP=LOG")
     command.add_argument("--own", help="run of the picked bands' window ends at the corner's own temperature")
+    command.add_argument("--other", type=float, action="append",
+                         help="a temperature run in place of the other ends, for a record outside the rows")
     command.add_argument("--out", required=True)
     command.set_defaults(function=command_table)
 

@@ -140,6 +140,9 @@ proc drift_loop::build {corner dir curve replay {extra {}} {others {}}} {
 [elapsed $started]"
 
     set table [file join $dir range_table.json]
+    if {[llength $others]} {
+        lappend arguments {*}[lmap other $others {string cat --other= $other}]
+    }
     lappend lines {*}[split [deck::python measure.drift table --replay $replay --process $process --temp $temp\
         --vdd $vdd {*}$arguments --own [log $dir at_own] --out $table] \n]
     lappend lines {*}[split [deck::python model.tracking range --table $table] \n]

@@ -26,6 +26,7 @@ foreach line [dict get $drift lines] {
 }
 
 set rows {}
+set largest 0
 foreach line [split [deck::python model.tracking gains --loop [dict get $drift loop] --n 16 --n 22 --n 28] \n] {
     if {[lindex $line 2] eq "outside"} {
         lappend rows "   * - [lindex $line 0]" "     - [lindex $line 1]" "     - outside the window" "     -" "     -"\
@@ -33,6 +34,7 @@ foreach line [split [deck::python model.tracking gains --loop [dict get $drift l
         continue
     }
     lassign $line n temp band code icp kvco gain change
+    set largest [expr {max($largest, abs($change))}]
     lappend rows "   * - $n" "     - $temp" "     - $band / $code" "     - $icp" "     - $kvco" "     - $gain"\
         "     - $change"
 }
@@ -43,3 +45,4 @@ write_record loop_gain scripts/loop_gain_temps.tcl "make loop-gain CORNER=$name"
     "   * - N" "     - Temperature (C)" "     - Band / pump code" "     - Icp (uA)" "     - Kvco (GHz/V)"\
     "     - Icp x Kvco / N (uA GHz/V)" "     - Change from $own C (%)" \
     {*}$rows]
+puts "gain_change_max_pct = [format %.1f $largest]"
