@@ -49,3 +49,32 @@ proc zero_pass {passes} {
     }
     return ""
 }
+
+# ----------------------------------------------------------------------
+# Global route that ends congested
+# ----------------------------------------------------------------------
+# The stock flow stops in its global routing step when the router
+# cannot clear its overflow (GRT-0116), and leaves no detailed route.
+
+proc global_route_congested {log_text} {
+    return [regexp -line {^\[ERROR GRT-0116\]} $log_text]
+}
+
+# Congested cells in the router's report, and the total overflow of its
+# final table in the log, as {cells overflow}.  An empty report or a log
+# without the table raises an error.
+proc congestion_counts {report_text log_text} {
+    set cells [regexp -all -line {^violation type: (Horizontal|Vertical) congestion$} $report_text]
+    if {$cells == 0} {
+        error "the global router's congestion report lists no congested cell"
+    }
+    set totals [regexp -all -inline -line {^Total\s+\d+\s+\d+\s+[0-9.]+%\s+\d+ / +\d+ / +(\d+)\s*$} $log_text]
+    if {$totals eq ""} {
+        error "the global routing log gives no total overflow"
+    }
+    set overflow [lindex $totals end]
+    if {$overflow == 0} {
+        error "the global routing log gives no overflow, yet the router stopped congested"
+    }
+    return [list $cells $overflow]
+}

@@ -53,6 +53,7 @@ set results [file join $work results asap7 $design base]
 set reports [file join $work reports asap7 $design base]
 set logs    [file join $work logs asap7 $design base]
 set log     [file join $work flow.log]
+set grt_log [file join $logs 5_1_grt.log]
 
 # ----------------------------------------------------------------------
 # Stock flow, synthesis to final report
@@ -67,11 +68,33 @@ if {$run_flow} {
     file mkdir $work
     set ::env(TMPDIR) /tmp
     set started [clock seconds]
-    if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-            PROJECT_ROOT=$root WORK_HOME=$work NUM_CORES=2 >& $log}]} {
+    set stopped [catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+            PROJECT_ROOT=$root WORK_HOME=$work NUM_CORES=2 >& $log}]
+    puts "flow wall time [expr {[clock seconds] - $started}] s on two threads"
+    if {$stopped && !([file readable $grt_log] && [global_route_congested [read_text $grt_log]])} {
         fail "the flow stopped early:\n[tool_errors $log]"
     }
-    puts "flow wall time [expr {[clock seconds] - $started}] s on two threads"
+}
+
+# ----------------------------------------------------------------------
+# Global route that ends congested
+# ----------------------------------------------------------------------
+# A design that the global router cannot route stops the flow there.
+# Its congested cells stand as the route's violations, and no slack or
+# settling pass is given, so those rows fail for want of a value.
+if {[file readable $grt_log] && [global_route_congested [read_text $grt_log]]} {
+    set congestion [file join $reports congestion.rpt]
+    if {![file readable $congestion]} {
+        fail "the global router stopped congested and left no report at $congestion"
+    }
+    if {[catch {congestion_counts [read_text $congestion] [read_text $grt_log]} counts]} {
+        fail $counts
+    }
+    lassign $counts cells overflow
+    puts "global route ended congested: $cells congested cells in its report, total overflow $overflow"
+    puts "route_violations = $cells"
+    puts "# no setup_slack_ns, hold_slack_ns or route_zero_pass: the flow stopped in global routing"
+    exit 0
 }
 
 foreach name {6_final.odb 6_final.gds 6_final.spef} {

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from patched import failing_tests
+
 ROOT = Path(__file__).resolve().parent.parent
 BASE = Path("asap7") / "pll_controller" / "base"
 
@@ -116,6 +118,86 @@ def test_route_log_without_count_fails(tmp_path):
     result = read(work)
     assert result.returncode == 1
     assert "gives no violation count" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Global route that ends congested
+# ----------------------------------------------------------------------
+# Both cases are cut from the ring_blockage fault's global route: the log
+# from its final congestion table on, and five of the report's 117 cells
+# (three horizontal, two vertical).
+
+CONGESTED_LOG = (Path(__file__).parent / "cases" / "grt_congested.log").read_text()
+CONGESTED_CELLS = (Path(__file__).parent / "cases" / "congestion_cut.rpt").read_text()
+
+
+def congested_folder(tmp_path, log=CONGESTED_LOG, report=CONGESTED_CELLS):
+    work = tmp_path / "orfs"
+    (work / "logs" / BASE).mkdir(parents=True)
+    (work / "logs" / BASE / "5_1_grt.log").write_text(log)
+    if report is not None:
+        (work / "reports" / BASE).mkdir(parents=True)
+        (work / "reports" / BASE / "congestion.rpt").write_text(report)
+    return work
+
+
+def test_congested_global_route_gives_its_cells(tmp_path):
+    result = read(congested_folder(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"route_violations": 5}
+    assert "5 congested cells in its report, total overflow 120" in result.stdout
+
+
+def test_one_congested_cell_is_counted(tmp_path):
+    one = CONGESTED_CELLS.split("violation type:")[1]
+    result = read(congested_folder(tmp_path, report="violation type:" + one))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"route_violations": 1}
+
+
+@pytest.mark.parametrize("log, report, message", [
+    (CONGESTED_LOG, None, "left no report"),
+    (CONGESTED_LOG, "", "lists no congested cell"),
+    (CONGESTED_LOG, CONGESTED_CELLS.replace("congestion", "crowding"), "lists no congested cell"),
+    (CONGESTED_LOG.replace("Total ", "Sum "), CONGESTED_CELLS, "gives no total overflow"),
+    (CONGESTED_LOG.replace("/ 120", "/ 0"), CONGESTED_CELLS, "gives no overflow"),
+])
+def test_unread_congestion_fails(tmp_path, log, report, message):
+    result = read(congested_folder(tmp_path, log=log, report=report))
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_global_route_without_congestion_error_is_not_read(tmp_path):
+    work = run_folder(tmp_path)
+    (work / "logs" / BASE / "5_1_grt.log").write_text(CONGESTED_LOG.replace("[ERROR GRT-0116]", "[INFO GRT-0116]"))
+    (work / "reports" / BASE / "congestion.rpt").write_text(CONGESTED_CELLS)
+    result = read(work)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["route_violations"] == 0
+
+
+def test_stopped_flow_without_congestion_still_fails(tmp_path):
+    work = congested_folder(tmp_path, log=CONGESTED_LOG.replace("[ERROR GRT-0116]", "[ERROR GRT-0118]"))
+    result = read(work)
+    assert result.returncode == 1
+    assert "left no 6_final.odb" in result.stderr
+
+
+CONGESTION = ["test_congested_global_route_gives_its_cells",
+              "test_one_congested_cell_is_counted",
+              "test_unread_congestion_fails",
+              "test_global_route_without_congestion_error_is_not_read"]
+
+
+@pytest.mark.parametrize("fault, failed", [
+    ("congestion_horizontal_only", {"test_congested_global_route_gives_its_cells"}),
+    ("congestion_any_message", {"test_global_route_without_congestion_error_is_not_read"}),
+    ("congestion_empty_report", {"test_unread_congestion_fails"}),
+])
+def test_congestion_reader_faults_are_caught(tmp_path, fault, failed):
+    assert failing_tests(tmp_path, "test_flow.py", CONGESTION, ("flow",), fault) == failed
 
 
 # ----------------------------------------------------------------------

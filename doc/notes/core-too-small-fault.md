@@ -43,3 +43,23 @@ Single flow runs on copies of commit 1dadb62 (flow/run.tcl with nice -n 15, two 
 GAIN_TARGET in rtl/pump_calibration.sv was changed from 643 to 600 in the last copy only, a change of the kind that cleared the old fault. Both ring runs left exactly one short on each of the 60 port nets (on M2 or M3, against the obstruction) and nothing else, and in both the flow bench's count of 5_route_drc.rpt agreed with the router's last count in its log. The count follows the port list, not the logic, so a change of the RTL that keeps the ports keeps it.
 
 The first ring run shows a hazard in the time. With 100 violations or fewer standing, the router leaves its optimization passes for tiles passes, and after a tiles pass that changes nothing it runs a stubborn-tiles pass. In that run the design's own violations were gone after pass 3, pass 4 changed nothing, and pass 5 was a stubborn-tiles pass of 22 minutes (31 minutes of processor time, 4.4 GB), which put the run beyond the flow bench's 60 minutes. In the GAIN_TARGET 600 run pass 4 still cleared five violations, so pass 5 was a guides-tiles pass of 69 s. The patch therefore lays two rings, which should leave two shorts on each port net, 120 in all, and keep the router in its optimization passes. Such a pass took about 2 minutes of processor time at pass 3 of both ring runs. The two-ring patch was then run once through the flow on a copy of commit bfab20f with the patch applied (flow/run.tcl, two threads, beside the whole-transistor runs and two loop bench runs): 1280, 234, 187, 120, 120 and 120 violations after the six passes, so route_violations = 120, every pass an optimization pass. The flow took 922 s of wall time and 1576 s of processor time, and the bench's count of 5_route_drc.rpt agreed with the router's log. Slack and cells were those of the design (setup 0.2119 ns, hold 0.0175 ns, 6,889 cells). The faults check of the clean-clone run in doc/runtimes.rst is its second run.
+
+## The rings are laid before global routing
+
+The ring fault's copy still ran the whole detailed route, and in the two-core clean-clone run of commit da4a5af it took 946 processor-seconds of the faults check's 1999 (doc/runtimes.rst, section 1). The patch now sets PRE_GLOBAL_ROUTE_TCL in place of PRE_DETAIL_ROUTE_TCL, so the same two rings are in place when the global router runs, and it no longer changes the router's passes. Every port net must still cross both rings, so the global router cannot clear its overflow. It stops the stock flow with GRT-0116 and writes its congested cells to the congestion report (reports/.../congestion.rpt) before any detailed route exists.
+
+flow/run.tcl reads that case as a result, not as a broken run. When the global routing log holds the GRT-0116 error, the bench counts the congested cells in the router's report, prints that count as route_violations and exits without slack or route_zero_pass, so setup_slack, hold_slack and route_settled get no value. An empty report, or a log without the router's final overflow table or with zero total overflow, fails the bench. A flow that stops for any other reason fails as before. The clean design never reaches this branch, because its global route ends without overflow and its flow runs to the end.
+
+The patched copy was run with `/usr/bin/time -v taskset -c 4 signoff sim signoff/pll.toml flow --corner tt` on a copy of the tree with the new flow/run.tcl and tests/faults/ring_blockage.patch applied, on one core. The results are given in the following table.
+
+| Figure | Value |
+|---|---|
+| Global route overflow, M2 / M3 / M4 / M5 | 46 / 37 / 19 / 18, total 120 |
+| Congested cells in the report (horizontal, vertical) | 117 (64, 53) |
+| route_violations | 117, against a limit of 0 |
+| Global routing step (pin access and route) | 93 s processor time, 1 min 47 s wall |
+| Whole bench | 184 s processor time (175.8 s user, 8.3 s system), 3 min 32 s wall |
+
+The clean flow was run with the same command on the tree with the new flow/run.tcl (no patch), on the same core, starting after the copy had ended. Its global route ended with no overflow on any layer (27.3% of M2 and 22.2% of M3 used), the router left 977, 101, 40 and 0 violations after passes 0 to 3, and all four flow rows were met: route_violations = 0, route_zero_pass = 3, setup slack 0.0945 ns and hold slack 0.0180 ns. It took 811 s of processor time (775.4 s user, 35.7 s system) and 13 min 49 s of wall time.
+
+A global-route stop at the rings' overflow was first tried by hand on the clean flow's clock-tree database (make up to cts, then the grt step with the ring script as PRE_GLOBAL_ROUTE_TCL): 120 overflow, GRT-0116, 90.6 s of processor time for the step.

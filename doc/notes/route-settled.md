@@ -64,6 +64,8 @@ In the clean run the detailed route spent 74 s on pin access and 232, 242, 101 a
 
 The fault was run again on a clone of commit 0129d6d with the patch applied, with `/usr/bin/time -v taskset -c 5,6 signoff sim signoff/pll.toml flow --corner tt`. It gave 1,095, 220, 176 and 124 violations after passes 0 to 3, so route_violations = 124 and route_clean fails by 124. Of the 124, 120 are shorts of a port net against the obstruction (83 on M3, 37 on M2), and 4 are end-of-line violations on M4. Slack was 0.0942 ns (setup) and 0.0178 ns (hold), and the copy printed no route_zero_pass. It took 1,271 s of processor time (1,204.2 s user, 67.1 s system) and 12 min 41 s of wall time, of which the flow took 760 s.
 
+The fault's rings are now laid before global routing, which stops the copy's flow with overflow before any detailed route, so the copy no longer stops its router after pass 3 and costs about 184 processor-seconds (doc/notes/core-too-small-fault.md, last section).
+
 ## 4. Met after the band search's change
 
 In the two-core clean-clone run of commit c7a8678 the flow bench read route_zero_pass = 3: 977, 101, 40 and 0 violations after passes 0 to 3, with setup slack 0.0945 ns and hold slack 0.0180 ns. That commit's only change to the logic is the band search's count target, 256 to 269 (rtl/band_search.sv, doc/notes/range-after-calibration.md). The synthesized netlist changed with the constant, and the detailed router then cleared its violations two passes earlier. No change of the flow has brought the route clean sooner (sections 5 and 6), and the row is met at its limit, so a later change of the logic can miss it again; the route_settled row left signoff/pending because a met row must leave it.
