@@ -90,19 +90,14 @@ let failed = 0
 * ----------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------
-* Points 0 to 15 are the two window ends of each band. Point 16 is the
-* top band with vctrl at the supply, for the divider headroom.
-let fcurve = vector(17)
-let icurve = vector(17)
+* Points 0 to 15 are the two window ends of each band.
+let fcurve = vector(16)
+let icurve = vector(16)
 let index  = 0
-while index < 17
+while index < 16
   let band = floor(index/2)
   let side = index - 2*band
   let vnow = vlow + side*(vhigh - vlow)
-  if index = 16
-    let band = 7
-    let vnow = vsup
-  end
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
   let bit0 = band - 2*floor(band/2)
@@ -155,9 +150,7 @@ while index < 17
     let icurve[index] = inow
     let fghz = fnow/1e9
     let iua  = inow*1e6
-    if index < 16
-      echo "curve band=$&band vctrl=$&vnow f_ghz=$&fghz"
-    end
+    echo "curve band=$&band vctrl=$&vnow f_ghz=$&fghz"
     echo "# osc: band $&band, vctrl $&vnow V, $&fghz GHz, ring $&iua uA"
     let fguess = fnow
     if side = 0
@@ -244,11 +237,9 @@ let ring_power = iseven*vsup*1e3
 if failed = 0
   let fmin = flow[0]
   let fmax = fhigh[7]
-  let fvdd = fcurve[16]
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_pct = $&worst"
-  echo "fvdd_ghz = $&fvdd"
   echo "ring_power_mw = $&ring_power"
   let k = 0
   while k < 8

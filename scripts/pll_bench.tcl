@@ -16,8 +16,8 @@ set fits [file join $dir fits]
 file mkdir $fits
 lassign [filter_values $corner] r c1 c2
 
-# With doubled wire loads no row reads the jitter, so the ring noise
-# runs are left out there.
+# With doubled wire loads only the spur is read, so the ring noise runs
+# and the loop model are left out there.
 set wire1 [expr {[dict get $corner wire_scale] == 1.0}]
 
 # ----------------------------------------------------------------------
@@ -94,11 +94,13 @@ if {![regexp -line {^spur_drift_ps_per_cycle = (\S+)$} $spur -> spur_drift]
 # ----------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------
-say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
+# With doubled wire loads only the spur is read, so the model is not run.
+if {$wire1} {
+    say "phase-domain model ($name), fitted at this corner; R = [format %.0f $r] Ohm,\
 C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
-puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp]\
-          --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]\
-          {*}[expr {$wire1 ? {} : {--no-ring}}]]
+    puts [deck::python model.report --fits $fits --r $r --c1 $c1 --c2 $c2 --temp [dict get $corner temp]\
+              --r-scale [dict get $corner res_scale] --c-scale [dict get $corner cap_scale]]
+}
 
 # ----------------------------------------------------------------------
 # The spur is a figure of the loop in lock only
