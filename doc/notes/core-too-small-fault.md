@@ -50,6 +50,8 @@ The ring fault's copy still ran the whole detailed route, and in the two-core cl
 
 flow/run.tcl reads that case as a result, not as a broken run. When the global routing log holds the GRT-0116 error, the bench counts the congested cells in the router's report, prints that count as route_violations and exits without slack or route_zero_pass, so setup_slack, hold_slack and route_settled get no value. An empty report, or a log without the router's final overflow table or with zero total overflow, fails the bench. A flow that stops for any other reason fails as before. The clean design never reaches this branch, because its global route ends without overflow and its flow runs to the end.
 
+tests/test_flow.py checks the reader on a log and a report cut from the fault's global route (five cells, three horizontal and two vertical), on broken copies of both, and on a flow that stopped with another error. Three deliberate patches (tests/faults/congestion_*.patch), applied to copies of flow/ by the same file, make the tests that guard them fail: counting horizontal cells only, taking any line that names GRT-0116 for the stop, and reading an empty report as no congestion.
+
 The patched copy was run with `/usr/bin/time -v taskset -c 4 signoff sim signoff/pll.toml flow --corner tt` on a copy of the tree with the new flow/run.tcl and tests/faults/ring_blockage.patch applied, on one core. The results are given in the following table.
 
 | Figure | Value |
