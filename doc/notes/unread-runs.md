@@ -28,7 +28,7 @@ Two runs were cut, and every figure that a row reads is unchanged:
 
 - The osc bench's seventeenth point, band 7 with vctrl at the supply, gave only fvdd_ghz. The range bench runs that point itself for the divider's headroom.
 
-make sweep composes bench/osc.sp too, so doc/cross_corners.rst will lose its fvdd_ghz lines when it is next generated. The band_bank_order fault still fails band_overlap on the cut bench: a copy of the changed tree with its patch applied read overlap_pct = -38.106% at tt and -34.56% at tt with doubled wire loads, against a limit of at least 15% (`taskset -c 1 signoff sim signoff/pll.toml osc --corner tt`, 151 s of processor time).
+make sweep composes bench/osc.sp too, so doc/cross_corners.rst will lose its fvdd_ghz lines when it is next generated. The band_bank_order fault still fails band_overlap on the cut bench: a copy of the changed tree with its patch applied read overlap_pct = -38.106% at tt and -34.56% at tt with doubled wire loads, against a limit of at least 15% (`taskset -c 1 signoff sim signoff/pll.toml osc --corner tt`, 151 s of processor time). In the scratch faults check of doc/notes/ci-processor-time.md (attempt 10), the same patch on the cut bench read -98.711% at ss and 4.326% at ff.
 - The pll bench ran the phase-domain model with doubled wire loads, where only the spur is read. The model is now run with the design's wire loads only.
 
 ## 2. What was kept
