@@ -423,14 +423,34 @@ there, for the N of the largest gain change and the N of the least room
 in the range bench's table, built the same way (ss cooled to -40 C, ff
 warmed to 125 C). The whole drift is applied at once. Each record, the
 ff one first, is given as its run wrote it and names its commit; the
-runs are too long for CI. The uncommitted changes that both records
-name were the records of make fixed-control, written in the same tree
-while they ran; the circuits and scripts were those of the commit.
+runs are too long for CI. Each also gives the bandwidth read from the
+run's settling by a fit of the sampled loop with a free gain, beside the
+model's at the drifted lock point. The runs read 13 to 29% below the
+model, and the loop bench's own start reads about 10% below it while
+its phase step agrees (doc/notes/drift-settle-bandwidth.md).
 
 .. include:: drift_settle/ff.rst
    :start-line: 5
 
 .. include:: drift_settle/ss.rst
+   :start-line: 5
+
+8.4 Loop gain over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+make loop-gain calibrates the die at the corner's own temperature and
+holds its band, preset and pump code at -40, 25 and 125 C, with the
+pump and the ring run on transistors at each temperature and the loop
+gain taken from the model, built as the range bench builds its drifted
+loop. The records give Icp x Kvco / N at N = 16, 22 and 28, tt first.
+
+.. include:: loop_gain/tt.rst
+   :start-line: 5
+
+.. include:: loop_gain/ss.rst
+   :start-line: 5
+
+.. include:: loop_gain/ff.rst
    :start-line: 5
 
 9. Phase noise

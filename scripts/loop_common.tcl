@@ -14,6 +14,9 @@ proc bench_setup {} {
 proc say {text} {
     puts "# $text"
     flush stdout
+    if {$calibration::recording} {
+        lappend calibration::said $text
+    }
 }
 
 proc elapsed {started} {
@@ -128,14 +131,100 @@ proc lock_points {corner dir curve replay ns} {
 # Returns the curve, the hold fit and the replay, each a file in dir/fits;
 # the curve before the lock points joined it stays as osc_curve_taps.json.
 namespace eval calibration {
-    variable first 16
-    variable last  28
-    variable locks {27 28}
+    variable first     16
+    variable last      28
+    variable locks     {27 28}
+    variable recording 0
+    variable said      {}
+    variable files     {hold osc_curve osc_curve_taps replay search_curve taps_curve lock_curve}
+}
+
+# ----------------------------------------------------------------------
+# One calibration for the benches of a corner
+# ----------------------------------------------------------------------
+# The loop, pll, range and logic benches at one corner build the same
+# calibration from the same files.  The first to finish leaves its fit
+# files and log lines in build/calibration under a key of everything that
+# the calibration reads, and a later bench copies them.  A bench that
+# finds no entry builds its own, so benches started together each build
+# it, and the first to publish wins.
+proc calibration::key {corner} {
+    set root $deck::root
+    set text ""
+    foreach name {name vdd temp res_scale cap_scale wire_scale} {
+        append text "$name [dict get $corner $name]\n"
+    }
+    append text "width [deck::width]\n"
+    set paths [list [dict get $corner header] [dict get $corner netlist]]
+    foreach pattern {bench/*.sp spice/*.sp scripts/*.tcl measure/*.py model/*.py rtl/*} {
+        lappend paths {*}[lsort [glob -nocomplain -types f -directory $root $pattern]]
+    }
+    foreach path $paths {
+        set file [open $path rb]
+        append text "== [file tail $path]\n" [read $file]
+        close $file
+    }
+    set key [lindex [exec sha256sum << $text] 0]
+    if {![regexp {^[0-9a-f]{64}$} $key]} {
+        error "sha256sum gave no key: $key"
+    }
+    return $key
+}
+
+proc calibration::folder {key} {
+    return [file join $deck::root build calibration $key]
+}
+
+# Copies a published calibration into dir/fits; 0 when there is none
+proc calibration::fetch {key dir} {
+    variable files
+    set folder [folder $key]
+    if {![file exists [file join $folder said.txt]]} {
+        return 0
+    }
+    file mkdir [file join $dir fits]
+    foreach name $files {
+        file copy -force [file join $folder $name.json] [file join $dir fits $name.json]
+    }
+    set file [open [file join $folder source.txt]]
+    set source [string trim [read $file]]
+    close $file
+    say "calibration copied from the run in $source, built there from the same files at this corner"
+    set file [open [file join $folder said.txt]]
+    foreach line [split [string trimright [read $file] \n] \n] {
+        say $line
+    }
+    close $file
+    return 1
+}
+
+proc calibration::publish {key dir} {
+    variable files
+    variable said
+    set folder [folder $key]
+    set staging $folder.[pid]
+    file delete -force $staging
+    file mkdir $staging
+    foreach name $files {
+        file copy [file join $dir fits $name.json] [file join $staging $name.json]
+    }
+    deck::write [file join $staging source.txt] "$dir\n"
+    deck::write [file join $staging said.txt] "[join $said \n]\n"
+    if {[catch {file rename $staging $folder}]} {
+        file delete -force $staging
+    }
 }
 
 proc calibrated_curve {corner dir} {
     set first $calibration::first
     set last  $calibration::last
+    set fits  [file join $dir fits]
+    set key   [calibration::key $corner]
+    if {[calibration::fetch $key $dir]} {
+        return [list $fits/osc_curve.json $fits/hold.json $fits/replay.json]
+    }
+    set calibration::recording 1
+    set calibration::said {}
     set started [clock seconds]
     set hold [pump_fit::hold_steps $corner $dir]
     say "hold steps ([dict get $corner name], transistors: bias mirror, pump and filter), [elapsed $started]"
@@ -146,6 +235,8 @@ proc calibrated_curve {corner dir} {
     set curve [lock_points $corner $dir $curve $replay $calibration::locks]
     say "calibration replay with the lock points in the curve:"
     set replay [replay $dir $curve $hold $first $last]
+    set calibration::recording 0
+    calibration::publish $key $dir
     return [list $curve $hold $replay]
 }
 
