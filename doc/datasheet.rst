@@ -443,6 +443,10 @@ holds its band, preset and pump code at -40, 25 and 125 C, with the
 pump and the ring run on transistors at each temperature and the loop
 gain taken from the model, built as the range bench builds its drifted
 loop. The records give Icp x Kvco / N at N = 16, 22 and 28, tt first.
+N = 28 holds within -11.0 to +14.4% of its calibrated value at every
+corner and temperature run, but N = 16 and 22 move by up to 37%, most
+where a drifted lock point comes near the window's bottom, and this
+stands in section 10 (doc/notes/pump-temperature.md, section 8).
 
 .. include:: loop_gain/tt.rst
    :start-line: 5

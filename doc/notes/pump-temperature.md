@@ -107,3 +107,17 @@ At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase 
 
 `make sweep` on commit 73f0213 (doc/cross_corners.rst) passed every run at the four crossings but the settling run at ss_cold (ss models at -40 C, 0.665 V, passives x 1.2), which ended with locked 0: its last cycles spread 10.07 ps against the lock check's 10 ps, with a final error of +15.6 ps and the pump at code 0, 27.7 uA. The run of commit 8abc5c1 locked there. The same settling run on the fourth attempt's tree (`tclsh scripts/sweep.tcl -corners ss_cold -benches settle`), with 30.1 uA, also ended with locked 0 (spread 11.8 ps, final +15.0 ps), so the lower pump current alone does not explain it. The cause was not analysed, and the case stands in signoff/pending as cross_corner_ss_cold.
 
+
+## 8. Loop gain at -40, 25 and 125 C
+
+make loop-gain (scripts/loop_gain_temps.tcl) calibrates at the corner's own temperature, holds the codes, and reads Icp x Kvco / N at N = 16, 22 and 28 at -40, 25 and 125 C, with the pump and the ring on transistors at each temperature and the drifted lock point found as the range bench finds it. The runs on commit 59783b3 (schematic, the landed reference of section 6) are recorded in doc/loop_gain/. The table gives the largest change from the calibration temperature at each corner.
+
+| Corner | Calibrated at | Largest change | Where |
+|---|---|---|---|
+| tt | 25 C | -37.1% | N = 22 at 125 C |
+| ss | 125 C | +17.3% | N = 16 at 25 C |
+| ff | -40 C | +20.5% and -20.0% | N = 16 at 25 C, N = 22 at 125 C |
+
+The pump current rises 1.23 to 1.26 times from -40 to 25 C and 1.27 to 1.36 times from 25 to 125 C, one slope for every N. The ring's gain at a held frequency does not move by one factor. At tt, N = 22 is calibrated at 0.2564 V in band 5, and warmed to 125 C its lock point falls to 0.1857 V, 36 mV above the window's bottom, where the band's curve flattens and the gain falls from 7.93 to 3.91 GHz/V while the pump rises 1.28 times. The same point reads 2.84 to 4.13 MHz over the passive box, below the 3 MHz that drift_bandwidth asks of N = 28. Between the ends the ring's gain is not linear in temperature either: at ss, N = 16's gain is 7.38 GHz/V at -40 C, 7.18 at 25 C and 4.82 at 125 C, so a slope that matches the ends is high in the middle.
+
+So the loop gain holds within the calibration's +-15% at N = 28 at every corner and temperature run (-11.0 to +14.4%), and misses it at N = 16 and 22 by up to 22 percentage points. drift_bandwidth (N = 28) and drift_phase_margin (every N) are met. A reference with one temperature slope cannot follow a gain that changes with the lock point's place in its band. The ways left are a pump code that the controller moves in LOCKED in steps without a phase hit, or a pump reference copied from the ring's own bias, as in the self-biased loop. Neither is built, and the figure stands in signoff/pending as gain_over_temperature.
