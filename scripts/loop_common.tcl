@@ -151,11 +151,23 @@ namespace eval calibration {
 proc calibration::key {corner} {
     set root $deck::root
     set text ""
-    foreach name {name vdd temp res_scale cap_scale wire_scale} {
+    foreach name {vdd temp res_scale cap_scale wire_scale} {
         append text "$name [dict get $corner $name]\n"
     }
     append text "width [deck::width]\n"
-    set paths [list [dict get $corner header] [dict get $corner netlist]]
+
+    # The corner's header and cells less their comment lines, which name
+    # the bench and the corner's label
+    foreach path [list [dict get $corner header] [dict get $corner netlist]] {
+        set file [open $path]
+        foreach line [split [read $file] \n] {
+            if {![string match {\**} [string trimleft $line]]} {
+                append text $line \n
+            }
+        }
+        close $file
+    }
+    set paths {}
     foreach pattern {bench/*.sp spice/*.sp scripts/*.tcl measure/*.py model/*.py rtl/*} {
         lappend paths {*}[lsort [glob -nocomplain -types f -directory $root $pattern]]
     }

@@ -40,7 +40,7 @@ def tree(path):
         shutil.copy(ROOT / folder / name, path / folder / name)
     (path / "run").mkdir()
     (path / "run" / "header.spice").write_text("* tt\n.temp 25\n")
-    (path / "run" / "cells.spice").write_text("* cells\n")
+    (path / "run" / "cells.spice").write_text("* cells\n.subckt ring_vco a b\n.ends\n")
     return path
 
 
@@ -88,13 +88,21 @@ def test_a_second_publisher_leaves_the_first_entry(root):
     assert "loop_tt" in (entries[0] / "source.txt").read_text()
 
 
+def test_the_bench_and_corner_labels_leave_the_key(root):
+    before = tcl(root, "key")
+    for name in ("header.spice", "cells.spice"):
+        path = root / "run" / name
+        path.write_text("* The cells of bench range\n" + path.read_text())
+    assert tcl(root, "key") == before
+
+
 @pytest.mark.parametrize("changed", ["spice/ring_vco.sp", "bench/osc_sweep.sp", "measure/fits.py",
                                      "model/calibration.py", "run/cells.spice", "run/header.spice",
                                      "scripts/osc_sweep.tcl"])
 def test_any_file_that_the_calibration_reads_changes_the_key(root, changed):
     before = tcl(root, "key")
     with open(root / changed, "a") as file:
-        file.write("\n* changed\n")
+        file.write("\nchanged line\n")
     assert tcl(root, "key") != before
 
 
@@ -103,5 +111,5 @@ def test_a_key_blind_to_the_cells_is_caught(root):
                    cwd=root, check=True)
     before = tcl(root, "key")
     with open(root / "spice" / "ring_vco.sp", "a") as file:
-        file.write("\n* changed\n")
+        file.write("\nchanged line\n")
     assert tcl(root, "key") == before
