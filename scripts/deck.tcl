@@ -222,15 +222,17 @@ proc deck::corner_files {folder name process temp params} {
 # Running ngspice
 # ----------------------------------------------------------------------
 
-# ngspice can abort with exit code 0, so the log decides as well.
+# ngspice can abort with exit code 0, so the log decides as well.  A
+# stopped transient also prints an unrelated "no simulations run" error
+# after its own line, so the line that names the step comes first.
 proc deck::check_log {log} {
     set file [open $log]
     set text [read $file]
     close $file
     foreach pattern {
+        {(?n)^.*Timestep too small.*$}
         {(?m)^\s*(Error|ERROR|Fatal|FATAL)\M[^=]*$}
         {simulation\(s\) aborted}
-        {Timestep too small}
         {(?i)no such vector}
         {(?i)meas\w*\s+\w+\s+\S+.*failed}
         {Unable to open input file}
@@ -272,7 +274,7 @@ proc deck::finish {dir names pipes} {
     foreach name $names pipe $pipes {
         read $pipe
         if {[catch {close $pipe} message]} {
-            lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+            lappend failures [failure $dir $name $message]
         }
     }
     if {[llength $failures]} {
@@ -353,7 +355,7 @@ proc deck::run {dir names} {
     dict for {name entry} [pool $dir $names stop] {
         set message [lindex $entry 1]
         if {$message ne ""} {
-            lappend failures "$name: ngspice exited with an error: [string range $message 0 300]"
+            lappend failures [failure $dir $name $message]
         }
     }
     if {[llength $failures]} {
@@ -364,6 +366,16 @@ proc deck::run {dir names} {
         lappend texts [check_log [file join $dir $name $name.log]]
     }
     return $texts
+}
+
+# A run that exits non-zero is reported by its log's own reason where
+# the log gives one, because ngspice prints only its banner on stdout.
+proc deck::failure {dir name message} {
+    set log [file join $dir $name $name.log]
+    if {[file readable $log] && [catch {check_log $log} reason]} {
+        return "$name: $reason"
+    }
+    return "$name: ngspice exited with an error: [string range $message 0 300]"
 }
 
 # Reads a pool run's pipe and, at its end, records the run as ended.

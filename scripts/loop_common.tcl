@@ -240,10 +240,15 @@ proc settle_ceiling {corner} {
 }
 
 # The phase-domain oscillator takes the band's curve as a pwl table.
+# A .tran line that ignores {ceiling} would run at a step that no run
+# control chose, so the deck is refused.
 proc settle_deck {corner title curve band params} {
+    set body [deck::body bench/loop_settle.sp]
+    if {[llength [regexp -all -inline -line {^\.tran\s+\S+\s+\{tstop\}\s+0\s+\{ceiling\}\s*$} $body]] != 1} {
+        error "bench/loop_settle.sp has no single .tran line that takes \{ceiling\}"
+    }
     dict set params ceiling [settle_ceiling $corner]
     set table [deck::python model.oscillator table --curve $curve --band $band]
-    set body [deck::body bench/loop_settle.sp]
     set line "Bphase  0 phase I=\{1e-9/n\}*pwl(v(vctrl), $table)-\{1e-9*fref\}"
     if {![regsub -line {^Bphase\s.*$} $body [string map {\\ \\\\ & \\&} $line] body]} {
         error "bench/loop_settle.sp has no Bphase line"

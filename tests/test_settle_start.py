@@ -3,12 +3,15 @@
 # ======================================================================
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from patched import failing_tests
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "loop_settle.sp"
@@ -83,3 +86,120 @@ def test_a_header_without_models_is_refused(tmp_path):
 
 def test_the_deck_takes_its_ceiling_from_the_run_control():
     assert re.search(r"^\.tran\s+2p\s+\{tstop\}\s+0\s+\{ceiling\}\s*$", DECK.read_text(), re.M)
+
+
+# ----------------------------------------------------------------------
+# Ceiling that the run control cannot set
+# ----------------------------------------------------------------------
+
+def settle_deck(tmp_path, body):
+    """settle_deck of the run control on the given deck text, with the
+    oscillator table and the composition stubbed."""
+    text = (ROOT / "scripts" / "loop_common.tcl").read_text()
+    procs = [re.search(rf"^proc {name} .*?^}}$", text, re.M | re.S) for name in ("settle_ceiling", "settle_deck")]
+    assert all(procs), "scripts/loop_common.tcl lacks settle_ceiling or settle_deck"
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include /pdk/models/7nm_TT.pm\n.temp 25\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(body)
+    script = "\n".join([
+        "namespace eval deck {}",
+        f"proc deck::body {{path}} {{ return [read [open {deck}]] }}",
+        "proc deck::python {args} { return {0,4e9, 0.7,8e9} }",
+        "proc deck::compose {corner title body params} { return \"[dict get $params ceiling]\\n$body\" }",
+        *[proc.group(0) for proc in procs],
+        f"puts [settle_deck [dict create header {header}] title curve 0 {{}}]",
+    ])
+    return subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True)
+
+
+def test_the_run_control_sets_the_ceiling_of_the_deck(tmp_path):
+    run = settle_deck(tmp_path, DECK.read_text())
+    assert run.returncode == 0, run.stderr
+    assert float(run.stdout.split("\n")[0]) == pytest.approx(6e-12)
+
+
+@pytest.mark.parametrize("tran", ["", ".tran 2p {tstop} 0 6p\n", ".tran 2p {tstop}\n",
+                                  ".tran 2p {tstop} 0 {ceiling}\n.tran 2p {tstop} 0 {ceiling}\n"],
+                         ids=["none", "fixed", "unbounded", "twice"])
+def test_a_deck_whose_ceiling_cannot_be_set_is_refused(tmp_path, tran):
+    body = re.sub(r"^\.tran .*\n", tran, DECK.read_text(), flags=re.M)
+    run = settle_deck(tmp_path, body)
+    assert run.returncode != 0
+    assert "takes {ceiling}" in run.stderr
+
+
+# ----------------------------------------------------------------------
+# Settling run stopped on a failed step
+# ----------------------------------------------------------------------
+# The tail of a settling run's log that stopped at a 20 ps ceiling
+
+STOPPED = """\
+vsupply#branch                    -0.000156043
+No. of Data Rows : 2316
+doAnalyses: TRAN:  Timestep too small; time = 2.20109e-08, timestep = 2.5e-23: trouble with node "iref"
+run simulation(s) aborted
+Error: incomplete or empty netlist
+       or no ".plot", ".print", or ".fourier" lines in batch mode;
+no simulations run!
+"""
+
+FINISHED = """\
+vsupply#branch                    -0.000156043
+No. of Data Rows : 8343
+Note: Simulation executed from .control section
+"""
+
+
+def run_settle(tmp_path, log, status):
+    """deck::run on one settling run through a stand-in ngspice that
+    writes the given log and exits with the given status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (tmp_path / "log.txt").write_text(log)
+    ngspice = folder / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\necho '** ngspice banner'\ncp {tmp_path / 'log.txt'} \"$3\"\nexit {status}\n")
+    ngspice.chmod(0o755)
+    (tmp_path / "run" / "settle").mkdir(parents=True)
+    script = (f"source {ROOT / 'scripts' / 'deck.tcl'}\n"
+              f"if {{[catch {{deck::run {tmp_path / 'run'} settle}} message]}} {{\n"
+              "    puts stderr $message\n    exit 1\n}\nputs ran\n")
+    return subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True,
+                          env={**os.environ, "PATH": f"{folder}:{os.environ['PATH']}"})
+
+
+def test_a_finished_settling_run_passes(tmp_path):
+    run = run_settle(tmp_path, FINISHED, 0)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "ran"
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_a_settling_run_stopped_on_a_failed_step_fails_with_its_reason(tmp_path, status):
+    run = run_settle(tmp_path, STOPPED, status)
+    assert run.returncode != 0
+    assert "Timestep too small" in run.stderr
+    assert 'trouble with node "iref"' in run.stderr
+    assert "banner" not in run.stderr
+
+
+def test_a_settling_run_without_its_log_fails(tmp_path):
+    run = run_settle(tmp_path, "", 1)
+    assert run.returncode != 0
+    assert "ngspice" in run.stderr
+
+
+# ----------------------------------------------------------------------
+# The checks on broken copies
+# ----------------------------------------------------------------------
+
+REFUSAL = "test_a_deck_whose_ceiling_cannot_be_set_is_refused"
+STOP = "test_a_settling_run_stopped_on_a_failed_step_fails_with_its_reason"
+KEPT = ["test_the_run_control_sets_the_ceiling_of_the_deck", "test_a_finished_settling_run_passes"]
+
+
+@pytest.mark.parametrize("fault, expected", [("settle_ceiling_unchecked", {REFUSAL}),
+                                             ("stopped_run_reason_lost", {STOP})])
+def test_each_check_fails_on_its_fault(tmp_path, fault, expected):
+    failed = failing_tests(tmp_path, "test_settle_start.py", [REFUSAL, STOP, *KEPT], ("scripts", "bench", "spice"), fault)
+    assert failed == expected
