@@ -71,3 +71,55 @@ At tt the settling run is 17% shorter in processor time (100 s). The ss corner w
 With the PFD reset path of doc/notes/pfd-reset-delay.md (slvt chain, three-fin reset pull-downs, four-fin clear devices) the settling run of the loop bench at ff (`signoff sim signoff/pll.toml loop --corner ff -j 1 --out build/signoff/loop_ff`, commit bec822f, schematic, N = 28 in band 4, preset 2, pump code 0, single wire loads) stopped at 10.04 ns on "timestep too small" at node iref. The step was held at 6 ps through fb's edge at 9.92 ns, the reference edge at 10.02 ns and the rise of up, and the step that failed starts with reset_b at half the supply, as the NAND and the first stage of the chain switch. The runs at tt and ss, and at every corner with doubled wire loads, ran whole at 6 ps.
 
 Hand runs of that deck over 20 ns stopped at the same time with KLU and with itl4 at 20 or 50, so the iteration limit is not what fails. The path as built ran with either start of the input latches. A tighter charge tolerance (chgtol 1e-17 C) let the new path run at 6 ps, but with 4,111 time points against 4,009 at a 5 ps ceiling, and the whole run at 5 ps locked (pfd-reset-delay.md, section 9.1). The new path therefore needs the 5 ps ceiling at ff. The settling deck now takes its ceiling from the run control (settle_ceiling in scripts/loop_common.tcl), 5 ps on the fast models and 6 ps on the others, so only the runs on the fast models pay for it. The settling run of the loop bench at ff on the landed tree ran whole at 5 ps in 474.7 user seconds (pfd-reset-delay.md, section 9.2), about 110 s more than at 6 ps on the path as built.
+
+## 6. Long steps between edges
+
+### 6.1 Runs
+
+The aim was a run that takes long steps between the clock edges and short ones across them. Every run below is a 50 ns scratch copy of the settling deck that the loop bench composed at tt with doubled wire loads on commit 7321dea (schematic, N = 28 from preset 2 at 0.2978 V, fb 200 ps late, `signoff sim signoff/pll.toml loop --corner tt`), run in plain ngspice-45 with one thread and the Sparse solver, on cores 2 and 3, which other runs shared. The first 50 ns hold the first twelve reference cycles, where fb is furthest from the reference, so they are the hardest part of the run for any scheme whose fine steps sit near the edges.
+
+The runs that stopped are listed below. Each stopped on "timestep too small" at node iref, with the step cut by eight until it was below 1e-22 s.
+
+| Run | Ceiling | Change to the deck | Stopped at | Where |
+|---|---|---|---|---|
+| b20 | 20 ps | 100 pF on ref_src and fb_src | 2.280 ns | PFD reset after fb's first edge |
+| c40 | 40 ps | 100 pF on ref_src and fb_src | 2.001 ns | first reference edge |
+| d20 | 20 ps | trtol 1 and a sharper copy of each edge (tanh of 150 sin) on 1 pF | 2.285 ns | PFD reset after fb's first edge |
+| f20 | 20 ps | trtol 1 and copies at 0 to 75 ps after each edge | 2.228 ns | fb's first edge |
+| f40 | 40 ps | as f20 | 1.981 ns | first reference edge |
+| g20 | 20 ps | trtol 1 and copies from 60 ps ahead of each edge to 75 ps after | 10.38 ns | 100 ps after fb's edge, as the reset pulls refd and fbd down by 5 mV |
+| g40 | 40 ps | as g20 | 9.980 ns | reference edge |
+| h20 | 20 ps | trtol 1 and copies from 60 ps ahead of each edge to 150 ps after | 22.01 ns | reference edge |
+| h40 | 40 ps | as h20 | 9.987 ns | reference edge |
+| w40 | 40 ps | breakpoints every 10 ps from 300 ps ahead of each rising reference edge to 450 ps after, and from 60 ps ahead of each falling edge to 150 ps after | 4.241 ns | fb's falling edge, 220 ps after the reference's |
+| w40b | 40 ps | as w40 at 20 ps spacing | 4.260 ns | as w40 |
+
+The runs that ran whole are listed below, each beside the run it was timed with. The last column gives the largest difference of any fb less reference error (the ten edges that measure.loopcheck reads in 50 ns) from the same deck at a 2 ps ceiling (a2, 25,008 time points, 58.89 user s).
+
+| Run | Ceiling | Change to the deck | Time points | User s | Timed beside | Largest difference from a2 |
+|---|---|---|---:|---:|---|---:|
+| a6 | 6 ps | none (the deck as it is) | 8,343 | 19.28 and 20.40 | e20, then w40 | +0.190 ps |
+| e20 | 20 ps | trtol 3 and chgtol 1e-18 | 6,808 | 24.56 | a6 | -0.068 ps |
+| w40c | 40 ps | breakpoints every 10 ps from 300 ps ahead of each rising and falling edge to 450 ps after | 9,256 | 24.06 | a6 | -0.610 ps |
+| o40 | 40 ps | breakpoints every 10 ps from 60 ps ahead of the earlier of each pair of edges to 150 ps after the later, placed from a6's own edges | 5,968 | 15.48 | nothing of this series | +0.195 ps |
+| o40s | 40 ps | as o40 at 15 ps spacing | 4,276 | 13.25 | a2 | +0.529 ps |
+
+### 6.2 Cause
+
+A step that fails to converge is never recovered (section 2, and pfd-reset-delay.md, section 7.3), so the ceiling is the longest step that converges through every switching event of the run. In these runs those events are the two rising edges, the two falling edges, which switch the drivers and release the PFD's input latches, and the PFD reset, which comes 50 to 100 ps after the later rising edge and pulls refd and fbd down by a few millivolts through the latches' gates. No source on iref takes part. iref is the node that ngspice names once every node fails at femtosecond steps.
+
+The edge sources give ngspice no breakpoints, and the truncation-error check does not shorten the step ahead of an edge, so the step that fails is the first long step that lands on one of those events. The check did not act even on an edge copied onto 100 pF (b20, c40), because ngspice's charge tolerance is relative, reltol times the charge over the step, and a step of 20 ps across an edge of the source stayed within it. A copy of each edge at four times its slope, with trtol 1, shortened the steps to 1 to 2 ps at that edge only, and steps grew back to the ceiling within about 40 ps. Copies from 60 ps ahead to 150 ps after each edge carried a 20 ps run to 22 ns, but the truncation check still let a 20 ps step land on the edge of a later cycle (h20).
+
+Breakpoints do act. Every 10 ps through a window about each edge, they carried the 40 ps run through every event in the window, with steps of 1, 2, 4 and 3 ps between breakpoints, because ngspice restarts at a tenth of the spacing after each breakpoint. A 40 ps run stopped as soon as an fb edge fell outside the windows (w40, fb's falling edge). The runs that ran whole show the cost. Windows wide enough to hold fb wherever it may fall during the acquisition, from 300 ps ahead to 450 ps after both edges, took more time points and more processor time than the 6 ps ceiling (w40c). Windows placed from the fb edges that a6 had found (o40 and o40s) took 28 and 49% fewer time points and 20 to 32% less user time, but that placement needs the fb edges before the run. It also moved the edges by up to 0.195 and 0.529 ps from the 2 ps run, against 0.190 ps for the deck as it is, because inside a window the steps follow the breakpoint spacing and not the edges.
+
+A tighter truncation check (e20, trtol 3 and chgtol 1e-18 C) ran whole at 20 ps and came closest to the 2 ps run (0.068 ps), but took 27% more user time than a6 beside it, with fewer time points and more rejected steps.
+
+### 6.3 Result
+
+The deck is unchanged and keeps its 6 ps ceiling (5 ps on the fast models). No scheme that was tried both cut the processor time and kept every edge within 0.1 ps of the present run. The reference sequence of the present deck was kept in scratch from whole loop bench runs of the unchanged tree at tt and ss (commit 7321dea, one core each, section 6.4), for a change to be read against edge by edge with measure.loopcheck's run_errors on both waves.
+
+A change that could work places breakpoints every 10 to 15 ps through windows about the fb edges that the event model of model/acquisition.py predicts for the run's start (it followed the settling run within 3 to 7% of the error at ss, doc/notes/ss-settling-tail.md), with a margin of a few tens of picoseconds on each side. In lock each window would be about 250 ps long, so a cycle would take about 200 time points against 667 at 6 ps. A miss would stop the run on "timestep too small", a failed bench and never a wrong figure. That change also needs the pump fit before the settling run starts, and it was not built.
+
+The phase step in a run of its own (the settled state as .ic) and a run length that follows the start's distance were not tried, because neither shortens the run without the longer steps.
+
+The run control now refuses a settling deck whose .tran line does not take {ceiling} (settle_deck in scripts/loop_common.tcl), and a run that stops on a failed step fails the bench with the log's line that names the step and node, whatever ngspice's exit code (deck::check_log and deck::failure in scripts/deck.tcl). Before, a run that stopped with exit code 1 was reported by its exit alone, and one that stopped with exit code 0 by the "no simulations run" error that ngspice prints after the stop. tests/test_settle_start.py holds both, and its faults settle_ceiling_unchecked and stopped_run_reason_lost show each check failing on a broken copy.
