@@ -108,7 +108,7 @@ The runs that ran whole are listed below, each beside the run it was timed with.
 
 A step that fails to converge is never recovered (section 2, and pfd-reset-delay.md, section 7.3), so the ceiling is the longest step that converges through every switching event of the run. In these runs those events are the two rising edges, the two falling edges, which switch the drivers and release the PFD's input latches, and the PFD reset, which comes 50 to 100 ps after the later rising edge and pulls refd and fbd down by a few millivolts through the latches' gates. No source on iref takes part. iref is the node that ngspice names once every node fails at femtosecond steps.
 
-The edge sources give ngspice no breakpoints, and the truncation-error check does not shorten the step ahead of an edge, so the step that fails is the first long step that lands on one of those events. The check did not act even on an edge copied onto 100 pF (b20, c40), because ngspice's charge tolerance is relative, reltol times the charge over the step, and a step of 20 ps across an edge of the source stayed within it. A copy of each edge at four times its slope, with trtol 1, shortened the steps to 1 to 2 ps at that edge only, and steps grew back to the ceiling within about 40 ps. Copies from 60 ps ahead to 150 ps after each edge carried a 20 ps run to 22 ns, but the truncation check still let a 20 ps step land on the edge of a later cycle (h20).
+The edge sources give ngspice no breakpoints, and the truncation-error check does not shorten the step ahead of an edge, so the step that fails is the first long step that lands on one of those events. The check did not act even on an edge copied onto 100 pF (b20, c40), because ngspice's charge tolerance is relative, reltol times the charge over the step, and a step of 20 ps across an edge of the source stayed within it. A copy of each edge at 2.5 times its slope, with trtol 1, shortened the steps to 1 to 2 ps at that edge only, and the steps grew back to the ceiling within about 100 ps, before the PFD reset (d20). Copies from 60 ps ahead to 150 ps after each edge carried a 20 ps run to 22 ns, but the truncation check still let a 20 ps step land on the edge of a later cycle (h20).
 
 Breakpoints do act. Every 10 ps through a window about each edge, they carried the 40 ps run through every event in the window, with steps of 1, 2, 4 and 3 ps between breakpoints, because ngspice restarts at a tenth of the spacing after each breakpoint. A 40 ps run stopped as soon as an fb edge fell outside the windows (w40, fb's falling edge). The runs that ran whole show the cost. Windows wide enough to hold fb wherever it may fall during the acquisition, from 300 ps ahead to 450 ps after both edges, took more time points and more processor time than the 6 ps ceiling (w40c). Windows placed from the fb edges that a6 had found (o40 and o40s) took 28 and 49% fewer time points and 20 to 32% less user time, but that placement needs the fb edges before the run. It also moved the edges by up to 0.195 and 0.529 ps from the 2 ps run, against 0.190 ps for the deck as it is, because inside a window the steps follow the breakpoint spacing and not the edges.
 
