@@ -118,10 +118,34 @@ A tighter truncation check (e20, trtol 3 and chgtol 1e-18 C) ran whole at 20 ps 
 
 ### 6.3 Result
 
-The deck is unchanged and keeps its 6 ps ceiling (5 ps on the fast models). No scheme that was tried both cut the processor time and kept every edge within 0.1 ps of the present run. The reference sequence of the present deck was kept in scratch from whole loop bench runs of the unchanged tree at tt and ss (commit 7321dea, one core each, section 6.4), for a change to be read against edge by edge with measure.loopcheck's run_errors on both waves.
+The deck is unchanged and keeps its 6 ps ceiling (5 ps on the fast models). No scheme that was tried both cut the processor time and kept every edge within 0.1 ps of the present run. The reference sequence of the present deck was kept in scratch from whole loop bench runs of the unchanged tree at tt, ss and ff (commit 7321dea, section 6.4), for a change to be read against edge by edge with measure.loopcheck's run_errors on both waves.
 
 A change that could work places breakpoints every 10 to 15 ps through windows about the fb edges that the event model of model/acquisition.py predicts for the run's start (it followed the settling run within 3 to 7% of the error at ss, doc/notes/ss-settling-tail.md), with a margin of a few tens of picoseconds on each side. In lock each window would be about 250 ps long, so a cycle would take about 200 time points against 667 at 6 ps. A miss would stop the run on "timestep too small", a failed bench and never a wrong figure. That change also needs the pump fit before the settling run starts, and it was not built.
 
 The phase step in a run of its own (the settled state as .ic) and a run length that follows the start's distance were not tried, because neither shortens the run without the longer steps.
 
 The run control now refuses a settling deck whose .tran line does not take {ceiling} (settle_deck in scripts/loop_common.tcl), and a run that stops on a failed step fails the bench with the log's line that names the step and node, whatever ngspice's exit code (deck::check_log and deck::failure in scripts/deck.tcl). Before, a run that stopped with exit code 1 was reported by its exit alone, and one that stopped with exit code 0 by the "no simulations run" error that ngspice prints after the stop. tests/test_settle_start.py holds both, and its faults settle_ceiling_unchecked and stopped_run_reason_lost show each check failing on a broken copy.
+
+### 6.4 Loop bench of the unchanged tree
+
+The loop bench ran on a scratch copy of commit 7321dea at tt (both wire scales), ss and ff (single wire loads), with `taskset -c N signoff sim signoff/pll.toml loop --corner CORNER --out build/loop_CORNER` (`--at wire_scale=1.0` at ff), one bench on each of cores 2 and 3, beside the scratch runs above and other runs. The run at ss was ended during its doubled-wire part, so that the ff run could start in time, and its total processor time was not read. The table gives the rows and the settling run of each (schematic). The settling run's processor seconds were sampled from /proc every 2 s and its time points read from its log.
+
+| Figure | tt | ss | ff | tt, wire x 2 |
+|---|---:|---:|---:|---:|
+| locked | 1 | 1 | 1 | 1 |
+| lock_time_us | 0.3620 | 0.5980 | 0.2980 | 0.3060 |
+| phase_error_first_ps | 107.85 | 99.64 | 323.21 | 240.39 |
+| phase_error_final_ps | 6.400 | -12.472 | 9.491 | 5.007 |
+| phase_error_spread_ps | 3.258 | 3.858 | 0.242 | 1.481 |
+| step_err_pct | 4.398 | 4.629 | 11.080 | |
+| count_ok, sign_ok | 1, 1 | 1, 1 | 1, 1 | |
+| power_mw | 1.4699 | 1.0952 | 2.2266 | 1.5273 |
+| clkout_duty_pct | 47.893 | 42.954 | 49.743 | 47.682 |
+| clkout_rise_ps | 24.646 | 38.229 | 16.283 | 25.772 |
+| clkout_fall_ps | 19.773 | 29.000 | 13.947 | 20.685 |
+| ring_gain_err_pct | 0.965 | 2.035 | 1.537 | |
+| settling run, time points | 221,676 | 271,676 | 217,209 | 195,010 |
+| settling run, processor s | 450 | 583 | 441 | 417 |
+| bench, processor s (/usr/bin/time) | 2389 with tt, wire x 2 | not read | 1446 | with tt |
+
+No deck changed, so no run after the change was made, and these figures stand for the tree after it.
