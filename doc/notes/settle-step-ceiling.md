@@ -110,17 +110,17 @@ A step that fails to converge is never recovered (section 2, and pfd-reset-delay
 
 The edge sources give ngspice no breakpoints, and the truncation-error check does not shorten the step ahead of an edge, so the step that fails is the first long step that lands on one of those events. The check did not act even on an edge copied onto 100 pF (b20, c40), because ngspice's charge tolerance is relative, reltol times the charge over the step, and a step of 20 ps across an edge of the source stayed within it. A copy of each edge at 2.5 times its slope, with trtol 1, shortened the steps to 1 to 2 ps at that edge only, and the steps grew back to the ceiling within about 100 ps, before the PFD reset (d20). Copies from 60 ps ahead to 150 ps after each edge carried a 20 ps run to 22 ns, but the truncation check still let a 20 ps step land on the edge of a later cycle (h20).
 
-Breakpoints do act. Every 10 ps through a window about each edge, they carried the 40 ps run through every event in the window, with steps of 1, 2, 4 and 3 ps between breakpoints, because ngspice restarts at a tenth of the spacing after each breakpoint. A 40 ps run stopped as soon as an fb edge fell outside the windows (w40, fb's falling edge). The runs that ran whole show the cost. Windows wide enough to hold fb wherever it may fall during the acquisition, from 300 ps ahead to 450 ps after both edges, took more time points and more processor time than the 6 ps ceiling (w40c). Windows placed from the fb edges that a6 had found (o40 and o40s) took 28 and 49% fewer time points and 20 to 32% less user time, but that placement needs the fb edges before the run. It also moved the edges by up to 0.195 and 0.529 ps from the 2 ps run, against 0.190 ps for the deck as it is, because inside a window the steps follow the breakpoint spacing and not the edges.
+Breakpoints do act. Every 10 ps through a window about each edge, they carried the 40 ps run through every event in the window, with steps of 1, 2, 4 and 3 ps between breakpoints, because ngspice restarts at a tenth of the spacing after each breakpoint. A 40 ps run stopped as soon as an fb edge fell outside the windows (w40, fb's falling edge). The runs that ran whole show the cost. Windows wide enough to hold fb wherever it may fall during the acquisition, from 300 ps ahead to 450 ps after both edges, took more time points and more processor time than the 6 ps ceiling (w40c). Windows placed from the fb edges that a6 had found (o40 and o40s) took 28 and 49% fewer time points and 20 to 35% less user time, but that placement needs the fb edges before the run. It also moved the edges by up to 0.195 and 0.529 ps from the 2 ps run, against 0.190 ps for the deck as it is, because inside a window the steps follow the breakpoint spacing and not the edges.
 
 The same placement was tried on the whole run. The tt deck with doubled wire loads (1.17 us) took breakpoints every 10 ps from 60 ps ahead of each pair of edges to 150 ps after, placed from the edges of the loop bench's own run of it, and a 40 ps ceiling. It ran whole in 94,289 time points and 236.65 user s, timed beside the loop bench at ff on one core, against 195,010 time points and about 417 processor-seconds for the loop bench's run of the deck as it is, which shared its core with two other runs, so the times are not a pair. It read locked 1 and the same lock time (0.3060 us), and phase_error_final_ps 5.266 against 5.007, phase_error_spread_ps 2.230 against 1.481. Its fb less reference errors differed from the loop bench's run by up to 0.75 ps over the first 100 edges, 1.20 ps from edge 100 to the phase step and 2.58 ps at the step's edge, and by more than 0.1 ps at 241 of 291 edges (rms 0.563 ps), so even exact placement does not hold the edges to 0.1 ps of the present run.
 
-A tighter truncation check (e20, trtol 3 and chgtol 1e-18 C) ran whole at 20 ps and came closest to the 2 ps run (0.068 ps), but took 27% more user time than a6 beside it, with fewer time points and more rejected steps.
+A tighter truncation check (e20, trtol 3 and chgtol 1e-18 C) ran whole at 20 ps and came closest to the 2 ps run (0.068 ps), but took 27% more user time than a6 beside it, in fewer time points.
 
 ### 6.3 Result
 
 The deck is unchanged and keeps its 6 ps ceiling (5 ps on the fast models). No scheme that was tried both cut the processor time and kept every edge within 0.1 ps of the present run. The reference sequence of the present deck was kept in scratch from whole loop bench runs of the unchanged tree at tt, ss and ff (commit 7321dea, section 6.4), for a change to be read against edge by edge with measure.loopcheck's run_errors on both waves.
 
-A change that could work places breakpoints every 10 to 15 ps through windows about the fb edges that the event model of model/acquisition.py predicts for the run's start (it followed the settling run within 3 to 7% of the error at ss, doc/notes/ss-settling-tail.md), with a margin of a few tens of picoseconds on each side. In lock each window would be about 250 ps long, so a cycle would take about 200 time points against 667 at 6 ps. A miss would stop the run on "timestep too small", a failed bench and never a wrong figure. That change also needs the pump fit before the settling run starts, and it was not built.
+A change that could work places breakpoints every 10 to 15 ps through windows about the fb edges that the event model of model/acquisition.py predicts for the run's start (it followed the settling run within 3 to 7% of the error at ss, doc/notes/ss-settling-tail.md), with a margin of a few tens of picoseconds on each side. Placed from the run's own edges, such windows took 323 time points a reference cycle over the whole tt run with doubled wires, against 667 at 6 ps. A miss would stop the run on "timestep too small", a failed bench and never a wrong figure. That change also needs the pump fit before the settling run starts, and it was not built.
 
 The phase step in a run of its own (the settled state as .ic) and a run length that follows the start's distance were not tried, because neither shortens the run without the longer steps.
 
