@@ -372,8 +372,11 @@ proc settle_deck {corner title curve band params} {
 # The clean-clone run of commit ed90bda settled from cycle 159 at tt and
 # 84 at ff and missed at ss with the step at cycle 270
 # (doc/notes/settle-first-edge.md).
-proc prepare_settle {corner dir curve point fref after step_ps} {
-    set tstep [expr {(round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + 0.5) / $fref}]
+# longer adds cycles before the step, for a corner whose start leaves a
+# longer tail than the formula allows for.
+proc prepare_settle {corner dir curve point fref after step_ps {longer 0}} {
+    set wait [expr {round(120 + 170 * [dict get $corner res_scale] * [dict get $corner cap_scale]) + $longer}]
+    set tstep [expr {($wait + 0.5) / $fref}]
     set params [set_bits {} icp [dict get $point pump_code] 4]
     set params [set_bits $params preset [dict get $point preset] 3]
     dict set params n      28

@@ -196,7 +196,12 @@ proc settle_alone {} {
     # pump fit and settling run
     set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] [dict get $point vlock]]
 
-    set tstep [prepare_settle $corner $dir $curve $point $fref $after $step_ps]
+    # A crossing can pair the filter's longest zero (R x C1 x 1.44) with
+    # the pump's least current (code 0 at ss and -40 C, about 30 uA), which
+    # no corner of the loop bench does, and the slow tail then needs more
+    # cycles than the loop bench's wait (doc/notes/ss-settling-tail.md),
+    # so the settling run here waits 100 cycles longer.
+    set tstep [prepare_settle $corner $dir $curve $point $fref $after $step_ps 100]
 
     set started [clock seconds]
     deck::run $dir [list settle $pump_run]
