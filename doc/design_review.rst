@@ -467,10 +467,11 @@ column names the run or test that now covers the case.
      - The core_too_small fault caught route_clean by one violation.
      - fault that the next RTL change may stop catching
      - The fault is now ring_blockage: two rings of routing obstruction
-       on every layer in the core margin, laid before detailed routing,
-       so every port's net must cross them. Its count follows the port
-       list, not the logic. The flow bench prints route_violations in
-       every run.
+       on every layer in the core margin, laid before global routing,
+       so every port's net must cross them and the global router ends
+       congested. Its count follows the port list, not the logic. The
+       flow bench prints route_violations in every run, the congested
+       cells where the global route stops (doc/notes/unread-runs.md).
      - faults check of the sign-off run (ring_blockage, route_clean);
        doc/notes/core-too-small-fault.md.
 
@@ -553,7 +554,7 @@ The last column names the run or test that covers the case.
        bench, so filter_swap's three copies no longer run it. The noise
        and spur runs stay in the pll bench, because the locked rows
        random_jitter and reference_spur read that bench's figures. The
-       ring_blockage copy stops its router after pass 3. The loop bench
+       ring_blockage copy stops after global routing. The loop bench
        with doubled wires runs no pump fit. The whole-synthesizer decks
        run on KLU, the settling deck at a 6 ps step ceiling after a held
        start, and the headroom deck from fb low.
