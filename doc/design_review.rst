@@ -471,7 +471,7 @@ column names the run or test that now covers the case.
        so every port's net must cross them and the global router ends
        congested. Its count follows the port list, not the logic. The
        flow bench prints route_violations in every run, the congested
-       cells where the global route stops (doc/notes/unread-runs.md).
+       cells where the global route stops (doc/notes/core-too-small-fault.md).
      - faults check of the sign-off run (ring_blockage, route_clean);
        doc/notes/core-too-small-fault.md.
 
