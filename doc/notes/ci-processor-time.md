@@ -66,3 +66,7 @@ Measurement after the temperature issue (no attempt of this note): the two-core 
 Measurement after the PFD's reset path landed (no attempt of this note): the two-core clean-clone run of commit 1be7d97 (doc/runtimes.rst, section 1) took 2 h 0 min 32 s and 226.4 processor-minutes, past the 120 minutes at which a two-core machine refuses CI. Three loop bench runs outside CI held other cores over its first 23 minutes, and the div deck of commit 0129d6d, run after it on an idle machine, took 227 s against 171 s in the run of commit c7a8678, so the machine's speed on the day is part of the growth. The design's own additions are the held N = 19 in the div bench (+16% in paired runs at tt with doubled wires, doc/runtimes.rst, section 1), the settling run's 5 ps ceiling on the fast models (about 110 s in the loop bench at ff), the tests that apply the clock, power, headroom and divider patches to copies, and the new PFD's edges in every transistor run, which were not measured apart. A run on an idle machine is the next measurement, and the attempts named above are still the ways to bring the figure down.
 
 Attempt 10, cheaper fault copies and no unread runs (taken): the ring_blockage patch lays its rings before global routing, and the flow bench reads a global route that ends congested (GRT-0116) as its result, with the congested cells of the router's report as route_violations (doc/notes/core-too-small-fault.md, last section). The fault's copy now stops after global routing. On one core it took 184 processor-seconds against 946 in the run of commit da4a5af, and read route_violations = 117 against a limit of 0. The clean flow on the same tree met all four flow rows (route_violations = 0, route_zero_pass = 3) in 811 processor-seconds. A scratch configuration in a scratch copy of the tree, holding only the osc and flow benches, the band_overlap and route_clean rows and two faults, was run with `taskset -c 1,4 signoff run signoff/scratch.toml --only faults` (1478 processor-seconds, 15 min 5 s). ring_blockage was caught by route_clean at 117. The other fault named the item band_overlap/tt to find out whether a fault can run one corner of a row. It ran the osc bench at all three corners (the copy's spec check took 249 s) and was not caught, because the spec check picks a fault's rows by name alone (checks/spec.py in signoff) and every item is a whole row. The faults on band_overlap, phase_margin and logic_bench therefore keep their corners and benches. The osc bench no longer runs its band 7 point at the supply, and the pll bench runs the loop model only with the design's wire loads (doc/notes/unread-runs.md), which save about 2% of the osc bench and 3 s a pll run with doubled wire loads. Together the changes should take about 13 processor-minutes off a two-core CI run, all but about 20 s of it from the ring_blockage copy. No whole CI run was made.
+
+Attempt 11, one calibration for the benches of a corner (taken): the loop, pll, range and logic benches each built the same calibration at a corner (hold steps, the oscillator sweep, the lock points and two replays; about 95 to 110 processor-seconds at tt), eight times more than the corners need in a CI run (tt: four benches, ss and ff: three, tt with doubled wires: two). calibrated_curve (scripts/loop_common.tcl) now publishes its fit files and log lines in build/calibration under a SHA-256 key of everything it reads (the corner's supply, temperature and scales, its header and cells less their comment lines, and every file under bench/, spice/, scripts/, measure/, model/ and rtl/), and a later bench at the same key copies them and says so in its log. Two benches that start together each build it, and the first to publish wins. tests/test_calibration_cache.py holds the key and the copy, with a patch that leaves the cells out of the key. On commit 2cf3f9b, run one after the other on one core, `signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0` built it and the range bench at tt then copied it and read the same figures as the fourth pump attempt's range run (drift_bw_mhz 3.9425 to 5.8527, drift_pm_deg 58.6865, drift_margin 1.94%). The expected saving is about 8 x 100 processor-seconds, less where two benches of a corner start together.
+
+The settling deck's ceiling could not be raised (doc/notes/settle-step-ceiling.md, section 6): no scheme tried kept every edge within 0.1 ps of the present run and cost less, so the deck is unchanged.
