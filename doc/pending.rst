@@ -17,7 +17,5 @@
      - stretch row: 28.94 us at tt and 29.19 us at ss and ff from cold start (model, pll bench on commit 73f0213), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
    * - loop_full_stale
      - doc/loop_full/ holds the whole-transistor runs of commit 1dadb62, made before the rising source, the PFD's new reset path, the PTAT pump reference with its taps and the gated rising-source bias; make loop-full (about 3 h a corner, now as long as the settling run's wait before its step) was not rerun on commit 73f0213
-   * - cross_corner_ss_cold
-     - make sweep on commit 73f0213 (doc/cross_corners.rst, schematic): the loop bench's settling run at ss_cold (ss models, -40 C, 0.665 V, passives x 1.2) ends with locked 0, the last cycles spreading 10.07 ps against the lock check's 10 ps, final error +15.6 ps, at a pump current of 27.7 uA (code 0), where the run of commit 8abc5c1 locked; the PTAT reference is lowest there, slow and cold, and the error was still falling when the run ended; the fourth attempt's scratch tree, with more current there (30.1 uA), misses the same way (spread 11.8 ps, final +15.0 ps, first error +435 ps against +393 ps), so the pump current alone does not set it; whether the slow pole of doc/notes/ss-settling-tail.md and the start's distance from the lock point do was not analysed; the other three crossings lock; not yet mended
    * - gain_over_temperature
      - Icp x Kvco / N after one calibration at the corner's own temperature moves -37.1% at tt (N = 22 warmed to 125 C, its lock point 36 mV above the window's bottom where the ring's gain halves), +20.5 / -20.0% at ff and +17.3% at ss (N = 16 at 25 C), against the calibration's +-15%; N = 28 holds -11.0 to +14.4% (make loop-gain on commit 59783b3, schematic with the model, doc/loop_gain/); the pump's reference has one temperature slope and the ring's gain does not; four attempts at the reference in doc/notes/pump-temperature.md, analysis in its section 8; a pump code moved in lock or a reference copied from the ring's bias is not built

@@ -105,7 +105,9 @@ At ff the pll bench read 4.78 to 6.99 MHz over the box at N = 28, a worst phase 
 
 ## 7. Cross corners
 
-`make sweep` on commit 73f0213 (doc/cross_corners.rst) passed every run at the four crossings but the settling run at ss_cold (ss models at -40 C, 0.665 V, passives x 1.2), which ended with locked 0: its last cycles spread 10.07 ps against the lock check's 10 ps, with a final error of +15.6 ps and the pump at code 0, 27.7 uA. The run of commit 8abc5c1 locked there. The same settling run on the fourth attempt's tree (`tclsh scripts/sweep.tcl -corners ss_cold -benches settle`), with 30.1 uA, also ended with locked 0 (spread 11.8 ps, final +15.0 ps), so the lower pump current alone does not explain it. The cause was not analysed, and the case stands in signoff/pending as cross_corner_ss_cold.
+`make sweep` on commit 73f0213 (doc/cross_corners.rst) passed every run at the four crossings but the settling run at ss_cold (ss models at -40 C, 0.665 V, passives x 1.2), which ended with locked 0: its last cycles spread 10.07 ps against the lock check's 10 ps, with a final error of +15.6 ps and the pump at code 0, 27.7 uA. The run of commit 8abc5c1 locked there. The same settling run on the fourth attempt's tree (`tclsh scripts/sweep.tcl -corners ss_cold -benches settle`), with 30.1 uA, also ended with locked 0 (spread 11.8 ps, final +15.0 ps), so the lower pump current alone does not explain it. The cause was not analysed then, and the case stood in signoff/pending as cross_corner_ss_cold.
+
+Cause and fix. The ss_cold run of commit ef7c50a (`tclsh scripts/sweep.tcl -corners ss_cold`, the landed reference) starts from preset 2 at 0.2892 V against a lock point of 0.3091 V, 19.9 mV below it, with the pump at code 0 (30.1 uA) and the filter at 1.2 times its values. The slow tail of doc/notes/ss-settling-tail.md carries a share of the error in proportion to the start error over R x Icp, and here the pump gives about half the current of the ss corner (59 uA there) through a resistor 1.2 times larger, so the tail at a given cycle is about twice the ss corner's. Its time constant, about 54 cycles, then needs about 54 x ln 2, some 40 cycles, more than the loop bench's wait of 365 cycles allows, and the run ended with the tail still falling (spread 11.8 ps over the last 100 cycles). No corner of the loop bench pairs the filter's longest zero with the pump's least current, so the loop bench keeps its wait, and the cross-corner settling runs wait 100 cycles longer (scripts/sweep.tcl). The four settling runs were made again on commit 09e62d1 (the same circuits) with the longer wait: ss_cold locked in 0.826 us with the last cycles spreading 2.6 ps and a final error of +9.8 ps, and the other three crossings locked as before (doc/cross_corners.rst).
 
 
 ## 8. Loop gain at -40, 25 and 125 C
