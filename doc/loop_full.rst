@@ -28,7 +28,10 @@ and names its commit. A run that fails writes its record as failed,
 with the reason. The runs are too long for CI (about three hours each
 on one thread), so their figures come from the schematic runs named in
 the records, not from the CI run. The three corners ran side by side,
-one ngspice thread each.
+one ngspice thread each, in one tree, so a record that ended after
+another names the commit with uncommitted changes: those changes were
+the records already written, and the circuits and scripts were those of
+the commit.
 
 .. include:: loop_full/tt.rst
 
