@@ -15,7 +15,5 @@
      - not built: the design review's third-round cases on the controller (a software reading taking over calibration, the 16-cycle handshake deadline at ss's lowest bands, an aborted reading left waiting, a bench check that cannot fail, a reset test blind to a third of the outputs) stand unrepaired
    * - lock_time
      - stretch row: 28.94 us at tt and 29.19 us at ss and ff from cold start (model, pll bench on commit 73f0213), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
-   * - loop_full_stale
-     - doc/loop_full/ holds the whole-transistor runs of commit 1dadb62, made before the rising source, the PFD's new reset path, the PTAT pump reference with its taps and the gated rising-source bias; make loop-full (about 3 h a corner, now as long as the settling run's wait before its step) was not rerun on commit 73f0213
    * - gain_over_temperature
      - Icp x Kvco / N after one calibration at the corner's own temperature moves -37.1% at tt (N = 22 warmed to 125 C, its lock point 36 mV above the window's bottom where the ring's gain halves), +20.5 / -20.0% at ff and +17.3% at ss (N = 16 at 25 C), against the calibration's +-15%; N = 28 holds -11.0 to +14.4% (make loop-gain on commit 59783b3, schematic with the model, doc/loop_gain/); the pump's reference has one temperature slope and the ring's gain does not; four attempts at the reference in doc/notes/pump-temperature.md, analysis in its section 8; a pump code moved in lock or a reference copied from the ring's bias is not built
