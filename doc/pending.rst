@@ -6,14 +6,14 @@
    * - Row
      - Reason
    * - static_phase_error
-     - stretch row, measured by the pump_mc bench on commit 73f0213 (schematic): 20 seeds read mean +19.4, sample sigma 30.6, worst +76.4 ps at tt (+5.6 / 14.6 / 31.1 at ss, +39.7 / 62.9 / 181.9 at ff) against 20 ps, against +17.7 / 27.8 / 66.9 at tt before the PTAT reference (two-core clean-clone run of commit 1be7d97); the pump dump node has no buffer and settles far from vctrl under mismatch (doc/notes/pump-dump-mismatch.md); the spread grew with the PTAT reference, and why was not analysed; two attempts in doc/notes/pump-dump-mismatch.md, the second met it in pump_mc but broke the up current with up held on and was reverted; the follower is not built yet
+     - stretch row, measured by the pump_mc bench in the two-core clean-clone run of commit 5dbc669 (schematic): 20 seeds read mean +16.6, sigma 27.0, worst +69.4 ps at tt (+4.3 / 13.2 / 28.0 at ss, +33.7 / 52.9 / 148.3 at ff) against 20 ps, against +17.7 / 27.8 / 66.9 at tt before the PTAT reference (two-core clean-clone run of commit 1be7d97); the pump dump node has no buffer and settles far from vctrl under mismatch (doc/notes/pump-dump-mismatch.md); why the spread grew with the PTAT reference was not analysed; two attempts in doc/notes/pump-dump-mismatch.md, the second met it in pump_mc but broke the up current with up held on and was reverted; the follower is not built yet
    * - ci_time
-     - the two-core clean-clone run of commit da4a5af (taskset -c 0,1, empty HOME) took 214.2 processor-minutes and 1 h 54 min 19 s against 200 and 110, 6 minutes inside the 120 at which a two-core machine refuses CI (doc/runtimes.rst, section 1); the range bench's drifted loop at every N adds about 110 s at tt and 70 s at ff against the run of commit 1be7d97 while the unchanged div decks ran about a quarter faster that day; nine attempts in doc/notes/ci-processor-time.md
+     - the two-core clean-clone run of commit 5dbc669 (taskset -c 0,1, empty HOME) took 194.3 processor-minutes and 1 h 43 min 53 s, against 180 and 100; it meets the earlier 200 and 110, and lies 16 minutes inside the 120 at which a two-core machine refuses CI (doc/runtimes.rst, section 1); the ring fault's copy now stops after global routing (201 against 946 processor-seconds) and the benches of a corner share one calibration (the pll bench 106 to 119 s a corner against 193 to 223, logic 41 against 155); the settling deck's step ceiling could not be raised within 0.1 ps of its edges (doc/notes/settle-step-ceiling.md, section 6); runs outside CI held the other six cores at its start, three of them to its 23rd minute and one to its 77th; eleven attempts in doc/notes/ci-processor-time.md
    * - model_pump_mismatch
      - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted
    * - review_cases_30_to_34
      - not built: the design review's third-round cases on the controller (a software reading taking over calibration, the 16-cycle handshake deadline at ss's lowest bands, an aborted reading left waiting, a bench check that cannot fail, a reset test blind to a third of the outputs) stand unrepaired
    * - lock_time
-     - stretch row: 28.94 us at tt and 29.19 us at ss and ff from cold start (model, pll bench on commit 73f0213), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
+     - stretch row: 29.19 us at tt, ss and ff from cold start (model, pll bench in the two-core clean-clone run of commit 5dbc669), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
    * - gain_over_temperature
      - Icp x Kvco / N after one calibration at the corner's own temperature moves -37.1% at tt (N = 22 warmed to 125 C, its lock point 36 mV above the window's bottom where the ring's gain halves), +20.5 / -20.0% at ff and +17.3% at ss (N = 16 at 25 C), against the calibration's +-15%; N = 28 holds -11.0 to +14.4% (make loop-gain on commit 59783b3, schematic with the model, doc/loop_gain/); the pump's reference has one temperature slope and the ring's gain does not; four attempts at the reference in doc/notes/pump-temperature.md, analysis in its section 8; a pump code moved in lock or a reference copied from the ring's bias is not built

@@ -5,8 +5,197 @@
 Run times
 =========
 
-1. Two-core clean-clone run of commit da4a5af
---------------------------------------------
+1. Two-core clean-clone runs
+----------------------------
+
+The whole of .ci/run ran once on a fresh clone of commit 5dbc669 beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`). It
+ended SIGNOFF PASS with exit 0: the spec check passed 27 of 27 items in
+5455 s and the faults check caught 4 of 4 in 687 s. pytest passed 650
+tests in 88 s. It took 1 h 43 min 53 s of wall time and 194.3
+processor-minutes (11535.9 s user and 123.8 s system time, 2.08 GB
+peak). That meets the 110 minutes and 200 processor-minutes that the
+earlier runs were held to, and misses the 100 minutes and 180
+processor-minutes now asked, so ci_time stays in signoff/pending.
+
+The run was not alone on the machine. At its start runs outside CI held
+the other six cores: the whole-transistor runs of make loop-full at tt,
+ss and ff and the cross corners' settling runs of make sweep, with the
+processor-time sampler. The settling runs ended in its first 5 minutes,
+the loop-full run at ff at its 23rd minute, tt at its 51st and ss at
+its 77th. Their effect on this run's time was not measured.
+
+Two changes cut the processor time against the run of commit da4a5af.
+The ring_blockage fault's copy stops after global routing
+(doc/notes/core-too-small-fault.md), 201 processor-seconds against 946.
+The benches of a corner share one calibration (doc/notes/ci-processor-time.md,
+attempt 11): the pll bench took 106 to 119 s a corner against 193 to
+223, and the logic bench 41 s against 155. The range bench at tt, which
+started beside the pll bench at tt and built its own, took 594 s
+against 515. The osc bench no longer runs its band 7 point at the
+supply, and the pll bench runs the loop model with the design's wire
+loads only (doc/notes/unread-runs.md). The settling deck is unchanged:
+no scheme that was tried raised its step ceiling with every edge within
+0.1 ps of the present run and less processor time
+(doc/notes/settle-step-ceiling.md, section 6). The loop bench's
+settling run therefore took the same points as before (221,676 at tt,
+271,676 at ss and 217,209 at ff in the runs of commit 7321dea in that
+note), and the loop bench's figures of this run equal those runs' to
+their printed digits (lock time 0.3620, 0.5980 and 0.2980 us, step error
+4.398, 4.629 and 11.080%, power 1.4699, 1.0952 and 2.2266 mW at tt, ss
+and ff).
+
+The table gives the processor time of each run folder in seconds,
+sampled from /proc every 0.5 s by scripts/bench_cpu.py, beside the run
+of commit da4a5af. The runs outside CI are left out of the table and
+the sums (bench_cpu.py now lists the folders of other trees apart from
+the sums).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - da4a5af, two cores
+     - 5dbc669, two cores
+   * - div ff
+     - 217
+     - 240
+   * - div ff_wire_scale_2.0
+     - 204
+     - 220
+   * - div ss
+     - 200
+     - 213
+   * - div ss_wire_scale_2.0
+     - 194
+     - 190
+   * - div tt
+     - 231
+     - 220
+   * - div tt_wire_scale_2.0
+     - 204
+     - 214
+   * - flow tt
+     - 807
+     - 847
+   * - logic tt
+     - 155
+     - 41
+   * - loop ff
+     - 1425
+     - 1275
+   * - loop ss
+     - 1413
+     - 1397
+   * - loop tt
+     - 1377
+     - 1368
+   * - loop tt_wire_scale_2.0
+     - 841
+     - 736
+   * - osc ff
+     - 47
+     - 45
+   * - osc ff_wire_scale_2.0
+     - 46
+     - 47
+   * - osc ss
+     - 82
+     - 79
+   * - osc ss_wire_scale_2.0
+     - 80
+     - 81
+   * - osc tt
+     - 63
+     - 60
+   * - osc tt_wire_scale_2.0
+     - 62
+     - 61
+   * - pll ff
+     - 223
+     - 119
+   * - pll ff_wire_scale_2.0
+     - 188
+     - 191
+   * - pll ss
+     - 193
+     - 110
+   * - pll ss_wire_scale_2.0
+     - 163
+     - 156
+   * - pll tt
+     - 209
+     - 106
+   * - pll tt_wire_scale_2.0
+     - 168
+     - 169
+   * - pump_mc ff
+     - 27
+     - 30
+   * - pump_mc ss
+     - 23
+     - 25
+   * - pump_mc tt
+     - 28
+     - 30
+   * - range ff
+     - 445
+     - 476
+   * - range ff_wire_scale_2.0
+     - 118
+     - 128
+   * - range ss
+     - 350
+     - 416
+   * - range ss_wire_scale_2.0
+     - 115
+     - 135
+   * - range tt
+     - 515
+     - 594
+   * - range tt_wire_scale_2.0
+     - 116
+     - 121
+   * - osc ff (in fault band_bank_order)
+     - 57
+     - 53
+   * - osc ss (in fault band_bank_order)
+     - 108
+     - 102
+   * - osc tt (in fault band_bank_order)
+     - 81
+     - 74
+   * - pll ff (in fault filter_swap)
+     - 244
+     - 230
+   * - pll ss (in fault filter_swap)
+     - 206
+     - 194
+   * - pll tt (in fault filter_swap)
+     - 210
+     - 219
+   * - flow tt (in fault ring_blockage)
+     - 946
+     - 201
+   * - logic tt (in fault search_direction)
+     - 148
+     - 153
+   * - benches, summed
+     - 10531
+     - 10139
+   * - fault copies, summed
+     - 1999
+     - 1226
+   * - the whole run, /usr/bin/time
+     - 12852
+     - 11660
+   * - not in a run folder (pytest, signoff, make) or missed
+     - 322
+     - 294
+
+1.1 Two-core clean-clone run of commit da4a5af
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit da4a5af beside
 the shared folder, with an empty HOME and CI=true, on two of the
@@ -178,7 +367,7 @@ the pump run at the other temperature.
      - 335
      - 322
 
-1.1 Two-core clean-clone run of commit 1be7d97
+1.2 Two-core clean-clone run of commit 1be7d97
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 1be7d97 beside
@@ -358,7 +547,7 @@ and the sums.
      - 276
      - 335
 
-1.2 Two-core clean-clone run of commit c7a8678
+1.3 Two-core clean-clone run of commit c7a8678
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit c7a8678 beside
@@ -374,9 +563,9 @@ system time, 1.97 GB peak). The 110 minutes are met, and the 200
 processor-minutes are missed by 2.1, so ci_time stays in
 signoff/pending. The next commit, f9b6dc7, takes the row out of
 signoff/pending and changes documents only; its whole .ci/run ran on a
-fresh clone on six cores (section 1.3). For this run's first 8 minutes
+fresh clone on six cores (section 1.4). For this run's first 8 minutes
 a make drift-settle run at ss held one of cores 2 to 7, and the run of
-section 1.3 started on cores 2 to 7 at minute 90, during this run's
+section 1.4 started on cores 2 to 7 at minute 90, during this run's
 faults check; their effect on its time (the faults check took 1194 s,
 against 1039 s in the run of 3a21703) was not measured.
 
@@ -390,7 +579,7 @@ the detailed route settle two passes earlier (flow tt 766 s against
 
 The table gives the processor time of each run folder, sampled from
 /proc every 0.5 s by scripts/bench_cpu.py, beside the run of commit
-3a21703. The sampler also counted the runs of section 1.3 and a
+3a21703. The sampler also counted the runs of section 1.4 and a
 drift-settle run in other trees, and those rows are left out of the
 table and the sums.
 
@@ -536,7 +725,7 @@ table and the sums.
      - 282
      - 276
 
-1.3 Six-core clean-clone run of commit f9b6dc7
+1.4 Six-core clean-clone run of commit f9b6dc7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The commit after c7a8678, f9b6dc7, removes the stale route_settled row
@@ -553,7 +742,7 @@ with that run's folder by folder.
 The rows still in signoff/pending are the project's own items and
 stretch rows, so this is not a release.
 
-1.4 Two-core clean-clone run of commit 3a21703
+1.5 Two-core clean-clone run of commit 3a21703
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
@@ -601,7 +790,7 @@ by the cuts. The sampler also counted the loop bench run at ss on the
 copy of the tree named above, as a fault's copy (893 and 505 s), and
 those two rows are left out of the table and the sums.
 
-Its table of processor time by run folder is the left column of section 1.2's table.
+Its table of processor time by run folder is the left column of section 1.3's table.
 
 2. Clean-clone runs of commits 6d17b50, e62658a and 9779834
 -----------------------------------------------------------

@@ -65,15 +65,21 @@ def sample(out, period, stop):
 # Table
 # ----------------------------------------------------------------------
 
+OUTSIDE = "outside"
+
+
 def label(folder, root):
-    """Bench and corner from the folder, and the copy it ran in when that
-    is not the run's own tree (a fault's copy)."""
+    """Bench and corner from the folder, and the fault copy it ran in, or
+    OUTSIDE for a folder of another tree that ran at the same time."""
     parts = Path(folder).parts
+    inside = folder.startswith(str(root) + "/")
     if "spec" not in parts:
-        return "other", folder, None
+        return "other", folder, None if inside else OUTSIDE
     index = len(parts) - 1 - parts[::-1].index("spec")
     bench, corner = (parts[index + 1:index + 3] + ("", ""))[:2]
-    copy = None if folder.startswith(str(root) + "/") else str(Path(*parts[:index]))
+    if not inside:
+        return bench, f"{corner} ({Path(*parts[:index])})", OUTSIDE
+    copy = None
     if "faults" in parts[:index]:
         copy = "fault " + parts[parts.index("faults") + 1]
     return bench, corner, copy
@@ -87,8 +93,9 @@ def table(path, root, total):
         rows[key] = rows.get(key, 0.0) + seconds
     lines = ["| Run folder | Processor seconds |", "|---|---|"]
     spec = sum(seconds for (bench, corner, copy), seconds in rows.items() if copy is None)
-    faults = sum(seconds for (bench, corner, copy), seconds in rows.items() if copy is not None)
-    for (bench, corner, copy), seconds in sorted(rows.items(), key=lambda item: (item[0][2] or "", item[0][:2])):
+    faults = sum(seconds for (bench, corner, copy), seconds in rows.items() if copy not in (None, OUTSIDE))
+    ours = {key: seconds for key, seconds in rows.items() if key[2] != OUTSIDE}
+    for (bench, corner, copy), seconds in sorted(ours.items(), key=lambda item: (item[0][2] or "", item[0][:2])):
         name = f"{bench} {corner}" + (f" (in {copy})" if copy else "")
         lines.append(f"| {name} | {seconds:.0f} |")
     lines.append(f"| benches, summed | {spec:.0f} |")
@@ -96,6 +103,11 @@ def table(path, root, total):
     if total is not None:
         lines.append(f"| the whole run, /usr/bin/time | {total:.0f} |")
         lines.append(f"| not in a run folder (pytest, signoff, make) or missed | {total - spec - faults:.0f} |")
+    outside = sorted((key, seconds) for key, seconds in rows.items() if key[2] == OUTSIDE)
+    if outside:
+        lines += ["", "Runs of other trees at the same time, in no sum above:", "",
+                  "| Run folder | Processor seconds |", "|---|---|"]
+        lines += [f"| {bench} {corner} | {seconds:.0f} |" for (bench, corner, _), seconds in outside]
     return "\n".join(lines)
 
 

@@ -171,8 +171,8 @@ def performance(spec, run):
 
     gain = []
     for corner in CORNERS:
-        for where, label in ((corner, "1"), (corner + WIRE2, "2")):
-            figures = pll[corner] if label == "1" else pll_figures(spec, where, jitter=False)
+        for where, label in ((corner, "1"),):
+            figures = pll[corner]
             box_low, box_high = figures["box"]
             box_text = f"{float(box_low):.2f} to {float(box_high):.2f} MHz"
             low, high = figures["spread"]
@@ -197,8 +197,9 @@ def performance(spec, run):
     lines += ["The table below gives each source's rms jitter at 7.0 GHz at the worst point of the passive box"
               " (model, estimate).", ""]
     lines += list_table(["Source"] + CORNERS, jitter)
-    lines += ["The table below gives the loop gain after calibration at both wire scales (model on the pll bench's"
-              " schematic fits). The spread is Icp x Kvco / N over N = 16 to 28 against the aim that the corner's"
+    lines += ["The table below gives the loop gain after calibration with the design's wire loads (model on the"
+              " pll bench's schematic fits); no row reads the loop model with doubled wire loads, so the pll bench"
+              " does not run it there. The spread is Icp x Kvco / N over N = 16 to 28 against the aim that the corner's"
               " reached tap step and measured code step stand for. The box is the N = 28 bandwidth over the +-20% passive box (the loop_bandwidth row at wire"
               " scale 1), and the margin is the worst over N and the box.", ""]
     lines += list_table(["Corner", "Wire scale", "Aim", "Spread", "Box at N = 28", "Bandwidth over N",

@@ -57,13 +57,13 @@ Not taken, because each changes a figure that a row reads or lies outside the lo
 
 Attempt 9, the runs that no row reads and the settling deck's step (taken): the divider headroom run left the pll bench for the range bench, so the three pll copies of filter_swap no longer run it. The noise and spur runs stay in the pll bench, because the locked rows random_jitter and reference_spur read that bench's figures, so phase_margin's bench cannot shed them. The ring_blockage patch now also stops its copy's router after pass 3 (doc/notes/route-settled.md). The settling deck holds its clock sources low over the first nanosecond and runs at a 6 ps step ceiling in place of 5 (doc/notes/settle-step-ceiling.md), and the headroom deck starts fb low, 16 input cycles shorter (doc/notes/divider-deck-time.md). Before it was taken, the 6 ps ceiling was run by `signoff sim` on the merged tree for the pll bench at ss and ff (both wire scales), for the pll bench at tt, ss and ff on a copy with tests/faults/filter_swap.patch applied (phase_margin read -1.68, -1.71 and -1.63 deg, every spur run ran), and for the loop bench at ss (every loop row met).
 
-Result of attempts 8 and 9 with the range bench added: the two-core clean-clone run of commit 3a21703 (doc/runtimes.rst, section 1.3) took 1 h 48 min 57 s and 204.8 processor-minutes, against 2 h 26 min 17 s and 272.8 for commit 62ac4fc in the fifth design review. The 110 minutes on two cores are met, and the 200 processor-minutes are missed by 4.8, so ci_time stays in signoff/pending. In that run the loop bench took 768 to 1493 processor-seconds a corner, the flow 1077, the ring_blockage copy 1066, the range bench 132 to 295, the pll bench 129 to 204 and its filter_swap copies 170 to 206.
+Result of attempts 8 and 9 with the range bench added: the two-core clean-clone run of commit 3a21703 (doc/runtimes.rst, section 1.5) took 1 h 48 min 57 s and 204.8 processor-minutes, against 2 h 26 min 17 s and 272.8 for commit 62ac4fc in the fifth design review. The 110 minutes on two cores are met, and the 200 processor-minutes are missed by 4.8, so ci_time stays in signoff/pending. In that run the loop bench took 768 to 1493 processor-seconds a corner, the flow 1077, the ring_blockage copy 1066, the range bench 132 to 295, the pll bench 129 to 204 and its filter_swap copies 170 to 206.
 
 Analysis for the next attempt. The spec stage took 5445 s and the faults 1039 s. The faults run in the order that signoff/pll.toml lists them, so the ring_blockage copy, the longest, started last and ran its detailed router with one of the two cores idle for much of its end. Listing ring_blockage first would overlap it with the shorter copies, a wall-time gain of a few minutes with no change of processor time. The one calibration's oscillator sweep runs at every corner of the loop, pll, range and logic benches and in filter_swap's three copies, 17 sweeps of about 80 to 110 s. The first point of the search and the first point of each band in the taps run simulate six cycles of the band floor's guess, two to three times the ring's period there, and a guess taken from the search's own mid-window reading of the band would shorten them with the same edges read (an estimated 3 to 4 processor-minutes over CI). The transistor runs spend about 4.3 ns of their 45 ns ahead of the reference's first edge, set by the divider's start state, which the div bench shares.
 
-Measurement after the temperature issue (no attempt of this note): the two-core clean-clone run of commit c7a8678 (doc/runtimes.rst, section 1.1) took 1 h 47 min 53 s and 202.1 processor-minutes. It adds the ring's rising source, the range bench's runs at the corner's own temperature and about the drifted lock point (range bench 137 to 306 processor-seconds a run, against 132 to 295), and a spur run of 32 cycles in place of 16 (pll bench 166 to 201 s, against 129 to 204; filter_swap's copies 207 to 253, against 170 to 206; doc/notes/spur-in-lock.md). The flow took 766 s in place of 1077, because the band search's new constant let the router settle after pass 3, and the loop benches at tt, ss and ff took 100 to 160 s less each. The 200 processor-minutes are missed by 2.1, and the analysis above still names the next attempts.
+Measurement after the temperature issue (no attempt of this note): the two-core clean-clone run of commit c7a8678 (doc/runtimes.rst, section 1.3) took 1 h 47 min 53 s and 202.1 processor-minutes. It adds the ring's rising source, the range bench's runs at the corner's own temperature and about the drifted lock point (range bench 137 to 306 processor-seconds a run, against 132 to 295), and a spur run of 32 cycles in place of 16 (pll bench 166 to 201 s, against 129 to 204; filter_swap's copies 207 to 253, against 170 to 206; doc/notes/spur-in-lock.md). The flow took 766 s in place of 1077, because the band search's new constant let the router settle after pass 3, and the loop benches at tt, ss and ff took 100 to 160 s less each. The 200 processor-minutes are missed by 2.1, and the analysis above still names the next attempts.
 
-Measurement after the PFD's reset path landed (no attempt of this note): the two-core clean-clone run of commit 1be7d97 (doc/runtimes.rst, section 1) took 2 h 0 min 32 s and 226.4 processor-minutes, past the 120 minutes at which a two-core machine refuses CI. Three loop bench runs outside CI held other cores over its first 23 minutes, and the div deck of commit 0129d6d, run after it on an idle machine, took 227 s against 171 s in the run of commit c7a8678, so the machine's speed on the day is part of the growth. The design's own additions are the held N = 19 in the div bench (+16% in paired runs at tt with doubled wires, doc/runtimes.rst, section 1), the settling run's 5 ps ceiling on the fast models (about 110 s in the loop bench at ff), the tests that apply the clock, power, headroom and divider patches to copies, and the new PFD's edges in every transistor run, which were not measured apart. A run on an idle machine is the next measurement, and the attempts named above are still the ways to bring the figure down.
+Measurement after the PFD's reset path landed (no attempt of this note): the two-core clean-clone run of commit 1be7d97 (doc/runtimes.rst, section 1.2) took 2 h 0 min 32 s and 226.4 processor-minutes, past the 120 minutes at which a two-core machine refuses CI. Three loop bench runs outside CI held other cores over its first 23 minutes, and the div deck of commit 0129d6d, run after it on an idle machine, took 227 s against 171 s in the run of commit c7a8678, so the machine's speed on the day is part of the growth. The design's own additions are the held N = 19 in the div bench (+16% in paired runs at tt with doubled wires, doc/runtimes.rst, section 1), the settling run's 5 ps ceiling on the fast models (about 110 s in the loop bench at ff), the tests that apply the clock, power, headroom and divider patches to copies, and the new PFD's edges in every transistor run, which were not measured apart. A run on an idle machine is the next measurement, and the attempts named above are still the ways to bring the figure down.
 
 Attempt 10, cheaper fault copies and no unread runs (taken): the ring_blockage patch lays its rings before global routing, and the flow bench reads a global route that ends congested (GRT-0116) as its result, with the congested cells of the router's report as route_violations (doc/notes/core-too-small-fault.md, last section). The fault's copy now stops after global routing. On one core it took 184 processor-seconds against 946 in the run of commit da4a5af, and read route_violations = 117 against a limit of 0. The clean flow on the same tree met all four flow rows (route_violations = 0, route_zero_pass = 3) in 811 processor-seconds. A scratch configuration in a scratch copy of the tree, holding only the osc and flow benches, the band_overlap and route_clean rows and two faults, was run with `taskset -c 1,4 signoff run signoff/scratch.toml --only faults` (1478 processor-seconds, 15 min 5 s). ring_blockage was caught by route_clean at 117. The other fault named the item band_overlap/tt to find out whether a fault can run one corner of a row. It ran the osc bench at all three corners (the copy's spec check took 249 s) and was not caught, because the spec check picks a fault's rows by name alone (checks/spec.py in signoff) and every item is a whole row. The faults on band_overlap, phase_margin and logic_bench therefore keep their corners and benches. The osc bench no longer runs its band 7 point at the supply, and the pll bench runs the loop model only with the design's wire loads (doc/notes/unread-runs.md), which save about 2% of the osc bench and 3 s a pll run with doubled wire loads. Together the changes should take about 13 processor-minutes off a two-core CI run, all but about 20 s of it from the ring_blockage copy. No whole CI run was made.
 

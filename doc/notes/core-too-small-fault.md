@@ -46,7 +46,7 @@ The first ring run shows a hazard in the time. With 100 violations or fewer stan
 
 ## The rings are laid before global routing
 
-The ring fault's copy still ran the whole detailed route, and in the two-core clean-clone run of commit da4a5af it took 946 processor-seconds of the faults check's 1999 (doc/runtimes.rst, section 1). The patch now sets PRE_GLOBAL_ROUTE_TCL in place of PRE_DETAIL_ROUTE_TCL, so the same two rings are in place when the global router runs, and it no longer changes the router's passes. Every port net must still cross both rings, so the global router cannot clear its overflow. It stops the stock flow with GRT-0116 and writes its congested cells to the congestion report (reports/.../congestion.rpt) before any detailed route exists.
+The ring fault's copy still ran the whole detailed route, and in the two-core clean-clone run of commit da4a5af it took 946 processor-seconds of the faults check's 1999 (doc/runtimes.rst, section 1.1). The patch now sets PRE_GLOBAL_ROUTE_TCL in place of PRE_DETAIL_ROUTE_TCL, so the same two rings are in place when the global router runs, and it no longer changes the router's passes. Every port net must still cross both rings, so the global router cannot clear its overflow. It stops the stock flow with GRT-0116 and writes its congested cells to the congestion report (reports/.../congestion.rpt) before any detailed route exists.
 
 flow/run.tcl reads that case as a result, not as a broken run. When the global routing log holds the GRT-0116 error, the bench counts the congested cells in the router's report, prints that count as route_violations and exits without slack or route_zero_pass, so setup_slack, hold_slack and route_settled get no value. An empty report, or a log without the router's final overflow table or with zero total overflow, fails the bench. A flow that stops for any other reason fails as before. The clean design never reaches this branch, because its global route ends without overflow and its flow runs to the end.
 

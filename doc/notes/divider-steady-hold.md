@@ -82,4 +82,4 @@ The power covers more periods of 19, which swallow three cycles in 19, so div_po
 
 scripts/prescaler_mc.tcl runs this deck for every seed, so a seed now simulates 49.58 ns. The range bench's headroom deck (scripts/headroom_sweep.tcl) sets every code step and the stop of its own, and now also runs with KLU. A hand run of that deck as headroom::text composes it (tt, 11.5503 GHz, single wire loads, plain ngspice with one thread on a shared core, tree of commit 633c35d) counted 16,16,16,16,16 and 27,27,27,27,27 (div_top_ok = 1) in 180.9 processor-seconds. The range bench itself was not run. The loop bench takes only the .ic lines, which are unchanged.
 
-A later pair of runs on an otherwise idle machine, the div bench at tt with doubled wire loads on commit 0129d6d and on commit 1be7d97 at once (`taskset -c N signoff sim signoff/pll.toml div --corner tt --at wire_scale=2.0 -j 1`), took 227.4 and 263.9 user seconds, 16% more for the held deck, above the 15% aimed at (doc/runtimes.rst, section 1).
+A later pair of runs on an otherwise idle machine, the div bench at tt with doubled wire loads on commit 0129d6d and on commit 1be7d97 at once (`taskset -c N signoff sim signoff/pll.toml div --corner tt --at wire_scale=2.0 -j 1`), took 227.4 and 263.9 user seconds, 16% more for the held deck, above the 15% aimed at (doc/runtimes.rst, section 1.2).

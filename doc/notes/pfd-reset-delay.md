@@ -266,7 +266,7 @@ The loop bench ran on commit 368e697 (reset path as built, the up latch started 
 
 ### 9.4 Processor time
 
-No run of main's benches was made beside these, and the machine carried three of these benches and other runs at once, so the bench totals below differ from the recorded ones by the load as well. The last column is the two-core sign-off run of c7a8678 (doc/runtimes.rst, section 1), whose loop and pll decks equal those of main. The runs' own columns are ngspice processor seconds summed over each run folder, sampled from /proc every 0.5 s.
+No run of main's benches was made beside these, and the machine carried three of these benches and other runs at once, so the bench totals below differ from the recorded ones by the load as well. The last column is the two-core sign-off run of c7a8678 (doc/runtimes.rst, section 1.3), whose loop and pll decks equal those of main. The runs' own columns are ngspice processor seconds summed over each run folder, sampled from /proc every 0.5 s.
 
 | Bench folder | Commit of the run | Processor s | c7a8678 (s) |
 |---|---|---|---|
