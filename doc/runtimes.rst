@@ -31,9 +31,12 @@ The ring_blockage fault's copy stops after global routing
 (doc/notes/core-too-small-fault.md), 201 processor-seconds against 946.
 The benches of a corner share one calibration (doc/notes/ci-processor-time.md,
 attempt 11): the pll bench took 106 to 119 s a corner against 193 to
-223, and the logic bench 41 s against 155. The range bench at tt, which
-started beside the pll bench at tt and built its own, took 594 s
-against 515. The osc bench no longer runs its band 7 point at the
+223, and the logic bench 41 s against 155. Read from the logs, the
+calibration was built six times, once for each corner and wire scale:
+by the range bench at tt, ss and ff and by the pll bench with doubled
+wires, and the other eight benches copied it. The range bench at tt took
+594 s against 515, which the shared calibration does not explain. The
+osc bench no longer runs its band 7 point at the
 supply, and the pll bench runs the loop model with the design's wire
 loads only (doc/notes/unread-runs.md). The settling deck is unchanged:
 no scheme that was tried raised its step ceiling with every edge within
