@@ -70,3 +70,5 @@ Attempt 10, cheaper fault copies and no unread runs (taken): the ring_blockage p
 Attempt 11, one calibration for the benches of a corner (taken): the loop, pll, range and logic benches each built the same calibration at a corner (hold steps, the oscillator sweep, the lock points and two replays; about 95 to 110 processor-seconds at tt), eight times more than the corners need in a CI run (tt: four benches, ss and ff: three, tt with doubled wires: two). calibrated_curve (scripts/loop_common.tcl) now publishes its fit files and log lines in build/calibration under a SHA-256 key of everything it reads (the corner's supply, temperature and scales, its header and cells less their comment lines, and every file under bench/, spice/, scripts/, measure/, model/ and rtl/), and a later bench at the same key copies them and says so in its log. Two benches that start together each build it, and the first to publish wins. tests/test_calibration_cache.py holds the key and the copy, with a patch that leaves the cells out of the key. On commit 2cf3f9b, run one after the other on one core, `signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0` built it and the range bench at tt then copied it and read the same figures as the fourth pump attempt's range run (drift_bw_mhz 3.9425 to 5.8527, drift_pm_deg 58.6865, drift_margin 1.94%). The expected saving is about 8 x 100 processor-seconds, less where two benches of a corner start together.
 
 The settling deck's ceiling could not be raised (doc/notes/settle-step-ceiling.md, section 6): no scheme tried kept every edge within 0.1 ps of the present run and cost less, so the deck is unchanged.
+
+Result of attempts 10 and 11: the two-core clean-clone run of commit 5dbc669 (doc/runtimes.rst, section 1) took 1 h 43 min 53 s and 194.3 processor-minutes, against 1 h 54 min 19 s and 214.2 for commit da4a5af. Read from its logs, the calibration was built once for each of the six corner and wire-scale pairs and copied by the other eight benches. The ring_blockage copy took 201 processor-seconds. The 110 minutes and 200 processor-minutes are met, and the 100 minutes and 180 processor-minutes now asked are missed by 3.9 minutes and 14.3 processor-minutes, so ci_time stays in signoff/pending. Runs outside CI held other cores for the first 77 minutes, and their effect was not measured. What is left: the settling deck's steps (breakpoint windows about the fb edges that the event model predicts, doc/notes/settle-step-ceiling.md, section 6.3), and the transistor runs' 4.3 ns ahead of the first reference edge.
