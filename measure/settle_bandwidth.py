@@ -19,7 +19,6 @@
 # figure is an average over that swing.
 
 import argparse
-import json
 import math
 import sys
 from dataclasses import replace
@@ -30,6 +29,7 @@ from scipy.signal import lfilter
 
 from measure import waveform
 from measure.waveform import WaveformError
+from model import tracking
 from model.loop import F_REF, Loop
 
 CYCLES = 400            # reference edges fitted, several settling times at 3 MHz
@@ -77,11 +77,7 @@ def fit(loop, errors):
 
 
 def drifted_row(path, n, temp):
-    try:
-        rows = json.loads(open(path).read())["rows"]
-    except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise WaveformError(f"{path}: cannot read the drifted rows ({error})") from None
-    for row in rows:
+    for row in tracking.read_rows(path):
         if row["n"] == n and float(row["other_temp"]) == temp:
             if not row["locked"]:
                 raise WaveformError(f"N = {n} at {temp:g} C has no drifted lock point in {path}")

@@ -407,22 +407,21 @@ def gain_lines(rows, ns):
     return lines
 
 
-def command_gains(arguments):
+def read_rows(path):
+    """The drifted rows of a drift_loop.json."""
     try:
-        with open(arguments.loop) as file:
-            rows = json.load(file)["rows"]
+        with open(path) as file:
+            return json.load(file)["rows"]
     except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise FitError(f"{arguments.loop}: cannot read the drifted rows ({error})") from None
-    return gain_lines(rows, arguments.n)
+        raise FitError(f"{path}: cannot read the drifted rows ({error})") from None
+
+
+def command_gains(arguments):
+    return gain_lines(read_rows(arguments.loop), arguments.n)
 
 
 def command_cases(arguments):
-    try:
-        with open(arguments.loop) as file:
-            rows = json.load(file)["rows"]
-    except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise FitError(f"{arguments.loop}: cannot read the drifted rows ({error})") from None
-    return [f"{n} {temp:g} {', '.join(reasons)}" for n, temp, reasons in settle_cases(rows)]
+    return [f"{n} {temp:g} {', '.join(reasons)}" for n, temp, reasons in settle_cases(read_rows(arguments.loop))]
 
 
 def main(argv=None):

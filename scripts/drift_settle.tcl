@@ -67,6 +67,7 @@ if {$listing} {
 # Each case: its band at the other temperature, then the settling run
 # ----------------------------------------------------------------------
 set warm [dict replace $corner header [temperature_header $corner $dir at_other $other]]
+lassign [filter_values $corner] r c1 c2
 set text {}
 foreach case $cases {
     lassign $case n
@@ -110,7 +111,6 @@ foreach case $cases {
                              --frequency [expr {$n * $fref}]] end]
     # The bandwidth that the run's settling shows, against the model's at
     # the drifted lock point (measure/settle_bandwidth.py)
-    lassign [filter_values $corner] r c1 c2
     set fitted [deck::python measure.settle_bandwidth --wave $dir/$run/settle_wave.txt --vdd $vdd\
                     --loop [dict get $drift loop] --n $n --temp $other --r $r --c1 $c1 --c2 $c2]
     deck::write $dir/$run/bandwidth.txt "$fitted\n"

@@ -27,10 +27,12 @@ foreach line [dict get $drift lines] {
 
 set rows {}
 set largest 0
+set outside 0
 foreach line [split [deck::python model.tracking gains --loop [dict get $drift loop] --n 16 --n 22 --n 28] \n] {
     if {[lindex $line 2] eq "outside"} {
         lappend rows "   * - [lindex $line 0]" "     - [lindex $line 1]" "     - outside the window" "     -" "     -"\
             "     -" "     -"
+        set outside 1
         continue
     }
     lassign $line n temp band code icp kvco gain change
@@ -45,4 +47,6 @@ write_record loop_gain scripts/loop_gain_temps.tcl "make loop-gain CORNER=$name"
     "   * - N" "     - Temperature (C)" "     - Band / pump code" "     - Icp (uA)" "     - Kvco (GHz/V)"\
     "     - Icp x Kvco / N (uA GHz/V)" "     - Change from $own C (%)" \
     {*}$rows]
-puts "gain_change_max_pct = [format %.1f $largest]"
+# An N whose drifted target leaves the window has no loop gain there,
+# so the largest change is unknown rather than the largest of the rest.
+puts "gain_change_max_pct = [if {$outside} {string cat nan} else {format %.1f $largest}]"
