@@ -102,6 +102,10 @@ Cw_vctrl   vctrl   0 {1f*wire_scale}
 * and aborts, and one picosecond more fails a PFD reset on the fast
 * models (doc/notes/settle-step-ceiling.md).
 .options rshunt=1e10
+* KLU takes the same time points as Sparse and moves no edge by more
+* than 0.0001 ps, in 4% less processor time on the tt run
+* (doc/notes/settle-step-ceiling.md, section 7).
+.options klu
 .tran 2p {tstop} 0 {ceiling}
 
 .control

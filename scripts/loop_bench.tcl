@@ -42,7 +42,7 @@ foreach n $ns {
 # choice of N, both read with the design's wire loads only.
 set pump_run {}
 if {$wire1} {
-    set pump_run [pump_fit::prepare_currents $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]]
+    set pump_run [calibration::prepare_pump $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock]]
 }
 
 # ----------------------------------------------------------------------
@@ -83,8 +83,8 @@ if {[deck::cores] >= 4} {
 try {
     deck::run $dir [concat $pump_run [lmap n $ns {string cat pass1_ $n}]]
     say "lock-point runs[expr {[llength $pump_run] ? " and pump fit" : ""}] took [elapsed $started]"
-    if {[llength $pump_run]} {
-        pump_fit::read_currents $dir [dict get $point(28) pump_code]
+    if {$wire1} {
+        calibration::read_pump $corner $dir [dict get $point(28) pump_code] [dict get $point(28) vlock] $pump_run
         set pump [fit_values $fits/pump.json i_up_a i_dn_a]
         set icp [expr {([dict get $pump i_up_a] + [dict get $pump i_dn_a]) / 2}]
         say "pump fit ($name, transistors) at the lock point of N = 28: up\

@@ -168,12 +168,27 @@ proc calibration::key {corner} {
         close $file
     }
     set paths {}
-    foreach pattern {bench/*.sp spice/*.sp scripts/*.tcl measure/*.py model/*.py rtl/*} {
+    foreach pattern {bench/*.sp spice/*.sp scripts/*.tcl measure/*.py model/*.py} {
         lappend paths {*}[lsort [glob -nocomplain -types f -directory $root $pattern]]
     }
     foreach path $paths {
         set file [open $path rb]
         append text "== [file tail $path]\n" [read $file]
+        close $file
+    }
+    # Of the RTL the replay reads two localparams (the search's and the
+    # gain's targets, model/calibration.py), so the key holds every
+    # localparam line and no other: a change to the controller's logic
+    # alone, as in the search_direction fault's copy, keeps the
+    # calibration.
+    foreach path [lsort [glob -nocomplain -types f -directory $root rtl/*.sv]] {
+        set file [open $path rb]
+        append text "== [file tail $path]\n"
+        foreach line [split [read $file] \n] {
+            if {[regexp {^\s*localparam\M} $line]} {
+                append text $line \n
+            }
+        }
         close $file
     }
     set key [lindex [exec sha256sum << $text] 0]
@@ -250,6 +265,52 @@ proc calibrated_curve {corner dir} {
     set calibration::recording 0
     calibration::publish $key $dir
     return [list $curve $hold $replay]
+}
+
+# The pump fit at N = 28's code and lock point is the same run in the
+# loop and pll benches of a corner, so the first to run it keeps its
+# pump.json and log lines beside the calibration, under the calibration's
+# key, the code and the lock point, and the other copies them.  Returns
+# the run to make, or nothing when the fit was copied.
+proc calibration::pump_folder {corner code vctrl} {
+    return "[folder [key $corner]].pump_${code}_$vctrl"
+}
+
+proc calibration::prepare_pump {corner dir code vctrl} {
+    set folder [pump_folder $corner $code $vctrl]
+    if {![file exists [file join $folder said.txt]]} {
+        return [pump_fit::prepare_currents $corner $dir $code $vctrl]
+    }
+    file mkdir [file join $dir fits]
+    file copy -force [file join $folder pump.json] [file join $dir fits pump.json]
+    set file [open [file join $folder source.txt]]
+    set source [string trim [read $file]]
+    close $file
+    say "pump fit copied from the run in $source, made there at code $code and vctrl = $vctrl V"
+    set file [open [file join $folder said.txt]]
+    puts -nonewline [read $file]
+    close $file
+    flush stdout
+    return {}
+}
+
+# Reads the fit that prepare_pump asked for and keeps it; nothing when
+# the fit was copied
+proc calibration::read_pump {corner dir code vctrl run} {
+    if {![llength $run]} {
+        return
+    }
+    pump_fit::read_currents $dir $code
+    set folder [pump_folder $corner $code $vctrl]
+    set staging $folder.[pid]
+    file delete -force $staging
+    file mkdir $staging
+    file copy [file join $dir fits pump.json] [file join $staging pump.json]
+    deck::write [file join $staging source.txt] "$dir\n"
+    deck::write [file join $staging said.txt] "[join $pump_fit::printed \n]\n"
+    if {[catch {file rename $staging $folder}]} {
+        file delete -force $staging
+    }
 }
 
 # Codes and lock point of one N from the replay

@@ -35,7 +35,8 @@ set kvco [dict get $point gain_hz_v]
 # The pump fit and the ring noise fit need nothing from each other, so
 # they run as one pool; the spur run follows, since it starts from the
 # pump fit's static error.
-set runs [list [pump_fit::prepare_currents $corner $dir [dict get $point pump_code] $vlock]]
+set pump_run [calibration::prepare_pump $corner $dir [dict get $point pump_code] $vlock]
+set runs $pump_run
 if {$wire1} {
     lappend runs {*}[ring_noise::prepare $corner $dir $band $vlock]
 }
@@ -46,7 +47,8 @@ say "pump fit and ring noise runs ($name, transistors), [elapsed $started]"
 # ----------------------------------------------------------------------
 # Pump and ring fits at the lock point of N = 28
 # ----------------------------------------------------------------------
-set pump [pump_fit::read_currents $dir [dict get $point pump_code]]
+calibration::read_pump $corner $dir [dict get $point pump_code] $vlock $pump_run
+set pump [file join $dir fits pump.json]
 say "pump fit ($name, transistors) at code [dict get $point pump_code], vctrl = [format %.4f $vlock] V"
 set static_error [dict get [fit_values $pump static_error_s] static_error_s]
 

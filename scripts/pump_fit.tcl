@@ -7,17 +7,24 @@ source [file join [file dirname [info script]] deck.tcl]
 namespace eval pump_fit {
     # figures of the latest fits, name to value, for a bench to print
     variable figures [dict create]
+    # the log lines of the latest fit, as printed
+    variable printed {}
 }
 
 proc pump_fit::report {lines} {
     variable figures
+    variable printed
+    set printed {}
     foreach line [split $lines \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
-            puts "# $name $value"
+            lappend printed "# $name $value"
         } elseif {[string match "# *" $line]} {
-            puts $line
+            lappend printed $line
         }
+    }
+    foreach line $printed {
+        puts $line
     }
     flush stdout
 }
