@@ -72,3 +72,12 @@ Attempt 11, one calibration for the benches of a corner (taken): the loop, pll, 
 The settling deck's ceiling could not be raised (doc/notes/settle-step-ceiling.md, section 6): no scheme tried kept every edge within 0.1 ps of the present run and cost less, so the deck is unchanged.
 
 Result of attempts 10 and 11: the two-core clean-clone run of commit 5dbc669 (doc/runtimes.rst, section 1) took 1 h 43 min 53 s and 194.3 processor-minutes, against 1 h 54 min 19 s and 214.2 for commit da4a5af. Read from its logs, the calibration was built once for each of the six corner and wire-scale pairs and copied by the other eight benches. The ring_blockage copy took 201 processor-seconds. The 110 minutes and 200 processor-minutes are met, and the 100 minutes and 180 processor-minutes now asked are missed by 3.9 minutes and 14.3 processor-minutes, so ci_time stays in signoff/pending. Runs outside CI held other cores for the first 77 minutes, and their effect was not measured. What is left: the settling deck's steps (breakpoint windows about the fb edges that the event model predicts, doc/notes/settle-step-ceiling.md, section 6.3), and the transistor runs' 4.3 ns ahead of the first reference edge.
+
+Attempt 12, four smaller cuts (taken):
+
+- The settling deck selects KLU. The settling decks of tt, ss and ff, run whole as composed and with KLU side by side, took the same time points, moved no edge by more than 0.001 ps and took 4.1% and 4.2% less user time at tt and ff and 1.7% more at ss (doc/notes/settle-step-ceiling.md, section 7.1). The phase step in a run of its own was weighed there (section 7.2) and not built: a step run from the lock point needs about as many cycles as the present run spends after its first settled window, so it saves at most 8 cycles, at ss.
+- The calibration's key holds, of the RTL, its localparam lines alone (scripts/loop_common.tcl, calibration::key). The replay reads two of them, the search's and the gain's targets (model/calibration.py), and nothing else of the RTL. The search_direction fault changes only the band search's logic, so its copy now copies the calibration that the spec check built, where its logic bench built its own (153 processor-seconds in the run of commit 5dbc669, against 41 for the logic bench that copies). A scratch copy of commit 99a9687 with the fault's patch and the tt calibration copied in, as signoff's copy holds it, ran `signoff sim signoff/pll.toml logic --corner tt`: it copied the calibration and missed logic_bench by 21 failures (at most 0) and unreachable_flagged (0 against at least 1). tests/test_calibration_cache.py holds the key to the targets and to nothing else of the RTL, with a patch that leaves the localparams out.
+- The pump fit at N = 28's code and lock point, the same deck in the loop and pll benches of a corner, is kept beside the calibration under its key, the code and the lock point (calibration::prepare_pump and read_pump), and the second bench copies it. `signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0` on commit 99a9687 made it and the loop bench at tt then copied it. tests/test_calibration_cache.py holds the keeping and copying, with a patch that files the fit without the calibration's key. About 20 processor-seconds at each of tt, ss and ff.
+- The detailed router takes the pin access that the global route step computed (flow/config.mk, DETAILED_ROUTE_ARGS with -no_pin_access and the stock flow's other arguments). ORFS's global route step runs pin access before it routes, and the router ran it again on the same placement: 1 min 52 s of processor time in each step of the flow at tt on commit af1f149. `signoff sim signoff/pll.toml flow` ran before (commit af1f149) and after on the same busy machine: the same violations after each pass (977, 101, 40, 0), setup slack 0.0945 ns and hold slack 0.0180 ns both times, the routed database written out as DEF byte for byte the same, and the route step took 981 user seconds against 1072. The global route step's repairs resized, buffered and moved nothing in either run. The ring_blockage copy stops after the global route, so it keeps its one pin access.
+
+Together these are expected to take about 4 to 6 processor-minutes off a two-core CI run, short of the 14.3 that the run of commit 5dbc669 missed by. The loop bench's runs are what remain, each read by a row at every corner: the settling run at the kit's step (section 6 of doc/notes/settle-step-ceiling.md), the transistor runs of ten reference cycles that loop_correction names, their 4.3 ns ahead of the first reference edge, and the lock-point and ring-gain runs.

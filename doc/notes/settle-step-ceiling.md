@@ -149,3 +149,29 @@ The loop bench ran on a scratch copy of commit 7321dea at tt (both wire scales),
 | bench, processor s (/usr/bin/time) | 2389 with tt, wire x 2 | not read | 1446 | with tt |
 
 No deck changed, so no run after the change was made, and these figures stand for the tree after it.
+
+## 7. KLU, and the phase step in a run of its own
+
+### 7.1 KLU
+
+The settling decks that the loop bench composed at tt, ss and ff (single wire loads, commit af1f149, `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0`, schematic) were copied and run whole in plain ngspice-45 with one thread, once as composed (Sparse) and once with `.options klu` added, the two of a corner side by side on cores of their own, beside five to seven other runs on the machine's other cores. The table gives the time points, the user seconds under /usr/bin/time and the largest difference of any reference or fb rising edge between the two runs.
+
+| Corner | Time points, both | Sparse, user s | KLU, user s | Change | Largest edge difference |
+|---|---:|---:|---:|---:|---:|
+| tt | 221,676 | 790.3 | 758.0 | -4.1% | 0.00006 ps |
+| ss | 271,676 | 988.0 | 1004.3 | +1.7% | 0.00004 ps |
+| ff | 217,209 | 778.2 | 745.2 | -4.2% | 0.001 ps |
+
+KLU takes the same time points and keeps every edge within 0.001 ps of Sparse, far inside the 0.1 ps asked, so every figure of the settling run is unchanged. Its saving is small and within the spread that the shared machine gives a pair of runs (the ss pair went the other way); a tt run cut to 0.1 us saved 9% in attempt 8 of doc/notes/ci-processor-time.md. bench/loop_settle.sp now selects KLU, for the settling, spur, drift-settle and sweep runs alike. The pll bench at tt (`signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0`) read every figure of its values.csv the same to the printed digit before (commit af1f149) and after (commit 99a9687), the spur -82.028 dBc among them.
+
+### 7.2 The phase step in a run of its own
+
+The settling run waits (120 + 170 x res_scale x cap_scale) cycles before its phase step so that the settled test (the 100 reference cycles ahead of the step, all within 50 ps and spread within 10 ps) reads a settled loop. A step run of its own would end the settling run at its first settled window and start the step from the lock point, as the pll bench's spur run starts. The Sparse runs above give where the first window that passes the settled test ends (measure.loopcheck's test, read on every window by a scratch script):
+
+| Corner | First settled window ends | Step at | Cycles after it in the present run |
+|---|---:|---:|---:|
+| tt | reference edge 246 | 290.5 | 86.5 (44.5 to the step and 42 after it) |
+| ss | reference edge 313 | 365.5 | 94.5 |
+| ff | reference edge 187 | 229.5 | 84.5 |
+
+A step run from the lock point needs the loop to settle onto its static error first (about 24 cycles in the spur run, doc/notes/spur-in-lock.md), the 20 baseline edges that measure.agreement subtracts and the step's 42 cycles: about 86 cycles. That is as many as the present run spends after its first settled window at tt and ff, and 8 fewer at ss, and only if the settling run ended exactly at that window, which is not known before the run. The step run was therefore not built, and model_agreement was not read on it.
