@@ -41,12 +41,21 @@ set_false_path -from [get_ports reset_n]
 # ----------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------
+# clk_ref and clk_div are asynchronous.  -allow_paths keeps the count's
+# maximum delay below in force, so every crossing is named here and any
+# other is timed as if the clocks were related.
+set_clock_groups -asynchronous -allow_paths -group clk_ref -group clk_div
+
 # The window boundary and its echo pass through two-flop synchronisers.
-# The count is read on clk_ref only after the echo has passed its own
-# synchroniser, so capture is steady for two clk_ref cycles by then.
 set_false_path -to [get_pins -hierarchical monitor.request_synchronizer.stage*/D]
 set_false_path -to [get_pins -hierarchical monitor.ack_synchronizer.stage*/D]
-set_false_path -from [get_clocks clk_div] -to [get_pins -hierarchical monitor.count*/D]
+
+# The 12-bit count is read on clk_ref only after the echo has passed its
+# own synchroniser, two clk_ref cycles after capture settles.  Its skew
+# is bounded by one clk_ref period of data path alone, and it has no
+# hold check, as the clocks have no phase relation.
+set_max_delay 4000 -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins -hierarchical monitor.count*/D]
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins -hierarchical monitor.count*/D]
 
 # P and S cross by a toggle handshake: each toggle passes a two-flop
 # synchroniser, and the code that the held register takes has been

@@ -122,6 +122,13 @@ foreach corner {slow fast} {
     lappend hold  $min
     puts "$corner corner: setup slack $max ns, hold slack $min ns"
 }
+if {![regexp -line "^count_crossing endpoints (\\d+) setup_ns (\\S+)\$" $text -> endpoints crossing]} {
+    fail "no count crossing in $slack"
+}
+if {$endpoints == 0 || ![regexp "^$number\$" $crossing]} {
+    fail "the monitor's count crossing from clk_div is not timed ($endpoints endpoints, slack $crossing)"
+}
+puts "count crossing: $endpoints endpoints timed from clk_div, worst slack $crossing ns"
 if {![regexp -line {^cells (\d+) area_um2 (\S+)$} $text -> cells area]} {
     fail "no cell count in $slack"
 }

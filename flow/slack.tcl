@@ -12,6 +12,19 @@ foreach corner $::env(CORNERS) {
         [expr {[sta::worst_slack -corner $corner -min] / $ns}]]
 }
 
+# The monitor's count crossing, which only its maximum delay times
+set paths [find_timing_paths -path_delay max -from [get_clocks clk_div] \
+               -to [get_pins -hierarchical monitor.count*/D] -group_path_count 1000 -endpoint_path_count 1]
+set worst nan
+foreach path $paths {
+    set slack [expr {[get_property $path slack] / $ns}]
+    if {$worst eq "nan" || $slack < $worst} {
+        set worst $slack
+    }
+}
+puts $report [format "count_crossing endpoints %d setup_ns %s" [llength $paths] \
+                  [expr {$worst eq "nan" ? "nan" : [format %.4f $worst]}]]
+
 # Logic cells, without taps, fillers and decaps
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]

@@ -16,6 +16,7 @@ BASE = Path("asap7") / "pll_controller" / "base"
 
 SLACK = """corner slow setup_ns 0.2038 hold_ns 0.0640
 corner fast setup_ns 0.6030 hold_ns 0.0175
+count_crossing endpoints 12 setup_ns 3.8311
 cells 7235 area_um2 791.8
 """
 
@@ -104,6 +105,8 @@ def test_missing_report_fails(tmp_path, name, message):
     (SLACK.replace("corner fast setup_ns 0.6030 hold_ns 0.0175\n", ""), "no slack of the fast corner"),
     (SLACK.replace("0.0640", "nan"), "no slack of the slow corner"),
     (SLACK.replace("cells 7235 area_um2 791.8\n", ""), "no cell count"),
+    (SLACK.replace("count_crossing endpoints 12 setup_ns 3.8311\n", ""), "no count crossing"),
+    (SLACK.replace("endpoints 12 setup_ns 3.8311", "endpoints 0 setup_ns nan"), "count crossing from clk_div is not timed"),
     ("", "no slack of the slow corner"),
 ])
 def test_empty_or_broken_slack_section_fails(tmp_path, slack, message):
