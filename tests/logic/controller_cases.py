@@ -90,15 +90,30 @@ async def lock_every_n(dut, n):
 async def unreachable(dut, scale, n):
     bench = await start_bench(dut)
     bench.oscillator.scale = scale
+    opened = []
+
+    async def watch_hold():
+        while True:
+            await FallingEdge(dut.hold)
+            opened.append(bench.now())
+
+    cocotb.start_soon(watch_hold())
     started = bench.now()
     await bench.calibrate(n)
     await bench.wait_for(lambda: bench.now() > started + 1000 * TREF and bench.state() == STATES.index("HOLD")
                          and not int(dut.control.busy.value), LOCK_LIMIT)
+    first = await bench.status()
+
+    # A controller that tried again would reach CLOSE within one
+    # calibration, under 6,500 cycles from BIAS at tt, so the flag and
+    # the loop are read again 7,000 cycles later.
+    await bench.cycles(7000)
     status = await bench.status()
     hold = int(dut.hold.value)
-    record("unreachable", f"scale {scale}, N = {n}", bool(status & FAILED_BIT))
-    assert status & FAILED_BIT, f"no calibration_failed, status {status:#x}"
-    assert hold == 1, "the loop closed on an unreachable target"
+    record("unreachable", f"scale {scale}, N = {n}", bool(first & status & FAILED_BIT))
+    assert first & FAILED_BIT, f"no calibration_failed, status {first:#x}"
+    assert status & FAILED_BIT, f"calibration_failed cleared 7,000 cycles later, status {status:#x}"
+    assert hold == 1 and not opened, f"the loop closed on an unreachable target at {opened[:1]} fs"
     assert STATES.index("CLOSE") not in [state for _, state in bench.history], "CLOSE was entered"
 
 
@@ -199,21 +214,27 @@ async def bad_writes(dut):
 
 @cocotb.test()
 async def divide_during_calibration(dut):
+    from harness import measured_agrees
+
     bench = await start_bench(dut)
     await bench.calibrate(20)
     assert await bench.wait_states(["GAIN"], LOCK_LIMIT), "GAIN was never entered"
     await bench.cycles(200)
     written = bench.now()
+    measured = len(bench.results)
     error = await bench.bus.write(DIVIDE, 26)
     await bench.wait_states(["LOCKED"], LOCK_LIMIT)
     status = await bench.status()
     restarted = bench.entered("SEARCH", written)
-    expected = calibration.replay(CURVE, 26, CURVE.vdd, reached=bench.oscillator.taps)
+    windows = [entry for entry in bench.results[measured:] if entry[0] in ("SEARCH", "GAIN")]
+    while windows and windows[0][0] != "SEARCH":
+        windows.pop(0)
     reached = {"band": int(dut.band.value), "preset": int(dut.preset.value), "pump_code": int(dut.icp.value)}
+    differences = measured_agrees(CURVE, 26, bench.oscillator.taps, reached, windows)
     assert not error, "DIVIDE = 26 refused during calibration"
     assert restarted is not None, "the write did not restart the search"
     assert status & LOCKED_BIT, f"no lock at the new N, status {status:#x}"
-    assert all(reached[key] == expected[key] for key in reached), f"reached {reached}, replay {expected}"
+    assert not differences, "; ".join(differences)
 
 
 # In lock fb rises with clk_ref, so a DIVIDE write lands on a load edge.
@@ -273,37 +294,68 @@ async def divide_at_load_edge(dut):
 async def monitor_every_band(dut):
     bench = await start_bench(dut)
     bus = bench.bus
-    n = 16
     middle = bench.oscillator.taps[3]
-    await bench.calibrate(n, ENABLE | BAND_OVERRIDE)
-    await bench.wait_for(lambda: bool(int(dut.control.parked.value)), 1000)
     errors = {}
+    rounded_up = 0
     problems = []
-    for band in range(8):
-        await bus.write(BAND, band)
-        await bench.cycles(64)
-        await bus.write(MONITOR_CONTROL, 1)
-        await bench.cycles(1024 + 40)
+
+    def expected_count(band, n):
+        return 1024 * CURVE.frequency(band, middle) / (n * FREF)
+
+    async def reading(label):
         value = await bus.read(MONITOR)
         if not value & 0x8000:
-            problems.append(f"band {band}: no valid reading")
-            continue
-        reading = (value & 0xfff) * n * FREF / 1024
-        expected = CURVE.frequency(band, middle)
-        errors[band] = abs(reading - expected) / expected * 100
-        dut._log.info("band %d: monitor %.4f GHz, curve %.4f GHz", band, reading / 1e9, expected / 1e9)
+            problems.append(f"{label}: no valid reading")
+            return None
+        return value & 0xfff
 
-    # continuous windows repeat the same count
+    # single readings in every band at both ends of N
+    for n in (16, 28):
+        await bench.calibrate(n, ENABLE | BAND_OVERRIDE)
+        await bench.wait_for(lambda: bool(int(dut.control.parked.value)), 1000)
+        errors[str(n)] = {}
+        for band in range(8):
+            await bus.write(BAND, band)
+            await bench.cycles(64)
+            await bus.write(MONITOR_CONTROL, 1)
+            await bench.cycles(1024 + 40)
+            count = await reading(f"N = {n}, band {band}")
+            if count is None:
+                continue
+            expected = expected_count(band, n)
+            errors[str(n)][str(band)] = abs(count - expected) / expected * 100
+            rounded_up += count > int(expected)
+            dut._log.info("N = %d, band %d: count %d, curve %.3f", n, band, count, expected)
+    record("monitor", "error_pct", errors)
+    record("monitor", "rounded_up", rounded_up)
+
+    # The oscillator's phase runs on across windows, so some of sixteen
+    # counts must come out above the floor of the expected count.
+    if not rounded_up:
+        problems.append("every count is the floor of the expected count")
+
+    # continuous readings follow a band change made part-way
+    n = 28
+    followed = []
+    await bus.write(BAND, 2)
     await bus.write(MONITOR_CONTROL, 2)
-    readings = []
+    await bench.cycles(1024 + 40)
+    await bus.write(MONITOR_CONTROL, 3)
+    if await bus.read(MONITOR) & 0x8000:
+        problems.append("a single request did not clear valid")
+    await bench.cycles(1024 + 40)
+    followed.append(await reading("continuous, band 2"))
+    await bench.cycles(500)
+    await bus.write(BAND, 5)
     for _ in range(3):
-        await bench.cycles(1024 + 8)
-        readings.append(await bus.read(MONITOR))
+        await bench.cycles(1024)
+        followed.append(await reading("continuous, band 5"))
     await bus.write(MONITOR_CONTROL, 0)
     status = await bench.status()
-    record("monitor", "error_pct", {str(band): error for band, error in errors.items()})
-    if len(set(readings)) != 1 or not readings[0] & 0x8000:
-        problems.append(f"continuous readings {[hex(value) for value in readings]}")
+    record("monitor", "continuous", followed)
+    for count, band in ((followed[0], 2), (followed[-1], 5)):
+        if count is not None and abs(count - expected_count(band, n)) >= 1:
+            problems.append(f"continuous reading {count} in band {band}, curve {expected_count(band, n):.3f}")
     if status & NO_CLOCK or status & BUSY:
         problems.append(f"status {status:#x} after the readings")
     assert not problems, "; ".join(problems)

@@ -50,11 +50,6 @@ PUMP_FIN    = 5e-6 / 3     # A a fin of the pump's n source
 PUMP_BASE   = 25           # fins always on
 PUMP_STEP   = 3            # fins a code step
 
-# The open-loop oscillator is set back at every window boundary so that
-# its edge falls this long before the boundary, which makes the count
-# the floor of the expected count, as the replay assumes.
-LEAD = 10                  # fs
-
 
 def state_name(value):
     return STATES[value]
@@ -91,6 +86,56 @@ def loop_filter():
             raise ValueError(f"spice/loop_filter.sp gives no default for {name}")
         values.append(float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0))
     return values
+
+
+# ----------------------------------------------------------------------
+# Replay on the controller's counts
+# ----------------------------------------------------------------------
+
+def replay_measured(curve, n, taps, windows):
+    """The calibration replay fed, window by window, the counts that the
+    controller measured, and the windows whose count is neither the
+    curve's count rounded down nor one more.  windows holds (state, band,
+    preset, length, count) in the controller's order."""
+    queue = [tuple(window[:5]) for window in windows]
+    rounded_down = calibration.count
+
+    def measured(curve, band, vctrl, n, length, fref=FREF):
+        if not queue:
+            raise ValueError("the replay needs more windows than the controller measured")
+        return queue.pop(0)[4]
+
+    # The replay looks count up at each window, so it is swapped for the
+    # run and put back whatever happens.
+    calibration.count = measured
+    try:
+        result = calibration.replay(curve, n, curve.vdd, reached=taps)
+    finally:
+        calibration.count = rounded_down
+    off = []
+    for state, band, preset, length, value in (tuple(window[:5]) for window in windows):
+        expected = rounded_down(curve, band, calibration.preset_voltage(preset, curve.vdd, taps), n, length)
+        if value - expected not in (0, 1):
+            off.append(f"{state} window in band {band} at preset {preset}: {value}, curve {expected}")
+    return result, off
+
+
+def measured_agrees(curve, n, taps, reached, windows):
+    """Differences between the controller's result and the replay's on
+    the same counts; none when they agree."""
+    try:
+        model, off = replay_measured(curve, n, taps, windows)
+    except ValueError as error:
+        return [f"N = {n}: {error}"]
+    differences = [f"N = {n}: {problem}" for problem in off]
+    for key in ("band", "preset", "pump_code", "cycles"):
+        if key in reached and model[key] != reached[key]:
+            differences.append(f"N = {n}: {key} {reached[key]} in the controller, {model[key]} in the replay")
+    replayed = [tuple(entry[:4]) for entry in model["counts"]]
+    if replayed != [tuple(window[:4]) for window in windows]:
+        differences.append(f"N = {n}: windows {[tuple(window[:5]) for window in windows]} in the controller, "
+                           f"{model['counts']} in the replay")
+    return differences
 
 
 # ----------------------------------------------------------------------
@@ -139,7 +184,8 @@ class Bus:
 class Oscillator:
     """clk_div from the curve: at the preset tap while hold is asserted,
     and from a phase-domain loop of pump, filter and oscillator after
-    CLOSE."""
+    CLOSE.  Its phase runs on across monitor windows, so a count is the
+    floor or the ceiling of the expected count."""
 
     def __init__(self, dut, curve, origin):
         self.dut = dut
@@ -156,12 +202,11 @@ class Oscillator:
         self.pair = None
         self.next_rise = None
         self.fall = None
-        self.rephase_at = None
         self.changed = Event()
 
     # The tasks end with the test that starts them.
     def start(self):
-        for routine in (self.run(), self.follow(), self.windows()):
+        for routine in (self.run(), self.follow()):
             cocotb.start_soon(routine)
 
     def poke(self):
@@ -193,16 +238,6 @@ class Oscillator:
             elif hold == 1:
                 self.closed = False
             self.poke()
-
-    # boundaries leave half a reference cycle after request toggles
-    async def windows(self):
-        request = self.dut.monitor.request
-        while True:
-            await request.value_change
-            hold = self.dut.hold.value
-            if hold.is_resolvable and int(hold) == 1:
-                self.rephase_at = get_sim_time("fs") + TREF // 2
-                self.poke()
 
     def period(self):
         if self.pinned is not None:
@@ -253,9 +288,6 @@ class Oscillator:
             now = get_sim_time("fs")
             if self.next_rise is None:
                 self.next_rise = now + self.period()
-            if self.rephase_at is not None and self.next_rise > self.rephase_at:
-                self.next_rise = self.rephase_at + self.period() - LEAD
-                self.rephase_at = None
             target = self.next_rise if self.fall is None else min(self.fall, self.next_rise)
             self.changed.clear()
             timer = Timer(max(target - now, 1), "fs")
