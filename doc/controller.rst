@@ -143,11 +143,11 @@ bits wide and unused bits read 0.
      - 28
    * - 0x2
      - BAND
-     - write override, read band in use
+     - write override 0 to 7, read band in use
      - override 4
    * - 0x3
      - PUMP
-     - write override, read code in use
+     - write override 0 to 15, read code in use
      - override 8
    * - 0x4
      - STATUS
@@ -155,7 +155,7 @@ bits wide and unused bits read 0.
      - 0x0000
    * - 0x5
      - MONITOR
-     - read
+     - read only
      - 0x0000
    * - 0x6
      - MONITOR_CONTROL
@@ -190,7 +190,7 @@ The fields are given in the table below.
    * - CONTROL
      - 4
      - pump_override
-     - drives icp from PUMP and skips GAIN
+     - drives icp from PUMP and skips GAIN, and when cleared outside a calibration keeps the code the loop runs with
    * - CONTROL
      - 5
      - restart
@@ -214,7 +214,7 @@ The fields are given in the table below.
    * - STATUS
      - 1
      - loss_of_lock
-     - sticky, write 1 to clear
+     - sticky, write 1 to clear, a loss in the cycle of the clear sets it
    * - STATUS
      - 2
      - calibration_failed
@@ -242,16 +242,28 @@ The fields are given in the table below.
    * - MONITOR_CONTROL
      - 0
      - single
-     - write 1 for one measurement, reads 1 until it starts
+     - write 1 for one measurement, reads 1 until its count is in MONITOR
    * - MONITOR_CONTROL
      - 1
      - continuous
      - back-to-back measurements
 
-A DIVIDE write outside 16 to 28 returns bus_error and keeps the old
-value. An accepted DIVIDE write restarts the calibration from HOLD
-unless the sequencer is in OFF or BIAS. Address 0x7 returns bus_error
-on read and write.
+The following transfers are refused with bus_error and change no
+register:
+
+* a DIVIDE write outside 16 to 28,
+* a BAND write above 7 and a PUMP write above 15,
+* a write to MONITOR,
+* a read or write of address 0x7.
+
+An accepted DIVIDE write restarts the calibration from HOLD unless the
+sequencer is in OFF or BIAS.
+
+When pump_override is set and no GAIN has finished since the last
+restart, the calibrated code register takes the PUMP value. Clearing
+pump_override in lock then leaves icp at the code the loop locked with.
+After a GAIN, clearing pump_override returns icp to the calibrated
+code.
 
 The divider's counters take P and S on their load edge, where fb
 rises, and in lock clk_ref rises there too, so a code driven from
@@ -275,7 +287,8 @@ launch.
 Software measurements run while the sequencer leaves the monitor free,
 that is in OFF and while it waits in HOLD. In LOCKED the MONITOR
 register is loaded with the sum of every four lock windows, and the
-1,024-cycle GAIN windows load it as well.
+1,024-cycle GAIN windows load it as well. Section 6.1 gives the rules
+that share the monitor.
 
 4. Sequence
 -----------
@@ -303,7 +316,7 @@ of its row.
      - bias settles
    * - 2
      - HOLD
-     - 64 cycles
+     - 64 cycles, then until the monitor is idle
      - 1
      - band 4, preset 3, pump off
    * - 3
@@ -333,7 +346,9 @@ of its row.
      - lock tracking
 
 Every change of band or preset is followed by a 64-cycle wait before
-the next window. A window's count is taken 16 cycles after it ends.
+the next window. A window's count is taken 16 cycles after it ends
+while clk_div runs above 55.6 MHz (section 6). HOLD waits longer only
+when a software window is still open.
 The number of reference cycles from entering BIAS to CLOSE is
 
   cycles = 1,776 + 338 (w - 1) + 1,106 (g - 1) + 64 m
@@ -341,7 +356,8 @@ The number of reference cycles from entering BIAS to CLOSE is
 where w is the number of SEARCH windows (5, or 4 when the binary steps
 end in band 7), g the number of GAIN windows (3 or more) and m is 1 when the search
 ends by moving back to its nearest band. model/calibration.py computes
-the same figure.
+the same figure, and adds the longer wait of section 6 for each window
+whose clk_div runs below 55.6 MHz.
 
 5. Calibration arithmetic
 -------------------------
@@ -357,7 +373,8 @@ down otherwise), and then measures the two neighbours of the band
 reached. Of the three, the band whose count is nearest 269 is kept, and
 ties keep the earlier measurement in the order reached band, lower
 neighbour, upper neighbour. Calibration fails when band 7 counts below
-224 or band 0 above 288 (a pull range of 32 about 256).
+224 or band 0 above 288 (a pull range of 32 about 256), and the band
+then returns to 4 for HOLD.
 
 The target is 256 x 1.05, rounded. A band whose mid-window frequency is
 5% above N x fref locks near the log middle of its range over the
@@ -377,7 +394,8 @@ doc/notes/range-after-calibration.md, section 5).
 GAIN counts over 1,024-cycle windows against 1,024. It starts at preset
 3, steps one preset code towards the target, and stops when two
 adjacent codes bracket 1,024 (one count below and one at or above). It
-fails when it reaches code 0 or 7 without a bracket. It then takes a
+fails when it reaches code 0 or 7 without a bracket or a window has no
+clock, and the preset then returns to 3 for HOLD. It then takes a
 third code next to the pair: the one before the pair when the walk
 measured it, otherwise one more window at the next code on (1 or 5,
 since a walk from 3 that brackets at once ends at 2 or 4). So GAIN
@@ -437,10 +455,71 @@ edges of clk_ref, so a boundary reaches the clk_div synchroniser about
 2 ns from any divider edge and the count is exact. The clk_div side
 captures its 12-bit saturating counter at each boundary it sees and
 echoes the request level back through a synchroniser. The window timer
-checks, 16 cycles after a window ends, that both of its boundaries
-were echoed. If either was not, the count is 0 and no_clock is set, so
-SEARCH and GAIN fail, LOCKED reports loss of lock and WAIT_LOCK gives
-up after 8 windows. The request and echo paths are asynchronous, and
+takes the count 16 cycles after a window ends, or later as soon as the
+end boundary's echo is back, and at most 64 cycles after the end. If
+either boundary was not echoed by then, the count is 0 and no_clock is
+set, so SEARCH and GAIN fail, LOCKED reports loss of lock and WAIT_LOCK
+gives up after 8 windows. A window whose start was not echoed is
+reported at 16 cycles.
+
+The echo of a boundary leaves on the falling edge of clk_ref, passes
+two clk_div flops, turns the counter on a third clk_div edge and
+returns through two clk_ref flops. It is back within
+ceil(0.5 + 3 x 250 MHz / f_div) + 2 cycles, which exceeds 16 below
+55.6 MHz. The slowest clk_div of the band tables is the foot of band 0
+at N = 28, given in the table below with its latest echo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 foot
+     - clk_div at N = 28
+     - Latest echo
+   * - tt
+     - 1.73 GHz
+     - 61.8 MHz
+     - 16 cycles
+   * - ss
+     - 1.13 GHz
+     - 40.4 MHz
+     - 22 cycles
+   * - ff
+     - 2.91 GHz
+     - 103.9 MHz
+     - 16 cycles
+
+The band feet come from the osc bench's schematic sweep at wire_scale 1
+in the two-core sign-off run of commit 5dbc669 (doc/bands.rst). The
+64-cycle limit holds down to about 12.2 MHz, under a third of the
+slowest clk_div.
+Keeping 16 cycles as the earliest report leaves every window's timing,
+and so the replay's cycle counts, unchanged wherever clk_div runs above
+55.6 MHz.
+
+6.1 Monitor ownership
+~~~~~~~~~~~~~~~~~~~~~
+
+The monitor runs one window at a time and ignores a start while a
+window is open or its count is pending. Its users are ordered by the
+rules below.
+
+* Software windows start only in OFF and while the sequencer is parked
+  in HOLD (auto_calibrate clear, or calibration_failed set). Leaving
+  OFF, or setting auto_calibrate in HOLD, ends that turn, so a
+  continuous reading is not renewed and its open window runs to its
+  end.
+* HOLD leaves for SEARCH, GAIN or CLOSE only when the monitor is idle,
+  so every SEARCH, GAIN and lock window is opened by its own block, and
+  the lock detector's windows are 256 cycles long.
+* A single request stays set until its count is in MONITOR. A request
+  made while the sequencer holds the monitor is queued. It runs once
+  the sequencer parks, or in LOCKED it is answered by the next sum of
+  four lock windows.
+* A software window cut short by clear (a DIVIDE write, enable
+  cleared, restart or relock) leaves its request set, so it runs again
+  once the monitor is free. A request is therefore never dropped, and
+  no status bit for an aborted reading is needed. The request and echo paths are asynchronous, and
 flow/constraint.sdc declares them as false paths into the first stage
 of each synchroniser, with the count's path from clk_div into its
 clk_ref register.
@@ -486,8 +565,60 @@ The cases are listed in the table below.
      - the write's clk_ref edge within 50 ps of a clk_div rising edge, and P and S change once, together, on a falling edge of clk_div at least 250 ps from every rising edge
    * - monitor_every_band
      - a valid reading in every band at N = 16, repeatable in continuous mode
+   * - reading_before_calibration: a continuous reading left on before calibration at N = 28, a single reading requested in OFF before calibration at N = 24, and a continuous reading before a start with both overrides
+     - LOCKED at the replay's band, preset and pump code (with both overrides at the first N whose replay keeps preset 3), lock held over four windows, every window of its state's length
+   * - slow_clock_reading, clk_div at 40 MHz and at the band 0 foot of section 6 for each corner
+     - a valid single reading within 1 of 1,024 x f_div / 250 MHz, no_clock clear
+   * - aborted_reading, a single reading in HOLD cut by a DIVIDE write 200 cycles later
+     - the request runs again and MONITOR reads valid, within 1 of the count at the new N
+   * - queued_reading, a single request made in SEARCH
+     - answered in LOCKED with 1,024 and valid
+   * - loss_set_beats_clear
+     - a lock_lost pulse in the cycle of a write 1 to clear leaves loss_of_lock set
+   * - refused_writes
+     - BAND 8, 15 and 0x102, PUMP 16 and MONITOR writes get bus_error, and every register and output keeps its value
+   * - pump_override_cleared
+     - a passing override returns to the calibrated code, and after a lock under both overrides clearing pump_override keeps the code in use and the lock
+   * - failure_parks, a failed SEARCH (oscillator x 0.5 at N = 28) and a failed GAIN (band 3 held at N = 28)
+     - parked in HOLD at preset 3, and at band 4 after the failed SEARCH
    * - lint, replay_agreement
      - no Verilator warning, replay equal to the controller
+
+Each case of the monitor and register rows above is also run by
+tests/test_controller_faults.py on copies of rtl/ with a deliberate bug
+from tests/faults/ applied, and must fail there. The bugs are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Broken part
+     - Cases that fail
+   * - hold_ignores_monitor
+     - HOLD leaves with a software window open
+     - reading_before_calibration, all three
+   * - short_handshake
+     - count taken at 16 cycles whether or not the echo is back
+     - slow_clock_reading at 40 MHz and at the ss foot
+   * - single_cleared_at_start
+     - single request cleared when its window starts
+     - aborted_reading, queued_reading
+   * - clear_beats_loss
+     - write 1 to clear decoded after the lock_lost set
+     - loss_set_beats_clear
+   * - band_value_unchecked, monitor_writable
+     - BAND range and MONITOR write not refused
+     - refused_writes
+   * - override_code_dropped
+     - calibrated code does not take the override's
+     - pump_override_cleared
+   * - search_failure_stays, gain_failure_stays
+     - band or preset left where the failure happened
+     - failure_parks for SEARCH or GAIN
+
+The tt and ff feet of slow_clock_reading pass with the short deadline
+too, since their clk_div lies above 55.6 MHz.
 
 The figures of the run of commit 685b624 (signoff sim at tt, oscillator
 curve from the schematic) are given in the table below.

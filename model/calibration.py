@@ -69,7 +69,8 @@ COUNT_FULL   = 4095
 BIAS_CYCLES  = 250
 HOLD_CYCLES  = 64
 SETTLE       = 64
-ACK_WAIT     = 16
+ACK_WAIT     = 16    # a count is taken this long after its window ends
+ACK_LIMIT    = 64    # unless its echo is later, and no later than this
 SCAN_CYCLES  = 16
 SLOPE_CYCLES = 62    # the shift-add steps of the slope and the first product (pump_calibration.sv)
 
@@ -87,6 +88,19 @@ def first_window(length):
 
 def next_window(length):
     return SETTLE + 2 + length + ACK_WAIT
+
+
+def report_wait(frequency_div, fref=FREF):
+    """Latest cycle after a window's end at which the controller takes its
+    count, for a running clk_div.  The end boundary leaves on the falling
+    edge of clk_ref, crosses two clk_div flops, turns the counter on a
+    third edge and returns through two clk_ref flops, and the count is
+    taken on the edge that sees it, but never before ACK_WAIT.  Below
+    about 55.6 MHz the echo sets the wait (up to 3 clk_div periods of
+    phase), so the figure is the latest one, and past ACK_LIMIT the
+    controller reports no clock."""
+    echo = math.ceil(0.5 + 3 * fref / frequency_div) + 2
+    return min(max(ACK_WAIT, echo), ACK_LIMIT)
 
 
 # ----------------------------------------------------------------------
@@ -141,9 +155,13 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     result = {"band": None, "preset": MIDDLE, "pump_code": None, "vlock": None, "gain_hz_v": None,
               "delta_count": None, "failed": True, "counts": counts, "cycles": None}
 
+    late = []
+
     def measure(state, band, preset, length):
-        value = count(curve, band, preset_voltage(preset, vdd, reached), n, length, fref)
+        voltage = preset_voltage(preset, vdd, reached)
+        value = count(curve, band, voltage, n, length, fref)
         counts.append((state, band, preset, length, value))
+        late.append(report_wait(frequency(curve, band, voltage) / n, fref) - ACK_WAIT)
         return value
 
     def beyond(band, value):
@@ -225,7 +243,7 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     local = span * delta + 2 * bend * error
     if local <= 0:
         local = 2 * delta * delta
-    cycles += SLOPE_CYCLES + SCAN_CYCLES + SETTLE + 1
+    cycles += SLOPE_CYCLES + SCAN_CYCLES + SETTLE + 1 + sum(late)
     target = n * fref
     try:
         vlock = curve.voltage(band, target)

@@ -103,6 +103,7 @@ module band_search (
                         if (result) begin
                             if (beyond) begin
                                 phase  <= IDLE;
+                                band   <= START;
                                 failed <= 1'b1;
                             end else begin
                                 settle <= WAIT_LAST;

@@ -22,7 +22,8 @@ module frequency_monitor (
 
     localparam logic [9:0] SHORT_LAST = 10'd255;
     localparam logic [9:0] LONG_LAST  = 10'd1023;
-    localparam logic [3:0] ACK_LAST   = 4'd15;
+    localparam logic [5:0] ACK_LAST   = 6'd63;
+    localparam logic [5:0] ACK_EARLY  = 6'd48;
     localparam logic [11:0] FULL      = 12'hfff;
 
     // ------------------------------------------------------------------
@@ -37,12 +38,14 @@ module frequency_monitor (
     logic       long_active;
     logic       opened;
     logic [9:0] remaining;
-    logic [3:0] ack_wait;
+    logic [5:0] ack_wait;
+    logic       echoed;
 
     logic        ack_div;
     logic [11:0] capture;
 
-    assign busy = active | pending;
+    assign busy   = active | pending;
+    assign echoed = ack_ref == request;
 
     always_ff @(posedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
@@ -87,16 +90,19 @@ module frequency_monitor (
                     end
                 end
 
-                // handshake deadline, for the boundaries at both ends
+                // The count is taken 16 cycles after the window ends, or
+                // later once the end boundary's echo is back, which at
+                // clk_div below about 56 MHz takes longer.  Past 64 cycles
+                // the clock counts as missing.
                 if (pending) begin
-                    if (ack_wait == '0) begin
+                    if (ack_wait == '0 || (ack_wait <= ACK_EARLY && (echoed || !opened))) begin
                         pending     <= 1'b0;
                         result      <= 1'b1;
                         result_long <= long_active;
-                        missing     <= !(opened && ack_ref == request);
-                        count       <= (opened && ack_ref == request) ? capture : '0;
+                        missing     <= !(opened && echoed);
+                        count       <= (opened && echoed) ? capture : '0;
                     end else begin
-                        ack_wait <= ack_wait - 4'd1;
+                        ack_wait <= ack_wait - 6'd1;
                     end
                 end
             end

@@ -97,8 +97,10 @@ module pll_controller (
     logic        no_clock;
     logic        monitor_update;
     logic [11:0] monitor_count;
+    logic        monitor_served;
     logic        user_turn;
     logic        user_start;
+    logic        user_window;
 
     register_block registers (
         .clk                (clk_ref),
@@ -130,7 +132,7 @@ module pll_controller (
         .no_clock           (no_clock),
         .busy               (busy),
         .state              (state),
-        .monitor_taken      (user_start),
+        .monitor_served     (monitor_served),
         .monitor_update     (monitor_update),
         .monitor_count      (monitor_count)
     );
@@ -155,6 +157,7 @@ module pll_controller (
         .lock_found         (lock_found),
         .lock_lost          (lock_lost),
         .gave_up            (gave_up),
+        .monitor_busy       (monitor_busy),
         .state              (state),
         .clear              (clear),
         .search_start       (search_start),
@@ -182,18 +185,20 @@ module pll_controller (
     );
 
     pump_calibration gain (
-        .clk          (clk_ref),
-        .reset_n      (reset_ref_n),
-        .clear        (clear),
-        .start        (gain_start),
-        .result       (result),
-        .count        (count),
-        .missing      (missing),
-        .window_start (gain_window),
-        .preset       (preset),
-        .pump_code    (pump_code),
-        .done         (gain_done),
-        .failed       (gain_failed)
+        .clk           (clk_ref),
+        .reset_n       (reset_ref_n),
+        .clear         (clear),
+        .start         (gain_start),
+        .result        (result),
+        .count         (count),
+        .missing       (missing),
+        .override      (pump_override),
+        .override_code (pump_value),
+        .window_start  (gain_window),
+        .preset        (preset),
+        .pump_code     (pump_code),
+        .done          (gain_done),
+        .failed        (gain_failed)
     );
 
     lock_detector lock (
@@ -215,9 +220,23 @@ module pll_controller (
     // ------------------------------------------------------------------
 
     // Software measurements take the monitor only while the sequencer
-    // leaves it free.
+    // leaves it free.  A single request stays set until its count is in
+    // MONITOR, so a window cut short by clear runs again once the monitor
+    // is free, and in LOCKED the next sum of four lock windows answers it.
     assign user_turn  = parked || state == OFF;
-    assign user_start = user_turn && (monitor_single || monitor_continuous) && !monitor_busy;
+    assign user_start = user_turn && (monitor_single || monitor_continuous) && !monitor_busy && !user_window;
+
+    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) begin
+            user_window <= 1'b0;
+        end else if (clear) begin
+            user_window <= 1'b0;
+        end else if (user_start) begin
+            user_window <= 1'b1;
+        end else if (monitor_served && !monitor_busy) begin
+            user_window <= 1'b0;
+        end
+    end
 
     frequency_monitor monitor (
         .clk_ref     (clk_ref),
@@ -248,9 +267,11 @@ module pll_controller (
             quarter        <= '0;
             total          <= '0;
             monitor_update <= 1'b0;
+            monitor_served <= 1'b0;
             monitor_count  <= '0;
         end else begin
             monitor_update <= 1'b0;
+            monitor_served <= 1'b0;
             if (result) begin
                 no_clock <= missing;
             end
@@ -260,6 +281,7 @@ module pll_controller (
                 total   <= '0;
                 if (result && result_long) begin
                     monitor_update <= 1'b1;
+                    monitor_served <= user_window;
                     monitor_count  <= count;
                 end
             end else if (result) begin
@@ -267,6 +289,7 @@ module pll_controller (
                 if (quarter == 2'd3) begin
                     total          <= '0;
                     monitor_update <= 1'b1;
+                    monitor_served <= 1'b1;
                     monitor_count  <= (next_total > 14'd4095) ? 12'hfff : next_total[11:0];
                 end else begin
                     total <= next_total;

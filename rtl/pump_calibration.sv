@@ -11,6 +11,8 @@ module pump_calibration (
     input  logic        result,
     input  logic [11:0] count,
     input  logic        missing,
+    input  logic        override,
+    input  logic [3:0]  override_code,
 
     output logic        window_start,
     output logic [2:0]  preset,
@@ -37,6 +39,7 @@ module pump_calibration (
 
     logic [2:0]  phase;
     logic [6:0]  settle;
+    logic        calibrated;       // GAIN has finished since the last clear
     logic        first;
     logic        upward;
     logic [2:0]  last_preset;
@@ -122,6 +125,7 @@ module pump_calibration (
         if (!reset_n) begin
             phase         <= IDLE;
             settle        <= '0;
+            calibrated    <= 1'b0;
             first         <= 1'b0;
             upward        <= 1'b0;
             last_preset   <= MIDDLE;
@@ -154,15 +158,24 @@ module pump_calibration (
             done         <= 1'b0;
             failed       <= 1'b0;
 
+            // Without a calibrated code the override's code becomes the
+            // code, so that clearing pump_override in lock keeps the
+            // current the loop locked with.
+            if (override && !calibrated) begin
+                pump_code <= override_code;
+            end
+
             if (clear) begin
-                phase  <= IDLE;
-                preset <= MIDDLE;
+                phase      <= IDLE;
+                preset     <= MIDDLE;
+                calibrated <= 1'b0;
             end else begin
                 case (phase)
 
                     IDLE: begin
                         if (start) begin
                             preset       <= MIDDLE;
+                            calibrated   <= 1'b0;
                             first        <= 1'b1;
                             walked       <= 1'b0;
                             extra        <= 1'b0;
@@ -199,6 +212,7 @@ module pump_calibration (
                             first       <= 1'b0;
                             if (missing) begin
                                 phase  <= IDLE;
+                                preset <= MIDDLE;
                                 failed <= 1'b1;
                             end else if (extra) begin
                                 if (upward ^ behind) begin
@@ -240,6 +254,7 @@ module pump_calibration (
                                 end
                             end else if (!first && edge_reached) begin
                                 phase  <= IDLE;
+                                preset <= MIDDLE;
                                 failed <= 1'b1;
                             end else begin
                                 if (first) begin
@@ -328,8 +343,9 @@ module pump_calibration (
 
                     FINISH: begin
                         if (settle == '0) begin
-                            phase <= IDLE;
-                            done  <= 1'b1;
+                            phase      <= IDLE;
+                            calibrated <= 1'b1;
+                            done       <= 1'b1;
                         end else begin
                             settle <= settle - 7'd1;
                         end

@@ -35,7 +35,7 @@ module register_block (
     input  logic        no_clock,
     input  logic        busy,
     input  logic [2:0]  state,
-    input  logic        monitor_taken,
+    input  logic        monitor_served,
     input  logic        monitor_update,
     input  logic [11:0] monitor_count
 );
@@ -60,6 +60,9 @@ module register_block (
     logic        writing;
     logic        bad_address;
     logic        bad_divide;
+    logic        bad_value;
+    logic        read_only;
+    logic        refused;
     logic        loss_of_lock;
     logic        monitor_valid;
     logic [11:0] monitor_value;
@@ -70,8 +73,13 @@ module register_block (
     assign bad_divide  = bus_address == DIVIDE
                       && (bus_write_data > 16'(DIVIDE_MAX) || bus_write_data < 16'(DIVIDE_MIN));
 
+    assign bad_value   = (bus_address == BAND && bus_write_data > 16'd7)
+                      || (bus_address == PUMP && bus_write_data > 16'd15);
+    assign read_only   = bus_address == MONITOR;
+    assign refused     = bad_address || (bus_write && (bad_divide || bad_value || read_only));
+
     assign bus_ready = 1'b1;
-    assign bus_error = access && (bad_address || (bus_write && bad_divide));
+    assign bus_error = access && refused;
 
     // ------------------------------------------------------------------
     // Writes
@@ -96,11 +104,8 @@ module register_block (
         end else begin
             restart <= 1'b0;
 
-            // status and monitor results
-            if (lock_lost) begin
-                loss_of_lock <= 1'b1;
-            end
-            if (monitor_taken) begin
+            // monitor results
+            if (monitor_served) begin
                 monitor_single <= 1'b0;
             end
             if (monitor_update) begin
@@ -108,7 +113,7 @@ module register_block (
                 monitor_valid <= 1'b1;
             end
 
-            if (writing && !bad_address) begin
+            if (writing && !refused) begin
                 case (bus_address)
                     CONTROL: begin
                         enable         <= bus_write_data[0];
@@ -119,10 +124,8 @@ module register_block (
                         restart        <= bus_write_data[5];
                     end
                     DIVIDE: begin
-                        if (!bad_divide) begin
-                            divide  <= bus_write_data[4:0];
-                            restart <= 1'b1;
-                        end
+                        divide  <= bus_write_data[4:0];
+                        restart <= 1'b1;
                     end
                     BAND:    band_value <= bus_write_data[2:0];
                     PUMP:    pump_value <= bus_write_data[3:0];
@@ -140,6 +143,11 @@ module register_block (
                     end
                     default: ;
                 endcase
+            end
+
+            // a loss of lock in the cycle of its clear stays set
+            if (lock_lost) begin
+                loss_of_lock <= 1'b1;
             end
         end
     end

@@ -20,6 +20,7 @@ module sequencer (
     input  logic       lock_found,
     input  logic       lock_lost,
     input  logic       gave_up,
+    input  logic       monitor_busy,
 
     output logic [2:0] state,
     output logic       clear,
@@ -105,10 +106,13 @@ module sequencer (
                         end
                     end
 
+                    // A software window still open keeps the sequencer in
+                    // HOLD, so that every calibration and lock window is
+                    // its own.
                     HOLD: begin
                         if (timer != '0) begin
                             timer <= timer - 8'd1;
-                        end else if (auto_calibrate && !calibration_failed) begin
+                        end else if (auto_calibrate && !calibration_failed && !monitor_busy) begin
                             if (!band_override) begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;

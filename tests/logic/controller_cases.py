@@ -22,10 +22,11 @@ async def start_bench(dut):
     return await Bench(dut, CURVE).start()
 
 
-def window_errors(bench):
-    """Windows whose length is not that of the state that opened them."""
+def window_errors(bench, after=0):
+    """Windows opened from the given time whose length is not that of the
+    state that opened them."""
     errors = []
-    times = bench.windows
+    times = [entry for entry in bench.windows if entry[0] >= after]
     index = 0
     while index + 1 < len(times):
         (start, state), (end, _) = times[index], times[index + 1]
@@ -307,3 +308,248 @@ async def monitor_every_band(dut):
     if status & NO_CLOCK or status & BUSY:
         problems.append(f"status {status:#x} after the readings")
     assert not problems, "; ".join(problems)
+
+
+# ----------------------------------------------------------------------
+# Monitor shared by software and calibration
+# ----------------------------------------------------------------------
+
+def replay_codes(bench, n):
+    expected = calibration.replay(CURVE, n, CURVE.vdd, reached=bench.oscillator.taps)
+    return {key: expected[key] for key in ("band", "preset", "pump_code")}
+
+
+def codes(dut):
+    return {"band": int(dut.band.value), "preset": int(dut.preset.value), "pump_code": int(dut.icp.value)}
+
+
+def override_n(bench):
+    """The first N whose replay keeps preset 3, where GAIN is skipped
+    with both overrides, at a pump code other than the reset code 8."""
+    for n in range(16, 29):
+        expected = replay_codes(bench, n)
+        if expected["preset"] == 3 and expected["pump_code"] != 8:
+            return n, expected
+    raise AssertionError("no N of the replay keeps preset 3 at a pump code other than 8")
+
+
+async def parked(bench, cycles=1000):
+    return await bench.wait_for(lambda: bool(int(bench.dut.control.parked.value)), cycles)
+
+
+async def held_lock(bench, after=0):
+    await bench.cycles(4 * 256 + 32)
+    status = await bench.status()
+    errors = window_errors(bench, after)
+    assert status & LOCKED_BIT and not status & LOSS_OF_LOCK, f"lock not held, status {status:#x}"
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+@cocotb.parametrize(sequence=["continuous", "single", "overrides"])
+async def reading_before_calibration(dut, sequence):
+    bench = await start_bench(dut)
+    bus = bench.bus
+    control = ENABLE | AUTO_CALIBRATE | RELOCK
+    if sequence == "overrides":
+        n, expected = override_n(bench)
+        await bus.write(BAND, expected["band"])
+        await bus.write(PUMP, expected["pump_code"])
+        control |= BAND_OVERRIDE | PUMP_OVERRIDE
+    else:
+        n = 28 if sequence == "continuous" else 24
+        expected = replay_codes(bench, n)
+    await bus.write(MONITOR_CONTROL, 1 if sequence == "single" else 2)
+    await bench.cycles(20)
+    await lock(bench, n, control)
+    reached = codes(dut)
+    assert reached == expected, f"N = {n}: reached {reached}, replay {expected}"
+    await held_lock(bench)
+
+
+# ----------------------------------------------------------------------
+# Slow divider clocks
+# ----------------------------------------------------------------------
+
+# clk_div at 40 MHz and at the foot of band 0 at N = 28 in each corner's
+# band table (the osc bench's schematic sweep, wire_scale 1): 1.13, 1.73
+# and 2.91 GHz at ss, tt and ff.
+SLOW_CLOCKS = {"f40MHz": 40e6, "ss_band_0": 1.13e9 / 28, "tt_band_0": 1.73e9 / 28, "ff_band_0": 2.91e9 / 28}
+
+
+@cocotb.test()
+@cocotb.parametrize(clock=list(SLOW_CLOCKS))
+async def slow_clock_reading(dut, clock):
+    bench = await start_bench(dut)
+    bus = bench.bus
+    frequency = SLOW_CLOCKS[clock]
+    bench.oscillator.pinned = round(1e15 / frequency)
+    await bench.calibrate(28, ENABLE)
+    assert await parked(bench), "the sequencer did not park in HOLD"
+    await bus.write(MONITOR_CONTROL, 1)
+    await bench.cycles(1024 + 80)
+    value = await bus.read(MONITOR)
+    status = await bench.status()
+    expected = 1024 * frequency / FREF
+    assert value & 0x8000, f"{frequency / 1e6:.2f} MHz: no valid reading, status {status:#x}"
+    assert not status & NO_CLOCK, f"{frequency / 1e6:.2f} MHz: no_clock on a running clock, MONITOR {value:#x}"
+    assert abs((value & 0xfff) - expected) <= 1, f"{frequency / 1e6:.2f} MHz: count {value & 0xfff}, {expected:.2f} expected"
+
+
+# ----------------------------------------------------------------------
+# Readings cut short or queued
+# ----------------------------------------------------------------------
+
+async def wait_reading(bench, cycles):
+    """MONITOR once its single request is answered, read every 64 cycles."""
+    bus = bench.bus
+    deadline = bench.now() + cycles * TREF
+    while bench.now() < deadline:
+        if not await bus.read(MONITOR_CONTROL) & 1:
+            return await bus.read(MONITOR)
+        await bench.cycles(64)
+    return None
+
+
+@cocotb.test()
+async def aborted_reading(dut):
+    bench = await start_bench(dut)
+    bus = bench.bus
+    await bench.calibrate(28, ENABLE | BAND_OVERRIDE)
+    assert await parked(bench), "the sequencer did not park in HOLD"
+    await bus.write(MONITOR_CONTROL, 1)
+    await bench.cycles(200)
+    await bus.write(DIVIDE, 24)
+    value = await wait_reading(bench, 4 * 1024)
+    frequency = calibration.frequency(CURVE, 4, bench.oscillator.taps[3])
+    expected = 1024 * frequency / (24 * FREF)
+    assert value is not None, "the single request was never answered"
+    assert value & 0x8000, f"MONITOR {value:#x}: single cleared with valid low"
+    assert abs((value & 0xfff) - expected) <= 1, f"count {value & 0xfff} at N = 24, {expected:.2f} expected"
+
+
+@cocotb.test()
+async def queued_reading(dut):
+    bench = await start_bench(dut)
+    await bench.calibrate(24)
+    assert await bench.wait_states(["SEARCH"], LOCK_LIMIT), "SEARCH was never entered"
+    await bench.bus.write(MONITOR_CONTROL, 1)
+    assert await bench.wait_states(["LOCKED"], LOCK_LIMIT), "no lock"
+    value = await wait_reading(bench, 5 * 256 + 64)
+    assert value is not None, "a single request made in SEARCH was still pending four windows into LOCKED"
+    assert value == 0x8000 | 1024, f"MONITOR {value:#x}, four exact lock windows expected"
+
+
+# ----------------------------------------------------------------------
+# Register details
+# ----------------------------------------------------------------------
+
+@cocotb.test()
+async def loss_set_beats_clear(dut):
+    bench = await start_bench(dut)
+    bus = bench.bus
+
+    async def pulse_with_clear(clear):
+        # the lock detector's pulse, in the cycle that takes the write
+        await FallingEdge(dut.clk_ref)
+        dut.bus_select.value = int(clear)
+        dut.bus_write.value = 1
+        dut.bus_address.value = STATUS
+        dut.bus_write_data.value = LOSS_OF_LOCK
+        await FallingEdge(dut.clk_ref)
+        dut.bus_enable.value = int(clear)
+        dut.lock.lock_lost.value = 1
+        await RisingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        bus.idle()
+
+    await pulse_with_clear(False)
+    alone = await bench.status()
+    await pulse_with_clear(True)
+    together = await bench.status()
+    await bus.write(STATUS, LOSS_OF_LOCK)
+    cleared = await bench.status()
+    assert alone & LOSS_OF_LOCK, f"a lock_lost pulse did not set loss_of_lock, status {alone:#x}"
+    assert together & LOSS_OF_LOCK, f"a clear in the cycle of a lock_lost pulse won, status {together:#x}"
+    assert not cleared & LOSS_OF_LOCK, f"loss_of_lock does not clear, status {cleared:#x}"
+
+
+@cocotb.test()
+async def refused_writes(dut):
+    bench = await start_bench(dut)
+    bus = bench.bus
+    await bus.write(BAND, 6)
+    await bus.write(PUMP, 11)
+    await bus.write(CONTROL, BAND_OVERRIDE | PUMP_OVERRIDE | AUTO_CALIBRATE)
+
+    async def snapshot():
+        return [await bus.read(address) for address in range(7)] + [int(dut.band.value), int(dut.icp.value)]
+
+    before = await snapshot()
+    problems = []
+    for address, value in ((BAND, 8), (BAND, 15), (BAND, 0x102), (PUMP, 16), (MONITOR, 0x8123), (MONITOR, 0)):
+        if not await bus.write(address, value):
+            problems.append(f"a write of {value:#x} to address {address} gave no error")
+    after = await snapshot()
+    if after != before:
+        problems.append(f"refused writes changed state: {before} before, {after} after")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def pump_override_cleared(dut):
+    bench = await start_bench(dut)
+    bus = bench.bus
+    control = ENABLE | AUTO_CALIBRATE | RELOCK
+
+    # a passing override, then the calibrated code again
+    await lock(bench, 24)
+    calibrated = int(dut.icp.value)
+    trial = (calibrated + 5) % 16
+    await bus.write(PUMP, trial)
+    await bus.write(CONTROL, control | PUMP_OVERRIDE)
+    await bench.cycles(2)
+    overridden = int(dut.icp.value)
+    await bus.write(CONTROL, control)
+    await bench.cycles(2)
+    restored = int(dut.icp.value)
+    assert overridden == trial and restored == calibrated, \
+        f"codes {calibrated}, {overridden}, {restored} through a passing override"
+
+    # locked under both overrides, the override's code stays
+    n, expected = override_n(bench)
+    await bus.write(BAND, expected["band"])
+    await bus.write(PUMP, expected["pump_code"])
+    await bus.write(CONTROL, control | BAND_OVERRIDE | PUMP_OVERRIDE)
+    written = bench.now()
+    await bus.write(DIVIDE, n)
+    assert await bench.wait_for(lambda: bench.entered("LOCKED", written) is not None, LOCK_LIMIT), \
+        f"N = {n}: no lock with both overrides"
+    await bus.write(CONTROL, control | BAND_OVERRIDE)
+    await bench.cycles(2)
+    kept = int(dut.icp.value)
+    assert kept == expected["pump_code"], \
+        f"N = {n}: pump code {kept} after clearing pump_override, {expected['pump_code']} in use before"
+    await held_lock(bench, bench.entered("CLOSE", written))
+
+
+@cocotb.test()
+@cocotb.parametrize(stage=["SEARCH", "GAIN"])
+async def failure_parks(dut, stage):
+    bench = await start_bench(dut)
+    control = ENABLE | AUTO_CALIBRATE
+    if stage == "SEARCH":
+        bench.oscillator.scale = 0.5
+    else:
+        # band 3 tops out near 5 GHz on the typical curve, short of 7 GHz
+        await bench.bus.write(BAND, 3)
+        control |= BAND_OVERRIDE
+    await bench.calibrate(28, control)
+    finished = await bench.wait_for(lambda: bool(int(dut.control.parked.value)), LOCK_LIMIT)
+    status = await bench.status()
+    visited = {STATES[state] for _, state in bench.history}
+    expected = {"band": 4 if stage == "SEARCH" else 3, "preset": 3}
+    reached = {"band": int(dut.band.value), "preset": int(dut.preset.value)}
+    assert finished and status & FAILED_BIT, f"no failed calibration, status {status:#x}"
+    assert stage in visited and "CLOSE" not in visited, f"states {sorted(visited)}"
+    assert reached == expected, f"parked at {reached} after a failed {stage}, {expected} expected"
