@@ -356,8 +356,10 @@ The number of reference cycles from entering BIAS to CLOSE is
 where w is the number of SEARCH windows (5, or 4 when the binary steps
 end in band 7), g the number of GAIN windows (3 or more) and m is 1 when the search
 ends by moving back to its nearest band. model/calibration.py computes
-the same figure, and adds the longer wait of section 6 for each window
-whose clk_div runs below 55.6 MHz.
+the same figure. A calibration that succeeds never runs clk_div below
+100 MHz, because band 7 must count at least 224 and lies at most 2.0
+times above band 4 in every corner's band table, so every count in it
+is taken at 16 cycles.
 
 5. Calibration arithmetic
 -------------------------
@@ -568,7 +570,7 @@ The cases are listed in the table below.
    * - reading_before_calibration: a continuous reading left on before calibration at N = 28, a single reading requested in OFF before calibration at N = 24, and a continuous reading before a start with both overrides
      - LOCKED at the replay's band, preset and pump code (with both overrides at the first N whose replay keeps preset 3), lock held over four windows, every window of its state's length
    * - slow_clock_reading, clk_div at 40 MHz and at the band 0 foot of section 6 for each corner
-     - a valid single reading within 1 of 1,024 x f_div / 250 MHz, no_clock clear
+     - a valid single reading within 1 of 1,024 x f_div / 250 MHz, no_clock clear, the count taken no earlier than 16 cycles after the window and no later than the latest echo of section 6
    * - aborted_reading, a single reading in HOLD cut by a DIVIDE write 200 cycles later
      - the request runs again and MONITOR reads valid, within 1 of the count at the new N
    * - queued_reading, a single request made in SEARCH

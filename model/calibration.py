@@ -71,6 +71,12 @@ HOLD_CYCLES  = 64
 SETTLE       = 64
 ACK_WAIT     = 16    # a count is taken this long after its window ends
 ACK_LIMIT    = 64    # unless its echo is later, and no later than this
+
+# Every window of a calibration that succeeds runs clk_div above 100 MHz
+# (band 7 counts at least 224 and lies at most 2.0 times above band 4 in
+# every corner's table, and GAIN and lock windows count near 1,024 and
+# 256), so its counts are taken at ACK_WAIT and the cycle counts below
+# hold.  report_wait gives the later report of a slow software reading.
 SCAN_CYCLES  = 16
 SLOPE_CYCLES = 62    # the shift-add steps of the slope and the first product (pump_calibration.sv)
 
@@ -155,13 +161,9 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     result = {"band": None, "preset": MIDDLE, "pump_code": None, "vlock": None, "gain_hz_v": None,
               "delta_count": None, "failed": True, "counts": counts, "cycles": None}
 
-    late = []
-
     def measure(state, band, preset, length):
-        voltage = preset_voltage(preset, vdd, reached)
-        value = count(curve, band, voltage, n, length, fref)
+        value = count(curve, band, preset_voltage(preset, vdd, reached), n, length, fref)
         counts.append((state, band, preset, length, value))
-        late.append(report_wait(frequency(curve, band, voltage) / n, fref) - ACK_WAIT)
         return value
 
     def beyond(band, value):
@@ -243,7 +245,7 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     local = span * delta + 2 * bend * error
     if local <= 0:
         local = 2 * delta * delta
-    cycles += SLOPE_CYCLES + SCAN_CYCLES + SETTLE + 1 + sum(late)
+    cycles += SLOPE_CYCLES + SCAN_CYCLES + SETTLE + 1
     target = n * fref
     try:
         vlock = curve.voltage(band, target)

@@ -69,7 +69,7 @@ module frequency_monitor (
             end else begin
 
                 // boundaries
-                if (start && !active) begin
+                if (start && !busy) begin
                     request     <= ~request;
                     active      <= 1'b1;
                     long_active <= long_window;

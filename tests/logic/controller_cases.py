@@ -3,7 +3,7 @@
 # ======================================================================
 
 import cocotb
-from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from harness import (AUTO_CALIBRATE, BAND, BAND_OVERRIDE, BUSY, CONTROL, DIVIDE, ENABLE, FAILED_BIT, FREF,
                      LOCKED_BIT, LOSS_OF_LOCK, MONITOR, MONITOR_CONTROL, NO_CLOCK, PUMP, PUMP_OVERRIDE, RELOCK,
@@ -387,10 +387,19 @@ async def slow_clock_reading(dut, clock):
     await bench.calibrate(28, ENABLE)
     assert await parked(bench), "the sequencer did not park in HOLD"
     await bus.write(MONITOR_CONTROL, 1)
-    await bench.cycles(1024 + 80)
+    reported = RisingEdge(dut.monitor.result)
+    assert await First(reported, Timer(2 * 1024 * TREF, "fs")) is reported, "the reading never reported"
+    ended = bench.windows[-1][0]
+    wait = (bench.now() - ended) / TREF
+    await bench.cycles(8)
     value = await bus.read(MONITOR)
     status = await bench.status()
     expected = 1024 * frequency / FREF
+    latest = calibration.report_wait(frequency)
+    dut._log.info("%.2f MHz: count %d taken %.0f cycles after the window (latest %d)", frequency / 1e6,
+                  value & 0xfff, wait, latest)
+    assert 15.5 <= wait <= latest + 0.5, f"{frequency / 1e6:.2f} MHz: count taken {wait:.1f} cycles after the window, " \
+                                          f"16 to {latest} expected"
     assert value & 0x8000, f"{frequency / 1e6:.2f} MHz: no valid reading, status {status:#x}"
     assert not status & NO_CLOCK, f"{frequency / 1e6:.2f} MHz: no_clock on a running clock, MONITOR {value:#x}"
     assert abs((value & 0xfff) - expected) <= 1, f"{frequency / 1e6:.2f} MHz: count {value & 0xfff}, {expected:.2f} expected"
