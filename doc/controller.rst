@@ -494,10 +494,13 @@ at N = 28, given in the table below with its latest echo.
 The band feet come from the osc bench's schematic sweep at wire_scale 1
 in the two-core sign-off run of commit 5dbc669 (doc/bands.rst). The
 64-cycle limit holds down to about 12.2 MHz, under a third of the
-slowest clk_div.
-Keeping 16 cycles as the earliest report leaves every window's timing,
-and so the replay's cycle counts, unchanged wherever clk_div runs above
-55.6 MHz.
+slowest clk_div. Keeping 16 cycles as the earliest report leaves every
+window's timing, and so the replay's cycle counts, unchanged wherever
+clk_div runs above 55.6 MHz.
+
+The request and echo paths are asynchronous, and flow/constraint.sdc
+declares them as false paths into the first stage of each synchroniser,
+with the count's path from clk_div into its clk_ref register.
 
 6.1 Monitor ownership
 ~~~~~~~~~~~~~~~~~~~~~
@@ -521,10 +524,7 @@ rules below.
 * A software window cut short by clear (a DIVIDE write, enable
   cleared, restart or relock) leaves its request set, so it runs again
   once the monitor is free. A request is therefore never dropped, and
-  no status bit for an aborted reading is needed. The request and echo paths are asynchronous, and
-flow/constraint.sdc declares them as false paths into the first stage
-of each synchroniser, with the count's path from clk_div into its
-clk_ref register.
+  no status bit for an aborted reading is needed.
 
 7. Verification
 ---------------
@@ -622,8 +622,9 @@ the table below.
 The tt and ff feet of slow_clock_reading pass with the short deadline
 too, since their clk_div lies above 55.6 MHz.
 
-The figures of the run of commit 685b624 (signoff sim at tt, oscillator
-curve from the schematic) are given in the table below.
+The figures of the run of commit 24f8b0c (signoff sim at tt, oscillator
+curve from the schematic, 40 of 40 cases passing) are given in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +633,7 @@ curve from the schematic) are given in the table below.
      - Value
      - Limit
    * - monitor_err_pct
-     - 0.0897
+     - 0.1146
      - at most 0.5
    * - failures
      - 0
@@ -644,5 +645,8 @@ curve from the schematic) are given in the table below.
      - 0
      - 0
 
-The run took 143 s of processor time on one core, of which 102 s was
-the oscillator sweep and 41 s the controller runs.
+The command log of that run gives 12 s for the hold steps, 136 s for
+the oscillator sweep and 96 s for the controller runs, on one core. On
+the same run the slow-clock readings took their counts 22 cycles after
+the window at 40.0 and 40.4 MHz and 16 cycles at 61.8 and 103.9 MHz,
+the latest echo of section 6 in each case.
