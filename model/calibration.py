@@ -69,7 +69,14 @@ COUNT_FULL   = 4095
 BIAS_CYCLES  = 250
 HOLD_CYCLES  = 64
 SETTLE       = 64
-ACK_WAIT     = 16
+ACK_WAIT     = 16    # a count is taken this long after its window ends
+ACK_LIMIT    = 64    # unless its echo is later, and no later than this
+
+# Every window of a calibration that succeeds runs clk_div above 100 MHz
+# (band 7 counts at least 224 and lies at most 2.0 times above band 4 in
+# every corner's table, and GAIN and lock windows count near 1,024 and
+# 256), so its counts are taken at ACK_WAIT and the cycle counts below
+# hold.  report_wait gives the later report of a slow software reading.
 SCAN_CYCLES  = 16
 SLOPE_CYCLES = 62    # the shift-add steps of the slope and the first product (pump_calibration.sv)
 
@@ -87,6 +94,19 @@ def first_window(length):
 
 def next_window(length):
     return SETTLE + 2 + length + ACK_WAIT
+
+
+def report_wait(frequency_div, fref=FREF):
+    """Latest cycle after a window's end at which the controller takes its
+    count, for a running clk_div.  The end boundary leaves on the falling
+    edge of clk_ref, crosses two clk_div flops, turns the counter on a
+    third edge and returns through two clk_ref flops, and the count is
+    taken on the edge that sees it, but never before ACK_WAIT.  Below
+    about 55.6 MHz the echo sets the wait (up to 3 clk_div periods of
+    phase), so the figure is the latest one, and past ACK_LIMIT the
+    controller reports no clock."""
+    echo = math.ceil(0.5 + 3 * fref / frequency_div) + 2
+    return min(max(ACK_WAIT, echo), ACK_LIMIT)
 
 
 # ----------------------------------------------------------------------
