@@ -238,10 +238,9 @@ These cases were found in the project's own runs, not in the plan.
 A third round read the landed loop (commit 8abc5c1) with the logs and
 waveforms of a clean-clone sign-off run, and ran the project's model on
 that run's fits and one whole-transistor run of make loop-full. Cases 22
-to 26, 28, 29 and 35 to 39 are repaired here. Case 27 (the pump under
-mismatch, which the stretch row static_phase_error in signoff/pending
-also shows) and cases 30 to 34 (the controller's monitor and its bench)
-are still open. The last column names the run or test that now covers
+to 26, 28 to 39 are repaired here. Case 27 (the pump under mismatch,
+which the stretch row static_phase_error in signoff/pending also shows)
+is still open. The last column names the run or test that now covers
 the case.
 
 .. list-table::
@@ -324,6 +323,73 @@ the case.
        the box point and gives the corner's own figure beside it.
      - pll bench at every corner; tests/test_report.py.
 
+   * - 30
+     - A software reading still running took over calibration. The
+       sequencer left HOLD without looking at the monitor, and the
+       monitor dropped the search's start while a software window was
+       open, so SEARCH judged a 1,024-cycle count against 256.
+     - self-test then enable, an ordinary sequence, fails or locks wrong
+     - HOLD leaves for SEARCH, GAIN or CLOSE only with the monitor idle,
+       the monitor takes no start while a count is pending, and a
+       software window is renewed only in OFF or parked in HOLD, so the
+       lock detector always opens its own 256-cycle windows
+       (doc/notes/monitor-ownership.md).
+     - logic bench cases for a continuous reading left on at N = 28, a
+       single reading in OFF before N = 24, and both overrides with a
+       continuous reading, each locked at the replay's codes;
+       tests/test_controller_faults.py
+   * - 31
+     - The 16-cycle handshake deadline needed clk_div above about
+       55.6 MHz, while band 0 at ss runs 40 to 56 MHz at N = 28, so
+       readings there returned no_clock on a running clock.
+     - self-test reports a dead clock
+     - The count is taken 16 cycles after its window or as soon as the
+       end boundary's echo is back, with 64 cycles (about 12.2 MHz) as
+       the no-clock limit. The replay (model/calibration.py) and the
+       controller description give the slowest clock of each corner.
+     - logic bench readings at 40.0 MHz and at the slowest band 0 foot
+       at N = 28 of each corner (40.4, 61.8 and 103.9 MHz at ss, tt and
+       ff); tests/test_controller_faults.py, short_handshake
+   * - 32
+     - A single reading cut short by clear (a DIVIDE write, enable
+       dropped, restart, relock) left single cleared and valid low for
+       good.
+     - a polling driver hangs
+     - The request stays set until its count is in MONITOR. It runs
+       again once the monitor is free, and a request made while the
+       sequencer holds the monitor is answered in LOCKED by the next sum
+       of four lock windows.
+     - logic bench case, a single reading and a DIVIDE write 200 cycles
+       later, completed at the new N; tests/test_controller_faults.py,
+       single_cleared_at_start
+   * - 33
+     - The harness set the model oscillator back at every window, so
+       every count was the floor of the curve's count and the replay
+       agreement and monitor_err_pct held by construction, and the
+       continuous-mode case passed with software continuous mode
+       removed.
+     - a check that cannot fail
+     - The oscillator's phase runs on across windows. The monitor is
+       read at N = 16 and 28 in every band with some count above the
+       floor required, the continuous case follows a band change, and
+       the replay agreement feeds the replay the counts that the
+       controller measured (doc/notes/logic-bench-real-phase.md).
+     - logic bench, monitor_every_band and replay_agreement;
+       tests/test_logic_bench_faults.py (harness_phase_reset,
+       monitor_single_only, pump_code_one_up)
+   * - 34
+     - The reset test read bus_read_data only with the bus idle, never
+       STATUS or MONITOR, with clk_div stopped, and so saw 21 of 37
+       output bits.
+     - the reset row can pass on unknown outputs
+     - Three resets (power-on and two in mid-sequence), each followed by
+       a read of every address in the access phase and of STATUS and
+       MONITOR after a window, with clk_div started after release,
+       running through reset or stopped during it. Every one of the 37
+       output bits is counted.
+     - logic bench, reset_known; tests/test_logic_bench_faults.py,
+       reset_state_unreset (44 unknown bits, where the former test read
+       0)
    * - 35
      - The phase switch used 94% of a quarter period at ss with doubled
        wires: the new select rose 122.5 ps after the new phase on the ib
