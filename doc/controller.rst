@@ -534,13 +534,20 @@ Icarus under cocotb. A Python model drives clk_div, high for four of
 every N oscillator cycles as fb is, from the oscillator
 curve of the bench's own oscillator sweep at tt (schematic): at the
 preset tap while hold is asserted, and from a phase-domain loop of
-pump, loop filter and oscillator after CLOSE. The open-loop model
-oscillator is set back at every window boundary so that each count is
-the floor of the expected count, which is what the replay in
-model/calibration.py assumes. The bench also lints rtl/ with Verilator,
-runs an Icarus reset test with clk_div idle, and runs the pytest test
-that holds the replay to the band, preset, pump code, window counts and
-cycles that the controller reached at every N.
+pump, loop filter and oscillator after CLOSE. The model oscillator's
+phase runs on across monitor windows, so each count is the floor of the
+expected count or one more. The replay in model/calibration.py is fed
+the counts that the controller measured and must give the same windows,
+band, preset, pump code and cycles to CLOSE, with every count the
+curve's count or one more. Where one count decides the calibration (N =
+17, 22 and 26 at tt), the controller's codes can differ from those of
+the replay on rounded-down counts, which the other benches use
+(doc/notes/logic-bench-real-phase.md). The bench also lints rtl/ with
+Verilator and runs an Icarus reset test: three resets (power-on and two
+in mid-sequence), each followed by a read of every address in the bus's
+access phase and of STATUS and MONITOR after a window, with clk_div
+started after release, running through reset or stopped during it, and
+every one of the 37 output bits counted.
 
 The cases are listed in the table below.
 
@@ -552,7 +559,7 @@ The cases are listed in the table below.
    * - lock_every_n, N = 16 to 28
      - LOCKED, no loss of lock over four more windows, every window of its state's length
    * - unreachable, oscillator x 0.5 at N = 28 and x 2.5 at N = 16
-     - calibration_failed, loop never closed
+     - calibration_failed, loop never closed, read again 7,000 cycles later with hold watched throughout
    * - no_clock, divider stopped in SEARCH, WAIT_LOCK or LOCKED
      - calibration_failed and no_clock, with loss_of_lock when stopped in LOCKED
    * - single_slip
@@ -565,8 +572,8 @@ The cases are listed in the table below.
      - a DIVIDE write in GAIN restarts the search and locks with the replay's codes
    * - divide_at_load_edge, N = 23 to 24 in lock
      - the write's clk_ref edge within 50 ps of a clk_div rising edge, and P and S change once, together, on a falling edge of clk_div at least 250 ps from every rising edge
-   * - monitor_every_band
-     - a valid reading in every band at N = 16, repeatable in continuous mode
+   * - monitor_every_band, N = 16 and 28
+     - a valid reading in every band within one count of the curve, some count above the floor, and a continuous reading that follows a band change made part-way through a window
    * - reading_before_calibration: a continuous reading left on before calibration at N = 28, a single reading requested in OFF before calibration at N = 24, and a continuous reading before a start with both overrides
      - LOCKED at the replay's band, preset and pump code (with both overrides at the first N whose replay keeps preset 3), lock held over four windows, every window of its state's length
    * - slow_clock_reading, clk_div at 40 MHz and at the band 0 foot of section 6 for each corner
@@ -584,7 +591,7 @@ The cases are listed in the table below.
    * - failure_parks, a failed SEARCH (oscillator x 0.5 at N = 28) and a failed GAIN (band 3 held at N = 28)
      - parked in HOLD at preset 3, and at band 4 after the failed SEARCH
    * - lint, replay_agreement
-     - no Verilator warning, replay equal to the controller
+     - no Verilator warning, the replay on the controller's own counts equal to the controller, every count the curve's or one more
 
 Each case of the monitor and register rows above is also run by
 tests/test_controller_faults.py on copies of rtl/ with a deliberate bug
@@ -619,12 +626,39 @@ the table below.
      - band or preset left where the failure happened
      - failure_parks for SEARCH or GAIN
 
+The bench's own checks are run the same way by
+tests/test_logic_bench_faults.py, with the deliberate bugs of the table
+below applied to copies of the harness or of rtl/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Broken part
+     - What fails
+   * - harness_phase_reset
+     - the harness sets the oscillator back at every window
+     - monitor_every_band, every count the floor
+   * - monitor_single_only
+     - software continuous mode removed from the RTL
+     - monitor_every_band, the continuous reading
+   * - unreachable_late_close
+     - the loop closes late after an unreachable target
+     - unreachable
+   * - reset_state_unreset
+     - no_clock, loss_of_lock and the monitor value left unreset
+     - the reset test, 44 unknown bits
+   * - pump_code_one_up
+     - the GAIN step's code one above its count's
+     - replay_agreement in divide_during_calibration
+
 The tt and ff feet of slow_clock_reading pass with the short deadline
 too, since their clk_div lies above 55.6 MHz.
 
-The figures of the run of commit 24f8b0c (signoff sim at tt, oscillator
-curve from the schematic, 40 of 40 cases passing) are given in the
-table below.
+The figures of the run of commit 80e1c77 (signoff sim at tt, oscillator
+curve from the schematic, 40 of 40 cases passing, the reset test reading
+37 output bits at each of 247 checks with 54 register reads) are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +667,7 @@ table below.
      - Value
      - Limit
    * - monitor_err_pct
-     - 0.1146
+     - 0.1197
      - at most 0.5
    * - failures
      - 0
@@ -645,8 +679,8 @@ table below.
      - 0
      - 0
 
-The command log of that run gives 12 s for the hold steps, 136 s for
-the oscillator sweep and 96 s for the controller runs, on one core. On
-the same run the slow-clock readings took their counts 22 cycles after
+The command log of the run of commit 24f8b0c gives 12 s for the hold
+steps, 136 s for the oscillator sweep and 96 s for the controller runs,
+on one core. On that run the slow-clock readings took their counts 22 cycles after
 the window at 40.0 and 40.4 MHz and 16 cycles at 61.8 and 103.9 MHz,
 the latest echo of section 6 in each case.

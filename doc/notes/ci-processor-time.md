@@ -80,4 +80,6 @@ Attempt 12, four smaller cuts (taken):
 - The pump fit at N = 28's code and lock point, the same deck in the loop and pll benches of a corner, is kept beside the calibration under its key, the code and the lock point (calibration::prepare_pump and read_pump), and the second bench copies it. `signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0` on commit 99a9687 made it and the loop bench at tt then copied it. tests/test_calibration_cache.py holds the keeping and copying, with a patch that files the fit without the calibration's key. About 20 processor-seconds at each of tt, ss and ff.
 - The detailed router takes the pin access that the global route step computed (flow/config.mk, DETAILED_ROUTE_ARGS with -no_pin_access and the stock flow's other arguments). ORFS's global route step runs pin access before it routes, and the router ran it again on the same placement: 1 min 52 s of processor time in each step of the flow at tt on commit af1f149. `signoff sim signoff/pll.toml flow` ran before (commit af1f149) and after on the same busy machine: the same violations after each pass (977, 101, 40, 0), setup slack 0.0945 ns and hold slack 0.0180 ns both times, the routed database written out as DEF byte for byte the same, and the route step took 981 user seconds against 1072. The global route step's repairs resized, buffered and moved nothing in either run. The ring_blockage copy stops after the global route, so it keeps its one pin access.
 
+`signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0` on commit 99a9687, which copied the calibration and the pump fit that the pll bench had made, read every figure the same to its printed digit as the same command on commit af1f149 (lock time 0.3620 us, step error 4.398%, power 1.4699 mW, clkout duty 47.893%, rise 24.646 ps and fall 19.773 ps, ring gain error 0.965%).
+
 Together these are expected to take about 4 to 6 processor-minutes off a two-core CI run, short of the 14.3 that the run of commit 5dbc669 missed by. The loop bench's runs are what remain, each read by a row at every corner: the settling run at the kit's step (section 6 of doc/notes/settle-step-ceiling.md), the transistor runs of ten reference cycles that loop_correction names, their 4.3 ns ahead of the first reference edge, and the lock-point and ring-gain runs.
