@@ -25,7 +25,11 @@ deps:
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: deps pytest signoff pending
+# pytest runs beside the sign-off, whose benches would otherwise leave a
+# core idle on a two-core machine while the tests run
+test: deps
+	@$(MAKE) --no-print-directory -j2 pytest signoff
+	@$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
