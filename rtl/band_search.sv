@@ -37,12 +37,8 @@ module band_search (
 
     // Steps: 0 band 4, 1 two bands, 2 one band (the centre), 3 band 0
     logic [1:0]  phase;
-    logic [1:0]  step;
+    logic [2:0]  step;
     logic [6:0]  settle;
-    logic        first_up;
-    logic        second_up;
-    logic [11:0] start_error;
-    logic [11:0] step_error;
 
     logic [11:0] error;
     logic        below;
@@ -54,11 +50,38 @@ module band_search (
                   || (band == 3'd7 && count < PULL_LOW)
                   || (band == 3'd0 && count > PULL_HIGH);
 
+    // Errors of the binary steps
+    // Band 0 is measured only below a centre of band 1, where band 4 is
+    // no candidate, so start_error then takes the centre's error.
+    logic        first_up;
+    logic        second_up;
+    logic [11:0] start_error;
+    logic [11:0] step_error;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            first_up    <= 1'b0;
+            second_up   <= 1'b0;
+            start_error <= '0;
+            step_error  <= '0;
+        end else if (phase == MEASURE && result) begin
+            if (step == 3'd0) begin
+                first_up    <= below;
+                start_error <= error;
+            end
+            if (step == 3'd1) begin
+                second_up  <= below;
+                step_error <= error;
+            end
+            if (step == 3'd2) begin
+                start_error <= error;
+            end
+        end
+    end
+
     // Nearest of the centre and its neighbours
-    // Every neighbour but band 0 was measured by a binary step, so its
-    // stored error stands in for a second window.  Band 0 is measured
-    // only below a centre of band 1, where band 4 is no candidate, so
-    // start_error then holds the centre's error.
+    // Every neighbour but band 0 has a stored error, which stands in for
+    // a second window in that band.
     logic [2:0]  lower_band;
     logic [11:0] lower_error;
     logic [11:0] centre_error;
@@ -70,25 +93,22 @@ module band_search (
     logic        lower_unknown;
 
     assign lower_unknown = !first_up && !second_up;
-    assign lower_band    = step == 2'd3 ? band : band - 3'd1;
-    assign centre_error  = step == 2'd3 ? start_error : error;
-    assign lower_error   = step == 2'd3 ? error : second_up ? step_error : start_error;
+    assign lower_band    = step == 3'd3 ? band : band - 3'd1;
+    assign centre_error  = step == 3'd3 ? start_error : error;
+    assign lower_error   = step == 3'd3 ? error : second_up ? step_error : start_error;
     assign upper_error   = second_up ? start_error : step_error;
     assign lower_wins    = lower_error < centre_error;
     assign near_error    = lower_wins ? lower_error : centre_error;
     assign upper_wins    = lower_band != 3'd6 && upper_error < near_error;
     assign nearest       = lower_band + (upper_wins ? 3'd2 : lower_wins ? 3'd0 : 3'd1);
 
+    // Sequence
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase        <= IDLE;
             step         <= '0;
             settle       <= '0;
             band         <= START;
-            first_up     <= 1'b0;
-            second_up    <= 1'b0;
-            start_error  <= '0;
-            step_error   <= '0;
             window_start <= 1'b0;
             done         <= 1'b0;
             failed       <= 1'b0;
@@ -106,7 +126,7 @@ module band_search (
                     IDLE: begin
                         if (start) begin
                             band         <= START;
-                            step         <= 2'd0;
+                            step         <= 3'd0;
                             phase        <= MEASURE;
                             window_start <= 1'b1;
                         end
@@ -128,33 +148,40 @@ module band_search (
 
                     MEASURE: begin
                         if (result) begin
-                            settle <= WAIT_LAST;
-                            phase  <= SETTLE;
-
                             if (beyond) begin
                                 phase  <= IDLE;
                                 band   <= START;
                                 failed <= 1'b1;
-                            end else if (step == 2'd0) begin
-                                first_up    <= below;
-                                start_error <= error;
-                                band        <= below ? band + 3'd2 : band - 3'd2;
-                                step        <= 2'd1;
-                            end else if (step == 2'd1) begin
-                                second_up  <= below;
-                                step_error <= error;
-                                band       <= below ? band + 3'd1 : band - 3'd1;
-                                step       <= 2'd2;
-                            end else if (step == 2'd2 && lower_unknown) begin
-                                start_error <= error;
-                                band        <= band - 3'd1;
-                                step        <= 2'd3;
-                            end else if (nearest == band) begin
-                                phase <= IDLE;
-                                done  <= 1'b1;
                             end else begin
-                                band  <= nearest;
-                                phase <= RETURN;
+                                settle <= WAIT_LAST;
+                                phase  <= SETTLE;
+                                case (step)
+
+                                    // binary steps
+                                    3'd0: begin
+                                        band <= below ? band + 3'd2 : band - 3'd2;
+                                        step <= 3'd1;
+                                    end
+                                    3'd1: begin
+                                        band <= below ? band + 3'd1 : band - 3'd1;
+                                        step <= 3'd2;
+                                    end
+
+                                    // band 0, or the nearest of the three
+                                    default: begin
+                                        if (step == 3'd2 && lower_unknown) begin
+                                            band <= band - 3'd1;
+                                            step <= 3'd3;
+                                        end else if (nearest == band) begin
+                                            phase <= IDLE;
+                                            done  <= 1'b1;
+                                        end else begin
+                                            band  <= nearest;
+                                            phase <= RETURN;
+                                        end
+                                    end
+
+                                endcase
                             end
                         end
                     end
