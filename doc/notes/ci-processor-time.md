@@ -75,7 +75,7 @@ Result of attempts 10 and 11: the two-core clean-clone run of commit 5dbc669 (do
 
 Attempt 12, four smaller cuts (taken):
 
-- The settling deck selects KLU. The settling decks of tt, ss and ff, run whole as composed and with KLU side by side, took the same time points, moved no edge by more than 0.001 ps and took 4.1% and 4.2% less user time at tt and ff and 1.7% more at ss (doc/notes/settle-step-ceiling.md, section 7.1). The phase step in a run of its own was weighed there (section 7.2) and not built: a step run from the lock point needs about as many cycles as the present run spends after its first settled window, so it saves at most 8 cycles, at ss.
+- The settling deck selects KLU. The settling decks of tt, ss and ff, run whole as composed and with KLU side by side, took the same time points, moved no edge by more than 0.001 ps and took 4.1% and 4.2% less user time at tt and ff and 1.7% more at ss, and 2.8% less at tt in a second pair (doc/notes/settle-step-ceiling.md, section 7.1). The phase step in a run of its own was weighed there (section 7.2) and not built: a step run from the lock point needs about as many cycles as the present run spends after its first settled window, so it saves at most 8 cycles, at ss.
 - The calibration's key holds, of the RTL, its localparam lines alone (scripts/loop_common.tcl, calibration::key). The replay reads two of them, the search's and the gain's targets (model/calibration.py), and nothing else of the RTL. The search_direction fault changes only the band search's logic, so its copy now copies the calibration that the spec check built, where its logic bench built its own (153 processor-seconds in the run of commit 5dbc669, against 41 for the logic bench that copies). A scratch copy of commit 99a9687 with the fault's patch and the tt calibration copied in, as signoff's copy holds it, ran `signoff sim signoff/pll.toml logic --corner tt`: it copied the calibration and missed logic_bench by 21 failures (at most 0) and unreachable_flagged (0 against at least 1). tests/test_calibration_cache.py holds the key to the targets and to nothing else of the RTL, with a patch that leaves the localparams out.
 - The pump fit at N = 28's code and lock point, the same deck in the loop and pll benches of a corner, is kept beside the calibration under its key, the code and the lock point (calibration::prepare_pump and read_pump), and the second bench copies it. `signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0` on commit 99a9687 made it and the loop bench at tt then copied it. tests/test_calibration_cache.py holds the keeping and copying, with a patch that files the fit without the calibration's key. About 20 processor-seconds at each of tt, ss and ff.
 - The detailed router takes the pin access that the global route step computed (flow/config.mk, DETAILED_ROUTE_ARGS with -no_pin_access and the stock flow's other arguments). ORFS's global route step runs pin access before it routes, and the router ran it again on the same placement: 1 min 52 s of processor time in each step of the flow at tt on commit af1f149. `signoff sim signoff/pll.toml flow` ran before (commit af1f149) and after on the same busy machine: the same violations after each pass (977, 101, 40, 0), setup slack 0.0945 ns and hold slack 0.0180 ns both times, the routed database written out as DEF byte for byte the same, and the route step took 981 user seconds against 1072. The global route step's repairs resized, buffered and moved nothing in either run. Timed as a pair on the tree of commit 882d609 with the controller's repairs, before (the router's own pin access) and after, side by side on two cores each (taskset -c 4,5 and 6,7, with two other runs on the machine) under /usr/bin/time -v: 1458.8 against 1355.4 processor-seconds (1402.8 and 1299.6 user), 14 min 9 s against 13 min 21 s, and the same figures (setup slack 0.0965 ns, hold slack 0.0177 ns, violations 939, 61, 22 and 0). The ring_blockage copy stops after the global route, so it keeps its one pin access.

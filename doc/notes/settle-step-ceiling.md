@@ -162,6 +162,8 @@ The settling decks that the loop bench composed at tt, ss and ff (single wire lo
 | ss | 271,676 | 988.0 | 1004.3 | +1.7% | 0.00004 ps |
 | ff | 217,209 | 778.2 | 745.2 | -4.2% | 0.001 ps |
 
+The tt pair was run again later, side by side on cores 4 and 6 with four other runs on the machine: 754.2 user seconds with Sparse against 732.7 with KLU (-2.8%).
+
 KLU takes the same time points and keeps every edge within 0.001 ps of Sparse, far inside the 0.1 ps asked, so every figure of the settling run is unchanged. Its saving is small and within the spread that the shared machine gives a pair of runs (the ss pair went the other way); a tt run cut to 0.1 us saved 9% in attempt 8 of doc/notes/ci-processor-time.md. bench/loop_settle.sp now selects KLU, for the settling, spur, drift-settle and sweep runs alike. The pll bench at tt (`signoff sim signoff/pll.toml pll --corner tt --at wire_scale=1.0`) read every figure of its values.csv the same to the printed digit before (commit af1f149) and after (commit 99a9687), the spur -82.028 dBc among them.
 
 ### 7.2 The phase step in a run of its own
