@@ -321,7 +321,7 @@ of its row.
      - band 4, preset 3, pump off
    * - 3
      - SEARCH
-     - 3 or 4 windows
+     - 4 or 5 windows
      - 1
      - band search at preset 3
    * - 4
@@ -353,110 +353,13 @@ The number of reference cycles from entering BIAS to CLOSE is
 
   cycles = 1,776 + 338 (w - 1) + 1,106 (g - 1) + 64 m
 
-where w is the number of SEARCH windows (3, or 4 when the binary steps
-end in band 1), g the number of GAIN windows (3 or more) and m is 1 when the band
-kept is not the last band measured. model/calibration.py computes
+where w is the number of SEARCH windows (5, or 4 when the binary steps
+end in band 7), g the number of GAIN windows (3 or more) and m is 1 when the search
+ends by moving back to its nearest band. model/calibration.py computes
 the same figure. A calibration that succeeds never runs clk_div below
 100 MHz, because band 7 must count at least 224 and lies at most 2.0
 times above band 4 in every corner's band table, so every count in it
 is taken at 16 cycles.
-
-The logic bench at tt on commit 0e61e4e (RTL in Icarus,
-oscillator curve from the schematic) gave the cycles in the table below,
-where lock is counted from BIAS to LOCKED.
-
-.. list-table::
-   :header-rows: 1
-
-   * - N
-     - SEARCH bands
-     - Band kept
-     - GAIN windows
-     - Cycles to CLOSE
-     - Cycles to lock
-   * - 16
-     - 4, 2, 3
-     - 3
-     - 3
-     - 4,664
-     - 5,196
-   * - 17
-     - 4, 2, 3
-     - 3
-     - 3
-     - 4,664
-     - 5,196
-   * - 18
-     - 4, 2, 3
-     - 3
-     - 3
-     - 4,664
-     - 5,196
-   * - 19
-     - 4, 2, 3
-     - 4
-     - 3
-     - 4,728
-     - 5,260
-   * - 20
-     - 4, 6, 5
-     - 4
-     - 3
-     - 4,728
-     - 5,260
-   * - 21
-     - 4, 6, 5
-     - 4
-     - 3
-     - 4,728
-     - 5,260
-   * - 22
-     - 4, 6, 5
-     - 4
-     - 3
-     - 4,728
-     - 5,260
-   * - 23
-     - 4, 6, 5
-     - 5
-     - 3
-     - 4,664
-     - 5,196
-   * - 24
-     - 4, 6, 5
-     - 5
-     - 3
-     - 4,664
-     - 5,196
-   * - 25
-     - 4, 6, 5
-     - 5
-     - 3
-     - 4,664
-     - 5,196
-   * - 26
-     - 4, 6, 5
-     - 5
-     - 3
-     - 4,664
-     - 5,196
-   * - 27
-     - 4, 6, 5
-     - 6
-     - 4
-     - 5,834
-     - 6,366
-   * - 28
-     - 4, 6, 5
-     - 6
-     - 3
-     - 4,728
-     - 5,260
-
-The replay on the same curve gives 612 to 740 cycles less to CLOSE at
-every N than the earlier search, which measured both neighbours of the
-centre again. That is two windows of 338 cycles, less or more one
-64-cycle return.
 
 5. Calibration arithmetic
 -------------------------
@@ -467,47 +370,13 @@ centre again. That is two windows of 338 cycles, less or more one
 SEARCH counts clk_div edges over 256-cycle windows, with vctrl held at
 preset 3 (tap 7 of 14, mid-window), against a target of 269 (TARGET in
 rtl/band_search.sv, which model/calibration.py reads). It starts in
-band 4 and steps 2 bands and then 1 band, up when the count is below
-269 and down otherwise. The band reached (the centre) and its two
-neighbours are the candidates, and the band whose count is nearest 269
-is kept. Ties keep the earlier candidate in the order centre, lower
-neighbour, upper neighbour.
-
-Each band is measured once in a search. The binary steps have already
-measured every neighbour of the centre except band 0, so the block keeps
-the errors of band 4 and of the 2-band step and compares those. Band 0
-takes a window of its own only when the centre is band 1, and band 4's
-error register then holds the centre's error, because band 4 is no
-candidate. The windows of each path are listed in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Binary steps
-     - Centre
-     - Neighbours
-     - Windows
-   * - 4, 6, 5
-     - 5
-     - 4 and 6, both measured
-     - 3
-   * - 4, 6, 7
-     - 7
-     - 6, measured
-     - 3
-   * - 4, 2, 3
-     - 3
-     - 2 and 4, both measured
-     - 3
-   * - 4, 2, 1
-     - 1
-     - 0 measured, 2 measured before
-     - 4
-
-When the band kept is not the last band measured, the block moves to it
-and waits the 64 settling cycles before GAIN. Calibration fails when
-band 7 counts below 224 or band 0 above 288 (a pull range of 32 about
-256), and the band then returns to 4 for HOLD.
+band 4, steps 2 bands and then 1 band (up when the count is below 269,
+down otherwise), and then measures the two neighbours of the band
+reached. Of the three, the band whose count is nearest 269 is kept, and
+ties keep the earlier measurement in the order reached band, lower
+neighbour, upper neighbour. Calibration fails when band 7 counts below
+224 or band 0 above 288 (a pull range of 32 about 256), and the band
+then returns to 4 for HOLD.
 
 The target is 256 x 1.05, rounded. A band whose mid-window frequency is
 5% above N x fref locks near the log middle of its range over the
@@ -721,12 +590,10 @@ The cases are listed in the table below.
      - a passing override returns to the calibrated code, and after a lock under both overrides clearing pump_override keeps the code in use and the lock
    * - failure_parks, a failed SEARCH (oscillator x 0.5 at N = 28) and a failed GAIN (band 3 held at N = 28)
      - parked in HOLD at preset 3, and at band 4 after the failed SEARCH
-   * - search_once, N = 16 to 28, and the centres of band 1 (oscillator x 1.3 at N = 16) and band 7 (x 0.8 at N = 28)
-     - no band measured twice before GAIN, and the band kept has the least error from 269 of the bands measured
    * - lint, replay_agreement
      - no Verilator warning, the replay on the controller's own counts equal to the controller, every count the curve's or one more
 
-Each case of the monitor, register and search rows above is also run by
+Each case of the monitor and register rows above is also run by
 tests/test_controller_faults.py on copies of rtl/ with a deliberate bug
 from tests/faults/ applied, and must fail there. The bugs are listed in
 the table below.
@@ -758,12 +625,6 @@ the table below.
    * - search_failure_stays, gain_failure_stays
      - band or preset left where the failure happened
      - failure_parks for SEARCH or GAIN
-   * - search_measures_twice
-     - the earlier search, which measures both neighbours of the centre
-     - search_once, all fifteen
-   * - search_wrong_error
-     - upper neighbour compared on the other stored error
-     - search_once at N = 19, 27 and 28 and at the band 1 centre
 
 The bench's own checks are run the same way by
 tests/test_logic_bench_faults.py, with the deliberate bugs of the table
@@ -794,8 +655,8 @@ below applied to copies of the harness or of rtl/.
 The tt and ff feet of slow_clock_reading pass with the short deadline
 too, since their clk_div lies above 55.6 MHz.
 
-The figures of the run of commit 0e61e4e (signoff sim at tt, oscillator
-curve from the schematic, 55 of 55 cases passing, the reset test reading
+The figures of the run of commit 80e1c77 (signoff sim at tt, oscillator
+curve from the schematic, 40 of 40 cases passing, the reset test reading
 37 output bits at each of 247 checks with 54 register reads) are given
 in the table below.
 

@@ -11,6 +11,8 @@
      - the two-core clean-clone run of commit 5dbc669 (taskset -c 0,1, empty HOME) took 194.3 processor-minutes and 1 h 43 min 53 s, against 180 and 100; it meets the earlier 200 and 110, and lies 16 minutes inside the 120 at which a two-core machine refuses CI (doc/runtimes.rst, section 1); the ring fault's copy now stops after global routing (201 against 946 processor-seconds) and the benches of a corner share one calibration (the pll bench 106 to 119 s a corner against 193 to 223, logic 41 against 155); the settling deck's step ceiling could not be raised within 0.1 ps of its edges (doc/notes/settle-step-ceiling.md, section 6); runs outside CI held the other six cores at its start, three of them to its 23rd minute and one to its 77th; eleven attempts in doc/notes/ci-processor-time.md
    * - model_pump_mismatch
      - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted
+   * - search_repeats_band
+     - not built: the band search still measures a band twice at some N (bands 4 and 6 at N = 22 at tt, logic bench), one of the lesser points of the design review's third round; the replay (model/calibration.py), its test and the recorded logic-bench windows (tests/cases/logic_reached.json) change with it
    * - calibration_one_count
      - at N = 17, 22 and 26 at tt one count decides the calibration: with the oscillator's real phase the logic bench's controller reached pump code 0 against the replay's 1 at N = 17, band 4, preset 4 and code 3 against band 5, preset 1 and code 1 at N = 22, and code 2 against 1 at N = 26, where the replay takes rounded-down counts (doc/notes/logic-bench-real-phase.md); the model benches judge the replay's outcome only
    * - lock_time

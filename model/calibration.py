@@ -173,7 +173,6 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
     cycles = BIAS_CYCLES + HOLD_CYCLES + first_window(SHORT)
     band = START_BAND
     value = measure("SEARCH", band, MIDDLE, SHORT)
-    errors = {band: abs(value - SEARCH_TARGET)}
     for step in (2, 1):
         band += step if value < SEARCH_TARGET else -step
         cycles += next_window(SHORT)
@@ -181,27 +180,19 @@ def replay(curve, n, vdd, fref=FREF, reached=None):
         if beyond(band, value):
             result["band"] = band
             return result
-        errors[band] = abs(value - SEARCH_TARGET)
 
-    # Nearest of the centre and its neighbours, on the error of each
-    # band's one window: a neighbour that the binary steps did not
-    # measure (band 0 only) takes a window of its own.
-    centre = band
-    for neighbour in (centre - 1, centre + 1):
-        if 0 <= neighbour <= 7 and neighbour not in errors:
-            cycles += next_window(SHORT)
-            band = neighbour
-            value = measure("SEARCH", band, MIDDLE, SHORT)
-            if beyond(band, value):
-                result["band"] = band
-                return result
-            errors[band] = abs(value - SEARCH_TARGET)
-
-    best = centre
-    for neighbour in (centre - 1, centre + 1):
-        if neighbour in errors and errors[neighbour] < errors[best]:
-            best = neighbour
-    if best != band:
+    best, best_error = band, abs(value - SEARCH_TARGET)
+    for neighbour in (band - 1, band + 1):
+        if neighbour > 7:
+            continue
+        cycles += next_window(SHORT)
+        value = measure("SEARCH", neighbour, MIDDLE, SHORT)
+        if beyond(neighbour, value):
+            result["band"] = neighbour
+            return result
+        if abs(value - SEARCH_TARGET) < best_error:
+            best, best_error = neighbour, abs(value - SEARCH_TARGET)
+    if best != (band + 1 if band < 7 else band - 1):
         cycles += SETTLE
     band = best
     result["band"] = band

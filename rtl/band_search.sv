@@ -33,12 +33,15 @@ module band_search (
     localparam logic [1:0] IDLE    = 2'd0;
     localparam logic [1:0] SETTLE  = 2'd1;
     localparam logic [1:0] MEASURE = 2'd2;
-    localparam logic [1:0] RETURN  = 2'd3;
 
-    // Steps: 0 band 4, 1 two bands, 2 one band (the centre), 3 band 0
+    // Steps: 0 band 4, 1 two bands, 2 one band, 3 lower neighbour,
+    // 4 upper neighbour, 5 settle on the nearest
     logic [1:0]  phase;
     logic [2:0]  step;
     logic [6:0]  settle;
+    logic [2:0]  centre;
+    logic [2:0]  best;
+    logic [11:0] best_error;
 
     logic [11:0] error;
     logic        below;
@@ -50,65 +53,15 @@ module band_search (
                   || (band == 3'd7 && count < PULL_LOW)
                   || (band == 3'd0 && count > PULL_HIGH);
 
-    // Errors of the binary steps
-    // Band 0 is measured only below a centre of band 1, where band 4 is
-    // no candidate, so start_error then takes the centre's error.
-    logic        first_up;
-    logic        second_up;
-    logic [11:0] start_error;
-    logic [11:0] step_error;
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            first_up    <= 1'b0;
-            second_up   <= 1'b0;
-            start_error <= '0;
-            step_error  <= '0;
-        end else if (phase == MEASURE && result) begin
-            if (step == 3'd0) begin
-                first_up    <= below;
-                start_error <= error;
-            end
-            if (step == 3'd1) begin
-                second_up  <= below;
-                step_error <= error;
-            end
-            if (step == 3'd2) begin
-                start_error <= error;
-            end
-        end
-    end
-
-    // Nearest of the centre and its neighbours
-    // Every neighbour but band 0 has a stored error, which stands in for
-    // a second window in that band.
-    logic [2:0]  lower_band;
-    logic [11:0] lower_error;
-    logic [11:0] centre_error;
-    logic [11:0] upper_error;
-    logic [11:0] near_error;
-    logic        lower_wins;
-    logic        upper_wins;
-    logic [2:0]  nearest;
-    logic        lower_unknown;
-
-    assign lower_unknown = !first_up && !second_up;
-    assign lower_band    = step == 3'd3 ? band : band - 3'd1;
-    assign centre_error  = step == 3'd3 ? start_error : error;
-    assign lower_error   = step == 3'd3 ? error : second_up ? step_error : start_error;
-    assign upper_error   = second_up ? start_error : step_error;
-    assign lower_wins    = lower_error < centre_error;
-    assign near_error    = lower_wins ? lower_error : centre_error;
-    assign upper_wins    = lower_band != 3'd6 && upper_error < near_error;
-    assign nearest       = lower_band + (upper_wins ? 3'd2 : lower_wins ? 3'd0 : 3'd1);
-
-    // Sequence
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase        <= IDLE;
             step         <= '0;
             settle       <= '0;
             band         <= START;
+            centre       <= START;
+            best         <= START;
+            best_error   <= '0;
             window_start <= 1'b0;
             done         <= 1'b0;
             failed       <= 1'b0;
@@ -132,9 +85,9 @@ module band_search (
                         end
                     end
 
-                    SETTLE, RETURN: begin
+                    SETTLE: begin
                         if (settle == '0) begin
-                            if (phase == RETURN) begin
+                            if (step == 3'd5) begin
                                 phase <= IDLE;
                                 done  <= 1'b1;
                             end else begin
@@ -167,17 +120,39 @@ module band_search (
                                         step <= 3'd2;
                                     end
 
-                                    // band 0, or the nearest of the three
-                                    default: begin
-                                        if (step == 3'd2 && lower_unknown) begin
-                                            band <= band - 3'd1;
-                                            step <= 3'd3;
-                                        end else if (nearest == band) begin
+                                    // neighbours of the last step
+                                    3'd2: begin
+                                        centre     <= band;
+                                        best       <= band;
+                                        best_error <= error;
+                                        band       <= band - 3'd1;
+                                        step       <= 3'd3;
+                                    end
+                                    3'd3: begin
+                                        if (centre != 3'd7) begin
+                                            if (error < best_error) begin
+                                                best       <= band;
+                                                best_error <= error;
+                                            end
+                                            band <= centre + 3'd1;
+                                            step <= 3'd4;
+                                        end else if (error < best_error) begin
                                             phase <= IDLE;
                                             done  <= 1'b1;
                                         end else begin
-                                            band  <= nearest;
-                                            phase <= RETURN;
+                                            band <= best;
+                                            step <= 3'd5;
+                                        end
+                                    end
+
+                                    // nearest of the three
+                                    default: begin
+                                        if (error < best_error) begin
+                                            phase <= IDLE;
+                                            done  <= 1'b1;
+                                        end else begin
+                                            band <= best;
+                                            step <= 3'd5;
                                         end
                                     end
 
@@ -185,6 +160,8 @@ module band_search (
                             end
                         end
                     end
+
+                    default: phase <= IDLE;
 
                 endcase
             end

@@ -30,9 +30,8 @@ runner.test(test_module="controller_cases", hdl_toplevel="pll_controller", build
                        "LOGIC_RESULTS": str(out / "results.json")})
 """
 
-# Cases of the monitor's ownership, its deadline, its requests, the
-# register details and the band search, each with the patches that must
-# make it fail
+# Cases of the monitor's ownership, its deadline, its requests and the
+# register details, each with the patches that must make it fail
 CASES = {
     "reading_before_calibration/sequence=continuous": {"hold_ignores_monitor"},
     "reading_before_calibration/sequence=single": {"hold_ignores_monitor"},
@@ -49,16 +48,6 @@ CASES = {
     "failure_parks/stage=SEARCH": {"search_failure_stays"},
     "failure_parks/stage=GAIN": {"gain_failure_stays"},
 }
-
-# Band search at every N of the curve and at the centres of band 1 and
-# band 7; the wrong stored error changes the band kept only where the
-# upper neighbour or band 0 decides
-SEARCHES = [f"search_once/scale=1.0/n={n}" for n in range(16, 29)] + \
-           ["search_once/scale=1.3/n=16", "search_once/scale=0.8/n=28"]
-WRONG_ERROR = {"search_once/scale=1.0/n=19", "search_once/scale=1.0/n=27", "search_once/scale=1.0/n=28",
-               "search_once/scale=1.3/n=16"}
-CASES.update({name: {"search_measures_twice"} | ({"search_wrong_error"} if name in WRONG_ERROR else set())
-              for name in SEARCHES})
 FAULTS = sorted(set().union(*CASES.values()))
 
 

@@ -97,14 +97,9 @@ def test_a_count_one_above_the_curve_is_allowed_and_two_is_reported():
     curve, taps, reached = recorded()
     entry = reached["24"]
     windows = [list(window) for window in entry["counts"]]
-    assert windows[0][:4] == ["SEARCH", 4, 3, 256]
-
-    # The recorded count may already be one above the curve's, so the
-    # window is set from the curve's count.
-    floor = calibration.count(curve, 4, calibration.preset_voltage(3, curve.vdd, taps), 24, 256)
-    windows[0][4] = floor + 1
+    windows[0][4] += 1
     one = measured_agrees(curve, 24, taps, {}, windows)
-    windows[0][4] = floor + 2
+    windows[0][4] += 1
     two = measured_agrees(curve, 24, taps, {}, windows)
     assert not any("window in band" in line for line in one)
     assert any("SEARCH window in band 4 at preset 3" in line for line in two)

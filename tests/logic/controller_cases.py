@@ -83,39 +83,6 @@ async def lock_every_n(dut, n):
 
 
 # ----------------------------------------------------------------------
-# One window a band in the search
-# ----------------------------------------------------------------------
-
-# Every N on the curve, then the two centres that the curve never
-# reaches at scale 1: band 1 at N = 16 with the oscillator 1.3 times
-# fast, where band 0 takes its own window, and band 7 at N = 28 with it
-# 0.8 times slow, where band 6 is the only neighbour.
-SEARCHES = [(1.0, n) for n in range(16, 29)] + [(1.3, 16), (0.8, 28)]
-
-
-@cocotb.test()
-@cocotb.parametrize((("scale", "n"), SEARCHES))
-async def search_once(dut, scale, n):
-    bench = await start_bench(dut)
-    bench.oscillator.scale = scale
-    await bench.calibrate(n, ENABLE | AUTO_CALIBRATE)
-    reached = await bench.wait_states(["GAIN"], LOCK_LIMIT)
-    windows = [entry for entry in bench.results if entry[0] == "SEARCH"]
-    assert reached, f"N = {n}: the search did not reach GAIN, windows {windows}"
-
-    bands = [entry[1] for entry in windows]
-    again = sorted({band for band in bands if bands.count(band) > 1})
-    assert not again, f"N = {n}: bands {again} measured twice, windows {windows}"
-
-    errors = {entry[1]: abs(entry[4] - calibration.SEARCH_TARGET) for entry in windows}
-    kept = int(dut.band.value)
-    dut._log.info("N = %d at scale %.1f: search windows %s, band %d kept", n, scale,
-                  [(entry[1], entry[4]) for entry in windows], kept)
-    assert kept in errors and errors[kept] == min(errors.values()), \
-        f"N = {n}: band {kept} kept, errors {errors} against {calibration.SEARCH_TARGET}"
-
-
-# ----------------------------------------------------------------------
 # Unreachable targets
 # ----------------------------------------------------------------------
 
