@@ -12,7 +12,7 @@
    * - model_pump_mismatch
      - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted
    * - search_repeats_band
-     - not built: the band search still measures a band twice at some N (bands 4 and 6 at N = 22 at tt, logic bench), one of the lesser points of the design review's third round; the replay (model/calibration.py), its test and the recorded logic-bench windows (tests/cases/logic_reached.json) change with it
+     - the band search still measures a band twice at some N (bands 4 and 6 at N = 22 at tt, logic bench), one of the lesser points of the design review's third round; a search that measures each band once (branch i15-search, commit 0e61e4e) passed 55 of 55 logic-bench cases and cut 612 to 740 cycles to CLOSE (lock_time 26.49 us at tt, model), but the flow routed its 4,631 cells clean only after pass 5 against route_settled's 3 and it was reverted (doc/notes/search-measured-twice.md)
    * - calibration_one_count
      - at N = 17, 22 and 26 at tt one count decides the calibration: with the oscillator's real phase the logic bench's controller reached pump code 0 against the replay's 1 at N = 17, band 4, preset 4 and code 3 against band 5, preset 1 and code 1 at N = 22, and code 2 against 1 at N = 26, where the replay takes rounded-down counts (doc/notes/logic-bench-real-phase.md); the model benches judge the replay's outcome only
    * - lock_time
