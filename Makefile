@@ -25,11 +25,7 @@ deps:
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-# pytest runs beside the sign-off, whose benches would otherwise leave a
-# core idle on a two-core machine while the tests run
-test: deps
-	@$(MAKE) --no-print-directory -j2 pytest signoff
-	@$(MAKE) --no-print-directory pending
+test: deps pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -71,7 +71,7 @@ The project needs ngspice, Tcl, Python 3 (NumPy, SciPy, matplotlib, cocotb), Ica
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs pytest beside `signoff run signoff/pll.toml` whole and prints signoff/pending |
+| `make test` | installs the Python packages, runs pytest, runs `signoff run signoff/pll.toml` whole and prints signoff/pending |
 | `make run` | runs the loop bench at tt (oscillator sweep, settling run with a phase step, two transistor runs) and prints its table |
 | `make loop-full CORNER=c` | runs the whole-transistor settling run at corner c (tt by default) beside the loop bench's settling run and writes doc/loop_full/c.rst; the recorded runs took 10,867 to 11,704 s on one thread each, and 3 h 4 min to 3 h 19 min for the make target |
 | `make drift-settle CORNER=c` | runs the loop bench's settling run at the other end of -40 to 125 C from the calibration at corner c's own temperature (ff at N = 21, ss at N = 25) and writes doc/drift_settle/c.rst |

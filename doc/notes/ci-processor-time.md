@@ -82,6 +82,6 @@ Attempt 12, four smaller cuts (taken):
 
 `signoff sim signoff/pll.toml loop --corner tt --at wire_scale=1.0` on commit 99a9687, which copied the calibration and the pump fit that the pll bench had made, read every figure the same to its printed digit as the same command on commit af1f149 (lock time 0.3620 us, step error 4.398%, power 1.4699 mW, clkout duty 47.893%, rise 24.646 ps and fall 19.773 ps, ring gain error 0.965%).
 
-- make test runs pytest beside the sign-off (make -j2 pytest signoff). pytest took 88 s on one core in the run of commit 5dbc669 while the other core waited, and the logic bench's deliberate bugs (tests/test_controller_faults.py and tests/test_logic_bench_faults.py, about 165 s on one core) now make it longer; beside the sign-off's benches it uses the idle core. This cuts wall time, not processor time.
+- make test ran pytest beside the sign-off (make -j2 pytest signoff), to use the core that waits while pytest runs. It broke the flow bench in the two-core clean-clone run of commit 8f4a64c: the flow's own make inherited -j2 through MAKEFLAGS and stopped at once on "No rule to make target 2_1_floorplan.sdc", so setup_slack, hold_slack, route_clean and route_settled gave no value. `MAKEFLAGS=-j2 signoff sim signoff/pll.toml flow` stops the same way. make test runs pytest and the sign-off one after the other again.
 
 Together these are expected to take about 4 to 6 processor-minutes off a two-core CI run, short of the 14.3 that the run of commit 5dbc669 missed by. The loop bench's runs are what remain, each read by a row at every corner: the settling run at the kit's step (section 6 of doc/notes/settle-step-ceiling.md), the transistor runs of ten reference cycles that loop_correction names, their 4.3 ns ahead of the first reference edge, and the lock-point and ring-gain runs.
