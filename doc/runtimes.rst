@@ -8,6 +8,192 @@ Run times
 1. Two-core clean-clone runs
 ----------------------------
 
+The whole of .ci/run ran once on a fresh clone of commit 8f4a64c beside
+the shared folder, with an empty HOME and CI=true, on two of the
+machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`),
+started at 07:54 UTC. It failed. make test ran pytest beside the
+sign-off (make -j2 pytest signoff), and the flow's own make inherited
+-j2 through MAKEFLAGS and stopped at once on "No rule to make target
+2_1_floorplan.sdc", so setup_slack, hold_slack, route_clean and
+route_settled gave no value and the spec check passed 23 of 27 items
+in 7627 s. `MAKEFLAGS=-j2 signoff sim signoff/pll.toml flow` stops the
+same way, and commit 1d2b3da runs pytest and the sign-off one after the
+other again. pytest passed 691 tests in 614 s of wall time beside the
+sign-off. The faults check was still running at 10:15 UTC, 140 minutes
+in, when this record was written, and the ring_blockage copy's flow
+stops the same way, so it cannot catch its fault. The run's end, its
+processor-minutes and the faults check's result were not read. The run
+is already past the 120 minutes at which a two-core machine refuses CI,
+so ci_time stays in signoff/pending.
+
+No other run shared the machine, except the processor-time sampler on a
+core of its own and a 90 s hand run of the flow with MAKEFLAGS=-j2 on
+two other cores at its end. The machine ran much slower on this day
+than on the day of commit 5dbc669: the div decks, which no commit
+between the two runs changed, took 312 to 394 processor-seconds against
+190 to 240, and the unchanged settling deck at tt took 733 to 790 user
+seconds in hand runs on cores of their own against about 450 on the
+day of commit 7321dea (doc/notes/settle-step-ceiling.md, section 7.1).
+The two runs therefore cannot be compared bench by bench as they stand,
+and the cuts of attempt 12 in doc/notes/ci-processor-time.md are not
+measured by this run. The search_direction fault's logic bench, which
+now copies the calibration, took 75 processor-seconds against 153.
+
+The commit adds to commit 5dbc669 the four cuts of attempt 12 (the
+settling deck on KLU, the calibration kept across the search_direction
+fault's copy, the N = 28 pump fit shared between the loop and pll
+benches, and the detailed router on the global route step's pin
+access), pytest beside the sign-off, and the controller's repairs of
+design review cases 30 to 34, whose logic bench runs 40 cases where it
+ran 26, and whose deliberate bugs add about 165 processor-seconds to
+pytest.
+
+The table gives the processor time of each run folder in seconds,
+sampled from /proc every 0.5 s by scripts/bench_cpu.py, beside the run
+of commit 5dbc669. The sampler was stopped at 10:12 UTC, during the
+faults check, so the fault copies' figures are partial and the pll
+bench at ff in filter_swap was not sampled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - 5dbc669, two cores
+     - 8f4a64c, two cores
+   * - div ff
+     - 240
+     - 336
+   * - div ff_wire_scale_2.0
+     - 220
+     - 359
+   * - div ss
+     - 213
+     - 312
+   * - div ss_wire_scale_2.0
+     - 190
+     - 394
+   * - div tt
+     - 220
+     - 336
+   * - div tt_wire_scale_2.0
+     - 214
+     - 371
+   * - flow tt
+     - 847
+     - 0 (stopped at once)
+   * - logic tt
+     - 41
+     - 111
+   * - loop ff
+     - 1275
+     - 2111
+   * - loop ss
+     - 1397
+     - 1913
+   * - loop tt
+     - 1368
+     - 1877
+   * - loop tt_wire_scale_2.0
+     - 736
+     - 1164
+   * - osc ff
+     - 45
+     - 66
+   * - osc ff_wire_scale_2.0
+     - 47
+     - 59
+   * - osc ss
+     - 79
+     - 113
+   * - osc ss_wire_scale_2.0
+     - 81
+     - 110
+   * - osc tt
+     - 60
+     - 86
+   * - osc tt_wire_scale_2.0
+     - 61
+     - 90
+   * - pll ff
+     - 119
+     - 169
+   * - pll ff_wire_scale_2.0
+     - 191
+     - 294
+   * - pll ss
+     - 110
+     - 150
+   * - pll ss_wire_scale_2.0
+     - 156
+     - 251
+   * - pll tt
+     - 106
+     - 148
+   * - pll tt_wire_scale_2.0
+     - 169
+     - 284
+   * - pump_mc ff
+     - 30
+     - 63
+   * - pump_mc ss
+     - 25
+     - 49
+   * - pump_mc tt
+     - 30
+     - 57
+   * - range ff
+     - 476
+     - 661
+   * - range ff_wire_scale_2.0
+     - 128
+     - 207
+   * - range ss
+     - 416
+     - 550
+   * - range ss_wire_scale_2.0
+     - 135
+     - 210
+   * - range tt
+     - 594
+     - 780
+   * - range tt_wire_scale_2.0
+     - 121
+     - 199
+   * - osc ff (in fault band_bank_order)
+     - 53
+     - 79
+   * - osc ss (in fault band_bank_order)
+     - 102
+     - 156
+   * - osc tt (in fault band_bank_order)
+     - 74
+     - 103
+   * - pll ff (in fault filter_swap)
+     - 230
+     - not sampled
+   * - pll ss (in fault filter_swap)
+     - 194
+     - 271
+   * - pll tt (in fault filter_swap)
+     - 219
+     - 312
+   * - flow tt (in fault ring_blockage)
+     - 201
+     - 0 (stopped at once)
+   * - logic tt (in fault search_direction)
+     - 153
+     - 75
+   * - benches, summed
+     - 10139
+     - 13879
+   * - fault copies, summed
+     - 1226
+     - 995
+
+
+1.1 Two-core clean-clone run of commit 5dbc669
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The whole of .ci/run ran once on a fresh clone of commit 5dbc669 beside
 the shared folder, with an empty HOME and CI=true, on two of the
 machine's 8 cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`). It
@@ -197,7 +383,7 @@ the sums).
      - 322
      - 294
 
-1.1 Two-core clean-clone run of commit da4a5af
+1.2 Two-core clean-clone run of commit da4a5af
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit da4a5af beside
@@ -370,7 +556,7 @@ the pump run at the other temperature.
      - 335
      - 322
 
-1.2 Two-core clean-clone run of commit 1be7d97
+1.3 Two-core clean-clone run of commit 1be7d97
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 1be7d97 beside
@@ -550,7 +736,7 @@ and the sums.
      - 276
      - 335
 
-1.3 Two-core clean-clone run of commit c7a8678
+1.4 Two-core clean-clone run of commit c7a8678
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit c7a8678 beside
@@ -728,7 +914,7 @@ table and the sums.
      - 282
      - 276
 
-1.4 Six-core clean-clone run of commit f9b6dc7
+1.5 Six-core clean-clone run of commit f9b6dc7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The commit after c7a8678, f9b6dc7, removes the stale route_settled row
@@ -745,7 +931,7 @@ with that run's folder by folder.
 The rows still in signoff/pending are the project's own items and
 stretch rows, so this is not a release.
 
-1.5 Two-core clean-clone run of commit 3a21703
+1.6 Two-core clean-clone run of commit 3a21703
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole of .ci/run ran once on a fresh clone of commit 3a21703 beside
