@@ -8,7 +8,7 @@
    * - static_phase_error
      - stretch row, measured by the pump_mc bench in the two-core clean-clone run of commit 5dbc669 (schematic): 20 seeds read mean +16.6, sigma 27.0, worst +69.4 ps at tt (+4.3 / 13.2 / 28.0 at ss, +33.7 / 52.9 / 148.3 at ff) against 20 ps, against +17.7 / 27.8 / 66.9 at tt before the PTAT reference (two-core clean-clone run of commit 1be7d97); the pump dump node has no buffer and settles far from vctrl under mismatch (doc/notes/pump-dump-mismatch.md); why the spread grew with the PTAT reference was not analysed; two attempts in doc/notes/pump-dump-mismatch.md, the second met it in pump_mc but broke the up current with up held on and was reverted; the follower is not built yet
    * - ci_time
-     - the last whole two-core clean-clone run, of commit 8f4a64c (taskset -c 0,1, empty HOME), failed: make -j2 passed -j2 to the flow's own make, which stopped at once (reverted in commit 1d2b3da), and its spec check alone took 7627 s, past the 120 minutes at which a two-core machine refuses CI, on a day when the unchanged div decks ran about 1.5 times slower than in the run of commit 5dbc669 (194.3 processor-minutes and 1 h 43 min 53 s, against 180 and 100); the cuts of attempt 12 (KLU, the calibration kept across the search_direction copy, the shared N = 28 pump fit, the router's pin access) were not measured by a whole run; twelve attempts in doc/notes/ci-processor-time.md; no green CI run of commit 1d2b3da or later was made (doc/runtimes.rst, section 1)
+     - the last whole two-core clean-clone run, of commit 8f4a64c (taskset -c 0,1, empty HOME), failed: make -j2 passed -j2 to the flow's own make, which stopped at once (reverted in commit 1d2b3da); it took 2 h 23 min 5 s and 261.7 processor-minutes, its spec check alone 7627 s, past the 120 minutes at which a two-core machine refuses CI, on a day when the unchanged div decks ran about 1.5 times slower than in the run of commit 5dbc669 (194.3 processor-minutes and 1 h 43 min 53 s, against 180 and 100); the cuts of attempt 12 (KLU, the calibration kept across the search_direction copy, the shared N = 28 pump fit, the router's pin access) were not measured by a whole run; twelve attempts in doc/notes/ci-processor-time.md; no green CI run of commit 1d2b3da or later was made (doc/runtimes.rst, section 1)
    * - model_pump_mismatch
      - not built: the phase-domain model does not yet fit the pump's mismatch (the up - down charge per cycle) from the pump_mc seeds, so the static phase error and spur under mismatch are not predicted
    * - search_repeats_band

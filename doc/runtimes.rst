@@ -19,12 +19,13 @@ route_settled gave no value and the spec check passed 23 of 27 items
 in 7627 s. `MAKEFLAGS=-j2 signoff sim signoff/pll.toml flow` stops the
 same way, and commit 1d2b3da runs pytest and the sign-off one after the
 other again. pytest passed 691 tests in 614 s of wall time beside the
-sign-off. The faults check was still running at 10:15 UTC, 140 minutes
-in, when this record was written, and the ring_blockage copy's flow
-stops the same way, so it cannot catch its fault. The run's end, its
-processor-minutes and the faults check's result were not read. The run
-is already past the 120 minutes at which a two-core machine refuses CI,
-so ci_time stays in signoff/pending.
+sign-off. The faults check caught 3 of 4 in 955 s: the ring_blockage
+copy's flow stopped the same way, so route_clean failed without the
+fault too and the fault could not be caught. The run ended SIGNOFF FAIL
+with exit 2 after 2 h 23 min 5 s of wall time and 261.7
+processor-minutes (15620.7 s user and 79.5 s system time, 1.31 GB
+peak), past the 120 minutes at which a two-core machine refuses CI, so
+ci_time stays in signoff/pending.
 
 No other run shared the machine, except the processor-time sampler on a
 core of its own and a 90 s hand run of the flow with MAKEFLAGS=-j2 on
