@@ -202,7 +202,7 @@ def drift_rows(table, replay, curves, pumps, r, c1, c2, r_scale=1.0, c_scale=1.0
                       "vlock_own": float(calibrated["vlock"]), "kvco_own": float(calibrated["gain_hz_v"]),
                       "icp_own": pump_mean(own_pump), "room_pct": entry["room_pct"], "locked": False,
                       "vlock_drifted": None, "kvco_drifted": None, "icp_other": None, "bracket_v": None,
-                      "bw_min": None, "bw_max": None, "pm_worst": None}
+                      "bw_min": None, "bw_max": None, "pm_worst": None, "bw_own": None}
             vlock = locks[n, temp]
             if vlock is not None:
                 pump = pumps.get(temp, {}).get(n)
@@ -220,15 +220,16 @@ def drift_rows(table, replay, curves, pumps, r, c1, c2, r_scale=1.0, c_scale=1.0
                 low, high, margin = box_figures(loop, r_scale, c_scale)
                 record.update(locked=True, vlock_drifted=vlock, kvco_drifted=kvco, icp_other=loop.icp,
                               bracket_v=[below, above],
-                              bw_min=low, bw_max=high, pm_worst=margin)
+                              bw_min=low, bw_max=high, pm_worst=margin, bw_own=loop.unity_gain_frequency())
             rows.append(record)
     return rows
 
 
 def drift_figures(rows):
     """drift_bw_mhz, least and greatest over the box at N = 28 and every
-    other temperature, and drift_pm_deg, the worst over every N; an N whose
-    drifted target lies outside the window adds a value that fails."""
+    other temperature, drift_bw_own_mhz, the same at the corner's own
+    passives, and drift_pm_deg, the worst over every N; an N whose drifted
+    target lies outside the window adds a value that fails."""
     bandwidth = [row for row in rows if row["n"] == N_BANDWIDTH]
     if not bandwidth:
         raise FitError(f"no row at N = {N_BANDWIDTH}")
@@ -236,8 +237,11 @@ def drift_figures(rows):
     locked = [row for row in bandwidth if row["locked"]]
     if locked:
         figures += [("drift_bw_mhz", min(row["bw_min"] for row in locked) / 1e6),
-                    ("drift_bw_mhz", max(row["bw_max"] for row in locked) / 1e6)]
-    figures += [("drift_bw_mhz", math.nan) for row in bandwidth if not row["locked"]]
+                    ("drift_bw_mhz", max(row["bw_max"] for row in locked) / 1e6),
+                    ("drift_bw_own_mhz", min(row["bw_own"] for row in locked) / 1e6),
+                    ("drift_bw_own_mhz", max(row["bw_own"] for row in locked) / 1e6)]
+    figures += [(name, math.nan) for row in bandwidth if not row["locked"]
+                for name in ("drift_bw_mhz", "drift_bw_own_mhz")]
     locked = [row for row in rows if row["locked"]]
     if locked:
         figures.append(("drift_pm_deg", min(row["pm_worst"] for row in locked)))
@@ -250,16 +254,17 @@ def drift_lines(rows, process):
              f" current from the pump deck and ring gain from the band's curve at each temperature, model over"
              f" the +-20% passive box",
              "#    N  band  code   own  other  lock own  drifted  gain own  drifted  icp own  other"
-             "  bw least  greatest  pm worst  room",
+             "  bw least  greatest  bw own  pm worst  room",
              "#                      (C)    (C)       (V)      (V)   (GHz/V)  (GHz/V)     (uA)   (uA)"
-             "     (MHz)     (MHz)     (deg)   (%)"]
+             "     (MHz)     (MHz)   (MHz)     (deg)   (%)"]
     for row in rows:
         text = (f"#   {row['n']:2d}  {row['band']:4d}  {row['pump_code']:4d}  {row['own_temp']:4g}  {row['other_temp']:5g}"
                 f"  {row['vlock_own']:8.4f}")
         if row["locked"]:
             text += (f"  {row['vlock_drifted']:7.4f}  {row['kvco_own'] / 1e9:8.3f}  {row['kvco_drifted'] / 1e9:7.3f}"
                      f"  {row['icp_own'] * 1e6:7.2f}  {row['icp_other'] * 1e6:5.2f}  {row['bw_min'] / 1e6:8.3f}"
-                     f"  {row['bw_max'] / 1e6:8.3f}  {row['pm_worst']:8.2f}  {row['room_pct']:5.2f}")
+                     f"  {row['bw_max'] / 1e6:8.3f}  {row['bw_own'] / 1e6:6.3f}  {row['pm_worst']:8.2f}"
+                     f"  {row['room_pct']:5.2f}")
         else:
             text += (f"  outside the window at {row['other_temp']:g} C (room {row['room_pct']:.2f} %), no lock point,"
                      f" so its figures fail")

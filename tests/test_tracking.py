@@ -165,7 +165,22 @@ def check_outside_fails(module):
     assert len(margins) == 2 and math.isnan(margins[1])
 
 
+def check_own_passives(module):
+    # a die with every passive 1.2 times nominal: the own figure is the
+    # loop at its own filter, the box's high corner, above the box's least
+    table, replay, curves, pumps = drift_case()
+    rows = module.drift_rows(table, replay, curves, pumps, 1.2 * R, 1.2 * C1, 1.2 * C2, 1.2, 1.2)
+    cold = next(row for row in rows if (row["n"], row["other_temp"]) == (28, -40.0))
+    own = Loop(30e-6, 5e9, 28, 1.2 * R, 1.2 * C1, 1.2 * C2, FREF).unity_gain_frequency()
+    assert cold["bw_own"] == pytest.approx(own, rel=1e-6)
+    assert cold["bw_min"] < 0.9 * own
+    figures = module.drift_figures(rows)
+    assert [value for name, value in figures if name == "drift_bw_own_mhz"][:2] == pytest.approx([own / 1e6] * 2)
+    assert math.isnan([value for name, value in figures if name == "drift_bw_own_mhz"][2])
+
+
 CHECKS = [
+    (check_own_passives,          "tracking_own_from_box"),
     (check_drifted_gain_and_pump, "tracking_own_pump"),
     (check_drifted_gain_and_pump, "tracking_own_gain"),
     (check_worst_margin,          "tracking_best_margin"),
