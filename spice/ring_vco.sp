@@ -96,12 +96,18 @@ Ncrise    vss         vrise    vss       vss nmos_slvt nfin=4600000 l=20n  $ 170
 * the fixed one fell from 52 to 44, which keeps each band's span near
 * 1.45:1 of the control window at tt. The band decoder drives static
 * levels and keeps single fins.
+*
+* The switches are 122 fins, above the factor's 104, because near the
+* top of the window they rather than the sources set a hot stage's
+* current, and the band's gain falls there. Wider still, the fast
+* corner's lock points sit where code 0 of the pump is more than the
+* calibration asks (doc/notes/drift-fast-high-passives.md).
 
 * stage 1
 Nsrc1_p   pull1       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
-Nsw1_p    ring1       ring0  pull1       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Nsw1_n    ring1       ring0  gate1       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Nen_n     gate1       enable sink1       vss nmos_rvt  nfin=156 l=20n  $ wide to hide its drop
+Nsw1_p    ring1       ring0  pull1       vdd pmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
+Nsw1_n    ring1       ring0  gate1       vss nmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
+Nen_n     gate1       enable sink1       vss nmos_rvt  nfin=183 l=20n  $ wide to hide its drop
 Nen_p     ring1       enable vdd         vdd pmos_rvt  nfin=13  l=20n  $ holds ring1 high when stopped
 Ntune1    sink1       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
 Nfix1     sink1       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
@@ -109,16 +115,16 @@ Nrise1    sink1       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising 
 
 * stage 2
 Nsrc2_p   pull2       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
-Nsw2_p    ring2       ring1  pull2       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Nsw2_n    ring2       ring1  sink2       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nsw2_p    ring2       ring1  pull2       vdd pmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
+Nsw2_n    ring2       ring1  sink2       vss nmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
 Ntune2    sink2       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
 Nfix2     sink2       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
 Nrise2    sink2       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising source, below threshold for its temperature rise
 
 * stage 3
 Nsrc3_p   pull3       pbias  vdd         vdd pmos_rvt  nfin=130 l=40n  $ pull-up source, long for low flicker
-Nsw3_p    ring0       ring2  pull3       vdd pmos_rvt  nfin=104 l=20n  $ wider than the source it serves
-Nsw3_n    ring0       ring2  sink3       vss nmos_rvt  nfin=104 l=20n  $ wider than the source it serves
+Nsw3_p    ring0       ring2  pull3       vdd pmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
+Nsw3_n    ring0       ring2  sink3       vss nmos_rvt  nfin=122 l=20n  $ wide, holds the gain at the top of the window hot
 Ntune3    sink3       vctrl  vss         vss nmos_slvt nfin=54  l=40n  $ tuned source, low threshold for the window
 Nfix3     sink3       vdd    vss         vss nmos_rvt  nfin=44  l=56n  $ fixed source, sets the light starving
 Nrise3    sink3       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ rising source, below threshold for its temperature rise
