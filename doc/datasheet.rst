@@ -360,7 +360,10 @@ fast and hot at low supply, slow transistors with low passives, fast
 transistors with high passives) were run by make sweep on a clean
 clone of commit 8abc5c1 (schematic, one run a corner and bench). The
 osc, div and pump benches and the loop bench's settling run met every
-row at all four (doc/cross_corners.rst).
+row at all four (doc/cross_corners.rst). make sweep does not judge the
+drifted loop. The range bench judges it on fast transistors with high
+passives, calibrated at -40 C and warmed to 125 C, in the row
+drift_bandwidth_fast_high_passives (section 8.2).
 
 The divider was run at 7.7 GHz at ss with 20 fixed mismatch seeds (make
 prescaler-mc on commit 8abc5c1, schematic, 10 mV threshold sigma for
@@ -385,7 +388,10 @@ ring stage carries a third current source, lvt held below threshold by
 a divider from the supply, whose current rises with temperature as the
 other sources' falls, and the band search keeps the band whose
 mid-window frequency lies nearest 1.05 x N x 250 MHz, which puts the
-lock point near the log middle of its band. The ring's gain at a held
+lock point near the log middle of its band. The stage's switches are
+wide enough that its sources rather than the switches set a hot stage's
+current up to near the window's top, so a band keeps its gain there
+when a die calibrated cold warms. The ring's gain at a held
 frequency still falls about 1.7 to 1.9 times from -40 to 125 C, so the
 pump's reference current is a PTAT current with an eighth of iref
 added, which rises 1.64 to 1.69 times from -40 to 125 C, and the preset taps stand one reference current times
@@ -443,10 +449,11 @@ holds its band, preset and pump code at -40, 25 and 125 C, with the
 pump and the ring run on transistors at each temperature and the loop
 gain taken from the model, built as the range bench builds its drifted
 loop. The records give Icp x Kvco / N at N = 16, 22 and 28, tt first.
-N = 28 holds within -11.0 to +14.4% of its calibrated value at every
-corner and temperature run, but N = 16 and 22 move by up to 37%, most
-where a drifted lock point comes near the window's bottom, and this
-stands in section 10 (doc/notes/pump-temperature.md, section 8).
+N = 28 holds within -10.4 to +12.6% of its calibrated value at every
+sign-off corner and temperature run, but N = 16 moves by +23.1% at ss
+(calibrated at 125 C, taken to 25 C) and -22.3% at ff (calibrated at
+-40 C, taken to 125 C), and this stands in section 10
+(doc/notes/pump-temperature.md, section 8).
 
 .. include:: loop_gain/tt.rst
    :start-line: 5

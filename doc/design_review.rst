@@ -735,3 +735,9 @@ test that covers it.
        with python3 -m model.held_range, at tt, ss and ff on commit 73f0213
        (doc/notes/held-range-grid.md); tests/test_held_range.py with
        tests/faults/held_range_*.patch.
+   * - 53
+     - N = 28 on ff with every passive 20% high, calibrated at -40 C and
+       warmed to 125 C, locked where the band is flat, at 2.64 MHz.
+     - misses the drifted bandwidth
+     - Ring switches 122 fins.
+     - range bench, drift_bandwidth_fast_high_passives.

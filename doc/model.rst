@@ -251,9 +251,15 @@ the mean of the pump's up and dn currents there::
     Icp = (Iup + Idn) / 2 at T,   Kvco = df/dvctrl at the lock point at T
 
 and gives the unity-gain frequency and phase margin over the +-20%
-passive box relative to the corner's own scales, as the rows are judged.
-drift_bw_mhz is the least and the greatest over the box at N = 28 and
-every other temperature, and drift_pm_deg the worst over every N,
-temperature and box point. An N whose target lies outside the window at
-the other temperature has no lock point and prints nan, which fails
-both rows.
+passive box, as the rows are judged. The box moves the loop filter's R
+and C to 0.8, 1.0 and 1.2 of nominal about the loop calibrated with the
+corner's own passives, and the ring's bank and the pump's resistors
+stay at the corner's scales. drift_bw_mhz is the least and the greatest
+over the box at N = 28 and every other temperature, drift_bw_own_mhz the
+same at the corner's own passives alone, and drift_pm_deg the worst over
+every N, temperature and box point. A die whose resistors and
+capacitors all move together is run as a corner of its own, with
+res_scale and cap_scale set for every block, and is judged by
+drift_bw_own_mhz. An N whose target lies outside the window at the
+other temperature has no lock point and prints nan, which fails every
+row that reads it.

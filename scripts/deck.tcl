@@ -337,8 +337,13 @@ proc deck::pool {dir names {on_failure stop}} {
         }
         vwait deck::ended
         foreach {name message} $ended {
-            dict set result $name [list [expr {[clock seconds] - [lindex [dict get $active $name] 1]}] $message]
+            set started [lindex [dict get $active $name] 1]
             dict unset active $name
+            if {[sparse_again $dir $name]} {
+                set queue [linsert $queue 0 $name]
+                continue
+            }
+            dict set result $name [list [expr {[clock seconds] - $started}] $message]
             if {$message ne ""} {
                 set failed 1
             }
@@ -346,6 +351,36 @@ proc deck::pool {dir names {on_failure stop}} {
         set ended {}
     }
     return $result
+}
+
+# KLU's operating point can fail where the default solver's converges
+# (the core at ff, 10 mV below the N = 28 lock point), and the two agree
+# on every edge where both run.  A deck whose operating point failed on
+# KLU is therefore run once more without it, and says so in its log.
+proc deck::sparse_again {dir name} {
+    set log [file join $dir $name $name.log]
+    set deck [file join $dir $name $name.sp]
+    if {![file readable $log]} {
+        return 0
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {![regexp {Timestep too small; initial timepoint} $text]} {
+        return 0
+    }
+    set file [open $deck]
+    set lines [split [read $file] \n]
+    close $file
+    set index [lsearch -regexp $lines {^\.options\s+klu\s*$}]
+    if {$index < 0} {
+        return 0
+    }
+    set note "* KLU's operating point failed (log kept as $name.klu.log), so this run is on the default solver"
+    write $deck [join [lreplace $lines $index $index $note] \n]
+    file rename -force $log [file join $dir $name $name.klu.log]
+    puts "# $name: KLU's operating point failed, run again on the default solver"
+    return 1
 }
 
 # Runs the decks through the pool, stopping at the first failure, and

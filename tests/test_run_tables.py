@@ -81,6 +81,16 @@ def drift_loop_record(temp, others):
     return json.dumps({"corner_temp": temp, "rows": rows})
 
 
+def crossing_record(locked):
+    record = json.loads(drift_loop_record(-40.0, [125.0]))
+    record["filter"] = {"r": 2.4e3, "c1": 105.6e-12, "c2": 3.48e-12, "r_scale": 1.2, "c_scale": 1.2}
+    for row in record["rows"]:
+        row["bw_own"] = 3.627e6
+        if row["n"] == 28 and not locked:
+            row.update(locked=False, vlock_drifted=None, kvco_drifted=None, icp_other=None, bw_own=None)
+    return json.dumps(record)
+
+
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -106,6 +116,7 @@ def spec(tmp_path):
     write(tmp_path / "range" / "ff" / "range_table.json", range_record(-40.0, [125.0], -9.547))
     for corner, temp, others in (("tt", 25.0, [-40.0, 125.0]), ("ss", 125.0, [-40.0]), ("ff", -40.0, [125.0])):
         write(tmp_path / "range" / corner / "drift_loop.json", drift_loop_record(temp, others))
+    write(tmp_path / "range" / "ff_cap_scale_1.2_res_scale_1.2" / "drift_loop.json", crossing_record(True))
     write(tmp_path / "flow" / "tt" / "command.log", FLOW_LOG)
     write(tmp_path / "flow" / "tt" / "orfs" / "logs" / "asap7" / "pll_controller" / "base" / "5_2_route.log",
           "Number of violations = 1267\nNumber of violations = 139\nNumber of violations = 78\n"
@@ -231,4 +242,28 @@ def test_a_range_record_without_its_own_ends_is_refused(spec):
     del record["rows"][3]["own"]
     path.write_text(json.dumps(record))
     with pytest.raises(run_tables.TableError, match="no held range"):
+        run_tables.range_table(spec, "a run")
+
+
+def test_the_fast_die_with_high_passives_gets_its_sentence(spec):
+    text = run_tables.range_table(spec, "a run")
+    assert ("the calibration at -40 C puts N = 28 in band 5 at pump code 2, locked at 0.4408 V with a ring gain of"
+            " 7.10 GHz/V") in text
+    assert ("the lock point moves to 0.4012 V, where the ring's gain is 12.30 GHz/V and the pump gives 49.5 uA, and"
+            " the unity-gain frequency at the die's own passives is 3.63 MHz") in text
+    path = spec / "range" / "ff_cap_scale_1.2_res_scale_1.2" / "drift_loop.json"
+    path.write_text(crossing_record(False))
+    text = run_tables.range_table(spec, "a run")
+    assert "the loop has no lock point there and drift_bandwidth_fast_high_passives fails" in text
+
+
+def test_a_crossing_record_of_another_die_or_none_is_refused(spec):
+    path = spec / "range" / "ff_cap_scale_1.2_res_scale_1.2" / "drift_loop.json"
+    record = json.loads(path.read_text())
+    record["filter"]["r_scale"] = 0.8
+    path.write_text(json.dumps(record))
+    with pytest.raises(run_tables.TableError, match="not a die with every passive 1.2 times nominal"):
+        run_tables.range_table(spec, "a run")
+    path.unlink()
+    with pytest.raises(run_tables.TableError, match="ff_cap_scale_1.2_res_scale_1.2"):
         run_tables.range_table(spec, "a run")

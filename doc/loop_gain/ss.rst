@@ -3,7 +3,7 @@
 Corner ss
 ---------
 
-Schematic run of commit 59783b3, ended 2026-12-26 02:32 UTC.
+Schematic run of commit f951cc1 with uncommitted changes, ended 2026-12-26 21:56 UTC.
 
 Calibrated at 125 C and taken to -40 and 25 C with its band, preset and pump code held (pump and ring on transistors at each temperature, loop gain from the model).
 
@@ -21,62 +21,62 @@ Calibrated at 125 C and taken to -40 and 25 C with its band, preset and pump cod
      - -40
      - 5 / 1
      - 33.39
-     - 7.375
-     - 15.39
-     - -1.8
+     - 7.554
+     - 15.76
+     - +2.3
    * - 16
      - 25
      - 5 / 1
-     - 41.00
-     - 7.179
-     - 18.40
-     - +17.3
+     - 40.97
+     - 7.410
+     - 18.97
+     - +23.1
    * - 16
      - 125
      - 5 / 1
-     - 52.03
-     - 4.822
-     - 15.68
+     - 51.81
+     - 4.758
+     - 15.41
      - +0.0
    * - 22
      - -40
      - 6 / 0
-     - 30.12
-     - 11.371
-     - 15.57
-     - +0.1
+     - 30.14
+     - 11.886
+     - 16.28
+     - -2.4
    * - 22
      - 25
      - 6 / 0
      - 37.03
-     - 9.393
-     - 15.81
-     - +1.6
+     - 9.926
+     - 16.71
+     - +0.2
    * - 22
      - 125
      - 6 / 0
-     - 47.81
-     - 7.158
-     - 15.56
+     - 47.77
+     - 7.682
+     - 16.68
      - +0.0
    * - 28
      - -40
-     - 7 / 1
-     - 33.75
-     - 14.878
-     - 17.93
-     - +14.4
+     - 7 / 0
+     - 30.19
+     - 15.453
+     - 16.66
+     - +12.6
    * - 28
      - 25
-     - 7 / 1
-     - 41.52
-     - 11.832
-     - 17.54
-     - +11.9
+     - 7 / 0
+     - 37.13
+     - 12.162
+     - 16.13
+     - +8.9
    * - 28
      - 125
-     - 7 / 1
-     - 53.82
-     - 8.154
-     - 15.67
+     - 7 / 0
+     - 48.14
+     - 8.610
+     - 14.80
      - +0.0

@@ -3,7 +3,7 @@
 Corner tt
 ---------
 
-Schematic run of commit 59783b3, ended 2026-12-26 02:47 UTC.
+Schematic run of commit f951cc1, ended 2026-12-26 21:47 UTC.
 
 Calibrated at 25 C and taken to -40 and 125 C with its band, preset and pump code held (pump and ring on transistors at each temperature, loop gain from the model).
 
@@ -20,63 +20,63 @@ Calibrated at 25 C and taken to -40 and 125 C with its band, preset and pump cod
    * - 16
      - -40
      - 3 / 0
-     - 35.35
-     - 7.699
-     - 17.01
-     - -5.9
+     - 35.29
+     - 7.896
+     - 17.41
+     - -4.9
    * - 16
      - 25
      - 3 / 0
-     - 44.01
-     - 6.571
-     - 18.08
+     - 43.88
+     - 6.678
+     - 18.31
      - +0.0
    * - 16
      - 125
      - 3 / 0
-     - 57.67
-     - 4.851
-     - 17.49
-     - -3.3
+     - 57.23
+     - 4.935
+     - 17.65
+     - -3.6
    * - 22
      - -40
-     - 5 / 1
-     - 38.89
-     - 6.920
-     - 12.23
-     - -30.0
+     - 4 / 1
+     - 40.12
+     - 8.784
+     - 16.02
+     - -6.4
    * - 22
      - 25
-     - 5 / 1
-     - 48.48
-     - 7.929
-     - 17.47
+     - 4 / 1
+     - 50.02
+     - 7.524
+     - 17.10
      - +0.0
    * - 22
      - 125
-     - 5 / 1
-     - 61.90
-     - 3.905
-     - 10.99
-     - -37.1
+     - 4 / 1
+     - 66.39
+     - 5.613
+     - 16.94
+     - -1.0
    * - 28
      - -40
      - 6 / 0
-     - 35.13
-     - 12.699
-     - 15.93
-     - -9.6
+     - 35.20
+     - 13.595
+     - 17.09
+     - -7.9
    * - 28
      - 25
      - 6 / 0
-     - 43.77
-     - 11.278
-     - 17.63
+     - 43.81
+     - 11.860
+     - 18.56
      - +0.0
    * - 28
      - 125
      - 6 / 0
-     - 57.28
-     - 7.671
-     - 15.69
-     - -11.0
+     - 57.33
+     - 8.123
+     - 16.63
+     - -10.4

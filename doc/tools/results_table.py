@@ -22,6 +22,9 @@ RUNS = {
                               "at the other end of -40 to 125 C, room to the nearer end",
     "range.drift_bw_mhz": "range bench: phase-domain model at N = 28 at the other end of -40 to 125 C, ring gain from "
                           "transistor points about the drifted lock point, pump run at that temperature, over the passive box",
+    "range.drift_bw_own_mhz": "range bench: phase-domain model at N = 28 calibrated at -40 C and warmed to 125 C, ring gain "
+                              "from transistor points about the drifted lock point, pump run at that temperature, at the "
+                              "die's own passives",
     "range.drift_pm_deg": "range bench: phase-domain model at every N at the other end of -40 to 125 C, ring gain from "
                           "transistor points about each drifted lock point, pump run at that temperature, worst over the passive box",
     "pll.spur_dbc": "pll bench: transistor PFD, pump, filter and bias in lock at the N = 28 lock point, started at the "
@@ -48,7 +51,7 @@ RUNS = {
 SOURCES = {
     "pll.bw_mhz": "model", "pll.pm_deg": "model", "pll.jitter_ps": "model (estimate)",
     "pll.bw_all_mhz": "model", "pll.lock_time_us": "model", "loop.step_err_pct": "model and schematic",
-    "range.drift_bw_mhz": "model", "range.drift_pm_deg": "model",
+    "range.drift_bw_mhz": "model", "range.drift_pm_deg": "model", "range.drift_bw_own_mhz": "model",
     "loop.ring_gain_err_pct": "schematic",
     "logic.monitor_err_pct": "RTL and model", "logic.failures": "RTL and model",
     "logic.unreachable_flagged": "RTL and model", "logic.reset_unknown": "RTL",
@@ -79,14 +82,14 @@ def read_values(values_csv):
     return found
 
 
-def entries(values_csv, limits_toml):
-    """One entry a row: name, limit, the worst figure at each corner,
-    source and run."""
-    rows = tomllib.loads(limits_toml.read_text())["spec"]
+def entries(values_csv, *configurations):
+    """One entry a row of the configurations, in their order: name, limit,
+    the worst figure at each corner, source and run."""
+    rows = [row for path in configurations for row in tomllib.loads(path.read_text()).get("spec", [])]
     found = read_values(values_csv)
     result = []
     for row in rows:
-        suffix = "".join(f" {key}={float(value)}" for key, value in row.get("at", {}).items())
+        suffix = "".join(f" {key}={float(value)}" for key, value in sorted(row.get("at", {}).items()))
         limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
         prefix = "at least " if "min" in row and "max" not in row else "at most " if "max" in row and "min" not in row else ""
         cells, sources = [], set()
@@ -142,7 +145,7 @@ def main(argv):
     if not values_csv.is_file():
         print(f"results_table.py: {values_csv} does not exist", file=sys.stderr)
         return 1
-    rows = entries(values_csv, ROOT / "signoff/pll.limits.toml")
+    rows = entries(values_csv, ROOT / "signoff/pll.limits.toml", ROOT / "signoff/pll.toml")
     body = table(rows)
     text = f"{BEGIN}\n\nFigures of {run_name}, each the worst value at its corner.\n\n{body}\n\n{END}"
     readme = ROOT / "README.md"

@@ -271,6 +271,7 @@ def range_table(spec, run):
     lines += [f"The smallest room (drift_margin_pct) is {', '.join(margins)}.", ""]
     lines += held_table(spec)
     lines += drift_loop_table(spec)
+    lines += crossing_lines(spec)
     return "\n".join(lines)
 
 
@@ -333,10 +334,45 @@ def drift_loop_table(spec):
              " pump code are the calibrated ones. The drifted lock point and the ring's gain there come from"
              " the band's curve measured about that point at the other temperature, and the pump current from"
              " the pump run at the code and the drifted lock point there. The bandwidth and the phase margin"
-             " are taken over the +-20% passive box. An N whose target lies outside the window at the other"
-             " temperature has no lock point there.", ""]
+             " are taken over the +-20% passive box, which moves the loop filter's R and C to 0.8, 1.0 and 1.2"
+             " of nominal about the loop calibrated with the corner's own passives. The ring's bank and the"
+             " pump's resistors stay at the corner's scales. An N whose target lies outside the window at the"
+             " other temperature has no lock point there.", ""]
             + list_table(["Corner", "N", "Band", "Code", "Temperature", "Lock point", "Ring gain", "Pump current",
                           "Bandwidth, box", "Phase margin, box", "Room"], rows))
+
+
+CROSSING = "ff_cap_scale_1.2_res_scale_1.2"
+
+
+def crossing_lines(spec):
+    """N = 28 on fast transistors with every passive 1.2 times nominal,
+    calibrated cold and warmed, the case of the row
+    drift_bandwidth_fast_high_passives."""
+    path = Path(spec) / "range" / CROSSING / "drift_loop.json"
+    try:
+        record = json.loads(read_text(path))
+        entries = [entry for entry in record["rows"] if int(entry["n"]) == 28]
+        if len(entries) != 1 or float(entries[0]["other_temp"]) != 125.0:
+            raise ValueError("no single row of N = 28 warmed to 125 C")
+        entry = entries[0]
+        if (float(entry["own_temp"]), record["filter"]["r_scale"], record["filter"]["c_scale"]) != (-40.0, 1.2, 1.2):
+            raise ValueError("not a die with every passive 1.2 times nominal calibrated at -40 C")
+        start = (f"On ff models at 0.735 V with every resistor and capacitor of the core 1.2 times nominal, the"
+                 f" calibration at -40 C puts N = 28 in band {entry['band']} at pump code {entry['pump_code']}, locked"
+                 f" at {entry['vlock_own']:.4f} V with a ring gain of {entry['kvco_own'] / 1e9:.2f} GHz/V.")
+        if entry["locked"]:
+            end = (" Warmed to 125 C with the codes held, the lock point moves to"
+                   f" {entry['vlock_drifted']:.4f} V, where the ring's gain is {entry['kvco_drifted'] / 1e9:.2f} GHz/V"
+                   f" and the pump gives {entry['icp_other'] * 1e6:.1f} uA, and the unity-gain frequency at the"
+                   f" die's own passives is {entry['bw_own'] / 1e6:.2f} MHz (drift_bandwidth_fast_high_passives,"
+                   f" 3 to 8 MHz).")
+        else:
+            end = (" Warmed to 125 C with the codes held, N x 250 MHz lies outside the band's window, so"
+                   " the loop has no lock point there and drift_bandwidth_fast_high_passives fails.")
+    except (ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: not a readable record of the fast die with high passives ({error})") from None
+    return ["", start + end, ""]
 
 
 def main(argv=None):
