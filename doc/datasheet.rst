@@ -220,8 +220,9 @@ Address 0x7 returns bus_error on read and write.
 -----------------------------
 
 The sign-off corners are given in the table below. res_scale and
-cap_scale move the loop filter's resistor and capacitors and the band
-bank, and wire_scale scales every estimated wire load.
+cap_scale move every ideal resistor and capacitor of the core (the loop
+filter, the band bank and the bias block's and pump's resistors), and
+wire_scale scales every estimated wire load.
 
 .. list-table::
    :header-rows: 1

@@ -169,6 +169,14 @@ def main(argv=None):
         print(f"# fb - ref error over the window: {', '.join(f'{error * 1e12:.2f}' for error in errors)} ps")
         print(f"spur_drift_ps_per_cycle = {slope * 1e12:.4f}")
         print(f"spur_in_lock = {int(abs(slope) <= DRIFT_LIMIT)}")
+
+        # The spur is a figure of the loop in lock only, so a drifting
+        # window prints nan, which fails the row, and leaves the bench's
+        # other figures standing.
+        if abs(slope) > DRIFT_LIMIT:
+            print(f"# the window drifts by {slope * 1e12:.4f} ps a cycle, more than {DRIFT_LIMIT * 1e12:g}: not in"
+                  f" lock, the ripple's {result:.3f} dBc is not a spur")
+            result = math.nan
     print(f"spur_dbc = {result:.3f}")
     return 0
 

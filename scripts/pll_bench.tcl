@@ -107,7 +107,9 @@ C1 = [format %.3g $c1] F, C2 = [format %.3g $c2] F"
 # ----------------------------------------------------------------------
 # The spur is a figure of the loop in lock only
 # ----------------------------------------------------------------------
+# measure.spur prints nan for a drifting window, which fails the spur's
+# rows, and the model's figures above still stand.
 if {!$spur_in_lock} {
-    error "the spur run's fb - ref error drifts by $spur_drift ps a cycle over its read window,\
-more than measure.spur's limit: the loop is not in lock there"
+    say "the spur run's fb - ref error drifts by $spur_drift ps a cycle over its read window,\
+more than measure.spur's limit: the loop is not in lock there, so spur_dbc is nan"
 }

@@ -202,10 +202,13 @@ def test_the_command_prints_the_drift(tmp_path, capsys):
     figures = command_figures(tmp_path, capsys, 2e-12 * np.arange(16))
     assert float(figures["spur_drift_ps_per_cycle"]) == pytest.approx(2.0, abs=0.005)
     assert figures["spur_in_lock"] == "0"
+    assert figures["spur_dbc"] == "nan"
 
 
 def test_a_steady_window_is_in_lock(tmp_path, capsys):
-    assert command_figures(tmp_path, capsys, np.full(16, 8e-12))["spur_in_lock"] == "1"
+    figures = command_figures(tmp_path, capsys, np.full(16, 8e-12))
+    assert figures["spur_in_lock"] == "1"
+    assert math.isfinite(float(figures["spur_dbc"]))
 
 
 def test_too_few_edges_for_the_drift_are_refused():
