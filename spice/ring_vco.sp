@@ -23,8 +23,8 @@ Nrep_b    pbias       vrise  vss         vss nmos_lvt  nfin=320 l=20n  $ copy of
 * source in each stage, lvt and held at 0.28 vdd (about 0.2 V, below
 * threshold), carries a current that rises about fourfold over the range
 * and is a tenth to a fifth of the stage's current. At mid-window the
-* drift falls to -0.9 to +4.1% (bands 0 and 7, every corner); it is
-* -8% near the window's foot and +12% at its top, where the tuned
+* drift falls to -2.0 to +2.9% (every band and corner); it is down to
+* -9% near the window's foot and up to +11% at its top, where the tuned
 * source's share is smallest and largest (make fixed-control,
 * doc/fixed_control/). lvt below threshold
 * was chosen because its share of the current, and so its correction,
