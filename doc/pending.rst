@@ -18,4 +18,4 @@
    * - lock_time
      - stretch row: 29.19 us at tt, ss and ff from cold start (model, pll bench in the two-core clean-clone run of commit 5dbc669), over 20 us; the GAIN step's third tap on the lock point's side takes a fourth 1,024-cycle window at more N (doc/notes/third-tap-side.md), the slope's products 62 cycles (doc/notes/ci-processor-time.md, attempt 6), and the lock detector 788 cycles (doc/notes/lock-detector-windows.md)
    * - gain_over_temperature
-     - Icp x Kvco / N after one calibration at the corner's own temperature moves -37.1% at tt (N = 22 warmed to 125 C, its lock point 36 mV above the window's bottom where the ring's gain halves), +20.5 / -20.0% at ff and +17.3% at ss (N = 16 at 25 C), against the calibration's +-15%; N = 28 holds -11.0 to +14.4% (make loop-gain on commit 59783b3, schematic with the model, doc/loop_gain/); the pump's reference has one temperature slope and the ring's gain does not; four attempts at the reference in doc/notes/pump-temperature.md, analysis in its section 8; a pump code moved in lock or a reference copied from the ring's bias is not built
+     - Icp x Kvco / N after one calibration at the corner's own temperature moves +23.1% at ss (N = 16 calibrated at 125 C and taken to 25 C), -22.3 / +10.2% at ff (N = 16 warmed to 125 C, N = 28 to 25 C) and -10.4% at tt (N = 28 warmed to 125 C), against the calibration's +-15%; at the sign-off corners N = 28 holds -10.4 to +12.6% (make loop-gain on commit f951cc1, schematic with the model, doc/loop_gain/), against -37.1% at tt, +20.5 / -20.0% at ff and +17.3% at ss before the ring's switches were widened (commit 59783b3); the pump's reference has one temperature slope and the ring's gain does not; four attempts at the reference in doc/notes/pump-temperature.md, analysis in its section 8; a pump code moved in lock or a reference copied from the ring's bias is not built
