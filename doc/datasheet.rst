@@ -358,8 +358,8 @@ both wire scales is given in the table below.
 The sign-off corners pair slow models with low supply and high
 temperature. The four crossings that they leave out (slow and cold,
 fast and hot at low supply, slow transistors with low passives, fast
-transistors with high passives) were run by make sweep on a clean
-clone of commit 8abc5c1 (schematic, one run a corner and bench). The
+transistors with high passives) were run by make sweep on commit
+80eca08 (schematic, one run a corner and bench). The
 osc, div and pump benches and the loop bench's settling run met every
 row at all four (doc/cross_corners.rst). make sweep does not judge the
 drifted loop. The range bench judges it on fast transistors with high
